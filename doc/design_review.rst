@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was broken on paper before any circuit was drawn: headroom, range, stability and
+start-up at the worst corner with real loads, the logic's sequences, and the CPU time of the
+longest run. A second reading of the plan added cases S1 to S5. Each row below gives the failing
+case, its severity, what the design does about it, and the run that covers it. "Not yet run"
+means the covering bench is not built, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Headroom checked only cold. At ss_hot calibration raises the follower current about
+       1.6 times, the follower Vgs reaches about 1.05 V and pad low falls to about 0.28 V,
+       under the 0.37 V that the slice switch and tail need.
+     - high
+     - Followers are nfet_01v8_lvt in deep n-well with body on source, PMOS sources at the pads
+       carry part of the slices' common-mode current so the follower runs at 2 to 3 mA, and the
+       headroom is checked at both slow corners with 50 mV to spare.
+     - Lane bench at every corner prints Vds - Vdsat of tail, switch, sink and PMOS source at
+       both static states.
+   * - R2
+     - With the follower body on VSS the follower current moves by gmb times the swing, and an
+       untrimmed gate-drive load is 0.835 of nominal at ff_cold. Pad low then reads 44 to 46 ohm.
+     - high
+     - Deep n-well followers remove gmb. The gate-drive load is res_high_po trimmed by rtrim.
+     - Lane bench prints the follower current in both static states. The output resistance
+       figure waits for the driver bench (not yet run).
+   * - R3
+     - The replica bridge had no defined drive, measured a chord rather than 1/gm, and a 5 mV
+       comparator offset moved the result by up to 73 codes.
+     - high
+     - Two replicas at (I_F +- delta)/N, compared with 2 delta/N across a trimmed N x R_ref
+       reference set to 100 mV, through a preamplified auto-zeroed comparator, with a coarse
+       and fine cal range.
+     - Lane bench prints both search codes (SWAP low and high). Mismatch samples wait for the
+       driver bench (not yet run).
+   * - R4
+     - Neither search could fail. A stuck comparator gives 63 and 0, whose mean looks valid.
+     - high
+     - Flip check, end-of-range and disagreement errors, and an error state that holds idle.
+     - Logic bench (not yet run).
+   * - R5
+     - One calibration at bring-up drifts with die temperature to 56 to 65 ohm.
+     - high in use
+     - Background tracking on zcal's own DAC copy, one fine step per settled decision.
+     - Driver bench and logic bench (not yet run).
+   * - R6
+     - A transient duty search is 570 CPU minutes for the clock rows.
+     - high
+     - No bench simulates a search in transient. Transfer curves come from short runs and the
+       search runs on them.
+     - Lane bench finds dcc from three short runs of the clock path.
+   * - R7
+     - The duty detector tapped clk_in, leaving clk_buf's offset outside the loop.
+     - medium
+     - duty_det taps the main mux clock pins, limits and chops at its input.
+     - Clock bench (not yet run).
+   * - R8
+     - The CMOS-to-CML retime boundary moves by about 250 ps over corners with no phase choice.
+     - medium
+     - rphase selects the retime edge, chosen from phase_det.
+     - Lane bench prints the stage-1 setup and hold margins at the chosen rphase.
+   * - R9
+     - A 5-bit rtrim cannot reach +17.3 %, an equal damping bank leaves Q at 2.7, and the VDDD
+       resonance is at 712 MHz.
+     - low
+     - rtrim is 6 bits over -14 % to +20 %, the damping bank is 1.5 times the main one, and the
+       supply table gives both resonances.
+     - Supply impedance bench (doc/supply_impedance.png); lane bench prints rtrim.
+   * - S1
+     - A 2 GHz clock sampling the 1 GHz launch clock always reads 1, 0, 1, 0, so a single-edge
+       detector says nothing about the retime margin.
+     - high
+     - phase_det samples a delayed replica on both 2 GHz edges and XORs each rising-edge sample
+       with the next falling-edge one. The replica carries 125 ps more, so the decision changes
+       midway between the edges.
+     - phase_det block bench sweeps the launch delay over one period; lane bench reads EARLY.
+   * - S2
+     - The SWAP flip check at mid-code fails a good die whose right code is mid-code, when the
+       comparator offset exceeds the replica-reference difference there.
+     - medium
+     - The flip check is made at an end code of cal, at least eight fine steps away from any
+       code a die can need, so the offset cannot mask the flip.
+     - Logic bench (not built yet).
+   * - S3
+     - Retiming on the falling edge reverses every even-odd pair, since the staggered latches
+       suit one edge only.
+     - high
+     - After the rphase-selected flip-flops, a second pair of flip-flops retimes both streams
+       on the fixed rising edge, so the latches and muxes always see one phase.
+     - retime block bench at rphase 0 and 1 with the bit order checked.
+   * - S4
+     - The production rtrim is held only in a register and is lost at power-off, and the
+       sequencer can calibrate without it, landing near 57 ohm.
+     - high
+     - The host keeps rtrim and writes it after every reset, and the sequencer waits in idle
+       until the host sets a start bit.
+     - Logic bench (not built yet).
+   * - S5
+     - A 2 mA step across the replicas measures a chord, about 3.5 % above 1/gm, so
+       calibration sets the output low.
+     - medium
+     - The reference is raised to N x 51.5 ohm with the gate-drive load unchanged, and the
+       remaining spread is budgeted.
+     - zcal block bench compares chord and small-signal resistance at tt.

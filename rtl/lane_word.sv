@@ -1,0 +1,49 @@
+// Lane word source for co-simulation: PRBS7 at 125 MHz through the 32:16 stage.
+
+`timescale 1ns / 1ps
+
+module lane_word (
+  input  logic        clk250,
+  input  logic        clk125,
+  input  logic        rst_n,
+  output logic [15:0] data
+);
+
+  logic [1:0]  sync125;
+  logic [1:0]  sync250;
+  logic [31:0] word;
+
+  // reset release
+  // Reset asserts at once and is released through two flops in each domain, to avoid a release
+  // that lands on a clock edge.
+  always_ff @(posedge clk125 or negedge rst_n) begin
+    if (!rst_n)
+      sync125 <= '0;
+    else
+      sync125 <= {sync125[0], 1'b1};
+  end
+
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      sync250 <= '0;
+    else
+      sync250 <= {sync250[0], 1'b1};
+  end
+
+  prbs_gen generator (
+    .clk    (clk125),
+    .rst_n  (sync125[1]),
+    .enable (1'b1),
+    .mode   (2'd0),
+    .word   (word)
+  );
+
+  ser32to16 serialiser (
+    .clk250 (clk250),
+    .clk125 (clk125),
+    .rst_n  (sync250[1]),
+    .word   (word),
+    .data   (data)
+  );
+
+endmodule

@@ -1,0 +1,295 @@
+"""Lane bench: block runs choose the codes, then PRBS7 crosses the whole transistor lane."""
+
+import resource
+from concurrent.futures import ThreadPoolExecutor
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tellen import bench, measure, pda, prbs
+from tellen import channel as channel_model
+from tellen.bench import BenchError
+
+UI = 250e-12
+BIT_RATE = 1 / UI
+COMPARED_BITS = 130          # bits sliced and compared after start-up
+START_BITS = 132             # reset, PRBS fill and pipeline latency before the window
+DCC_PROBES = (-16, 0, 16)    # duty trim codes of the clock runs
+CLOCK_STOP = 12e-9           # 20 clock cycles after 2 ns of settling
+VVP = bench.ROOT / "build" / "rtl" / "lane_word.vvp"
+
+AMP_MAX = 7
+
+
+def bits(value, width):
+    """Code as a list of bits, MSB first."""
+    if not 0 <= value < 2 ** width:
+        raise BenchError(f"code {value} does not fit {width} bits")
+    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
+
+
+class Codes(dict):
+    """Static codes of a lane run, tied with kit tie cells."""
+
+    WIDTHS = {"amp": 3, "post": 4, "idle": 1, "rtrim": 6, "cal": 8, "dcc": 6, "rphase": 1,
+              "swap": 1, "zcmpclk": 1, "chop": 1, "dcmpclk": 1}
+
+    def pins(self):
+        for name, width in self.WIDTHS.items():
+            value = self[name]
+            if name == "dcc":
+                value &= 0x3F          # two's complement
+            for position, bit in zip(range(width - 1, -1, -1), bits(value, width)):
+                pin = name if width == 1 else f"{name}{position}"
+                yield pin, bit
+
+    def tie_cells(self):
+        lines = ["* static codes from kit tie cells"]
+        for pin, bit in self.pins():
+            hi, lo = (pin, f"{pin}_lo") if bit else (f"{pin}_hi", pin)
+            lines.append(f"xtie_{pin} VSS VSS VDDD VDDD {hi} {lo} sky130_fd_sc_hd__conb_1")
+        return "\n".join(lines) + "\n"
+
+    def port_list(self):
+        return " ".join(pin for pin, _ in self.pins())
+
+
+# preset from the channel's own pulse response (the link model takes over once built)
+
+def channel_pulse(samples_per_ui=32, count=2 ** 14):
+    step = UI / samples_per_ui
+    time = np.arange(count) * step
+    source = channel_model.trapezoid(time, UI, 30e-12, 200e-12)
+    frequency = np.fft.rfftfreq(count, step)
+    transfer = channel_model.channel_transfer(frequency)
+    return np.fft.irfft(np.fft.rfft(source) * transfer / 2, count)
+
+
+def pick_preset():
+    post, eyes = pda.pick_post(channel_pulse(), 32)
+    return post, eyes[post]
+
+
+# the whole lane
+
+SUPPLIES = (("vdda", "VDDA"), ("vddd", "VDDD"), ("vdddrv", "VDDDRV"))
+
+
+def bench_sources(vdd):
+    """Package supply, 2 GHz bench clock and reset pin, shared by the lane and the clock runs."""
+    period = 2 * UI
+    return f"""
+* supply at the package pins
+vvdda vdda_pkg 0 {vdd}
+vvddd vddd_pkg 0 {vdd}
+vvdddrv vdddrv_pkg 0 {vdd}
+vvss vss_pkg 0 0
+xsupply vdda_pkg vddd_pkg vdddrv_pkg vss_pkg VDDA VDDD VDDDRV VSS supply_net
+
+* 2 GHz bench clock through 50 ohm with 30 ps edges, 0.8 V open-circuit swing a side around VDDA - 0.2 V
+vclkp clkp_src 0 pulse({vdd - 0.6:.3f} {vdd + 0.2:.3f} 0 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})
+vclkn clkn_src 0 pulse({vdd + 0.2:.3f} {vdd - 0.6:.3f} 0 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})
+rclkp clkp_src CLKP 50
+rclkn clkn_src CLKN 50
+
+* reset pin: asserted by a falling edge at 100 ps, as a power-on reset gives it, so that the RTL's
+* asynchronous resets see an edge while the divider holds its clocks, then released at 3 ns
+vrst rst_src 0 pwl(0 {vdd} 100p {vdd} 200p 0 3n 0 3.1n {vdd})
+rrst rst_src RSTB_PAD 1k
+"""
+
+
+# clock runs: duty against dcc, and the retime phase
+
+BIAS_OUTPUTS = 40
+
+
+def bias_outputs(**loads):
+    """bias_ref with 50 uA outputs tied to each IREF net by count; spare outputs shorted to VDDA."""
+    nets = [net for net, count in loads.items() for _ in range(count)]
+    if len(nets) > BIAS_OUTPUTS:
+        raise BenchError(f"bias_ref has {BIAS_OUTPUTS} outputs, {len(nets)} asked for")
+    nets += ["VDDA"] * (BIAS_OUTPUTS - len(nets))
+    lines, line = [], "xbias"
+    for net in nets + ["VDDA", "VSS", "bias_ref"]:
+        if len(line) + len(net) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + net
+    return "\n".join(lines + [line])
+
+def clock_deck(corner, codes):
+    """Clock path with its real CML loads: retime chain on static data, cml2cmos and divider,
+    duty and phase detectors."""
+    vdd = corner.vdd
+    return corner.head(f"tellen-drive clock path, dcc {codes['dcc']}") + bench_sources(vdd) + f"""
+{codes.tie_cells()}
+xrstb RSTB_PAD VSS VSS VDDD VDDD RSTB sky130_fd_sc_hd__buf_2
+{bias_outputs(ib_ret=16, ib_clk=3, ib_c2c=1, ib_e2c=1, ib_o2c=1, ib_duty=1, ib_phase=1)}
+xclock CLKP CLKN dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 CKP CKN ib_clk VDDA VSS clock_path
+xc2c CKP CKN CK2G ib_c2c VDDA VDDD VSS cml2cmos
+xdiv CK2G RSTB CK1G CK1GB CK500 CK500B CK250 CK250B CK125 CK125B VDDD VSS clk_div
+xe2c VSS EP EN ib_e2c VDDA VDDD VSS cmos2cml
+xo2c VDDD OP ON ib_o2c VDDA VDDD VSS cmos2cml
+xretime EP EN OP ON CKP CKN rphase MAINP MAINN POSTP POSTN ib_ret VDDA VDDD VSS retime
+cmainp MAINP VSS 20f
+cmainn MAINN VSS 20f
+cpostp POSTP VSS 20f
+cpostn POSTN VSS 20f
+xduty CKP CKN chop dcmpclk DUTY_HI ib_duty VDDA VDDD VSS duty_det
+xphase CK1G CKP CKN EARLY ib_phase VDDA VDDD VSS phase_det
+
+.control
+set num_threads=1
+option noinit klu
+tran 2p {CLOCK_STOP:.4e} 0 5p
+wrdata clock.txt v(CKP) v(CKN) v(EARLY)
+.endc
+.end
+"""
+
+
+def run_clock(corner, codes, folder):
+    bench.run_ngspice(folder, "clock", clock_deck(corner, codes), expect=["clock.txt"])
+    time, traces = measure.load_wrdata(folder / "clock.txt", ["ckp", "ckn", "early"])
+    duty = measure.duty_cycle(time, traces["ckp"] - traces["ckn"], 2e-9, CLOCK_STOP - 0.3e-9)
+    early = traces["early"][time > CLOCK_STOP - 2e-9]
+    if early.max() - early.min() > corner.vdd / 2:
+        raise BenchError("EARLY moved during the last 2 ns of the clock run")
+    return duty, int(early.mean() > corner.vdd / 2)
+
+
+def find_clock_codes(corner, codes):
+    """dcc from a line through duty at three codes, rphase from EARLY (rphase = EARLY)."""
+    with ThreadPoolExecutor(len(DCC_PROBES)) as pool:
+        runs = {dcc: pool.submit(run_clock, corner, Codes(codes, dcc=dcc), corner.dir / f"clock_dcc{dcc}")
+                for dcc in DCC_PROBES}
+    duties = {dcc: run.result()[0] for dcc, run in runs.items()}
+    early = runs[0].result()[1]
+    slope, offset = np.polyfit(list(duties), list(duties.values()), 1)
+    if not slope > 0:
+        raise BenchError(f"duty does not rise with dcc: {duties}")
+    dcc = int(np.clip(round((0.5 - offset) / slope), -32, 31))
+    return dcc, early, duties, slope
+
+
+def lane_deck(corner, codes, stop):
+    """Whole transistor lane: supply, clock, reset, RTL word, lane, channel."""
+    vdd = corner.vdd
+    return corner.head("tellen-drive lane, PRBS7 through the transistor lane and channel") + bench_sources(vdd) + f"""
+
+* production resistor on the RCAL pad
+rcal RCAL 0 50
+
+{codes.tie_cells()}
+* RTL word source: divider clocks in, word out through the bridges
+abridge_in [CK250 CK125 RSTB] [ck250_d ck125_d rstb_d] to_logic
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+aword [ck250_d ck125_d rstb_d]
++ [{' '.join(f'w{index}_d' for index in range(15, -1, -1))}] word
+.model word d_cosim simulation="ivlng" sim_args=["lane_word.vvp"] delay=300p
+abridge_out [{' '.join(f'w{index}_d' for index in range(15, -1, -1))}]
++ [{' '.join(f'W{index}' for index in range(15, -1, -1))}] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
+
+xlane {' '.join(f'W{index}' for index in range(16))} CLKP CLKN RSTB_PAD
++ {codes.port_list()} RCAL
++ PADP PADN CK250 CK125 RSTB EARLY ZCMP DUTY_HI VDDA VDDD VDDDRV VSS tx_lane
+
+xchannel PADP PADN FARP FARN 0 channel lbond=1.2n
+
+.control
+set num_threads=1
+option noinit klu
+tran 2p {stop:.4e} 0 10p
+wrdata lane.txt v(FARP) v(FARN) v(VDDDRV) v(VSS) i(vvdda) i(vvddd) i(vvdddrv) v(PADP) v(PADN)
+wrdata retime.txt v(xlane.EP) v(xlane.EN) v(xlane.OP) v(xlane.ON) v(xlane.xretime.cksp) v(xlane.xretime.cksn) v(xlane.CKP) v(xlane.CKN)
+.endc
+.end
+"""
+
+
+def ngspice_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_lane(corner, codes):
+    folder = corner.dir / "lane"
+    folder.mkdir(parents=True, exist_ok=True)
+    if not VVP.is_file():
+        raise BenchError(f"{VVP} is missing: build the RTL first (make rtl)")
+    shutil.copy(VVP, folder / "lane_word.vvp")
+    stop = (START_BITS + COMPARED_BITS + 2) * UI
+    before = ngspice_cpu_seconds()
+    bench.run_ngspice(folder, "lane", lane_deck(corner, codes, stop), expect=["lane.txt", "retime.txt"])
+    cpu = ngspice_cpu_seconds() - before
+    names = ["farp", "farn", "vdddrv", "vss", "ivdda", "ivddd", "ivdddrv", "padp", "padn"]
+    time, traces = measure.load_wrdata(folder / "lane.txt", names)
+    figures = analyse_lane(corner, time, traces, folder, cpu)
+    names = ["ep", "en", "op", "on", "cksp", "cksn", "ckp", "ckn"]
+    time, traces = measure.load_wrdata(folder / "retime.txt", names)
+    figures.update(analyse_retime(time, traces))
+    return figures
+
+
+def analyse_retime(time, traces):
+    """Stage-1 margins of the retime (edge to edge at the latch pins) and duty at the mux clock pins."""
+    t_start, t_stop = START_BITS * UI, (START_BITS + COMPARED_BITS) * UI
+    data = np.concatenate([measure.crossings(time, traces["ep"] - traces["en"]),
+                           measure.crossings(time, traces["op"] - traces["on"])])
+    # the stage-1 master latch closes when cksp rises above cksn
+    samples = measure.crossings(time, traces["cksp"] - traces["cksn"], 0.0, 1)
+    margins = measure.sampling_margins(data, samples, t_start, t_stop)
+    duty = measure.duty_cycle(time, traces["ckp"] - traces["ckn"], t_start, t_stop)
+    return {"retime_setup_ps": margins.setup * 1e12, "retime_hold_ps": margins.hold * 1e12,
+            "duty_mux_pins_pct": duty * 100}
+
+
+def analyse_lane(corner, time, traces, folder, cpu):
+    diff = traces["farp"] - traces["farn"]
+    t_first = (START_BITS + 0.5) * UI
+    n_bits = COMPARED_BITS
+    phase = measure.best_phase(time, diff, UI, t_first, n_bits)
+    received = measure.slice_bits(time, diff, UI, t_first, n_bits, phase)
+    reference = prbs.prbs_bits(7, n_bits + 254)
+    alignment = measure.align_and_compare(received, reference, max_shift=254)
+    sent = reference[alignment.shift:alignment.shift + n_bits]
+    eye = measure.eye_opening(time, diff, UI, t_first, n_bits, sent)
+    rail = traces["vdddrv"] - traces["vss"]
+    t_stop = t_first + n_bits * UI
+    ripple = measure.ripple_pp(time, rail, t_first, t_stop)
+    supplies = [(corner.vdd, traces[f"i{name}"]) for name, _ in SUPPLIES]
+    energy = measure.energy_per_bit(time, supplies, t_first, t_stop, BIT_RATE)
+    measure.plot_eye(time, diff, UI, t_first + (eye.phase - 0.5) * UI, n_bits, folder / "eye.png",
+                     f"far-end eye, {corner.name}, {n_bits} bits")
+    return {
+        "bits_compared": alignment.bits_compared,
+        "bit_errors": alignment.bit_errors,
+        "eye_height_mvppd": eye.height * 1e3,
+        "eye_width_ui": eye.width,
+        "ripple_mvpp": ripple * 1e3,
+        "energy_pj_per_bit": energy * 1e12,
+        "lane_cpu_s": cpu,
+    }
+
+
+def main():
+    corner = bench.Corner()
+    post, channel_eye = pick_preset()
+    codes = Codes(amp=AMP_MAX, post=post, idle=0, rtrim=0, cal=0, dcc=0, rphase=0,
+                  swap=0, zcmpclk=0, chop=0, dcmpclk=0)
+    figures = run_lane(corner, codes)
+    figures.update({f"code_{name}": value for name, value in codes.items()})
+    bench.emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,144 @@
+# Bias, calibration DAC, supply network and duty detector
+
+This note covers five pieces of the lane: the current reference (`bias_ref`), the calibration DAC (`bias_dac`), the decoupling unit (`decap`), the package supply network (`spice/supply.sp`) and the duty-cycle detector (`duty_det`). Every figure below names the testbench and corner that produced it. The benches are plain ngspice decks run with `scripts/blocksim.sh DECK CORNER`. All of them were run at tt. Where a corner is quoted, that single run is named and nothing beyond it was swept. No mismatch run was made, so every offset quoted here is systematic.
+
+## Bias reference
+
+`bias_ref` is a beta multiplier. An NMOS diode (W/L = 5/2) and a four times wider NMOS with a res_high_po_1p41 resistor (L = 13.4 um, about 3.4 kohm) in its source carry equal currents, which a cascoded PMOS mirror enforces. This sets 50 uA in each core branch, because I = 2(1 - 1/sqrt 4)^2 / (kn' (W/L) R^2). All the PMOS mirror units are 40/0.5 with a 40/0.5 cascode, and each of the 40 outputs is one such pair. The cascodes take their gate from a small diode (4/0.5) fed by a third copy of the core current, so the mirror keeps about 0.23 V of Vds and an output holds its current down to VDDA - 0.4 V.
+
+Start-up uses a cascoded copy of the output current (`MSD`, `MSDC`) that pulls node SU high against a weak long NMOS (0.42/15). While the core is off, SU is low and a PMOS injects current into the NMOS diode node. That lifts the cascode bias and the mirror gates together. The sense must be cascoded like the outputs, since an uncascoded sense reports current while the cascodes are still off (see the failures below). In normal operation SU sits within 0.1 V of VDDA and the injector is off.
+
+| Port | Direction | Function |
+|---|---|---|
+| IOUT[39:0] | out | 50 uA each, sourced into a diode-connected NMOS of the receiving cell |
+| VDDA, VSS | supply | core about 155 uA plus the outputs |
+
+| Figure (bias_tb.sp) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| output current, uA | 50.03 | 52.56 | 31.48 | 54.81 |
+| against tt | | +5.1 % | -37.1 % | +9.6 % |
+| output change, 0.5 V to VDDA - 0.4 V, against 0.9 V | -0.20 to +0.08 % | | -0.16 to +0.10 % | |
+| time to 90 % of final current, 1 us supply ramp from 0 V | 0.98 us | | 1.06 us | |
+
+The ss_hot and ff_cold columns come from the operating point alone. The ss_cold column is a full run of the deck. The spread is the known weakness of this topology. The current goes as 1/(mu R^2), so the cold corners lose current through the higher mobility, and ss_cold also has the high res_high_po corner. Every IREF in the lane, and so every CML swing (I times a res_high_po load) and the calibration DAC range, follows this spread.
+
+## Calibration DAC
+
+`bias_dac` takes 50 uA into a diode (W/L = 20/8, long so that the 1:1 NMOS copy with its drain 0.35 V lower stays within 0.6 %). That copy feeds a cascoded PMOS master of 25 large units (8/4, 2 uA each). ITAIL is 50 large units with cascodes (100 uA). ICAL is the sum of a fixed base and eight code bits:
+
+| Part of ICAL | Units | Nominal |
+|---|---|---|
+| base, always on | 5 large | 10 uA |
+| cal[6], cal[7] (coarse) | 4 and 8 large | 8 and 16 uA |
+| cal[0] to cal[5] (fine) | 1 to 32 small | 0.25 to 8 uA |
+
+The small units (1/4) cannot be mirrored straight from the large master, because at W = 1 um the kit's narrow-width effect nearly doubles the current per width. The fine bits therefore have their own master of eight small units, fed by one large unit through an NMOS mirror, so a fine step is exactly 1/8 of a large unit by ratio of identical devices. To change a range, change the `mult` of the base, coarse or fine instances, or the master count. Every unit has a cascode and a PMOS switch pair that steers its current either to ICAL or to VSS, so a unit's current does not depend on the code. The switch gates are cal and its complement made by two kit inverters on VDDD.
+
+| Port | Direction | Function |
+|---|---|---|
+| cal[7:0] | in | CMOS code on VDDD, coarse cal[7:6], fine cal[5:0] |
+| IREF | in | 50 uA from bias_ref |
+| ICAL | out | 10 + 8 coarse + 0.25 fine uA into a diode-connected NMOS |
+| ITAIL | out | 100 uA into a diode-connected NMOS |
+| VDDA, VDDD, VSS | supply | |
+
+| Figure (bias_tb.sp, tt) | Value |
+|---|---|
+| ITAIL | 99.43 uA |
+| ICAL base, coarse step, fine step | 9.94, 7.954, 0.2480 uA |
+| ICAL at code 255 | 49.43 uA |
+| fine step inside each coarse segment | 0.9995 to 1.0000 LSB |
+| superposition check at the carries | 0.003 LSB |
+| ICAL and ITAIL change between 0.5 V and 0.9 V at code 255 | 0.003 % and 0.008 % |
+
+The bench finds every code by superposition. It solves code 0 and each bit alone, sums them, and then checks the sum against full operating points at codes 31, 32, 63, 64, 127, 128, 192 and 255. A direct operating point per code converges only through gmin stepping and took 56 s for the 256 codes. The fine DAC is monotonic by construction, since a larger code only adds units. The coarse step (8 uA, 32 fine steps) is smaller than the fine range (15.75 uA), so the code as a whole is not monotonic across a coarse carry, and the search must run coarse first, then fine. At ss_cold (same deck) the whole DAC scales with IREF: base 6.24 uA, coarse step 4.99 uA, fine step 0.154 uA, ITAIL 62.4 uA.
+
+## Decoupling and package supply
+
+One `decap` unit is a 10.0 pF main bank (six cap_mim_m3_1 of 30 x 27.5 um) and a damping branch of 23.7 ohm (fifteen res_high_po_5p73 of L = 5 um in parallel) in series with a 20.0 pF bank (twelve of the same MIM). The damping bank is twice the main bank, which puts the best damping at a peak impedance near 1.4 sqrt(L/C). Ten units in parallel give 2.37 ohm against sqrt(1 nH / 100 pF) = 3.2 ohm, and five give 4.7 ohm against 4.5 ohm, so one cell serves all three rails. A unit covers about 14,900 um^2 of MIM, and the 25 units about 0.37 mm^2.
+
+The fifteen damping resistors are separate instances on purpose. ngspice as run by `blocksim.sh` ignores `mult`/`m` on the res_high_po_XpYY symbols (the wrapper subcircuit drops it), so a single instance with mult = 15 simulates as one 356 ohm resistor. The generic `res_high_po` and the MIM and FET symbols do honour `m`.
+
+`spice/supply.sp` holds the package side: 1 nH with 0.1 ohm of wire and contact resistance from each package pin to its on-chip rail, two such wires in parallel on VSS, ten units on VDDA and on VDDDRV and five on VDDD. `supply_tb.sp` drives each on-chip rail against on-chip VSS with a 1 A ac current probe, with ideal {vdd} sources on the package pins. Q is given two ways: the centre frequency over the half-power width, and the peak impedance over sqrt(1 nH / main bank).
+
+| Rail (supply_tb.sp, tt) | Peak | At | Q, half-power | Q, peak over sqrt(L/C) |
+|---|---|---|---|---|
+| VDDA, 100 pF | 3.75 ohm | 205 MHz | 0.69 | 1.19 |
+| VDDDRV, 100 pF | 3.75 ohm | 205 MHz | 0.69 | 1.19 |
+| VDDD, 50 pF | 5.97 ohm | 499 MHz | 1.23 | 1.33 |
+
+![Rail impedance](supply_impedance.png)
+
+The figure is made by `benches/blocks/supply_plot.py` from the data that `supply_tb.sp` writes at tt. The peaks sit below the 500 MHz and 712 MHz of a bare 1 nH wire with the main bank, because the damping bank adds capacitance near resonance and the shared VSS wires add 0.5 nH to each loop. The VDDA and VDDDRV curves have their highest point at 205 MHz, where all three rails move together against the VSS wires, and a second, lower bump near 330 MHz, their own loop. A single ss_hot and a single ff_cold run of the same deck gave Q (peak over sqrt(L/C)) of 1.05 to 1.36 and 1.39 to 1.41.
+
+## Duty-cycle detector
+
+`duty_det` taps the main mux clock pins. Its input stage is two small NMOS pairs (2/0.15 each, so a pin sees two 2 um gates and 10 fF of estimated wire) on shared 6 kohm res_high_po loads and a 100 uA tail. CHOP steers the tail to the straight pair (CHOP = 0) or to the crossed pair (CHOP = 1), so the chopping happens before any gain. The loads give 0.6 V of swing at VDDA - 0.3 V common mode. NMOS followers (8/0.15, 50 uA) shift each side down to about 0.75 V, where two inverters in a row limit it to 0 V and VDDA. The first inverter (2/1 um, trip near 0.78 V) is sized so that its trip point sits near the follower output level. A trip offset is common to both sides and cancels in the difference. Each full-swing phase (A follows CKP, B follows CKN when CHOP = 0) drives a 45 kohm res_high_po and a 1.8 pF cap_mim_m3_1, for tau of about 84 ns at tt and 62 ns at the low resistor and capacitor corners. The filtered difference FA - FB is 2 VDDA (d - 0.5) for duty d.
+
+The comparator is auto-zeroed by output offset storage. A preamplifier (8/0.5 pair, 50 uA, 20 kohm loads, gain about 6) drives two 200 fF storage capacitors. While zeroing, its two inputs both sit on FB and the far plates are held at 0.6 VDDD. While comparing, the first input moves to FA. A second stage (gain about 4, 100 fF on each output) follows, because a StrongARM latch straight on the floating storage nodes kicked them by 50 to 100 mV and reversed decisions. The latch feeds a NOR set-reset latch through two inverters, which keep the state of the set-reset latch off the latch nodes.
+
+| CMPCLK | Detector |
+|---|---|
+| high | compares, FA on the preamplifier |
+| falling edge | latch decides, DUTY_HI updates within 1 ns and holds for the whole period |
+| low, from about 1 ns after the fall | zeroes the preamplifier (six kit delay buffers set the 1 ns) |
+
+| Port | Direction | Function |
+|---|---|---|
+| CKP, CKN | in | CML clock at the main mux clock pins |
+| CHOP | in | CMOS on VDDD, 1 exchanges the two phases at the input |
+| CMPCLK | in | CMOS on VDDD, 15.6 MHz |
+| DUTY_HI | out | CMOS on VDDD, 1 when the high phase of CKP is longer than half a period with CHOP = 0 |
+| IREF | in | 50 uA |
+| VDDA, VDDD, VSS | supply | |
+
+The output is not demodulated. With CHOP = 1 the decision inverts, so DUTY_HI = 1 then means that the high phase of CKP is shorter than half a period, and the sequencer must read it inverted.
+
+`duty_det_tb.sp` drives each detector from a CML stand-in for the clock buffer (W = 20 pair, 400 ohm loads, 1 mA tail, with a copy of the mux clock pair as its load), fed by 2 GHz pulses with 40 ps edges through 50 ohm. The duty is measured at the pins from the differential crossings. The filter capacitors start at their averages through `.ic`, and each case runs 21 cycles. The filtered difference is the mean of A - B over the last 16 cycles, which is the level the filter settles to. The comparator runs with the clock inputs static and the filter nodes forced from the bench, which isolates the comparator.
+
+| Figure (duty_det_tb.sp, tt) | CHOP = 0 | CHOP = 1 |
+|---|---|---|
+| filtered difference at 47.96 % duty | -76.2 mV | +76.1 mV |
+| at 49.99 % | +0.59 mV | -0.71 mV |
+| at 52.02 % | +88.4 mV | -88.5 mV |
+| sensitivity | 40.5 mV/% | -40.5 mV/% |
+| balance point | 49.971 % | 49.968 % |
+| DUTY_HI at +1 mV, -1 mV | 1, 0 | 1, 0 |
+| comparator decision at 0 mV, stepping up and stepping down | 1 and 0 | |
+
+The comparator's decision at exactly 0 mV follows its previous decisions, and at 0.1 mV either way it is right, so its offset is below one 0.1 mV step. That is 0.003 % of duty at this sensitivity. The balance point lies 0.03 % of duty below the pin duty in both chop states, so it is not an offset that chopping removes. Its cause was not traced. It is small next to the specification's 2 % limit on duty-cycle error. The detector draws 359 uA from VDDA and 5 uA from VDDD at tt.
+
+Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV/% with the balance 0.07 % low at ss_hot, 40.7 mV/% and 0.004 % high at ff_cold, and 23.1 mV/% and 0.04 % low at ss_cold, where IREF is 37 % low. At ss_cold the comparator's decisions within about 0.3 mV of zero depend on the previous decisions (seen in one run of its part of the deck). That is 0.013 % of duty there.
+
+## Testbench run times
+
+| Deck | Corner | CPU time of one blocksim run |
+|---|---|---|
+| benches/blocks/bias_tb.sp | tt | 11.9 s |
+| benches/blocks/supply_tb.sp | tt | 1.2 s |
+| benches/blocks/duty_det_tb.sp | tt | 237 s (analysis 48 s for the transfer, 133 s for the comparator) |
+
+## Open points
+
+- IREF, and with it every CML swing and the calibration DAC range, is 37 % low at ss_cold (31.5 uA from bias_tb.sp). A reference whose current goes as 1/R would hold I times a res_high_po load, but it is not built.
+- duty_det draws 364 uA, and each bias_dac about 65 uA by design (master 50 uA, cascode bias about 10 uA, fine master 4 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
+- No mismatch run was made for any block here, so the comparator offset, the DAC steps and the output spread of bias_ref are nominal figures.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| bias_ref stayed at zero current at tt | the injector pulled the mirror gates down, but the cascode bias sat near VDDA - Vth and held every cascode off | inject into the NMOS diode node, which also pulls the cascode bias down through its NMOS copy |
+| start-up ended 0.4 to 1.7 us after the ramp, and at ff_cold the DAC outputs were still low at 3 us | the uncascoded sense device turned the injector off while the cascodes still blocked the core current | cascode the sense like the outputs |
+| at ss_cold the injector stayed on after start-up (SU at 0.62 V) | the weak pull-down (0.42/8, 6 uA) beat the sense at the low ss_cold current | pull-down 0.42/15 and a sense of 20 um |
+| ss runs stopped with "Pclm is not positive" | the ss models reject 0.42 um devices at L = 20 um | keep L at 15 um or less |
+| the decap damping resistor was 356 ohm instead of 23.7 ohm | ngspice drops `mult` on res_high_po_XpYY instances | fifteen separate instances |
+| fine DAC step 0.48 uA instead of 0.25 uA | narrow-width effect between 1 um and 8 um units | a separate fine master of identical small units |
+| ITAIL 1.8 % low | the NMOS copy of IREF sat at 0.6 V Vds against 0.96 V on the diode | L = 8 um for the diode and its copy (0.6 % left) |
+| a 256-point code sweep took 56 s | each operating point needed gmin stepping | superposition of single bits, checked at the carries |
+| a differential amplifier with current-mirror load cannot limit the clock (found from device sweeps before it was drawn) | with its inputs near 1.6 V the NMOS drains cannot go below about 1 V, while the PMOS diode needs 0.8 to 1 V | followers down to the inverter trip, then inverters |
+| the limited phases were stuck high or low | 12 uA followers slewed 0.8 V/ns, and a 6 kohm load on 0.69 um poly gave 150 ps | 50 uA followers and 0.35 um poly |
+| comparator decisions reversed | latch kickback of 50 to 100 mV onto the floating storage nodes | a second stage and 100 fF on the latch inputs |
+| comparator repeated its last decision | the set-reset NAND inputs loaded the latch nodes unequally by state | two inverters and a NOR set-reset latch |
+| ss_cold runs stopped in the kit's dlygate4sd3_1 | its 0.42/0.5 hvt PMOS fails the ss model check | six clkdlybuf4s25_1 |
+| the comparator part of the bench ran ten times slower with the 2 GHz sources stopped | a flat pulse source keeps its breakpoints every 250 ps | flat pulses get a 2 s period |

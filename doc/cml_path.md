@@ -1,0 +1,217 @@
+# CML data and clock path
+
+The 2 Gb/s EVEN and ODD streams leave cmos2cml in CML and are retimed twice, first on the 2 GHz
+edge that rphase picks and then on the fixed rising edge. A chain of staggered latches then feeds
+the main and post 2:1 muxes, whose outputs go to the two pre-drivers. The 2 GHz clock comes in
+through clk_in, which terminates it and trims its duty, and two clk_buf in parallel drive every CML
+clock pin of the lane. phase_det tells the sequencer which edge is safe for the first retime.
+
+Every cell uses the lane's CML levels (res_high_po loads to VDDA, 0.4 V single-ended swing) and
+takes 50 uA into IREF, mirrored from a diode to VSS. The figures below come from the three block
+benches in `benches/blocks`, run with `scripts/blocksim.sh`, and name their deck and corner. A few
+figures that explain design choices come from scratch decks that were not kept, and say so.
+
+## Cells
+
+| cell | ports | tail current | load |
+|---|---|---|---|
+| cml_latch | DP DN CKP CKN QP QN IREF VDDA VSS | 0.4 mA | 1 kohm |
+| cml_mux2 | AP AN BP BN CKP CKN YP YN IREF VDDA VSS | 0.8 mA | 500 ohm |
+| clk_buf | CKIP CKIN CKOP CKON IREF VDDA VSS | 2 mA | 200 ohm |
+| clk_in | CLKP CLKN dcc[5:0] CKP CKN IREF VDDA VSS | 4.5 mA in total | see below |
+| phase_det | CK1G CKP CKN EARLY IREF VDDA VDDD VSS | 2.5 mA in total | see below |
+
+The currents are design values set by the mirror ratios.
+
+**cml_latch** is transparent while CKP is above CKN. The track pair (6 um) and the hold pair
+(10 um) sit on a clock pair (6 um) and a 400 uA tail. With every gate at CML levels the clock
+transistor that should be off (gate at VDDA - 0.4 V) still conducts a little, because the common
+source of the clock pair cannot rise far. The hold pair is made wide, so that it needs less Vgs and
+outweighs what the track pair still gets while the latch holds.
+
+**cml_mux2** passes A while CKP is above CKN and B otherwise. It is sized for the pre-driver input
+(8 um pair per side plus 20 fF of wire). Its output edge follows the clock steering more than its
+own RC, so the clock pair is 20 um, wider than the 12 um input pairs.
+
+**clk_buf** is one 48 um pair with a gain of about 1.9. Two of them with tied outputs drive the
+lane's clock net.
+
+**clk_in** terminates each pin with 50 ohm to a centre tap (four 200 ohm strips of
+res_high_po_5p73, heads included) decoupled by 2 x 1.8 pF of cap_mim_m3_1. The tap has no DC
+path, so the input common mode is the source's own, and it must lie in the CML input range. The
+benches drive 0.8 V open-circuit swing per side around VDDA - 0.2 V, which gives 0.4 V per side at
+the pins. Three stages follow. The first (400 ohm, 1 mA) carries a 5 x 5 um MIM cap on each output
+so that its edges are slow and predictable, and the duty DAC pulls current from these two nodes. A
+gain stage (400 ohm, 1 mA) and an output stage (200 ohm, 2 mA) restore the edges.
+
+The duty DAC works on a unit of 7.1 uA (50 uA into a seven-unit NMOS diode). Bit k of dcc[4:0]
+steers 2^k units from the CKN side when set and from the CKP side when clear, dcc[5] steers 32
+units the other way round, and one fixed unit always loads the CKP side. The differential current
+is then 2 x dcc units for every two's-complement code, so dcc = 0 gives no offset, and the total
+DAC current (64 units) does not change with the code. A positive code lengthens the high phase of
+CKP.
+
+**phase_det** contains, in one leaf:
+
+- a half-scale copy of the retime select mux (select tied on) that makes its sampling clock, so it
+  samples with the same delay as the stage-1 latches,
+- a replica of the launch, which is CK1G through a clocked CMOS mux stage with constant inputs, an
+  output inverter and a cmos2cml pair,
+- three CML buffers with 3 x 3 um MIM loads, adding 125 ps (phase_det_tb, tt),
+- latch A (samples on the rising edge) and latch C (holds A's sample for a whole cycle), latch B
+  (samples on the falling edge), a CML XOR of C and B, and latch D, open on the low phase, when both
+  samples are steady,
+- a comparator of three mirrors that turns D's output into the CMOS level EARLY on VDDD.
+
+The rule is exact in the detector's own terms. Let t be the time of a replica transition and r a
+rising edge of the sampling clock. EARLY is 1 when (t - r) modulo 500 ps lies between -125 ps and
++125 ps, and 0 otherwise. The sequencer sets rphase = EARLY. Because the sampling clock copies the
+retime select delay (22.9 ps against 24.5 ps in the benches below) and the replica copies the
+launch, the same rule holds for the data at the stage-1 latches to within the replica's error.
+
+## Retime chain
+
+`spice/retime.sp` holds the subcircuit below. Its IREF takes 800 uA, 50 uA for each of its 16 CML
+cells (13 latches, the select mux and the two output muxes).
+
+| port | function |
+|---|---|
+| EP EN, OP ON | EVEN and ODD at 2 Gb/s in CML, changing together |
+| CKP CKN | 2 GHz CML clock |
+| RPHASE | CMOS on VDDD, 0 retimes stage 1 on the rising edge, 1 on the falling edge |
+| MAINP MAINN, POSTP POSTN | 4 Gb/s outputs, POST not inverted |
+| IREF VDDA VDDD VSS | bias and rails |
+
+A cml_mux2 picks the stage-1 clock, with CK on its A input, CK crossed on B, and RPHASE and its kit
+inverter on the select pins. Stage 1 is a flip-flop on each stream on that clock, stage 2 a
+flip-flop on each stream on the rising edge of CK. From stage 2 on, the timing does not depend on
+RPHASE, as the table shows. Times are from the rising CK edge at the retime pins (t = 0) after
+which stage 2 holds pair n, measured by retime_tb at tt. The ss_hot run moves every change 6 to
+8 ps later.
+
+| node | latch open on | changes at (ps) | holds pair n in (ps) | feeds | selected in (ps) |
+|---|---|---|---|---|---|
+| stage-2 outputs | flip-flop | 47 | 47 to 547 | even_L, odd_L | |
+| even_L | low phase | 308 | 308 to 808 | main A | 500 to 750 |
+| odd_L | low phase | 297 | 297 to 797 | odd_LH | |
+| odd_LH | high phase | 561 | 561 to 1061 | main B | 750 to 1000 |
+| even_LH | high phase | 554 | 554 to 1054 | post B | 750 to 1000 |
+| odd_LHL | low phase | 806 | 806 to 1306 | post A | 1000 to 1250 |
+
+The muxes switch 36 ps after the clock edge, so MAIN carries even n from 536 to 786 ps and odd n
+from 786 to 1036 ps, and POST carries the same bits one UI later. The chain of the plan needed no
+change. Each mux input is steady 189 to 196 ps before it is selected and 54 to 61 ps after, which
+is a latch's clock-to-output delay against the mux's switching.
+
+## Clock path
+
+`spice/clockpath.sp` holds clk_in and two clk_buf with tied outputs. Its IREF takes 150 uA. The
+CK net carries the 13 latch clock pairs and 2 mux clock pairs of the retime chain, the select
+mux's two input pairs, phase_det's select copy, duty_det and cml2cmos, about 19 pairs in all, so
+each buffer drives about 9.5. No extra ports were needed. At tt the clock has a 20 to 80 % edge of
+about 62 ps at the retime pins (scratch run of the retime_tb circuit, not in the benches).
+
+## Results
+
+retime_tb runs two copies side by side, each with its own clock path, five extra latch clock pairs
+for the rest of the clock load, data stages fed from CMOS PWL sources through 1 kohm, and
+pre-driver stand-ins on MAIN and POST. Copy b's data is 250 ps later than copy a's. The deck
+decodes 40 to 43 bits of MAIN and POST at the UI centre per case. Setup and hold are the times from
+the data crossing at the stage-1 latch inputs to the sampling clock crossing at their clock pins,
+the smallest over both streams. The latch's own aperture is not subtracted.
+
+| corner | RPHASE | copy | RPHASE by the rule | setup (ps) | hold (ps) | main_order_errors | post_delay_errors | MAIN eye at centre (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | a | 1 | 441 | 59 | 0 | 0 | 330 |
+| tt | 0 | b | 0 | 191 | 309 | 0 | 0 | 330 |
+| tt | 1 | a | 1 | 191 | 309 | 0 | 0 | 329 |
+| tt | 1 | b | 0 | 441 | 59 | 0 | 0 | 329 |
+| ss_hot | 0 | a | 1 | 462 | 38 | 0 | 0 | 354 |
+| ss_hot | 0 | b | 0 | 212 | 288 | 0 | 0 | 354 |
+| ss_hot | 1 | a | 1 | 212 | 288 | 0 | 0 | 355 |
+| ss_hot | 1 | b | 0 | 462 | 38 | 0 | 0 | 354 |
+
+With the RPHASE that the rule picks, stage 1 has at least 191 ps of setup and 288 ps of hold. The
+other choice still decodes without error here, with 38 ps of hold at ss_hot. The data phase is
+fixed against the source clock, so at ss_hot the slower clock path moves it by about 21 ps.
+
+phase_det_tb steps the delay of CK1G (through two kit inverters, as from the divider) against the
+rising CK edge at the detector pins. Its clock comes through clock_path with 17 extra latch clock
+pairs. The replica delay from a falling CK1G edge to the CML edge is 194.6 ps at tt.
+
+| CK1G delay (ps) | replica transition from sampling edge (ps) | EARLY |
+|---|---|---|
+| 1 | 172 | 0 |
+| 63 | 235 | 0 |
+| 126 | -202 | 0 |
+| 188 | -141 | 0 |
+| 251 | -79 | 1 |
+| 313 | -16 | 1 |
+| 376 | 46 | 1 |
+| 438 | 109 | 1 |
+
+EARLY was steady over the last 4 ns of every step (phase_det_tb, tt).
+
+clk_in_tb measures the duty at the clk_in outputs and at the buffer outputs (the clock net), with
+clk_in loaded by the two clk_buf and those by 22 latch clock pairs.
+
+| input duty (%) | dcc | clk_in duty (%) | clock net duty (%) |
+|---|---|---|---|
+| 50 | -32 | 41.87 | 41.79 |
+| 50 | 0 | 49.99 | 50.14 |
+| 50 | 31 | 57.84 | 58.18 |
+| 45 | -32 | 36.75 | 36.65 |
+| 45 | 0 | 44.95 | 45.08 |
+| 45 | 31 | 52.76 | 53.10 |
+
+The trim spans -8.1 % to +7.8 % at clk_in, 0.254 % a step (clk_in_tb, tt). A 45 % input needs
+about code +20.
+
+CPU times are the user time of each `scripts/blocksim.sh` run on a shared machine.
+
+| deck | corner | CPU time |
+|---|---|---|
+| retime_tb.sp | tt | 133 s |
+| retime_tb.sp | ss_hot | 154 s |
+| phase_det_tb.sp | tt | 95 s |
+| clk_in_tb.sp | tt | 106 s |
+
+In all three decks IREF comes from ideal 50 uA-per-cell current sources, since bias_ref is not part
+of them. Only tt and ss_hot were run, and no mismatch.
+
+## Current
+
+The cells of this note draw about 18.7 mA (retime 7.6, clock path 8.6, phase_det 2.5), which is
+above the plan's estimate of about 10 mA for the same items. The clock net and the output muxes
+take most of it, because stages of L = 0.15 um at this current density have a gain of only 1.3 to
+1.9 (scratch DC sweeps).
+
+## Design failures
+
+**Latch followed its input while holding.** At ss_hot a latch with a 6 um hold pair let the master
+of a flip-flop pass data during its hold phase (scratch flip-flop deck). Holding against reversed
+data, the hold pair needed so much Vgs that the tail node sat at 0.48 V, and the clock transistor
+meant to be off had 0.83 V of gate drive and fed the track pair. The held state was 0.26 V of 0.43 V
+(scratch operating point, present clock pair). We widened the hold pair to 10 um, which lifts the
+tail node to 0.53 V and the held state to 0.38 V in the same operating point. Scratch hold tests
+(data reversed during the hold phase) then kept the state at ss_hot, ss_cold and ff_cold, and
+retime_tb runs without error at ss_hot.
+
+**Kit resistors ignored mult.** A res_high_po instance with mult = 4 read 200 ohm instead of 50 ohm
+in scratch ngspice decks (it scaled only when the same deck also used the raw model with m), while
+MOSFETs and cap_mim_m3_1 did scale. We draw parallel resistors as separate instances, so the
+termination is four instances a side.
+
+**phase_det output stuck high.** The first converter loaded the pair with a PMOS mirror of
+W = 1 um, L = 0.5 um, which carries under 1 uA at 0.9 V of Vsg because this device's threshold
+is near 1 V (scratch DC sweep). Its output could not rise and sat near 0.3 V whatever the input.
+The three-mirror comparator with L = 0.15 um PMOS devices swings rail to rail.
+
+**Clock nearly sinusoidal.** With 24 um pairs at 2 mA in clk_buf and clk_in the gain was about 1.3,
+the clock net had 86 ps edges, and the output mux edges, which follow the clock, took 85 to
+100 ps (scratch runs). 48 um pairs in clk_buf and in the clk_in output stage, an extra gain stage
+in clk_in and a faster first stage (with a larger DAC unit to keep the trim step) brought the clock
+net to about 62 ps and the MAIN edge to about 70 ps.
+
+**Comparison in a deck created files.** In the ngspice control language `>` inside `let` is output
+redirection. The decks use `gt`, `lt`, `ge` and `le`.
