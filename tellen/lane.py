@@ -21,6 +21,9 @@ CLOCK_STOP = 12e-9           # 20 clock cycles after 2 ns of settling
 VVP = bench.ROOT / "build" / "rtl" / "lane_word.vvp"
 
 AMP_MAX = 7
+NEAR_END_SWING = 0.7       # Vppd at amp 7 into a matched line
+RTRIM_START = 32
+CAL_START = 128
 
 
 def bits(value, width):
@@ -279,9 +282,19 @@ def analyse_lane(corner, time, traces, folder, cpu):
 def main():
     corner = bench.Corner()
     post, channel_eye = pick_preset()
-    codes = Codes(amp=AMP_MAX, post=post, idle=0, rtrim=0, cal=0, dcc=0, rphase=0,
+    codes = Codes(amp=AMP_MAX, post=post, idle=0, rtrim=RTRIM_START, cal=CAL_START, dcc=0, rphase=0,
                   swap=0, zcmpclk=0, chop=0, dcmpclk=0)
-    figures = run_lane(corner, codes)
+    # the pulse is per volt of differential source EMF, which is twice the near-end swing into the match
+    figures = {"channel_eye_estimate_mvppd": channel_eye.height * NEAR_END_SWING * 1e3}
+
+    dcc, early, duties, slope = find_clock_codes(corner, codes)
+    codes.update(dcc=dcc, rphase=early)
+    figures.update({f"duty_at_dcc_{'m' if code < 0 else ''}{abs(code)}_pct": duty * 100
+                    for code, duty in duties.items()})
+    figures["duty_slope_pct_per_code"] = slope * 100
+    figures["early"] = early
+
+    figures.update(run_lane(corner, codes))
     figures.update({f"code_{name}": value for name, value in codes.items()})
     bench.emit(figures)
     return 0

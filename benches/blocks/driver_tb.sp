@@ -1,7 +1,6 @@
-tx_driver block bench: two predrv, CML source stages, 50 ohm per side to a decoupled centre tap
-* Bias stands in for bias_ref and bias_dac: each pin gets a PMOS mirror fed from a resistor to VDDB,
-* and the control block tunes the resistors to 100 uA (ITAIL), 100 uA (IREF, two predrv) and to the
-* ICAL that puts the mean small-signal output resistance at 50 ohm.
+tx_driver block bench: two predrv from CML source stages, 200 fF pads, 50 ohm per side to a decoupled centre tap
+* ITAIL, IREF and ICAL come from PMOS mirrors like bias_dac's outputs. The control block sets ITAIL to 100 uA,
+* IREF to 100 uA (two predrv) and ICAL to the value that puts the mean small-signal output resistance on 50 ohm.
 .param ui=250p tr=40p
 
 Vdda VDDA 0 {vdd}
@@ -9,7 +8,7 @@ Vddd VDDD 0 {vdd}
 Vdrv VDDDRV 0 {vdd}
 Vddb VDDB 0 {vdd}
 
-* static codes through 1 k from CMOS-level sources
+* static codes through 1 k from CMOS-level sources: amp 7, post 0, idle 0, rtrim set below
 Ra2 amp2 ca2 1k
 Ra1 amp1 ca1 1k
 Ra0 amp0 ca0 1k
@@ -26,36 +25,40 @@ Vp2 cp2 0 0
 Vp1 cp1 0 0
 Vp0 cp0 0 0
 Vid cid 0 0
-* rtrim = 31 (0 % trim)
-Vt5 rt5 0 0
-Vt4 rt4 0 {vdd}
-Vt3 rt3 0 {vdd}
-Vt2 rt2 0 {vdd}
-Vt1 rt1 0 {vdd}
-Vt0 rt0 0 {vdd}
+Rt5 rt5 ct5 1k
+Rt4 rt4 ct4 1k
+Rt3 rt3 ct3 1k
+Rt2 rt2 ct2 1k
+Rt1 rt1 ct1 1k
+Rt0 rt0 ct0 1k
+Vt5 ct5 0 {vdd}
+Vt4 ct4 0 0
+Vt3 ct3 0 0
+Vt2 ct2 0 0
+Vt1 ct1 0 0
+Vt0 ct0 0 0
 
-* bias references
-Rbt VDDB nbt 10k
-XNBT nbt nbt 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
-XNMT pbt nbt 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
+* bias pins
+Ibt pbt 0 dc 100u
 XPBT pbt pbt VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 XPOT ITAIL pbt VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
-Rbi VDDB nbi 10k
-XNBI nbi nbi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
-XNMI pbi nbi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
+Ibi pbi 0 dc 100u
 XPBI pbi pbi VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 XPOI IREF pbi VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
-Rbc VDDB nbc 30k
-XNBC nbc nbc 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
-XNMC pbc nbc 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
+Ibc pbc 0 dc 30u
 XPBC pbc pbc VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 XPOC ICAL pbc VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 
-* data: 50 ohm sources with 40 ps edges into CML source stages; post is one UI late
-Vdp dp 0 dc {vdd} pulse(0 {vdd} {4*ui} {tr} {tr} {8*ui-tr} {16*ui})
-Vdn dn 0 dc 0 pulse({vdd} 0 {4*ui} {tr} {tr} {8*ui-tr} {16*ui})
-Vqp qp 0 dc {vdd} pulse(0 {vdd} {5*ui} {tr} {tr} {8*ui-tr} {16*ui})
-Vqn qn 0 dc 0 pulse({vdd} 0 {5*ui} {tr} {tr} {8*ui-tr} {16*ui})
+* data: 50 ohm sources with 40 ps edges into CML source stages, the post stream one UI late.
+* The DC values give the static states, the PWL a run of six, isolated bits and short runs.
+Vdp dp 0 dc {vdd} pwl(0p 0 1000p 0 1040p {vdd} 2500p {vdd} 2540p 0 4000p 0 4040p {vdd} 4250p {vdd} 4290p 0 4500p 0
++ 4540p {vdd} 4750p {vdd} 4790p 0 5000p 0 5040p {vdd} 5500p {vdd} 5540p 0 6000p 0 6040p {vdd} 6250p {vdd} 6290p 0)
+Vdn dn 0 dc 0 pwl(0p {vdd} 1000p {vdd} 1040p 0 2500p 0 2540p {vdd} 4000p {vdd} 4040p 0 4250p 0 4290p {vdd} 4500p {vdd}
++ 4540p 0 4750p 0 4790p {vdd} 5000p {vdd} 5040p 0 5500p 0 5540p {vdd} 6000p {vdd} 6040p 0 6250p 0 6290p {vdd})
+Vqp qp 0 dc {vdd} pwl(0p 0 1250p 0 1290p {vdd} 2750p {vdd} 2790p 0 4250p 0 4290p {vdd} 4500p {vdd} 4540p 0 4750p 0
++ 4790p {vdd} 5000p {vdd} 5040p 0 5250p 0 5290p {vdd} 5750p {vdd} 5790p 0 6250p 0 6290p {vdd} 6500p {vdd} 6540p 0)
+Vqn qn 0 dc 0 pwl(0p {vdd} 1250p {vdd} 1290p 0 2750p 0 2790p {vdd} 4250p {vdd} 4290p 0 4500p 0 4540p {vdd} 4750p {vdd}
++ 4790p 0 5000p 0 5040p {vdd} 5250p {vdd} 5290p 0 5750p 0 5790p {vdd} 6250p {vdd} 6290p 0 6500p 0 6540p {vdd})
 Rdp dp gdp 50
 Rdn dn gdn 50
 Rqp qp gqp 50
@@ -91,42 +94,27 @@ Iacn 0 OUTN dc 0 ac 0
 set num_threads=1
 setplot const
 
-* bench references: ITAIL and IREF to 100 uA each
-let lo = 2k
-let hi = 40k
+* ITAIL and IREF to 100 uA: two corrections of the bench currents
+let it = 100u
+let ii = 100u
 let k = 0
-while k < 16
-  let mid = (lo + hi) / 2
-  alter rbt = mid
+while k < 2
   op
+  let ct = 100u / @m.xpot.msky130_fd_pr__pfet_01v8[id]
+  let ci = 100u / @m.xpoi.msky130_fd_pr__pfet_01v8[id]
+  set ctv = "$&ct"
+  set civ = "$&ci"
   setplot const
-  if @m.xpot.msky130_fd_pr__pfet_01v8[id] > 100u
-    let lo = mid
-  else
-    let hi = mid
-  end
   destroy all
-  let k = k + 1
-end
-let lo = 2k
-let hi = 40k
-let k = 0
-while k < 16
-  let mid = (lo + hi) / 2
-  alter rbi = mid
-  op
-  setplot const
-  if @m.xpoi.msky130_fd_pr__pfet_01v8[id] > 100u
-    let lo = mid
-  else
-    let hi = mid
-  end
-  destroy all
+  let it = it * $ctv
+  let ii = ii * $civ
+  alter ibt dc = it
+  alter ibi dc = ii
   let k = k + 1
 end
 
-* rtrim as production test sets it: the code whose gate-drive load at 25 C is nearest 265 ohm,
-* read at the top of GP with the data high at amp 7, where only the bleed and leakage flow
+* rtrim as production test sets it: at 25 C, the code whose gate-drive load is nearest 265 ohm, read at the
+* top of GP with the data high, where only the bleed and leakage flow. The load rises with the code.
 set tcorner = $temp
 option temp=25
 alter vdp dc = vddc
@@ -134,6 +122,7 @@ alter vdn dc = 0
 alter vqp dc = vddc
 alter vqn dc = 0
 let code = 0
+let best = 1e9
 let step = 32
 while step > 0.5
   let try = code + step
@@ -151,43 +140,27 @@ while step > 0.5
       let i = i + 1
     end
     op
-    let rl = (v(vdda) - v(xd.gp)) / (@m.xd.xmblp.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngmain.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgmain.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngp0.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgp0.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngp1.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgp1.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngp2.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgp2.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngp3.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgp3.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmxngp0.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmxngp1.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmxngp2.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmxngp3.msky130_fd_pr__nfet_01v8[id])
-    set rlval = "$&rl"
+    let igp = @m.xd.xmblp.msky130_fd_pr__nfet_01v8[id]
+    foreach g main p0 p1 p2 p3
+      let igp = igp + @m.xd.xmwng{$g}.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypg{$g}.msky130_fd_pr__nfet_01v8[id]
+    end
+    foreach g p0 p1 p2 p3
+      let igp = igp + @m.xd.xmxng{$g}.msky130_fd_pr__nfet_01v8[id]
+    end
+    let rl = (v(vdda) - v(xd.gp)) / igp
+    set rlv = "$&rl"
     setplot const
-    if $rlval < 265
+    destroy all
+    if $rlv < 265
       let code = try
     end
-    destroy all
+    if abs($rlv - 265) < best
+      let best = abs($rlv - 265)
+      let rtcode = try
+      let rload = $rlv
+    end
   end
   let step = floor(step / 2)
-end
-let best = 1e9
-let k = 0
-while k < 2
-  let try = code + k
-  let b = try
-  let i = 0
-  while i < 6
-    let bit = b - 2 * floor(b / 2)
-    let b = floor(b / 2)
-    if bit > 0.5
-      alter vt$&i dc = vddc
-    else
-      alter vt$&i dc = 0
-    end
-    let i = i + 1
-  end
-  op
-  let rl = (v(vdda) - v(xd.gp)) / (@m.xd.xmblp.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngmain.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgmain.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngp0.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgp0.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngp1.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgp1.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngp2.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgp2.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmwngp3.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmypgp3.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmxngp0.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmxngp1.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmxngp2.msky130_fd_pr__nfet_01v8[id] + @m.xd.xmxngp3.msky130_fd_pr__nfet_01v8[id])
-  set rlval = "$&rl"
-  setplot const
-  if abs($rlval - 265) < best
-    let best = abs($rlval - 265)
-    let rtcode = try
-    let rlbest = $rlval
-  end
-  destroy all
-  let k = k + 1
 end
 let b = rtcode
 let i = 0
@@ -203,445 +176,326 @@ while i < 6
 end
 option temp=$tcorner
 
-* calibration: ICAL for a mean small-signal output resistance of 50 ohm at amp 7, post 0
-let lo = 5k
-let hi = 200k
+* calibration: ICAL for a mean small-signal output resistance of 50 ohm at amp 7, post 0, by secant steps
+let x0 = 20u
+let x1 = 40u
+let r0 = 0
 let k = 0
-while k < 14
-  let mid = (lo + hi) / 2
-  alter rbc = mid
+while k < 7
+  if k = 0
+    alter ibc dc = x0
+  else
+    alter ibc dc = x1
+  end
   alter vdp dc = 0
   alter vdn dc = vddc
   alter vqp dc = 0
   alter vqn dc = vddc
   ac lin 1 10meg 10meg
   let r = 1 / (real(1 / v(outp)) - 0.02)
-  set r0 = "$&r"
+  set ra = "$&r"
+  setplot const
+  destroy all
   alter vdp dc = vddc
   alter vdn dc = 0
   alter vqp dc = vddc
   alter vqn dc = 0
   ac lin 1 10meg 10meg
   let r = 1 / (real(1 / v(outp)) - 0.02)
-  set r1 = "$&r"
+  set rb = "$&r"
   setplot const
-  let rmean = ($r0 + $r1) / 2
-  if rmean > 50
-    let hi = mid
-  else
-    let lo = mid
-  end
   destroy all
+  let rm = ($ra + $rb) / 2
+  if k = 0
+    let r0 = rm
+  else
+    let xn = x1 + (50 - rm) * (x1 - x0) / (rm - r0)
+    let x0 = x1
+    let r0 = rm
+    let x1 = xn
+    if x1 < 2u
+      let x1 = 2u
+    end
+    if x1 > 150u
+      let x1 = 150u
+    end
+  end
   let k = k + 1
 end
-op
-let ical = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
-let itail = 1e6 * @m.xpot.msky130_fd_pr__pfet_01v8[id]
-let iref = 1e6 * @m.xpoi.msky130_fd_pr__pfet_01v8[id]
-echo RESULT bias itail_uA $&itail iref_uA $&iref ical_uA $&ical rtrim $&rtcode load_25C_ohm $&rlbest
-destroy all
+let rcal = rm
 
-* static states at the calibrated code
-alter va0 dc = vddc
-alter va1 dc = vddc
-alter va2 dc = vddc
+* sensitivity: the mean output resistance with the bench ICAL 5 % higher
+let x = x0 * 1.05
+alter ibc dc = x
 alter vdp dc = 0
 alter vdn dc = vddc
 alter vqp dc = 0
 alter vqn dc = vddc
-alter @iacp[acmag] = 1
-alter @iacn[acmag] = 0
 ac lin 1 10meg 10meg
 let r = 1 / (real(1 / v(outp)) - 0.02)
-set rp = "$&r"
-alter @iacp[acmag] = 0
-alter @iacn[acmag] = 1
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outn)) - 0.02)
-set rn = "$&r"
-alter @iacp[acmag] = 1
-alter @iacn[acmag] = 0
-op
-let ifp = 1e3 * @m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
-let ifn = 1e3 * @m.xd.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
-let vod = 1e3 * (v(outp) - v(outn))
-echo RESULT amp 7 data 0 if_p_mA $&ifp if_n_mA $&ifn rout_p_ohm $rp rout_n_ohm $rn vod_mV $&vod
-let ia = -1e3 * i(vdda)
-let idd = -1e3 * i(vddd)
-let ir = -1e3 * i(vdrv)
-echo RESULT amp 7 data 0 supply_mA vdda $&ia vddd $&idd vdddrv $&ir
+set ra = "$&r"
+setplot const
 destroy all
 alter vdp dc = vddc
 alter vdn dc = 0
 alter vqp dc = vddc
 alter vqn dc = 0
-alter @iacp[acmag] = 1
-alter @iacn[acmag] = 0
 ac lin 1 10meg 10meg
 let r = 1 / (real(1 / v(outp)) - 0.02)
-set rp = "$&r"
-alter @iacp[acmag] = 0
-alter @iacn[acmag] = 1
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outn)) - 0.02)
-set rn = "$&r"
-alter @iacp[acmag] = 1
-alter @iacn[acmag] = 0
-op
-let ifp = 1e3 * @m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
-let ifn = 1e3 * @m.xd.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
-let vod = 1e3 * (v(outp) - v(outn))
-echo RESULT amp 7 data 1 if_p_mA $&ifp if_n_mA $&ifn rout_p_ohm $rp rout_n_ohm $rn vod_mV $&vod
-let ia = -1e3 * i(vdda)
-let idd = -1e3 * i(vddd)
-let ir = -1e3 * i(vdrv)
-echo RESULT amp 7 data 1 supply_mA vdda $&ia vddd $&idd vdddrv $&ir
-let tmin = 1
-let m = @m.xd.xmt7main.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt7main.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt3main.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt3main.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt6main.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt6main.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt12main.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt12main.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt7p0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt7p0.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt3p0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt3p0.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt6p0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt6p0.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt12p0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt12p0.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt7p1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt7p1.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt3p1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt3p1.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt6p1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt6p1.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt12p1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt12p1.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt7p2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt7p2.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt3p2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt3p2.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt6p2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt6p2.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt12p2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt12p2.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt7p3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt7p3.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt3p3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt3p3.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt6p3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt6p3.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let m = @m.xd.xmt12p3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt12p3.msky130_fd_pr__nfet_01v8[vdsat]
-if m < tmin
-  let tmin = m
-end
-let tmin = 1e3 * tmin
-let swl = 1e3 * (@m.xd.xmwpmain.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmwpmain.msky130_fd_pr__nfet_01v8[vdsat])
-let skl = 1e3 * (@m.xd.xmskn.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmskn.msky130_fd_pr__nfet_01v8[vdsat])
-let skh = 1e3 * (@m.xd.xmskp.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmskp.msky130_fd_pr__nfet_01v8[vdsat])
-let psl = 1e3 * (abs(@m.xd.xmpsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd.xmpsn.msky130_fd_pr__pfet_01v8[vdsat]))
-let psh = 1e3 * (abs(@m.xd.xmpsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd.xmpsp.msky130_fd_pr__pfet_01v8[vdsat]))
-let pcl = 1e3 * (abs(@m.xd.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd.xmpcn.msky130_fd_pr__pfet_01v8[vdsat]))
-let pch = 1e3 * (abs(@m.xd.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd.xmpcp.msky130_fd_pr__pfet_01v8[vdsat]))
-let ffl = 1e3 * (@m.xd.xmfn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let ffh = 1e3 * (@m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let dsel = 1e3 * (v(xd.dm_main) - v(xd.t12_main))
-echo RESULT headroom_mV tail $&tmin switch_low $&swl sink_low $&skl sink_high $&skh psource_low $&psl psource_high $&psh pcascode_low $&pcl pcascode_high $&pch follower_low $&ffl follower_high $&ffh select_drop $&dsel
-let vgsf = v(xd.gp) - v(outp)
-echo RESULT levels gate_top $&v(xd.gp) pad_high $&v(outp) pad_low $&v(outn) tail_node $&v(xd.dm_main) vgs_follower $&vgsf mp $&v(mp) mn $&v(mn)
+set rb = "$&r"
+setplot const
 destroy all
+let rsens = ($ra + $rb) / 2
+alter ibc dc = x0
+
+* static states at the calibrated ICAL, amp 7, post 0: data 1 puts OUTP high
+let mtail = 1
+let mswl = 1
+let msinkl = 1
+let msinkh = 1
+let mpsl = 1
+let mpsh = 1
+let mpcl = 1
+let mpch = 1
+foreach d 1 0
+  if $d = 1
+    alter vdp dc = vddc
+    alter vdn dc = 0
+    alter vqp dc = vddc
+    alter vqn dc = 0
+    set lo = n
+    set hi = p
+  else
+    alter vdp dc = 0
+    alter vdn dc = vddc
+    alter vqp dc = 0
+    alter vqn dc = vddc
+    set lo = p
+    set hi = n
+  end
+  alter @iacp[acmag] = 1
+  alter @iacn[acmag] = 0
+  ac lin 1 10meg 10meg
+  let r = 1 / (real(1 / v(outp)) - 0.02)
+  set rp$d = "$&r"
+  setplot const
+  destroy all
+  alter @iacp[acmag] = 0
+  alter @iacn[acmag] = 1
+  ac lin 1 10meg 10meg
+  let r = 1 / (real(1 / v(outn)) - 0.02)
+  set rn$d = "$&r"
+  setplot const
+  destroy all
+  alter @iacp[acmag] = 1
+  alter @iacn[acmag] = 0
+  op
+  let x = 1e3 * @m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
+  set ifp$d = "$&x"
+  let x = 1e3 * @m.xd.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
+  set ifn$d = "$&x"
+  let x = 2e3 * abs(v(outp) - v(outn))
+  set sw$d = "$&x"
+  let x = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
+  set ical$d = "$&x"
+  let x = -1e3 * i(vdda)
+  set ia$d = "$&x"
+  let x = -1e3 * i(vddd)
+  set id$d = "$&x"
+  let x = -1e3 * i(vdrv)
+  set ir$d = "$&x"
+  let x = v(outp)
+  set vop$d = "$&x"
+  let x = v(outn)
+  set von$d = "$&x"
+  let x = v(xd.gp)
+  set vgp$d = "$&x"
+  let x = v(xd.dm_main)
+  set vdm$d = "$&x"
+  let x = v(mp)
+  set vmp$d = "$&x"
+  let x = v(mn)
+  set vmn$d = "$&x"
+  let t = 1
+  foreach g main p0 p1 p2 p3
+    foreach u 7 3 6 12
+      let y = @m.xd.xmt{$u}{$g}.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmt{$u}{$g}.msky130_fd_pr__nfet_01v8[vdsat]
+      if y < t
+        let t = y
+      end
+    end
+  end
+  set mt = "$&t"
+  if $d = 1
+    let y = @m.xd.xmwpmain.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmwpmain.msky130_fd_pr__nfet_01v8[vdsat]
+  else
+    let y = @m.xd.xmwnmain.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmwnmain.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+  set msw = "$&y"
+  let y = @m.xd.xmsk{$lo}.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmsk{$lo}.msky130_fd_pr__nfet_01v8[vdsat]
+  set msl = "$&y"
+  let y = @m.xd.xmsk{$hi}.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xmsk{$hi}.msky130_fd_pr__nfet_01v8[vdsat]
+  set msh = "$&y"
+  let y = abs(@m.xd.xmps{$lo}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd.xmps{$lo}.msky130_fd_pr__pfet_01v8[vdsat])
+  set mpl = "$&y"
+  let y = abs(@m.xd.xmps{$hi}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd.xmps{$hi}.msky130_fd_pr__pfet_01v8[vdsat])
+  set mph = "$&y"
+  let y = abs(@m.xd.xmpc{$lo}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd.xmpc{$lo}.msky130_fd_pr__pfet_01v8[vdsat])
+  set mcl = "$&y"
+  let y = abs(@m.xd.xmpc{$hi}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd.xmpc{$hi}.msky130_fd_pr__pfet_01v8[vdsat])
+  set mch = "$&y"
+  setplot const
+  destroy all
+  let mtail = min(mtail, $mt)
+  let mswl = min(mswl, $msw)
+  let msinkl = min(msinkl, $msl)
+  let msinkh = min(msinkh, $msh)
+  let mpsl = min(mpsl, $mpl)
+  let mpsh = min(mpsh, $mph)
+  let mpcl = min(mpcl, $mcl)
+  let mpch = min(mpch, $mch)
+end
+
+echo rtrim_code = $&rtcode
+echo gate_load_25c_ohm = $&rload
+echo ical_ua = $ical1
+echo rout_mean_cal_ohm = $&rcal
+echo rout_mean_ical_plus5pct_ohm = $&rsens
+echo ifollow_p_high_ma = $ifp1
+echo ifollow_p_low_ma = $ifp0
+echo ifollow_n_high_ma = $ifn0
+echo ifollow_n_low_ma = $ifn1
+echo rout_p_high_ohm = $rp1
+echo rout_p_low_ohm = $rp0
+echo rout_n_high_ohm = $rn0
+echo rout_n_low_ohm = $rn1
+echo swing_static_mvppd = $sw1
+echo pad_high_v = $vop1
+echo pad_low_v = $von1
+echo gate_top_v = $vgp1
+echo tail_node_v = $vdm1
+echo predrv_high_v = $vmp1
+echo predrv_low_v = $vmn1
+let x = 1e3 * mtail
+echo margin_tail_mv = $&x
+let x = 1e3 * mswl
+echo margin_switch_low_mv = $&x
+let x = 1e3 * msinkl
+echo margin_sink_low_mv = $&x
+let x = 1e3 * msinkh
+echo margin_sink_high_mv = $&x
+let x = 1e3 * mpsl
+echo margin_psource_low_mv = $&x
+let x = 1e3 * mpsh
+echo margin_psource_high_mv = $&x
+let x = 1e3 * mpcl
+echo margin_pcascode_low_mv = $&x
+let x = 1e3 * mpch
+echo margin_pcascode_high_mv = $&x
+echo i_vdda_ma = $ia1
+echo i_vddd_ma = $id1
+echo i_vdddrv_ma = $ir1
+
+* amp 0 and idle, data 1
 alter va0 dc = 0
 alter va1 dc = 0
 alter va2 dc = 0
-alter vdp dc = 0
-alter vdn dc = vddc
-alter vqp dc = 0
-alter vqn dc = vddc
-alter @iacp[acmag] = 1
-alter @iacn[acmag] = 0
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set rp = "$&r"
-alter @iacp[acmag] = 0
-alter @iacn[acmag] = 1
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outn)) - 0.02)
-set rn = "$&r"
-alter @iacp[acmag] = 1
-alter @iacn[acmag] = 0
-op
-let ifp = 1e3 * @m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
-let ifn = 1e3 * @m.xd.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
-let vod = 1e3 * (v(outp) - v(outn))
-echo RESULT amp 0 data 0 if_p_mA $&ifp if_n_mA $&ifn rout_p_ohm $rp rout_n_ohm $rn vod_mV $&vod
-let ia = -1e3 * i(vdda)
-let idd = -1e3 * i(vddd)
-let ir = -1e3 * i(vdrv)
-echo RESULT amp 0 data 0 supply_mA vdda $&ia vddd $&idd vdddrv $&ir
-destroy all
 alter vdp dc = vddc
 alter vdn dc = 0
 alter vqp dc = vddc
 alter vqn dc = 0
-alter @iacp[acmag] = 1
-alter @iacn[acmag] = 0
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set rp = "$&r"
-alter @iacp[acmag] = 0
-alter @iacn[acmag] = 1
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outn)) - 0.02)
-set rn = "$&r"
-alter @iacp[acmag] = 1
-alter @iacn[acmag] = 0
 op
-let ifp = 1e3 * @m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
-let ifn = 1e3 * @m.xd.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
-let vod = 1e3 * (v(outp) - v(outn))
-echo RESULT amp 0 data 1 if_p_mA $&ifp if_n_mA $&ifn rout_p_ohm $rp rout_n_ohm $rn vod_mV $&vod
-let ia = -1e3 * i(vdda)
-let idd = -1e3 * i(vddd)
-let ir = -1e3 * i(vdrv)
-echo RESULT amp 0 data 1 supply_mA vdda $&ia vddd $&idd vdddrv $&ir
+let x = 2e3 * (v(outp) - v(outn))
+echo swing_static_amp0_mvppd = $&x
+let x = 1e3 * @m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
+echo ifollow_p_high_amp0_ma = $&x
+let x = 1e3 * (v(outp) + v(outn)) / 2
+echo pad_cm_amp0_mv = $&x
 destroy all
+alter vid dc = vddc
+op
+let x = 2e3 * (v(outp) - v(outn))
+echo swing_static_idle_mvppd = $&x
+let x = 1e3 * @m.xd.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
+echo ifollow_p_idle_ma = $&x
+let x = 1e3 * (v(outp) + v(outn)) / 2
+echo pad_cm_idle_mv = $&x
+destroy all
+alter vid dc = 0
 alter va0 dc = vddc
 alter va1 dc = vddc
 alter va2 dc = vddc
+
+* post 11, static: transition (main 1 after a 0) against steady (main 1 after a 1)
 alter vp0 dc = vddc
 alter vp1 dc = vddc
 alter vp2 dc = 0
 alter vp3 dc = vddc
-alter vdp dc = vddc
-alter vdn dc = 0
 alter vqp dc = 0
 alter vqn dc = vddc
 op
-let vtr = v(outp) - v(outn)
-set vtrs = "$&vtr"
+let x = v(outp) - v(outn)
+set vtr = "$&x"
 destroy all
 alter vqp dc = vddc
 alter vqn dc = 0
 op
-let vst = v(outp) - v(outn)
-let dstat = 20 * log10($vtrs / vst)
-let vtrm = 2e3 * $vtrs
-let vstm = 2e3 * vst
-echo RESULT static post 11 transition_mVppd $&vtrm steady_mVppd $&vstm deemph_dB $&dstat
+let x = v(outp) - v(outn)
+set vst = "$&x"
 destroy all
-alter vp0 dc = 0
-alter vp1 dc = 0
-alter vp2 dc = 0
-alter vp3 dc = 0
-setplot const
-let rcal0 = mid
-alter rbc = rcal0 / 0.8
-alter vdp dc = 0
-alter vdn dc = vddc
-alter vqp dc = 0
-alter vqn dc = vddc
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set r0 = "$&r"
-alter vdp dc = vddc
-alter vdn dc = 0
-alter vqp dc = vddc
-alter vqn dc = 0
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set r1 = "$&r"
-op
-let ic = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
-let rm = ($r0 + $r1) / 2
-echo RESULT sensitivity ical_uA $&ic rout_mean_ohm $&rm
-destroy all
-alter rbc = rcal0 / 0.9
-alter vdp dc = 0
-alter vdn dc = vddc
-alter vqp dc = 0
-alter vqn dc = vddc
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set r0 = "$&r"
-alter vdp dc = vddc
-alter vdn dc = 0
-alter vqp dc = vddc
-alter vqn dc = 0
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set r1 = "$&r"
-op
-let ic = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
-let rm = ($r0 + $r1) / 2
-echo RESULT sensitivity ical_uA $&ic rout_mean_ohm $&rm
-destroy all
-alter rbc = rcal0 / 1.1
-alter vdp dc = 0
-alter vdn dc = vddc
-alter vqp dc = 0
-alter vqn dc = vddc
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set r0 = "$&r"
-alter vdp dc = vddc
-alter vdn dc = 0
-alter vqp dc = vddc
-alter vqn dc = 0
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set r1 = "$&r"
-op
-let ic = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
-let rm = ($r0 + $r1) / 2
-echo RESULT sensitivity ical_uA $&ic rout_mean_ohm $&rm
-destroy all
-alter rbc = rcal0 / 1.25
-alter vdp dc = 0
-alter vdn dc = vddc
-alter vqp dc = 0
-alter vqn dc = vddc
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set r0 = "$&r"
-alter vdp dc = vddc
-alter vdn dc = 0
-alter vqp dc = vddc
-alter vqn dc = 0
-ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
-set r1 = "$&r"
-op
-let ic = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
-let rm = ($r0 + $r1) / 2
-echo RESULT sensitivity ical_uA $&ic rout_mean_ohm $&rm
-destroy all
-setplot const
-alter rbc = rcal0
+let x = 20 * log10($vtr / $vst)
+echo deemph_static_post11_db = $&x
+let x = 2e3 * $vst
+echo swing_static_post11_mvppd = $&x
 
-* transients: 8 ones and 8 zeros at 4 Gb/s, the post tap one UI late
-alter va0 dc = vddc
-alter va1 dc = vddc
-alter va2 dc = vddc
-alter vp0 dc = 0
-alter vp1 dc = 0
-alter vp2 dc = 0
-alter vp3 dc = 0
-tran 2p 10n
-let vd = v(outp) - v(outn)
-meas tran tx when vd=0 rise=2
-let t1 = tx + 125p
-let t2 = tx + 1875p
-let t3 = tx + 2125p
-let t4 = tx + 3875p
-meas tran vfirst find vd at=$&t1
-meas tran vlast find vd at=$&t2
-meas tran vfirst0 find vd at=$&t3
-meas tran vlast0 find vd at=$&t4
-meas tran iavg_drv avg i(vdrv) from=$&tx to=$&t4
-meas tran iavg_dda avg i(vdda) from=$&tx to=$&t4
-let swing = 1e3 * (vlast - vlast0)
-let first = 1e3 * (vfirst - vfirst0)
-let deemph = 20 * log10(first / swing)
-let idrv = -1e3 * iavg_drv
-let idda = -1e3 * iavg_dda
-echo RESULT tran a7p0 swing_mVppd $&swing first_bit_mVppd $&first deemph_dB $&deemph idrv_mA $&idrv idda_mA $&idda
-destroy all
-alter va0 dc = 0
-alter va1 dc = 0
-alter va2 dc = 0
-alter vp0 dc = 0
-alter vp1 dc = 0
-alter vp2 dc = 0
-alter vp3 dc = 0
-tran 2p 10n
-let vd = v(outp) - v(outn)
-meas tran tx when vd=0 rise=2
-let t1 = tx + 125p
-let t2 = tx + 1875p
-let t3 = tx + 2125p
-let t4 = tx + 3875p
-meas tran vfirst find vd at=$&t1
-meas tran vlast find vd at=$&t2
-meas tran vfirst0 find vd at=$&t3
-meas tran vlast0 find vd at=$&t4
-meas tran iavg_drv avg i(vdrv) from=$&tx to=$&t4
-meas tran iavg_dda avg i(vdda) from=$&tx to=$&t4
-let swing = 1e3 * (vlast - vlast0)
-let first = 1e3 * (vfirst - vfirst0)
-let deemph = 20 * log10(first / swing)
-let idrv = -1e3 * iavg_drv
-let idda = -1e3 * iavg_dda
-echo RESULT tran a0p0 swing_mVppd $&swing first_bit_mVppd $&first deemph_dB $&deemph idrv_mA $&idrv idda_mA $&idda
-destroy all
-alter va0 dc = vddc
-alter va1 dc = vddc
-alter va2 dc = vddc
-alter vp0 dc = vddc
-alter vp1 dc = vddc
-alter vp2 dc = 0
-alter vp3 dc = vddc
-tran 2p 10n
-let vd = v(outp) - v(outn)
-meas tran tx when vd=0 rise=2
-let t1 = tx + 125p
-let t2 = tx + 1875p
-let t3 = tx + 2125p
-let t4 = tx + 3875p
-meas tran vfirst find vd at=$&t1
-meas tran vlast find vd at=$&t2
-meas tran vfirst0 find vd at=$&t3
-meas tran vlast0 find vd at=$&t4
-meas tran iavg_drv avg i(vdrv) from=$&tx to=$&t4
-meas tran iavg_dda avg i(vdda) from=$&tx to=$&t4
-let swing = 1e3 * (vlast - vlast0)
-let first = 1e3 * (vfirst - vfirst0)
-let deemph = 20 * log10(first / swing)
-let idrv = -1e3 * iavg_drv
-let idda = -1e3 * iavg_dda
-echo RESULT tran a7p11 swing_mVppd $&swing first_bit_mVppd $&first deemph_dB $&deemph idrv_mA $&idrv idda_mA $&idda
-destroy all
+* transients at 4 Gb/s, post 0 and post 11, from the data-0 state that the PWL sources start in
+alter vdp dc = 0
+alter vdn dc = vddc
+alter vqp dc = 0
+alter vqn dc = vddc
+foreach p 0 11
+  if $p = 0
+    alter vp0 dc = 0
+    alter vp1 dc = 0
+    alter vp2 dc = 0
+    alter vp3 dc = 0
+  else
+    alter vp0 dc = vddc
+    alter vp1 dc = vddc
+    alter vp2 dc = 0
+    alter vp3 dc = vddc
+  end
+  tran 2p 7n
+  let vd = v(outp) - v(outn)
+  meas tran tx when vd=0 rise=1
+  let t1 = tx + 125p
+  let t2 = tx + 1375p
+  let t3 = tx + 1625p
+  let t4 = tx + 2875p
+  let t5 = tx + 3125p
+  let t6 = tx + 3375p
+  meas tran vfirst1 find vd at=$&t1
+  meas tran vlast1 find vd at=$&t2
+  meas tran vfirst0 find vd at=$&t3
+  meas tran vlast0 find vd at=$&t4
+  meas tran viso1 find vd at=$&t5
+  meas tran viso0 find vd at=$&t6
+  meas tran ia avg i(vdda) from=$&tx to=$&t4
+  meas tran ir avg i(vdrv) from=$&tx to=$&t4
+  let x = 1e3 * (vlast1 - vlast0)
+  echo swing_tran_mvppd_post$p = $&x
+  let y = 1e3 * (vfirst1 - vfirst0)
+  echo first_bit_tran_mvppd_post$p = $&y
+  let z = 20 * log10(y / x)
+  echo deemph_tran_db_post$p = $&z
+  let z = 1e3 * (viso1 - viso0)
+  echo isolated_bit_tran_mvppd_post$p = $&z
+  let z = -1e3 * ia
+  echo i_vdda_tran_ma_post$p = $&z
+  let z = -1e3 * ir
+  echo i_vdddrv_tran_ma_post$p = $&z
+  destroy all
+end
 rusage cputime
 .endc
 .end

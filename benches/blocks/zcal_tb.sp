@@ -1,7 +1,8 @@
-zcal block bench: bridge voltages against ICALR, rtrim against RCAL, comparator decisions in both SWAP states
-* IREF and ICALR come from PMOS mirrors fed from resistors to a bench rail; the control block tunes IREF
-* to 50 uA and sweeps ICALR. RCAL gets the production-test resistor first, then is left open.
-.param rcalx=1255.5 tck=64n
+zcal block bench: rtrim against a 50 ohm RCAL, bridge voltages against ICALR, comparator decisions
+* IREF and ICALR come from PMOS mirrors like bias_ref's and bias_dac's outputs. RCAL carries the
+* production-test resistor (50 ohm) for the rtrim step at 25 C and is then left open.
+* ical_drv is the ICAL at which driver_tb.sp puts the mean output resistance on 50 ohm at tt.
+.param rcalx=50 tck=64n ical_drv=26.60u
 
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vdd}
@@ -24,76 +25,66 @@ Vt2 ct2 0 0
 Vt1 ct1 0 0
 Vt0 ct0 0 0
 
-* 15.6 MHz comparator clock, 200 ps edges through 100 ohm; high at DC so every capacitor node is reset in the operating point
+* 15.6 MHz comparator clock, 200 ps edges through 100 ohm, high at DC so every capacitor node is reset
 Vck cks 0 dc {vdd} pulse(0 {vdd} 10n 200p 200p {tck/2-200p} {tck})
 Rck cks CK 100
 
-* bias references
-Rbi VDDB nbi 20k
-XNBI nbi nbi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
-XNMI pbi nbi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
+* bias pins
+Ibi pbi 0 dc 50u
 XPBI pbi pbi VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 XPOI IREF pbi VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
-Rbc VDDB nbc 40k
-XNBC nbc nbc 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
-XNMC pbc nbc 0 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 mult=1 m=1
+Ibc pbc 0 dc {ical_drv}
 XPBC pbc pbc VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 XPOC ICALR pbc VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 
-* production-test resistor on RCAL, 1255.5 ohm (24 x 52.31 ohm); set to 1 Tohm once rtrim is found
+* production-test resistor and pad capacitance on RCAL
 Rcx RCAL 0 {rcalx}
 Ccx RCAL 0 2p
 
 XZ ICALR rt5 rt4 rt3 rt2 rt1 rt0 swap CK RCAL ZCMP IREF VDDA VDDD VDDDRV 0 zcal
 Cz ZCMP 0 10f
 
-* small-signal probe: a copy of one replica finger at the mean replica current, gate on VG
-XPR VDDDRV pgate prb prb sky130_fd_pr__nfet_01v8_lvt L=0.2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-Iprb prb 0 64u
+* small-signal probe: one replica finger at the mean replica current, gate at VG, drain on VDDDRV
+XPR VDDDRV pgate prb prb sky130_fd_pr__nfet_01v8_lvt L=0.2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
++ sa=0 sb=0 sd=0 mult=1 m=1
+Iprb prb 0 dc 80u ac 1
 Vpg pgate 0 1.5
 .csparam vddc={vdd}
+.csparam ical_drv={ical_drv}
+
 .control
 set num_threads=1
 setplot const
 
 * IREF to 50 uA
-let lo = 2k
-let hi = 60k
+let ii = 50u
 let k = 0
-while k < 16
-  let mid = (lo + hi) / 2
-  alter rbi = mid
+while k < 2
   op
+  let c = 50u / @m.xpoi.msky130_fd_pr__pfet_01v8[id]
+  set cv = "$&c"
   setplot const
-  if @m.xpoi.msky130_fd_pr__pfet_01v8[id] > 50u
-    let lo = mid
-  else
-    let hi = mid
-  end
   destroy all
+  let ii = ii * $cv
+  alter ibi dc = ii
   let k = k + 1
 end
+let ic = ical_drv
+op
+let c = ical_drv / @m.xpoc.msky130_fd_pr__pfet_01v8[id]
+set cv = "$&c"
+setplot const
+destroy all
+let ic = ic * $cv
+alter ibc dc = ic
 
-* production trim at 25 C with the test resistor on RCAL (zcal sees RCAL low and enters test)
+* production step at 25 C: 50 ohm on RCAL puts zcal in test, the reference current flows through
+* REFT1 -> REP1 -> RCAL with its scaled copy, and the code is the one where the drop REFT1 - REP1
+* crosses V(RCAL). R_ref rises with the code.
 set tcorner = $temp
 option temp=25
-let lo = 5k
-let hi = 200k
-let k = 0
-while k < 16
-  let mid = (lo + hi) / 2
-  alter rbc = mid
-  op
-  setplot const
-  if @m.xpoc.msky130_fd_pr__pfet_01v8[id] > 25u
-    let lo = mid
-  else
-    let hi = mid
-  end
-  destroy all
-  let k = k + 1
-end
 let code = 0
+let best = 1
 let step = 32
 while step > 0.5
   let try = code + step
@@ -112,46 +103,26 @@ while step > 0.5
     end
     op
     let t = v(rcal) - (v(xz.reft1) - v(xz.rep1))
-    set tval = "$&t"
+    let rr = (v(xz.reft1) - v(xz.rep1)) / @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id]
+    let kr = @m.xz.xmrx.msky130_fd_pr__pfet_01v8[id] / @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id]
+    set tv = "$&t"
+    set rv = "$&rr"
+    set kv = "$&kr"
+    set testv = "$&v(xz.test)"
     setplot const
-    if $tval > 0
+    destroy all
+    if $tv > 0
       let code = try
     end
-    destroy all
+    if abs($tv) < best
+      let best = abs($tv)
+      let rtcode = try
+      let rrefbest = $rv
+      let kbest = $kv
+      let testbest = $testv
+    end
   end
   let step = floor(step / 2)
-end
-let best = 1
-let k = 0
-while k < 2
-  let try = code + k
-  let b = try
-  let i = 0
-  while i < 6
-    let bit = b - 2 * floor(b / 2)
-    let b = floor(b / 2)
-    if bit > 0.5
-      alter vt$&i dc = vddc
-    else
-      alter vt$&i dc = 0
-    end
-    let i = i + 1
-  end
-  op
-  let t = v(rcal) - (v(xz.reft1) - v(xz.rep1))
-  let rref = (v(xz.reft1) - v(xz.rep1)) / @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id]
-  set tval = "$&t"
-  set rval = "$&rref"
-  set testv = "$&v(xz.test)"
-  setplot const
-  if abs($tval) < best
-    let best = abs($tval)
-    let rtcode = try
-    let rrefbest = $rval
-    let testbest = $testv
-  end
-  destroy all
-  let k = k + 1
 end
 let b = rtcode
 let i = 0
@@ -165,151 +136,184 @@ while i < 6
   end
   let i = i + 1
 end
-let errmv = 1e3 * best
-echo RESULT rtrim code $&rtcode rref_25C_ohm $&rrefbest test_level $&testbest residual_mV $&errmv
+echo rtrim_code = $&rtcode
+let x = 1e3 * best
+echo rtrim_residual_mv = $&x
+echo rref_25c_ohm = $&rrefbest
+let x = rrefbest / 24
+echo rref_per_finger_25c_ohm = $&x
+let x = 1 + kbest
+echo rcal_current_ratio = $&x
+echo test_level_v = $&testbest
+
+* the comparator in test one code under the highest code below the target (ZCMP = 1 asks for a higher
+* code) and two codes over it, about 0.5 mV each side of the balance
+foreach c 0 1
+  let b = code - 1 + 3 * $c
+  let i = 0
+  while i < 6
+    let bit = b - 2 * floor(b / 2)
+    let b = floor(b / 2)
+    if bit > 0.5
+      alter vt$&i dc = vddc
+    else
+      alter vt$&i dc = 0
+    end
+    let i = i + 1
+  end
+  op
+  let x = 1e3 * (v(rcal) - (v(xz.reft1) - v(xz.rep1)))
+  echo test_bridge_mv_$c = $&x
+  destroy all
+  tran 0.1n 200n
+  meas tran z1 find v(zcmp) at=195n
+  echo zcmp_test_$c = $&z1
+  destroy all
+end
+let b = rtcode
+let i = 0
+while i < 6
+  let bit = b - 2 * floor(b / 2)
+  let b = floor(b / 2)
+  if bit > 0.5
+    alter vt$&i dc = vddc
+  else
+    alter vt$&i dc = 0
+  end
+  let i = i + 1
+end
 option temp=$tcorner
 alter rcx = 1e12
 
-* bridge against ICALR (SWAP = 0): replica difference V(REP1) - V(REP2), reference drop V(REFT1) - V(REP1)
-foreach rc 150k 100k 80k 65k 55k 47k 41k 36k 32k 28k 25k 22k 19k
-  alter rbc = $rc
+* mission, SWAP = 0: replica difference REP1 - REP2 against the reference drop REFT1 - REP1
+foreach f 0.5 0.75 1 1.25 1.5
+  let x = ic * $f
+  alter ibc dc = x
   op
   let icalr = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
   let diff = 1e3 * (v(xz.rep1) - v(xz.rep2))
   let drop = 1e3 * (v(xz.reft1) - v(xz.rep1))
   let bridge = diff - drop
-  echo RESULT sweep icalr_uA $&icalr diff_mV $&diff drop_mV $&drop bridge_mV $&bridge
+  echo sweep icalr_ua $&icalr diff_mv $&diff drop_mv $&drop bridge_mv $&bridge
   destroy all
 end
 
-* crossing
-let lo = 5k
-let hi = 200k
+* the ICALR where the bridge crosses, by bisection on the bench current
+let lo = ic * 0.3
+let hi = ic * 3
 let k = 0
 while k < 18
   let mid = (lo + hi) / 2
-  alter rbc = mid
+  alter ibc dc = mid
   op
   let b = (v(xz.rep1) - v(xz.rep2)) - (v(xz.reft1) - v(xz.rep1))
-  set bval = "$&b"
+  set bv = "$&b"
   setplot const
-  if $bval > 0
-    let hi = mid
-  else
-    let lo = mid
-  end
   destroy all
+  if $bv > 0
+    let lo = mid
+  else
+    let hi = mid
+  end
   let k = k + 1
 end
+let icross = mid
 op
-let icalr = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
-let diff = 1e3 * (v(xz.rep1) - v(xz.rep2))
-let drop = 1e3 * (v(xz.reft1) - v(xz.rep1))
-let bridge = diff - drop
+let x = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
+echo icalr_cross_ua = $&x
+let x = 1e3 * (v(xz.rep1) - v(xz.rep2))
+echo diff_cross_mv = $&x
+let x = 1e3 * (v(xz.reft1) - v(xz.rep1))
+echo drop_cross_mv = $&x
 let ia = @m.xz.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 let ib = @m.xz.xmr2.msky130_fd_pr__nfet_01v8_lvt[id]
-let ir = @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id]
+let x = 1e6 * ia
+echo i_rep1_cross_ua = $&x
+let x = 1e6 * ib
+echo i_rep2_cross_ua = $&x
+let x = 1e6 * @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id]
+echo i_ref_cross_ua = $&x
 let chord = (v(xz.rep1) - v(xz.rep2)) / (ib - ia)
-let imid = (ia + ib) / 2
-let vgate = v(xz.vg)
-let vsrc = (v(xz.rep1) + v(xz.rep2)) / 2
-let ia_uA = 1e6 * ia
-let ib_uA = 1e6 * ib
-let ir_uA = 1e6 * ir
-let rb = 1e3 * drop / ir_uA
-echo RESULT cross icalr_uA $&icalr diff_mV $&diff drop_mV $&drop ia_uA $&ia_uA ib_uA $&ib_uA iref_uA $&ir_uA rref_ohm $&rb chord_ohm $&chord
-let za = -1e3 * i(vdda)
-let zd = -1e3 * i(vddd)
-let zr = -1e3 * i(vdrv)
-echo RESULT supply_mA vdda $&za vddd $&zd vdddrv $&zr
-alter iprb dc = $&imid
-alter vpg dc = $&vgate
+echo chord_cross_ohm = $&chord
+let x = (v(xz.reft1) - v(xz.rep1)) / @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id]
+echo rref_cross_ohm = $&x
+let x = -1e3 * i(vdda)
+echo i_vdda_ma = $&x
+let x = -1e3 * i(vddd)
+echo i_vddd_ma = $&x
+let x = -1e3 * i(vdrv)
+echo i_vdddrv_ma = $&x
+let x = 1e6 * @m.xpoi.msky130_fd_pr__pfet_01v8[id]
+echo i_iref_ua = $&x
+set imid = "$&ia"
+set imid2 = "$&ib"
+set vgv = "$&v(xz.vg)"
+set rch = "$&chord"
 destroy all
+let im = ($imid + $imid2) / 2
+alter iprb dc = im
+alter vpg dc = $vgv
+ac lin 1 10meg 10meg
+let rss = -real(v(prb))
+set rssv = "$&rss"
+destroy all
+echo rss_replica_ohm = $rssv
+let x = $rch / $rssv
+echo chord_over_rss = $&x
+
+* the replica's difference at the driver's 50 ohm ICAL, and the R_ref that would cross there
+alter ibc dc = ic
 op
-let gss = @m.xpr.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xpr.msky130_fd_pr__nfet_01v8_lvt[gds]
-let rss = 1 / gss
-echo RESULT smallsignal probe_ohm $&rss probe_source $&v(prb)
+let x = (v(xz.rep1) - v(xz.rep2)) / @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id]
+echo rref_for_ical_drv_ohm = $&x
+let x = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
+echo ical_drv_ua = $&x
 destroy all
 
-* bridge at plus1mV
-let lo = 5k
-let hi = 200k
-let k = 0
-while k < 18
-  let mid = (lo + hi) / 2
-  alter rbc = mid
-  op
-  let b = (v(xz.rep1) - v(xz.rep2)) - (v(xz.reft1) - v(xz.rep1))
-  set bval = "$&b"
-  setplot const
-  if $bval > 0.001
-    let hi = mid
+* comparator decisions at +1 mV and -1 mV of bridge, both SWAP states
+foreach s 1 -1
+  let target = $s * 1m
+  if $s > 0
+    set sn = plus
   else
-    let lo = mid
+    set sn = minus
   end
-  destroy all
-  let k = k + 1
-end
-op
-let icalr = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
-let diff = 1e3 * (v(xz.rep1) - v(xz.rep2))
-let drop = 1e3 * (v(xz.reft1) - v(xz.rep1))
-let bridge = diff - drop
-echo RESULT input plus1mV bridge_mV $&bridge icalr_uA $&icalr
-destroy all
-alter vsw dc = 0
-tran 0.1n 270n
-meas tran z1 find v(zcmp) at=195n
-meas tran z2 find v(zcmp) at=259n
-echo RESULT decision plus1mV swap 0 zcmp_195ns $&z1 zcmp_259ns $&z2
-destroy all
-alter vsw dc = vddc
-tran 0.1n 270n
-meas tran z1 find v(zcmp) at=195n
-meas tran z2 find v(zcmp) at=259n
-echo RESULT decision plus1mV swap 1 zcmp_195ns $&z1 zcmp_259ns $&z2
-destroy all
-alter vsw dc = 0
-
-* bridge at minus1mV
-let lo = 5k
-let hi = 200k
-let k = 0
-while k < 18
-  let mid = (lo + hi) / 2
-  alter rbc = mid
+  let lo = icross * 0.7
+  let hi = icross * 1.3
+  let k = 0
+  while k < 16
+    let mid = (lo + hi) / 2
+    alter ibc dc = mid
+    op
+    let b = (v(xz.rep1) - v(xz.rep2)) - (v(xz.reft1) - v(xz.rep1))
+    set bv = "$&b"
+    setplot const
+    destroy all
+    if $bv > target
+      let lo = mid
+    else
+      let hi = mid
+    end
+    let k = k + 1
+  end
   op
-  let b = (v(xz.rep1) - v(xz.rep2)) - (v(xz.reft1) - v(xz.rep1))
-  set bval = "$&b"
-  setplot const
-  if $bval > -0.001
-    let hi = mid
-  else
-    let lo = mid
-  end
+  let x = 1e3 * ((v(xz.rep1) - v(xz.rep2)) - (v(xz.reft1) - v(xz.rep1)))
+  echo bridge_mv_$sn = $&x
   destroy all
-  let k = k + 1
+  foreach w 0 1
+    if $w = 1
+      alter vsw dc = vddc
+    else
+      alter vsw dc = 0
+    end
+    tran 0.1n 200n
+    meas tran z1 find v(zcmp) at=195n
+    set tag = "$sn$w"
+    echo zcmp_swap_$tag = $&z1
+    destroy all
+  end
+  alter vsw dc = 0
 end
-op
-let icalr = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
-let diff = 1e3 * (v(xz.rep1) - v(xz.rep2))
-let drop = 1e3 * (v(xz.reft1) - v(xz.rep1))
-let bridge = diff - drop
-echo RESULT input minus1mV bridge_mV $&bridge icalr_uA $&icalr
-destroy all
-alter vsw dc = 0
-tran 0.1n 270n
-meas tran z1 find v(zcmp) at=195n
-meas tran z2 find v(zcmp) at=259n
-echo RESULT decision minus1mV swap 0 zcmp_195ns $&z1 zcmp_259ns $&z2
-destroy all
-alter vsw dc = vddc
-tran 0.1n 270n
-meas tran z1 find v(zcmp) at=195n
-meas tran z2 find v(zcmp) at=259n
-echo RESULT decision minus1mV swap 1 zcmp_195ns $&z1 zcmp_259ns $&z2
-destroy all
-alter vsw dc = 0
 rusage cputime
 .endc
 .end
