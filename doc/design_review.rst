@@ -24,15 +24,16 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - Followers are nfet_01v8_lvt in deep n-well with body on source, PMOS sources at the pads
        carry part of the slices' common-mode current so the follower runs at 2 to 3 mA, and the
        headroom is checked at both slow corners with 50 mV to spare.
-     - Lane bench at every corner prints Vds - Vdsat of tail, switch, sink and PMOS source at
-       both static states.
+     - Lane bench, every corner: operating points of the driver at both static data states
+       print Vds - Vdsat of tail, switch, sink, PMOS source and its cascode at pad high and low.
    * - R2
      - With the follower body on VSS the follower current moves by gmb times the swing, and an
        untrimmed gate-drive load is 0.835 of nominal at ff_cold. Pad low then reads 44 to 46 ohm.
      - high
      - Deep n-well followers remove gmb. The gate-drive load is res_high_po trimmed by rtrim.
-     - Lane bench prints the follower current in both static states. The output resistance
-       figure waits for the driver bench (not yet run).
+     - Lane bench prints the follower current at pad high and low. The driver block bench
+       prints output resistance in both states (within 1.8 % of each other at tt, 3.7 % at
+       ss_hot and ff_cold). The row's driver bench with mismatch is not built yet.
    * - R3
      - The replica bridge had no defined drive, measured a chord rather than 1/gm, and a 5 mV
        comparator offset moved the result by up to 73 codes.
@@ -40,29 +41,31 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - Two replicas at (I_F +- delta)/N, compared with 2 delta/N across a trimmed N x R_ref
        reference set to 100 mV, through a preamplified auto-zeroed comparator, with a coarse
        and fine cal range.
-     - Lane bench prints both search codes (SWAP low and high). Mismatch samples wait for the
-       driver bench (not yet run).
+     - Lane bench prints both search codes (SWAP low and high) from operating points of zcal on
+       its own DAC copy. Mismatch samples wait for the driver bench (not built yet).
    * - R4
      - Neither search could fail. A stuck comparator gives 63 and 0, whose mean looks valid.
      - high
      - Flip check, end-of-range and disagreement errors, and an error state that holds idle.
-     - Logic bench (not yet run).
+     - Logic bench (not built yet).
    * - R5
      - One calibration at bring-up drifts with die temperature to 56 to 65 ohm.
      - high in use
      - Background tracking on zcal's own DAC copy, one fine step per settled decision.
-     - Driver bench and logic bench (not yet run).
+     - Driver bench and logic bench (not built yet).
    * - R6
      - A transient duty search is 570 CPU minutes for the clock rows.
      - high
      - No bench simulates a search in transient. Transfer curves come from short runs and the
        search runs on them.
-     - Lane bench finds dcc from three short runs of the clock path.
+     - Lane bench finds dcc from three 12 ns runs of the clock path with its real loads, and
+       reads the duty at the mux clock pins in the lane run.
    * - R7
      - The duty detector tapped clk_in, leaving clk_buf's offset outside the loop.
      - medium
      - duty_det taps the main mux clock pins, limits and chops at its input.
-     - Clock bench (not yet run).
+     - duty_det block bench at tt (transfer and comparator). The clock bench with mismatch is
+       not built yet.
    * - R8
      - The CMOS-to-CML retime boundary moves by about 250 ps over corners with no phase choice.
      - medium
@@ -82,7 +85,8 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - phase_det samples a delayed replica on both 2 GHz edges and XORs each rising-edge sample
        with the next falling-edge one. The replica carries 125 ps more, so the decision changes
        midway between the edges.
-     - phase_det block bench sweeps the launch delay over one period; lane bench reads EARLY.
+     - phase_det block bench sweeps the launch delay over one period at tt; the lane bench
+       takes rphase from EARLY in its clock runs and prints the stage-1 margins.
    * - S2
      - The SWAP flip check at mid-code fails a good die whose right code is mid-code, when the
        comparator offset exceeds the replica-reference difference there.
@@ -96,7 +100,8 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - high
      - After the rphase-selected flip-flops, a second pair of flip-flops retimes both streams
        on the fixed rising edge, so the latches and muxes always see one phase.
-     - retime block bench at rphase 0 and 1 with the bit order checked.
+     - retime block bench at rphase 0 and 1 with the bit order checked (tt and ss_hot). The
+       whole lane runs only the rphase that EARLY picks.
    * - S4
      - The production rtrim is held only in a register and is lost at power-off, and the
        sequencer can calibrate without it, landing near 57 ohm.
@@ -108,6 +113,7 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - A 2 mA step across the replicas measures a chord, about 3.5 % above 1/gm, so
        calibration sets the output low.
      - medium
-     - The reference is raised to N x 51.5 ohm with the gate-drive load unchanged, and the
-       remaining spread is budgeted.
+     - The reference is raised to 24 x 52.6 ohm with the gate-drive load unchanged. At tt the
+       replica's chord over 2 delta is 2.1 % above its small-signal 1/gm, less than the
+       square-law estimate, because the replicas run in moderate inversion.
      - zcal block bench compares chord and small-signal resistance at tt.

@@ -22,8 +22,7 @@ VVP = bench.ROOT / "build" / "rtl" / "lane_word.vvp"
 
 AMP_MAX = 7
 NEAR_END_SWING = 0.7       # Vppd at amp 7 into a matched line
-RTRIM_START = 32
-CAL_START = 128
+CAL_DISAGREEMENT = 8       # fine steps between the two SWAP searches
 
 
 def bits(value, width):
@@ -178,13 +177,168 @@ def find_clock_codes(corner, codes):
     return dcc, early, duties, slope
 
 
+def ideal_supplies(vdd):
+    """Block runs without the package: ideal rails on chip."""
+    return "".join(f"v{rail.lower()} {rail} 0 {level}\n"
+                   for rail, level in (("VDDA", vdd), ("VDDD", vdd), ("VDDDRV", vdd), ("VSS", 0)))
+
+
+def operating_points(steps):
+    return "\n".join([".control", "set num_threads=1", "option klu", *steps, ".endc", ".end", ""])
+
+
+# calibration: rtrim against RCAL at 25 C, then cal on the bridge at the corner's temperature
+
+def bridge_deck(corner, codes, temp, rcal, sweep, swap):
+    """zcal on its own DAC copy, codes from static sources, one operating point a code of `sweep`."""
+    vdd = corner.vdd
+    width = Codes.WIDTHS[sweep]
+    fixed = Codes(codes, swap=swap)
+    sources = []
+    for pin, bit in fixed.pins():
+        if pin.startswith(sweep) and pin[len(sweep):].isdigit():
+            sources.append(f"v{pin} {pin} 0 0")
+        else:
+            sources.append(f"v{pin} {pin} 0 {vdd * bit}")
+    load = "rcal RCAL 0 50" if rcal else "* RCAL pad open: zcal's own pull-up holds it, mission mode"
+    a, b = ("1", "2") if swap == 0 else ("2", "1")
+    steps = []
+    for code in range(2 ** width):
+        for position in range(width):
+            steps.append(f"alter v{sweep}{position} dc = {vdd * ((code >> position) & 1)}")
+        steps += ["op", f"let replica = v(xzcal.rep{a})", f"let other = v(xzcal.rep{b})",
+                  f"let reference = v(xzcal.reft{a})", "let pad = v(rcal)",
+                  f"echo bridge {code} $&replica $&other $&reference $&pad", "destroy all"]
+    return corner.head(f"tellen-drive calibration bridge, {sweep} sweep, swap {swap}", temp=temp) + f"""
+{ideal_supplies(vdd)}{chr(10).join(sources)}
+{load}
+{bias_outputs(ib_dacz=1, ib_zcal=1)}
+xdacz cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 ib_dacz ICALR VDDA VDDA VDDD VSS bias_dac
+xzcal ICALR rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 swap zcmpclk RCAL ZCMP ib_zcal VDDA VDDD VDDDRV VSS zcal
+
+{operating_points(steps)}"""
+
+
+def run_bridge(corner, codes, temp, rcal, sweep, swap, name):
+    folder = corner.dir / name
+    log = bench.run_ngspice(folder, "bridge", bridge_deck(corner, codes, temp, rcal, sweep, swap))
+    table = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["bridge"]:
+            if len(fields) != 6:
+                raise BenchError(f"{name}: garbled bridge line: {line}")
+            table[int(fields[1])] = [float(field) for field in fields[2:]]
+    if sorted(table) != list(range(2 ** Codes.WIDTHS[sweep])):
+        raise BenchError(f"{name}: bridge sweep is missing codes")
+    return table
+
+
+def search(decide, width):
+    """Successive approximation from the MSB: keep a bit when the decision says the code must rise."""
+    code = 0
+    for position in range(width - 1, -1, -1):
+        trial = code | (1 << position)
+        if decide(trial):
+            code = trial
+    return code
+
+
+def find_rtrim(corner, codes):
+    """Production step at 25 C: the trimmed reference against 50 ohm on RCAL (largest code with
+    V(RCAL) above the reference drop)."""
+    table = run_bridge(corner, codes, 25, True, "rtrim", 0, "rtrim")
+    return search(lambda code: table[code][3] > table[code][2] - table[code][0], 6), table
+
+
+def find_cal(corner, codes):
+    """Coarse then fine search of cal in both SWAP states, as the sequencer does; returns both."""
+    found = []
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(run_bridge, corner, codes, None, False, "cal", swap, f"cal_swap{swap}")
+                for swap in (0, 1)]
+    for run in runs:
+        table = run.result()
+        # ZCMP = 1 when the replica difference exceeds the reference drop: the code must rise
+        def rises(code):
+            replica, other, reference, _ = table[code]
+            return (replica - other) > (reference - replica)
+        coarse = search(lambda trial: rises((trial << 6) | 32), 2)
+        fine = search(lambda trial: rises((coarse << 6) | trial), 6)
+        for end in (0, 63):
+            if fine == end:
+                raise BenchError(f"cal search ended at fine code {end}: out of range")
+        found.append((coarse << 6) | fine)
+    return found
+
+
+# output stage at both static data states
+
+TAILS = [f"xmt{unit}{group}" for group in ("main", "p0", "p1", "p2", "p3") for unit in (7, 3, 6, 12)]
+SIDES = {"p": ("xmfp", "xmskp", "xmpsp", "xmpcp", "xmwnmain"), "n": ("xmfn", "xmskn", "xmpsn", "xmpcn", "xmwpmain")}
+
+
+def driver_deck(corner, codes):
+    """Pre-drivers, driver, its DAC and the channel's DC load, at data 1 and data 0 (operating points)."""
+    vdd = corner.vdd
+
+    def margin(device, model="nfet_01v8"):
+        at = f"@m.xdriver.{device}.msky130_fd_pr__{model}"
+        return f"abs({at}[vds]) - abs({at}[vdsat])"
+
+    steps = []
+    for state in (1, 0):
+        steps += [f"alter vdata dc = {vdd * state}", "op",
+                  "let tail = 10", *[f"let tail = min(tail, {margin(tail)})" for tail in TAILS]]
+        for side, (follower, sink, source, cascode, switch) in SIDES.items():
+            steps += [f"let level = v(pad{side})",
+                      f"let ifollow = 1e3 * @m.xdriver.{follower}.msky130_fd_pr__nfet_01v8_lvt[id]",
+                      f"let sink = {margin(sink)}", f"let source = {margin(source, 'pfet_01v8')}",
+                      f"let cascode = {margin(cascode, 'pfet_01v8')}", f"let switch = {margin(switch)}",
+                      f"echo state {state} {side} $&level $&ifollow $&tail $&switch $&sink $&source $&cascode"]
+        steps.append("destroy all")
+    return corner.head("tellen-drive output stage, static data states") + f"""
+{ideal_supplies(vdd)}vdata data 0 {vdd}
+{codes.tie_cells()}
+{bias_outputs(ib_e2c=1, ib_o2c=1, ib_pdm=1, ib_pdp=1, ib_dac=1)}
+xmain data MAINP MAINN ib_e2c VDDA VDDD VSS cmos2cml
+xpost data POSTP POSTN ib_o2c VDDA VDDD VSS cmos2cml
+xpdmain MAINP MAINN MP MN ib_pdm VDDA VSS predrv
+xpdpost POSTN POSTP PP PN ib_pdp VDDA VSS predrv
+xdac cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 ib_dac ICAL ITAIL VDDA VDDD VSS bias_dac
+xdriver MP MN PP PN amp2 amp1 amp0 post3 post2 post1 post0 idle rtrim5 rtrim4 rtrim3 rtrim2 rtrim1
++ rtrim0 ICAL ITAIL PADP PADN VDDA VDDD VDDDRV VSS tx_driver
+xchannel PADP PADN FARP FARN VSS channel lbond=1.2n
+
+{operating_points(steps)}"""
+
+
+def driver_headroom(corner, codes):
+    """Follower current and Vds - Vdsat margins, each side at pad high and pad low."""
+    log = bench.run_ngspice(corner.dir / "driver", "driver", driver_deck(corner, codes))
+    rows = [line.split() for line in log.splitlines() if line.startswith("state ")]
+    if len(rows) != 4 or any(len(row) != 10 for row in rows):
+        raise BenchError("driver operating points: expected four state lines")
+    figures = {}
+    worst = {}
+    for _, state, side, level, ifollow, *margins in rows:
+        values = [float(value) for value in (level, ifollow, *margins)]
+        high = values[0] == max(float(row[3]) for row in rows if row[2] == side)
+        where = "high" if high else "low"
+        figures[f"ifollow_{side}_pad_{where}_ma"] = values[1]
+        for name, value in zip(("tail", "switch", "sink", "psource", "pcascode"), values[2:]):
+            key = f"margin_{name}_pad_{where}_mv"
+            worst[key] = min(worst.get(key, np.inf), value * 1e3)
+    figures.update(worst)
+    return figures
+
+
 def lane_deck(corner, codes, stop):
     """Whole transistor lane: supply, clock, reset, RTL word, lane, channel."""
     vdd = corner.vdd
     return corner.head("tellen-drive lane, PRBS7 through the transistor lane and channel") + bench_sources(vdd) + f"""
 
-* production resistor on the RCAL pad
-rcal RCAL 0 50
+* RCAL pad open in mission mode: zcal's own pull-up holds it
 
 {codes.tie_cells()}
 * RTL word source: divider clocks in, word out through the bridges
@@ -282,18 +436,26 @@ def analyse_lane(corner, time, traces, folder, cpu):
 def main():
     corner = bench.Corner()
     post, channel_eye = pick_preset()
-    codes = Codes(amp=AMP_MAX, post=post, idle=0, rtrim=RTRIM_START, cal=CAL_START, dcc=0, rphase=0,
+    codes = Codes(amp=AMP_MAX, post=post, idle=0, rtrim=0, cal=0, dcc=0, rphase=0,
                   swap=0, zcmpclk=0, chop=0, dcmpclk=0)
     # the pulse is per volt of differential source EMF, which is twice the near-end swing into the match
     figures = {"channel_eye_estimate_mvppd": channel_eye.height * NEAR_END_SWING * 1e3}
 
-    dcc, early, duties, slope = find_clock_codes(corner, codes)
-    codes.update(dcc=dcc, rphase=early)
+    codes["rtrim"], _ = find_rtrim(corner, codes)
+    with ThreadPoolExecutor(1) as pool:
+        cal_run = pool.submit(find_cal, corner, codes)
+        dcc, early, duties, slope = find_clock_codes(corner, codes)
+        cal_swap0, cal_swap1 = cal_run.result()
+    if abs(cal_swap0 - cal_swap1) > CAL_DISAGREEMENT:
+        raise BenchError(f"cal searches disagree: {cal_swap0} and {cal_swap1}")
+    codes.update(dcc=dcc, rphase=early, cal=(cal_swap0 + cal_swap1 + 1) // 2)
+    figures.update(cal_swap0=cal_swap0, cal_swap1=cal_swap1)
     figures.update({f"duty_at_dcc_{'m' if code < 0 else ''}{abs(code)}_pct": duty * 100
                     for code, duty in duties.items()})
     figures["duty_slope_pct_per_code"] = slope * 100
     figures["early"] = early
 
+    figures.update(driver_headroom(corner, codes))
     figures.update(run_lane(corner, codes))
     figures.update({f"code_{name}": value for name, value in codes.items()})
     bench.emit(figures)

@@ -1,7 +1,7 @@
 * bias_ref and bias_dac block testbench
 
-* supplies: dc value for the operating points, 1 us ramp for the start-up run
-vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
+* supplies: dc value for the operating points, 1 us ramp for the start-up run, then a 5 % drop of VDDA in 2 ns
+vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd} 3u {vdd} 3.002u {0.95 * vdd})
 vddd vddd 0 dc {vdd} pwl(0 0 1u {vdd})
 
 * reference, every output into a receiver diode
@@ -46,6 +46,10 @@ xload35 out35 out35 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=1
 xload36 out36 out36 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=1
 vprobe out39 0 0.9
 
+* a CML load for the swing figure
+vload loadtop 0 0.4
+xcmlload loadtop 0 0 sky130_fd_pr__res_high_po_0p35 L=7
+
 * DAC under test, code bits decoded from one swept value
 vmref out38 iref 0
 xdac code7 code6 code5 code4 code3 code2 code1 code0 iref ical itail vdda vddd 0 bias_dac
@@ -78,8 +82,11 @@ let ioutua = 1e6 * i(vmout)
 let irefua = 1e6 * i(vmref)
 let itailua = 1e6 * i(vmtail)
 let ivddama = -1e3 * i(vdda)
-print v(load0) v(iref) v(calgate) v(tailgate)
+let rloadk = -0.4e-3 / i(vload)
+let swing = 1e-3 * ioutua * rloadk
+print v(load0) v(iref) v(calgate) v(tailgate) v(xref.vref) v(xref.vr) v(xref.pb) v(xref.pc) v(xref.su) v(xref.tail) v(xref.od)
 echo "bias_ref_iout_ua $&ioutua dac_iref_ua $&irefua dac_itail_ua $&itailua vdda_ma $&ivddama"
+echo "bias_ref_swing_v $&swing (iout times $&rloadk kohm of res_high_po_0p35, L = 7 um)"
 
 * reference output compliance, 0.5 V to VDDA - 0.4 V
 dc vprobe 0.5 $&vtop 0.05
@@ -183,7 +190,7 @@ echo "dac_fine_step_lsb min $&stepmin max $&stepmax superposition_error_lsb $&wo
 
 * start-up from a 1 us supply ramp, code 0
 alter vcode dc = 0
-tran 2n 3u
+tran 2n 4u
 meas tran iout_end avg i(vmout) from=2.8u to=3u
 meas tran ical_end avg i(vmcal) from=2.8u to=3u
 meas tran itail_end avg i(vmtail) from=2.8u to=3u
@@ -194,6 +201,15 @@ let icalend = 1e6 * ical_end
 let itailend = 1e6 * itail_end
 let tup = 1e6 * t_up
 echo "startup_ua iout $&ioutend ical $&icalend itail $&itailend, iout at 90 % after $&tup us (ramp ends at 1 us)"
+
+* response to the 5 % supply step at 3 us
+meas tran istep_min min i(vmout) from=3u to=3.5u
+meas tran istep_max max i(vmout) from=3u to=3.5u
+meas tran istep_end avg i(vmout) from=3.8u to=4u
+let stepmin = 100 * (istep_min / iout_end - 1)
+let stepmax = 100 * (istep_max / iout_end - 1)
+let stepend = 100 * (istep_end / iout_end - 1)
+echo "supply_step_pct min $&stepmin max $&stepmax final $&stepend (iout against 2.8 to 3 us)"
 rusage time
 .endc
 .end

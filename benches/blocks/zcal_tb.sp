@@ -2,7 +2,7 @@ zcal block bench: rtrim against a 50 ohm RCAL, bridge voltages against ICALR, co
 * IREF and ICALR come from PMOS mirrors like bias_ref's and bias_dac's outputs. RCAL carries the
 * production-test resistor (50 ohm) for the rtrim step at 25 C and is then left open.
 * ical_drv is the ICAL at which driver_tb.sp puts the mean output resistance on 50 ohm at tt.
-.param rcalx=50 tck=64n ical_drv=26.60u
+.param rcalx=50 tck=64n ical_drv=26.11u
 
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vdd}

@@ -4,23 +4,33 @@ This note covers five pieces of the lane: the current reference (`bias_ref`), th
 
 ## Bias reference
 
-`bias_ref` is a beta multiplier. An NMOS diode (W/L = 5/2) and a four times wider NMOS with a res_high_po_1p41 resistor (L = 13.4 um, about 3.4 kohm) in its source carry equal currents, which a cascoded PMOS mirror enforces. This sets 50 uA in each core branch, because I = 2(1 - 1/sqrt 4)^2 / (kn' (W/L) R^2). All the PMOS mirror units are 40/0.5 with a 40/0.5 cascode, and each of the 40 outputs is one such pair. The cascodes take their gate from a small diode (4/0.5) fed by a third copy of the core current, so the mirror keeps about 0.23 V of Vds and an output holds its current down to VDDA - 0.4 V.
+`bias_ref` makes its current as a fixed fraction of VDDA over a res_high_po_0p35 resistor, the same poly and width as the CML loads. A divider of nine equal res_high_po_0p35 units (L = 20 um, about 188 kohm in all, 9.6 uA at tt) gives VREF = 5/9 VDDA, which is 1.0 V at tt. An error amplifier drives the mirror gate line PB so that the master unit, a 40/0.5 PMOS with its 40/0.5 cascode, forces VREF across RREF (res_high_po_0p35, L = 19.15 um, 20.0 kohm at tt). The current is then I = (5/9) VDDA / RREF, and the swing of a CML load is I times R_load = (5/9) VDDA times R_load / RREF. The ratio of two res_high_po_0p35 resistors (L = 21 um against 7 um, one operating point a corner) stays within 0.3 % over the corners, so the swing follows only VDDA. As an example, a 7 um load (7.92 kohm at tt) gives 0.396 V at tt and 0.377 V at ss_cold.
 
-Start-up uses a cascoded copy of the output current (`MSD`, `MSDC`) that pulls node SU high against a weak long NMOS (0.42/15). While the core is off, SU is low and a PMOS injects current into the NMOS diode node. That lifts the cascode bias and the mirror gates together. The sense must be cascoded like the outputs, since an uncascoded sense reports current while the cascodes are still off (see the failures below). In normal operation SU sits within 0.1 V of VDDA and the injector is off.
+The amplifier is a five-transistor stage: an NMOS pair (8/1) with VR on the diode side, a PMOS mirror load (20/0.5) and an NMOS tail (5/2, about 40 uA) mirrored from the diode node NA. The load units run at the current density of the mirror units, so their diode node sits within 40 mV of PB and VR stays within 0.6 mV of VREF in every corner. The pair is wide because at ss_cold its inputs sit at 0.95 V and the tail node at 0.17 V. The loop has its dominant pole on PB, which carries the gates of 43 mirror devices (about 7 pF, estimated) and a 1.8 pF cap_mim_m3_1 to VDDA. The cap also holds the mirror Vsg through a supply step. The pole at VR (20 kohm with an estimated 0.1 pF) lies well above the unity-gain frequency, and a 5 % step of VDDA gives no overshoot.
+
+Every output is a 40/0.5 mirror unit with a 40/0.5 cascode. The cascodes take their gate PC from a small diode (4/0.5) fed by an NMOS copy of a second mirror branch, which runs into the 5/2 diode at NA. The mirror keeps about 0.23 V of Vds, and an output holds its current down to VDDA - 0.4 V.
+
+The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up uses a cascoded copy of the output current (`MSD`, `MSDC`) that pulls node SU high against a weak long NMOS (0.42/15). While the core is off, SU is low and a PMOS injects current into NA. That turns on the amplifier tail and the cascode bias together, and the amplifier, which then sees VR below VREF, pulls PB down. The 50 uA tail is chosen for start-up, since the amplifier must slew PB about 1.1 V below VDDA across the whole gate line. An earlier sizing with a 10 uA tail was still below 20 % of its final current 2.3 us after the end of the ramp at ss_cold. In normal operation SU sits within 0.1 V of VDDA and the injector is off.
 
 | Port | Direction | Function |
 |---|---|---|
-| IOUT[39:0] | out | 50 uA each, sourced into a diode-connected NMOS of the receiving cell |
-| VDDA, VSS | supply | core about 155 uA plus the outputs |
+| IOUT[39:0] | out | 50 uA each at tt, sourced into a diode-connected NMOS of the receiving cell |
+| VDDA, VSS | supply | core about 200 uA plus the outputs |
 
 | Figure (bias_tb.sp) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| output current, uA | 50.03 | 52.56 | 31.48 | 54.81 |
-| against tt | | +5.1 % | -37.1 % | +9.6 % |
-| output change, 0.5 V to VDDA - 0.4 V, against 0.9 V | -0.20 to +0.08 % | | -0.16 to +0.10 % | |
-| time to 90 % of final current, 1 us supply ramp from 0 V | 0.98 us | | 1.06 us | |
+| output current, uA | 50.00 | 41.21 | 43.98 | 60.68 |
+| current against tt | | -17.6 % | -12.0 % | +21.4 % |
+| res_high_po_0p35 of L = 7 um, kohm | 7.921 | 9.103 | 8.562 | 6.868 |
+| current times that load (CML swing), V | 0.3960 | 0.3752 | 0.3766 | 0.4167 |
+| swing against tt | | -5.3 % | -4.9 % | +5.2 % |
+| output change, 0.5 V to VDDA - 0.4 V, against 0.9 V | -0.20 to +0.08 % | -0.18 to +0.08 % | -0.15 to +0.09 % | -0.19 to +0.08 % |
+| time to 90 % of final current, 1 us supply ramp from 0 V | 1.11 us | 1.16 us | 1.27 us | 1.04 us |
+| output after a 5 % drop of VDDA in 2 ns, lowest and final | -5.43 %, -5.02 % | -5.34 %, -5.02 % | -5.69 %, -5.03 % | -5.46 %, -5.02 % |
 
-The ss_hot and ff_cold columns come from the operating point alone. The ss_cold column is a full run of the deck. The spread is the known weakness of this topology. The current goes as 1/(mu R^2), so the cold corners lose current through the higher mobility, and ss_cold also has the high res_high_po corner. Every IREF in the lane, and so every CML swing (I times a res_high_po load) and the calibration DAC range, follows this spread.
+Each column is one full run of the deck at that corner. The swing moves with VDDA (-5 % at the ss corners, +5 % at ff_cold), and the remaining 0.3 % comes from the resistor ratio and the amplifier offset. The current itself now spreads with the resistor corner and its temperature coefficient, from -18 % to +21 %, and everything that sets a transconductance or a bandwidth from IREF sees that spread. The core current (master, second copy and cascode bias branches of 50 uA each, tail about 40 uA, divider 10 uA, sense 4 uA) comes from an operating point of the cell alone, without output loads, run outside the repository: 202 uA at tt and 174 uA at ss_cold.
+
+An earlier `bias_ref` was a beta multiplier (an NMOS diode and a four times wider NMOS over a resistor, with a cascoded PMOS mirror forcing equal currents). Its current goes as 1/(mu R^2), so at ss_cold the higher mobility in the cold and the high res_high_po corner together left it 37 % low (31.5 uA from bias_tb.sp). Every CML swing is that current times a res_high_po load, so the clock swing fell to about 0.28 V a side and the CMOS divider after cml2cmos never started. Forcing a fraction of VDDA across the same kind of resistor as the loads makes the swing independent of the resistor corner and of the mobility.
 
 ## Calibration DAC
 
