@@ -334,7 +334,11 @@ def driver_headroom(corner, codes):
 
 
 def lane_deck(corner, codes, stop):
-    """Whole transistor lane: supply, clock, reset, RTL word, lane, channel."""
+    """Whole transistor lane: supply, clock, reset, RTL word, lane, channel.
+
+    The lane's operating point needs gmin at 1e-10 and a 1e12 ohm shunt on every node to converge
+    at ss_cold; both are far below any conductance of the circuit.
+    """
     vdd = corner.vdd
     return corner.head("tellen-drive lane, PRBS7 through the transistor lane and channel") + bench_sources(vdd) + f"""
 
@@ -359,7 +363,7 @@ xchannel PADP PADN FARP FARN 0 channel lbond=1.2n
 
 .control
 set num_threads=1
-option noinit klu
+option noinit klu gmin=1e-10 itl1=1000 itl6=1000 rshunt=1e12
 tran 2p {stop:.4e} 0 10p
 wrdata lane.txt v(FARP) v(FARN) v(VDDDRV) v(VSS) i(vvdda) i(vvddd) i(vvdddrv) v(PADP) v(PADN)
 wrdata retime.txt v(xlane.EP) v(xlane.EN) v(xlane.OP) v(xlane.ON) v(xlane.xretime.cksp) v(xlane.xretime.cksn) v(xlane.CKP) v(xlane.CKN)

@@ -61,7 +61,7 @@ The small units (1/4) cannot be mirrored straight from the large master, because
 | superposition check at the carries | 0.003 LSB |
 | ICAL and ITAIL change between 0.5 V and 0.9 V at code 255 | 0.003 % and 0.008 % |
 
-The bench finds every code by superposition. It solves code 0 and each bit alone, sums them, and then checks the sum against full operating points at codes 31, 32, 63, 64, 127, 128, 192 and 255. A direct operating point per code converges only through gmin stepping and took 56 s for the 256 codes. The fine DAC is monotonic by construction, since a larger code only adds units. The coarse step (8 uA, 32 fine steps) is smaller than the fine range (15.75 uA), so the code as a whole is not monotonic across a coarse carry, and the search must run coarse first, then fine. At ss_cold (same deck) the whole DAC scales with IREF: base 6.24 uA, coarse step 4.99 uA, fine step 0.154 uA, ITAIL 62.4 uA.
+The bench finds every code by superposition. It solves code 0 and each bit alone, sums them, and then checks the sum against full operating points at codes 31, 32, 63, 64, 127, 128, 192 and 255. A direct operating point per code converges only through gmin stepping and took 56 s for the 256 codes. The fine DAC is monotonic by construction, since a larger code only adds units. The coarse step (8 uA, 32 fine steps) is smaller than the fine range (15.75 uA), so the code as a whole is not monotonic across a coarse carry, and the search must run coarse first, then fine. The whole DAC scales with IREF. These ss_cold figures came from the same deck with the earlier beta-multiplier reference (IREF 37 % low): base 6.24 uA, coarse step 4.99 uA, fine step 0.154 uA, ITAIL 62.4 uA. With the present reference the same deck gives base 8.70 uA, coarse step 6.96 uA, fine step 0.215 uA and ITAIL 87.0 uA at ss_cold.
 
 ## Decoupling and package supply
 
@@ -118,7 +118,7 @@ The output is not demodulated. With CHOP = 1 the decision inverts, so DUTY_HI = 
 
 The comparator's decision at exactly 0 mV follows its previous decisions, and at 0.1 mV either way it is right, so its offset is below one 0.1 mV step. That is 0.003 % of duty at this sensitivity. The balance point lies 0.03 % of duty below the pin duty in both chop states, so it is not an offset that chopping removes. Its cause was not traced. It is small next to the specification's 2 % limit on duty-cycle error. The detector draws 359 uA from VDDA and 5 uA from VDDD at tt.
 
-Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV/% with the balance 0.07 % low at ss_hot, 40.7 mV/% and 0.004 % high at ff_cold, and 23.1 mV/% and 0.04 % low at ss_cold, where IREF is 37 % low. At ss_cold the comparator's decisions within about 0.3 mV of zero depend on the previous decisions (seen in one run of its part of the deck). That is 0.013 % of duty there.
+Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV/% with the balance 0.07 % low at ss_hot, 40.7 mV/% and 0.004 % high at ff_cold, and 23.1 mV/% and 0.04 % low at ss_cold, where IREF was then 37 % low (earlier reference; not rerun since). At ss_cold the comparator's decisions within about 0.3 mV of zero depend on the previous decisions (seen in one run of its part of the deck). That is 0.013 % of duty there.
 
 ## Testbench run times
 
@@ -130,7 +130,7 @@ Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV
 
 ## Open points
 
-- IREF, and with it every CML swing and the calibration DAC range, is 37 % low at ss_cold (31.5 uA from bias_tb.sp). A reference whose current goes as 1/R would hold I times a res_high_po load, but it is not built.
+- IREF now spreads from -18 % (ss_hot) to +21 % (ff_cold) with the resistor corner, by design, so CML swings hold. The driver's tail current and the calibration DAC range follow that spread; the lane bench checks the cal search at each corner.
 - duty_det draws 364 uA, and each bias_dac about 65 uA by design (master 50 uA, cascode bias about 10 uA, fine master 4 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
 - No mismatch run was made for any block here, so the comparator offset, the DAC steps and the output spread of bias_ref are nominal figures.
 

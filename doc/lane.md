@@ -80,3 +80,13 @@ generator sends after reset and gave one error and a closed eye. PRBS7 reaches t
 **Run time.** The first runs took 55 s of CPU a simulated ns with the default sparse solver and a
 5 ps step limit. KLU and a 10 ps limit bring it to about 11 s a ns. About 3 minutes of every run is
 ngspice expanding the kit's model subcircuits for about 1300 transistors.
+
+**Divider dead at ss_cold.** The first run at every corner passed at tt, ss_hot and ff_cold, and
+showed a static far end at ss_cold: the beta-multiplier bias was 37 % low there, the CML clock
+swing fell to about 0.28 V a side and the divider after cml2cmos never started. bias_ref now
+forces a fraction of VDDA across res_high_po, so the swings hold (see `doc/bias_and_supply.md`),
+and a clock run at ss_cold shows the divider running.
+
+**Operating point at ss_cold.** With the new reference the lane's operating point at ss_cold did
+not converge (gmin and source stepping both failed). gmin at 1e-10 with a 1e12 Ω shunt on every
+node converges it, and the lane deck now sets both.
