@@ -46,19 +46,23 @@ aperture is not subtracted.
 
 ## First runs
 
-`signoff sim signoff/tellen.toml lane --corner tt`, 2026-12-19, schematics:
+The lane bench in `signoff run signoff/tellen.toml`, run by `.ci/run` on a fresh clone of commit
+3834107 on 2026-12-19, on the schematics. The README carries the table for every corner. At tt:
 
 | Figure | Value |
 |---|---|
 | bits compared, errors | 130, 0 |
-| eye height, width | 334 mVppd, 0.91 UI |
+| eye height, width | 327 mVppd, 0.90 UI |
 | channel estimate of the eye at post 5 | 341 mVppd |
 | ripple on VDDDRV | 1.3 mVpp |
-| energy | 22.1 pJ/bit |
+| energy | 21.6 pJ/bit |
 | duty at the mux clock pins, dcc 0 | 50.0 % |
-| retime stage 1 at rphase 1, setup and hold | 152 ps, 325 ps |
-| codes | amp 7, post 5, dcc 0, rphase 1, cal 128, rtrim 32 |
-| ngspice CPU time of the lane deck | 704 s |
+| retime stage 1 at rphase 1, setup and hold | 152 ps, 323 ps |
+| cal in both SWAP states, rtrim | 97 and 97, 29 |
+| ngspice CPU time of the lane deck | 1224 s, with other runs sharing the machine |
+
+`doc/eye_tt.png` is the far-end eye that the lane bench plotted in that run (its `lane/eye.png`),
+with its palette reduced.
 
 ## Failures met on the way
 
