@@ -142,18 +142,54 @@ C {devices/lab_pin.sym} 340 -200 0 0 {name=l86 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 380 -230 0 1 {name=l87 sig_type=std_logic lab=SD}
 C {devices/lab_pin.sym} 380 -200 0 1 {name=l88 sig_type=std_logic lab=VDDA}
 T {cascoded like the outputs} 320 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -200 0 0 {name=MSL L=15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -230 0 1 {name=l89 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 600 -200 0 0 {name=l90 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 640 -170 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 -200 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {weak pull-down, 2 to 6 uA} 580 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=MSI L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 -200 0 0 {name=RSU L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 -230 0 0 {name=lsu1 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 640 -170 0 0 {name=lsu2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=lsu3 sig_type=std_logic lab=VSS}
+T {2.5 x RREF: SU = 1.2 V at full current} 560 -150 0 0 0.2 0.2 {}
+T {and 0.8 V (the trip) at 2/3 of it} 560 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=MSI L=0.5 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l93 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 860 -200 0 0 {name=l94 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 860 -200 0 0 {name=l94 sig_type=std_logic lab=SUN}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l95 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 900 -200 0 1 {name=l96 sig_type=std_logic lab=VDDA}
-T {injects into NA while SU is low} 840 -150 0 0 0.2 0.2 {}
+T {while SUN is low, about 0.3 mA into NA: the tail} 840 -150 0 0 0.2 0.2 {}
+T {and the cascode bias come up at once} 840 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -200 0 0 {name=MSB1P L=1 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -170 0 1 {name=lsu4 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 1120 -200 0 0 {name=lsu5 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 1160 -230 0 1 {name=lsu6 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1160 -200 0 1 {name=lsu7 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSB1N L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -230 0 1 {name=lsu8 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=lsu9 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 1420 -170 0 1 {name=lsu10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 -200 0 1 {name=lsu11 sig_type=std_logic lab=VSS}
+T {SU inverted; long PMOS keeps its leak small at SU = 1.2 V} 1100 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -200 0 0 {name=MSB2P L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -170 0 1 {name=lsu12 sig_type=std_logic lab=SUN}
+C {devices/lab_pin.sym} 1640 -200 0 0 {name=lsu13 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 1680 -230 0 1 {name=lsu14 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1680 -200 0 1 {name=lsu15 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -200 0 0 {name=MSB2N L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -230 0 1 {name=lsu16 sig_type=std_logic lab=SUN}
+C {devices/lab_pin.sym} 1900 -200 0 0 {name=lsu17 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 1940 -170 0 1 {name=lsu18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1940 -200 0 1 {name=lsu19 sig_type=std_logic lab=VSS}
+T {full-swing SU for MSI's gate} 1620 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 0 {name=MSPD L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -230 0 1 {name=lsu20 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 2160 -200 0 0 {name=lsu21 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 2200 -170 0 1 {name=lsu22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2200 -200 0 1 {name=lsu23 sig_type=std_logic lab=VSS}
+T {pulls PB down, 0.5 to 1 mA, until 2/3 of the current flows} 2140 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 -200 0 0 {name=MSPC L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 -230 0 1 {name=lsu120 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=lsu121 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 2460 -170 0 1 {name=lsu122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2460 -200 0 1 {name=lsu123 sig_type=std_logic lab=VSS}
+T {pulls the cascode gates down with it, so that current} 2400 -150 0 0 0.2 0.2 {}
+T {flows and SU can trip while PB is still falling} 2400 -130 0 0 0.2 0.2 {}
 T {outputs, 50 uA each} 40 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MPO[39:0] L=0.5 W=40 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l97 sig_type=std_logic lab=SO[39:0]}

@@ -16,6 +16,7 @@ UI = 250e-12
 BIT_RATE = 1 / UI
 COMPARED_BITS = 130          # bits sliced and compared after start-up
 START_BITS = 132             # reset, PRBS fill and pipeline latency before the window
+RETIME_TAIL = 2e-9           # retime margins end this long before the window: PRBS7's longest run is 1.75 ns
 DCC_PROBES = (-16, 0, 16)    # duty trim codes of the clock runs
 CLOCK_STOP = 12e-9           # 20 clock cycles after 2 ns of settling
 VVP = bench.ROOT / "build" / "rtl" / "lane_word.vvp"
@@ -96,9 +97,10 @@ vclkn clkn_src 0 pulse({vdd + 0.2:.3f} {vdd - 0.6:.3f} 0 30p 30p {period / 2 - 3
 rclkp clkp_src CLKP 50
 rclkn clkn_src CLKN 50
 
-* reset pin: asserted by a falling edge at 100 ps, as a power-on reset gives it, so that the RTL's
-* asynchronous resets see an edge while the divider holds its clocks, then released at 3 ns
-vrst rst_src 0 pwl(0 {vdd} 100p {vdd} 200p 0 3n 0 3.1n {vdd})
+* reset pin: low at the operating point, so that the divider holds its clocks at clean levels
+* there; a 200 ps high pulse then gives the RTL's asynchronous resets a falling edge, as a
+* power-on reset does; released at 3 ns
+vrst rst_src 0 pwl(0 0 100p 0 200p {vdd} 300p {vdd} 400p 0 3n 0 3.1n {vdd})
 rrst rst_src RSTB_PAD 1k
 """
 
@@ -188,11 +190,51 @@ def operating_points(steps):
 
 
 # calibration: rtrim against RCAL at 25 C, then cal on the bridge at the corner's temperature
+#
+# Each search is a successive approximation run inside one ngspice deck, one operating point a
+# bit, as the sequencer makes it: 6 points for rtrim, 8 for cal (2 coarse bits tried at fine
+# mid-scale, then 6 fine bits). Every probe is echoed, and the search is replayed here from the
+# echoed values, so that a fault in the deck's control script can't pass unseen.
+
+# what each search compares; names are the echoed quantities
+RISES = {
+    # rtrim: the code rises while the 50 ohm pad drop exceeds the trimmed reference's
+    "rtrim": ("pad > reference - replica", lambda replica, other, reference, pad: pad > reference - replica),
+    # cal (ZCMP = 1): the code rises while the replica difference exceeds the reference drop
+    "cal": ("(replica - other) > (reference - replica)",
+            lambda replica, other, reference, pad: (replica - other) > (reference - replica)),
+}
+COARSE = {"rtrim": 0, "cal": 2}     # top bits tried with the fine bits at mid-scale
+
+
+def sar_steps(sweep, vdd, names):
+    """ngspice control lines of the successive approximation over `sweep`."""
+    width = Codes.WIDTHS[sweep]
+    fine = width - COARSE[sweep]
+    condition, _ = RISES[sweep]
+    steps = ["let code = 0",
+             f"foreach pos {' '.join(str(position) for position in range(width - 1, -1, -1))}",
+             "let trial = code + 2^$pos",
+             "let point = trial",
+             f"if $pos >= {fine}", f"let point = trial + {2 ** (fine - 1)}", "end",
+             f"foreach k {' '.join(str(position) for position in range(width))}",
+             "let bit = floor(point / 2^$k) - 2 * floor(point / 2^($k + 1))",
+             f"let level = {vdd} * bit",
+             f"alter v{sweep}$k dc = $&level",
+             "end",
+             "op"]
+    steps += [f"let {name} = {node}" for name, node in names.items()]
+    steps += [f"echo probe $&point {' '.join('$&' + name for name in names)}",
+              f"if {condition}", "let code = trial", "end",
+              "destroy all",
+              "end",
+              "echo result $&code"]
+    return steps
+
 
 def bridge_deck(corner, codes, temp, rcal, sweep, swap):
-    """zcal on its own DAC copy, codes from static sources, one operating point a code of `sweep`."""
+    """zcal on its own DAC copy, codes from static sources, a successive approximation of `sweep`."""
     vdd = corner.vdd
-    width = Codes.WIDTHS[sweep]
     fixed = Codes(codes, swap=swap)
     sources = []
     for pin, bit in fixed.pins():
@@ -202,73 +244,70 @@ def bridge_deck(corner, codes, temp, rcal, sweep, swap):
             sources.append(f"v{pin} {pin} 0 {vdd * bit}")
     load = "rcal RCAL 0 50" if rcal else "* RCAL pad open: zcal's own pull-up holds it, mission mode"
     a, b = ("1", "2") if swap == 0 else ("2", "1")
-    steps = []
-    for code in range(2 ** width):
-        for position in range(width):
-            steps.append(f"alter v{sweep}{position} dc = {vdd * ((code >> position) & 1)}")
-        steps += ["op", f"let replica = v(xzcal.rep{a})", f"let other = v(xzcal.rep{b})",
-                  f"let reference = v(xzcal.reft{a})", "let pad = v(rcal)",
-                  f"echo bridge {code} $&replica $&other $&reference $&pad", "destroy all"]
-    return corner.head(f"tellen-drive calibration bridge, {sweep} sweep, swap {swap}", temp=temp) + f"""
+    names = {"replica": f"v(xzcal.rep{a})", "other": f"v(xzcal.rep{b})",
+             "reference": f"v(xzcal.reft{a})", "pad": "v(rcal)"}
+    return corner.head(f"tellen-drive calibration bridge, {sweep} search, swap {swap}", temp=temp) + f"""
 {ideal_supplies(vdd)}{chr(10).join(sources)}
 {load}
 {bias_outputs(ib_dacz=1, ib_zcal=1)}
 xdacz cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 ib_dacz ICALR VDDA VDDA VDDD VSS bias_dac
 xzcal ICALR rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 swap zcmpclk RCAL ZCMP ib_zcal VDDA VDDD VDDDRV VSS zcal
 
-{operating_points(steps)}"""
+{operating_points(sar_steps(sweep, vdd, names))}"""
 
 
-def run_bridge(corner, codes, temp, rcal, sweep, swap, name):
-    folder = corner.dir / name
-    log = bench.run_ngspice(folder, "bridge", bridge_deck(corner, codes, temp, rcal, sweep, swap))
-    table = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if fields[:1] == ["bridge"]:
-            if len(fields) != 6:
-                raise BenchError(f"{name}: garbled bridge line: {line}")
-            table[int(fields[1])] = [float(field) for field in fields[2:]]
-    if sorted(table) != list(range(2 ** Codes.WIDTHS[sweep])):
-        raise BenchError(f"{name}: bridge sweep is missing codes")
-    return table
-
-
-def search(decide, width):
-    """Successive approximation from the MSB: keep a bit when the decision says the code must rise."""
+def replay(sweep, probes):
+    """The successive approximation again from the echoed probes; returns the code it reaches."""
+    width = Codes.WIDTHS[sweep]
+    fine = width - COARSE[sweep]
+    _, rises = RISES[sweep]
     code = 0
-    for position in range(width - 1, -1, -1):
+    for position, (probe, values) in zip(range(width - 1, -1, -1), probes):
         trial = code | (1 << position)
-        if decide(trial):
+        expected = trial | (1 << (fine - 1)) if position >= fine else trial
+        if probe != expected:
+            raise BenchError(f"{sweep} search probed code {probe} where {expected} was due")
+        if rises(*values):
             code = trial
     return code
 
 
+def run_bridge(corner, codes, temp, rcal, sweep, swap, name):
+    """One search; returns the code and the probes (code, replica, other, reference, pad)."""
+    folder = corner.dir / name
+    log = bench.run_ngspice(folder, "bridge", bridge_deck(corner, codes, temp, rcal, sweep, swap))
+    probes, results = [], []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["probe"]:
+            if len(fields) != 6:
+                raise BenchError(f"{name}: garbled probe line: {line}")
+            probes.append((int(float(fields[1])), [float(field) for field in fields[2:]]))
+        elif fields[:1] == ["result"]:
+            results.append(int(float(fields[1])))
+    if len(probes) != Codes.WIDTHS[sweep] or len(results) != 1:
+        raise BenchError(f"{name}: expected {Codes.WIDTHS[sweep]} probes and one result, "
+                         f"found {len(probes)} and {len(results)}")
+    code = replay(sweep, probes)
+    if code != results[0]:
+        raise BenchError(f"{name}: the deck's search gave {results[0]}, its probes give {code}")
+    return code, probes
+
+
 def find_rtrim(corner, codes):
-    """Production step at 25 C: the trimmed reference against 50 ohm on RCAL (largest code with
-    V(RCAL) above the reference drop)."""
-    table = run_bridge(corner, codes, 25, True, "rtrim", 0, "rtrim")
-    return search(lambda code: table[code][3] > table[code][2] - table[code][0], 6), table
+    """Production step at 25 C: the trimmed reference against 50 ohm on RCAL."""
+    return run_bridge(corner, codes, 25, True, "rtrim", 0, "rtrim")
 
 
 def find_cal(corner, codes):
     """Coarse then fine search of cal in both SWAP states, as the sequencer does; returns both."""
-    found = []
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(run_bridge, corner, codes, None, False, "cal", swap, f"cal_swap{swap}")
                 for swap in (0, 1)]
-    for run in runs:
-        table = run.result()
-        # ZCMP = 1 when the replica difference exceeds the reference drop: the code must rise
-        def rises(code):
-            replica, other, reference, _ = table[code]
-            return (replica - other) > (reference - replica)
-        coarse = search(lambda trial: rises((trial << 6) | 32), 2)
-        fine = search(lambda trial: rises((coarse << 6) | trial), 6)
-        for end in (0, 63):
-            if fine == end:
-                raise BenchError(f"cal search ended at fine code {end}: out of range")
-        found.append((coarse << 6) | fine)
+    found = [run.result()[0] for run in runs]
+    for code in found:
+        if code & 0x3F in (0, 0x3F):
+            raise BenchError(f"cal search ended at fine code {code & 0x3F}: out of range")
     return found
 
 
@@ -336,8 +375,8 @@ def driver_headroom(corner, codes):
 def lane_deck(corner, codes, stop):
     """Whole transistor lane: supply, clock, reset, RTL word, lane, channel.
 
-    The lane's operating point needs gmin at 1e-10 and a 1e12 ohm shunt on every node to converge
-    at ss_cold; both are far below any conductance of the circuit.
+    The operating point is taken with the reset pin low, so that the divider's clocks and the RTL
+    bridges sit at clean levels; at ss_cold it converges through source stepping.
     """
     vdd = corner.vdd
     return corner.head("tellen-drive lane, PRBS7 through the transistor lane and channel") + bench_sources(vdd) + f"""
@@ -363,7 +402,7 @@ xchannel PADP PADN FARP FARN 0 channel lbond=1.2n
 
 .control
 set num_threads=1
-option noinit klu gmin=1e-10 itl1=1000 itl6=1000 rshunt=1e12
+option noinit klu
 tran 2p {stop:.4e} 0 10p
 wrdata lane.txt v(FARP) v(FARN) v(VDDDRV) v(VSS) i(vvdda) i(vvddd) i(vvdddrv) v(PADP) v(PADN)
 wrdata retime.txt v(xlane.EP) v(xlane.EN) v(xlane.OP) v(xlane.ON) v(xlane.xretime.cksp) v(xlane.xretime.cksn) v(xlane.CKP) v(xlane.CKN)
@@ -398,7 +437,7 @@ def run_lane(corner, codes):
 
 def analyse_retime(time, traces):
     """Stage-1 margins of the retime (edge to edge at the latch pins) and duty at the mux clock pins."""
-    t_start, t_stop = START_BITS * UI, (START_BITS + COMPARED_BITS) * UI
+    t_start, t_stop = START_BITS * UI, (START_BITS + COMPARED_BITS) * UI - RETIME_TAIL
     data = np.concatenate([measure.crossings(time, traces["ep"] - traces["en"]),
                            measure.crossings(time, traces["op"] - traces["on"])])
     # the stage-1 master latch closes when cksp rises above cksn

@@ -10,7 +10,9 @@ The amplifier is a five-transistor stage: an NMOS pair (8/1) with VR on the diod
 
 Every output is a 40/0.5 mirror unit with a 40/0.5 cascode. The cascodes take their gate PC from a small diode (4/0.5) fed by an NMOS copy of a second mirror branch, which runs into the 5/2 diode at NA. The mirror keeps about 0.23 V of Vds, and an output holds its current down to VDDA - 0.4 V.
 
-The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up uses a cascoded copy of the output current (`MSD`, `MSDC`) that pulls node SU high against a weak long NMOS (0.42/15). While the core is off, SU is low and a PMOS injects current into NA. That turns on the amplifier tail and the cascode bias together, and the amplifier, which then sees VR below VREF, pulls PB down. The 50 uA tail is chosen for start-up, since the amplifier must slew PB about 1.1 V below VDDA across the whole gate line. An earlier sizing with a 10 uA tail was still below 20 % of its final current 2.3 us after the end of the ramp at ss_cold. In normal operation SU sits within 0.1 V of VDDA and the injector is off.
+The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up senses the delivered current with a cascoded half-unit copy (`MSD`, `MSDC`, 20/0.5 each) into a res_high_po_0p35 of 2.5 times RREF (`RSU`, L = 48 um), so SU sits at about 0.5 x VREF x 2.5 = 1.2 V at full current in every corner (a ratio of like resistors), and crosses the 0.8 V trip of the kit-device inverter `MSB1P`/`MSB1N` at about two thirds of it. While SU is below the trip, SUB is high and three devices act together: `MSPD` (4/0.5) pulls the mirror gate line PB down, `MSPC` (4/0.5) pulls the cascode gates PC down, and `MSI` (2/0.5, gate from the second inverter's full-swing SUN) injects about 0.3 mA into NA, which raises the amplifier tail. PB and PC must fall together: with PB pulled down alone, the cascodes held the current off until PC had crept down through its own NMOS copy, and the current then overshot five times. The amplifier then sees VR below VREF and carries the loop the rest of the way. In normal operation SU sits near 1.2 V, SUB is low and the three start-up devices are off; the first inverter's PMOS is 1 um long to keep its leak small at that input.
+
+The earlier start-up (an injector of 1/1 into NA against a weak 0.42/15 NMOS on SU) took about 1 us to slew PB across the gate line with its 50 uA tail after a 1 us ramp, and after a 2 ns ramp it was still off 200 ns later at tt. It was found when a power-up run of the whole lane was tried (see `doc/lane.md`); the lane bench itself still starts from an operating point.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -25,7 +27,8 @@ The amplifier tail and the cascode bias both come from NA, so the loop has a zer
 | current times that load (CML swing), V | 0.3960 | 0.3752 | 0.3766 | 0.4167 |
 | swing against tt | | -5.3 % | -4.9 % | +5.2 % |
 | output change, 0.5 V to VDDA - 0.4 V, against 0.9 V | -0.20 to +0.08 % | -0.18 to +0.08 % | -0.15 to +0.09 % | -0.19 to +0.08 % |
-| time to 90 % of final current, 1 us supply ramp from 0 V | 1.11 us | 1.16 us | 1.27 us | 1.04 us |
+| time to 90 % of final current, 1 us supply ramp from 0 V | 0.90 us | 0.90 us | 0.90 us | 0.90 us |
+| 5 ns ramp from 0 V (bias_start_tb.sp): time to 90 %, within 10 % from, peak | 13.7 ns, 33.0 ns, 306 % | 16.6 ns, 40.2 ns, 286 % | 16.2 ns, 37.3 ns, 304 % | 11.6 ns, 27.6 ns, 317 % |
 | output after a 5 % drop of VDDA in 2 ns, lowest and final | -5.43 %, -5.02 % | -5.34 %, -5.02 % | -5.69 %, -5.03 % | -5.46 %, -5.02 % |
 
 Each column is one full run of the deck at that corner. The swing moves with VDDA (-5 % at the ss corners, +5 % at ff_cold), and the remaining 0.3 % comes from the resistor ratio and the amplifier offset. The current itself now spreads with the resistor corner and its temperature coefficient, from -18 % to +21 %, and everything that sets a transconductance or a bandwidth from IREF sees that spread. The core current (master, second copy and cascode bias branches of 50 uA each, tail about 40 uA, divider 10 uA, sense 4 uA) comes from an operating point of the cell alone, without output loads, run outside the repository: 202 uA at tt and 174 uA at ss_cold.
@@ -132,12 +135,14 @@ Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV
 
 - IREF now spreads from -18 % (ss_hot) to +21 % (ff_cold) with the resistor corner, by design, so CML swings hold. The driver's tail current and the calibration DAC range follow that spread; the lane bench checks the cal search at each corner.
 - duty_det draws 364 uA, and each bias_dac about 65 uA by design (master 50 uA, cascode bias about 10 uA, fine master 4 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
+- The new start-up overshoots to about three times the final current for a few nanoseconds (bias_start_tb.sp, every corner) before the amplifier pulls PB back; every block is biased from it, so the lane's first 40 ns run hot. Weaker pull-downs (2/0.5) gave twice the current at the peak but a later start (18 ns to 90 % at ss_cold, in the bench's first form with a 2 ns ramp). Not yet traded against the blocks' own limits.
 - No mismatch run was made for any block here, so the comparator offset, the DAC steps and the output spread of bias_ref are nominal figures.
 
 ## Design failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
+| in a power-up with a 2 ns ramp bias_ref was still off after 200 ns at tt (bias_start_tb.sp in its first form) | the 1/1 injector raised a tail of about 11 uA, which slewed the 9 pF gate line PB at about 1 V/us, and the cascode gates PC crept down through their NMOS copy | a resistor-sensed trip at two thirds of the current, pull-downs on PB and PC and a stronger injector while it is below |
 | bias_ref stayed at zero current at tt | the injector pulled the mirror gates down, but the cascode bias sat near VDDA - Vth and held every cascode off | inject into the NMOS diode node, which also pulls the cascode bias down through its NMOS copy |
 | start-up ended 0.4 to 1.7 us after the ramp, and at ff_cold the DAC outputs were still low at 3 us | the uncascoded sense device turned the injector off while the cascodes still blocked the core current | cascode the sense like the outputs |
 | at ss_cold the injector stayed on after start-up (SU at 0.62 V) | the weak pull-down (0.42/8, 6 uA) beat the sense at the low ss_cold current | pull-down 0.42/15 and a sense of 20 um |

@@ -10,14 +10,17 @@ it finds the codes that the lane uses at its corner from short block runs.
 | Step | Deck | What it gives |
 |---|---|---|
 | preset | none (peak-distortion analysis of the channel model's own pulse) | post code, and an estimate of the far-end eye |
-| rtrim | zcal on its own bias_dac copy at the corner's process and 25 °C, 50 Ω on RCAL, one operating point a code | the production trim |
-| cal | the same bridge at the corner's temperature with RCAL open, one operating point a code, SWAP low and high | both search codes, and their mean |
+| rtrim | zcal on its own bias_dac copy at the corner's process and 25 °C, 50 Ω on RCAL, a successive approximation run in the deck, one operating point a bit | the production trim |
+| cal | the same bridge at the corner's temperature with RCAL open, the same search in the deck, SWAP low and high | both search codes, and their mean |
 | clock runs | clock path with its real CML loads (retime chain on static data, cml2cmos and divider, duty and phase detectors), 12 ns, at dcc = -16, 0 and +16 | duty at the main mux clock pins against dcc, and EARLY |
 | driver | pre-drivers, driver, its DAC and the channel's DC load, operating points at data 1 and data 0 | follower currents and Vds - Vdsat margins at pad high and low |
 | lane | the whole lane, 66 ns | bits, eye, ripple, energy, retime margins, duty at the mux pins |
 
-The cal, dcc and clock steps run in parallel. The searches run in Python on the block figures, as
-the sequencer will run them on the comparators, and no search is simulated in transient. The rtrim
+The cal, dcc and clock steps run in parallel. Each search runs as the sequencer will run it on
+the comparator: a successive approximation from the MSB, one operating point a bit, in ngspice's
+control language inside the bridge deck. Every probe (code and the four bridge voltages) is
+echoed, and the bench replays the search from the echoed values and fails unless it reaches the
+deck's code. No search is simulated in transient. The rtrim
 search keeps the highest code at which the RCAL pad voltage exceeds the trimmed reference's drop.
 The cal search takes the coarse bits with the fine code at mid-scale, then the fine bits, and
 raises the code wherever the replica difference exceeds the reference drop (ZCMP = 1). A fine code
@@ -26,11 +29,17 @@ between the two SWAP states. The schematics carry no mismatch, so the two search
 comparator's offset is not in these figures. dcc comes from a straight line through the three
 duties, at 50 %. rphase equals EARLY (see `doc/cml_path.md` for the rule). amp is 7.
 
-The lane deck drives only the lane's edges: the supply through 1 nH bond wires from ideal sources
-at `{vdd}`, the 2 GHz clock through 50 Ω with 30 ps edges, the reset pin through 1 kΩ, and the
+The lane deck drives only the lane's edges: the supply through 1 nH bond wires from ideal sources,
+the 2 GHz clock through 50 Ω with 30 ps edges, the reset pin through 1 kΩ, and the
 word from `rtl/lane_word.sv` in ngspice's d_cosim under Icarus. The RTL is clocked by the
 transistor divider's 250 and 125 MHz outputs through an adc_bridge, and its outputs enter the lane
 through kit buffers. The static codes come from kit tie cells.
+
+The lane's operating point is taken with the reset pin low, so that the divider holds its clocks
+at clean levels there. A 200 ps high pulse at 200 ps then gives the RTL's asynchronous resets a
+falling edge, and the pin is released at 3 ns. The compared window starts at bit 132 (33 ns); the
+retime margins are taken over the same window less its last 2 ns, so that every sampling edge in
+it has a data transition after it (the longest run of PRBS7 is 1.75 ns).
 
 ## Measurements
 
@@ -82,8 +91,10 @@ generator sends after reset and gave one error and a closed eye. PRBS7 reaches t
 30 ns at tt, so the window now begins at bit 132 (33 ns).
 
 **Run time.** The first runs took 55 s of CPU a simulated ns with the default sparse solver and a
-5 ps step limit. KLU and a 10 ps limit bring it to about 11 s a ns. About 3 minutes of every run is
-ngspice expanding the kit's model subcircuits for about 1300 transistors.
+5 ps step limit. KLU and a 10 ps limit bring it to about 11 to 20 s a ns. Expanding the kit's model
+subcircuits takes about 11 s of a lane run under the `.spiceinit` that signoff gives its benches
+(`ng_nomodcheck` among its settings). An earlier note here put it at 3 minutes; that figure came
+from runs outside signoff without those settings (150 s, measured again on a copy of the lane deck).
 
 **Divider dead at ss_cold.** The first run at every corner passed at tt, ss_hot and ff_cold, and
 showed a static far end at ss_cold: the beta-multiplier bias was 37 % low there, the CML clock
@@ -93,4 +104,34 @@ and a clock run at ss_cold shows the divider running.
 
 **Operating point at ss_cold.** With the new reference the lane's operating point at ss_cold did
 not converge (gmin and source stepping both failed). gmin at 1e-10 with a 1e12 Ω shunt on every
-node converges it, and the lane deck now sets both.
+node converged it, and the lane deck set both for a while (see the next note).
+
+**Time-out at ss_cold.** The CI run of the landing try (commit e587953) stopped the ss_cold lane
+after signoff's 40 minutes. Runs of a copy of that lane deck at ss_cold showed why: its operating
+point converged only through ngspice's transient fallback (gmin stepping, then source stepping
+failed; 562 s and 23,410 iterations in all), and a 12 ns transient after it had not finished
+after 40 CPU minutes, against about 18 s a ns at tt. With the operating point forced through a
+6 ns transient (ngspice's `optran`), the deck with the RTL and its bridges replaced by static word
+inputs ran 2 ns in 66 s, while with them in place the transient operating point started a second
+time and the run had not finished after 20 minutes: the analog solution and the co-simulated RTL
+did not settle together there. On top of that, the cal searches ran all 256
+codes in both SWAP states and rtrim all 64, at about 2.5 s an operating point (about 12 minutes of
+the ss_cold run). Fixes: the searches now run in the deck as successive approximations (6 and 8
+operating points; rtrim and both cal searches took 49 s at ss_cold, and at tt, ss_hot and ff_cold the cal and rtrim
+codes came out as the full sweeps of the CI run of commit 3834107 had given them), and the operating point is taken with the reset pin low, so that the divider's clocks
+sit at clean levels. The reference's start-up was also rebuilt in the same change (next note).
+With both changes and no extra solver options, a copy of the lane deck at ss_cold converged
+through source stepping and ran 10 ns in 400 s in all, and at tt through gmin stepping in 244 s.
+Which of the two changes made the ss_cold point converge was not separated.
+
+**A power-up run, tried and dropped.** A lane run from rest (`uic`, supplies ramped from 0 V in
+5 ns, reset released at 18 ns) needs no operating point at all. It first showed that bias_ref did
+not start within 200 ns of a fast ramp, which led to its new start-up (`doc/bias_and_supply.md`).
+With that, the clocks ran by 17 ns at ss_cold, but at every corner the driver was still nearly
+off 80 ns into the run: at tt VDDDRV carried 0.2 mA, the far-end swing was about 10 mV a side
+and 15 of 130 bits were wrong (`signoff sim` of the lane at the four corners, with the power-up
+deck). The driver's tail line and bias_dac's master gate lines are charged by 50 to 100 uA
+sources through several pF each, which is an estimated start-up of the order of 100 ns; that was
+not simulated to its end. A run that long would double the lane's time, so the lane keeps its
+operating point. The slow start of bias_dac and of the driver's bias lines is listed as an open
+point of the output stage.

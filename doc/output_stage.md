@@ -164,3 +164,4 @@ These use the bench's fixed ITAIL of 100 uA. In the lane ITAIL comes from the sa
 - Output resistance depends on the data state by 1.8 % at tt and 3.7 % at ss_hot and ff_cold. At ss_hot most of it is the gate-drive load's temperature coefficient, which makes the gate swing 4.7 % larger than the pad swing at 105 C. At ff_cold most of it is 10 MHz coupling of the low pad into ITAIL through the slice tails' drain capacitance (a 1 uF ideal capacitor on ITAIL in a scratch copy moved the low-pad value from 48.1 to 50.2 ohm).
 - The comparator's decision at -1 mV is wrong in SWAP = 0 at ss_hot and ss_cold, and in test mode it is wrong at -0.6 mV (ss_hot), -0.5 mV (ss_cold) and +0.7 mV (ff_cold). Its offset is therefore above the 0.5 mV aimed for at those corners, and differs between the two SWAP states, so averaging the two searches leaves part of it.
 - The slice tail current follows the tail node voltage, because the tail diode's drain is held at 0.77 VDDA minus a Vgs. It is 4 % low at ss_hot and 1.5 % high at ff_cold, and it moves the swing and the follower offset with it.
+- The driver's bias lines start slowly. ITAIL carries the gates of every slice tail and bias copy (about 1.3 mm of gate width, several pF, estimated from the netlist) and is charged by bias_dac's 100 uA, and bias_dac's own PMOS master gate line (25 units of 8/4) is charged from a 50 uA input. A power-up run of the lane (`doc/lane.md`) showed the driver still nearly off 80 ns after a 5 ns supply ramp at every corner. On a board this costs a start-up of the order of a microsecond, well inside bring-up, but it keeps the lane bench on an operating point. A start-up aid on these lines, as bias_ref now has, is not built.
