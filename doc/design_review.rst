@@ -101,7 +101,8 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - After the rphase-selected flip-flops, a second pair of flip-flops retimes both streams
        on the fixed rising edge, so the latches and muxes always see one phase.
      - retime block bench at rphase 0 and 1 with the bit order checked (tt and ss_hot). The
-       whole lane runs only the rphase that EARLY picks.
+       lane bench runs the rphase that EARLY picks; one lane run at tt at the other rphase (0)
+       gave 0 errors in 130 bits (doc/lane.md). Other corners not run at their other rphase.
    * - S4
      - The production rtrim is held only in a register and is lost at power-off, and the
        sequencer can calibrate without it, landing near 57 ohm.

@@ -22,34 +22,33 @@ still to come.
 ## Results
 
 Figures from the lane bench in `signoff run signoff/tellen.toml`, run by `.ci/run` on a fresh
-clone of commit 3834107 on 2026-12-19, on the schematics (no layout is drawn yet). At ss_cold that
-run's lane did not reach an operating point; the next commit adds the solver options that
-converge it (see `doc/lane.md`). The lane compares 130 bits of PRBS7 after 132 bits of start-up.
-A run this short proves no low error rate, and ngspice's devices are silent in transient, so the
-bit count is given with every error figure.
+clone of commit 588bc24 on 2026-12-20, on the schematics (no layout is drawn yet). The lane
+compares 130 bits of PRBS7 after 132 bits of start-up. A run this short proves no low error rate,
+and ngspice's devices are silent in transient, so the bit count is given with every error figure.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | at least 127 | 130 | 130 | no op. point | 130 |
-| PRBS7 bit errors | 0 | 0 | 0 | no op. point | 0 |
-| Far-end eye height, mVppd | at least 150 (slow corners) | 327 | 207 | no op. point | 407 |
-| Far-end eye width, UI | at least 0.60 (slow corners) | 0.90 | 0.81 | no op. point | 0.92 |
-| Driver-rail ripple, mVpp | at most 40 | 1.3 | 1.2 | no op. point | 1.8 |
-| Energy, pJ/bit | at most 35 (tt) | 21.6 | 17.9 | no op. point | 27.0 |
-| Retime stage-1 setup, ps |  | 152 | 289 | no op. point | 146 |
-| Retime stage-1 hold, ps |  | 323 | 169 | no op. point | 335 |
-| cal code (SWAP low and high agree) |  | 97 | 243 | no op. point | 21 |
-| rtrim code |  | 29 | 5 | no op. point | 56 |
-| rphase |  | 1 | 1 | no op. point | 0 |
-| dcc |  | 0 | 0 | no op. point | 0 |
-| ngspice CPU time of the lane deck, s |  | 1224 | 1016 | no op. point | 1193 |
+| PRBS7 bits compared | at least 127 | 130 | 130 | 130 | 130 |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
+| Far-end eye height, mVppd | at least 150 (slow corners) | 329 | 205 | 310 | 410 |
+| Far-end eye width, UI | at least 0.60 (slow corners) | 0.89 | 0.80 | 0.91 | 0.91 |
+| Driver-rail ripple, mVpp | at most 40 | 1.3 | 1.2 | 1.3 | 1.8 |
+| Energy, pJ/bit | at most 35 (tt) | 21.7 | 17.8 | 17.9 | 27.0 |
+| Retime stage-1 setup, ps |  | 152 | 289 | 203 | 146 |
+| Retime stage-1 hold, ps |  | 325 | 169 | 258 | 335 |
+| cal code (SWAP low and high agree) |  | 97 | 243 | 110 | 21 |
+| rtrim code |  | 29 | 5 | 5 | 56 |
+| rphase |  | 1 | 1 | 1 | 0 |
+| dcc |  | 0 | 0 | 0 | 0 |
+| ngspice CPU time of the lane deck, s |  | 1234 | 1194 | 1340 | 1344 |
 
 Every other row of the specification is open. `signoff/pending` lists each open row and each part
 that is not built yet, with its reason, and CI prints it.
 
-The lane bench at tt takes about 20 CPU minutes in all: about 12 to 20 for the whole transistor
-lane (1224 s of ngspice in the run above, with other runs sharing the machine; 704 s alone), about
-4 for the calibration sweeps and 2 for the three clock runs.
+The lane bench at tt took 25 minutes of wall time in that run, with the other three corners
+running beside it on the machine's 8 cores: 17 s for the rtrim search, then 1.1 minutes for both
+cal searches beside 2.8 for the three clock runs, 1 minute for the driver's operating points and
+20.6 for the whole transistor lane (1234 s of ngspice CPU). The whole `.ci/run` took 27 minutes.
 
 ## Getting started
 

@@ -56,22 +56,29 @@ aperture is not subtracted.
 ## First runs
 
 The lane bench in `signoff run signoff/tellen.toml`, run by `.ci/run` on a fresh clone of commit
-3834107 on 2026-12-19, on the schematics. The README carries the table for every corner. At tt:
+588bc24 on 2026-12-20, on the schematics. The README carries the table for every corner. At tt:
 
 | Figure | Value |
 |---|---|
 | bits compared, errors | 130, 0 |
-| eye height, width | 327 mVppd, 0.90 UI |
+| eye height, width | 329 mVppd, 0.89 UI |
 | channel estimate of the eye at post 5 | 341 mVppd |
 | ripple on VDDDRV | 1.3 mVpp |
-| energy | 21.6 pJ/bit |
+| energy | 21.7 pJ/bit |
 | duty at the mux clock pins, dcc 0 | 50.0 % |
-| retime stage 1 at rphase 1, setup and hold | 152 ps, 323 ps |
+| retime stage 1 at rphase 1, setup and hold | 152 ps, 325 ps |
 | cal in both SWAP states, rtrim | 97 and 97, 29 |
-| ngspice CPU time of the lane deck | 1224 s, with other runs sharing the machine |
+| ngspice CPU time of the lane deck | 1234 s, with the other corners sharing the machine |
 
 `doc/eye_tt.png` is the far-end eye that the lane bench plotted in that run (its `lane/eye.png`),
 with its palette reduced.
+
+**The other rphase.** EARLY picks rphase 1 at tt. One run of the lane deck at tt with the same codes
+but rphase 0, made outside CI by a scratch script that called the bench's `run_lane` (not kept in
+the repository), gave 0 errors in 130 bits, 327 mVppd and 0.90 UI, with retime setup and hold of
+403 ps and 73 ps, against 152 ps and 325 ps at rphase 1. Both settings carry the pairs in order, and
+the one that EARLY picks has the larger smaller margin. The other corners were not run at their
+other rphase.
 
 ## Failures met on the way
 
