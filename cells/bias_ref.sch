@@ -165,7 +165,8 @@ C {devices/lab_pin.sym} 1420 -230 0 1 {name=lsu8 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=lsu9 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=lsu10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -200 0 1 {name=lsu11 sig_type=std_logic lab=VSS}
-T {SU inverted; long PMOS keeps its leak small at SU = 1.2 V} 1100 -150 0 0 0.2 0.2 {}
+T {SU inverted, minimum widths: drives two 4 um gates and one inverter;} 1100 -150 0 0 0.2 0.2 {}
+T {the 1 um PMOS keeps its leak small at SU = 1.2 V} 1100 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 -200 0 0 {name=MSB2P L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -170 0 1 {name=lsu12 sig_type=std_logic lab=SUN}
 C {devices/lab_pin.sym} 1640 -200 0 0 {name=lsu13 sig_type=std_logic lab=SUB}
@@ -176,13 +177,13 @@ C {devices/lab_pin.sym} 1940 -230 0 1 {name=lsu16 sig_type=std_logic lab=SUN}
 C {devices/lab_pin.sym} 1900 -200 0 0 {name=lsu17 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 1940 -170 0 1 {name=lsu18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 -200 0 1 {name=lsu19 sig_type=std_logic lab=VSS}
-T {full-swing SU for MSI's gate} 1620 -150 0 0 0.2 0.2 {}
+T {full-swing SU for MSI's gate, minimum size: one 2 um gate} 1620 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 0 {name=MSPD L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -230 0 1 {name=lsu20 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 2160 -200 0 0 {name=lsu21 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 2200 -170 0 1 {name=lsu22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2200 -200 0 1 {name=lsu23 sig_type=std_logic lab=VSS}
-T {pulls PB down, 0.5 to 1 mA, until 2/3 of the current flows} 2140 -150 0 0 0.2 0.2 {}
+T {pulls PB down, about 0.5 to 1 mA (estimated), until 2/3 of the current flows} 2140 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 -200 0 0 {name=MSPC L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -230 0 1 {name=lsu120 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 2420 -200 0 0 {name=lsu121 sig_type=std_logic lab=SUB}

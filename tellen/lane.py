@@ -16,7 +16,8 @@ UI = 250e-12
 BIT_RATE = 1 / UI
 COMPARED_BITS = 130          # bits sliced and compared after start-up
 START_BITS = 132             # reset, PRBS fill and pipeline latency before the window
-RETIME_TAIL = 2e-9           # retime margins end this long before the window: PRBS7's longest run is 1.75 ns
+RETIME_TAIL = 2e-9           # retime margins and mux-pin duty end this long before the window, so that
+                             # every sampling edge has a transition after it (PRBS7's longest run: 1.75 ns)
 DCC_PROBES = (-16, 0, 16)    # duty trim codes of the clock runs
 CLOCK_STOP = 12e-9           # 20 clock cycles after 2 ns of settling
 VVP = bench.ROOT / "build" / "rtl" / "lane_word.vvp"

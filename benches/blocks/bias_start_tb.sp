@@ -1,4 +1,4 @@
-* bias_ref start-up from a fast supply ramp, as the lane's power-up gives it
+* bias_ref start-up from a fast supply ramp, as a power-up run of the lane would give it
 * VDDA rises from 0 to vdd in 5 ns with no operating point before it (uic); every output into a
 * receiver diode. Prints the time at which the monitored output reaches 90 % of its final current
 * and the peak current on the way, and the time after which it stays within 10 % of final.

@@ -10,7 +10,7 @@ The amplifier is a five-transistor stage: an NMOS pair (8/1) with VR on the diod
 
 Every output is a 40/0.5 mirror unit with a 40/0.5 cascode. The cascodes take their gate PC from a small diode (4/0.5) fed by an NMOS copy of a second mirror branch, which runs into the 5/2 diode at NA. The mirror keeps about 0.23 V of Vds, and an output holds its current down to VDDA - 0.4 V.
 
-The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up senses the delivered current with a cascoded half-unit copy (`MSD`, `MSDC`, 20/0.5 each) into a res_high_po_0p35 of 2.5 times RREF (`RSU`, L = 48 um), so SU sits at about 0.5 x VREF x 2.5 = 1.2 V at full current in every corner (a ratio of like resistors), and crosses the 0.8 V trip of the kit-device inverter `MSB1P`/`MSB1N` at about two thirds of it. While SU is below the trip, SUB is high and three devices act together: `MSPD` (4/0.5) pulls the mirror gate line PB down, `MSPC` (4/0.5) pulls the cascode gates PC down, and `MSI` (2/0.5, gate from the second inverter's full-swing SUN) injects about 0.3 mA into NA, which raises the amplifier tail. PB and PC must fall together: with PB pulled down alone, the cascodes held the current off until PC had crept down through its own NMOS copy, and the current then overshot five times. The amplifier then sees VR below VREF and carries the loop the rest of the way. In normal operation SU sits near 1.2 V, SUB is low and the three start-up devices are off; the first inverter's PMOS is 1 um long to keep its leak small at that input.
+The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up senses the delivered current with a cascoded half-unit copy (`MSD`, `MSDC`, 20/0.5 each) into a res_high_po_0p35 of 2.5 times RREF (`RSU`, L = 48 um), so SU sits at about 0.5 x VREF x 2.5 = 1.2 V at full current (a ratio of like resistors; 1.24, 1.17, 1.17 and 1.30 V at tt, ss_hot, ss_cold and ff_cold at the end of the bias_start_tb.sp runs), and crosses the trip of the kit-device inverter `MSB1P`/`MSB1N`, estimated at 0.8 V and not measured, at about two thirds of it. While SU is below the trip, SUB is high and three devices act together: `MSPD` (4/0.5) pulls the mirror gate line PB down, `MSPC` (4/0.5) pulls the cascode gates PC down, and `MSI` (2/0.5, gate from the second inverter's full-swing SUN) injects about 0.3 mA into NA (estimated from its size, not measured), which raises the amplifier tail. PB and PC must fall together: with PB pulled down alone, the cascodes held the current off until PC had crept down through its own NMOS copy, and the current then overshot five times. The amplifier then sees VR below VREF and carries the loop the rest of the way. In normal operation SU sits near 1.2 V, SUB is low and the three start-up devices are off; the first inverter's PMOS is 1 um long to keep its leak small at that input.
 
 The earlier start-up (an injector of 1/1 into NA against a weak 0.42/15 NMOS on SU) took about 1 us to slew PB across the gate line with its 50 uA tail after a 1 us ramp, and after a 2 ns ramp it was still off 200 ns later at tt. It was found when a power-up run of the whole lane was tried (see `doc/lane.md`); the lane bench itself still starts from an operating point.
 

@@ -142,3 +142,9 @@ sources through several pF each, which is an estimated start-up of the order of 
 not simulated to its end. A run that long would double the lane's time, so the lane keeps its
 operating point. The slow start of bias_dac and of the driver's bias lines is listed as an open
 point of the output stage.
+
+**Retime margins with no edge after the last sample.** In the power-up runs above, the ss_cold lane
+bench stopped with "sampling edge at 79.91 ns has no data transition on one side": the margin
+window ran to 0.5 ns before the end of the run, and a run of equal bits left the last sampling
+edge with no data transition after it. The retime margins and the mux-pin duty now end 2 ns before
+the compared window does, longer than PRBS7's longest run of 1.75 ns.
