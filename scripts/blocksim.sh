@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
-# Run a block testbench outside sign-off: blocksim.sh DECK [CORNER]
+# Run a bench deck outside sign-off: blocksim.sh DECK [CORNER [NAME=VALUE ...]]
 # The deck carries its own title, stimulus and .control; this adds models, leaf netlists and std cells.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
 deck=$1
 corner=${2:-tt}
+shift $(( $# < 2 ? $# : 2 ))
 : "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 kit=$PDK_ROOT/$PDK/libs.tech/combined
 case $corner in
@@ -31,7 +32,10 @@ mkdir -p "$dir"
   echo ".param vdd=$vdd"
   echo ".include $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
   for f in build/netlist/*.spice; do [ -e "$f" ] && echo ".include $root/$f"; done
-  tail -n +2 "$deck" | sed "s#\$ROOT#$root#g"
+  # overrides after the deck's own .param lines, ahead of .control: ngspice keeps the last
+  tail -n +2 "$deck" | sed "s#\$ROOT#$root#g" | awk -v overrides="$*" '
+    !done && tolower($1) ~ /^\.(control|end)$/ { n = split(overrides, o, " "); for (i = 1; i <= n; i++) print ".param " o[i]; done = 1 }
+    { print }'
 } >"$dir/deck.sp"
 cd "$dir"
 ngspice -b deck.sp >run.log 2>&1 || { tail -30 run.log; echo "blocksim: ngspice failed ($dir/run.log)" >&2; exit 1; }

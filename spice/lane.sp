@@ -44,14 +44,10 @@ xo2c ODD OP ON ib_o2c VDDA VDDD VSS cmos2cml
 * retime, main and post muxes
 xretime EP EN OP ON CKP CKN rphase MAINP MAINN POSTP POSTN ib_ret VDDA VDDD VSS retime
 
-* pre-drivers, post inputs crossed so the tap subtracts
-xpdmain MAINP MAINN MP MN ib_pdm VDDA VSS predrv
-xpdpost POSTN POSTP PP PN ib_pdp VDDA VSS predrv
-
-* output driver and its DAC
-xdac cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 ib_dac ICAL ITAIL VDDA VDDD VSS bias_dac
-xdriver MP MN PP PN amp2 amp1 amp0 post3 post2 post1 post0 idle rtrim5 rtrim4 rtrim3 rtrim2 rtrim1
-+ rtrim0 ICAL ITAIL PADP PADN VDDA VDDD VDDDRV VSS tx_driver
+* pre-drivers, driver and its DAC
+xout MAINP MAINN POSTP POSTN amp2 amp1 amp0 post3 post2 post1 post0 idle
++ rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
++ ib_pdm ib_pdp ib_dac PADP PADN VDDA VDDD VDDDRV VSS tx_output
 
 * calibration bridge on its own DAC copy, whose tail output is not used
 xdacz cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 ib_dacz ICALR VDDA VDDA VDDD VSS bias_dac

@@ -11,7 +11,8 @@ PDK = os.environ.get("PDK", "sky130A")
 STDCELLS = PDK_ROOT / PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # hand-written levels above the leaves, in include order
-HIERARCHY = ["divider.sp", "tree.sp", "clockpath.sp", "retime.sp", "supply.sp", "channel.sp", "lane.sp"]
+HIERARCHY = ["divider.sp", "tree.sp", "clockpath.sp", "retime.sp", "supply.sp", "channel.sp", "output_stage.sp",
+             "codes.sp", "lane.sp"]
 
 # ngspice says these when a run went wrong but still exits 0
 FATAL = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix"
