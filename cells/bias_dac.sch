@@ -48,40 +48,43 @@ C {devices/lab_pin.sym} 1380 -600 0 0 {name=l22 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 T {sets mirror Vds near 0.3 V} 1360 -550 0 0 0.2 0.2 {}
-T {fine master, fed by one large unit} 40 -490 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MPF L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fine master, fed by four large units} 40 -490 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MPF L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l25 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l26 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l27 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {one large unit, 2 uA} 60 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -400 0 0 {name=MPFC L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {four large units, 8 uA: the fine gate line settles four times faster than with one} 60 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -400 0 0 {name=MPFC L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -370 0 1 {name=l29 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 340 -400 0 0 {name=l30 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 380 -430 0 1 {name=l31 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 380 -400 0 1 {name=l32 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=MNF1 L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cascodes of the four units} 320 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=MNF1 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -430 0 1 {name=l33 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 600 -400 0 0 {name=l34 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 640 -370 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -400 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MNF2 L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {diode, 8/4 for 8 uA: the copy's density} 580 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MNF2 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l37 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l38 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 -400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {sinks 2 uA from the fine master} 840 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -400 0 0 {name=MPFM L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=8 model=pfet_01v8 spiceprefix=X}
+T {sinks 8 uA from the fine master} 840 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -400 0 0 {name=MPFM L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=32 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -370 0 1 {name=l41 sig_type=std_logic lab=SFM}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l42 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 1160 -430 0 1 {name=l43 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1160 -400 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-T {8 small units, 0.25 uA each} 1100 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPFMC L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=8 model=pfet_01v8 spiceprefix=X}
+T {32 small units, 0.25 uA each} 1100 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPFMC L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=32 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l45 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l46 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l47 sig_type=std_logic lab=SFM}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l48 sig_type=std_logic lab=VDDA}
+T {cascodes of the 32 units} 1360 -350 0 0 0.2 0.2 {}
 T {ITAIL, 100 uA} 40 -290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MPT L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=50 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l49 sig_type=std_logic lab=ST}
@@ -306,3 +309,85 @@ C {devices/capa.sym} 360 1200 0 0 {name=CW2 m=1 value=20f}
 C {devices/lab_pin.sym} 360 1170 0 0 {name=l199 sig_type=std_logic lab=ITAIL}
 C {devices/lab_pin.sym} 360 1230 0 0 {name=l200 sig_type=std_logic lab=VSS}
 T {estimated wire load} 320 1250 0 0 0.2 0.2 {}
+T {start-up boost, released once the driver's ITAIL line carries two thirds of its current} 40 1310 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MSR L=0.5 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1370 0 0 {name=l900 sig_type=std_logic lab=SUS}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l901 sig_type=std_logic lab=ITAIL}
+C {devices/lab_pin.sym} 120 1430 0 0 {name=l902 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 1400 0 0 {name=l903 sig_type=std_logic lab=VSS}
+T {two tail units of the driver, 12.5 uA with its line up} 60 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=MSU1N L=0.5 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1370 0 0 {name=l904 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l905 sig_type=std_logic lab=SUS}
+C {devices/lab_pin.sym} 1420 1430 0 0 {name=l906 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1400 0 0 {name=l907 sig_type=std_logic lab=VSS}
+T {SUS inverted, minimum width} 1360 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1400 0 0 {name=MSU1P L=1 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1370 0 0 {name=l908 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1120 1400 0 0 {name=l909 sig_type=std_logic lab=SUS}
+C {devices/lab_pin.sym} 1160 1430 0 0 {name=l910 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 1160 1400 0 0 {name=l911 sig_type=std_logic lab=VDDA}
+T {1 um long to keep its leak small with SUS low} 1100 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 1400 0 0 {name=MSPB L=0.5 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1370 0 0 {name=l920 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 2160 1400 0 0 {name=l921 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 2200 1430 0 0 {name=l922 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2200 1400 0 0 {name=l923 sig_type=std_logic lab=VSS}
+T {pulls PB down, about 1 mA: every unit runs hot and charges the driver's ITAIL line} 2140 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 1400 0 0 {name=MSPC L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 1370 0 0 {name=l924 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2420 1400 0 0 {name=l925 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 2460 1430 0 0 {name=l926 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2460 1400 0 0 {name=l927 sig_type=std_logic lab=VSS}
+T {pulls the cascode gates down with PB} 2400 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=MSPF L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1370 0 0 {name=l928 sig_type=std_logic lab=PBF}
+C {devices/lab_pin.sym} 2680 1400 0 0 {name=l929 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 2720 1430 0 0 {name=l930 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 1400 0 0 {name=l931 sig_type=std_logic lab=VSS}
+T {pulls the fine master gate line down, 3 pF against its 8 uA} 2660 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 1400 0 0 {name=RSS L=115 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 1370 0 0 {name=l932 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 620 1430 0 0 {name=l933 sig_type=std_logic lab=SUS}
+C {devices/lab_pin.sym} 600 1400 0 0 {name=l934 sig_type=std_logic lab=VSS}
+T {120 kohm: SUS crosses the trip near 8 uA in MSR, a ratio of like resistors to IREF's} 580 1450 0 0 0.2 0.2 {}
+T {boost gate: NOR of SUB and the timer, so the boost acts only in the first 100 ns or so after power-up} 40 1610 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MSU2PA L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1670 0 0 {name=l1000 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 80 1700 0 0 {name=l1001 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 120 1730 0 0 {name=l1002 sig_type=std_logic lab=sun1}
+C {devices/lab_pin.sym} 120 1700 0 0 {name=l1003 sig_type=std_logic lab=VDDA}
+T {NOR pull-up, drives the three pull-down gates} 60 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1700 0 0 {name=MSU2PB L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1670 0 0 {name=l1004 sig_type=std_logic lab=sun1}
+C {devices/lab_pin.sym} 340 1700 0 0 {name=l1005 sig_type=std_logic lab=tmr}
+C {devices/lab_pin.sym} 380 1730 0 0 {name=l1006 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 380 1700 0 0 {name=l1007 sig_type=std_logic lab=VDDA}
+T {as MSU2PA} 320 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1700 0 0 {name=MSU2NA L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1670 0 0 {name=l1008 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 600 1700 0 0 {name=l1009 sig_type=std_logic lab=SUB}
+C {devices/lab_pin.sym} 640 1730 0 0 {name=l1010 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 1700 0 0 {name=l1011 sig_type=std_logic lab=VSS}
+T {line up: boost off} 580 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1700 0 0 {name=MSU2NB L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1670 0 0 {name=l1012 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 860 1700 0 0 {name=l1013 sig_type=std_logic lab=tmr}
+C {devices/lab_pin.sym} 900 1730 0 0 {name=l1014 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 1700 0 0 {name=l1015 sig_type=std_logic lab=VSS}
+T {timer run out: boost off} 840 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 1700 0 0 {name=RTM L=144 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1140 1670 0 0 {name=l1016 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1140 1730 0 0 {name=l1017 sig_type=std_logic lab=tmr}
+C {devices/lab_pin.sym} 1120 1700 0 0 {name=l1018 sig_type=std_logic lab=VSS}
+T {150 kohm with CTM: tmr crosses the NOR trip about 90 ns after the ramp, and sits at VDDA in any operating point} 1100 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1700 0 0 {name=CTM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1670 0 0 {name=l1019 sig_type=std_logic lab=tmr}
+C {devices/lab_pin.sym} 1400 1730 0 0 {name=l1020 sig_type=std_logic lab=VSS}
+T {about 1 pF} 1360 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 1700 0 0 {name=MSPI L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1670 0 0 {name=l1100 sig_type=std_logic lab=ICAL}
+C {devices/lab_pin.sym} 1640 1700 0 0 {name=l1101 sig_type=std_logic lab=SUD}
+C {devices/lab_pin.sym} 1680 1730 0 0 {name=l1102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 1700 0 0 {name=l1103 sig_type=std_logic lab=VSS}
+T {holds ICAL low during the boost: the driver's ICAL line charges twice as fast as its ITAIL line and would overshoot} 1620 1750 0 0 0.2 0.2 {}

@@ -116,3 +116,7 @@ C {devices/capa.sym} 0 1560 0 0 {name=CWN m=1 value=50f}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l61 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 0 1590 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {estimated wire load} -40 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1560 0 0 {name=CT2 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1530 0 0 {name=l63 sig_type=std_logic lab=tail2}
+C {devices/lab_pin.sym} 260 1590 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {about 3 pF: the output pair's current dips at its own crossing, which lifts the crossing of MP and MN} 220 1605 0 0 0.15 0.15 {}

@@ -1,8 +1,11 @@
-// Lane word source for co-simulation: PRBS7 at 125 MHz through the 32:16 stage.
+// Lane word source for co-simulation: PRBS at 125 MHz through the 32:16 stage, PRBS7 unless PATTERN
+// selects PRBS15 (1) or PRBS31 (2) as the mode register does.
 
 `timescale 1ns / 1ps
 
-module lane_word (
+module lane_word #(
+  parameter logic [1:0] PATTERN = 2'd0
+) (
   input  logic        clk250,
   input  logic        clk125,
   input  logic        rst_n,
@@ -34,7 +37,7 @@ module lane_word (
     .clk    (clk125),
     .rst_n  (sync125[1]),
     .enable (1'b1),
-    .mode   (2'd0),
+    .mode   (PATTERN),
     .word   (word)
   );
 

@@ -1,8 +1,9 @@
-* static code pins for benches: each bit comes from a kit buffer whose input sits at the bit's level
+* static code pins for benches, each bit held at VSS or VDDD as a tie cell would hold it
 
 .subckt code_bit Y VDDD VSS params: value=0 bit=0
-vlevel level VSS {vdd * (floor(value / 2**bit) - 2 * floor(value / 2**(bit + 1)))}
-xbuffer level VSS VSS VDDD VDDD Y sky130_fd_sc_hd__buf_1
+.param level = {floor(value / 2**bit) - 2 * floor(value / 2**(bit + 1))}
+rhigh Y VDDD {level > 0.5 ? 1 : 1e9}
+rlow Y VSS {level > 0.5 ? 1e9 : 1}
 .ends code_bit
 
 .subckt code1 b0 VDDD VSS params: value=0

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -93,3 +94,12 @@ def emit(figures):
             print(f"{name} = {value:.6g}")
         else:
             print(f"{name} = {value}")
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, ngspice and Icarus included."""
+    seconds = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        seconds += usage.ru_utime + usage.ru_stime
+    return seconds

@@ -1,0 +1,86 @@
+"""Bring-up runs of the RTL in Icarus against small hand-made curves."""
+
+import json
+import subprocess
+import sys
+
+import pytest
+
+from tellen import bringup
+from tellen.bench import ROOT, BenchError
+
+FAST = {"cal_settle": 4, "dcc_settle": 4, "startup_wait": 8, "training_length": 8}
+
+
+def curves(crossing=100.5, duty_zero=-2.6):
+    """Bridge falling 0.4 mV a fine code through zero at crossing; duty 50 % at dcc duty_zero."""
+    codes = [64 * coarse + fine for coarse in range(4) for fine in (0, 63)]
+    index = [32 * (code // 64) + code % 64 for code in codes]
+    level = 32 * (crossing // 64) + crossing % 64
+    swap0 = [0.4 * (level - value) for value in index]
+    return {
+        "corner": "tt", "temp_c": 25, "temps_c": [25],
+        "rtrim_codes": [0, 63], "rtrim_bridge_mv": [10.0, -15.2],
+        "cal_codes": codes, "cal_bridge_mv": [[swap0, [-value for value in swap0]]],
+        "rout_ohm": [[50.0 + 0.2 * (level - value) for value in index]],
+        "dcc_codes": [-32, 31], "duty_pct": [50 + 0.25 * (-32 - duty_zero), 50 + 0.25 * (31 - duty_zero)],
+        "early": 0,
+    }
+
+
+def test_bringup_finds_the_crossings(tmp_path):
+    result = bringup.run(curves(), tmp_path, dict(FAST))
+    assert result["state"] == "mission" and result["failed_step"] == "none"
+    # highest code that still reads low: fine 36 of coarse 1
+    assert result["cal_swap0"] == result["cal_swap1"] == result["cal"] == 100
+    # duty crosses 50 % between dcc -3 and -2
+    assert result["dcc_chop0"] == result["dcc_chop1"] == result["dcc"] == -3
+    assert result["rphase"] == 0 and result["idle"] == 0
+    lines = (tmp_path / "trace.csv").read_text().splitlines()
+    assert lines[0] == "cycle,step,code,bit"
+    assert [line.split(",")[1:] for line in lines[1:3]] == [["cal_flip", "0", "1"], ["cal_flip", "0", "0"]]
+
+
+def test_trim_finds_the_crossing(tmp_path):
+    # 10 mV at 0 falling 0.4 mV a code: zero at 25
+    result = bringup.run_trim(curves(), tmp_path, registers=dict(FAST))
+    assert result["state"] == "trim_done" and result["rtrim"] == 24
+
+
+def test_offset_and_limit(tmp_path):
+    # 2 mV of offset puts the two searches 10 codes apart: within a limit of 12, not of 8
+    within = bringup.run(dict(curves(), zcmp_offset_mv=2.0), tmp_path / "within", dict(FAST))
+    assert (within["cal_swap0"], within["cal_swap1"], within["cal"]) == (105, 95, 100)
+    beyond = bringup.run(dict(curves(), zcmp_offset_mv=2.0), tmp_path / "beyond", dict(FAST, cal_limit=8))
+    assert (beyond["state"], beyond["failed_step"], beyond["fail_cause"]) == ("error", "cal_swap1", "limit")
+    assert beyond["cal"] == 0x60 and beyond["idle"] == 1
+
+
+def test_missing_curve_key_is_an_error(tmp_path):
+    broken = curves()
+    del broken["cal_bridge_mv"]
+    with pytest.raises(BenchError):
+        bringup.run(broken, tmp_path, dict(FAST))
+
+
+def test_unknown_or_oversized_register_is_an_error():
+    with pytest.raises(BenchError):
+        bringup.field_bits("gain", 1)
+    with pytest.raises(BenchError):
+        bringup.field_bits("amp", 8)
+    assert bringup.field_bits("dcc_default", -1) == (0x1C, 8, 6, 63)
+
+
+def test_command_line(tmp_path):
+    source = tmp_path / "curves.json"
+    source.write_text(json.dumps(curves()))
+    out = tmp_path / "out.json"
+    arguments = [f"--register={name}={value}" for name, value in FAST.items()]
+    done = subprocess.run([sys.executable, "-m", "tellen.bringup", str(source), str(out), *arguments],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert "cal = 100" in done.stdout.splitlines()
+    assert json.loads(out.read_text())["dcc"] == -3
+    bad = subprocess.run([sys.executable, "-m", "tellen.bringup", str(tmp_path / "absent.json"), str(out)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert bad.returncode != 0

@@ -1,0 +1,76 @@
+"""Reference arithmetic and the reset test of the logic bench."""
+
+import importlib.util
+
+import pytest
+
+from tellen.bench import ROOT, BenchError
+from tellen.prbs import prbs_words
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic" / "logic_bench.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+
+def test_cal_mean_on_the_index_scale():
+    assert logic_bench.cal_mean(97, 95) == 96
+    assert logic_bench.cal_mean(95, 97) == 96
+    # coarse 2 fine 17 and coarse 1 fine 47: index 81 and 79, mean 80 is coarse 2 fine 16
+    assert logic_bench.cal_mean(145, 111) == 144
+    assert logic_bench.cal_mean(111, 145) == 144
+    assert logic_bench.cal_mean(96, 97) == 97
+
+
+def test_next_code_stays_in_its_coarse_code():
+    assert logic_bench.next_code(100) == 101
+    assert logic_bench.next_code(127) is None
+
+
+@pytest.mark.parametrize("order", [7, 15, 31])
+def test_advance_follows_the_reference(order):
+    words = prbs_words(order, 6)
+    assert [logic_bench.advance(word, order) for word in words[:-1]] == words[1:]
+    assert logic_bench.advance(0xFFFFFFFF, order) == words[0]
+
+
+def test_advance_reloads_a_zero_window():
+    assert logic_bench.advance(0, 7) == prbs_words(7, 1)[0]
+
+
+UNRESET = """
+`timescale 1ns / 1ps
+module leaky (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       d,
+  output logic [1:0] q,
+  output logic       r
+);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) r <= 1'b0;
+    else r <= d;
+  always_ff @(posedge clk) q[1] <= q[1] ^ d;
+  assign q[0] = r;
+endmodule
+"""
+
+
+def test_reset_test_names_an_unreset_output(tmp_path):
+    source = tmp_path / "leaky.sv"
+    source.write_text(UNRESET)
+    unknown, bits = logic_bench.reset_test(tmp_path / "run", source, "leaky", [source])
+    assert unknown == ["q[1]"] and bits == 3
+
+
+def test_reset_test_of_the_lane_logic(tmp_path):
+    unknown, bits = logic_bench.reset_test(tmp_path)
+    assert unknown == [] and bits > 100
+
+
+def test_unread_ports_fail(tmp_path):
+    source = tmp_path / "odd.sv"
+    source.write_text("module odd (input wire clk, output reg q);\nendmodule\n")
+    with pytest.raises(BenchError):
+        logic_bench.ports(source, "odd")
+    with pytest.raises(BenchError):
+        logic_bench.ports(source, "absent")

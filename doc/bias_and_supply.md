@@ -45,7 +45,7 @@ An earlier `bias_ref` was a beta multiplier (an NMOS diode and a four times wide
 | cal[6], cal[7] (coarse) | 4 and 8 large | 8 and 16 uA |
 | cal[0] to cal[5] (fine) | 1 to 32 small | 0.25 to 8 uA |
 
-The small units (1/4) cannot be mirrored straight from the large master, because at W = 1 um the kit's narrow-width effect nearly doubles the current per width. The fine bits therefore have their own master of eight small units, fed by one large unit through an NMOS mirror, so a fine step is exactly 1/8 of a large unit by ratio of identical devices. To change a range, change the `mult` of the base, coarse or fine instances, or the master count. Every unit has a cascode and a PMOS switch pair that steers its current either to ICAL or to VSS, so a unit's current does not depend on the code. The switch gates are cal and its complement made by two kit inverters on VDDD.
+The small units (1/4) cannot be mirrored straight from the large master, because at W = 1 um the kit's narrow-width effect nearly doubles the current per width. The fine bits therefore have their own master of 32 small units, fed by four large units through an NMOS mirror (8/4 diode and copy), so a fine step is exactly 1/8 of a large unit by ratio of identical devices. Four large units rather than one let the fine gate line (about 3 pF) settle four times faster at power-up. To change a range, change the `mult` of the base, coarse or fine instances, or the master count. Every unit has a cascode and a PMOS switch pair that steers its current either to ICAL or to VSS, so a unit's current does not depend on the code. The switch gates are cal and its complement made by two kit inverters on VDDD.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -55,16 +55,45 @@ The small units (1/4) cannot be mirrored straight from the large master, because
 | ITAIL | out | 100 uA into a diode-connected NMOS |
 | VDDA, VDDD, VSS | supply | |
 
-| Figure (bias_tb.sp, tt) | Value |
+| Figure (bias_tb.sp, tt, blocksim run of this session) | Value |
 |---|---|
-| ITAIL | 99.43 uA |
-| ICAL base, coarse step, fine step | 9.94, 7.954, 0.2480 uA |
-| ICAL at code 255 | 49.43 uA |
+| ITAIL | 99.38 uA |
+| ICAL base, coarse step, fine step | 9.94, 7.950, 0.2481 uA |
+| ICAL at code 255 | 49.41 uA |
 | fine step inside each coarse segment | 0.9995 to 1.0000 LSB |
 | superposition check at the carries | 0.003 LSB |
 | ICAL and ITAIL change between 0.5 V and 0.9 V at code 255 | 0.003 % and 0.008 % |
+| VDDA current of the bench (both DACs and bias_ref) | 2.700 mA |
+
+The same deck on the netlists before the start-up boost and the wider fine master gave the same figures except a fine step of 0.2479 uA, 49.40 uA at code 255 and 2.645 mA of VDDA. At ss_hot (run of this session) it gives ITAIL 81.98 uA, base 8.20 uA, coarse step 6.558 uA, fine step 0.2051 uA and compliance figures of 0.004 % and 0.009 %, against a fine step of 0.2050 uA and the same compliance figures on the previous netlists.
 
 The bench finds every code by superposition. It solves code 0 and each bit alone, sums them, and then checks the sum against full operating points at codes 31, 32, 63, 64, 127, 128, 192 and 255. A direct operating point per code converges only through gmin stepping and took 56 s for the 256 codes. The fine DAC is monotonic by construction, since a larger code only adds units. The coarse step (8 uA, 32 fine steps) is smaller than the fine range (15.75 uA), so the code as a whole is not monotonic across a coarse carry, and the search must run coarse first, then fine. The whole DAC scales with IREF. These ss_cold figures came from the same deck with the earlier beta-multiplier reference (IREF 37 % low): base 6.24 uA, coarse step 4.99 uA, fine step 0.154 uA, ITAIL 62.4 uA. With the present reference the same deck gives base 8.70 uA, coarse step 6.96 uA, fine step 0.215 uA and ITAIL 87.0 uA at ss_cold.
+
+## Start-up
+
+`benches/blocks/powerup_tb.sp` starts the output stage from rest: bias_ref, both pre-drivers, bias_dac and tx_driver (the `tx_output` subcircuit), with `uic`, every supply ramped from 0 V in 5 ns, codes from kit buffers at the lane's tt codes (amp 7, post 5, cal 97, rtrim 29), static data 1 from a CML stage, and the pads into the channel's far-end termination (50 ohm each to a 100 pF tap) without the line. bias_ref drives 29 outputs as in the lane. The bench prints the last time at which either follower is more than 2 % from its final current, taken as the mean of the last 50 ns of the 1 us run, and the peaks of bias_ref's output into bias_dac and of the followers.
+
+Without help the chain took 700 to 900 ns. PB, the DAC's master gate line (about 25 pF), fell at the 50 uA of its input, then the driver's ITAIL line (about 36 pF) rose at 100 uA, PBIAS fell at 100 uA, and the fine master's line settled on its 2 uA for several hundred ns more.
+
+bias_dac now has a start-up boost. A replica of two of the driver's tail units (MSR, 6/0.5) on the ITAIL pin pulls SUS against 120 kohm (RSS), so SUS stays high while the replica carries less than about 8 uA, two thirds of its final 12.5 uA. A NOR of SUB (SUS inverted) and a timer node tmr (150 kohm and about 1 pF from VDDA) drives SUD. SUD turns on MSPB (2/0.5) on PB, MSPC (4/0.5) on the cascode gates PC and MSPF (1/0.5) on the fine master's line PBF, so every output unit runs hot and the driver's ITAIL line is up about 55 ns after the start of the ramp at tt. SUD also turns on MSPI (4/0.15), which holds the ICAL pin low meanwhile. The ICAL line has less capacitance for its current than the ITAIL line, and without MSPI it overshot and drove the sinks at several times their current. It charges after the release, while PB returns. The boost ends when the ITAIL line is up, or when tmr passes the NOR's trip (about 90 ns after the ramp, estimated from the RC), whichever comes first. In any operating point tmr sits at VDDA, so the boost stays off whatever the ITAIL pin does (bias_tb.sp forces it to 0.5 V for the compliance figure). The trip current is an inverter's trip voltage over a res_high_po, and in the lane the replica current follows IREF, which is VDDA over the same kind of resistor, so the trip holds its share of the final current across corners. tx_driver pulls its own PBIAS line down in the same way (see the start-up section of "Output stage"). The boost and the wider fine master add about 25 uA to each bias_dac's VDDA current.
+
+| powerup_tb.sp, runs of this session | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| follower within 2 % of its final current, before, ns | 810 | 893 | 912 | 706 |
+| follower within 2 % of its final current, after, ns | 192 | 241 | 217 | 157 |
+| final follower current after, pad P and pad N, mA | 2.05, 1.99 | 1.83, 1.46 | 1.92, 1.59 | 2.26, 2.75 |
+| peak follower current, before, mA | 8.96 | 7.79 | 8.17 | 10.20 |
+| peak follower current, after, mA | 9.74 | 7.80 | 8.18 | 14.8 |
+| bias_ref output into bias_dac, final, uA | 50.0 | 41.2 | 44.0 | 60.7 |
+| its peak before and after, uA (times final) | 140 (2.81), 140 (2.81) | 107 (2.60), 107 (2.60) | 125 (2.84), 125 (2.84) | 177 (2.91), 177 (2.92) |
+| bias_ref output within 2 % of final, before and after, ns | 38, 38 | 42, 42 | 43, 43 | 32, 35 |
+| CPU time of the run, before and after, s | 52, 35 | 59, 40 | 57, 47 | 43, 53 |
+
+The "before" rows are the same deck on the previous netlists. Their times are lower bounds, because at the end of the 1 us run the followers were still 0.03 to 1.3 % below the final current of the "after" runs. At tt, ss_hot and ss_cold the follower peak still comes at the end of the ramp, when the followers charge the 100 pF tap. At ff_cold the ITAIL and ICAL lines overshoot after the release (ITAIL line 0.77 V against its final 0.67 V), and for about 30 ns the slices and sinks draw up to 14.8 mA through one follower, against 10.2 mA before. What sets the remaining time is PB's own return from the boost, with a time constant of about 25 ns (read from the PB waveform at tt; an estimated 25 pF against the master's 50 uA), which the ICAL and ITAIL lines follow. bias_ref itself is unchanged and still peaks at 2.6 to 2.9 times its final current.
+
+The runs in this table use blocksim's present settings (`ngbehavior=hsa`, as signoff runs ngspice). The steps in the failures table below were run before blocksim took that setting on, so their times and peaks differ a little from these.
+
+The sequencer's first wait after reset must be at least 512 ns (64 cycles of the 125 MHz clock). That is 2.1 times the slowest settling time measured (241 ns at ss_hot). Other cal codes were not run, and the margin is meant to cover them.
 
 ## Decoupling and package supply
 
@@ -127,15 +156,18 @@ Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV
 
 | Deck | Corner | CPU time of one blocksim run |
 |---|---|---|
-| benches/blocks/bias_tb.sp | tt | 11.9 s |
+| benches/blocks/bias_tb.sp | tt | 11.9 s (22 s in a run of this session, with other runs on the machine) |
+| benches/blocks/powerup_tb.sp | tt, ss_hot, ss_cold, ff_cold | 35 s, 40 s, 47 s, 53 s (runs of this session, with other runs on the machine) |
 | benches/blocks/supply_tb.sp | tt | 1.2 s |
 | benches/blocks/duty_det_tb.sp | tt | 237 s (analysis 48 s for the transfer, 133 s for the comparator) |
 
 ## Open points
 
 - IREF now spreads from -18 % (ss_hot) to +21 % (ff_cold) with the resistor corner, by design, so CML swings hold. The driver's tail current and the calibration DAC range follow that spread; the lane bench checks the cal search at each corner.
-- duty_det draws 364 uA, and each bias_dac about 65 uA by design (master 50 uA, cascode bias about 10 uA, fine master 4 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
-- The new start-up overshoots to about three times the final current for a few nanoseconds (bias_start_tb.sp, every corner) before the amplifier pulls PB back; every block is biased from it, so the lane's first 40 ns run hot. Weaker pull-downs (2/0.5) gave twice the current at the peak but a later start (18 ns to 90 % at ss_cold, in the bench's first form with a 2 ns ramp). Not yet traded against the blocks' own limits.
+- duty_det draws 364 uA, and each bias_dac about 90 uA by design (master 50 uA, cascode bias about 10 uA, fine master 16 uA, start-up sense about 13 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
+- The reference's start-up overshoots to 2.6 to 2.9 times the final current (bias_start_tb.sp at every corner; powerup_tb.sp at every corner) before the amplifier pulls PB back; every block is biased from it, so the lane's first 40 ns run hot. Weaker pull-downs (2/0.5) gave twice the current at the peak but a later start (18 ns to 90 % at ss_cold, in the bench's first form with a 2 ns ramp). Not yet traded against the blocks' own limits.
+- After the output stage's start-up boost the followers peak at 14.8 mA at ff_cold for about 30 ns (10.2 mA before), while the overdriven ITAIL and ICAL lines settle. No limit was set on it. A boost that stops PB nearer its own level would lower it, but a pull-down through a PMOS held one threshold above VSS was too weak to help (next table).
+- The zcal DAC copy has its ITAIL pin on VDDA, so its boost never acts and its ICALR line starts as slowly as before. It matters only if calibration begins before that line is up, which the sequencer's 400 ns wait does not cover. Not simulated.
 - No mismatch run was made for any block here, so the comparator offset, the DAC steps and the output spread of bias_ref are nominal figures.
 
 ## Design failures met
@@ -147,6 +179,12 @@ Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV
 | start-up ended 0.4 to 1.7 us after the ramp, and at ff_cold the DAC outputs were still low at 3 us | the uncascoded sense device turned the injector off while the cascodes still blocked the core current | cascode the sense like the outputs |
 | at ss_cold the injector stayed on after start-up (SU at 0.62 V) | the weak pull-down (0.42/8, 6 uA) beat the sense at the low ss_cold current | pull-down 0.42/15 and a sense of 20 um |
 | ss runs stopped with "Pclm is not positive" | the ss models reject 0.42 um devices at L = 20 um | keep L at 15 um or less |
+| the followers took 700 to 900 ns to reach their current after a 5 ns ramp (powerup_tb.sp at tt, ss_cold and ff_cold) | PB (25 pF) fell on 50 uA, the driver's ITAIL line (36 pF) and PBIAS (22 pF) moved on 100 uA, the fine master line on 2 uA | boost on PB, PC and PBF in bias_dac until the ITAIL line is up, PBIAS pull-down in tx_driver, fine master on four large units |
+| with the bias_dac boost alone the followers took 323 ns at tt and peaked at 17 mA | PBIAS still fell on 100 uA, and the fine master's line (2.4 pF on 2 uA, an estimated 44 ns time constant) came back slowly while ICAL was overdriven | PBIAS pull-down in tx_driver (312 ns), then the fine master on four large units (179 ns) |
+| a boost that also released on the ICAL line, with a weaker PB pull-down (1/0.5), left the ITAIL line stalled at 0.23 V for 100 ns at tt | the ICAL line charges about twice as fast for its capacitance and released the boost first | release on the ITAIL line alone, pull-down 4/0.5 |
+| with the boost the followers peaked at 14.4 mA at tt and 20.4 mA at ff_cold (powerup_tb.sp) | the ICAL line charged faster than the ITAIL line and overshot to 1.0 V, and PB came back slowly from 0.28 V | MSPI holds the ICAL pin low during the boost and MSPB went from 4/0.5 to 2/0.5: peaks 9.7 and 14.8 mA, settling 13 to 20 ns longer |
+| bias_tb.sp's compliance figures read 767 % and 785 % with the boost | the figure forces the ITAIL pin to 0.5 V, which the boost's sense takes for an uncharged line | boost gated by a 90 ns timer that sits at VDDA in any operating point |
+| a PMOS in series with MSPB, to stop the pull-down about one threshold above VSS, lengthened the start to 400 ns at tt | with its well on PB its threshold left too little pull-down current | dropped |
 | the decap damping resistor was 356 ohm instead of 23.7 ohm | ngspice drops `mult` on res_high_po_XpYY instances | fifteen separate instances |
 | fine DAC step 0.48 uA instead of 0.25 uA | narrow-width effect between 1 um and 8 um units | a separate fine master of identical small units |
 | ITAIL 1.8 % low | the NMOS copy of IREF sat at 0.6 V Vds against 0.96 V on the diode | L = 8 um for the diode and its copy (0.6 % left) |

@@ -1,0 +1,335 @@
+# Lane logic
+
+The lane's logic runs at 125 MHz and has three parts: an APB register block (`regs`), the bring-up
+sequencer (`seq`) and the PRBS generator (`prbs_gen`), joined in `lane_logic`. After reset the
+sequencer holds the driver idle with its followers biased. Once the host has written rtrim and set
+the start bit, it waits for the bias to start, calibrates the followers' bias against the zcal
+bridge, trims the clock duty cycle, picks the retime phase, sends the training pattern and then
+tracks cal and dcc in the background during mission data. Anything that goes wrong on the way ends
+in an error state that keeps the driver idle on safe codes and tells the host which step failed.
+
+The RTL is in `rtl/regs.sv`, `rtl/seq.sv` and `rtl/lane_logic.sv`, with the generator in
+`rtl/prbs.sv`. It lints clean with `verilator --lint-only -Wall` and synthesises with Yosys
+(`make lint` runs both), giving 457 flops in 3446 generic cells.
+
+## Ports of lane_logic
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 125 MHz clock |
+| rst_n | in | 1 | asynchronous reset, released through two flops |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 8, 32 | APB |
+| prdata, pready, pslverr | out | 32, 1, 1 | APB; PREADY is always high, PSLVERR answers an address outside the map |
+| zcmp | in | 1 | zcal comparator, asynchronous |
+| duty_hi | in | 1 | duty_det comparator, asynchronous |
+| early | in | 1 | phase_det output, asynchronous |
+| user_word | in | 32 | host word for mission data when the pattern bit is clear |
+| amp | out | 3 | driver amplitude |
+| post | out | 4 | post-cursor of the preset in use, at most 11 |
+| idle | out | 1 | every slice on its bypass, followers biased |
+| rtrim | out | 6 | reference and gate-drive trim |
+| cal | out | 8 | driver's bias_dac code |
+| cal_bridge | out | 8 | zcal's own bias_dac copy |
+| dcc | out | 6 | clk_in duty trim, two's complement |
+| rphase | out | 1 | retime edge |
+| swap, chop | out | 1, 1 | zcal SWAP, duty_det CHOP |
+| zcal_clk, duty_clk | out | 1, 1 | comparator clocks, 125 MHz / 8, running only while that comparator is in use |
+| word | out | 32 | word to the 32:16 stage, bit 0 sent first |
+
+Every output to the analog blocks comes from a flop. The comparator inputs each pass a two-flop
+synchroniser inside `seq`.
+
+## Registers
+
+Addresses are byte addresses. Writes take effect on the APB access cycle and reads are
+combinational.
+
+| Address | Register | Bits | Field | Reset | Function |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 | start | 0 | run bring-up while set; clearing it returns the sequencer to idle |
+| | | 1 | trim_start | 0 | run the production rtrim step while set (with start clear) |
+| | | 2 | idle | 0 | host's own idle request, added to the sequencer's |
+| | | 3 | pattern | 1 | mission data is the PRBS pattern (1) or user_word (0) |
+| | | 5:4 | prbs | 0 | 0 PRBS7, 1 PRBS15, 2 PRBS31 (3 also runs PRBS31) |
+| 0x04 | DRIVE | 2:0 | amp | 7 | amplitude code |
+| | | 6:4 | preset | 0 | post-cursor preset in use |
+| 0x08 | PRESETS | 4k+3:4k | post k | 0, 2, 4, 6, 7, 9, 10, 11 | eight post-cursor presets (reset word 0xBA976420) |
+| 0x0C | RTRIM | 5:0 | rtrim | 32 | production trim code; any write also sets "rtrim written" |
+| 0x10 | PHASE | 0 | rphase_override | 0 | take rphase from the next bit instead of EARLY |
+| | | 1 | rphase_value | 0 | rphase under the override |
+| 0x14 | ENABLES | 4:0 | enable_bias, enable_duty, enable_rphase, enable_training, enable_tracking | all 1 | step enables |
+| 0x18 | LIMITS | 5:0 | cal_limit | 12 | largest difference of the two SWAP results, fine steps |
+| | | 13:8 | dcc_limit | 4 | largest difference of the two CHOP results, dcc codes |
+| 0x1C | DEFAULTS | 7:0 | cal_default | 0x60 | cal in idle and in the error state (coarse 1, fine 32) |
+| | | 13:8 | dcc_default | 0 | dcc in idle and in the error state |
+| 0x20 | SETTLE | 15:0 | cal_settle | 64 | cycles after a cal, SWAP or rtrim change before a decision |
+| | | 31:16 | dcc_settle | 160 | cycles after a dcc or CHOP change before a decision |
+| 0x24 | WAITS | 15:0 | startup_wait | 125 | cycles of bias start-up after start |
+| | | 31:16 | training_length | 4096 | cycles of training pattern |
+| 0x28 | TIMEOUT0 | 15:0 | timeout_startup | 2048 | time-out of the start-up step |
+| | | 31:16 | timeout_cal | 4096 | time-out of the flip check, each cal search and the trim |
+| 0x2C | TIMEOUT1 | 15:0 | timeout_dcc | 4096 | time-out of each dcc search |
+| | | 31:16 | timeout_phase | 8192 | time-out of the retime phase step and of training |
+
+The read-only status:
+
+| Address | Register | Bits | Field |
+|---|---|---|---|
+| 0x40 | STATUS | 3:0 | state (table below) |
+| | | 7:4 | failed step, the state in which the error arose (0 for none) |
+| | | 10:8 | cause: 0 none, 1 time-out, 2 flip check, 3 search ended at an end code, 4 results further apart than the limit |
+| | | 12 | rtrim written |
+| | | 13 | rphase in use |
+| | | 14 | idle at the driver |
+| | | 15 | trim done |
+| | | 19:16 | post at the driver |
+| | | 22:20 | preset in use |
+| 0x44 | CAL | 7:0, 15:8, 23:16 | cal in use, SWAP-low result, SWAP-high result |
+| 0x48 | DCC | 5:0, 13:8, 21:16 | dcc in use, CHOP-low result, CHOP-high result (signed) |
+| 0x4C | TRIM | 5:0, 13:8 | trim result, rtrim at the pins |
+
+A post preset above 11 is held at 11 on its way to the driver, because post codes 12 to 15 give
+de-emphasis steps over 1 dB. The register itself keeps the value written, and STATUS shows what
+reaches the pins.
+
+## Sequencer
+
+| Code | State | What happens | Next |
+|---|---|---|---|
+| 0 | idle | driver idle, cal and dcc at their defaults, comparator clocks stopped | start-up once start is set and rtrim has been written, or once trim_start alone is set |
+| 1 | startup | waits startup_wait cycles for the bias to come up | trim, cal_flip, dcc_chop0 or phase, by mode and enables |
+| 2 | cal_flip | SWAP flip check at cal 0 | cal_swap0 |
+| 3 | cal_swap0 | coarse and fine search of cal with SWAP low | cal_swap1 |
+| 4 | cal_swap1 | the same with SWAP high, read inverted, then the mean | dcc_chop0 or phase |
+| 5 | dcc_chop0 | search of dcc with CHOP low | dcc_chop1 |
+| 6 | dcc_chop1 | the same with CHOP high, read inverted, then the mean | phase |
+| 7 | phase | rphase from EARLY, or from the override | training or mission |
+| 8 | training | driver on, PRBS pattern for training_length cycles | mission |
+| 9 | mission | driver on, background tracking of cal and dcc | stays |
+| 10 | trim | production search of rtrim against RCAL | trim_done |
+| 11 | trim_done | driver idle, result in TRIM | idle once trim_start is cleared |
+| 15 | error | driver idle, cal and dcc at their defaults, failed step and cause in STATUS | idle once start and trim_start are cleared |
+
+The production rtrim lives in the host and is lost at power-off, so the sequencer never calibrates
+without it. A start bit alone is not enough: the host must also have written RTRIM since reset.
+Clearing start at any point returns the sequencer to idle, and setting it again runs the whole
+bring-up from the start-up wait. This is also how the host retries after an error.
+
+### Decisions
+
+Both comparators decide on the falling edge of their clock, 125 MHz / 8 (15.6 MHz), which the
+sequencer makes from a free-running 3-bit phase counter. After every change of a code, SWAP or CHOP
+the sequencer counts the step's settle count, waits for the next falling edge of the comparator
+clock, and then takes the decision three cycles later, once it has crossed the synchroniser. A
+decision therefore takes the settle count plus 4 to 12 cycles.
+
+### Bias calibration
+
+The flip check comes first. zcal's DAC copy is set to cal 0 (coarse 0, fine 0), where the replica's
+output resistance is far above the reference at every corner, so the raw comparator must read 1 with
+SWAP low and 0 with SWAP high. The provisional curves put the bridge there at 19 mV (ff_cold) to
+93 mV (ss_hot) at the corner's own temperature, far beyond any comparator offset, so the check only
+fails on a comparator that does not follow SWAP (or on a die that needs less current than the DAC's
+lowest code). A check at mid-code would not do: a good die whose right code is near mid-code has
+almost no bridge voltage there, and an offset larger than that voltage makes both SWAP states read
+the same. The mid_code case of the logic bench is such a die.
+
+Each search is a successive approximation of the code at which the comparator changes its mind.
+The two coarse bits come first, each tried with fine at 16, and then the six fine bits. The
+comparator asks for a higher code when it reads 1 with SWAP low (or 0 with SWAP high), and the
+search keeps each trial bit that asks for more. A search that ends at fine 0 or 63 is an error,
+because the right code may then lie beyond the range.
+
+The fine range covers 63 steps and a coarse step equals 32.07 fine steps (7.954 and 0.248 uA), so
+each coarse code overlaps half of the next one. Trying the coarse bits at fine 16 puts the fine
+result between 16 and 48 wherever the die's code falls, and never near an end of the fine range
+except at the two ends of the whole DAC. For the same reason cal is compared and averaged on the
+index scale 32 × coarse + fine, which orders the DAC current to within 0.3 % of a coarse step. The two
+results are an error if their indices differ by more than cal_limit. Their mean (rounded up) is put
+in the higher of the two coarse codes if it fits there. For example, SWAP-low 97 (coarse 1, fine 33)
+and SWAP-high 95 (coarse 1, fine 31) give 96. SWAP-low 145 (coarse 2, fine 17, index 81) and
+SWAP-high 111 (coarse 1, fine 47, index 79) give index 80, which is 144 (coarse 2, fine 16). The
+mean of the codes themselves would have been 128 (coarse 2, fine 0), 16 fine steps low.
+
+During the searches the trial codes go to zcal's DAC copy (`cal_bridge`). The driver's own code
+(`cal`) stays at cal_default until both searches have passed.
+
+### Duty-cycle correction
+
+dcc is searched the same way on the offset-binary form dcc + 32, with CHOP low and then high.
+DUTY_HI = 1 with CHOP low means a long high phase, so dcc must fall. With CHOP high the detector
+sees the inverted clock and the sequencer reads it inverted. A result of -32 or 31 is an error, and
+so are two results more than dcc_limit apart. The mean goes to clk_in.
+
+### Retime phase, training and mission data
+
+rphase is EARLY, sampled once after cal_settle, unless the override is set, in which case it is
+rphase_value whatever the step found. The training step turns the driver on and sends the PRBS
+pattern selected in CONTROL for training_length cycles. In mission data the word is that pattern or
+user_word, as the pattern bit says.
+
+In mission data the sequencer keeps deciding, in turn with SWAP low, SWAP high, CHOP low and CHOP
+high. zcal tracks each SWAP state on its own DAC copy, one fine step up or down a decision, and the
+driver's cal moves one fine step toward the mean of the two tracked codes whenever it is more than
+half a step away. A step past fine 63 moves to the next coarse code at fine 32, and one below fine 0
+to the previous coarse code at fine 31, which is one index step in DAC current. dcc has no copy, so
+we move it only when both CHOP decisions at the code in use ask for the same direction. Both codes
+stop at the ends of their range.
+
+### Error state
+
+Any failed check, search end, disagreement or step time-out goes to the error state. It holds the
+driver idle (every slice on its bypass with the followers biased, so the pad stays matched), returns
+both cal outputs and dcc to the register defaults instead of the last trial code, lowers SWAP and
+CHOP, stops the comparator clocks and keeps the failed step and cause in STATUS until the next start.
+
+### Trim mode
+
+At production test, with the 50 ohm RCAL fitted, the host sets trim_start without start. The
+sequencer waits startup_wait, runs a 6-bit successive approximation of rtrim on ZCMP with SWAP low
+(ZCMP = 1 asks for a higher code), puts the result in TRIM and on the rtrim pins, and holds the
+driver idle until trim_start is cleared. A result of 0 or 63 is an error with the failed step trim.
+
+## Settle counts and time-outs
+
+| Register | Default | Reason |
+|---|---|---|
+| startup_wait | 125 cycles, 1 us | placeholder until the power-up bench of bias_ref, bias_dac and tx_driver measures the start-up; that bench sets this value with its margin. The output stage note expects a start-up of the order of a microsecond |
+| cal_settle | 64 cycles, 512 ns | eight comparator periods at each code, so that the bridge and the comparator's auto-zero see a settled input. Not measured: no transient of the bridge after a code step has been run |
+| dcc_settle | 160 cycles, 1.28 us | duty_det's filters have tau of 84 ns at tt. At the high resistor corner, with 10 % more capacitance assumed, tau is about 105 ns, and 160 cycles are 12 tau, which brings the largest step of a search (a 4 % change of duty, 144 mV at the filter) within 0.1 mV |
+| training_length | 4096 cycles, 32.8 us | no requirement yet; 131 072 bits of pattern |
+| timeout_startup | 2048 | at least four times the default start-up wait and room for a longer one from the power-up bench |
+| timeout_cal | 4096 | a cal search needs 8 decisions of at most 76 cycles (608) at the default settle count |
+| timeout_dcc | 4096 | a dcc search needs 6 decisions of at most 172 cycles (1032) |
+| timeout_phase | 8192 | training needs training_length cycles, the phase step one decision |
+
+A normal bring-up at the default registers takes 7649 cycles (61 us) from reset. Every step decides
+on the sequencer's own comparator clock, so no step waits on the analog blocks, and a time-out can
+only come from a settle count, wait or training length programmed longer than its time-out allows,
+or from a corrupted state. A host that lengthens a settle count must lengthen the time-out with it.
+
+## Word source and the lane
+
+`lane_logic` runs `prbs_gen` with the mode from CONTROL. A mode change takes effect at the next
+word and continues from the bits already sent, with the generator's lock-up reload covering an
+all-zero window. The co-simulated `lane_word` keeps its ports and now has a parameter PATTERN
+(default 0, PRBS7) on the same encoding, so an image for another pattern is compiled with
+`iverilog -P lane_word.PATTERN=2`. At the default the image, the PRBS7 sequence and the lane's
+behaviour are unchanged, and `tests/test_prbs.py` passes.
+
+## Bring-up against the model
+
+`tellen/loops.py` answers the comparator, detector and phase questions from a corner's transfer
+curves (ZCMP at a cal code, SWAP state and temperature, ZCMP against rtrim in trim, DUTY_HI at a dcc
+code and CHOP state, EARLY, and the output resistance at a cal code). It interpolates cal in fine
+within one coarse code only, temperature linearly between the tables, and duty linearly with
+extrapolation. A missing key that a question needs is an error, except the three offsets and input
+duty that default to 0, 0 and 50.
+
+`tellen/bringup.py` runs `lane_logic` in Icarus under cocotb with those answers closed around it.
+The zcal and duty comparators answer 1 ns after each falling edge of their clock from the codes on
+the pins at that moment, EARLY is held at the curves' value, and the registers are written over APB
+before the start bit. `run(curves, folder, registers)` returns the state, the failed step and cause,
+every code in use and found, the driver pins and a CSV trace of every decision (cycle, step, code
+and comparator bit). `run_trim` runs the production step. Register names are the keys of
+`tellen.bringup.FIELDS`. A run that cannot be simulated or read raises BenchError, while a bring-up
+that ends in the error state is returned.
+
+## Logic bench
+
+`make logic` runs the bench through signoff (`benches/logic/logic_bench.py`). It reads
+`tests/cases/curves/CORNER.json` for each corner, or the provisional curves in
+`tests/cases/curves/provisional/` while those are missing, and prints which it used. The provisional
+curves are made by `make_provisional.py` from figures of the README and the output stage note, and
+are no simulation result. Each case checks its outcome, and a failing case stays in the list as a
+miss. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
+
+| Case | Condition | Outcome checked |
+|---|---|---|
+| normal_CORNER (4) | each corner's curves, default registers | mission data; flip check first; each search result on its comparator's crossing; cal and dcc are the means; output resistance 45 to 55 ohm at cal; rphase = EARLY |
+| stuck_0, stuck_1 | ZCMP stuck | error at cal_flip, cause flip, no search run, driver idle, cal and dcc at the defaults |
+| restart | ZCMP stuck, then mended; start cleared and set again | first run errs at cal_flip, idle between, second run reaches mission data with good codes |
+| offset_beyond | 40 mV comparator offset | error at cal_swap0, cause end |
+| needed_beyond | bridge 30 mV higher at every code, so the needed code lies above cal 255 | error at cal_swap0, cause end |
+| disagreement | 6 mV comparator offset | error at cal_swap1, cause limit |
+| no_start | rtrim written, no start bit | idle, no decision taken, defaults held |
+| no_rtrim | start bit without an rtrim write | idle, no decision taken, rtrim not counted as written |
+| timeout | timeout_dcc of 100 cycles, below one dcc decision | error at dcc_chop0, cause time-out, after a good cal search |
+| mid_code | crossing between cal 128 and 129, 0.4 mV offset | mission data with good codes; the bench also checks that both SWAP states read 1 at mid-code, so a mid-code flip check would have failed this die |
+| ramp | tt curves, bring-up at -20 C, ramp to 105 C in mission data | output resistance at the tracked code at 105 C within 45 to 55 ohm, and cal moved |
+| prbs_change | PRBS select 31, 15, 7, 31 written in mission data | every output word follows the reference recurrence of the mode in force (either mode at a change), no zero word |
+| post_preset | preset 3 = 15, in use | 11 at the post pins and in STATUS |
+| phase_override | ff_cold (EARLY = 0), override to 1 | rphase 1, EARLY not sampled |
+| duty_only | curves holding only the duty keys, bias and phase steps disabled | dcc on the detector's crossing, cal untouched |
+| trim_CORNER (4) | production step at each corner | rtrim on the comparator's crossing, driver idle |
+
+The ramp runs in simulated time far shorter than a die warms. It lasts 20 000 cycles (160 us) and
+is held for 4000 more, with cal_settle 16 and dcc_settle 24, so that the tracking makes about 180
+rounds of four decisions during the ramp. The code must move about 44 index steps between -20 and
+105 C on the tt curves, one a round at most, so the ramp is about four times slower than the fastest
+the loop can follow. The case also prints the output resistance at the code found at -20 C and
+frozen, which shows what the tracking is for.
+
+The reset test is a separate Icarus run of `lane_logic` with every register starting unknown, as
+Icarus starts them. Inputs are held at 0, the clock runs, reset is held for four cycles and released,
+and every output bit (read from the module's port list) is checked for x or z during reset and four
+cycles after the release. The bench prints the name of every bit that is unknown and
+`reset_unknown_outputs`, their count.
+
+### Results
+
+From `signoff sim signoff/tellen.toml logic --corner tt`, run in this session on the provisional
+curves:
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| cases | 23 |
+| reset_unknown_outputs | 0 (107 output bits checked) |
+| CPU time of the whole bench | 25.1 s user, 2.0 s system |
+
+| Case | SWAP-low, SWAP-high, cal | dcc | rphase | output resistance, ohm |
+|---|---|---|---|---|
+| normal_tt | 97, 97, 97 | 0 | 1 | 50.32 |
+| normal_ss_hot | 243, 243, 243 | 0 | 1 | 52.97 |
+| normal_ss_cold | 110, 110, 110 | 0 | 1 | 49.71 |
+| normal_ff_cold | 21, 21, 21 | 0 | 0 | 47.81 |
+| mid_code | 97, 95, 96 | 0 | 1 | 50.56 |
+
+The trim cases found rtrim 29, 5, 5 and 56 at tt, ss_hot, ss_cold and ff_cold. In the ramp case
+calibration at -20 C gave cal 82 and tracking took it to 122 at 105 C, where the output resistance
+is 52.74 ohm (63.38 ohm had the code stayed at 82). During the ramp and the hold after it the output
+resistance at the driver's code stayed within 49.09 to 52.79 ohm. The provisional curves have no comparator offset, so
+the normal cases show equal SWAP results, and the offsets come from the mid_code, disagreement and
+offset_beyond cases.
+
+### Planted fault
+
+`tests/faults/logic_no_flip_check.patch` removes the failing branch of the flip check, so the check
+reads both SWAP states but never fails. A stuck comparator then goes on into the cal search and is
+caught only at the end of the SWAP-low search, and the status names the wrong step. In a patched
+copy of the tree `signoff sim` printed failures = 3 (stuck_0, stuck_1 and restart, whose first
+run names the wrong step), and `signoff run --only faults` on a clean copy passed the fault, 1 of 1
+items, in 46 s.
+
+## Failures met
+
+**A die just below a coarse boundary failed calibration.** The first version tried the coarse bits
+with fine at 32, mid-scale. The fine result of a coarse code then lies between 32 and 64, and a die
+whose code falls within about one step below the point where the next coarse code takes over ends
+its fine search at 63, which is an end-of-range error. The mid_code case met it: with 0.4 mV of
+offset its SWAP-high search chose coarse 0 and ended at fine 63 (error at cal_swap1, cause end),
+while the SWAP-low search found coarse 1. The tt corner's code, 97 (coarse 1, fine 33), sits one step
+above such a point. Trying the coarse bits at fine 16 centres every fine result between 16 and 48,
+and the case now passes.
+
+## Open items
+
+- The curves are provisional until the link model writes them from the corner runs.
+- cal_settle and dcc_settle are not backed by a transient of the bridge or of duty_det after a
+  code step, and startup_wait waits for the power-up bench.
+- The trim step makes one search with SWAP low, so the comparator's offset goes straight into rtrim
+  (about 0.45 mV a code, so 1 mV of offset is two codes, 1.1 % of the reference). Averaging the
+  two SWAP states needs a zcal test mode in which SWAP inverts the RCAL comparison, which zcal does
+  not document.
+- Tracking stops at the ends of the cal and dcc ranges without telling the host.
