@@ -118,3 +118,66 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
        replica's chord over 2 delta is 2.1 % above its small-signal 1/gm, less than the
        square-law estimate, because the replicas run in moderate inversion.
      - zcal block bench compares chord and small-signal resistance at tt.
+
+Review of the first lane
+------------------------
+
+The first lane was read as it would be at a design review, and its waveforms from a CI run were
+measured again by a separate script, which agreed with the lane bench's bits, eye and channel loss.
+It added L1 to L6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The post slices are binary groups of 1, 2, 4 and 8, so post codes 12 to 15 reach the
+       driver, with de-emphasis steps of 1.06 to 1.58 dB against the 1 dB row.
+     - medium
+     - The register block saturates every post preset at 11 on its way to the driver pins.
+     - Logic bench case ``post_preset`` (a preset of 15 reads 11 at the driver's post pins);
+       driver bench over post 0 to 11 (``deemph_step_db``).
+   * - L2
+     - Every calibration search decided on node voltages of the bridge, so zcal's comparator
+       made no decision in any bench and its offset was in no figure.
+     - high
+     - The driver bench finds rtrim and cal through the clocked, auto-zeroed comparator's ZCMP in
+       both SWAP states, with mismatch.
+     - Driver bench, eight samples at every corner (``rout_min_ohm``, ``rout_max_ohm``).
+   * - L3
+     - The pad common mode kicks upward at every transition (91 mVpp in the tt lane), because
+       the slice tail node cannot follow the switch gates' mid-swing crossing and the switched
+       current collapses for about 60 ps, in the slices and in the gate-drive copy alike.
+     - medium
+     - The pre-driver's output stage is split into two halves that cross high, so the switch
+       pairs never have both sides weak at once. The kick falls to about half at every corner
+       (``doc/output_stage.md``), at 7 to 16 mV of the smallest bit-centre value.
+     - ``benches/blocks/driver_cm_tb.sp`` at tt and ss_hot; lane bench figure
+       ``pad_common_mode_mvpp`` at every corner.
+   * - L4
+     - The lane ran post 5 at every corner, picked from the channel's pulse with an ideal
+       trapezoid, and ss_hot was under-equalised.
+     - medium
+     - The model picks the preset from each corner's own transistor pulse responses, and the
+       lane runs the preset it picked.
+     - Model and lane benches at every corner (``post``).
+   * - L5
+     - bias_ref peaks at about three times its final current, the driver's bias lines were
+       nearly off 80 ns after a supply ramp, and nothing tied the sequencer's first wait to it.
+     - medium
+     - Start-up boosts in bias_dac and tx_driver that release themselves bring the follower
+       current within 2 % in 157 to 241 ns. The sequencer's first wait is 1 us. The bias_ref
+       overshoot is unchanged.
+     - ``benches/blocks/powerup_tb.sp`` at tt, ss_hot, ss_cold and ff_cold
+       (``doc/bias_and_supply.md``).
+   * - L6
+     - The lane costs about 4 CPU seconds a simulated bit, and four corners took 70 of the
+       240 CPU minutes that CI may use.
+     - medium
+     - Every bench has a CPU budget and prints ``cpu_s``. CI prints a table of them.
+     - ``scripts/cpu_table.py`` in ``.ci/run``; the README's CPU table.

@@ -2,7 +2,7 @@
 
 The lane's output is a differential super-buffer after the one described in "5 Gb/s Laser-Driver GaAs IC" (section "Output driver"). Each pad is the source of a follower, so the output resistance is the follower's 1/gm, and the data only moves currents that are switched into the pads. Three cells make it up: `tx_driver` (followers, slices, gate drive, sources and sinks), `predrv` (one for the main tap and one, with crossed inputs, for the post tap) and `zcal` (the replica bridge that sets the follower current against a trimmed resistor).
 
-Every figure below names its deck and corner. The decks are `benches/blocks/driver_tb.sp` and `benches/blocks/zcal_tb.sp`, run with `scripts/blocksim.sh`. The zcal figures at ss_hot, ss_cold and ff_cold come from copies of `zcal_tb.sp` in which only `ical_drv` was set to that corner's driver ICAL, and they say so. No mismatch run was made.
+Every figure below names its deck and corner. The decks are `benches/blocks/driver_tb.sp`, `benches/blocks/driver_cm_tb.sp` (pad common mode under PRBS7), `benches/blocks/powerup_tb.sp` (start from rest) and `benches/blocks/zcal_tb.sp`, run with `scripts/blocksim.sh`. The zcal figures at ss_hot, ss_cold and ff_cold come from copies of `zcal_tb.sp` in which only `ical_drv` was set to that corner's driver ICAL, and they say so. No mismatch run was made.
 
 ## How the super-buffer works here
 
@@ -38,13 +38,104 @@ Each slice's tail is split into 7, 3, 6 and 12 units of 6.25 uA (W = 6, L = 0.5 
 
 ## Pre-driver
 
-`predrv` is two CML stages on VDDA: a 2 mA pair with 300 ohm loads that keeps the load on the CML mux light, and a 5 mA pair (48 um) whose 75 ohm loads hang from a common node VC. VC sits about 0.5 V below VDDA (two res_high_po in parallel, decoupled by a 0.8 pF MIM), which puts the high level at 1.29 V at tt and 1.13 V at ss_hot (driver_tb.sp). That level sets the slice tail node one switch Vgs lower, and was chosen so that the tail units and the switches share the headroom at ss_hot. Each predrv takes 50 uA into IREF and 7 mA from VDDA. The 5 mA stage was chosen over 4 mA because the slice switches (6 um each, about 0.4 pF per output with the gate-drive copy) made its edge the slowest in the chain.
+`predrv` is two CML stages on VDDA: a 2 mA pair with 300 ohm loads that keeps the load on the CML mux light, and a 5 mA pair (48 um) whose 75 ohm loads hang from a common node VC. VC sits about 0.5 V below VDDA (two res_high_po in parallel, decoupled by a 0.8 pF MIM), which puts the high level at 1.29 V at tt and 1.13 V at ss_hot (driver_tb.sp). That level sets the slice tail node one switch Vgs lower, and was chosen so that the tail units and the switches share the headroom at ss_hot. Each predrv takes 50 uA into IREF and about 12 mA from VDDA. Its output stage is split into two halves that cross high, as described under Pad common mode, and that split costs 4.7 to 4.9 mA of the 12. The 5 mA stage was chosen over 4 mA because the slice switches (6 um each, about 0.4 pF per output with the gate-drive copy) made its edge the slowest in the chain.
 
 ## Gate drive and rtrim
 
 GP and GN are loaded by a fixed res_high_po_5p73 and six binary branches of res_high_po_0p35 with PMOS switches. rtrim bit k = 1 opens branch k, so the load rises with the code. The range is -14 % to +20 % around the middle code in steps of about 0.54 %, and the driver bench finds 265 ohm at 25 C at code 30 for tt, 6 for the ss corners and 57 for ff_cold. A bleed (36 um, L = 0.15, 4 fingers) holds the top of the gate drive about 40 mV below VDDA at tt and 30 mV at ss_hot. The gate-drive nodes carry about 180 fF (found by an ac probe in a scratch copy of the bench at tt), which gives a pad edge of about 115 ps from 10 to 90 % in a scratch transient at tt.
 
 Every resistor is its own instance with mult = 1, and parallel resistors are drawn one by one (the trim branches, the predrv loads), because this ngspice ignores `mult` on the fixed-width res_high_po symbols. That behaviour is a known note of the simulator and was not re-run here. The netlists were checked to hold no resistor with mult above 1.
+
+## Pad common mode
+
+The pad common mode (v(OUTP) + v(OUTN))/2 kicks upward at every data edge, and the cause is where the switch gates cross. MP and MN cross at mid-swing (1.115 V at tt, 0.924 V at ss_hot), and at that level each switch passes half the tail current only if the slice tail node drops by about 0.1 V. The main tail node carries 3.8 pF (ac probe at 1 to 4 GHz in a scratch copy of `driver_cm_tb.sp` at tt, made before blocksim took on `ngbehavior=hsa`, like the other scratch runs of this section), 2.3 pF of it the drain junctions of the wide tail units, so during the crossing it falls only 30 mV and the switched current collapses instead. In that run the main pair's current fell from 4.34 to 1.84 mA for about 60 ps. Both pads lose the same share of their slice current and rise. The gate-drive copy loses the same share too (0.88 to 0.35 mA), so the follower gates rise with the pads and the followers do not hold them.
+
+The size of the kick is set by the crossing level and only weakly by the tail capacitance. In scratch copies at tt (before blocksim took on `ngbehavior=hsa`, 75 mVpp there), folding the tail units (half the drain junction) left 72 mVpp and moved the swing, and ideal current sources in place of the gate-drive copy's tails still left 57 mVpp. So the fix lifts the crossing. With CT2 on its tail, the pre-driver's output pair behaves like the slices: its current dips while xp and xn cross, both of its outputs rise for a moment, and MP and MN cross higher. CT2 adds no DC current and moves no static level.
+
+`driver_cm_tb.sp` is the driver bench's front end with 48 bits of PRBS7 at 4 Gb/s (after 1 ns of zeros), amp 7, post 0, at a fixed calibration taken from `driver_tb.sp` (ICAL 26.11 uA and rtrim 30 at tt, 42.89 uA and rtrim 6 at ss_hot, the values of the tables below; with `ngbehavior=hsa` the driver bench now calibrates to 27.12 and 42.76 uA). It reads the common mode from 0.2 ns before the first edge to the end, the 10 to 90 % edges of the first rise and of the fall after four ones, and the smallest differential value at the 42 bit centres. The "before" columns are the same deck on the netlists of the previous design. All are runs of this session with blocksim's present settings, which include `ngbehavior=hsa` as signoff's runs do. The transient uses reltol 1e-4 and a 4 ps step limit, since the common mode is a few per cent of the swing.
+
+| driver_cm_tb.sp | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| pad common mode, mVpp | 77.3 | 64.5 | 88.9 | 80.2 |
+| of it above the level before the first edge, mV | 60.4 | 50.5 | 69.0 | 62.9 |
+| follower gates' common mode, mVpp | 104.1 | 89.8 | 124.1 | 113.4 |
+| crossing of MP and MN, V | 1.115 | 1.132 | 0.924 | 0.935 |
+| settled swing, mVppd | 692.5 | 692.5 | 681.2 | 681.2 |
+| smallest value at the bit centres, mVppd | 684.4 | 683.7 | 671.4 | 672.3 |
+| rise, 10 to 90 %, ps | 115.6 | 111.1 | 129.3 | 125.9 |
+| fall, 90 to 10 %, ps | 105.8 | 105.6 | 112.2 | 112.3 |
+| CPU time of the run, s | 38 | 45 | 39 | 43 |
+
+Output resistance, static swing and every headroom margin of `driver_tb.sp` came out equal before and after to 0.01 ohm and 0.01 mV at tt and ss_hot (runs of this session, tables below), since CT2 carries no DC current. In the 4 Gb/s transient of `driver_tb.sp` the isolated bit reads 687.4 against 693.8 mVppd at tt and 682.7 against 685.6 at ss_hot, and the transient de-emphasis at post 11 rises by 0.05 dB. The cause of the isolated bit's change was not traced.
+
+Most of the kick remains. The variants below were run in scratch copies before blocksim took on `ngbehavior=hsa`, where the same design read 75.1 mVpp at tt and 88.1 at ss_hot before and 63.1 and 80.2 after. A larger CT2 adds little (8 pF gave 61.6 mVpp at tt). Widening the output pair from 48 to 72 um as well gave 53.6 mVpp at tt and 76.8 at ss_hot with 108 ps of rise, but the lower overdrive lifted the pre-driver's high level by 3 mV at tt, which took 3.0 mV from the switch margin there, so it was not kept. A pre-driver whose outputs cross high by construction removes most of it: two single-ended output halves, each switching against a reference 0.1 V above the middle of xp and xn, gave 33 mVpp at tt with an ideal reference (first stage 3 mA with 375 ohm loads, output devices 96 um). That costs 6 mA more per pre-driver, 5 ps of rise and 20 mV of the smallest bit-centre value. A version built from kit devices only is described next, and it is the pre-driver of the lane. CT2 was the design before it.
+
+### The pre-driver that crosses high
+
+In this version the output pair is split into two 5 mA halves, one per output, and each half switches against a tap of the other side. In the OUTP half the output device (48 um, gate xn) works against a dump (48 um in all, gate xpt), where xpt is a tap at 85 % of the swing of xp. The input stage keeps its 2 mA, but each of its loads becomes 400 ohm (340 ohm from VDDA to the tap, then 60 ohm). The bench's 0.4 V input steers it only partly, so its swing grows from 0.50 to 0.62 V at tt (operating points of `driver_cm_tb.sp`), which is what lets each half steer fully past its offset. Because the dump's gate swings less, xn must rise well above the middle before the output device takes the current, and it gives the current up early when xn falls. So each output falls late and rises early, and MP and MN cross high. In either static state one output device carries the whole 5 mA, so the levels stay where they were. The dump is drawn as two 24 um devices. One returns its current through VC, and the other through a separate node VD that hangs from VDDA on one resistor (RD) with the same drop as VC. VC then carries 7.5 mA in every static state (three RC resistors of L = 2.43 um set its level) and loses half a dump current for a moment at each edge, which lifts MP and MN together and keeps the edges about as fast as before. The ports, the input pair and the output loads are unchanged, and CT2 is not needed. The extra VDDA current is 4.7 to 4.9 mA per pre-driver, 9.4 to 9.9 mA for the lane's two.
+
+The tables compare the CT2 design ("before") with this version ("after"), one pair of figures per corner. All are `scripts/blocksim.sh` runs of this session without mismatch. The "before" runs used the committed netlists, and the "after" runs differ from them only in `predrv`. `driver_cm_tb.sp` was run at the fixed calibrations in its header (26.11, 42.89, 24.00 and 16.86 uA, rtrim 30, 6, 6 and 57), and `driver_tb.sp` calibrates itself (27.12, 42.75, 25.53 and 17.75 uA before).
+
+| driver_cm_tb.sp, before / after | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pad common mode, mVpp | 64.5 / 32.9 | 80.2 / 33.3 | 78.9 / 41.2 | 48.4 / 23.0 |
+| of it above the level before the first edge, mV | 50.5 / 21.3 | 62.9 / 20.5 | 60.9 / 24.8 | 39.7 / 15.4 |
+| follower gates' common mode, mVpp | 89.8 / 53.5 | 113.4 / 58.4 | 104.9 / 59.2 | 76.4 / 48.4 |
+| crossing of MP and MN, V | 1.132 / 1.189 | 0.935 / 1.017 | 1.007 / 1.056 | 1.307 / 1.358 |
+| settled swing, mVppd | 692.5 / 693.4 | 681.2 / 682.0 | 677.5 / 675.3 | 694.7 / 695.8 |
+| smallest value at the bit centres, mVppd | 683.7 / 671.1 | 672.3 / 671.6 | 676.5 / 660.5 | 661.3 / 653.9 |
+| rise, 10 to 90 %, ps | 111.1 / 111.4 | 125.9 / 115.2 | 100.5 / 97.6 | 106.4 / 110.5 |
+| fall, 90 to 10 %, ps | 105.6 / 110.5 | 112.3 / 112.4 | 97.3 / 95.8 | 103.3 / 110.7 |
+
+| driver_tb.sp, before / after | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| output resistance, pad high, ohm | 51.13 / 51.15 | 52.19 / 52.21 | 50.64 / 50.64 | 51.95 / 51.99 |
+| output resistance, pad low, ohm | 48.87 / 48.85 | 47.81 / 47.80 | 49.36 / 49.36 | 48.05 / 48.01 |
+| static swing at amp 7, mVppd | 692.3 / 693.2 | 681.3 / 682.1 | 677.4 / 675.2 | 694.5 / 695.6 |
+| static swing at amp 0, mVppd | 174.8 / 175.0 | 174.8 / 174.9 | 172.3 / 171.9 | 174.9 / 175.1 |
+| de-emphasis at post 11, static, dB | 6.89 / 6.89 | 6.84 / 6.84 | 6.89 / 6.89 | 6.90 / 6.90 |
+| de-emphasis at post 11, transient, dB | 6.34 / 6.29 | 6.22 / 6.40 | 6.92 / 6.81 | 6.05 / 5.99 |
+| isolated bit at post 0, transient, mVppd | 687.4 / 679.1 | 682.7 / 686.4 | 716.0 / 702.9 | 664.3 / 655.5 |
+| pre-driver high level, V | 1.292 / 1.296 | 1.130 / 1.132 | 1.162 / 1.152 | 1.448 / 1.457 |
+| margin of slice tail, mV | 269.0 / 272.1 | 97.2 / 98.7 | 127.6 / 120.5 | 453.4 / 460.0 |
+| margin of switch at the low pad, mV | 129.7 / 126.0 | 89.2 / 87.2 | 190.8 / 199.6 | 112.1 / 104.5 |
+| VDDA, both pre-drivers included, mA | 15.39 / 25.06 | 14.92 / 24.36 | 14.98 / 24.48 | 15.88 / 25.74 |
+
+The sink, PMOS source and PMOS cascode margins moved by at most 1.0 mV. The kick falls to about half at every corner, and the static figures, the margins and the current stay inside what the design allows. The smallest bit-centre value, though, falls by 12.6 mV at tt, 16.0 at ss_cold and 7.4 at ff_cold, and the fall time grows by 4.9 ps at tt and 7.4 at ff_cold. About half of the loss at tt is the slower end of each edge. Read 20 to 40 ps after the bit centres, the smallest value is 7 mV below the CT2 design's, against 13 mV at the centres (from the waveform of the same run). The output device now takes its current late, on the slow end of the input stage's edge, so the last part of each pre-driver edge takes longer (the first fall of MN takes 144 ps from 10 to 90 % at tt, against 108). The rest depends on the pattern. VC lifts at every edge and needs about 100 ps to settle (seen in a scratch copy of the deck that saved VC), so in the 1010 run at the end of the deck MP and MN sit 10 to 30 mV above their static levels at the bit centres, and the slice tail node 6 mV higher. Neither was mended. We took this version all the same: it halves the kick at every corner, the static figures and margins hold, and the loss of 7 to 16 mV out of about 670 mVppd at the bit centres is small against the eye rows, while a common-mode kick of 65 to 80 mVpp radiates and turns into differential noise at any asymmetry.
+
+CPU time of the "after" runs was 23 to 33 s for `driver_cm_tb.sp` and 87 to 102 s for `driver_tb.sp`. The "before" runs were timed by wall clock only, 34 to 41 s and 82 to 167 s with other runs on the machine.
+
+Failures met on the way, each from a run of `driver_cm_tb.sp` at tt unless stated:
+
+- **Dumps into VDDA only, 300 ohm input loads.** MP and MN sat 70 to 90 mV high and took several bits to settle after each edge, and the smallest bit-centre value fell by 17 to 30 mV. With 0.5 V of input-stage swing and the tap at 75 %, a dump kept up to 0.3 mA while its output device was on. The dumps also took their current out of VC, so VC rose at every edge and settled slowly on the 0.8 pF of CC. The input loads went to 400 ohm and the tap to 85 %, which steers fully, and the dumps returned through VC.
+- **Every dump into VC.** The levels were right, but rise and fall grew to 119 and 116 ps, because nothing lifted MP and MN while the current changed sides. Half of each dump went back to VDDA.
+- **Half of each dump straight into VDDA.** That dump's drain sits 0.5 V higher than its partner's, so channel-length modulation split the current unevenly (2.8 against 2.1 mA at ff_cold). The pre-driver's high level then followed the present one within 17.6 mV at ss_cold and 16.8 mV at ff_cold only, and `driver_tb.sp` lost 13.5 mV of tail margin at ss_cold and 14.1 mV of switch margin at ff_cold. RD now gives that dump the drain voltage of VC, and no margin fell by more than 7.6 mV.
+- **Narrower dumps (24 um in all) with a lower tap.** The offset of the width ratio cancels most of the tap's, and the kick stayed at 48 to 68 mVpp.
+- **Smallest bit-centre value.** None of the variants below, each a change to the version above, brought it back (`driver_cm_tb.sp` at tt):
+
+| Variant | Pad common mode, mVpp | Smallest bit-centre value, mVppd | Fall, ps |
+|---|---|---|---|
+| CT2 design | 64.5 | 683.7 | 105.6 |
+| version above | 32.9 | 671.1 | 110.5 |
+| CC of 30 by 30 um | 39.2 | 676.5 | 110.3 |
+| CC of 40 by 40 um | 42.4 | 677.5 | 110.5 |
+| CC of 10 by 10 um | 25.2 | 661.0 | 111.8 |
+| a quarter of each dump into VD | 32.7 | 661.1 | 113.7 |
+| tap at 92 % | 36.0 | 671.6 | 109.2 |
+| 500 ohm input loads | 22.5 | 663.8 | 110.3 |
+| 2.5 mA input stage, 320 ohm loads | 32.0 | 669.7 | 112.6 |
+| cross-coupled pair on xp and xn, 2 um at 0.3 mA | 21.3 | 662.9 | 110.0 |
+| cross-coupled pair on xp and xn, 4 um at 0.5 mA | 14.1 | 655.5 | 110.3 |
+
+  The loss follows the slice tail node. While the switch gates cross high and VC is lifted, the tail node rises by 5 to 10 mV, and it falls back over two or three bits, during which the switches pass less than the tail current (8 mV in 250 ps on 3.8 pF is about 0.12 mA of 4.4 mA, an estimate). The bits after each edge therefore undershoot. In the CT2 design the tail node dips during the crossing instead and the following bits overshoot, which costs nothing at the bit centres. A larger CC slows the lift of VC and gives back most of the bit-centre value, but also most of the kick.
+
+The runs of the first two items used hand-written copies of the cell netlist without junction areas, which read 2 to 3 ps faster and about 5 mV higher at the bit centres than the netlisted cell. The others used the netlisted cell or copies of it edited by hand.
+
+## Start-up
+
+The driver's bias lines are large. ITAIL carries the gates of every slice tail and bias copy (about 36 pF, estimated from the gate area in the netlist), PBIAS the 128 PMOS source units (about 22 pF) and ICAL the 129 sink units (about 6.4 pF). From rest they were charged by 100, 100 and 26 uA, and the followers took 700 to 900 ns to reach their current (`powerup_tb.sp`, see the start-up section of "Bias, calibration DAC, supply network and duty detector").
+
+The ITAIL line is now charged by the start-up boost in bias_dac, and the ICAL line right after it. PBIAS has its own: a half source unit (MSX, 10/1) drives 50 kohm (RSX), and while its current is below about two thirds of its final 25 uA an inverter (MSX1P, MSX1N) turns on MSXD (8/0.5), which pulls PBIAS down. The trip current is the inverter's threshold (estimated near 0.8 V, not measured) over a res_high_po, so in the lane it scales with ITAIL, which follows VDDA over the same kind of resistor. With the bench's fixed ITAIL of 100 uA the same scaling puts it at an estimated 55 % (ss_hot) to 83 % (ff_cold) of the sense current. Note that MSXD would also act in an operating point if ITAIL were held below about two thirds of its value. MSX draws 25 uA from VDDDRV in operation.
 
 ## Calibration bridge (zcal)
 
@@ -99,7 +190,7 @@ The estimate uses the driver bench's own slope (its mean output resistance at 1.
 
 ## Headroom
 
-Margins are Vds - Vdsat at amp 7, post 0 with the calibrated ICAL, the worse of the two data states (driver_tb.sp).
+Margins are Vds - Vdsat at amp 7, post 0 with the calibrated ICAL, the worse of the two data states (driver_tb.sp). The tt and ss_hot columns were run again in this session after CT2 and the start-up boost, with the simulator settings the table was made with, and every figure came out within 0.02 mV of the table. The figures under blocksim's present settings follow the next table.
 
 | mV | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -128,11 +219,29 @@ At amp 7 and post 0 the switch on the high pad carries no current, so it has no 
 | near-end swing, static, mVppd | 693 | 683 | 679 | 697 |
 | swing at amp 0, static, mVppd | 175 | 175 | 173 | 175 |
 | de-emphasis at post 11, static, dB | 6.90 | 6.85 | 6.89 | 6.90 |
-| de-emphasis at post 11, transient at the bit centre, dB | 6.26 | 6.16 | 6.63 | 6.12 |
+| de-emphasis at post 11, transient at the bit centre, dB | 6.30 | 6.20 | 6.63 | 6.12 |
 | settled swing in the 4 Gb/s transient, mVppd | 694 | 684 | 679 | 697 |
-| VDDA, VDDD, VDDDRV, mA | 15.38, 0.00, 10.44 | 14.91, 0.00, 12.30 | 14.96, 0.00, 9.96 | 15.89, 0.00, 9.45 |
+| VDDA, VDDD, VDDDRV, mA | 15.38, 0.00, 10.46 | 14.91, 0.00, 12.32 | 14.96, 0.00, 9.96 | 15.89, 0.00, 9.45 |
 
-Both sides read the same by symmetry. The VDDA figure includes both pre-drivers (7 mA each). Output resistance is 1/(Re(1/Z) - 1/50) from a 1 A ac probe at 10 MHz with the far-end 50 ohm in place. The transient de-emphasis is lower than the static one because the first bit after a transition is read at its centre, about 125 ps after the crossing, where the edge is not complete. A timed scratch run of the driver deck took 53 s of CPU at tt.
+Both sides read the same by symmetry. The VDDA figure includes both pre-drivers (7 mA each). Output resistance is 1/(Re(1/Z) - 1/50) from a 1 A ac probe at 10 MHz with the far-end 50 ohm in place. The transient de-emphasis is lower than the static one because the first bit after a transition is read at its centre, about 125 ps after the crossing, where the edge is not complete. A timed scratch run of the driver deck took 53 s of CPU at tt, and the runs of this session 116 s at tt and 84 s at ss_hot with other runs on the machine. The tt and ss_hot columns come from those runs, after CT2 and the PBIAS boost, with the simulator settings the table was made with. The boost's sense adds 25 uA to VDDDRV, and CT2 moves the transient de-emphasis by 0.04 dB. Every other figure in those two columns came out within 0.01 ohm, 0.01 mA and 0.1 mV of the table. The ss_cold and ff_cold columns were not run again.
+
+blocksim now runs ngspice with `ngbehavior=hsa`, as signoff does, so that a multi-finger device takes the model bin of its finger width. Under that setting the same deck reads as below at tt and ss_hot. Runs of this session before and after CT2 and the PBIAS boost agree to the digits shown, except the two rows marked. The difference from the tables above comes from that setting alone, since the "before" runs use the netlists the tables were made from, and it leaves the switch margin at ss_hot at 89 mV instead of 101.
+
+| driver_tb.sp, ngbehavior=hsa | tt | ss_hot |
+|---|---|---|
+| ICAL for a mean of 50 ohm, uA | 27.12 | 42.76 |
+| follower current, pad high and pad low, mA | 2.13, 2.04 | 3.14, 2.85 |
+| output resistance, pad high and pad low, ohm | 51.13, 48.87 | 52.19, 47.81 |
+| near-end swing, static, mVppd | 692 | 681 |
+| pad high, pad low, tail node, V | 0.976, 0.630, 0.357 | 0.818, 0.477, 0.209 |
+| margin of slice tail, switch at the low pad, mV | 269, 130 | 97, 89 |
+| margin of sink, pad low and high, mV | 461, 807 | 223, 564 |
+| margin of PMOS source, pad low and high, mV | 179, 139 | 151, 121 |
+| margin of PMOS cascode, pad low and high, mV | 470, 162 | 490, 174 |
+| de-emphasis at post 11, static, dB | 6.89 | 6.84 |
+| de-emphasis at post 11, transient, before and after, dB | 6.29, 6.34 | 6.18, 6.22 |
+| VDDDRV, before and after, mA | 10.56, 10.59 | 12.28, 12.31 |
+| CPU time of the run, before and after, s | 125, 101 | 132, 112 |
 
 ### Calibration range
 
@@ -159,9 +268,14 @@ These use the bench's fixed ITAIL of 100 uA. In the lane ITAIL comes from the sa
 
 **rtrim against a 50 ohm RCAL.** The previous bench used 24 x 52.3 ohm on RCAL. A 96-unit copy of the reference mirror now feeds RCAL in test. Its first switch was a PMOS passing RCAL's 0.1 V, which left the copy in triode by a process-dependent amount (the ratio moved by 7 % between ss and tt). The copy now sits behind PMOS switches at the same current density as the reference's steering switch, so both mirror outputs see the same Vsd, and the ratio stays within 0.2 % across corners.
 
+**Pad common-mode kick.** The pads kicked up by 77 mVpp at tt and 89 at ss_hot under PRBS7 (driver_cm_tb.sp). The switch gates cross at mid-swing, where the slice tail node would have to drop by 0.1 V, and its 3.8 pF let the switched current collapse to about 40 % instead. CT2 on the pre-driver's output tail lifted the crossing and brought the kick to 65 and 80 mVpp with no static change. Splitting the pre-driver's output stage into two halves that cross high then brought it to 33 mVpp at tt, 33 at ss_hot, 41 at ss_cold and 23 at ff_cold.
+
+**Slow PBIAS at power-up.** PBIAS (about 22 pF) was pulled down by the 100 uA of MPB only, about 150 ns after the ITAIL line was up (powerup_tb.sp at tt). A sensed pull-down (MSX, RSX, MSXD) now takes it down in a few ns.
+
 ## Open problems
 
 - Output resistance depends on the data state by 1.8 % at tt and 3.7 % at ss_hot and ff_cold. At ss_hot most of it is the gate-drive load's temperature coefficient, which makes the gate swing 4.7 % larger than the pad swing at 105 C. At ff_cold most of it is 10 MHz coupling of the low pad into ITAIL through the slice tails' drain capacitance (a 1 uF ideal capacitor on ITAIL in a scratch copy moved the low-pad value from 48.1 to 50.2 ohm).
 - The comparator's decision at -1 mV is wrong in SWAP = 0 at ss_hot and ss_cold, and in test mode it is wrong at -0.6 mV (ss_hot), -0.5 mV (ss_cold) and +0.7 mV (ff_cold). Its offset is therefore above the 0.5 mV aimed for at those corners, and differs between the two SWAP states, so averaging the two searches leaves part of it.
 - The slice tail current follows the tail node voltage, because the tail diode's drain is held at 0.77 VDDA minus a Vgs. It is 4 % low at ss_hot and 1.5 % high at ff_cold, and it moves the swing and the follower offset with it.
-- The driver's bias lines start slowly. ITAIL carries the gates of every slice tail and bias copy (about 1.3 mm of gate width, several pF, estimated from the netlist) and is charged by bias_dac's 100 uA, and bias_dac's own PMOS master gate line (25 units of 8/4) is charged from a 50 uA input. A power-up run of the lane (`doc/lane.md`) showed the driver still nearly off 80 ns after a 5 ns supply ramp at every corner. On a board this costs a start-up of the order of a microsecond, well inside bring-up, but it keeps the lane bench on an operating point. A start-up aid on these lines, as bias_ref now has, is not built.
+- The pad common mode still kicks by 33 mVpp at tt, 33 at ss_hot, 41 at ss_cold and 23 at ff_cold (driver_cm_tb.sp), and the high crossing costs 7 to 16 mV of the smallest bit-centre value and up to 7 ps of fall time (see Pad common mode). The lane bench prints its own figure, `pad_common_mode_mvpp`, at every corner.
+- After the start-up boost the followers settle within 2 % in 157 to 241 ns (powerup_tb.sp at ff_cold and ss_hot), and at ff_cold they peak at 14.8 mA for about 30 ns (10.2 mA before). The sequencer's first wait and the remaining limits are in the start-up section of "Bias, calibration DAC, supply network and duty detector".
