@@ -8,8 +8,9 @@ CONFIG := signoff/tellen.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/prbs.sv rtl/ser32to16.sv rtl/lane_word.sv
+LOGIC_RTL := rtl/prbs.sv rtl/regs.sv rtl/seq.sv rtl/lane_logic.sv
 
-.PHONY: all netlist rtl lint test lane driver model layout logic datasheet sweep-codes channel clean
+.PHONY: all netlist rtl lint test lane clock driver model curves layout logic datasheet sweep-codes channel clean
 
 all: netlist rtl
 
@@ -24,9 +25,15 @@ build/rtl/lane_word.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s lane_word $(RTL)
 
-lint: $(RTL)
+lint: $(RTL) $(LOGIC_RTL)
+	mkdir -p build/rtl
 	verilator --lint-only -Wall --top-module lane_word $(RTL)
+	verilator --lint-only -Wall --top-module lane_logic $(LOGIC_RTL)
 	yosys -q -p "read_slang $(RTL); synth -top lane_word" >build/rtl/yosys.log
+	yosys -q -p "read_slang $(LOGIC_RTL); synth -top lane_logic" >build/rtl/yosys_logic.log
+
+logic: lint
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 channel:
 	$(PYTHON) -m tellen.channel
@@ -38,7 +45,29 @@ lane: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner $(CORNER): use one of $(CORNERS)"; exit 2;; esac
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
-driver model layout logic datasheet sweep-codes:
+clock: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner $(CORNER): use one of $(CORNERS)"; exit 2;; esac
+	$(SIGNOFF) sim $(CONFIG) clock --corner $(CORNER)
+
+driver: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner $(CORNER): use one of $(CORNERS)"; exit 2;; esac
+	$(SIGNOFF) sim $(CONFIG) driver --corner $(CORNER)
+
+model: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner $(CORNER): use one of $(CORNERS)"; exit 2;; esac
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# curves that a sign-off run's model bench wrote, into the test cases: every corner the run holds
+# (RUN=build/signoff/tellen after signoff run; a signoff sim run holds its one corner)
+RUN ?= build/signoff/tellen.sim.model
+curves:
+	@found=0; for corner in $(CORNERS); do \
+	  if test -s $(RUN)/spec/model/$$corner/curves.json; then \
+	    cp $(RUN)/spec/model/$$corner/curves.json tests/cases/curves/$$corner.json && \
+	    echo "tests/cases/curves/$$corner.json from $(RUN)" && found=1; fi; done; \
+	  test $$found = 1 || { echo "no model curves in $(RUN)"; exit 1; }
+
+layout datasheet sweep-codes:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

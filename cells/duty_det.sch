@@ -20,19 +20,19 @@ C {devices/lab_pin.sym} 80 -600 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 120 -570 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -600 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {diode, takes 50 uA} 60 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -600 0 0 {name=MNT0 L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -600 0 0 {name=MNT0 L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -630 0 1 {name=l5 sig_type=std_logic lab=TAIL0}
 C {devices/lab_pin.sym} 340 -600 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 380 -570 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -600 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {input stage tail, 100 uA} 320 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -600 0 0 {name=MNFX L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
+T {input stage tail, 300 uA: X edges three times faster} 320 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -600 0 0 {name=MNFX L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -630 0 1 {name=l9 sig_type=std_logic lab=FX}
 C {devices/lab_pin.sym} 600 -600 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 640 -570 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -600 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {follower sink, 50 uA} 580 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -600 0 0 {name=MNFY L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
+T {follower sink, 100 uA: FX falls as fast as X} 580 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -600 0 0 {name=MNFY L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -630 0 1 {name=l13 sig_type=std_logic lab=FY}
 C {devices/lab_pin.sym} 860 -600 0 0 {name=l14 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 900 -570 0 1 {name=l15 sig_type=std_logic lab=VSS}
@@ -50,99 +50,101 @@ C {devices/lab_pin.sym} 1420 -570 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {second stage tail, 25 uA} 1360 -550 0 0 0.2 0.2 {}
 T {chopping input stage: pair A straight, pair B crossed} 40 -490 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MNSA L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MNSA L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l25 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l26 sig_type=std_logic lab=CHOPB}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l27 sig_type=std_logic lab=TAIL0}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {tail to pair A when CHOP = 0} 60 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -400 0 0 {name=MNSB L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail to pair A when CHOP = 0, 8 um for 300 uA} 60 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -400 0 0 {name=MNSB L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -430 0 1 {name=l29 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 340 -400 0 0 {name=l30 sig_type=std_logic lab=CHOPT}
 C {devices/lab_pin.sym} 380 -370 0 1 {name=l31 sig_type=std_logic lab=TAIL0}
 C {devices/lab_pin.sym} 380 -400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=MNA1 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=MNA1 L=0.3 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -430 0 1 {name=l33 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 600 -400 0 0 {name=l34 sig_type=std_logic lab=CKN}
 C {devices/lab_pin.sym} 640 -370 0 1 {name=l35 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 640 -400 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {small, light load on the mux clock} 580 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MNA2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8/0.3: area of 4/0.6 for the unchopped offset and the pin load, switches fully at 300 uA} 580 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MNA2 L=0.3 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l37 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l38 sig_type=std_logic lab=CKP}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l39 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 900 -400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -400 0 0 {name=MNB1 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -400 0 0 {name=MNB1 L=0.3 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -430 0 1 {name=l41 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l42 sig_type=std_logic lab=CKP}
 C {devices/lab_pin.sym} 1160 -370 0 1 {name=l43 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1160 -400 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MNB2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MNB2 L=0.3 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l45 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l46 sig_type=std_logic lab=CKN}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l47 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1660 -400 0 0 {name=RX L=5.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1660 -400 0 0 {name=RX L=10.7 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1660 -430 0 0 {name=l49 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1660 -370 0 0 {name=l50 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1640 -400 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {6 kohm, 0.6 V swing} 1620 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 -400 0 0 {name=RY L=5.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {2.5 kohm on 1.41 um poly, 0.75 V swing: 15 um2 so that RX-RY mismatch is 0.5 %} 1620 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1920 -400 0 0 {name=RY L=10.7 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1920 -430 0 0 {name=l52 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1920 -370 0 0 {name=l53 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1900 -400 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {level shift and limit to full swing} 40 -290 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MNFX1 L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MNFX1 L=0.15 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l56 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l57 sig_type=std_logic lab=FX}
-C {devices/lab_pin.sym} 120 -200 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {follower, shifts to the inverter trip} 60 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -200 0 0 {name=MNFY1 L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -200 0 1 {name=l58 sig_type=std_logic lab=FX}
+T {followers in deep n-well, body on the source: no body effect at ss_cold; 16 um keeps Vgs low at 100 uA} 60 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -200 0 0 {name=MNFY1 L=0.15 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -230 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 340 -200 0 0 {name=l60 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 380 -170 0 1 {name=l61 sig_type=std_logic lab=FY}
-C {devices/lab_pin.sym} 380 -200 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -200 0 0 {name=MNIX1 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -200 0 1 {name=l62 sig_type=std_logic lab=FY}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -200 0 0 {name=MNIX1 L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -230 0 1 {name=l63 sig_type=std_logic lab=AX}
 C {devices/lab_pin.sym} 600 -200 0 0 {name=l64 sig_type=std_logic lab=FX}
 C {devices/lab_pin.sym} 640 -170 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -200 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=MPIX1 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=MPIX1 L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l67 sig_type=std_logic lab=AX}
 C {devices/lab_pin.sym} 860 -200 0 0 {name=l68 sig_type=std_logic lab=FX}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l69 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 900 -200 0 1 {name=l70 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -200 0 0 {name=MNIY1 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -200 0 0 {name=MNIY1 L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -230 0 1 {name=l71 sig_type=std_logic lab=AY}
 C {devices/lab_pin.sym} 1120 -200 0 0 {name=l72 sig_type=std_logic lab=FY}
 C {devices/lab_pin.sym} 1160 -170 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 -200 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPIY1 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPIY1 L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l75 sig_type=std_logic lab=AY}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l76 sig_type=std_logic lab=FY}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l77 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1420 -200 0 1 {name=l78 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -200 0 0 {name=MNIX2 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -200 0 0 {name=MNIX2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -230 0 1 {name=l79 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1640 -200 0 0 {name=l80 sig_type=std_logic lab=AX}
 C {devices/lab_pin.sym} 1680 -170 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 -200 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -200 0 0 {name=MPIX2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -200 0 0 {name=MPIX2 L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 -170 0 1 {name=l83 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1900 -200 0 0 {name=l84 sig_type=std_logic lab=AX}
 C {devices/lab_pin.sym} 1940 -230 0 1 {name=l85 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1940 -200 0 1 {name=l86 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MNIY2 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MNIY2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l87 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l88 sig_type=std_logic lab=AY}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPIY2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPIY2 L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l91 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l92 sig_type=std_logic lab=AY}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l93 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l94 sig_type=std_logic lab=VDDA}
+T {first inverters 8/3: four times the area of 2/1, trip kept low for FX at ss_cold} 580 -150 0 0 0.2 0.2 {}
+T {second inverters 2/4: twice the area, full swing into the filter} 1620 -150 0 0 0.2 0.2 {}
 T {low-pass filters} 40 110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 200 0 0 {name=RFA L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 170 0 0 {name=l95 sig_type=std_logic lab=A}

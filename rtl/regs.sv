@@ -121,8 +121,8 @@ module regs (
       enable_phase    <= 1'b1;
       enable_training <= 1'b1;
       enable_tracking <= 1'b1;
-      cal_limit       <= 6'd12;
-      dcc_limit       <= 6'd4;
+      cal_limit       <= 6'd63;
+      dcc_limit       <= 6'd24;
       cal_default     <= 8'h60;
       dcc_default     <= 6'd0;
       cal_settle      <= 16'd64;

@@ -489,7 +489,7 @@ def main():
     training = train(corner)
     note = f"measured by the model bench (python3 -m tellen.model) in {corner.dir}"
     write_curves(corner.dir / "curves.json", {"note": note, **training.curves})
-    bench.emit(figures(training))
+    bench.emit({**figures(training), "cpu_s": bench.cpu_seconds()})
     print(f"note: eye_width_1e12_ui is an estimate from peak-distortion analysis of the transistor pulse "
           f"responses, less {model.RJ_RMS * 1e12:g} ps rms random jitter at {model.ERROR_RATE:g} "
           f"(2 x {model.q_of(model.ERROR_RATE):.2f} sigma), the duty error left after trim, and driver-rail ripple "

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from tellen import bringup                                  # noqa: E402
 from tellen.bench import ROOT, BenchError, emit             # noqa: E402
+from tellen.bench import cpu_seconds as bench_cpu_seconds   # noqa: E402
 from tellen.loops import CurvesError, Loops                 # noqa: E402
 from tellen.prbs import TAPS, pack_words                    # noqa: E402
 
@@ -178,9 +179,14 @@ class Bench:
         return failures
 
     def offset_beyond(self):
-        curves = dict(self.curves["tt"], zcmp_offset_mv=40.0)
-        result = self.run("offset_beyond", curves)
+        # At tt the bridge is smaller at the flip-check code (18 mV) than at the far end of the
+        # range (-25 mV), so an offset past the range fails the flip check first. At ss_hot the
+        # far end is near the trip (-2 mV), so 10 mV passes the flip check and runs a search off
+        # the end. Both must end in the error state.
         failures = []
+        result = self.run("offset_beyond", dict(self.curves["tt"], zcmp_offset_mv=40.0))
+        expect_error(failures, result, "cal_flip", "flip")
+        result = self.run("offset_beyond_end", dict(self.curves["ss_hot"], zcmp_offset_mv=10.0))
         expect_error(failures, result, "cal_swap0", "end")
         return failures
 
@@ -199,7 +205,8 @@ class Bench:
         return failures
 
     def disagreement(self):
-        curves = dict(self.curves["tt"], zcmp_offset_mv=6.0)
+        # 12 mV passes the flip check at tt (18 mV there) and puts the searches about 86 steps apart
+        curves = dict(self.curves["tt"], zcmp_offset_mv=12.0)
         result = self.run("disagreement", curves)
         failures = []
         expect_error(failures, result, "cal_swap1", "limit")
@@ -455,7 +462,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"misses: {', '.join(failures) if failures else 'none'}")
     print(f"CPU time of the Icarus runs: {usage.ru_utime + usage.ru_stime:.1f} s, wall {time.time() - start:.1f} s")
-    emit({"failures": len(failures), "cases": len(cases)})
+    emit({"failures": len(failures), "cases": len(cases), "cpu_s": round(bench_cpu_seconds(), 1)})
     if reset_unknown is not None:
         emit({"reset_unknown_outputs": reset_unknown})
     if broken:

@@ -215,3 +215,138 @@ net to about 62 ps and the MAIN edge to about 70 ps.
 
 **Comparison in a deck created files.** In the ngspice control language `>` inside `let` is output
 redirection. The decks use `gt`, `lt`, `ge` and `le`.
+
+## Clock bench
+
+The clock bench (`python3 -m tellen.clock`, bench `clock` of the sign-off configuration, `make clock
+CORNER=tt`) measures the duty at the main mux clock pins after the logic's duty step, from a 45 % and
+from a 55 % input, with duty_det's offset in the loop. A run is one corner and one mismatch sample.
+Its circuit is the subcircuit `clock_net` in `benches/clock/clock_net.sp`: the clock path and every
+block on its clock net as the lane has them (retime chain on static data with 20 fF on the mux
+outputs, cml2cmos and divider, duty_det, phase_det), bias_ref and the reset buffer, inside the package
+supply network. The bench clock is the lane's, 2 GHz through 50 ohm with 30 ps edges, and a 45 % input
+means that CLKP is above CLKN for 45 % of the period.
+
+`benches/clock/clock_path.sp` is the same circuit with static codes. It takes dcc, duty_in, chop,
+rphase and stop as parameters and prints duty_mux_pct, duty_clk_in_pct, early and early_steady, which
+is what the link model reads for duty against dcc and EARLY.
+
+### How a run works
+
+A chopped duty search in transient would need about 2 us of 2 GHz circuit, because the detector's
+filter has a time constant of 84 ns. The bench never runs the search in transient. One ngspice process
+in pipe mode holds the circuit, so every step below sees the same mismatch draw, and a single
+transient pauses between the steps while the bench rewrites its sources.
+
+| Step | 2 GHz clock | What is measured |
+|---|---|---|
+| comparator trip | stopped | DUTY_HI with FA and FB held at VDDA/2 plus and minus x/2, x = 2 and -2 mV, then 8 and 30 mV on the side that has not turned over, until the trip is bracketed |
+| transfer curves | running | duty at the mux pins and at clk_in, and the averages of the limited phases A and B, at dcc 0 and 24 from 45 % and at dcc -24 and 0 from 55 % with CHOP = 0, then at dcc 0 from both inputs with CHOP = 1 |
+| search | paused | the logic's own sequencer (`tellen.bringup.run`, duty step alone, every other register at its default) on this sample's curves, once for each input |
+| confirmation | running | duty at the mux pins and at clk_in at the code found from each input, in both CHOP states |
+| decisions | stopped | DUTY_HI in both CHOP states from each input, with FA and FB held at the averages of A and B just measured |
+
+Nothing loads the filter in DC, so FA - FB settles to the difference of the averages of A and B. A
+line of that difference against the pin duty in each CHOP state, and the comparator's trip, give the
+pin duty at which DUTY_HI turns over: trip0 with CHOP = 0 and trip1 with CHOP = 1, where DUTY_HI = 1
+means a duty below trip1. Chopping takes out everything after the input pairs (loads, followers,
+inverters, filter and comparator), so (trip0 - trip1)/2 moves the two searches apart and their mean
+does not see it. The rest, (trip0 + trip1)/2 - 50, comes from the two input pairs, which are different
+devices in the two CHOP states, and it goes straight into the trimmed duty. The bench prints it as
+duty_det_offset_pct.
+
+The curves that the logic gets hold one offset that flips with CHOP (duty_offset_pct), so the bench
+takes the part that does not flip out of the duty table: duty_pct is the pin duty less
+duty_det_offset_pct, and duty_offset_pct is (trip1 - trip0)/2. The model's detector then turns over at
+exactly trip0 and trip1. The pin duties stay in the same file as pin_duty_pct (`clock/curves.json` in
+the run folder).
+
+Measurements skip one period after a code or input change and three after a CHOP change, because the
+averages of duty_det's limited phases take about two periods to settle when CHOP moves the tail
+current to the other pair. Duty is the mean high time over the measured periods, from the differential
+crossings, divided by the 500 ps period.
+
+The filter nodes are held from the bench through two ngspice switches (10 ohm closed, 1e14 ohm open)
+only while the comparator decides with the clock stopped. `.ic` would have served, but it can be
+changed only by reading the circuit again, which takes about 20 s. The comparator's phases are 8 ns of
+zeroing and 8 ns of comparing in the bench, against 32 ns each at 15.6 MHz in use. With the filter
+held, the storage capacitors keep their charge through a comparison, so a short zeroing phase has
+little to restore, and the preamplifier settles in about 5 ns. In a scratch run of one tt sample (not
+kept), decisions at +-0.2 and +-0.5 mV came out the same with 16 ns and with 8 ns phases.
+
+A run costs 64 to 120 s of ngspice CPU (`clock_cpu_s`, table below, on a machine shared with other
+runs): about 17 s to read the circuit, about 5 s a comparator decision, and the rest for the 11 ns of
+curves and 8 ns of confirmation. The slowest, tt sample 1 at 120.1 s, sits at the 120 s that a sample
+may take.
+
+### Results
+
+Figures from `signoff sim signoff/tellen.toml clock`, run in this session on the schematics, with
+duty_det as mended below (4/0.6 um input pairs, followers in deep n-well, 7.5 kohm loads): one run
+without mismatch (`--samples 0`) and eight fixed-seed mismatch samples at each corner. The 3-sigma
+figures are the sign-off statistic of the eight samples. A sample counts as trimmed from an input when
+the logic's duty step reached its end (`duty_step_done`), and otherwise the logic leaves dcc at its
+default of 0. The ff_cold samples were run after a fix to the bench's pauses: each step's new sources
+used to start at the planned pause time, up to one time step behind the paused simulator, and that
+stopped ff_cold sample 4 with a time step too small in the divider. The other runs in the table are
+from before that fix.
+
+| Corner | Run | duty_error_45_pct | duty_error_55_pct | duty_det_offset_pct | Trimmed from 45 / 55 % | Trimmed errors, % | clock_cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | no mismatch | -0.19 | -0.04 | +0.02 | 1 / 1 | | 102 |
+| tt | 8 samples, 3 sigma | -9.37 | +10.29 | 0.26 at 1 sigma | 5 / 5 of 8 | -0.66 to +0.50 | 64 to 120 |
+| ss_hot | no mismatch | -0.26 | -0.15 | -0.20 | 1 / 1 | | 79 |
+| ss_hot | 8 samples, 3 sigma | -10.60 | +11.41 | 0.49 at 1 sigma | 4 / 4 of 8 | -1.02 to +0.60 | 66 to 79 |
+| ss_cold | no mismatch | -0.19 | +0.24 | +0.06 | 1 / 1 | | 118 |
+| ss_cold | 8 samples, 3 sigma | -10.27 | +11.48 | 0.29 at 1 sigma | 2 / 2 of 8 | -0.75 to -0.14 | 70 to 99 |
+| ff_cold | no mismatch | +0.04 | -0.08 | +0.03 | 1 / 1 | | 70 |
+| ff_cold | 8 samples, 3 sigma | -9.53 | +11.44 | 0.17 at 1 sigma | 5 / 4 of 8 | -0.63 to +0.36 | 66 to 104 |
+
+After trim the duty at the mux pins and at the clk_in output differ by at most 0.45 % (ss_hot), so
+clk_buf and the clock load add little. The eight tt samples put duty_det_offset_pct at 0.26 % at 1
+sigma (from -0.45 to +0.44 %), while trip0 - trip1 spreads from -2.3 to +2.9 % (1.5 % at 1 sigma).
+
+### Open: the chopped offset against the duty step's limit
+
+The logic's duty step ends in its error state when its two CHOP searches differ by more than
+dcc_limit, which is 4 codes (about 1 % of duty) at reset. The searches differ by (trip0 - trip1)
+divided by the trim step of 0.25 % a code, and duty_det's chopped offset spreads that by about 6 codes
+at 1 sigma at tt, so the rows fail on the samples in which the duty step gave up, and not on the
+trimmed duty. In a scratch replay of the eight tt samples' curves with dcc_limit 63 (the logic in
+Icarus on the curves of the runs above, with the duty read from the curves, no transistor run), every
+sample trimmed both inputs to within -0.64 and +0.53 %. The chopped offset therefore needs either a
+larger dcc_limit (at least about 20 codes for 3 sigma) and enough trim range beyond the 5 % input, or
+a detector whose stages after the input pairs match far better.
+
+A scratch deck of eight duty_det copies driven from 50 ohm sources (not kept) showed no single device
+group behind the chopped offset. Four times the area in the followers, the inverters and the loads,
+with four times the follower current, brought trip0 - trip1 from 3.0 to 1.3 % at 1 sigma at tt. Larger
+first inverters without stronger followers broke the limiting, because the followers could no longer
+pull the inverter inputs below their trip, and A and B stayed high for most of each period.
+
+### Design failures met
+
+**duty_det input pairs too small for an offset that chopping keeps.** The first eight tt samples (the
+same bench, before the change) gave duty_det_offset_pct of 0.73 % at 1 sigma and trimmed errors from
+-1.47 to +1.28 % in the five samples that trimmed. That part of the offset comes from the two input
+pairs, which are different devices in the two CHOP states, and they were 2/0.15 um. In the scratch
+deck above at tt, 4/0.6 um pairs brought it from 0.50 to 0.15 % at 1 sigma. Pairs of 8/0.3 um did the
+same, but their drain capacitance slowed X and Y so much that A and B were no longer complementary.
+The pairs are now 4/0.6 um, which adds about 20 fF to each clock pin (estimated from the gate area).
+
+**duty_det's limiters stuck at the slow corners.** The corner runs of this bench with the pair change
+alone showed A and B averaging 0.02 V at ss_cold in every run, with and without mismatch, and 0.08 V
+at ss_hot without mismatch, so the detector there answered only with the comparator's offset and the
+trims it gave were chance. The followers shift X and Y down by their Vgs, and the first inverters'
+trip was matched to the follower output at tt only. In the scratch deck above without mismatch, the
+follower output FX swung from 0.46 to 0.98 V at tt with the inverter switching at 0.79 V, and from
+0.28 to 0.82 V at ss_cold, where the inverter never switched: slow and cold, the follower's Vgs with
+body effect grows more than the inverter's trip. The followers now sit in deep n-well with the body on
+the source, as the driver's followers do, and the loads are 7.5 kohm for a 0.75 V swing, so that FX
+also reaches far enough down at ff_cold. In the scratch deck FX then swings from 0.22 to 0.93 V at
+ss_cold (inverter at about 0.73 V), 0.31 to 0.94 V at ss_hot (0.70 V), 0.40 to 1.08 V at tt (0.93 V)
+and 0.56 to 1.22 V at ff_cold (0.94 V), and all eight mismatched copies at ss_cold switch. The larger
+swing also cut the spread of trip0 - trip1 at tt from 2.4 to 1.5 % at 1 sigma in the clock bench. On
+the clock net itself the ss_cold margin is still thin: without mismatch A and B now switch, but A
+peaks anywhere from 0.4 to 1.6 V from period to period and its average settles over several periods
+after a change, so the ss_cold figures rest on a detector that is not yet sound there.

@@ -2,38 +2,32 @@
 
 The lane bench (`python3 -m tellen.lane`, run by `signoff` as the command bench `lane`) carries
 PRBS7 from the RTL word source through every transistor block of the lane, the pads, the bond
-wires and the channel, and compares the bits at the far end with those sent. Before the long run
-it finds the codes that the lane uses at its corner from short block runs.
+wires and the channel, and compares the bits at the far end with those sent. It is the model bench
+carried one step further. It first trains the lane exactly as the model bench does
+(`doc/model.md`): short block runs at its corner give the transfer curves, the lane's own
+SystemVerilog sequencer finds rtrim (its production step at 25 °C), cal, dcc and rphase on them,
+and the model picks the post preset from the corner's transistor pulse responses. The whole
+transistor lane then runs with exactly those codes, amp 7 and idle 0. No search in the bench script
+picks a code.
 
 ## What runs
 
 | Step | Deck | What it gives |
 |---|---|---|
-| preset | none (peak-distortion analysis of the channel model's own pulse) | post code, and an estimate of the far-end eye |
-| rtrim | zcal on its own bias_dac copy at the corner's process and 25 °C, 50 Ω on RCAL, a successive approximation run in the deck, one operating point a bit | the production trim |
-| cal | the same bridge at the corner's temperature with RCAL open, the same search in the deck, SWAP low and high | both search codes, and their mean |
-| clock runs | clock path with its real CML loads (retime chain on static data, cml2cmos and divider, duty and phase detectors), 12 ns, at dcc = -16, 0 and +16 | duty at the main mux clock pins against dcc, and EARLY |
-| driver | pre-drivers, driver, its DAC and the channel's DC load, operating points at data 1 and data 0 | follower currents and Vds - Vdsat margins at pad high and low |
-| lane | the whole lane, 66 ns | bits, eye, ripple, energy, retime margins, duty at the mux pins |
+| training | the model bench's decks in `benches/model/` and `benches/clock/clock_net.sp`, then Icarus | rtrim, cal (both SWAP results), dcc, rphase and post, and the model's pulses |
+| lane | `benches/lane/lane.sp`, the whole lane, 66 ns | bits, eye, ripple, pad common mode, energy, retime margins, duty at the mux pins |
+| model against lane | superposition of the model's pulses over the same 130 bits and the bits ahead of them | `model_eye_height_mvppd`, `model_error_pct` |
 
-The cal, dcc and clock steps run in parallel. Each search runs as the sequencer will run it on
-the comparator: a successive approximation from the MSB, one operating point a bit, in ngspice's
-control language inside the bridge deck. Every probe (code and the four bridge voltages) is
-echoed, and the bench replays the search from the echoed values and fails unless it reaches the
-deck's code. No search is simulated in transient. The rtrim
-search keeps the highest code at which the RCAL pad voltage exceeds the trimmed reference's drop.
-The cal search takes the coarse bits with the fine code at mid-scale, then the fine bits, and
-raises the code wherever the replica difference exceeds the reference drop (ZCMP = 1). A fine code
-at either end of its range fails the bench, as does a disagreement of more than 8 fine steps
-between the two SWAP states. The schematics carry no mismatch, so the two searches agree and the
-comparator's offset is not in these figures. dcc comes from a straight line through the three
-duties, at 50 %. rphase equals EARLY (see `doc/cml_path.md` for the rule). amp is 7.
+`benches/lane/lane.sp` is a plain ngspice deck. Its codes are `.param` lines, and the bench puts
+the trained codes in as overrides. `scripts/blocksim.sh benches/lane/lane.sp tt cal=97` runs it by
+hand, with `build/rtl/lane_word.vvp` copied into the run folder first.
 
 The lane deck drives only the lane's edges: the supply through 1 nH bond wires from ideal sources,
 the 2 GHz clock through 50 Ω with 30 ps edges, the reset pin through 1 kΩ, and the
 word from `rtl/lane_word.sv` in ngspice's d_cosim under Icarus. The RTL is clocked by the
 transistor divider's 250 and 125 MHz outputs through an adc_bridge, and its outputs enter the lane
-through kit buffers. The static codes come from kit tie cells.
+through kit buffers. The static codes are tied to VDDD or VSS (`spice/codes.sp`), as tie cells
+would hold them.
 
 The lane's operating point is taken with the reset pin low, so that the divider holds its clocks
 at clean levels there. A 200 ps high pulse at 200 ps then gives the RTL's asynchronous resets a
@@ -52,6 +46,12 @@ from the three supply sources over that window divided by the bits in it. The st
 margins are edge-to-edge times at the first latch's pins: from the last data crossing to the
 closing clock edge (setup), and from that edge to the next data crossing (hold). The latch's own
 aperture is not subtracted.
+
+The pad common mode is the peak-to-peak of (v(PADP) + v(PADN))/2 over the compared window. The
+model's eye height is the superposition of its pulses at the trained post code over the same 130
+bits, led by the PRBS7 bits that precede them, and `model_error_pct` is its difference from the
+lane's eye height in percent of the lane's. The bench prints `lane_cpu_s` for the lane deck's
+ngspice run, `lane_cpu_s_per_bit` over the 264 simulated bits, and `cpu_s` for the whole bench.
 
 ## First runs
 

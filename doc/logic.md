@@ -58,8 +58,8 @@ combinational.
 | 0x10 | PHASE | 0 | rphase_override | 0 | take rphase from the next bit instead of EARLY |
 | | | 1 | rphase_value | 0 | rphase under the override |
 | 0x14 | ENABLES | 4:0 | enable_bias, enable_duty, enable_rphase, enable_training, enable_tracking | all 1 | step enables |
-| 0x18 | LIMITS | 5:0 | cal_limit | 12 | largest difference of the two SWAP results, fine steps |
-| | | 13:8 | dcc_limit | 4 | largest difference of the two CHOP results, dcc codes |
+| 0x18 | LIMITS | 5:0 | cal_limit | 63 | largest difference of the two SWAP results, fine steps |
+| | | 13:8 | dcc_limit | 24 | largest difference of the two CHOP results, dcc codes |
 | 0x1C | DEFAULTS | 7:0 | cal_default | 0x60 | cal in idle and in the error state (coarse 1, fine 32) |
 | | | 13:8 | dcc_default | 0 | dcc in idle and in the error state |
 | 0x20 | SETTLE | 15:0 | cal_settle | 64 | cycles after a cal, SWAP or rtrim change before a decision |
@@ -151,6 +151,15 @@ and SWAP-high 95 (coarse 1, fine 31) give 96. SWAP-low 145 (coarse 2, fine 17, i
 SWAP-high 111 (coarse 1, fine 47, index 79) give index 80, which is 144 (coarse 2, fine 16). The
 mean of the codes themselves would have been 128 (coarse 2, fine 0), 16 fine steps low.
 
+The two SWAP results differ by twice the offset that does not turn over with SWAP, and in zcal
+that is mostly the Vgs mismatch of the two replica followers, single 3 by 0.2 um fingers. In the
+driver bench's eight tt samples, with the comparator deciding, the two searches landed 8 to 112
+fine steps apart, about 0.28 mV of bridge a step. The mean removes that offset, but a tight
+cal_limit fails good dies, so its default is 63, the largest the field holds. The check then
+catches only gross disagreement. A stuck comparator or an offset beyond the range is caught by the
+flip check and the end-of-range check. Replicas large enough for a limit of about 12 would need
+a couple of hundred times the area.
+
 During the searches the trial codes go to zcal's DAC copy (`cal_bridge`). The driver's own code
 (`cal`) stays at cal_default until both searches have passed.
 
@@ -159,7 +168,7 @@ During the searches the trial codes go to zcal's DAC copy (`cal_bridge`). The dr
 dcc is searched the same way on the offset-binary form dcc + 32, with CHOP low and then high.
 DUTY_HI = 1 with CHOP low means a long high phase, so dcc must fall. With CHOP high the detector
 sees the inverted clock and the sequencer reads it inverted. A result of -32 or 31 is an error, and
-so are two results more than dcc_limit apart. The mean goes to clk_in.
+so are two results more than dcc_limit apart. The mean goes to clk_in. The two CHOP results differ by twice the offset of duty_det's stages after its input chopper, which the mean removes. In the clock bench (eight samples a corner) that difference was 1.1 to 3.3 % of duty at 1 sigma, 4 to 13 codes, so a limit of 4 codes failed good samples, and dcc_limit is 24 codes (6 %).
 
 ### Retime phase, training and mission data
 
