@@ -41,21 +41,10 @@ channel:
 test: all lint
 	$(PYTHON) -m pytest -q tests
 
-lane: all
+# one bench at one corner
+lane clock driver model: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner $(CORNER): use one of $(CORNERS)"; exit 2;; esac
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
-
-clock: all
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner $(CORNER): use one of $(CORNERS)"; exit 2;; esac
-	$(SIGNOFF) sim $(CONFIG) clock --corner $(CORNER)
-
-driver: all
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner $(CORNER): use one of $(CORNERS)"; exit 2;; esac
-	$(SIGNOFF) sim $(CONFIG) driver --corner $(CORNER)
-
-model: all
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner $(CORNER): use one of $(CORNERS)"; exit 2;; esac
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # curves that a sign-off run's model bench wrote, into the test cases: every corner the run holds
 # (RUN=build/signoff/tellen after signoff run; a signoff sim run holds its one corner)

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 460 -870 0 0 {name=l5 lab=YP}
 C {devices/lab_pin.sym} 440 -900 0 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -900 0 0 {name=M1
 L=0.15
-W=12
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 740 -930 0 0 {name=l7 lab=YN}
 C {devices/lab_pin.sym} 700 -900 0 0 {name=l8 lab=AP}
 C {devices/lab_pin.sym} 740 -870 0 0 {name=l9 lab=sela}
 C {devices/lab_pin.sym} 740 -900 0 0 {name=l10 lab=VSS}
-T {input pairs} 750 -860 0 0 0.2 0.2 {}
+T {input pairs: 20 um so that 0.4 V steers 0.8 mA fully at slow, hot corners} 750 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -900 0 0 {name=M2
 L=0.15
-W=12
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1000 -870 0 0 {name=l13 lab=sela}
 C {devices/lab_pin.sym} 1000 -900 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -900 0 0 {name=M3
 L=0.15
-W=12
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1260 -870 0 0 {name=l17 lab=selb}
 C {devices/lab_pin.sym} 1260 -900 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -900 0 0 {name=M4
 L=0.15
-W=12
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,6 +1,6 @@
 tx_driver pad common mode under PRBS7 data at 4 Gb/s: the driver_tb.sp front end at a fixed calibration
 * ical_set (the ICAL wanted) and rtrim come from driver_tb.sp at the same corner (tt defaults below;
-* ss_hot: ical_set=42.89u rtrim=6)
+* ss_hot: ical_set=42.89u rtrim=6, ss_cold: ical_set=24.00u rtrim=6, ff_cold: ical_set=16.86u rtrim=57)
 .param ical_set=26.11u rtrim=30 amp=7 post=0
 .csparam ical_set={ical_set}
 

@@ -31,7 +31,8 @@ outweighs what the track pair still gets while the latch holds.
 
 **cml_mux2** passes A while CKP is above CKN and B otherwise. It is sized for the pre-driver input
 (8 um pair per side plus 20 fF of wire). Its output edge follows the clock steering more than its
-own RC, so the clock pair is 20 um, wider than the 12 um input pairs.
+own RC, so the clock pair is 20 um. The input pairs are 20 um as well, so that the 0.4 V input
+swing steers the whole 0.8 mA at slow, hot corners.
 
 **clk_buf** is one 48 um pair with a gain of about 1.9. Two of them with tied outputs drive the
 lane's clock net.
@@ -197,6 +198,16 @@ tail node to 0.53 V and the held state to 0.38 V in the same operating point. Sc
 (data reversed during the hold phase) then kept the state at ss_hot, ss_cold and ff_cold, and
 retime_tb runs without error at ss_hot.
 
+**Mux steered only part of its tail at ss_hot.** With 12 um input pairs the mux's output swing was
+86 % of its tail current times its load at ss_hot and 76 % at ss_hot with low resistors, where
+bias_ref gives 31 % more current (operating points with static 0.38 V inputs, crossed-corner runs).
+In the lane at ss_hot the far-end eye was 220 mVppd where the model, whose pulses start at
+cmos2cml, predicted 271 mVppd (23 %). The input pairs went to 20 um. The lane at ss_hot then gave
+253 mVppd against the model's 265 mVppd (4.9 %), and at tt 330 against 327 mVppd (0.7 %), both
+`signoff sim` runs of the lane bench in this session. The wider pairs add gate load on the clock
+net through the select mux of the retime, and the retime margins at the chosen rphase moved by
+under 1 ps at tt and ss_hot in those runs.
+
 **Kit resistors ignored mult.** A res_high_po instance with mult = 4 read 200 ohm instead of 50 ohm
 in scratch ngspice decks (it scaled only when the same deck also used the raw model with m), while
 MOSFETs and cap_mim_m3_1 did scale. We draw parallel resistors as separate instances, so the
@@ -282,7 +293,8 @@ may take.
 ### Results
 
 Figures from `signoff sim signoff/tellen.toml clock`, run in this session on the schematics, with
-duty_det as mended below (4/0.6 um input pairs, followers in deep n-well, 7.5 kohm loads): one run
+an earlier duty_det (4/0.6 um input pairs on 100 uA, followers in deep n-well, 7.5 kohm loads) and
+dcc_limit at 4 codes: one run
 without mismatch (`--samples 0`) and eight fixed-seed mismatch samples at each corner. The 3-sigma
 figures are the sign-off statistic of the eight samples. A sample counts as trimmed from an input when
 the logic's duty step reached its end (`duty_step_done`), and otherwise the logic leaves dcc at its
@@ -306,23 +318,37 @@ After trim the duty at the mux pins and at the clk_in output differ by at most 0
 clk_buf and the clock load add little. The eight tt samples put duty_det_offset_pct at 0.26 % at 1
 sigma (from -0.45 to +0.44 %), while trip0 - trip1 spreads from -2.3 to +2.9 % (1.5 % at 1 sigma).
 
-### Open: the chopped offset against the duty step's limit
+### Results with the present detector
 
-The logic's duty step ends in its error state when its two CHOP searches differ by more than
-dcc_limit, which is 4 codes (about 1 % of duty) at reset. The searches differ by (trip0 - trip1)
-divided by the trim step of 0.25 % a code, and duty_det's chopped offset spreads that by about 6 codes
-at 1 sigma at tt, so the rows fail on the samples in which the duty step gave up, and not on the
-trimmed duty. In a scratch replay of the eight tt samples' curves with dcc_limit 63 (the logic in
-Icarus on the curves of the runs above, with the duty read from the curves, no transistor run), every
-sample trimmed both inputs to within -0.64 and +0.53 %. The chopped offset therefore needs either a
-larger dcc_limit (at least about 20 codes for 3 sigma) and enough trim range beyond the 5 % input, or
-a detector whose stages after the input pairs match far better.
+duty_det as it is now (8/0.3 um input pairs on a 300 uA tail and 2.5 kohm loads, 16/0.15 um followers
+on 100 uA, first inverters 8/3 um, second inverters 2/4 um; section Design failures met) was run with
+`signoff sim -j 3 signoff/tellen.toml clock --corner C`, eight fixed-seed mismatch samples a corner, in
+this session and on the schematics. The sequencer's dcc_limit is 24 codes at reset in these runs.
+trip0 - trip1 is given as the root mean square of the eight samples.
 
-A scratch deck of eight duty_det copies driven from 50 ohm sources (not kept) showed no single device
-group behind the chopped offset. Four times the area in the followers, the inverters and the loads,
-with four times the follower current, brought trip0 - trip1 from 3.0 to 1.3 % at 1 sigma at tt. Larger
-first inverters without stronger followers broke the limiting, because the followers could no longer
-pull the inverter inputs below their trip, and A and B stayed high for most of each period.
+| Corner | duty_cycle_45, 3 sigma | duty_cycle_55, 3 sigma | Trimmed from 45 / 55 % | trip0 - trip1 | duty_det_offset_pct, 1 sigma | clock_cpu_s |
+|---|---|---|---|---|---|---|
+| tt | -0.58 to +0.58 % | -0.65 to +1.01 % | 8 / 8 of 8 | 0.50 % (-0.78 to +0.75) | 0.23 % | 87 to 134 |
+| ss_cold | -1.10 to +0.52 % | -0.55 to +0.49 % | 8 / 8 of 8 | 0.88 % (-0.98 to +1.74) | 0.20 % | 65 to 89 |
+| ss_hot | -1.27 to +1.07 % | -1.18 to +1.42 % | 8 / 8 of 8 | 0.66 % (-1.31 to +0.89) | 0.36 % | 76 to 93 |
+@@CORNERS@@
+
+Every sample now trims from both inputs, and the trimmed duty errors lie within -0.42 and +0.51 % at
+tt, -0.74 and +0.17 % at ss_cold and -0.75 and +0.64 % at ss_hot. The two CHOP searches lie at most 7
+codes apart (ss_cold sample 6), well inside dcc_limit. trip0 - trip1 is within the aim of 0.5 % at 1
+sigma at tt but not at ss_hot or ss_cold, where FX still crosses the first inverters' trip in the
+upper third of its swing. At ss_hot the 3-sigma figures are led by the offset that chopping keeps
+(duty_det_offset_pct, 0.36 % at 1 sigma, -0.64 % in sample 2), which comes from the input pairs and
+goes straight into the trim.
+
+The limiters are now sound at ss_cold. In the eight ss_cold samples A and B come within 0.1 VDDA of
+both rails in every period in which the clock runs (45 a sample), except one partial period just after
+the clock restarts in sample 5, and in the eight ss_hot samples they do so in every period. In the
+eight ss_cold samples of the earlier detector (table above) A or B fell short of a rail in every
+period (read from the runs' transient data).
+
+Two tt samples took 125 and 134 s of ngspice CPU, above the 120 s that a sample may take, against 64
+to 120 s for the earlier detector's tt samples. The cause of the longer runs was not traced.
 
 ### Design failures met
 
@@ -349,4 +375,34 @@ and 0.56 to 1.22 V at ff_cold (0.94 V), and all eight mismatched copies at ss_co
 swing also cut the spread of trip0 - trip1 at tt from 2.4 to 1.5 % at 1 sigma in the clock bench. On
 the clock net itself the ss_cold margin is still thin: without mismatch A and B now switch, but A
 peaks anywhere from 0.4 to 1.6 V from period to period and its average settles over several periods
-after a change, so the ss_cold figures rest on a detector that is not yet sound there.
+after a change, so the ss_cold figures rest on a detector that is not yet sound there. The change in
+the next note made it sound at ss_cold.
+
+**duty_det's chopped offset pushed a CHOP search off the end of the dcc range.** In the eight-sample
+runs of the earlier detector (table above) trip0 - trip1 spread by 1.1 to 3.3 % at 1 sigma over the
+corners. The logic's duty step gave up in 3 to 6 samples a corner with dcc_limit at 4 codes, and at 3
+sigma one of the two searches from a 45 % or 55 % input would run past the end of the dcc range even
+with the 24 codes that dcc_limit has now. A scratch deck of duty_det alone (driven from 150 ohm
+sources with 0.4 V, 40 ps edges, 12 seeds at tt, with the kit's mismatch switched off in every device
+but one group, not kept) split the 1.7 % at 1 sigma of trip0 - trip1 into 1.6 % from the first
+inverters, 0.9 % from the followers and their sinks, 0.9 % from the loads, 0.6 % from the second
+inverters and 0.2 % from the input pairs. The first inverters (2/1 um at L = 0.15 um) have about 11 mV
+of trip mismatch by the kit's mismatch coefficients, and FX reached their trip slowly, because X and Y
+settle on 7.5 kohm loads behind a 100 uA tail. The same deck showed why the limiters were unsound at
+ss_cold: FX spans 0.26 to 0.93 V there against a trip of 0.75 V, so FX crosses on its flat top, the
+inverter barely switches, and A swung only from 0 to 0.63 V. Pushing the trip down with larger or more
+NMOS-heavy first inverters loaded FX and made ss_cold worse (2.3 % at 1 sigma with 6/1.5 um), and
+low-threshold followers centred FX but carry an extra mismatch term in the kit's model (3.3 % at
+ss_cold from the followers alone, 3 seeds).
+
+The fix steepens every edge ahead of the inverters and enlarges the devices that set a trip. The tail
+went from 100 to 300 uA into 2.5 kohm loads on 1.41 um poly (the same 0.75 V swing on a third of the
+resistance, and 15 um2 of resistor instead of 2.3 um2), with 8/0.3 um pairs, which have the gate area
+of the 4/0.6 um pairs and so the same unchopped offset, and switch fully at the higher current. A
+scratch deck (0.4 V ramp on CKP at tt, not kept) puts the pin load at 28.3 fF against 24.3 fF before.
+The follower sinks went from 50 to 100 uA so that FX falls as fast as X, and the followers from 8 to
+16 um so that their Vgs does not grow with the current. The first inverters are 8/3 um (four times the
+area, trip a little lower) and the second 2/4 um. In the scratch deck trip0 - trip1 became 0.76 % at
+tt, 1.43 % at ss_cold, 0.96 % at ss_hot and 0.68 % at ff_cold at 1 sigma, and A and B swing from rail
+to rail at all four corners. The detector draws about 0.40 mA more from VDDA (0.77 against 0.37 mA at
+tt in the scratch deck).

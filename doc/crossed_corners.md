@@ -206,10 +206,9 @@ RPHASE settings there, with a MAIN eye of 168 to 179 mV.
 
 The same scratch copy gives 0 errors at tt and ss_hot too, with MAIN eyes of 362 and 386 mV
 (325 and 339 with 12 um pairs), MAIN switching 5 to 7 ps later after the clock edge and the
-select delay 1 ps longer at tt. That width is the likely mend, but it was not put into cml_mux2
-in this session. The select mux is a cml_mux2 on the clock net, so the change adds gate load to
-clk_buf and moves the select delay that phase_det copies at half scale, and the lane was not rerun
-with it. The eye at ss_hot_rclow also stays at half of its ss_hot value, so the latches need a
+select delay 1 ps longer at tt. That width was then put into cml_mux2 (see the CML data and
+clock path note), and the lane at tt and ss_hot was run with it, but the crossings were not run
+again with it. The eye at ss_hot_rclow also stays at half of its ss_hot value, so the latches need a
 look as well. Until then the chain at ss_hot_rclow
 depends on phase_det choosing the right RPHASE, since the other one gives errors.
 
@@ -299,7 +298,7 @@ different netlists.
 | Block | Crossing | What failed | Done |
 |---|---|---|---|
 | every multi-finger device, in blocksim | every ff corner | analysis aborted at the model check (nf = 2, W = 6 um) | blocksim now runs ngspice as signoff does and fails aborted runs |
-| cml_mux2 and cml_latch in the retime chain | ss_hot_rclow | 13 errors in 43 bits with 50 uA, and with the lane's 55 uA a 120 mV MAIN eye and errors at the other RPHASE | 20 um mux input pairs tried in a scratch copy (0 errors, 168 to 179 mV there, larger eyes at tt and ss_hot); the cell is unchanged |
+| cml_mux2 and cml_latch in the retime chain | ss_hot_rclow | 13 errors in 43 bits with 50 uA, and with the lane's 55 uA a 120 mV MAIN eye and errors at the other RPHASE | 20 um mux input pairs tried in a scratch copy (0 errors, 168 to 179 mV there, larger eyes at tt and ss_hot), then put into cml_mux2; the crossing was not run again |
 | tx_driver | ss_hot_rclow | low-state output resistance 45.60 ohm before mismatch; switch margin 41 mV | reported |
 | tx_driver | ff_hot_lowv | swing at amp 7 577 mVppd | reported |
 | zcal | ss_hot_rclow | wrong decision at +1 mV with SWAP = 1 | reported |
@@ -317,4 +316,4 @@ different netlists.
   ss_hot_rclow.
 - ff_hot, ss_hot_highv and ff_hot_rchigh are defined in `blocksim.sh` but carried no bench run;
   ff_cold_lowv carried only the one-device decks.
-- The cml_mux2 change with 20 um input pairs, in the cell and across the corners.
+- The crossings with the 20 um input pairs that cml_mux2 now has.
