@@ -4,10 +4,11 @@ tellen-drive is a 4 Gb/s NRZ transmitter lane on SKY130 (1.8 V, -20 to 105 °C) 
 chip of an optical module. It takes a 32-bit word at 125 MHz, serialises it at half rate, and
 drives a flex and trace into the 50 Ω input of a modulator driver. The output stage is a
 differential super-buffer: its 50 Ω is the 1/gm of source followers held at constant current,
-so amplitude and the post-cursor tap move only bypass currents. This is the first cut. Every
-block of the data and clock path is transistors of the kit, the lane carries PRBS7 through pads
-and channel at the typical corner, and the logic, the link model and the driver's layout are
-still to come.
+so amplitude and the post-cursor tap move only bypass currents. Every block of the data and
+clock path is transistors of the kit, on schematics (the driver's layout is not drawn yet). The
+lane trains itself: its own SystemVerilog sequencer finds the calibration, duty and retime codes
+on a link model built from block runs at each corner, the model picks the post-cursor preset, and
+the transistor lane then carries PRBS7 through pads and channel with exactly those codes.
 
 ```
  word[31:0] @125 MHz -> 32:16 (RTL, 250 MHz) -> 16:8 -> 8:4 -> 4:2 -> cmos2cml -> retime (rphase) -> main 2:1 CML --+
@@ -55,27 +56,33 @@ cal searches beside 2.8 for the three clock runs, 1 minute for the driver's oper
 The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and Icarus
 co-simulation, xschem, Icarus Verilog 13, Verilator, Yosys with read_slang, and `signoff`, the
 sign-off command. `signoff` judges every figure against the specification. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. The Python parts need numpy, scipy, scikit-rf and
-matplotlib (`requirements.txt`).
+verdict, and only SIGNOFF PASS is signed off. The Python parts need numpy, scipy, scikit-rf,
+matplotlib, pytest and cocotb (`requirements.txt`).
 
 ```
-make lane CORNER=tt      # builds the netlists and the RTL image, then runs the lane bench at tt
-make test                # netlists, RTL image and lint, then the Python tests
+make test                  # netlists, RTL image and lint, then the Python tests
+make lane CORNER=ss_hot    # training on the model, then PRBS7 through the transistor lane
+make model CORNER=tt       # block runs, curves, bring-up and the link model alone
+make driver CORNER=tt      # output resistance, de-emphasis and supply, eight mismatch samples
+make clock CORNER=tt       # duty error after trim from 45 and 55 % inputs, eight samples
+make logic                 # the logic bench: bring-up and failure cases, reset test
+make curves RUN=build/signoff/tellen   # the model's curves of a sign-off run into tests/cases
 ```
 
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+configuration in `signoff/`, and prints the CPU time of every bench and `signoff/pending`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf schematics, one cell a file |
-| spice/ | hand-written SPICE above the leaves: divider, CMOS tree, clock path, retime, supply network, lane, and the generated channel |
-| rtl/ | SystemVerilog: PRBS generator, 32:16 stage, the word source co-simulated in the lane |
-| tellen/ | Python: channel generator, measurements, peak-distortion analysis, the lane bench |
-| benches/blocks/ | block testbenches, run with `scripts/blocksim.sh DECK CORNER` |
+| spice/ | hand-written SPICE above the leaves: divider, CMOS tree, clock path, retime, output stage, supply network, code pins, lane, and the generated channel |
+| rtl/ | SystemVerilog: register block, bring-up sequencer, PRBS generator, 32:16 stage, the word source co-simulated in the lane |
+| tellen/ | Python: channel generator, measurements, link model and its training, loops and bring-up runner, lane, driver and clock benches |
+| benches/ | plain ngspice decks of the lane, model, driver and clock benches, the logic bench, and block testbenches in `benches/blocks/` (`scripts/blocksim.sh DECK CORNER [NAME=VALUE]`) |
 | signoff/ | the specification's locked rows, the configuration and the pending list |
+| tests/ | Python tests, curves and other inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | design notes, the design review and plots |
 
 ## Documents
@@ -87,4 +94,7 @@ configuration in `signoff/`, and prints `signoff/pending`.
 - `doc/bias_and_supply.md`: bias, calibration DAC, decoupling and duty detector
 - `doc/channel.md`: the channel model
 - `doc/rtl.md`: RTL and its co-simulation
-- `doc/lane.md`: the lane bench and its first runs
+- `doc/logic.md`: register block and bring-up sequencer, and the logic bench
+- `doc/model.md`: the link model, its inputs and budgets
+- `doc/lane.md`: the lane bench and its runs
+- `doc/crossed_corners.md`: block benches at crossed corners
