@@ -25,13 +25,13 @@ C {devices/lab_pin.sym} 380 -630 0 1 {name=l5 sig_type=std_logic lab=TAIL0}
 C {devices/lab_pin.sym} 340 -600 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 380 -570 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -600 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {input stage tail, 300 uA: X edges three times faster} 320 -550 0 0 0.2 0.2 {}
+T {input stage tail, 300 uA into 2.5 kohm: fast X and Y edges} 320 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -600 0 0 {name=MNFX L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -630 0 1 {name=l9 sig_type=std_logic lab=FX}
 C {devices/lab_pin.sym} 600 -600 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 640 -570 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -600 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {follower sink, 100 uA: FX falls as fast as X} 580 -550 0 0 0.2 0.2 {}
+T {follower sink, 100 uA: FX falls with X} 580 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -600 0 0 {name=MNFY L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -630 0 1 {name=l13 sig_type=std_logic lab=FY}
 C {devices/lab_pin.sym} 860 -600 0 0 {name=l14 sig_type=std_logic lab=IREF}
@@ -143,8 +143,8 @@ C {devices/lab_pin.sym} 380 30 0 1 {name=l91 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l92 sig_type=std_logic lab=AY}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l93 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l94 sig_type=std_logic lab=VDDA}
-T {first inverters 8/3: four times the area of 2/1, trip kept low for FX at ss_cold} 580 -150 0 0 0.2 0.2 {}
-T {second inverters 2/4: twice the area, full swing into the filter} 1620 -150 0 0 0.2 0.2 {}
+T {first inverters 8/3: four and three times the area of 2/1, trip kept low for FX at ss_cold} 580 -125 0 0 0.2 0.2 {}
+T {second inverters 2/4: twice the area, full swing into the filter} 1620 -125 0 0 0.2 0.2 {}
 T {low-pass filters} 40 110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 200 0 0 {name=RFA L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 170 0 0 {name=l95 sig_type=std_logic lab=A}

@@ -115,7 +115,9 @@ The figure is made by `benches/blocks/supply_plot.py` from the data that `supply
 
 ## Duty-cycle detector
 
-`duty_det` taps the main mux clock pins. Its input stage is two small NMOS pairs (2/0.15 each, so a pin sees two 2 um gates and 10 fF of estimated wire) on shared 6 kohm res_high_po loads and a 100 uA tail. CHOP steers the tail to the straight pair (CHOP = 0) or to the crossed pair (CHOP = 1), so the chopping happens before any gain. The loads give 0.6 V of swing at VDDA - 0.3 V common mode. NMOS followers (8/0.15, 50 uA) shift each side down to about 0.75 V, where two inverters in a row limit it to 0 V and VDDA. The first inverter (2/1 um, trip near 0.78 V) is sized so that its trip point sits near the follower output level. A trip offset is common to both sides and cancels in the difference. Each full-swing phase (A follows CKP, B follows CKN when CHOP = 0) drives a 45 kohm res_high_po and a 1.8 pF cap_mim_m3_1, for tau of about 84 ns at tt and 62 ns at the low resistor and capacitor corners. The filtered difference FA - FB is 2 VDDA (d - 0.5) for duty d.
+`duty_det` taps the main mux clock pins. Its input stage is two NMOS pairs of 8/0.3 um, the same gate area as the 4/0.6 um pairs they replaced, on shared 2.5 kohm loads (res_high_po_1p41, L = 10.7 um) and a 300 uA tail. CHOP steers the tail to the straight pair (CHOP = 0) or to the crossed pair (CHOP = 1), so the chopping happens before any gain. The loads swing 0.75 V below VDDA. NMOS followers (16/0.15, 100 uA, in deep n-well with the body on the source) shift each side down to FX and FY, and two inverters in a row limit each to 0 V and VDDA. The first inverter (8/3 um at L = 0.15 um) has its trip near 0.75 V, close to the middle of FX at tt (0.41 to 1.09 V in a scratch deck of duty_det alone, not kept). The second (2/4 um) drives the filter. Each full-swing phase (A follows CKP, B follows CKN when CHOP = 0) drives a 45 kohm res_high_po and a 1.8 pF cap_mim_m3_1, for tau of about 84 ns at tt and 62 ns at the low resistor and capacitor corners. The filtered difference FA - FB is 2 VDDA (d - 0.5) for duty d.
+
+Everything between the input pairs and the comparator is shared by the two CHOP states, so its offset flips sign with CHOP. The sequencer's mean of its two CHOP searches removes it, but the two searches lie apart by that offset, and from a 45 % or 55 % input the one further out must still end inside the dcc range. In the form before this one, that offset was mostly the first inverters' trip mismatch and the followers' Vgs mismatch, turned into time by the slope of FX at the trip, so the input stage runs three times the current into a third of the load to steepen X and Y, and the inverters and followers have larger areas than before. The offset that chopping keeps comes from the two input pairs, which are different devices in the two CHOP states.
 
 The comparator is auto-zeroed by output offset storage. A preamplifier (8/0.5 pair, 50 uA, 20 kohm loads, gain about 6) drives two 200 fF storage capacitors. While zeroing, its two inputs both sit on FB and the far plates are held at 0.6 VDDD. While comparing, the first input moves to FA. A second stage (gain about 4, 100 fF on each output) follows, because a StrongARM latch straight on the floating storage nodes kicked them by 50 to 100 mV and reversed decisions. The latch feeds a NOR set-reset latch through two inverters, which keep the state of the set-reset latch off the latch nodes.
 
@@ -135,6 +137,8 @@ The comparator is auto-zeroed by output offset storage. A preamplifier (8/0.5 pa
 | VDDA, VDDD, VSS | supply | |
 
 The output is not demodulated. With CHOP = 1 the decision inverts, so DUTY_HI = 1 then means that the high phase of CKP is shorter than half a period, and the sequencer must read it inverted.
+
+The figures of `duty_det_tb.sp` below come from the first form of the detector (2/0.15 um pairs on 6 kohm loads, 8/0.15 um followers on 50 uA, 2/1 um first inverters), and the deck was not rerun after the changes above. The clock bench runs of the present detector are in the CML data and clock path note (section Clock bench). In a scratch deck of duty_det alone (not kept) the present detector draws about 0.77 mA from VDDA at tt, against 0.37 mA for the form before it.
 
 `duty_det_tb.sp` drives each detector from a CML stand-in for the clock buffer (W = 20 pair, 400 ohm loads, 1 mA tail, with a copy of the mux clock pair as its load), fed by 2 GHz pulses with 40 ps edges through 50 ohm. The duty is measured at the pins from the differential crossings. The filter capacitors start at their averages through `.ic`, and each case runs 21 cycles. The filtered difference is the mean of A - B over the last 16 cycles, which is the level the filter settles to. The comparator runs with the clock inputs static and the filter nodes forced from the bench, which isolates the comparator.
 
@@ -164,7 +168,7 @@ Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV
 ## Open points
 
 - IREF now spreads from -18 % (ss_hot) to +21 % (ff_cold) with the resistor corner, by design, so CML swings hold. The driver's tail current and the calibration DAC range follow that spread; the lane bench checks the cal search at each corner.
-- duty_det draws 364 uA, and each bias_dac about 90 uA by design (master 50 uA, cascode bias about 10 uA, fine master 16 uA, start-up sense about 13 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
+- duty_det draws about 0.77 mA (scratch deck at tt), and each bias_dac about 90 uA by design (master 50 uA, cascode bias about 10 uA, fine master 16 uA, start-up sense about 13 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
 - The reference's start-up overshoots to 2.6 to 2.9 times the final current (bias_start_tb.sp at every corner; powerup_tb.sp at every corner) before the amplifier pulls PB back; every block is biased from it, so the lane's first 40 ns run hot. Weaker pull-downs (2/0.5) gave twice the current at the peak but a later start (18 ns to 90 % at ss_cold, in the bench's first form with a 2 ns ramp). Not yet traded against the blocks' own limits.
 - After the output stage's start-up boost the followers peak at 14.8 mA at ff_cold for about 30 ns (10.2 mA before), while the overdriven ITAIL and ICAL lines settle. No limit was set on it. A boost that stops PB nearer its own level would lower it, but a pull-down through a PMOS held one threshold above VSS was too weak to help (next table).
 - The zcal DAC copy has its ITAIL pin on VDDA, so its boost never acts and its ICALR line starts as slowly as before. It matters only if calibration begins before that line is up, which the sequencer's 400 ns wait does not cover. Not simulated.
@@ -195,3 +199,5 @@ Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV
 | comparator repeated its last decision | the set-reset NAND inputs loaded the latch nodes unequally by state | two inverters and a NOR set-reset latch |
 | ss_cold runs stopped in the kit's dlygate4sd3_1 | its 0.42/0.5 hvt PMOS fails the ss model check | six clkdlybuf4s25_1 |
 | the comparator part of the bench ran ten times slower with the 2 GHz sources stopped | a flat pulse source keeps its breakpoints every 250 ps | flat pulses get a 2 s period |
+| in the clock bench trip0 - trip1 spread by 1.1 to 3.3 % at 1 sigma over the corners, so a CHOP search ran past the end of the dcc range | the first inverters' trip mismatch (about 11 mV with 2/1 um) and the followers' Vgs mismatch, turned into time by FX edges of about 3 mV/ps behind 7.5 kohm loads | 300 uA tail into 2.5 kohm loads on 1.41 um poly, 8/0.3 um pairs, 100 uA follower sinks, 16 um followers, 8/3 um first and 2/4 um second inverters |
+| A and B fell short of the rails at ss_cold (0 to 0.63 V in a scratch deck) | FX spanned 0.26 to 0.93 V against a 0.75 V trip, so it crossed on its flat top | the same change: faster X and FX edges reach the trip well before their final level |

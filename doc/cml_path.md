@@ -331,24 +331,35 @@ trip0 - trip1 is given as the root mean square of the eight samples.
 | tt | -0.58 to +0.58 % | -0.65 to +1.01 % | 8 / 8 of 8 | 0.50 % (-0.78 to +0.75) | 0.23 % | 87 to 134 |
 | ss_cold | -1.10 to +0.52 % | -0.55 to +0.49 % | 8 / 8 of 8 | 0.88 % (-0.98 to +1.74) | 0.20 % | 65 to 89 |
 | ss_hot | -1.27 to +1.07 % | -1.18 to +1.42 % | 8 / 8 of 8 | 0.66 % (-1.31 to +0.89) | 0.36 % | 76 to 93 |
-@@CORNERS@@
+| ff_cold | -0.45 to +0.47 % | -5.50 to +6.84 % | 8 / 7 of 8 | 0.34 % (-0.63 to +0.54) | 0.15 % | 89 to 124 |
 
-Every sample now trims from both inputs, and the trimmed duty errors lie within -0.42 and +0.51 % at
-tt, -0.74 and +0.17 % at ss_cold and -0.75 and +0.64 % at ss_hot. The two CHOP searches lie at most 7
-codes apart (ss_cold sample 6), well inside dcc_limit. trip0 - trip1 is within the aim of 0.5 % at 1
-sigma at tt but not at ss_hot or ss_cold, where FX still crosses the first inverters' trip in the
-upper third of its swing. At ss_hot the 3-sigma figures are led by the offset that chopping keeps
-(duty_det_offset_pct, 0.36 % at 1 sigma, -0.64 % in sample 2), which comes from the input pairs and
-goes straight into the trim.
+At tt, ss_cold and ss_hot every sample trims from both inputs, and the trimmed duty errors lie within
+-0.42 and +0.51 % at tt, -0.74 and +0.17 % at ss_cold and -0.75 and +0.64 % at ss_hot. The two CHOP
+searches of a trimmed input lie at most 7 codes apart (ss_cold sample 6), well inside dcc_limit. trip0
+- trip1 is within the aim of 0.5 % at 1 sigma at tt and ff_cold but not at ss_hot or ss_cold, where FX
+still crosses the first inverters' trip in the upper third of its swing. At ss_hot the 3-sigma figures
+are led by the offset that chopping keeps (duty_det_offset_pct, 0.36 % at 1 sigma, -0.64 % in sample
+2), which comes from the input pairs and goes straight into the trim.
+
+duty_cycle_55 still misses at ff_cold, on sample 4 alone, and it is the trim range that runs out. That
+sample's pin duty is 55.75 % before trim, the trim step at ff_cold is 0.197 % a code, so the 31 codes
+below zero reach 49.64 %, and the CHOP = 0 search needs trip0 above that. The detector put trip0 at
+49.62 % (trip0 - trip1 of -0.63 %), so the search ended on the end code and the duty step stopped in
+its error state, leaving dcc at 0 (duty error +5.74 %). The earlier detector failed the same sample in
+the same way (ff_cold runs of this session before the change). Even a detector without offset would
+leave this sample only 1.8 codes of range, so the fix belongs in the trim range at ff_cold (clk_in)
+more than in the detector. The other seven ff_cold samples trim within -0.43 and +0.16 %.
 
 The limiters are now sound at ss_cold. In the eight ss_cold samples A and B come within 0.1 VDDA of
 both rails in every period in which the clock runs (45 a sample), except one partial period just after
-the clock restarts in sample 5, and in the eight ss_hot samples they do so in every period. In the
-eight ss_cold samples of the earlier detector (table above) A or B fell short of a rail in every
-period (read from the runs' transient data).
+the clock restarts in sample 5. At ss_hot they do so in every period, and at tt and ff_cold in every
+period but the first after a CHOP change, which the bench leaves out of its measurements. In the eight
+ss_cold samples of the earlier detector (table above) A or B fell short of a rail in every period
+(read from the runs' transient data).
 
-Two tt samples took 125 and 134 s of ngspice CPU, above the 120 s that a sample may take, against 64
-to 120 s for the earlier detector's tt samples. The cause of the longer runs was not traced.
+Two tt samples and two ff_cold samples took 120.5 to 134 s of ngspice CPU, at or above the 120 s that
+a sample may take, against 64 to 120 s for the earlier detector's samples. The cause of the longer
+runs was not traced.
 
 ### Design failures met
 
