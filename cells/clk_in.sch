@@ -385,7 +385,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 460 60 0 0 {name=M9
 L=0.5
 W=2
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -399,12 +399,12 @@ C {devices/lab_pin.sym} 480 90 0 0 {name=l103 lab=dacref}
 C {devices/lab_pin.sym} 440 60 0 0 {name=l104 lab=dacref}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l105 lab=VDDA}
 C {devices/lab_pin.sym} 480 60 0 0 {name=l106 lab=VDDA}
-T {PMOS diode, folds the DAC reference} 490 100 0 0 0.2 0.2 {}
+T {PMOS diode, folds the DAC reference, 4 units} 490 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 60 0 0 {name=M10
 L=0.5
 W=2
 nf=1
-mult=1
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -418,6 +418,7 @@ C {devices/lab_pin.sym} 740 90 0 0 {name=l107 lab=dacbias}
 C {devices/lab_pin.sym} 700 60 0 0 {name=l108 lab=dacref}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l109 lab=VDDA}
 C {devices/lab_pin.sym} 740 60 0 0 {name=l110 lab=VDDA}
+T {5 units: 62.5 uA, for a 0.25 % trim step at ff_cold} 750 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 60 0 0 {name=M11
 L=1
 W=1
@@ -436,7 +437,7 @@ C {devices/lab_pin.sym} 1000 30 0 0 {name=l111 lab=dacbias}
 C {devices/lab_pin.sym} 960 60 0 0 {name=l112 lab=dacbias}
 C {devices/lab_pin.sym} 1000 90 0 0 {name=l113 lab=VSS}
 C {devices/lab_pin.sym} 1000 60 0 0 {name=l114 lab=VSS}
-T {7 units, 7.1 uA each} 1010 100 0 0 0.2 0.2 {}
+T {7 units, 8.9 uA each} 1010 100 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1240 60 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1200 60 0 0 {name=l115 lab=dcc[0]}
 C {devices/lab_pin.sym} 1280 60 0 0 {name=l116 lab=dccb0}

@@ -45,7 +45,8 @@ the pins. Three stages follow. The first (400 ohm, 1 mA) carries a 5 x 5 um MIM 
 so that its edges are slow and predictable, and the duty DAC pulls current from these two nodes. A
 gain stage (400 ohm, 1 mA) and an output stage (200 ohm, 2 mA) restore the edges.
 
-The duty DAC works on a unit of 7.1 uA (50 uA into a seven-unit NMOS diode). Bit k of dcc[4:0]
+The duty DAC works on a unit of 8.9 uA. The 50 uA from IREF is folded up through a 4:5 PMOS
+mirror, and the 62.5 uA that comes out feeds a seven-unit NMOS diode. Bit k of dcc[4:0]
 steers 2^k units from the CKN side when set and from the CKP side when clear, dcc[5] steers 32
 units the other way round, and one fixed unit always loads the CKP side. The differential current
 is then 2 x dcc units for every two's-complement code, so dcc = 0 gives no offset, and the total
@@ -158,15 +159,17 @@ clk_in loaded by the two clk_buf and those by 22 latch clock pairs.
 
 | input duty (%) | dcc | clk_in duty (%) | clock net duty (%) |
 |---|---|---|---|
-| 50 | -32 | 41.87 | 41.79 |
-| 50 | 0 | 49.99 | 50.14 |
-| 50 | 31 | 57.84 | 58.18 |
-| 45 | -32 | 36.75 | 36.65 |
-| 45 | 0 | 44.95 | 45.08 |
-| 45 | 31 | 52.76 | 53.10 |
+| 50 | -32 | 37.43 | 37.10 |
+| 50 | 0 | 50.00 | 50.04 |
+| 50 | 31 | 62.02 | 62.40 |
+| 45 | -32 | 32.23 | 31.86 |
+| 45 | 0 | 44.95 | 44.99 |
+| 45 | 31 | 56.89 | 57.25 |
 
-The trim spans -8.1 % to +7.8 % at clk_in, 0.254 % a step (clk_in_tb, tt). A 45 % input needs
-about code +20.
+The trim spans -12.6 % to +12.0 % at clk_in, 0.390 % a step (clk_in_tb, tt, rerun with the 8.9 uA
+DAC unit and not timed). A 45 % input needs about code +13. The same deck with the earlier 7.1 uA
+unit gives -8.1 % to +7.8 %, 0.252 % a step, and at dcc = 0 its duties differ from the table by at
+most 0.002 %.
 
 CPU times are the user time of each `scripts/blocksim.sh` run on a shared machine.
 
@@ -348,7 +351,8 @@ below zero reach 49.64 %, and the CHOP = 0 search needs trip0 above that. The de
 its error state, leaving dcc at 0 (duty error +5.74 %). The earlier detector failed the same sample in
 the same way (ff_cold runs of this session before the change). Even a detector without offset would
 leave this sample only 1.8 codes of range, so the fix belongs in the trim range at ff_cold (clk_in)
-more than in the detector. The other seven ff_cold samples trim within -0.43 and +0.16 %.
+more than in the detector. The other seven ff_cold samples trim within -0.43 and +0.16 %. A larger
+DAC unit in clk_in has since fixed this sample (Design failures met, trim range of clk_in).
 
 The limiters are now sound at ss_cold. In the eight ss_cold samples A and B come within 0.1 VDDA of
 both rails in every period in which the clock runs (45 a sample), except one partial period just after
@@ -417,3 +421,39 @@ area, trip a little lower) and the second 2/4 um. In the scratch deck trip0 - tr
 tt, 1.43 % at ss_cold, 0.96 % at ss_hot and 0.68 % at ff_cold at 1 sigma, and A and B swing from rail
 to rail at all four corners. The detector draws about 0.40 mA more from VDDA (0.77 against 0.37 mA at
 tt in the scratch deck).
+
+**Trim range of clk_in short at ff_cold.** With a DAC unit of 7.1 uA the trim step at the mux pins
+was 0.182 to 0.206 % a code at ff_cold, 0.230 to 0.257 % at tt, 0.230 to 0.264 % at ss_cold and
+0.292 to 0.331 % at ss_hot (duty_slope_45_pct_per_code and duty_slope_55_pct_per_code of the clock
+bench, eight samples a corner, `signoff sim` runs of this session). The DAC current is a fixed copy
+of IREF, and it moves the crossing of the first stage by a fixed fraction of that stage's swing, so
+the time moved per code is that fraction of the first stage's edge time. The edge is set by the
+400 ohm loads and the 5 x 5 um MIM caps, and it is shortest at ff_cold, where the resistors and
+capacitors sit at their low corner and the devices are fast. The 31 codes below zero then covered
+only about 6 %, and ff_cold sample 4 (55.75 % before trim) ran off the end of the range, as noted
+under Results with the present detector.
+
+The DAC reference is now folded through a 4:5 PMOS mirror, which raises the unit to 8.9 uA. The
+step grew by 1.4 to 1.5 times, more than the current ratio of 1.25 (the cause was not traced). A
+first try with an 8:11 mirror (unit 9.8 uA) gave 0.296 to 0.356 % a code at ff_cold, more than the
+step needs. The table gives the clock bench with the 4:5 mirror, eight fixed-seed samples, 3-sigma
+figures, `signoff sim` runs of this session.
+
+| Corner | Step (% a code) | dcc from 45 % | dcc from 55 % | duty_cycle_45 | duty_cycle_55 | clock_cpu_s |
+|---|---|---|---|---|---|---|
+| ff_cold | 0.258 to 0.307 | 13 to 21 | -21 to -16 | -1.14 to +0.50 % | -0.21 to +0.58 % | 118 to 129 |
+| tt | 0.337 to 0.397 | 10 to 17 | -17 to -12 | -1.06 to +0.51 % | -0.30 to +1.05 % | 90 to 99 |
+
+ff_cold sample 4 now starts at 55.81 % and trims to +0.04 % at dcc -21. Every sample trims from
+both inputs at both corners. At dcc = 0 the duty before trim at tt moved by -0.09 to +0.09 % a
+sample against the runs with the old unit. Without mismatch (clock_path.sp at tt, dcc = 0, 50 %
+input, `scripts/blocksim.sh`) the duty at the mux pins is 49.999 % against 50.000 % with the old
+unit, and the differential swing there is 796.8 mVpp against 796.9 mVpp. The DAC now draws 571 uA
+from the first stage's loads instead of 457 uA, which lowers that stage's common mode by about
+23 mV.
+
+The step still spreads by a factor of 1.6 to 1.8 between ff_cold and ss_hot, and a larger unit scales
+every corner alike, so no single unit gives at least 0.25 % at ff_cold and at most 0.35 % elsewhere.
+The tt step is up to 0.40 %, and ss_hot is expected near 0.45 % (scaled from the ratio at tt and
+ff_cold, not run). The error left after trim is half a step, at most about 0.23 %. ss_hot and
+ss_cold were not run with the new unit.
