@@ -1,0 +1,512 @@
+"""Driver bench: rtrim and cal through zcal's comparator, then output resistance at every code."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+from collections import defaultdict
+
+import numpy as np
+
+from tellen import bench, deck, measure
+from tellen.bench import BenchError
+
+DECK = bench.ROOT / "benches" / "driver" / "driver.sp"
+REGISTERS = bench.ROOT / "rtl" / "regs.sv"
+SEQUENCER = bench.ROOT / "rtl" / "seq.sv"
+PROBE_HZ = 10e6
+PERIOD = 1 / PROBE_HZ
+SLOT = 400e-9                # one code state: settling, then 1.5 probe periods on each pad
+SETTLE = 100e-9              # after a code change; 50 ns left readings up to 1 ohm high at amp 7
+LEVEL_WINDOW = 20e-9         # end of a transition state over which its pad level is read
+AMPS = range(8)
+POSTS = range(12)            # post codes the register block can send
+RTRIM_DISAGREEMENT = 8       # codes between the two SWAP searches of rtrim
+FROZEN_TEMPS = (-20, 105)
+WIDTHS = {"rtrim": 6, "cal": 8}
+COARSE_BITS = {"rtrim": 0, "cal": 2}
+
+
+# the sequencer's settings, from the RTL
+
+def verilog_number(text):
+    """Value of a Verilog literal such as 6'd63, 8'h60 or 12."""
+    match = re.fullmatch(r"\s*(?:(\d+)'([dhb]))?([0-9a-fA-F_]+)\s*", text)
+    if match is None:
+        raise BenchError(f"not a Verilog number: {text}")
+    base = {"d": 10, "h": 16, "b": 2, None: 10}[match.group(2)]
+    try:
+        return int(match.group(3).replace("_", ""), base)
+    except ValueError:
+        raise BenchError(f"not a Verilog number: {text}") from None
+
+
+def register_default(text, name):
+    """Reset value of a register: its one assignment of a literal."""
+    values = re.findall(rf"(?m)^\s*{name}\s*<=\s*(\d+'[dhb][0-9a-fA-F_]+|\d+)\s*;", text)
+    if len(values) != 1:
+        raise BenchError(f"the register block gives {len(values)} reset values of {name}")
+    return verilog_number(values[0])
+
+
+def localparam(text, name):
+    values = re.findall(rf"localparam\b[^;=]*\b{name}\s*=\s*([^;]+);", text)
+    if len(values) != 1:
+        raise BenchError(f"the sequencer defines {name} {len(values)} times")
+    return verilog_number(values[0])
+
+
+def sequencer_settings(registers=REGISTERS, sequencer=SEQUENCER):
+    """Coarse trial, SWAP limit and error-state cal code, as the logic has them."""
+    try:
+        regs, seq = Path(registers).read_text(), Path(sequencer).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the RTL: {error}") from None
+    settings = {"coarse_fine": localparam(seq, "COARSE_TRIAL_FINE"),
+                "cal_limit": register_default(regs, "cal_limit"),
+                "cal_default": register_default(regs, "cal_default")}
+    if not 0 < settings["coarse_fine"] < 64 or not 0 <= settings["cal_default"] < 256:
+        raise BenchError(f"sequencer settings out of range: {settings}")
+    return settings
+
+
+# searches
+
+def sar_point(search, trial, position, coarse_fine):
+    """Code that the search applies when it tries `trial`: coarse bits go in at fine `coarse_fine`."""
+    fine = WIDTHS[search] - COARSE_BITS[search]
+    return trial + coarse_fine if position >= fine else trial
+
+
+def replay(search, swap, decisions, vdd, coarse_fine):
+    """The successive approximation again from its echoed decisions (position, point, ZCMP).
+
+    ZCMP = 1 asks for a higher code with SWAP low; with SWAP high the decision is read inverted.
+    A kept coarse bit leaves fine at 0, as in the sequencer.
+    """
+    width = WIDTHS[search]
+    if [position for position, _, _ in decisions] != list(range(width - 1, -1, -1)):
+        raise BenchError(f"{search} search, swap {swap}: decisions at positions "
+                         f"{[position for position, _, _ in decisions]}")
+    code = 0
+    for position, point, zcmp in decisions:
+        trial = code | (1 << position)
+        due = sar_point(search, trial, position, coarse_fine)
+        if point != due:
+            raise BenchError(f"{search} search, swap {swap}: tried {point} where {due} was due")
+        if 0.2 * vdd < zcmp < 0.8 * vdd:
+            raise BenchError(f"{search} search, swap {swap}: ZCMP at {zcmp:.3f} V is no logic level")
+        high = zcmp > vdd / 2
+        if high != bool(swap):
+            code = trial
+    return code
+
+
+def cal_index(code):
+    """Position of a cal code on the scale 32 coarse + fine, which orders bias_dac's current."""
+    if not 0 <= code < 256:
+        raise BenchError(f"cal code {code} out of range")
+    return 32 * (code >> 6) + (code & 0x3F)
+
+
+def cal_mean(code0, code1):
+    """Mean of the two SWAP searches on the index scale, rounded up, in the higher coarse code where
+    it fits and else in the lower one."""
+    middle = (cal_index(code0) + cal_index(code1) + 1) // 2
+    coarse = max(code0 >> 6, code1 >> 6)
+    if middle < 32 * coarse:
+        coarse = min(code0 >> 6, code1 >> 6)
+    return 64 * coarse + min(middle - 32 * coarse, 63)
+
+
+def cal_faults(code0, code1, cal_limit):
+    """The sequencer's reasons to fail a calibration, empty when it passes."""
+    faults = [f"cal search with SWAP {swap} ended at fine code {code & 0x3F}"
+              for swap, code in ((0, code0), (1, code1)) if code & 0x3F in (0, 0x3F)]
+    apart = abs(cal_index(code0) - cal_index(code1))
+    if apart > cal_limit:
+        faults.append(f"cal searches {code0} and {code1} are {apart} fine steps apart, above cal_limit {cal_limit}")
+    return faults
+
+
+def rtrim_faults(code0, code1):
+    faults = [f"rtrim search with SWAP {swap} ended at code {code}"
+              for swap, code in ((0, code0), (1, code1)) if code in (0, 0x3F)]
+    if abs(code0 - code1) > RTRIM_DISAGREEMENT:
+        faults.append(f"rtrim searches {code0} and {code1} are {abs(code0 - code1)} codes apart")
+    return faults
+
+
+# small-signal probe
+
+def probe_admittance(time, voltage, current, start):
+    """Current over voltage at 10 MHz over one probe period from `start`."""
+    stop = start + PERIOD
+    if time[0] > start or time[-1] < stop:
+        raise measure.MeasureError(f"probe window {start:.4e} to {stop:.4e} s is outside the trace")
+    grid = np.linspace(start, stop, 2001)[:-1]
+    turn = np.exp(-2j * np.pi * PROBE_HZ * (grid - start))
+    v = np.mean(np.interp(grid, time, voltage) * turn)
+    i = np.mean(np.interp(grid, time, current) * turn)
+    if abs(v) == 0:
+        raise measure.MeasureError("no probe voltage in the window")
+    return i / v
+
+
+def probe_resistance(time, voltage, current, start):
+    admittance = probe_admittance(time, voltage, current, start)
+    if not admittance.real > 0:
+        raise measure.MeasureError(f"probe admittance {admittance:.4g} S has no positive real part")
+    return 1 / admittance.real
+
+
+def window_mean(time, value, start, stop):
+    if time[0] > start or time[-1] < stop or not stop > start:
+        raise measure.MeasureError(f"window {start:.4e} to {stop:.4e} s is outside the trace")
+    grid = np.linspace(start, stop, 1001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def slot_windows(index):
+    """Probe windows of slot `index`: the last full period of each pad's 1.5 periods."""
+    start = index * SLOT + SETTLE
+    return start + 0.5 * PERIOD, start + 2 * PERIOD
+
+
+# figures from levels and currents
+
+def deemphasis_db(steady, transition):
+    """De-emphasis at each post code from the static levels: transition bit over steady bit."""
+    codes = sorted(steady)
+    if codes != sorted(transition) or codes != list(range(len(codes))) or len(codes) < 2:
+        raise measure.MeasureError(f"de-emphasis needs both levels at codes 0 to N, got {codes}")
+    result = []
+    for code in codes:
+        if not steady[code] > 0 or not transition[code] > 0:
+            raise measure.MeasureError(f"post {code}: levels {steady[code]:.4g} and {transition[code]:.4g} V")
+        result.append(20 * np.log10(transition[code] / steady[code]))
+    return result
+
+
+def deemphasis_figures(decibels):
+    """Range (highest less lowest) and largest step between adjacent codes."""
+    if len(decibels) < 2:
+        raise measure.MeasureError("de-emphasis needs two codes at least")
+    steps = np.abs(np.diff(decibels))
+    return max(decibels) - min(decibels), float(steps.max())
+
+
+def variation_pct(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or not values.mean() > 0:
+        raise measure.MeasureError(f"supply currents {values} give no variation")
+    return float((values.max() - values.min()) / values.mean() * 100)
+
+
+# the ngspice log
+
+LINE_FIELDS = {"slot": {3}, "decision": {9}, "result": {5}, "code": {4, 6}, "state": {7}, "headroom": {9},
+               "transition": {3}, "frozen": {2}, "settle": {2}, "grid": {2}, "check": {6}, "finished": {1}}
+
+
+def parse_log(log):
+    """Echoed lines of the deck, by kind; each must have its own number of fields."""
+    lines = defaultdict(list)
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in LINE_FIELDS:
+            continue
+        kind = fields[0]
+        if len(fields) not in LINE_FIELDS[kind]:
+            raise BenchError(f"garbled {kind} line: {line.strip()}")
+        lines[kind].append(fields[1:])
+    return lines
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"not a number: {text}") from None
+
+
+def check_slot(lines):
+    """The deck's slot and settling time must be the ones the windows here assume."""
+    if len(lines["slot"]) != 1:
+        raise BenchError("the deck did not print its slot")
+    slot, settle = (number(value) for value in lines["slot"][0])
+    if abs(slot - SLOT) > 1e-12 or abs(settle - SETTLE) > 1e-12:
+        raise BenchError(f"the deck's slot {slot:.4g} s and settling {settle:.4g} s differ from the bench's")
+
+
+def calibration(lines, vdd, settings):
+    """Replayed searches; returns (SWAP low, SWAP high, applied code) by search and temperature tag,
+    and the failures. A failed cal search leaves cal at the register default, as the error state does."""
+    decisions = defaultdict(list)
+    for search, tag, swap, position, point, zcmp, _, _ in lines["decision"]:
+        decisions[(search, tag, int(swap))].append((int(position), int(number(point)), number(zcmp)))
+    results = {(search, tag, int(swap)): int(number(code)) for search, tag, swap, code in lines["result"]}
+    if set(decisions) != set(results):
+        raise BenchError(f"searches with decisions {sorted(decisions)} and results {sorted(results)}")
+    found = {}
+    for key, steps in decisions.items():
+        code = replay(key[0], key[2], steps, vdd, settings["coarse_fine"])
+        if code != results[key]:
+            raise BenchError(f"{key}: the deck's search gave {results[key]}, its decisions give {code}")
+        found[key] = code
+    codes, faults = {}, []
+    for search, tag, applied, *deck_mean in lines["code"]:
+        code0, code1 = found.get((search, tag, 0)), found.get((search, tag, 1))
+        if code0 is None or code1 is None:
+            raise BenchError(f"{search} at {tag} C lacks a SWAP search")
+        if search == "cal":
+            if len(deck_mean) != 2:
+                raise BenchError(f"cal at {tag} C: the deck printed no mean and failure flag")
+            mean, failures = cal_mean(code0, code1), cal_faults(code0, code1, settings["cal_limit"])
+            due = settings["cal_default"] if failures else mean
+            if int(number(deck_mean[0])) != mean or bool(int(number(deck_mean[1]))) != bool(failures):
+                raise BenchError(f"cal at {tag} C: the deck's mean {deck_mean[0]} and failure flag {deck_mean[1]}, "
+                                 f"the searches give {mean} and {int(bool(failures))}")
+        else:
+            due, failures = (code0 + code1 + 1) // 2, rtrim_faults(code0, code1)
+        if due != int(number(applied)):
+            raise BenchError(f"{search} at {tag} C: the deck applied {applied}, the searches give {due}")
+        codes[(search, tag)] = (code0, code1, due)
+        faults += [(search, f"{fault} at {tag} C") for fault in failures]
+    for search in ("rtrim", "cal"):
+        if not any(key[0] == search for key in codes):
+            raise BenchError(f"the log has no {search} code")
+    return codes, faults
+
+
+def grid_figures(lines, time, traces):
+    """Output resistance, levels and supply current of each code state of the grid run."""
+    states = []
+    for index, data, amp, post, ifp, ifn in lines["state"]:
+        index, data, amp, post = int(number(index)), int(data), int(amp), int(post)
+        p_start, n_start = slot_windows(index)
+        rout_p = probe_resistance(time, traces["padp"], traces["isensep"], p_start)
+        rout_n = probe_resistance(time, traces["padn"], traces["isensen"], n_start)
+        diff = traces["padp"] - traces["padn"]
+        supply = -(traces["idrva"] + traces["idrvd"])
+        level = (window_mean(time, diff, p_start, p_start + PERIOD)
+                 + window_mean(time, diff, n_start, n_start + PERIOD)) / 2
+        current = (window_mean(time, supply, p_start, p_start + PERIOD)
+                   + window_mean(time, supply, n_start, n_start + PERIOD)) / 2
+        states.append({"data": data, "amp": amp, "post": post, "rout_p": rout_p, "rout_n": rout_n,
+                       "level": level, "supply": current, "ifollow_p": number(ifp) * 1e3,
+                       "ifollow_n": number(ifn) * 1e3})
+    expected = {(data, amp, post) for data in (0, 1) for amp in AMPS for post in POSTS}
+    if {(state["data"], state["amp"], state["post"]) for state in states} != expected or len(states) != len(expected):
+        raise BenchError(f"grid run: {len(states)} states, expected every amp, post and level once")
+    return states
+
+
+def headroom_figures(lines):
+    """Vds - Vdsat at amp 7, post 0, by pad level; the tail is the worst unit of either state."""
+    rows = lines["headroom"]
+    if len(rows) != 4:
+        raise BenchError(f"expected four headroom lines, found {len(rows)}")
+    by_data = defaultdict(dict)
+    for data, side, pad, *margins in rows:
+        by_data[data][side] = (number(pad), [number(value) for value in margins])
+    figures, worst = {}, defaultdict(lambda: np.inf)
+    for data, sides in by_data.items():
+        if set(sides) != {"p", "n"}:
+            raise BenchError(f"headroom at data {data}: sides {sorted(sides)}")
+        high = max(sides, key=lambda side: sides[side][0])
+        for side, (pad, margins) in sides.items():
+            where = "high" if side == high else "low"
+            figures[f"pad_{where}_v"] = pad
+            worst["margin_tail_mv"] = min(worst["margin_tail_mv"], margins[0] * 1e3)
+            for name, value in zip(("switch", "sink", "psource", "pcascode"), margins[1:]):
+                key = f"margin_{name}_pad_{where}_mv"
+                worst[key] = min(worst[key], value * 1e3)
+    figures.update(worst)
+    return figures
+
+
+def frozen_figures(path):
+    time, traces = measure.load_wrdata(path, ["padp", "padn", "isensep", "isensen"])
+    values = []
+    for index in (0, 2):
+        p_start, n_start = slot_windows(index)
+        values.append(probe_resistance(time, traces["padp"], traces["isensep"], p_start))
+        values.append(probe_resistance(time, traces["padn"], traces["isensen"], n_start))
+    return min(values), max(values)
+
+
+def transition_levels(lines, time, traces):
+    levels = {}
+    diff = traces["padp"] - traces["padn"]
+    for post, stop in lines["transition"]:
+        stop = number(stop)
+        levels[int(post)] = window_mean(time, diff, stop - LEVEL_WINDOW, stop)
+    return levels
+
+
+def check_figures(lines, states):
+    """Grid resistance against the ac analysis at the same codes; the largest difference either way."""
+    rows = lines["check"]
+    if len(rows) != 3:
+        raise BenchError(f"expected three ac check lines, found {len(rows)}")
+    errors = []
+    for data, amp, post, ac_p, ac_n in rows:
+        key = (int(number(data)), int(number(amp)), int(number(post)))
+        match = [state for state in states if (state["data"], state["amp"], state["post"]) == key]
+        if len(match) != 1:
+            raise BenchError(f"the grid has no state data {key[0]}, amp {key[1]}, post {key[2]}")
+        errors += [match[0]["rout_p"] - number(ac_p), match[0]["rout_n"] - number(ac_n)]
+    return max(errors, key=abs)
+
+
+def measure_run(lines, folder, vdd, settings):
+    figures = {}
+    codes, faults = calibration(lines, vdd, settings)
+    rtrim0, rtrim1, rtrim = codes[("rtrim", "25")]
+    figures.update(rtrim_swap0=rtrim0, rtrim_swap1=rtrim1, rtrim=rtrim)
+    corner_tags = [tag for search, tag in codes if search == "cal" and tag != "25"]
+    corner_tag = corner_tags[0] if corner_tags else "25"
+    cal0, cal1, cal = codes[("cal", corner_tag)]
+    figures.update(cal_swap0=cal0, cal_swap1=cal1, cal=cal)
+    if corner_tag != "25":
+        cal0, cal1, cal = codes[("cal", "25")]
+        figures.update(cal_25c_swap0=cal0, cal_25c_swap1=cal1, cal_25c=cal)
+    figures["calibration_failed"] = int(any(search == "cal" for search, _ in faults))
+
+    names = ["padp", "padn", "isensep", "isensen", "idrva", "idrvd"]
+    time, traces = measure.load_wrdata(folder / "grid.txt", names)
+    states = grid_figures(lines, time, traces)
+    routs = [state[side] for state in states for side in ("rout_p", "rout_n")]
+    figures["rout_min_ohm"] = min(routs)
+    figures["rout_max_ohm"] = max(routs)
+
+    steady = {state["post"]: state["level"] for state in states if state["data"] == 1 and state["amp"] == 7}
+    decibels = deemphasis_db(steady, transition_levels(lines, time, traces))
+    figures["deemph_range_db"], figures["deemph_step_db"] = deemphasis_figures(decibels)
+    figures["deemph_post11_db"] = decibels[-1]
+
+    variations = []
+    for data in (0, 1):
+        for post in POSTS:
+            currents = [state["supply"] for state in states if state["data"] == data and state["post"] == post]
+            variations.append(variation_pct(currents))
+    figures["supply_variation_pct"] = max(variations)
+    at_amp7 = [state["supply"] for state in states if state["amp"] == 7 and state["post"] == 0]
+    figures["supply_amp7_ma"] = float(np.mean(at_amp7)) * 1e3
+
+    for state in states:
+        if state["amp"] == 7 and state["post"] == 0:
+            high, low = ("p", "n") if state["data"] == 1 else ("n", "p")
+            figures[f"ifollow_{high}_pad_high_ma"] = state[f"ifollow_{high}"]
+            figures[f"ifollow_{low}_pad_low_ma"] = state[f"ifollow_{low}"]
+            figures[f"rout_{high}_pad_high_amp7_ohm"] = state[f"rout_{high}"]
+            figures[f"rout_{low}_pad_low_amp7_ohm"] = state[f"rout_{low}"]
+    figures.update(headroom_figures(lines))
+    if lines["check"]:
+        figures["rout_check_ohm_error"] = check_figures(lines, states)
+
+    for temp in FROZEN_TEMPS:
+        label = f"m{-temp}" if temp < 0 else f"{temp}"
+        low, high = frozen_figures(folder / f"frozen_{temp}.txt")
+        figures[f"rout_frozen_{label}c_min_ohm"] = low
+        figures[f"rout_frozen_{label}c_max_ohm"] = high
+    return figures, [fault for _, fault in faults]
+
+
+def run_deck(corner, folder, outputs, params):
+    """Render and run the deck; its output goes straight to the log, so a long run can be followed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ["driver.log", "driver.err", *outputs]:
+        (folder / name).unlink(missing_ok=True)
+    (folder / "driver.sp").write_text(deck.render(corner, DECK, params=params))
+    # ngspice's notes on stderr would break echoed lines apart, so they go to a file of their own
+    with open(folder / "driver.log", "w") as log, open(folder / "driver.err", "w") as err:
+        # line-buffered, so that each phase's last line reaches the log when it is printed
+        proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "driver.sp"], cwd=folder, stdout=log, stderr=err)
+        phases = follow_phases(proc, folder / "driver.log")
+    text = (folder / "driver.log").read_text(errors="replace")
+    bad = bench.FATAL.search(text + (folder / "driver.err").read_text(errors="replace"))
+    if proc.returncode != 0 or bad:
+        where = bad.group(0).strip() if bad else f"exit {proc.returncode}"
+        raise BenchError(f"ngspice run failed: {where} (log {folder / 'driver.log'})")
+    for name in outputs:
+        if not (folder / name).is_file() or (folder / name).stat().st_size == 0:
+            raise BenchError(f"the deck wrote no {name}")
+    return text, phases
+
+
+# first echoed line of each phase's end, and the name of the phase it ends
+PHASE_ENDS = [("decision rtrim", "load_and_op"), ("code rtrim", "rtrim"), ("calibrated", "cal"),
+              ("frozen 105", "frozen"), ("settle", "grid_data1"), ("transition 0", "grid_data0"),
+              ("grid", "transitions"), ("finished", "check")]
+
+
+def process_cpu_seconds(pid):
+    """CPU seconds of a running process from /proc, or None once it has gone."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (FileNotFoundError, ProcessLookupError, IndexError):
+        return None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def follow_phases(proc, log_path, poll=1.0):
+    """Wait for ngspice, noting its CPU time when each phase's last line reaches the log."""
+    marks, cpu = {}, 0.0
+    while proc.poll() is None:
+        now = process_cpu_seconds(proc.pid)
+        cpu = now if now is not None else cpu
+        text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+        for marker, phase in PHASE_ENDS:
+            if phase not in marks and re.search(rf"(?m)^{marker}\b", text):
+                marks[phase] = cpu
+        time.sleep(poll)
+    return marks
+
+
+def ngspice_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    corner = bench.Corner()
+    folder = corner.dir / "driver"
+    outputs = ["grid.txt"] + [f"frozen_{temp}.txt" for temp in FROZEN_TEMPS]
+    settings = sequencer_settings()
+    # the ac check costs six operating points, so only the run without mismatch makes it
+    nominal = re.search(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", corner.header) is None
+    params = {"temp_corner": f"{corner.temp:g}", "check": int(nominal), **settings}
+    before = ngspice_cpu_seconds()
+    log, phases = run_deck(corner, folder, outputs, params)
+    cpu = ngspice_cpu_seconds() - before
+    lines = parse_log(log)
+    check_slot(lines)
+    if not lines["grid"] or not lines["finished"]:
+        raise BenchError("the deck did not reach the end of its grid run")
+    if nominal and not lines["check"]:
+        raise BenchError("the nominal run printed no ac check")
+    figures, faults = measure_run(lines, folder, corner.vdd, settings)
+    figures["driver_cpu_s"] = cpu
+    previous = 0.0
+    for _, phase in PHASE_ENDS:
+        if phase in phases:
+            figures[f"driver_cpu_{phase}_s"] = phases[phase] - previous
+            previous = phases[phase]
+    for fault in faults:
+        print(f"failed calibration: {fault}")
+    figures["cpu_s"] = bench.cpu_seconds()
+    bench.emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"driver bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

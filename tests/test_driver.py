@@ -1,0 +1,346 @@
+import numpy as np
+import pytest
+
+from tellen import driver, measure
+from tellen.bench import BenchError
+
+VDD = 1.8
+
+
+# searches
+
+COARSE_FINE = 16
+SETTINGS = {"coarse_fine": COARSE_FINE, "cal_limit": 63, "cal_default": 96}
+
+
+def decisions_for(search, swap, target, coarse_fine=COARSE_FINE):
+    """Decisions of an ideal comparator that asks for a higher code below `target` (index scale for cal)."""
+    width = driver.WIDTHS[search]
+    code, steps = 0, []
+    for position in range(width - 1, -1, -1):
+        trial = code | (1 << position)
+        point = driver.sar_point(search, trial, position, coarse_fine)
+        value = driver.cal_index(point) if search == "cal" else point
+        rises = value < target
+        high = rises != bool(swap)
+        steps.append((position, point, VDD if high else 0.0))
+        if rises:
+            code = trial
+    return steps
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_rtrim_replay_reaches_the_target(swap):
+    assert driver.replay("rtrim", swap, decisions_for("rtrim", swap, 29), VDD, COARSE_FINE) == 28
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_cal_replay_tries_coarse_bits_at_fine_16(swap):
+    # below index 80: coarse 2 at fine 16 reads high, coarse 1 at fine 16 low, so coarse 1 is kept
+    steps = decisions_for("cal", swap, 80)
+    assert [point for _, point, _ in steps[:3]] == [128 + 16, 64 + 16, 64 + 32]
+    assert driver.replay("cal", swap, steps, VDD, COARSE_FINE) == 64 + 47
+
+
+def test_cal_search_just_below_a_coarse_boundary_stays_off_the_fine_ends():
+    # just below index 64 the trial at coarse 1 fine 16 reads low, so coarse 1 is kept and fine ends
+    # at 31; a trial at fine 32 (index 64) reads high, keeps coarse 0 and ends at fine 63
+    code = driver.replay("cal", 0, decisions_for("cal", 0, 63.5), VDD, COARSE_FINE)
+    assert code == 64 + 31
+    assert driver.cal_faults(code, code, 63) == []
+    assert driver.replay("cal", 0, decisions_for("cal", 0, 63.5, 32), VDD, 32) == 63
+
+
+def test_swap_high_reads_the_comparator_inverted():
+    assert driver.replay("rtrim", 1, decisions_for("rtrim", 1, 40), VDD, COARSE_FINE) == 39
+    # SWAP-high levels read as SWAP low steer the search off the probes that were made
+    with pytest.raises(BenchError):
+        driver.replay("rtrim", 0, decisions_for("rtrim", 1, 40), VDD, COARSE_FINE)
+
+
+def test_replay_rejects_a_coarse_trial_at_another_fine_code():
+    with pytest.raises(BenchError):
+        driver.replay("cal", 0, decisions_for("cal", 0, 80), VDD, 32)
+
+
+def test_replay_rejects_a_probe_out_of_order():
+    steps = decisions_for("rtrim", 0, 29)
+    steps[2] = (steps[2][0], steps[2][1] + 1, steps[2][2])
+    with pytest.raises(BenchError):
+        driver.replay("rtrim", 0, steps, VDD, COARSE_FINE)
+
+
+def test_replay_rejects_an_undecided_comparator():
+    steps = decisions_for("rtrim", 0, 29)
+    steps[3] = (steps[3][0], steps[3][1], 0.9)
+    with pytest.raises(BenchError):
+        driver.replay("rtrim", 0, steps, VDD, COARSE_FINE)
+
+
+def test_replay_rejects_missing_decisions():
+    with pytest.raises(BenchError):
+        driver.replay("cal", 0, decisions_for("cal", 0, 100)[:7], VDD, COARSE_FINE)
+
+
+def test_cal_mean_on_the_index_scale_in_both_orders():
+    assert driver.cal_mean(97, 95) == 96
+    assert driver.cal_mean(95, 97) == 96
+    # index 81 and 79: the mean 80 goes in coarse 2 at fine 16, not at the codes' mean 128
+    assert driver.cal_mean(145, 111) == 144
+    assert driver.cal_mean(111, 145) == 144
+    # index 63 does not reach coarse 2, so it goes in coarse 1
+    assert driver.cal_mean(64 + 10, 128 + 20) == 64 + 31
+    assert driver.cal_mean(128 + 20, 64 + 10) == 64 + 31
+
+
+def test_cal_faults_end_codes_and_limit():
+    assert driver.cal_faults(128 + 20, 128 + 40, 63) == []
+    assert driver.cal_faults(128 + 63, 128 + 60, 63)
+    assert driver.cal_faults(128 + 60, 128 + 63, 63)
+    assert driver.cal_faults(128 + 0, 128 + 30, 63)
+    assert driver.cal_faults(64 + 16, 128 + 40, 12)
+    assert driver.cal_faults(128 + 40, 64 + 16, 12)
+    assert driver.cal_faults(64 + 16, 128 + 40, 63) == []
+    assert driver.rtrim_faults(0, 2)
+    assert driver.rtrim_faults(30, 31) == []
+
+
+def test_sequencer_settings_from_the_rtl(tmp_path):
+    (tmp_path / "regs.sv").write_text("      cal_limit       <= 6'd63;\n      cal_default     <= 8'h60;\n"
+                                      "          cal_limit <= pwdata[5:0];\n")
+    (tmp_path / "seq.sv").write_text("  localparam logic [5:0] COARSE_TRIAL_FINE = 6'd16;\n")
+    settings = driver.sequencer_settings(tmp_path / "regs.sv", tmp_path / "seq.sv")
+    assert settings == {"coarse_fine": 16, "cal_limit": 63, "cal_default": 0x60}
+
+
+def test_sequencer_settings_fail_without_a_reset_value(tmp_path):
+    (tmp_path / "regs.sv").write_text("      cal_default     <= 8'h60;\n")
+    (tmp_path / "seq.sv").write_text("  localparam logic [5:0] COARSE_TRIAL_FINE = 6'd16;\n")
+    with pytest.raises(BenchError):
+        driver.sequencer_settings(tmp_path / "regs.sv", tmp_path / "seq.sv")
+    with pytest.raises(BenchError):
+        driver.sequencer_settings(tmp_path / "missing.sv", tmp_path / "seq.sv")
+
+
+def test_sequencer_settings_of_the_project_parse():
+    settings = driver.sequencer_settings()
+    assert set(settings) == {"coarse_fine", "cal_limit", "cal_default"}
+
+
+def cal_lines(code0, code1, applied, mean, failed):
+    lines = {"decision": [], "result": [], "code": [["rtrim", "25", "29"]]}
+    for swap, code in ((0, code0), (1, code1)):
+        for position, point, zcmp in decisions_for("cal", swap, driver.cal_index(code) + 0.5):
+            lines["decision"].append(["cal", "25", str(swap), str(position), str(point), str(zcmp), "0", "0"])
+        lines["result"].append(["cal", "25", str(swap), str(code)])
+        for position, point, zcmp in decisions_for("rtrim", swap, 29.5):
+            lines["decision"].append(["rtrim", "25", str(swap), str(position), str(point), str(zcmp), "0", "0"])
+        lines["result"].append(["rtrim", "25", str(swap), "29"])
+    lines["code"].append(["cal", "25", str(applied), str(mean), str(failed)])
+    return lines
+
+
+def test_calibration_applies_the_mean_when_it_passes():
+    codes, faults = driver.calibration(cal_lines(97, 95, 96, 96, 0), VDD, SETTINGS)
+    assert codes[("cal", "25")] == (97, 95, 96)
+    assert faults == []
+
+
+def test_failed_calibration_is_measured_at_the_register_default():
+    # SWAP low ends at fine 63; the mean would have been 249
+    codes, faults = driver.calibration(cal_lines(255, 242, 96, 249, 1), VDD, SETTINGS)
+    assert codes[("cal", "25")] == (255, 242, 96)
+    assert [search for search, _ in faults] == ["cal"]
+    # a deck that applies the mean of a failed search, or misses the failure, is caught
+    with pytest.raises(BenchError):
+        driver.calibration(cal_lines(255, 242, 249, 249, 1), VDD, SETTINGS)
+    with pytest.raises(BenchError):
+        driver.calibration(cal_lines(255, 242, 96, 249, 0), VDD, SETTINGS)
+
+
+# small-signal probe
+
+def probe_trace(resistance, reactance_ohm=0.0, offset=0.9, extra=None):
+    time = np.linspace(0, 400e-9, 8001)
+    current = 200e-6 * np.sin(2 * np.pi * driver.PROBE_HZ * time)
+    impedance = resistance + 1j * reactance_ohm
+    phasor = 200e-6 * impedance * np.exp(1j * 2 * np.pi * driver.PROBE_HZ * time)
+    voltage = offset + np.imag(phasor)
+    if extra is not None:
+        voltage = voltage + extra(time)
+    return time, voltage, current
+
+
+def test_probe_resistance_known_answer():
+    time, voltage, current = probe_trace(48.0)
+    assert driver.probe_resistance(time, voltage, current, 50e-9) == pytest.approx(48.0, rel=1e-4)
+
+
+def test_probe_resistance_takes_the_real_part_of_the_admittance():
+    time, voltage, current = probe_trace(50.0, reactance_ohm=20.0)
+    expected = 1 / np.real(1 / (50 + 20j))
+    assert driver.probe_resistance(time, voltage, current, 100e-9) == pytest.approx(expected, rel=1e-4)
+
+
+def test_probe_ignores_a_constant_level():
+    time, voltage, current = probe_trace(52.0, offset=0.2)
+    assert driver.probe_resistance(time, voltage, current, 0.0) == pytest.approx(52.0, rel=1e-4)
+
+
+def test_probe_rejects_a_sign_error():
+    time, voltage, current = probe_trace(50.0)
+    with pytest.raises(measure.MeasureError):
+        driver.probe_resistance(time, voltage, -current, 50e-9)
+
+
+def test_probe_rejects_a_window_outside_the_trace():
+    time, voltage, current = probe_trace(50.0)
+    with pytest.raises(measure.MeasureError):
+        driver.probe_resistance(time, voltage, current, 350e-9)
+
+
+def test_slot_windows_are_the_last_period_of_each_pad():
+    assert driver.slot_windows(0) == pytest.approx((150e-9, 300e-9))
+    assert driver.slot_windows(2) == pytest.approx((950e-9, 1100e-9))
+
+
+# de-emphasis and supply
+
+def test_deemphasis_known_answer():
+    steady = {code: 0.35 * (40 - 2 * code) / 40 for code in range(12)}
+    transition = {code: 0.35 for code in range(12)}
+    decibels = driver.deemphasis_db(steady, transition)
+    assert decibels[0] == pytest.approx(0.0, abs=1e-9)
+    assert decibels[11] == pytest.approx(20 * np.log10(40 / 18), rel=1e-9)
+    span, step = driver.deemphasis_figures(decibels)
+    assert span == pytest.approx(6.936, abs=1e-3)
+    assert step == pytest.approx(20 * np.log10(20 / 18), rel=1e-9)
+
+
+def test_deemphasis_step_catches_swapped_groups_in_both_orders():
+    # groups of 2 and 4 swapped: post code k drives these many slices
+    slices = [0, 1, 4, 5, 2, 3, 6, 7, 8, 9, 12, 13]
+    for order in (slices, slices[::-1]):
+        decibels = [20 * np.log10(40 / (40 - 2 * count)) for count in order]
+        span, step = driver.deemphasis_figures(decibels)
+        assert step == pytest.approx(20 * np.log10(22 / 16), rel=1e-9)
+        assert span == pytest.approx(20 * np.log10(40 / 14), rel=1e-9)
+
+
+def test_deemphasis_rejects_missing_codes():
+    steady = {code: 0.3 for code in range(12)}
+    transition = {code: 0.35 for code in range(11)}
+    with pytest.raises(measure.MeasureError):
+        driver.deemphasis_db(steady, transition)
+
+
+def test_deemphasis_rejects_a_negative_level():
+    with pytest.raises(measure.MeasureError):
+        driver.deemphasis_db({0: 0.3, 1: -0.2}, {0: 0.3, 1: 0.3})
+
+
+def test_variation_known_answer_both_orders():
+    assert driver.variation_pct([10.0, 10.2, 10.4, 10.6, 10.8, 11.0, 11.2, 11.4]) == pytest.approx(1.4 / 10.7 * 100)
+    assert driver.variation_pct([11.4, 10.0]) == pytest.approx(1.4 / 10.7 * 100)
+
+
+def test_variation_rejects_garbage():
+    with pytest.raises(measure.MeasureError):
+        driver.variation_pct([10.0])
+    with pytest.raises(measure.MeasureError):
+        driver.variation_pct([10.0, float("nan")])
+
+
+# the log
+
+def test_parse_log_keeps_echoed_lines_by_kind():
+    log = "noise\ndecision rtrim 25 0 5 32 1.8 0.001 7e-08\nresult rtrim 25 0 28\n"
+    lines = driver.parse_log(log)
+    assert lines["decision"] == [["rtrim", "25", "0", "5", "32", "1.8", "0.001", "7e-08"]]
+    assert lines["result"] == [["rtrim", "25", "0", "28"]]
+
+
+def test_parse_log_rejects_a_garbled_line():
+    with pytest.raises(BenchError):
+        driver.parse_log("decision rtrim 0 5 32\n")
+
+
+def test_headroom_orders_pads_by_level_in_both_states():
+    lines = {"headroom": [
+        ["1", "p", "0.99", "0.27", "0.0", "0.83", "0.14", "0.15"],
+        ["1", "n", "0.65", "0.25", "0.15", "0.48", "0.18", "0.46"],
+        ["0", "p", "0.64", "0.26", "0.14", "0.47", "0.17", "0.45"],
+        ["0", "n", "0.98", "0.28", "0.0", "0.82", "0.13", "0.16"],
+    ]}
+    figures = driver.headroom_figures(lines)
+    assert figures["margin_tail_mv"] == pytest.approx(250)
+    assert figures["margin_sink_pad_low_mv"] == pytest.approx(470)
+    assert figures["margin_sink_pad_high_mv"] == pytest.approx(820)
+    assert figures["margin_switch_pad_low_mv"] == pytest.approx(140)
+    assert figures["margin_psource_pad_high_mv"] == pytest.approx(130)
+
+
+def test_headroom_rejects_a_missing_side():
+    with pytest.raises(BenchError):
+        driver.headroom_figures({"headroom": [["1", "p", "1", "0", "0", "0", "0", "0"]] * 4})
+
+
+def write_probe_file(path, resistances):
+    """wrdata-style file of three slots: P then N probe in each, pad resistances given per slot and side."""
+    time = np.linspace(0, 3 * driver.SLOT, 9001)
+    phase = np.sin(2 * np.pi * driver.PROBE_HZ * time)
+    slot = np.minimum((time // driver.SLOT).astype(int), 2)
+    within = time - slot * driver.SLOT - driver.SETTLE
+    on_p = (within >= 0) & (within < 1.5 * driver.PERIOD)
+    on_n = within >= 1.5 * driver.PERIOD
+    current_p = np.where(on_p, 200e-6 * phase, 0.0)
+    current_n = np.where(on_n, 200e-6 * phase, 0.0)
+    r_p = np.array([resistances[index][0] for index in slot])
+    r_n = np.array([resistances[index][1] for index in slot])
+    columns = [0.9 + r_p * current_p, 0.6 + r_n * current_n, current_p, current_n]
+    rows = ["  ".join(f"{t:.9e} {value[index]:.9e}" for value in columns) for index, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_frozen_figures_take_min_and_max_over_sides_and_levels(tmp_path, order):
+    slots = [(51.0, 49.0), (0.0, 0.0), (48.0, 53.0)]
+    if order:
+        slots = [(53.0, 48.0), (0.0, 0.0), (49.0, 51.0)]
+    write_probe_file(tmp_path / "frozen.txt", slots)
+    low, high = driver.frozen_figures(tmp_path / "frozen.txt")
+    assert low == pytest.approx(48.0, rel=1e-3)
+    assert high == pytest.approx(53.0, rel=1e-3)
+
+
+def test_frozen_figures_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        driver.frozen_figures(tmp_path / "frozen_105.txt")
+
+
+def test_process_cpu_seconds_of_a_gone_process_is_none():
+    import os
+    assert driver.process_cpu_seconds(os.getpid()) >= 0
+    assert driver.process_cpu_seconds(2 ** 22 + 12345) is None
+
+
+def test_slot_check_known_answer_and_mismatch():
+    driver.check_slot({"slot": [["4e-07", "1e-07"]]})
+    with pytest.raises(BenchError):
+        driver.check_slot({"slot": [["4.5e-07", "1.5e-07"]]})
+    with pytest.raises(BenchError):
+        driver.check_slot({"slot": []})
+
+
+def test_check_takes_the_largest_difference_either_way():
+    states = [{"data": 1, "amp": 7, "post": 0, "rout_p": 52.9, "rout_n": 48.9},
+              {"data": 0, "amp": 0, "post": 11, "rout_p": 49.0, "rout_n": 52.0},
+              {"data": 1, "amp": 4, "post": 6, "rout_p": 52.5, "rout_n": 48.5}]
+    rows = [["1", "7", "0", "52.8", "48.8"], ["0", "0", "11", "49.3", "52.0"], ["1", "4", "6", "52.5", "48.4"]]
+    assert driver.check_figures({"check": rows}, states) == pytest.approx(-0.3)
+    rows[1][3] = "48.7"
+    assert driver.check_figures({"check": rows}, states) == pytest.approx(0.3)
+    with pytest.raises(BenchError):
+        driver.check_figures({"check": rows[:2]}, states)
+    with pytest.raises(BenchError):
+        driver.check_figures({"check": [rows[0], rows[1], ["1", "5", "5", "50", "50"]]}, states)

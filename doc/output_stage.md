@@ -293,103 +293,114 @@ The comparator clock is a 15.6 MHz source through 100 ohm with 200 ps edges, hig
 | Step | Temperature | RCAL | Search |
 |---|---|---|---|
 | rtrim | 25 C | 50 ohm, 2 pF | 6-bit successive approximation with SWAP low, then high, and their mean |
-| cal for the frozen-code figures | 25 C | open | coarse bits at fine 32, then 6 fine bits, SWAP low and high, and their mean |
+| cal for the frozen-code figures | 25 C | open | the sequencer's search, SWAP low and high |
 | cal | the corner's | open | as above (at 25 C corners the first cal run serves both) |
 
-ZCMP = 1 asks for a higher code with SWAP low, and the SWAP-high decision is read inverted. During rtrim, cal sits at 128. The mean of the two cal searches is taken by current, with a coarse step counted as 32 fine steps (bias_dac's ratio), because the 8-bit code is not monotonic across a coarse carry. When the two searches sit so far apart that neither coarse code reaches the mean, the coarse code that puts the mean in the upper half of the fine range is used. A search that ends at fine 0 or 63, or two searches more than 8 fine steps apart, is printed as a failed calibration (`calibration_failed = 1`). The bench then measures at the mean code and exits 0, because only a failed simulation makes it exit non-zero.
+The cal search is the sequencer's, as described in "Logic" (section "Calibration"). The two coarse bits are tried with fine at 16, a kept coarse bit leaves fine at 0, and then the six fine bits follow. ZCMP = 1 asks for a higher code with SWAP low, and the SWAP-high decision is read inverted. The two results are averaged on the scale 32 x coarse + fine, rounded up, and the mean goes in the higher of the two coarse codes where it fits. A search that ends at fine 0 or 63, or two results more than cal_limit apart on that scale, is a failed calibration. The bench reads the coarse trial from the sequencer's `COARSE_TRIAL_FINE` and cal_limit and cal_default from the register block's reset values every time it runs (16, 63 and 0x60 at present), and hands them to the deck. A sample whose calibration fails is measured at cal_default (96, coarse 1, fine 32), as the error state leaves it, prints a `failed calibration:` line for each reason and `calibration_failed = 1`, and exits 0, because only a failed simulation makes it exit non-zero. The sequencer's flip check at cal 0 is not run.
 
 ### Output resistance at every code
 
-After calibration the comparator clock is held high and the 10 MHz probe currents are switched on. The grid run steps through every amp code (0 to 7) and every post code (0 to 11) at data 1, then, after one settling slot, at data 0. The codes run as a snake (post up, then down at the next amp, and the data 0 pass backwards), so each slot differs from the one before by one step of one code. A first run in plain order read up to 1.5 ohm high in the slot after each jump from post 11 to post 0. In a scratch run outside sign-off on the tt nominal circuit, a P period read 50 ns after a step from amp 6 to amp 7 gave 53.00 ohm against 51.94 ohm settled, and the period 200 ns after the step had settled to 0.01 ohm, so each slot now starts with 150 ns of settling.
+After calibration the comparator clock is held high and the 10 MHz probe currents are switched on. The grid run steps through every amp code (0 to 7) and every post code (0 to 11) at data 1, then, after one settling slot, at data 0. The codes run as a snake (post up, then down at the next amp, and the data 0 pass backwards), so each slot differs from the one before by one step of one code.
 
-Each 450 ns slot leaves 150 ns for the new codes to settle, then gives the P pad 1.5 periods of a 200 uA sine and the N pad 1.5 periods, switched at zero crossings. The bench reads the last full period of each. Output resistance is 1/Re(I/V) at 10 MHz, where I is the driver's own pad current (through a 0 V source between the driver pin and the pad) and V the pad voltage, so it is the driver's resistance with the other pad on its load. In a scratch run outside sign-off (same blocks at tt, no mismatch, amp 7, cal 128, P pad) the method gave 51.68 ohm with a 2.5 ns maximum step and 51.67 ohm with 5 ns, against 51.66 ohm from an ac analysis at the same operating point. Reading the first period after switch-on instead gave 51.80 ohm. The bench uses 5 ns.
+Each slot of 400 ns leaves 100 ns for the new codes to settle, then gives the P pad 1.5 periods of a 200 uA sine and the N pad 1.5 periods, switched at zero crossings, and the bench reads the last full period of each. The transient's largest step is 10 ns. Output resistance is 1/Re(I/V) at 10 MHz, where I is the driver's own pad current (through a 0 V source between the driver pin and the pad) and V the pad voltage, so it is the driver's resistance with the other pad on its load.
+
+Every nominal run checks this method against an ac analysis at 10 MHz, each from a fresh operating point in the same session at the calibrated codes, at three states: amp 7, post 0, data 1; amp 0, post 11, data 0; amp 4, post 6, data 1. The largest difference, grid less ac, is printed as `rout_check_ohm_error`. In the `signoff sim` run of this session at tt without mismatch the grid read 52.921 and 48.853 ohm against 52.932 and 48.909 ohm at amp 7, post 0, and the largest difference was -0.056 ohm. The readings of the earlier bench that sat 0.4 to 1.0 ohm above ac are not seen with this slot. Their cause was not traced.
+
+A cheaper probe does not give the 10 MHz figure, because the output resistance changes fastest with frequency near 10 MHz. In an ac sweep of a scratch copy outside sign-off (tt, no mismatch, cal 97, rtrim 29, amp 7, post 0, data 1) the pad-high side fell from 53.54 ohm at 1 kHz to 52.68 at 10.9 MHz and 51.90 at 63 MHz, and the pad-low side from 50.64 to 48.53 and 46.25 ohm. A 200 uA current step on the pad-low side of the same copy, read 1 to 10 ns after the edge, gave 46.6 to 48.4 ohm. A 10 MHz sine in that copy, read over the first full period after switch-on, gave 52.77 and 48.735 ohm with a 5 ns step, 52.751 and 48.692 with 10 ns and 52.661 and 48.431 with 20 ns, against 52.758 and 48.733 ohm from ac, which is why the grid uses 10 ns.
 
 The static pad levels are the means over both probe periods of a slot. De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the grid's data 1 level (main and post both 1) and V_transition the level with main 1 and post 0, read over the last 20 ns of twelve 100 ns slots at the end of the run. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. Supply variation is (max - min) / mean of tx_driver's VDDA plus VDDDRV current over amp 0 to 7, the worst over post codes and data states. Headroom margins (Vds - Vdsat) are read at amp 7, post 0 at the end of the slot. The frozen-code figures use the 25 C cal code at -20 C and 105 C, amp 7, post 0, both data states, one transient per temperature.
 
 ### Results
 
-Figures from `signoff sim signoff/tellen.toml driver` runs of this session, on the schematics. Except where a figure says otherwise, they come from the bench's earlier slot of 300 ns, which read the P pad only 50 ns after each code change. The one run with the 450 ns slot (below) gave figures within 0.1 ohm of it, so the output resistance figures stand, with the open question under the failures below. The sample columns give the range over the eight samples of one tt run and, for the locked rows, the statistic that sign-off judges (mean less or plus 3 sigma). These runs and the corner runs below used the pre-driver as it was before its crossing was raised against the common-mode kick, and the run with the 450 ns slot used the new one.
+Figures from `signoff sim signoff/tellen.toml driver` runs of this session on the schematics, with the bench as described above. The sample column gives the range over the eight samples of one tt run and, for the locked rows, the statistic that sign-off judges (mean less or plus 3 sigma).
 
 | Figure | Limit | tt nominal | tt, 8 samples | mean -/+ 3 sigma |
 |---|---|---|---|---|
-| lowest output resistance, ohm | at least 45 | 48.97 | 46.55 to 50.26 | 44.88 (missed) |
-| highest output resistance, ohm | at most 55 | 53.07 | 51.22 to 55.15 | 56.88 (missed) |
-| de-emphasis range, dB | at least 6 | 6.89 | 6.78 to 6.93 | |
-| largest de-emphasis step, dB | at most 1 | 0.899 | 0.886 to 0.903 | |
-| supply variation over amp codes, % | at most 5 (stretch) | 1.00 | 0.86 to 1.07 | |
+| lowest output resistance, ohm | at least 45 | 48.85 | 45.58 to 49.84 | 43.59 (missed) |
+| highest output resistance, ohm | at most 55 | 52.92 | 50.70 to 54.48 | 57.01 (missed) |
+| de-emphasis range, dB | at least 6 | 6.89 | 6.69 to 6.94 | |
+| largest de-emphasis step, dB | at most 1 | 0.896 | 0.865 to 0.903 | |
+| supply variation over amp codes, % | at most 5 (stretch) | 0.93 | 0.75 to 1.04 | |
 | rtrim, SWAP low, high and mean | | 28, 30, 29 | mean 26 to 31 | |
-| cal, SWAP low, high and mean | | 63, 96, 96 | mean 95 to 135 | |
-| failed calibrations | | 1 (SWAP low ended at fine 63) | 7 of 8 | |
-| output resistance at amp 7, post 0, pad high and pad low, ohm | | 53.01 and 48.97 | | |
-| follower current at amp 7, post 0, pad high and pad low, mA | | 1.99 and 2.03 | 1.88 to 2.19 and 1.93 to 2.26 | |
-| frozen code at -20 C, lowest and highest, ohm | | 45.15 and 48.61 | 43.14 to 50.75 | |
-| frozen code at 105 C, lowest and highest, ohm | | 55.84 and 60.60 | 52.57 to 62.92 | |
-| tx_driver supply at amp 7, post 0, mA | | 12.19 | 11.82 to 12.75 | |
+| cal, SWAP low and high | | 96, 95 | see below | |
+| cal applied | | 96 (mean) | 96 to 148 | |
+| failed calibrations | | none | 5 of 8 | |
+| follower current at amp 7, post 0, pad high and pad low, mA | | 2.00 and 2.04 | 1.93 to 2.26 and 1.89 to 2.30 | |
+| frozen code at -20 C, lowest and highest, ohm | | 45.15 and 48.63 | 42.46 to 50.15 | |
+| frozen code at 105 C, lowest and highest, ohm | | 55.27 and 60.49 | 50.97 to 62.10 | |
+| tx_driver supply at amp 7, post 0, mA | | 12.19 | 11.85 to 12.63 | |
+| ac check, grid less ac, ohm | | -0.056 | not run | |
+| ngspice CPU time, s | | 406 | 336 to 426 | |
 
-The lowest value is always the pad-low side and the highest the pad-high side, both at amp 7 and post 0. Headroom at amp 7, post 0 (Vds - Vdsat, worst of the two data states, mV):
+The cal searches of the samples, and the code each was measured at:
 
-| Device | tt nominal, pad low | tt nominal, pad high | 8 samples, worst |
-|---|---|---|---|
-| slice tail (worst unit) | 270 | 270 | 259 |
-| switch | 133 | off | 121 |
-| sink | 469 | 818 | 449 |
-| PMOS source | 179 | 138 | 130 |
-| PMOS cascode | 468 | 157 | 144 |
+| Sample | cal SWAP low, high | apart, fine steps | cal applied | lowest, highest output resistance, ohm |
+|---|---|---|---|---|
+| 1 | 15, 223 | 112 | 96 (failed) | 49.67, 54.36 |
+| 2 | 159, 23 | 72 | 96 (failed) | 49.51, 54.48 |
+| 3 | 31, 160 | 65 | 96 (failed) | 49.19, 53.12 |
+| 4 | 152, 88 | 32 | 136 | 47.35, 51.75 |
+| 5 | 167, 33 | 70 | 96 (failed) | 48.38, 52.98 |
+| 6 | 96, 147 | 19 | 138 | 46.77, 51.33 |
+| 7 | 112, 152 | 8 | 148 | 45.58, 50.70 |
+| 8 | 216, 16 | 104 | 96 (failed) | 49.84, 53.66 |
 
-The pads sit at 0.984 V and 0.635 V at tt nominal.
-
-The other corners ran once each without mismatch (`--samples 0`):
+The other corners ran once each without mismatch (`--samples 0`), each in its own `signoff sim` run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | rtrim | 29 | 5 | 5 | 56 |
-| cal at the corner, SWAP low, high and mean | 63, 96, 96 | 240, 243, 242 | 112, 111, 112 | 15, 22, 19 |
-| cal at 25 C, SWAP low, high and mean | as above | 159, 168, 164 | 159, 168, 164 | 31, 35, 33 |
-| failed calibration | SWAP low at fine 63 | 25 C searches 9 steps apart | 25 C searches 9 steps apart | none |
-| lowest and highest output resistance, ohm | 48.97, 53.07 | 49.76, 56.12 | 48.67, 51.48 | 45.77, 53.35 |
-| de-emphasis range and largest step, dB | 6.89, 0.899 | 6.84, 0.896 | 6.89, 0.887 | 6.90, 0.903 |
-| supply variation, % | 1.00 | 1.05 | 1.23 | 0.74 |
-| follower current, pad high and low, mA | 1.99, 2.03 | 2.76, 2.63 | 1.94, 2.00 | 1.52, 1.73 |
-| pad high and low, V | 0.984, 0.635 | 0.842, 0.554 | 0.870, 0.565 | 1.084, 0.664 |
-| margin of slice tail, mV | 270 | 199 | 194 | 357 |
-| margin of switch at the low pad, mV | 133 | 82 | 173 | 114 |
-| margin of sink, pad low and high, mV | 469, 818 | 313, 601 | 420, 725 | 541, 961 |
+| cal at the corner, SWAP low, high and applied | 96, 95, 96 | 240, 243, 242 | 112, 144, 144 | 15, 22, 19 |
+| cal at 25 C, SWAP low, high and applied | as above | 163, 168, 166 | 163, 168, 166 | 31, 35, 33 |
+| failed calibration | none | none | none | none |
+| lowest and highest output resistance, ohm | 48.85, 52.92 | 49.54, 55.37 | 48.65, 51.33 | 45.67, 53.24 |
+| ac check, grid less ac, ohm | -0.056 | -0.055 | -0.038 | -0.070 |
+| de-emphasis range and largest step, dB | 6.89, 0.896 | 6.84, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
+| supply variation, % | 0.93 | 0.96 | 1.28 | 0.71 |
+| follower current, pad high and low, mA | 2.00, 2.04 | 2.77, 2.63 | 1.95, 2.00 | 1.52, 1.73 |
+| pad high and low, V | 0.984, 0.634 | 0.842, 0.553 | 0.870, 0.566 | 1.084, 0.663 |
+| margin of slice tail, mV | 273 | 204 | 188 | 358 |
+| margin of switch at the low pad, mV | 130 | 74 | 179 | 113 |
+| margin of sink, pad low and high, mV | 468, 818 | 312, 601 | 420, 724 | 541, 961 |
 | margin of PMOS source, pad low and high, mV | 179, 138 | 143, 119 | 130, 104 | 228, 162 |
-| margin of PMOS cascode, pad low and high, mV | 468, 157 | 465, 198 | 566, 284 | 483, 132 |
-| frozen code at -20 C, lowest and highest, ohm | 45.15, 48.61 | 46.04, 48.65 | 46.04, 48.65 | 42.58, 49.40 |
-| frozen code at 105 C, lowest and highest, ohm | 55.84, 60.60 | 56.54, 60.65 | 56.54, 60.65 | 54.52, 59.59 |
-| ngspice CPU time, s | 445 | 462 | 412 | 530 |
+| margin of PMOS cascode, pad low and high, mV | 468, 157 | 466, 198 | 565, 284 | 483, 132 |
+| frozen code at -20 C, lowest and highest, ohm | 45.15, 48.63 | 45.81, 48.45 | 45.81, 48.45 | 42.49, 49.36 |
+| frozen code at 105 C, lowest and highest, ohm | 55.27, 60.49 | 55.98, 60.30 | 55.98, 60.30 | 51.91, 59.80 |
+| ngspice CPU time, s | 406 | 465 | 346 | 447 |
 
-Both slow corners calibrate their 25 C code on the same process and supply, so their frozen-code figures are equal. Every headroom margin is above the 50 mV that the plan asks for, the least being the switch at the low pad at ss_hot (82 mV).
-
-After the slot was lengthened to 450 ns, a nominal tt run gave 48.90 and 52.94 ohm (amp 7, post 0, pad low and pad high), de-emphasis 6.89 dB with a largest step of 0.899 dB, supply variation 0.93 %, and frozen-code figures of 45.20 to 48.65 ohm at -20 C and 55.34 to 60.52 ohm at 105 C, in 473 s of CPU. The eight samples and the other corners were not run again with it.
+Every headroom margin is above the 50 mV that the plan asks for, the least being the switch at the low pad at ss_hot (74 mV). Both slow corners calibrate their 25 C code on the same process and supply, so their frozen-code figures come out alike.
 
 ### CPU time
 
-A sample took 445 CPU seconds in the nominal tt run and 463 to 550 in the eight samples (412 to 530 at the other corners, and 473 at tt with the 450 ns slot), against the 90 s that the bench may take, so its 36 runs need about 5 CPU hours. In the nominal run the time went as follows, read from ngspice's CPU time at each phase's last echoed line:
+A sample took 406 CPU seconds in the nominal tt run (the ac check included) and 336 to 426 in the 8 samples, against the 90 s that the bench may take, so the budget is not met, and the 36 runs still need about 4 CPU hours. The earlier bench took 410 to 550 s. The runs shared the machine's cores with other work, which adds to the CPU time of each. In the nominal tt run the time went as follows, read from ngspice's CPU time at each phase's last echoed line:
 
 | Phase | CPU s |
 |---|---|
-| netlist expansion and the first operating point | 10.6 |
-| rtrim, 12 decisions | 40.5 |
-| cal, 16 decisions | 61.4 |
-| frozen code, two temperatures | 21.5 |
-| grid at data 1, 96 slots | 159.4 |
-| grid at data 0, a settling slot and 96 slots | 143.5 |
-| transition slots and output | 8.3 |
+| netlist expansion and the first operating point | 13.7 |
+| rtrim, 12 decisions | 42.0 |
+| cal, 16 decisions | 69.2 |
+| frozen code, two temperatures | 22.1 |
+| grid at data 1, 96 slots | 118.9 |
+| grid at data 0, a settling slot and 96 slots | 113.7 |
+| transition slots and output | 5.0 |
+| ac check, six operating points (nominal runs only) | 21.6 |
 
-The grid costs about 1.6 s a slot, about 60 time points at two Newton iterations each over about a thousand BSIM4 instances, and a decision about 3.5 s, since the comparator's clock buffers, delay chain and latch force short steps at both clock edges. An operating point from scratch needs about 800 Newton iterations of gmin stepping (about 5 s) on this circuit, with or without zcal and with ideal bias currents alike, so an ac analysis per code and level would cost some 1000 s. That is why the probe is a transient one. At a 10 ns step the probe still agreed with the ac result to 0.03 % in the scratch run, which would take roughly a third off the grid, but the budget cannot be met by step size alone. Corners other than tt add a second cal run (16 decisions) at 25 C.
+The same nominal tt case, run again by the sample run when the machine was less loaded, took 294 s with the same figures.
+
+Corners other than tt add a second cal run (16 decisions) at 25 C, which took the cal phase to 110.5 s at ss_hot.
 
 ### Failures found
 
-**Coarse cal trial on a coarse boundary.** A coarse step of bias_dac is 32 fine steps, so the coarse trial at fine 32 is exactly the next coarse code at fine 0. A search that keeps coarse c therefore always ends between fine 33 and 63, and a target within the comparator's offset of a coarse boundary ends at fine 63. At tt the target sits about one step above the boundary at coarse 1, fine 32 (driver_tb.sp's 26.11 uA is coarse 1, fine 33), and the nominal SWAP-low search kept coarse 0 and ended at 63. A coarse trial at fine 16, or a coarse step of 48 fine steps, would leave 16 codes at both ends. The bench keeps the search as specified and reports the failure.
+**Coarse cal trial on a coarse boundary.** A coarse step of bias_dac is 32 fine steps, so the earlier bench's coarse trial at fine 32 was exactly the next coarse code at fine 0. A search that kept coarse c therefore always ended between fine 33 and 63, and a die within the comparator's offset below a coarse boundary ended at fine 63 (the nominal tt SWAP-low search of the earlier bench kept coarse 0 and ended at 63). The bench now tries the coarse bits at the sequencer's fine 16, so the fine result lands between 16 and 48, and the nominal tt searches end at 96 and 95 (coarse 1, fine 32 and 31).
 
-**SWAP searches far apart.** With mismatch the two searches landed 8 to 112 fine steps apart, and 7 of the 8 tt samples failed the 8-step limit (three of them also ended at fine 63). At code 160 the bridge reads -8.2 mV in both SWAP states at tt nominal, but it differs between the states by up to 30 mV in the samples (sample 8: +7.1 and -23.0 mV). The replicas MR1 and MR2 are single 3 x 0.2 um nfet_01v8_lvt fingers, so their Vgs mismatch enters the bridge with opposite signs in the two states. The mean cancels it to first order, which is why the output resistance stays within 46.6 to 55.1 ohm, but the limit of 8 steps cannot hold at this replica size.
+**Grid CPU time.** The earlier grid took 193 slots of 450 ns with a 5 ns step, about 1.6 s a slot and 303 s a sample at tt, because a 10 MHz probe needs about ten steps a period and the step limit sets the step count (about 60 of the 70 time points of a slot). An operating point from scratch costs about 1000 Newton iterations of gmin stepping on this circuit (about 5 s), so an ac analysis per state would cost more. The slot is now 400 ns with a 10 ns step, about 50 time points (11 of them in the first 20 ns after the code change), which took 233 s at tt nominal. The budget of 90 s a sample is not met: a 10 MHz probe of both pads needs at least two periods a state, so 192 states need about 5800 time points, some 140 s at the 24 ms a time point seen here, before calibration. Meeting the budget needs a different measurement, for example fewer states or a probe whose figure is shown to equal the 10 MHz one, and that is open.
 
-**Output resistance rows.** Both rows miss at tt in the eight-sample run (44.88 and 56.88 ohm). At amp 7 and post 0 the pad-high side reads about 4 ohm above the pad-low side in every sample (52.94 and 48.90 ohm at tt nominal with the 450 ns slot), and the calibrated mean of the two sides spreads with sigma about 1.25 ohm over the samples (rtrim from 26 to 31, and what the mean leaves of the replica mismatch). Half the split plus 3 sigma of that spread is close to the 5 ohm on each side of 50 ohm. The split is larger than the 1.8 % of `driver_tb.sp`, whose ITAIL comes from a bench mirror.
+**Comparator decisions.** A decision takes one comparator period (64 ns) already. On tt sample 1 a copy of the deck cut after calibration made the same 28 decisions with a largest step of 8 ns as with the present 2 ns, with bridge voltages within 0.15 mV at every decision, but took 131.5 against 139.2 CPU s, so the cost of a decision is set by the clock edges and the latch, not by the step limit, and the bench keeps 2 ns.
 
-One question about these readings is open. In scratch runs outside sign-off on the same tt nominal circuit and codes (cal 96, rtrim 29, amp 7, post 0), both an ac analysis and the bench's own probe, started from a fresh operating point at amp 6 and stepped to amp 7, read 51.89 to 51.94 ohm on the pad-high side and 48.38 to 48.49 ohm on the pad-low side, that is 0.4 to 1.0 ohm below what the grid run reads at the same codes. The follower currents agree within 0.3 %, a longer settling time did not move the grid's figures, and a far-end tap of 100 nF instead of 100 pF moved the ac figures by 0.1 to 0.2 ohm. The same probe started at 105 C and brought back to 25 C read the same, so the temperature steps before the grid are not the cause. The cause was not found in this session, and until it is, the grid's figures are the ones that stand.
+**SWAP searches far apart.** With mismatch the two cal searches of the tt samples landed 8 to 112 fine steps apart, and 5 of the 8 samples failed cal_limit (63) and were measured at cal_default. In the earlier bench's samples the bridge differed between the two SWAP states by up to 30 mV at the same code, where 1 % of output resistance is about 0.8 mV. The replicas MR1 and MR2 are single 3 x 0.2 um nfet_01v8_lvt fingers, so their Vgs mismatch enters the bridge with opposite signs in the two states. The mean cancels it to first order, but a difference of that size leaves the searches further apart than any limit the register holds. This is a design failure of zcal that the bench now reports, and it is not mended here.
 
-**Drift with the code frozen.** Calibrated at 25 C and read at 105 C the output resistance rises to 55.8 to 60.6 ohm at tt nominal, and it falls to 45.1 to 48.6 ohm at -20 C, so background tracking has to remove about 10 % hot, as the design review expected.
+**Output resistance rows.** Both rows miss at tt in the 8-sample run (43.59 and 57.01 ohm against 45 and 55). The lowest value is the pad-low side and the highest the pad-high side, both at amp 7 and post 0, about 4 ohm apart in every sample (52.92 and 48.85 ohm at tt nominal). The lowest and highest values spread over the samples with sigma 1.56 and 1.40 ohm, partly because the samples that fail calibration sit at cal_default and those that pass at their own code, and partly because of rtrim (26 to 31). Half the split plus 3 sigma of that spread is more than the 5 ohm on each side of 50 ohm. Without mismatch the highest value at ss_hot is 55.37 ohm, above the limit before any sample is drawn.
 
-**Planted fault.** `tests/faults/driver_post_groups_swapped.patch` swaps the sizes of the post groups of 2 and 4 slices. In a copy of the project with the patch, `signoff sim ... driver --corner tt --samples 0` gave a largest step of 1.772 dB (row missed) and a range of 7.94 dB, against 0.899 dB without it, with either slot length.
+**Drift with the code frozen.** Calibrated at 25 C and read at 105 C the output resistance rises to 55.27 to 60.49 ohm at tt nominal, and it falls to 45.15 to 48.63 ohm at -20 C, so background tracking has to remove about 10 % hot, as the design review expected.
+
+**Planted fault.** `tests/faults/driver_post_groups_swapped.patch` swaps the sizes of the post groups of 2 and 4 slices. In a copy of the project with the patch applied and `make netlist` run, `signoff sim signoff/tellen.toml driver --corner tt --samples 0` gave a largest step of 1.773 dB (row missed) and a range of 7.94 dB, against 0.896 and 6.89 dB without it, in 405 CPU s.
