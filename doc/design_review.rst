@@ -24,16 +24,15 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - Followers are nfet_01v8_lvt in deep n-well with body on source, PMOS sources at the pads
        carry part of the slices' common-mode current so the follower runs at 2 to 3 mA, and the
        headroom is checked at both slow corners with 50 mV to spare.
-     - Lane bench, every corner: operating points of the driver at both static data states
-       print Vds - Vdsat of tail, switch, sink, PMOS source and its cascode at pad high and low.
+     - Driver bench, every corner: Vds - Vdsat of tail, switch, sink, PMOS source and its
+       cascode at pad high and low, amp 7, post 0, at the calibrated code.
    * - R2
      - With the follower body on VSS the follower current moves by gmb times the swing, and an
        untrimmed gate-drive load is 0.835 of nominal at ff_cold. Pad low then reads 44 to 46 ohm.
      - high
      - Deep n-well followers remove gmb. The gate-drive load is res_high_po trimmed by rtrim.
-     - Lane bench prints the follower current at pad high and low. The driver block bench
-       prints output resistance in both states (within 1.8 % of each other at tt, 3.7 % at
-       ss_hot and ff_cold). The row's driver bench with mismatch is not built yet.
+     - Driver bench, every corner and eight samples: output resistance per side at both
+       levels and every code, and the follower current at both levels.
    * - R3
      - The replica bridge had no defined drive, measured a chord rather than 1/gm, and a 5 mV
        comparator offset moved the result by up to 73 codes.
@@ -41,31 +40,34 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - Two replicas at (I_F +- delta)/N, compared with 2 delta/N across a trimmed N x R_ref
        reference set to 100 mV, through a preamplified auto-zeroed comparator, with a coarse
        and fine cal range.
-     - Lane bench prints both search codes (SWAP low and high) from operating points of zcal on
-       its own DAC copy. Mismatch samples wait for the driver bench (not built yet).
+     - Driver bench, eight samples at every corner: both SWAP search codes decided by ZCMP. The
+       replica followers' mismatch puts the two searches up to 112 fine steps apart at tt, so the
+       register limit on their difference is wide (``doc/logic.md``).
    * - R4
      - Neither search could fail. A stuck comparator gives 63 and 0, whose mean looks valid.
      - high
      - Flip check, end-of-range and disagreement errors, and an error state that holds idle.
-     - Logic bench (not built yet).
+     - Logic bench cases ``stuck_0``, ``stuck_1``, ``offset_beyond``, ``needed_beyond``,
+       ``disagreement`` and ``timeout``.
    * - R5
      - One calibration at bring-up drifts with die temperature to 56 to 65 ohm.
      - high in use
      - Background tracking on zcal's own DAC copy, one fine step per settled decision.
-     - Driver bench and logic bench (not built yet).
+     - Driver bench figures of output resistance calibrated at 25 °C and read at -20 and
+       105 °C with the code frozen; logic bench case ``ramp``.
    * - R6
      - A transient duty search is 570 CPU minutes for the clock rows.
      - high
      - No bench simulates a search in transient. Transfer curves come from short runs and the
        search runs on them.
-     - Lane bench finds dcc from three 12 ns runs of the clock path with its real loads, and
-       reads the duty at the mux clock pins in the lane run.
+     - Clock bench: transfer curves and detector decisions in short runs of one session a
+       sample, the sequencer's search in Icarus, one confirming run; its CPU seconds a sample
+       in the README.
    * - R7
      - The duty detector tapped clk_in, leaving clk_buf's offset outside the loop.
      - medium
      - duty_det taps the main mux clock pins, limits and chops at its input.
-     - duty_det block bench at tt (transfer and comparator). The clock bench with mismatch is
-       not built yet.
+     - Clock bench, eight samples at every corner: duty at clk_in and at the mux pins.
    * - R8
      - The CMOS-to-CML retime boundary moves by about 250 ps over corners with no phase choice.
      - medium
@@ -93,7 +95,8 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - medium
      - The flip check is made at an end code of cal, at least eight fine steps away from any
        code a die can need, so the offset cannot mask the flip.
-     - Logic bench (not built yet).
+     - Logic bench case ``mid_code`` (a die whose code is mid-scale, with 0.4 mV of offset);
+       the planted fault that drops the flip check fails the logic bench.
    * - S3
      - Retiming on the falling edge reverses every even-odd pair, since the staggered latches
        suit one edge only.
@@ -109,7 +112,7 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
      - high
      - The host keeps rtrim and writes it after every reset, and the sequencer waits in idle
        until the host sets a start bit.
-     - Logic bench (not built yet).
+     - Logic bench cases ``no_start`` and ``no_rtrim``: no comparator decision without both.
    * - S5
      - A 2 mA step across the replicas measures a chord, about 3.5 % above 1/gm, so
        calibration sets the output low.
@@ -147,7 +150,9 @@ It added L1 to L6.
        made no decision in any bench and its offset was in no figure.
      - high
      - The driver bench finds rtrim and cal through the clocked, auto-zeroed comparator's ZCMP in
-       both SWAP states, with mismatch.
+       both SWAP states, with mismatch. It showed that the replica followers' mismatch, not the
+       comparator, dominates: the two SWAP searches land up to 112 fine steps apart at tt, and
+       the rout rows miss at 3 sigma. Larger replicas are open.
      - Driver bench, eight samples at every corner (``rout_min_ohm``, ``rout_max_ohm``).
    * - L3
      - The pad common mode kicks upward at every transition (91 mVpp in the tt lane), because
@@ -179,5 +184,8 @@ It added L1 to L6.
      - The lane costs about 4 CPU seconds a simulated bit, and four corners took 70 of the
        240 CPU minutes that CI may use.
      - medium
-     - Every bench has a CPU budget and prints ``cpu_s``. CI prints a table of them.
+     - Every bench has a CPU budget and prints ``cpu_s``, and CI prints a table of them. The
+       lane costs about 3.5 CPU seconds a simulated bit. The driver bench is over its budget
+       (300 to 470 CPU s a sample against 90), which puts the whole CI over its 240 CPU
+       minutes; that stays open.
      - ``scripts/cpu_table.py`` in ``.ci/run``; the README's CPU table.
