@@ -22,34 +22,54 @@ the transistor lane then carries PRBS7 through pads and channel with exactly tho
 
 ## Results
 
-Figures from the lane bench in `signoff run signoff/tellen.toml`, run by `.ci/run` on a fresh
-clone of commit 588bc24 on 2026-12-20, on the schematics (no layout is drawn yet). The lane
-compares 130 bits of PRBS7 after 132 bits of start-up. A run this short proves no low error rate,
-and ngspice's devices are silent in transient, so the bit count is given with every error figure.
+Figures from `signoff sim` runs of the lane, model, driver and clock benches made on 2026-12-20
+on the schematics (no layout is drawn yet), with the codes that the lane's own sequencer found on
+the link model at each corner. The lane compares 130 bits of PRBS7 after 132 bits of start-up. A
+run this short proves no low error rate, and ngspice's devices are silent in transient, so the
+bit count is given with every error figure. The lane runs at tt, ss_hot and ff_cold were made with
+the final data path, before the last changes to clk_in's trim unit and duty_det, which are off the
+data path. The ss_cold lane run was made before cml_mux2's input pairs were widened. The driver
+and clock rows are 3 sigma of eight fixed-seed mismatch samples.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 130 | 130 | 130 | 130 |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, mVppd | at least 150 (slow corners) | 329 | 205 | 310 | 410 |
-| Far-end eye width, UI | at least 0.60 (slow corners) | 0.89 | 0.80 | 0.91 | 0.91 |
-| Driver-rail ripple, mVpp | at most 40 | 1.3 | 1.2 | 1.3 | 1.8 |
-| Energy, pJ/bit | at most 35 (tt) | 21.7 | 17.8 | 17.9 | 27.0 |
-| Retime stage-1 setup, ps |  | 152 | 289 | 203 | 146 |
-| Retime stage-1 hold, ps |  | 325 | 169 | 258 | 335 |
-| cal code (SWAP low and high agree) |  | 97 | 243 | 110 | 21 |
-| rtrim code |  | 29 | 5 | 5 | 56 |
-| rphase |  | 1 | 1 | 1 | 0 |
-| dcc |  | 0 | 0 | 0 | 0 |
-| ngspice CPU time of the lane deck, s |  | 1234 | 1194 | 1340 | 1344 |
+| Far-end eye height, mVppd | at least 150 (slow corners) | 330 | 253 | 308 | 397 |
+| Far-end eye width, UI | at least 0.60 (slow corners) | 0.93 | 0.87 | 0.93 | 0.95 |
+| Model's eye height, mVppd (error) | within 20 % | 327 (0.7 %) | 265 (4.9 %) | (1.8 %) | 391 (1.6 %) |
+| Driver-rail ripple, mVpp | at most 40 | 1.5 | 1.4 | 1.5 | 1.8 |
+| Pad common mode, mVpp |  | 37 | 30 |  | 44 |
+| Energy, pJ/bit | at most 35 (tt) | 26.0 | 21.2 | 21.5 | 32.8 |
+| Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.72 | 0.77 | 0.69 | 0.73 |
+| Output resistance, 3 sigma, ohm | 45 to 55 | 43.6 to 57.0 (missed) | 49.5 to 55.4, nominal only (missed) | 48.7 to 51.3, nominal only | 45.7 to 53.2, nominal only |
+| De-emphasis range, largest step, dB | at least 6, at most 1 | 6.89, 0.896 | 6.84, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
+| Duty error after trim from 45 and 55 %, 3 sigma, % | -2 to +2 | -1.06 to +1.05 | -1.27 to +1.42 | -1.10 to +0.52 | -1.14 to +0.58 |
+| Codes: rtrim, cal, dcc, rphase, post |  | 29, 97, 0, 1, 7 | 5, 243, 0, 1, 7 | 5, 110, 0, 1, 6 | 56, 21, 0, 0, 7 |
 
-Every other row of the specification is open. `signoff/pending` lists each open row and each part
-that is not built yet, with its reason, and CI prints it.
+The model's eye width at 1e-12 is an estimate: peak-distortion analysis of the transistor pulse
+responses, less 2 ps rms of random jitter at 1e-12, the duty error left after trim, and the
+driver-rail ripple turned into jitter through the driver's measured delay against its rail. The
+ss_hot and ss_cold clock figures were made before clk_in's trim unit grew. The logic bench runs 23
+cases with 0 failures, and its reset test finds 0 unknown outputs.
 
-The lane bench at tt took 25 minutes of wall time in that run, with the other three corners
-running beside it on the machine's 8 cores: 17 s for the rtrim search, then 1.1 minutes for both
-cal searches beside 2.8 for the three clock runs, 1 minute for the driver's operating points and
-20.6 for the whole transistor lane (1234 s of ngspice CPU). The whole `.ci/run` took 27 minutes.
+Both output-resistance rows are unmet and stand in `signoff/pending`. The zcal replica followers'
+mismatch spreads the two SWAP searches by up to 112 fine steps, five of eight tt samples fail
+calibration, and at ss_hot the highest figure is over 55 ohm before mismatch. Every other open row
+and every part not built yet is listed there too, with its reason, and CI prints the list.
+
+### CPU time
+
+| Bench | Runs in CI | CPU s a run | Budget a run |
+|---|---|---|---|
+| lane (training and the whole lane) | 4 | 1120 to 1250, of which the lane deck 900 to 960 (3.5 s a simulated bit) | |
+| model | 4 | about 250 to 320 | 240 |
+| driver | 36 | 300 to 470 | 90 |
+| clock | 36 | 65 to 134 | 120 |
+| logic | 1 | about 27 | |
+
+The driver bench is over its budget, so the whole of CI is over its 240 CPU minutes. CI prints
+each bench's CPU time from its `cpu_s` line (`scripts/cpu_table.py`).
 
 ## Getting started
 

@@ -53,25 +53,33 @@ bits, led by the PRBS7 bits that precede them, and `model_error_pct` is its diff
 lane's eye height in percent of the lane's. The bench prints `lane_cpu_s` for the lane deck's
 ngspice run, `lane_cpu_s_per_bit` over the 264 simulated bits, and `cpu_s` for the whole bench.
 
-## First runs
+## Runs with trained codes
 
-The lane bench in `signoff run signoff/tellen.toml`, run by `.ci/run` on a fresh clone of commit
-588bc24 on 2026-12-20, on the schematics. The README carries the table for every corner. At tt:
+`signoff sim` runs of the lane bench on 2026-12-20, on the schematics, each training the lane at
+its corner and then running it with those codes. The tt, ss_hot and ff_cold runs had the final
+data path. The ss_cold run was made before cml_mux2's input pairs went from 12 to 20 um.
 
-| Figure | Value |
-|---|---|
-| bits compared, errors | 130, 0 |
-| eye height, width | 329 mVppd, 0.89 UI |
-| channel estimate of the eye at post 5 | 341 mVppd |
-| ripple on VDDDRV | 1.3 mVpp |
-| energy | 21.7 pJ/bit |
-| duty at the mux clock pins, dcc 0 | 50.0 % |
-| retime stage 1 at rphase 1, setup and hold | 152 ps, 325 ps |
-| cal in both SWAP states, rtrim | 97 and 97, 29 |
-| ngspice CPU time of the lane deck | 1234 s, with the other corners sharing the machine |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bits compared, errors | 130, 0 | 130, 0 | 130, 0 | 130, 0 |
+| eye height, mVppd | 330 | 253 | 308 | 397 |
+| eye width, UI | 0.93 | 0.87 | 0.93 | 0.95 |
+| model's eye height, mVppd (error) | 327 (0.7 %) | 265 (4.9 %) | (1.8 %) | 391 (1.6 %) |
+| pad common mode, mVpp | 37 | 30 | | 44 |
+| ripple on VDDDRV, mVpp | 1.5 | 1.4 | 1.5 | 1.8 |
+| energy, pJ/bit | 26.0 | 21.2 | 21.5 | 32.8 |
+| retime stage 1 setup and hold, ps | 152, 325 | 290, 169 | | 146, 337 |
+| rtrim, cal, dcc, rphase, post | 29, 97, 0, 1, 7 | 5, 243, 0, 1, 7 | 5, 110, 0, 1, 6 | 56, 21, 0, 0, 7 |
+| CPU s of the lane deck (a simulated bit) | 921 (3.49) | 902 (3.42) | | 960 (3.64) |
+| CPU s of the whole bench | 1221 | 1119 | | 1254 |
 
-`doc/eye_tt.png` is the far-end eye that the lane bench plotted in that run (its `lane/eye.png`),
-with its palette reduced.
+Before the model picked the preset (post 5 at every corner, from the channel's pulse with an ideal
+trapezoid), the ss_hot eye was 205 mVppd. With post 7 from the corner's own pulses it was 220, and
+with the wider cml_mux2 input pairs 253. Before the pre-driver was made to cross high, the tt lane's
+pad common mode was 91 mVpp.
+
+`doc/eye_tt.png` and `doc/eye_ss_hot.png` are the far-end eyes that the tt and ss_hot runs above
+plotted (their `lane/eye.png`), with the palette reduced to 32 colours.
 
 **The other rphase.** EARLY picks rphase 1 at tt. One run of the lane deck at tt with the same codes
 but rphase 0, made outside CI by a scratch script that called the bench's `run_lane` (not kept in
