@@ -42,7 +42,7 @@ and clock rows are 3 sigma of eight fixed-seed mismatch samples.
 | Pad common mode, mVpp |  | 37 | 30 |  | 44 |
 | Energy, pJ/bit | at most 35 (tt) | 26.0 | 21.2 | 21.5 | 32.8 |
 | Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.72 | 0.77 | 0.69 | 0.73 |
-| Output resistance, 3 sigma, ohm | 45 to 55 | 43.6 to 57.0 (missed) | 49.5 to 55.4, nominal only (missed) | 48.7 to 51.3, nominal only | 45.7 to 53.2, nominal only |
+| Output resistance, 3 sigma, ohm | 45 to 55 | 43.6 to 57.0 (missed) | 61.8 to 71.1 (missed) | 43.5 to 60.9, 6 samples (missed) | 45.7 to 53.2, nominal only |
 | De-emphasis range, largest step, dB | at least 6, at most 1 | 6.89, 0.896 | 6.84, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
 | Duty error after trim from 45 and 55 %, 3 sigma, % | -2 to +2 | -1.06 to +1.05 | -1.27 to +1.42 | -1.10 to +0.52 | -1.14 to +0.58 |
 | Codes: rtrim, cal, dcc, rphase, post |  | 29, 97, 0, 1, 7 | 5, 243, 0, 1, 7 | 5, 110, 0, 1, 6 | 56, 21, 0, 0, 7 |
@@ -54,8 +54,12 @@ ss_hot and ss_cold clock figures were made before clk_in's trim unit grew. The l
 cases with 0 failures, and its reset test finds 0 unknown outputs.
 
 Both output-resistance rows are unmet and stand in `signoff/pending`. The zcal replica followers'
-mismatch spreads the two SWAP searches by up to 112 fine steps, five of eight tt samples fail
-calibration, and at ss_hot the highest figure is over 55 ohm before mismatch. Every other open row
+mismatch spreads the two SWAP searches by 65 to 144 fine steps, and at ss_hot the SWAP-high search
+runs off the top of the cal range. A sample that fails calibration is measured at the default code,
+as the error state leaves it, and 19 of the first 22 samples of a `signoff run` on a fresh clone of
+commit 9860d14 failed (its ss_hot and ss_cold driver figures above come from that run, which had
+not finished when this was written). At ss_hot the highest figure is over 55 ohm even before
+mismatch. Every other open row
 and every part not built yet is listed there too, with its reason, and CI prints the list.
 
 ### CPU time
