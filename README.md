@@ -28,19 +28,20 @@ the link model at each corner. The lane compares 130 bits of PRBS7 after 132 bit
 run this short proves no low error rate, and ngspice's devices are silent in transient, so the
 bit count is given with every error figure. The lane runs at tt, ss_hot and ff_cold were made with
 the final data path, before the last changes to clk_in's trim unit and duty_det, which are off the
-data path. The ss_cold lane run was made before cml_mux2's input pairs were widened. The driver
+data path. The ss_cold lane column comes from the `signoff run` on a fresh clone of commit 9860d14
+described below, with the final circuits. The driver
 and clock rows are 3 sigma of eight fixed-seed mismatch samples.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 130 | 130 | 130 | 130 |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, mVppd | at least 150 (slow corners) | 330 | 253 | 308 | 397 |
-| Far-end eye width, UI | at least 0.60 (slow corners) | 0.93 | 0.87 | 0.93 | 0.95 |
-| Model's eye height, mVppd (error) | within 20 % | 327 (0.7 %) | 265 (4.9 %) | (1.8 %) | 391 (1.6 %) |
+| Far-end eye height, mVppd | at least 150 (slow corners) | 330 | 253 | 309 | 397 |
+| Far-end eye width, UI | at least 0.60 (slow corners) | 0.93 | 0.87 | 0.94 | 0.95 |
+| Model's eye height, mVppd (error) | within 20 % | 327 (0.7 %) | 265 (4.9 %) | 303 (1.9 %) | 391 (1.6 %) |
 | Driver-rail ripple, mVpp | at most 40 | 1.5 | 1.4 | 1.5 | 1.8 |
-| Pad common mode, mVpp |  | 37 | 30 |  | 44 |
-| Energy, pJ/bit | at most 35 (tt) | 26.0 | 21.2 | 21.5 | 32.8 |
+| Pad common mode, mVpp |  | 37 | 30 | 36 | 44 |
+| Energy, pJ/bit | at most 35 (tt) | 26.0 | 21.2 | 21.8 | 32.8 |
 | Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.72 | 0.77 | 0.69 | 0.73 |
 | Output resistance, 3 sigma, ohm | 45 to 55 | 43.6 to 57.0 (missed) | 61.8 to 71.1 (missed) | 43.5 to 60.9, 6 samples (missed) | 45.7 to 53.2, nominal only |
 | De-emphasis range, largest step, dB | at least 6, at most 1 | 6.89, 0.896 | 6.84, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
