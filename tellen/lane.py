@@ -29,7 +29,7 @@ def ngspice_cpu_seconds():
 
 
 def run_lane(corner, codes):
-    """The lane deck at `codes`; returns the lane's figures and the bits it sent in the window."""
+    """The lane deck at `codes`; returns the lane's figures and the PRBS7 shift of the compared bits."""
     folder = corner.dir / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     if not VVP.is_file():
