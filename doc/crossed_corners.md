@@ -215,6 +215,20 @@ depends on phase_det choosing the right RPHASE, since the other one gives errors
 Before the blocksim change the same deck showed 0 errors and a 150 mV eye at ss_hot_rclow with
 50 uA. The old modelling hid this.
 
+With the 20 um pairs in cml_mux2 the crossing was run again (retime_tb and a copy with every IREF
+source scaled to 55 uA, `blocksim.sh` runs at ss_hot_rclow made after the cml_mux2 change):
+
+| Crossing, IREF | At the RPHASE of the rule: setup / hold, ps, errors, MAIN eye, mV | At the other RPHASE: hold, ps, errors, MAIN eye, mV |
+|---|---|---|
+| ss_hot_rclow, 55.0 uA (scaled copy) | 186 / 314, 0, 169 to 180 | 64, 0, 169 to 180 |
+| ss_hot_rclow, 50 uA | copy a: 187 / 313, 9 order and 4 post-delay errors, 87; copy b: 187 / 313, 0, 258 | copy a: 63, 0, 131; copy b: 63, 10 order and 4 post-delay errors, 75 |
+
+At the IREF that bias_ref gives in the lane at this crossing the chain now makes no error at either
+RPHASE. With the bench's fixed 50 uA, 10 % below it, every case at RPHASE 1 fails whichever copy,
+so the failure follows the select path's timing at low swing and not the data phase. The lane
+never meets that case, since bias_ref raises IREF as the load resistors fall. The MAIN eye at
+ss_hot_rclow is still half of that at ss_hot (339 mV) and is listed below.
+
 ### phase_det (phase_det_tb)
 
 EARLY at each CK1G delay step, against the replica transition time from the sampling edge. The
@@ -231,8 +245,36 @@ rule gives 1 between -125 and +125 ps.
 No decision was wrong. At fs_hot and sf_cold the two steps that fell within 10 ps of the rule's
 edges (plus and minus 125 ps) had not settled by the end of the step. Either RPHASE then leaves
 about 115 ps or more between the data and the sampling edge, more than the 39 to 75 ps that
-retime_tb decodes at every crossing above except ss_hot_rclow. There 67 ps gave errors in one copy
-and 115 ps was not tried, and phase_det was not run at ss_hot_rclow.
+retime_tb decodes at every crossing above.
+
+phase_det was then run at ss_hot_rclow, with the bench's 50 uA and with a copy whose IREF sources
+were scaled to the lane's 55 uA, and at the locked ss_hot for comparison (`blocksim.sh` runs made
+after the cml_mux2 change):
+
+| Crossing, IREF | Steps | Wrong decisions | Replica delay, ps | Added delay, ps |
+|---|---|---|---|---|
+| ss_hot, 50 uA | 8 | 0 (one step at -143 ps undecided) | 259.7 | 166.4 |
+| ss_hot_rclow, 50 uA | 8 | 4: EARLY stays 0 at -116, -54, 9 and 71 ps | 258.3 | 105.5 |
+| ss_hot_rclow, 55.0 uA (scaled copy) | 8 | 4: EARLY stays 0 at -115, -52, 10 and 73 ps | 258.3 | 104.9 |
+
+At ss_hot_rclow EARLY never rises. A scratch copy of the 55 uA deck at the step of +10 ps shows
+why. The CML XOR of C and B stacks two pairs at the same CML levels, and there its outputs move
+between 1.44 and 1.62 V with the two sides overlapping, where latch C and latch B still swing
+1.35 to 1.72 V. Latch D and the comparator after it then never see a clear 1. The lower pair of
+the XOR sits at the same level as the upper pair's, so the lower pair has almost no Vds with slow
+transistors, low load resistors and the larger IREF that bias_ref gives there.
+
+A scratch copy of phase_det took B to the select pair through a CML level shifter (a common load
+resistor above the pair's loads, 0.44 V lower) and moved latch D's outputs down the same way for
+the comparator's input pair. At tt it gave the same eight decisions. At ss_hot_rclow (55 uA) the
+XOR's outputs then swung 0.22 V and D's 0.3 V, but EARLY still never rose. Waveforms at the +10 ps
+step show why. Latch C's output keeps moving through its hold phase, like a 1 GHz sine, and the
+XOR's output is not steady while D is open. The sampling clock at the latches swings 0.34 V
+differential against 0.43 V at ss_hot, so the clock pairs no longer switch the latch tails fully.
+Mending the detector at this crossing needs its sampling-clock copy and latches looked at together,
+and the scratch change was not kept. This is not mended. The retime chain at this crossing makes no error at either RPHASE
+(retime_tb above), so a lane there still carries data with the RPHASE = 0 that an EARLY stuck at
+0 gives, but the detector does not do its job.
 
 ### Other blocks
 
@@ -298,22 +340,23 @@ different netlists.
 | Block | Crossing | What failed | Done |
 |---|---|---|---|
 | every multi-finger device, in blocksim | every ff corner | analysis aborted at the model check (nf = 2, W = 6 um) | blocksim now runs ngspice as signoff does and fails aborted runs |
-| cml_mux2 and cml_latch in the retime chain | ss_hot_rclow | 13 errors in 43 bits with 50 uA, and with the lane's 55 uA a 120 mV MAIN eye and errors at the other RPHASE | 20 um mux input pairs tried in a scratch copy (0 errors, 168 to 179 mV there, larger eyes at tt and ss_hot), then put into cml_mux2; the crossing was not run again |
+| cml_mux2 and cml_latch in the retime chain | ss_hot_rclow | 13 errors in 43 bits with 50 uA, and with the lane's 55 uA a 120 mV MAIN eye and errors at the other RPHASE | 20 um mux input pairs in cml_mux2; run again at 55 uA: 0 errors at both RPHASE settings, MAIN eye 169 to 180 mV; at 50 uA RPHASE 1 still fails |
 | tx_driver | ss_hot_rclow | low-state output resistance 45.60 ohm before mismatch; switch margin 41 mV | reported |
 | tx_driver | ff_hot_lowv | swing at amp 7 577 mVppd | reported |
 | zcal | ss_hot_rclow | wrong decision at +1 mV with SWAP = 1 | reported |
 | zcal | ff_cold_rchigh | rtrim 1 of 0 to 63 | reported |
 | bias_ref | ff_cold_rchigh | start-up peak 400 % of the final current | reported |
+| phase_det | ss_hot_rclow | EARLY stays 0 at every step; the XOR's outputs overlap | reported |
 
 ## Not run
 
 - No mismatch sample was run at any crossing, and the lane was not run at any crossing.
-- phase_det at ss_hot_rclow, where its choice matters most, and the retime chain at the supply
-  crossings (ss_cold_highv, ff_hot_lowv).
+- The retime chain at the supply crossings (ss_cold_highv, ff_hot_lowv).
 - For time: zcal_tb at sf_hot and fs_cold, duty_det_tb at fs_cold, divider_tb at fs_cold and
   tree_tb at sf_hot.
 - bias_tb and bias_start_tb after the blocksim change at the crossings, and bias_start_tb at
   ss_hot_rclow.
 - ff_hot, ss_hot_highv and ff_hot_rchigh are defined in `blocksim.sh` but carried no bench run;
   ff_cold_lowv carried only the one-device decks.
-- The crossings with the 20 um input pairs that cml_mux2 now has.
+- The crossings with the 20 um input pairs that cml_mux2 now has, other than retime_tb at
+  ss_hot_rclow.
