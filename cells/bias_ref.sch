@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 640 -170 0 0 {name=lsu2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=lsu3 sig_type=std_logic lab=VSS}
 T {2.5 x RREF: SU = 1.2 V at full current} 560 -150 0 0 0.2 0.2 {}
 T {and 0.8 V (the trip) at 2/3 of it} 560 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=MSI L=0.5 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=MSI L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l93 sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} 860 -200 0 0 {name=l94 sig_type=std_logic lab=SUN}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l95 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 900 -200 0 1 {name=l96 sig_type=std_logic lab=VDDA}
-T {while SUN is low, about 0.3 mA into NA: the tail} 840 -150 0 0 0.2 0.2 {}
+T {while SUN is low, about 75 uA into NA (estimated): the tail} 840 -150 0 0 0.2 0.2 {}
 T {and the cascode bias come up at once} 840 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -200 0 0 {name=MSB1P L=1 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -170 0 1 {name=lsu4 sig_type=std_logic lab=SUB}
@@ -178,13 +178,14 @@ C {devices/lab_pin.sym} 1900 -200 0 0 {name=lsu17 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 1940 -170 0 1 {name=lsu18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 -200 0 1 {name=lsu19 sig_type=std_logic lab=VSS}
 T {full-swing SU for MSI's gate, minimum size: one 2 um gate} 1620 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 0 {name=MSPD L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 0 {name=MSPD L=2 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -230 0 1 {name=lsu20 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 2160 -200 0 0 {name=lsu21 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 2200 -170 0 1 {name=lsu22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2200 -200 0 1 {name=lsu23 sig_type=std_logic lab=VSS}
-T {pulls PB down, about 0.5 to 1 mA (estimated), until 2/3 of the current flows} 2140 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 -200 0 0 {name=MSPC L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pulls PB down until 2/3 of the current flows; weak (1/2), so that the loop} 2140 -150 0 0 0.2 0.2 {}
+T {takes over before the outputs overshoot} 2140 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 -200 0 0 {name=MSPC L=2 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -230 0 1 {name=lsu120 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 2420 -200 0 0 {name=lsu121 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 2460 -170 0 1 {name=lsu122 sig_type=std_logic lab=VSS}

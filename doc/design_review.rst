@@ -176,8 +176,9 @@ It added L1 to L6.
        nearly off 80 ns after a supply ramp, and nothing tied the sequencer's first wait to it.
      - medium
      - Start-up boosts in bias_dac and tx_driver that release themselves bring the follower
-       current within 2 % in 157 to 241 ns. The sequencer's first wait is 1 us. The bias_ref
-       overshoot is unchanged.
+       current within 2 % in 157 to 241 ns. The sequencer's first wait is 1 us. bias_ref's own
+       start-up devices were then made weak, so it peaks at 1.07 to 1.14 times its final
+       current, and the followers settle in 140 to 164 ns.
      - ``benches/blocks/powerup_tb.sp`` at tt, ss_hot, ss_cold and ff_cold
        (``doc/bias_and_supply.md``).
    * - L6

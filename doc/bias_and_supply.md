@@ -10,7 +10,7 @@ The amplifier is a five-transistor stage: an NMOS pair (8/1) with VR on the diod
 
 Every output is a 40/0.5 mirror unit with a 40/0.5 cascode. The cascodes take their gate PC from a small diode (4/0.5) fed by an NMOS copy of a second mirror branch, which runs into the 5/2 diode at NA. The mirror keeps about 0.23 V of Vds, and an output holds its current down to VDDA - 0.4 V.
 
-The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up senses the delivered current with a cascoded half-unit copy (`MSD`, `MSDC`, 20/0.5 each) into a res_high_po_0p35 of 2.5 times RREF (`RSU`, L = 48 um), so SU sits at about 0.5 x VREF x 2.5 = 1.2 V at full current (a ratio of like resistors; 1.24, 1.17, 1.17 and 1.30 V at tt, ss_hot, ss_cold and ff_cold at the end of the bias_start_tb.sp runs), and crosses the trip of the kit-device inverter `MSB1P`/`MSB1N`, estimated at 0.8 V and not measured, at about two thirds of it. While SU is below the trip, SUB is high and three devices act together: `MSPD` (4/0.5) pulls the mirror gate line PB down, `MSPC` (4/0.5) pulls the cascode gates PC down, and `MSI` (2/0.5, gate from the second inverter's full-swing SUN) injects about 0.3 mA into NA (estimated from its size, not measured), which raises the amplifier tail. PB and PC must fall together: with PB pulled down alone, the cascodes held the current off until PC had crept down through its own NMOS copy, and the current then overshot five times. The amplifier then sees VR below VREF and carries the loop the rest of the way. In normal operation SU sits near 1.2 V, SUB is low and the three start-up devices are off; the first inverter's PMOS is 1 um long to keep its leak small at that input.
+The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up senses the delivered current with a cascoded half-unit copy (`MSD`, `MSDC`, 20/0.5 each) into a res_high_po_0p35 of 2.5 times RREF (`RSU`, L = 48 um), so SU sits at about 0.5 x VREF x 2.5 = 1.2 V at full current (a ratio of like resistors; 1.24, 1.17, 1.17 and 1.30 V at tt, ss_hot, ss_cold and ff_cold at the end of the bias_start_tb.sp runs), and crosses the trip of the kit-device inverter `MSB1P`/`MSB1N`, estimated at 0.8 V and not measured, at about two thirds of it. While SU is below the trip, SUB is high and three devices act together: `MSPD` (4/0.5) pulls the mirror gate line PB down, `MSPC` (4/0.5) pulls the cascode gates PC down, and `MSI` (1/1, gate from the second inverter's full-swing SUN) injects about 75 uA into NA (estimated from its size, not measured), which raises the amplifier tail. PB and PC must fall together: with PB pulled down alone, the cascodes held the current off until PC had crept down through its own NMOS copy, and the current then overshot five times. `MSPD` and `MSPC` are 1/2 and `MSI` is 1/1, weak on purpose. With 4/0.5 pull-downs and a 2/0.5 injector the current passed the trip while PB was still falling fast, and the loop's 40 uA tail could not pull PB back before the outputs reached 2.8 to 4 times their final current (bias_start_tb.sp: 306 % at tt, 284 % at ss_hot, 318 % at ff_cold, 401 % at ff_cold_rchigh). The weak devices bring the current up over 46 to 83 ns instead of 12 to 17 ns, and the loop takes over at the trip. The peak is then 118 % at tt, 113 % at ss_hot, 121 % at ss_cold, 121 % at ff_cold and 126 % at ff_cold_rchigh (blocksim runs of this session), and the sequencer's first wait of 1 us is unchanged. The amplifier then sees VR below VREF and carries the loop the rest of the way. In normal operation SU sits near 1.2 V, SUB is low and the three start-up devices are off; the first inverter's PMOS is 1 um long to keep its leak small at that input.
 
 The earlier start-up (an injector of 1/1 into NA against a weak 0.42/15 NMOS on SU) took about 1 us to slew PB across the gate line with its 50 uA tail after a 1 us ramp, and after a 2 ns ramp it was still off 200 ns later at tt. It was found when a power-up run of the whole lane was tried (see `doc/lane.md`); the lane bench itself still starts from an operating point.
 
@@ -81,19 +81,23 @@ bias_dac now has a start-up boost. A replica of two of the driver's tail units (
 |---|---|---|---|---|
 | follower within 2 % of its final current, before, ns | 810 | 893 | 912 | 706 |
 | follower within 2 % of its final current, after, ns | 192 | 241 | 217 | 157 |
+| the same with the weak bias_ref start-up, ns | 164 | 161 | 156 | 140 |
 | final follower current after, pad P and pad N, mA | 2.05, 1.99 | 1.83, 1.46 | 1.92, 1.59 | 2.26, 2.75 |
 | peak follower current, before, mA | 8.96 | 7.79 | 8.17 | 10.20 |
 | peak follower current, after, mA | 9.74 | 7.80 | 8.18 | 14.8 |
+| the same with the weak bias_ref start-up, mA | 8.96 | 7.80 | 8.18 | 12.6 |
 | bias_ref output into bias_dac, final, uA | 50.0 | 41.2 | 44.0 | 60.7 |
 | its peak before and after, uA (times final) | 140 (2.81), 140 (2.81) | 107 (2.60), 107 (2.60) | 125 (2.84), 125 (2.84) | 177 (2.91), 177 (2.92) |
+| the same with the weak bias_ref start-up, uA (times final) | 55.7 (1.11) | 44.1 (1.07) | 50.0 (1.14) | 69.4 (1.14) |
 | bias_ref output within 2 % of final, before and after, ns | 38, 38 | 42, 42 | 43, 43 | 32, 35 |
+| the same with the weak bias_ref start-up, ns | 78 | 105 | 96 | 59 |
 | CPU time of the run, before and after, s | 52, 35 | 59, 40 | 57, 47 | 43, 53 |
 
-The "before" rows are the same deck on the previous netlists. Their times are lower bounds, because at the end of the 1 us run the followers were still 0.03 to 1.3 % below the final current of the "after" runs. At tt, ss_hot and ss_cold the follower peak still comes at the end of the ramp, when the followers charge the 100 pF tap. At ff_cold the ITAIL and ICAL lines overshoot after the release (ITAIL line 0.77 V against its final 0.67 V), and for about 30 ns the slices and sinks draw up to 14.8 mA through one follower, against 10.2 mA before. What sets the remaining time is PB's own return from the boost, with a time constant of about 25 ns (read from the PB waveform at tt; an estimated 25 pF against the master's 50 uA), which the ICAL and ITAIL lines follow. bias_ref itself is unchanged and still peaks at 2.6 to 2.9 times its final current.
+The "before" rows are the same deck on the previous netlists. Their times are lower bounds, because at the end of the 1 us run the followers were still 0.03 to 1.3 % below the final current of the "after" runs. At tt, ss_hot and ss_cold the follower peak still comes at the end of the ramp, when the followers charge the 100 pF tap. At ff_cold the ITAIL and ICAL lines overshoot after the release (ITAIL line 0.77 V against its final 0.67 V), and for about 30 ns the slices and sinks draw up to 14.8 mA through one follower, against 10.2 mA before. What sets the remaining time is PB's own return from the boost, with a time constant of about 25 ns (read from the PB waveform at tt; an estimated 25 pF against the master's 50 uA), which the ICAL and ITAIL lines follow. In those runs bias_ref itself still peaked at 2.6 to 2.9 times its final current. With the weaker start-up devices described under "Bias reference" (rows "with the weak bias_ref start-up", powerup_tb.sp runs on those netlists) it peaks at 1.07 to 1.14 times and takes 59 to 105 ns to come within 2 %, and the followers settle in 140 to 164 ns. The follower peak at tt, ss_hot and ss_cold is the charge of the 100 pF tap at the end of the ramp and does not change.
 
 The runs in this table use blocksim's present settings (`ngbehavior=hsa`, as signoff runs ngspice). The steps in the failures table below were run before blocksim took that setting on, so their times and peaks differ a little from these.
 
-The sequencer's first wait after reset must be at least 512 ns (64 cycles of the 125 MHz clock). That is 2.1 times the slowest settling time measured (241 ns at ss_hot). Other cal codes were not run, and the margin is meant to cover them.
+The sequencer's first wait after reset must be at least 512 ns (64 cycles of the 125 MHz clock). That is 3.1 times the slowest settling time measured with the present start-up (164 ns at tt), and 2.1 times the slowest before it (241 ns at ss_hot). Other cal codes were not run, and the margin is meant to cover them.
 
 ## Decoupling and package supply
 

@@ -133,8 +133,22 @@ gives 55.0 and 58.6 uA there (bias_tb), which brings the swing back to about 0.3
 
 The swing holds within 5.2 % of tt, as at the locked corners, since it follows VDDA alone. Two
 figures stand out. The start-up peak reaches four times the final current at ff_cold_rchigh,
-against 2.9 to 3.2 times at the locked corners (see Open points in "Bias, calibration DAC,
-supply network and duty detector"). The DAC compliance figure of bias_tb, the change of ICAL and
+against 2.9 to 3.2 times at the locked corners.
+
+bias_ref's start-up devices were then made weak (see "Bias reference" in "Bias, calibration DAC,
+supply network and duty detector"), and bias_start_tb was run again on the new netlist at the
+same crossings (blocksim runs made after that change):
+
+| Crossing | Start-up to 90 %, ns | Start-up peak |
+|---|---|---|
+| tt | 62.0 | 118 % |
+| ss_hot_rclow | 78.3 | 111 % |
+| ss_cold_rclow | 73.9 | 118 % |
+| ff_cold_rchigh | 49.3 | 126 % |
+| ss_cold_highv | 59.6 | 126 % |
+| ff_hot_lowv | 63.8 | 110 % |
+
+The second figure is the DAC compliance figure of bias_tb, the change of ICAL and
 ITAIL at code 255 between 0.9 and 0.5 V on the outputs, is 0.003 % at tt, ss_hot and ff_cold but
 450 to 1160 % at the five crossings, all run before the blocksim change. A scratch copy of the
 deck that also prints each operating point, run at ff_hot_lowv after the change, gives 0.0047 %
@@ -345,7 +359,7 @@ different netlists.
 | tx_driver | ff_hot_lowv | swing at amp 7 577 mVppd | reported |
 | zcal | ss_hot_rclow | wrong decision at +1 mV with SWAP = 1 | reported |
 | zcal | ff_cold_rchigh | rtrim 1 of 0 to 63 | reported |
-| bias_ref | ff_cold_rchigh | start-up peak 400 % of the final current | reported |
+| bias_ref | ff_cold_rchigh | start-up peak 400 % of the final current | weaker start-up devices; 126 % there and 110 to 126 % at the other crossings run |
 | phase_det | ss_hot_rclow | EARLY stays 0 at every step; the XOR's outputs overlap | reported |
 
 ## Not run
