@@ -313,9 +313,27 @@ ohm before any mismatch or comparator offset, and the switch at the low pad keep
 load's temperature coefficient, made larger here by the low resistor corner with rtrim near its top
 (58 of 63). The switch margin is lost to a pad low of 0.517 V. At ff_cold_rchigh rtrim sits 3 codes
 from the bottom of its range. At ff_hot_lowv the static swing at amp 7 falls to 577 mVppd, 17 %
-below tt, and the PMOS cascode at the high pad keeps 52 mV. The cause of the lost swing was not
-traced. The specification's de-emphasis row is static (6.70 dB at ss_hot_rclow), and the transient
-figure at the bit centre is given for comparison.
+below tt, and the PMOS cascode at the high pad keeps 52 mV. The specification's de-emphasis row is
+static (6.70 dB at ss_hot_rclow), and the transient figure at the bit centre is given for
+comparison.
+
+driver_tb was run again at ff_hot_lowv and tt on the present netlists (blocksim runs made after
+the pre-driver's split output stage and the bias_ref start-up change) to trace the lost swing:
+
+| driver_tb | tt | ff_hot_lowv |
+|---|---|---|
+| static swing at amp 7, mVppd | 693 | 616 |
+| isolated bit in transient, post 0, mVppd | 679 | 530 |
+| pre-driver high and low levels, V | 1.296, 0.921 | 1.276, 1.013 |
+| switch margin at the low pad, mV | 126 | 22 |
+| PMOS cascode margin at the high pad, mV | 162 | 41 |
+| static de-emphasis at post 11, dB | 6.89 | 6.74 |
+
+The pre-driver's swing falls from 375 to 262 mV at ff_hot_lowv, so the slice switch pairs no
+longer steer all of their tail current, and the pad low of 0.58 V leaves the switch at the low
+pad only 22 mV above saturation. The swing is lost in the pre-driver and not in the output stage.
+The isolated bit in transient loses more (22 %) than the static swing (11 %), since the switches
+also steer more slowly. Nothing was changed.
 
 **zcal (zcal_tb).**
 
@@ -356,7 +374,7 @@ different netlists.
 | every multi-finger device, in blocksim | every ff corner | analysis aborted at the model check (nf = 2, W = 6 um) | blocksim now runs ngspice as signoff does and fails aborted runs |
 | cml_mux2 and cml_latch in the retime chain | ss_hot_rclow | 13 errors in 43 bits with 50 uA, and with the lane's 55 uA a 120 mV MAIN eye and errors at the other RPHASE | 20 um mux input pairs in cml_mux2; run again at 55 uA: 0 errors at both RPHASE settings, MAIN eye 169 to 180 mV; at 50 uA RPHASE 1 still fails |
 | tx_driver | ss_hot_rclow | low-state output resistance 45.60 ohm before mismatch; switch margin 41 mV | reported |
-| tx_driver | ff_hot_lowv | swing at amp 7 577 mVppd | reported |
+| tx_driver | ff_hot_lowv | swing at amp 7 577 mVppd (616 on the present netlists) | traced to the pre-driver's swing (262 against 375 mV at tt); reported |
 | zcal | ss_hot_rclow | wrong decision at +1 mV with SWAP = 1 | reported |
 | zcal | ff_cold_rchigh | rtrim 1 of 0 to 63 | reported |
 | bias_ref | ff_cold_rchigh | start-up peak 400 % of the final current | weaker start-up devices; 126 % there and 110 to 126 % at the other crossings run |
