@@ -25,7 +25,8 @@ CHOP_SETTLE_PERIODS = 3    # after a CHOP change: duty_det's limited phases sett
 MEASURE_PERIODS = 2        # each chop state at each probe code
 CONFIRM_PERIODS = 2        # each chop state at the found code
 START_PERIODS = 2          # clock path settling once the clock starts
-TAIL_PERIODS = 4           # longer than MAX_STEP, the furthest a pause can overshoot
+RUNNING_TAIL_PERIODS = 1   # the clock's edges are breakpoints, so a pause overshoots by well under a period
+STOPPED_TAIL_PERIODS = 4   # longer than MAX_STEP, the furthest a pause can overshoot
 ZERO_PERIODS = 16          # comparator zeroing, filter held, clock stopped
 COMPARE_PERIODS = 16       # comparator comparing, filter held, clock stopped
 READ_PERIODS = 6           # DUTY_HI is read this long after CMPCLK falls
@@ -166,11 +167,17 @@ class Session:
                 output += chunk
         decoded = output.decode(errors="replace")
         self.log.write(decoded)
+        self.log.write(f"* ngspice cpu {self.cpu_now():.2f} s after step {self.steps}\n")
         self.log.flush()
         bad = bench.FATAL.search(decoded)
         if bad:
             raise BenchError(f"ngspice step {self.steps} failed: {bad.group(0).strip()} (log {self.log.name})")
         return decoded
+
+    def cpu_now(self):
+        """CPU seconds that ngspice has used so far, from /proc."""
+        fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rpartition(")")[2].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         """Quit ngspice; returns its CPU seconds."""
@@ -218,7 +225,8 @@ class Transient:
             raise BenchError("a transient step needs at least one segment")
         self.segments += segments
         _, pause_at = windows(self.segments)
-        self.segments.append(segments[-1]._replace(name=f"tail{self.pauses}", periods=TAIL_PERIODS))
+        tail = RUNNING_TAIL_PERIODS if segments[-1].duty is not None else STOPPED_TAIL_PERIODS
+        self.segments.append(segments[-1]._replace(name=f"tail{self.pauses}", periods=tail))
         commands = schedule_commands(self.segments, self.vdd)
         commands += ["delete all", f"stop when time > {pause_at:.6e}"]
         if self.started:
@@ -394,7 +402,9 @@ def probe_segments(first_chop):
 
 
 def confirm_segments(codes, first_chop):
-    plan = [(duty, 0) for duty in INPUT_DUTIES] + [(duty, 1) for duty in reversed(INPUT_DUTIES)]
+    """Both inputs at their found codes in the CHOP state that the transient is in, then in the other."""
+    plan = [(duty, first_chop) for duty in INPUT_DUTIES]
+    plan += [(duty, 1 - first_chop) for duty in reversed(INPUT_DUTIES)]
     segments, last = [], first_chop
     for duty, chop in plan:
         segments.append(measured(f"confirm_{duty}_{chop}", duty, codes[duty], chop, CONFIRM_PERIODS, last))
@@ -409,18 +419,26 @@ def decision_segments(name, dcc, chop, force_a, force_b):
             Segment(f"{name}_read", READ_PERIODS, None, **held)]
 
 
-def decide(transient, name, dcc, chop, force_a, force_b):
-    time, traces, found = transient.run(decision_segments(name, dcc, chop, force_a, force_b))
-    moment = found[f"{name}_read"][1] - PERIOD
-    return level_at(time, traces["duty_hi"], moment, transient.vdd)
+def decide(transient, requests):
+    """DUTY_HI after each decision of requests [(name, dcc, chop, force_a, force_b)], run back to back."""
+    segments = [segment for request in requests for segment in decision_segments(*request)]
+    time, traces, found = transient.run(segments)
+    return [level_at(time, traces["duty_hi"], found[f"{request[0]}_read"][1] - PERIOD, transient.vdd)
+            for request in requests]
 
 
 def comparator_trip(transient, middle):
     """Trip of duty_det's comparator with its filter held around middle, clock stopped."""
-    decisions = {}
+    def request(level, index):
+        return (f"trip_{index}", 0, 0, middle + level / 2e3, middle - level / 2e3)
+
+    # the first two levels never depend on a decision
+    first = next_trip_level({})
+    levels = [first, next_trip_level({first: 0})]
+    requests = [request(level, index) for index, level in enumerate(levels)]
+    decisions = dict(zip(levels, decide(transient, requests)))
     while (level := next_trip_level(decisions)) is not None:
-        name = f"trip_{len(decisions)}"
-        decisions[level] = decide(transient, name, 0, 0, middle + level / 2e3, middle - level / 2e3)
+        decisions[level] = decide(transient, [request(level, len(decisions))])[0]
     return trip_from_decisions(decisions), decisions
 
 
@@ -434,18 +452,29 @@ def run_sample(corner):
     folder = corner.dir / "clock"
     figures = {}
     session = Session(folder, "clock", deck.render(corner, DECK))
+    spent = 0.0
+
+    def lap(step):
+        nonlocal spent
+        now = session.cpu_now()
+        figures[f"clock_cpu_{step}_s"] = now - spent
+        spent = now
+
     try:
         transient = Transient(session, corner.vdd)
+        lap("load")
 
         # comparator trip, clock stopped
         (trip_mv, trip_low, trip_high), decisions = comparator_trip(transient, corner.vdd / 2)
         figures.update(comparator_trip_mv=trip_mv, comparator_trip_low_mv=trip_low,
                        comparator_trip_high_mv=trip_high, comparator_decisions=len(decisions))
+        lap("trip")
 
         # transfer curves
         first = PROBE_CODES[INPUT_DUTIES[0]][0]
         segments = [Segment("start", START_PERIODS, INPUT_DUTIES[0], dcc=first)] + probe_segments(0)
         time, traces, found = transient.run(segments)
+        lap("curves")
         probes = {segment.name: segment_figures(time, traces, found[segment.name])
                   for segment in segments[1:]}
 
@@ -458,6 +487,7 @@ def run_sample(corner):
                        duty_det_offset_pct=(trips[0] + trips[1]) / 2 - 50)
 
         # the logic's search on this sample's curves
+        search_start = bench.cpu_seconds()
         found_codes, all_curves = {}, {}
         for input_duty in INPUT_DUTIES:
             codes = PROBE_CODES[input_duty]
@@ -478,10 +508,12 @@ def run_sample(corner):
                             f"dcc_chop1_{input_duty}": result["dcc_chop1"],
                             f"duty_step_done_{input_duty}": int(result["state"] == "mission")})
         (folder / "curves.json").write_text(json.dumps(all_curves, indent=1) + "\n")
+        figures["search_cpu_s"] = bench.cpu_seconds() - search_start
 
         # confirmation at the found codes
         segments = confirm_segments(found_codes, transient.segments[-1].chop)
         time, traces, found = transient.run(segments)
+        lap("confirm")
         confirm = {segment.name: segment_figures(time, traces, found[segment.name]) for segment in segments}
         for input_duty in INPUT_DUTIES:
             parts = [confirm[f"confirm_{input_duty}_{chop}"] for chop in (0, 1)]
@@ -490,14 +522,11 @@ def run_sample(corner):
                             f"duty_mux_{input_duty}_pct": duty,
                             f"duty_clk_in_{input_duty}_pct": float(np.mean([part["duty_clk_in"] for part in parts]))})
 
-        # DUTY_HI at the found codes, the filter held at the averages just measured
-        for input_duty in INPUT_DUTIES:
-            for chop in (0, 1):
-                part = confirm[f"confirm_{input_duty}_{chop}"]
-                bit = decide(transient, f"confirm_{input_duty}_{chop}_decision", found_codes[input_duty], chop,
-                             part["mean_a"], part["mean_b"])
-                figures[f"duty_hi_chop{chop}_{input_duty}"] = bit
-                figures[f"filter_difference_chop{chop}_{input_duty}_mv"] = 1e3 * (part["mean_a"] - part["mean_b"])
+        for segment in segments:
+            part = confirm[segment.name]
+            name = f"filter_difference_chop{segment.chop}_{segment.duty:g}_mv"
+            figures[name] = 1e3 * (part["mean_a"] - part["mean_b"])
+        session.send(["rusage all"])   # the simulator's own breakdown, into the log
     except BaseException:
         session.kill()
         raise

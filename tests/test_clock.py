@@ -212,7 +212,64 @@ def test_confirm_segments_run_each_input_at_its_own_code():
     segments = clock.confirm_segments({45: 21, 55: -19}, first_chop=1)
     assert {(segment.duty, segment.dcc) for segment in segments} == {(45, 21), (55, -19)}
     assert sorted((segment.duty, segment.chop) for segment in segments) == [(45, 0), (45, 1), (55, 0), (55, 1)]
-    assert segments[0].settle == clock.CHOP_SETTLE_PERIODS
+
+
+@pytest.mark.parametrize("first_chop", [0, 1])
+def test_confirm_segments_start_in_the_present_chop_state(first_chop):
+    segments = clock.confirm_segments({45: 14, 55: -14}, first_chop)
+    chops = [segment.chop for segment in segments]
+    assert chops == [first_chop, first_chop, 1 - first_chop, 1 - first_chop]
+    assert [segment.settle for segment in segments] == [clock.SETTLE_PERIODS, clock.SETTLE_PERIODS,
+                                                        clock.CHOP_SETTLE_PERIODS, clock.SETTLE_PERIODS]
+
+
+class PausedSimulator:
+    """Stands in for ngspice: writes every probe up to just past each pause, DUTY_HI from a function."""
+
+    def __init__(self, folder, duty_hi=lambda moment: 0.0):
+        self.folder = folder
+        self.duty_hi = duty_hi
+        self.commands = []
+
+    def send(self, commands):
+        self.commands.append(commands)
+        pause = float(next(command for command in commands if command.startswith("stop when")).split()[-1])
+        name = commands[-1].split()[1]
+        times = np.arange(0.0, pause + 50e-12, 10e-12)
+        columns = []
+        for probe in clock.PROBES:
+            values = [self.duty_hi(moment) for moment in times] if probe == "duty_hi" else np.zeros_like(times)
+            columns += [times, np.asarray(values)]
+        np.savetxt(self.folder / name, np.column_stack(columns))
+        return ""
+
+
+def test_tail_is_one_period_while_the_clock_runs_and_longer_while_it_is_stopped(tmp_path):
+    transient = clock.Transient(PausedSimulator(tmp_path), 1.8)
+    transient.run([Segment("running", 3, 45.0)])
+    assert transient.segments[-1].periods == clock.RUNNING_TAIL_PERIODS
+    transient.run([Segment("stopped", 2, None)])
+    assert transient.segments[-1].periods == clock.STOPPED_TAIL_PERIODS
+    assert clock.STOPPED_TAIL_PERIODS * PERIOD > clock.MAX_STEP
+    found, _ = clock.windows(transient.segments)
+    assert found["stopped"][0] == pytest.approx((3 + clock.RUNNING_TAIL_PERIODS) * PERIOD)
+    assert "tran" in transient.session.commands[0][-2] and transient.session.commands[1][-2] == "resume"
+
+
+@pytest.mark.parametrize("bits", [(1, 0), (0, 1)])
+def test_decisions_run_back_to_back_and_each_is_read_in_its_own_window(tmp_path, bits):
+    length = (clock.ZERO_PERIODS + clock.COMPARE_PERIODS + clock.READ_PERIODS) * PERIOD
+    simulator = PausedSimulator(tmp_path, lambda moment: 1.8 * bits[min(int(moment // length), 1)])
+    transient = clock.Transient(simulator, 1.8)
+    requests = [("first", 0, 0, 0.9, 0.9), ("second", 5, 1, 0.91, 0.89)]
+    assert clock.decide(transient, requests) == list(bits)
+    assert len(simulator.commands) == 1
+
+
+def test_decision_fails_on_a_level_between_the_rails(tmp_path):
+    transient = clock.Transient(PausedSimulator(tmp_path, lambda moment: 0.9), 1.8)
+    with pytest.raises(MeasureError):
+        clock.decide(transient, [("only", 0, 0, 0.9, 0.9)])
 
 
 def test_session_runs_steps_and_fails_on_an_ngspice_error(tmp_path):
@@ -221,8 +278,11 @@ def test_session_runs_steps_and_fails_on_an_ngspice_error(tmp_path):
     try:
         output = session.send(["op", "print v(a)"])
         assert "v(a) = 1.000000e+00" in output
+        running = session.cpu_now()
+        assert running >= 0
+        assert "* ngspice cpu" in (tmp_path / "session.log").read_text()
         with pytest.raises(BenchError):
             session.send(["let broken = v(nowhere)"])
     finally:
         session.kill()
-    assert session.cpu is not None and session.cpu >= 0
+    assert session.cpu is not None and session.cpu >= running

@@ -254,11 +254,10 @@ transient pauses between the steps while the bench rewrites its sources.
 
 | Step | 2 GHz clock | What is measured |
 |---|---|---|
-| comparator trip | stopped | DUTY_HI with FA and FB held at VDDA/2 plus and minus x/2, x = 2 and -2 mV, then 8 and 30 mV on the side that has not turned over, until the trip is bracketed |
+| comparator trip | stopped | DUTY_HI with FA and FB held at VDDA/2 plus and minus x/2, x = 2 and -2 mV back to back, then 8 and 30 mV on the side that has not turned over, until the trip is bracketed |
 | transfer curves | running | duty at the mux pins and at clk_in, and the averages of the limited phases A and B, at dcc 0 and 24 from 45 % and at dcc -24 and 0 from 55 % with CHOP = 0, then at dcc 0 from both inputs with CHOP = 1 |
 | search | paused | the logic's own sequencer (`tellen.bringup.run`, duty step alone, every other register at its default) on this sample's curves, once for each input |
-| confirmation | running | duty at the mux pins and at clk_in at the code found from each input, in both CHOP states |
-| decisions | stopped | DUTY_HI in both CHOP states from each input, with FA and FB held at the averages of A and B just measured |
+| confirmation | running | duty at the mux pins and at clk_in at the code found from each input, first in the CHOP state that the curves ended in, then in the other |
 
 Nothing loads the filter in DC, so FA - FB settles to the difference of the averages of A and B. A
 line of that difference against the pin duty in each CHOP state, and the comparator's trip, give the
@@ -281,17 +280,89 @@ current to the other pair. Duty is the mean high time over the measured periods,
 crossings, divided by the 500 ps period.
 
 The filter nodes are held from the bench through two ngspice switches (10 ohm closed, 1e14 ohm open)
-only while the comparator decides with the clock stopped. `.ic` would have served, but it can be
+only while the comparator decides with the clock stopped, and they are held from the operating point
+on. `.ic` would have served, but it can be
 changed only by reading the circuit again, which takes about 20 s. The comparator's phases are 8 ns of
 zeroing and 8 ns of comparing in the bench, against 32 ns each at 15.6 MHz in use. With the filter
 held, the storage capacitors keep their charge through a comparison, so a short zeroing phase has
 little to restore, and the preamplifier settles in about 5 ns. In a scratch run of one tt sample (not
 kept), decisions at +-0.2 and +-0.5 mV came out the same with 16 ns and with 8 ns phases.
 
-A run costs 64 to 120 s of ngspice CPU (`clock_cpu_s`, table below, on a machine shared with other
-runs): about 17 s to read the circuit, about 5 s a comparator decision, and the rest for the 11 ns of
-curves and 8 ns of confirmation. The slowest, tt sample 1 at 120.1 s, sits at the 120 s that a sample
-may take.
+### CPU time
+
+A run may take 120 CPU s (`cpu_s`, ngspice and the two searches in Icarus), and we aim at 100 s on
+the shared machine. Beside `clock_cpu_s` for the whole ngspice session, the bench prints where that
+time went: `clock_cpu_load_s` (reading the circuit), `clock_cpu_trip_s` (operating point and comparator
+decisions), `clock_cpu_curves_s` and `clock_cpu_confirm_s`, and `search_cpu_s` for the logic's two
+searches. ngspice's own `rusage all` and the CPU seconds after every step go into `clock/clock.log`.
+
+The CPU seconds of an iteration depend on the load of the machine as much as on the bench. The tt
+run without mismatch took 3.3 ms an iteration in one `signoff sim` run and 5.0 ms in another of this
+session, and tt sample 7 of the first table below took 133.7 s in that table's run and 93.2 s in a
+later run with 3812 time points against 3802. So we count iterations. In the tt run without mismatch
+before the changes below (`signoff sim signoff/tellen.toml clock --corner tt --samples 0`, this
+session) the circuit has 5081 equations, the device evaluation is about 70 % of the analysis time,
+and the run took 20398 Newton iterations:
+
+| Part | Iterations | ngspice CPU s |
+|---|---|---|
+| operating point | 1927 | |
+| two trip decisions, clock stopped | 2000 | 10.0 with the operating point |
+| curves, 26 periods of running clock | 5412 | 20.9 |
+| confirmation, 20 periods | 5642 | 18.1 |
+| four decisions at the found codes | 5417 | 18.1 |
+
+A decision costs about 1000 iterations whatever its length, because they fall on its three events
+(the held levels, the rising and the falling CMPCLK edge). A period of running clock costs 200 to 280.
+Four changes cut the run to 13823 iterations at tt (same kind of run, after the changes):
+
+- The four decisions at the found codes are gone. Nothing read them: no row, no check and no test.
+  The filter differences that they decided on are still printed (`filter_difference_chop0_45_mv` and
+  the like) beside the comparator's trip. In the tt runs without mismatch they lay 9 to 24 mV from a
+  trip of 0 +- 2 mV, so those decisions could only repeat what the trip already says.
+- The tail that a step runs past its pause is one period while the clock runs, instead of four. The
+  clock's edges are breakpoints, so the pause overshoots by less than a period. Stopped, the tail
+  stays at four periods, longer than the 1 ns step limit.
+- The confirmation starts in the CHOP state that the curves ended in, so CHOP changes once in it.
+- The first two trip decisions (+2 and -2 mV) run in one step.
+
+These changes leave the measurement windows and their settling as they were. They change the step
+history, which moved the tt figures without mismatch by up to 0.07 % of duty (duty_error_45_pct
+-0.350 against -0.280 %, the same dcc).
+
+Scratch runs of the bench at tt without mismatch (the bench's own code with one option changed, not
+kept) tried the simulator's settings. None was kept:
+
+| Change | Effect on iterations | Why it was not kept |
+|---|---|---|
+| trtol 4 instead of 2 | -24 % | against trtol 1 the untrimmed duty from 55 % moved by 0.20 % and the trimmed error by 0.13 %, where every duty figure at trtol 2 stays within 0.04 % |
+| trtol 7 | -36 % | the untrimmed duty and the trimmed error moved by up to 0.15 % against trtol 2 |
+| bypass | not counted | the comparator's trip moved from 0 to -5 mV |
+| operating point by source stepping | 617 instead of 1927 for the operating point (operating point alone) | held retime latches come up in the other state |
+| filter free at the operating point and held 2 ns before the first zeroing | none in the bench (14816 iterations in all, a `signoff sim` run) | the first decision changed and the trip came out at 5 mV instead of 0 |
+
+The last one shows that a decision still remembers a large step on FA and FB from before its
+zeroing phase, so the held levels must not jump far ahead of a decision.
+
+The table gives the bench as it is now, eight fixed-seed mismatch samples a corner, run one after
+another with `signoff sim -j 1 signoff/tellen.toml clock --corner C` in this session on the
+schematics, with the 8.9 uA trim unit and bias_ref's weak start-up devices, while other runs shared
+the machine. The duty rows are the sign-off's 3-sigma figures. Every sample trimmed from both inputs
+at every corner.
+
+| Corner | cpu_s, 8 samples | cpu_s, no mismatch | Comparator decisions | Step (% a code) | duty_cycle_45, 3 sigma | duty_cycle_55, 3 sigma | duty_det_offset_pct, 1 sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 33.2 to 77.1 | 68.6 | 2 to 3 | 0.337 to 0.394 | -1.13 to +0.46 % | -0.32 to +1.05 % | 0.23 % |
+| ss_hot | 43.0 to 70.9 | 54.1 | 2 to 3 | 0.436 to 0.508 | -1.48 to +0.37 % | -0.29 to +0.99 % | 0.36 % |
+| ss_cold | 47.9 to 70.7 | 60.8 | 2 to 4 | 0.366 to 0.428 | -1.17 to +0.09 % | -0.60 to +0.75 % | 0.23 % |
+| ff_cold | 46.6 to 85.1 | 84.4 | 2 to 3 | 0.260 to 0.307 | -1.10 to +0.48 % | -0.28 to +0.62 % | 0.15 % |
+
+Of a run's ngspice time, reading the circuit took 2.1 to 3.7 s, the comparator trip 5.4 to 21.4 s, the
+curves 11.0 to 38.3 s and the confirmation 10.6 to 25.6 s, and the two searches took 1.1 to 2.1 s. The
+load still spreads the figures widely: ff_cold sample 2 took 85.1 s here and 44.5 s in an earlier set
+of the same runs on the previous bias_ref, which gave 39.0 to 77.0 s over its 32 sample runs and the
+same verdicts. ss_hot has the largest step and the largest detector offset, and its sample 2 leaves
+-1.00 % after trim from 45 %, so it leads duty_cycle_45.
 
 ### Results
 
@@ -362,8 +433,8 @@ ss_cold samples of the earlier detector (table above) A or B fell short of a rai
 (read from the runs' transient data).
 
 Two tt samples and two ff_cold samples took 120.5 to 134 s of ngspice CPU, at or above the 120 s that
-a sample may take, against 64 to 120 s for the earlier detector's samples. The cause of the longer
-runs was not traced.
+a sample may take, against 64 to 120 s for the earlier detector's samples. Most of that spread was the
+load of the shared machine (section CPU time), and the bench has since been cut to fit.
 
 ### Design failures met
 
@@ -454,6 +525,12 @@ from the first stage's loads instead of 457 uA, which lowers that stage's common
 
 The step still spreads by a factor of 1.6 to 1.8 between ff_cold and ss_hot, and a larger unit scales
 every corner alike, so no single unit gives at least 0.25 % at ff_cold and at most 0.35 % elsewhere.
-The tt step is up to 0.40 %, and ss_hot is expected near 0.45 % (scaled from the ratio at tt and
-ff_cold, not run). The error left after trim is half a step, at most about 0.23 %. ss_hot and
-ss_cold were not run with the new unit.
+The tt step is up to 0.40 %, and ss_hot reaches 0.51 % (eight-sample runs with the new unit at every
+corner, in section CPU time). The error left after trim is half a step, at most about 0.25 %.
+
+**Clock bench over its CPU budget.** With the present detector some samples took up to 134 CPU s
+against the 120 s that a run may take. Six comparator decisions of about 1000 Newton iterations each
+made up a third of a run, and four of them, at the found codes, fed nothing that was checked. Those
+four were dropped, and a step that ends with the clock running now runs one period past its pause
+instead of four (section CPU time). The 32 sample runs then took 33.2 to 85.1 CPU s with the duty
+rows met at every corner.
