@@ -42,9 +42,10 @@ xzcal ICALR rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 swap zcmpclk RCAL ZCMP ib_
 .csparam vddc={vdd} temps={temps} temp1={temp1} temp2={temp2} temp3={temp3}
 
 * cal samples: fine 0 and 63 of every coarse value, at up to three temperatures
+* smaller gmin steps (a factor of 3 rather than 10) fail less often and save Newton iterations at every operating point
 .control
 set num_threads=1
-option klu noopiter
+option klu noopiter gminfactor=3
 let index = 1
 while index <= temps
   let temp = temp1

@@ -41,9 +41,10 @@ xout MAINP MAINN POSTP POSTN amp2 amp1 amp0 post3 post2 post1 post0 idle
 + ib_pdm ib_pdp ib_dac PADP PADN VDDA VDDD VDDDRV VSS tx_output
 xchannel PADP PADN FARP FARN VSS channel lbond={lbond}
 
+* smaller gmin steps (a factor of 3 rather than 10) fail less often and save Newton iterations at every operating point
 .control
 set num_threads=1
-option noinit klu
+option noinit klu noopiter gminfactor=3
 alter vmainhold dc = $&vddc
 op
 let level = v(farp) - v(farn)

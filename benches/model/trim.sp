@@ -40,9 +40,10 @@ xzcal ICALR rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 swap zcmpclk RCAL ZCMP ib_
 .csparam vddc={vdd}
 
 * rtrim 0, 8, ..., 56 and 63
+* smaller gmin steps (a factor of 3 rather than 10) fail less often and save Newton iterations at every operating point
 .control
 set num_threads=1
-option klu noopiter
+option klu noopiter gminfactor=3
 foreach code 0 8 16 24 32 40 48 56 63
   let k = 0
   while k < 6

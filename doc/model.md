@@ -54,11 +54,11 @@ likely, which makes the width pessimistic for any real error rate.
 
 | Input | Run | Deck |
 |---|---|---|
-| rtrim_bridge_mv | zcal bridge with 50 ohm on RCAL at the corner's process and 25 C, rtrim 0, 8, ..., 56 and 63 by a dc sweep of the code | `benches/model/trim.sp` |
+| rtrim_bridge_mv | zcal bridge with 50 ohm on RCAL at the corner's process and 25 C, rtrim 0, 8, ..., 56 and 63, one operating point a code | `benches/model/trim.sp` |
 | cal_bridge_mv | zcal on its own bias_dac copy, RCAL open, SWAP low and high, one operating point a code, at the trimmed rtrim | `benches/model/bridge.sp` |
 | rout_ohm | pre-drivers, DAC and driver (tx_output) at amp 7 and post 0 with 50 ohm a side to a decoupled centre tap, a 10 MHz current probe at the pad | `benches/model/rout.sp` |
-| duty_pct, early | the clock path with its real loads (`benches/clock/clock_net.sp`), dcc -16 until 4 ns and +16 after it, 12 ns, EARLY over the last 2 ns | `benches/model/duty.sp` |
-| pulse responses, ripple, delay against VDDDRV | tx_output from two cmos2cml stages into the channel (lbond = 1.2 nH) with the package supply network, at the found cal and post 6 | `benches/model/pulse.sp` |
+| duty_pct, early | the clock path with its real loads (`benches/clock/clock_net.sp`), dcc -16 until 4 ns and +16 after it, 12 ns with steps of at most 10 ps, EARLY over the last 2 ns | `benches/model/duty.sp` |
+| pulse responses, ripple, delay against VDDDRV | tx_output from two cmos2cml stages into the channel (lbond = 1.2 nH) with the package supply network, at the found cal and post 6, steps of at most 10 ps | `benches/model/pulse.sp` |
 
 The rtrim curve bends little: in the first development run of the trim deck at tt, which swept all
 64 codes, straight lines between every eighth code stayed within about 0.05 mV of it, a tenth of a
@@ -118,8 +118,9 @@ stretch the prediction and the transistors agree to within 3.3 % at every corner
 ## Results
 
 The model bench in `signoff sim signoff/tellen.toml model --corner CORNER --samples 0` runs of this
-session, one corner at a time, on the schematics. Eye figures are differential at the far end,
-worst-case by peak distortion at the picked preset unless the row says otherwise.
+session on the schematics, with the bias_ref that has weak start-up devices. Each ran beside a run
+of the committed decks (see CPU time). Eye figures are differential at the far end, worst-case by
+peak distortion at the picked preset unless the row says otherwise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -130,36 +131,24 @@ worst-case by peak distortion at the picked preset unless the row says otherwise
 | dcc | 0 | 0 | 0 | 0 |
 | rphase | 1 | 1 | 1 | 0 |
 | post preset picked by the model | 7 | 7 | 6 | 7 |
-| cursor, mVppd | 374 | 306 | 355 | 445 |
-| residual ISI, worst case, mVppd | 67 | 60.7 | 99.2 | 82.3 |
-| eye height, worst case, mVppd | 307 | 246 | 256 | 363 |
-| eye height at post 0, worst case, mVppd | 247 | 191 | 210 | 286 |
+| cursor, mVppd | 378.2 | 305.2 | 353.5 | 451.1 |
+| residual ISI, worst case, mVppd | 85.5 | 59.6 | 91.4 | 100 |
+| eye height, worst case, mVppd | 292.7 | 245.7 | 262.2 | 351 |
+| eye height at post 0, worst case, mVppd | 252.9 | 188.1 | 222.9 | 290.8 |
 | de-emphasis at post 11, dB | 6.88 | 6.79 | 6.88 | 6.88 |
-| peak-distortion width, UI | 0.871 | 0.871 | 0.793 | 0.878 |
-| duty error at the found dcc, % | -0.0103 | -0.0121 | -0.0086 | -0.00845 |
-| duty-cycle term, UI | 0.00041 | 0.000486 | 0.000344 | 0.000338 |
-| VDDDRV ripple under PRBS7, mVpp | 0.406 | 0.869 | 1.23 | 0.564 |
-| driver delay against VDDDRV, ps/mV | 0.31 | 0.108 | 0.222 | 0.312 |
-| ripple term, UI | 0.000503 | 0.000374 | 0.00109 | 0.000704 |
+| peak-distortion width, UI | 0.831 | 0.885 | 0.808 | 0.844 |
+| duty error at the found dcc, % | -0.0136 | -0.0145 | -0.0016 | -0.0117 |
+| duty-cycle term, UI | 0.000544 | 0.00058 | 0.000064 | 0.000468 |
+| VDDDRV ripple under PRBS7, mVpp | 1.12 | 0.927 | 1.31 | 1.37 |
+| driver delay against VDDDRV, ps/mV | 0.269 | 0.12 | 0.201 | 0.288 |
+| ripple term, UI | 0.0012 | 0.000447 | 0.00105 | 0.00157 |
 | random jitter at 1e-12 (2 ps rms), UI | 0.113 | 0.113 | 0.113 | 0.113 |
-| eye width at an estimated 1e-12, UI (row: at least 0.45) | 0.757 | 0.758 | 0.679 | 0.764 |
-| PRBS7 stretch at post 6, transistors, mVppd | 357 | 288 | 308 | 426 |
-| the same by superposition, mVppd | 352 | 278 | 315 | 417 |
-| stretch model error, % | -1.36 | -3.22 | 2.15 | -2.22 |
-| ngspice CPU, all runs, s | 308 | 285 | 251 | 272 |
-| trim deck, s | 6.16 | 17.1 | 8.95 | 11.5 |
-| bridge deck, s | 56.7 | 17.5 | 18.2 | 22.2 |
-| output resistance deck, s | 60 | 27 | 25.6 | 45.5 |
-| duty deck, s | 41.3 | 47.5 | 48.2 | 56.5 |
-| pulse deck, s | 143 | 176 | 150 | 136 |
-| bring-up in Icarus (three runs), CPU s | 3.02 | 2.63 | 2.59 | 3.34 |
+| eye width at an estimated 1e-12, UI (row: at least 0.45) | 0.717 | 0.771 | 0.694 | 0.729 |
+| PRBS7 stretch at post 6, transistors, mVppd | 357 | 286 | 312 | 426 |
+| the same by superposition, mVppd | 348 | 280 | 316 | 414 |
+| stretch model error, % | -2.63 | -2.11 | 1.08 | -2.81 |
 
-CPU times are ngspice's own (user and system time of each run, from the rusage of the reaped
-process) on a machine whose eight cores were shared with other runs throughout, which inflates them.
-The bring-up in Icarus is counted apart from them. The bench takes 4.2 to 5.1 CPU minutes a corner
-here, above the 4 minutes it was planned for. The pulse deck is the largest part, because its 17 ns
-transient carries the whole channel ladder, and at tt the output resistance at three temperatures
-costs 48 operating points, each of which ngspice reaches only through gmin stepping.
+The bench's CPU time is in the section below.
 
 The cal found at ss_hot (243 of 255) leaves 12 fine codes above it, close to the 8 that the plan
 keeps in reserve at each end of the range. The preset is 6 or 7, against the 5 that the lane picked
@@ -172,6 +161,78 @@ earlier `signoff sim` run of the patched copy at ss_hot). A run that reads EARLY
 whatever the phase, so the duty deck reads EARLY over the last 2 ns of 12 ns, as the clock bench
 does.
 
+## CPU time
+
+The bench has a budget of 240 CPU s a corner, and the lane bench runs the same training before its
+own deck. Nearly all of it is ngspice, and two things set it.
+
+Operating points come first. Each one starts from nothing, its first Newton attempt fails, and
+ngspice reaches the solution only by gmin stepping. That takes 700 to 800 Newton iterations for a
+code of the output-resistance or bridge deck, and 1700 to 3400 for each of the three operating
+points of the pulse deck, whose matrix holds 15150 equations, most of them the channel's. ngspice's
+HSPICE compatibility mode, which the sign-off's settings select, restarts every point of a dc sweep
+the same way, so sweeping the codes saves nothing over a loop of operating points. The output
+resistance needs an ac analysis at every code and level, and each ac analysis makes its own
+operating point. At tt the bridge and output-resistance decks run at three temperatures for the
+logic's temperature ramp, which is 96 operating points.
+
+The pulse deck's step limit is the other part. In the `signoff sim` run of the committed deck at tt
+with the previous bias_ref, 1603 of the 1883 time points of its main transient sat at the 10 ps
+limit. The limit also sets the deck's accuracy. In a development run at tt with 20 ps the eye height
+read 282.5 mVppd instead of 292.7 and the delay against VDDDRV 0.53 ps/mV instead of 0.27, so the
+limit stays at 10 ps and the 17 ns and 2 ns transients cost what they did.
+
+We changed three things in the decks:
+
+- Every deck lets gmin fall by a factor of 3 a step instead of 10 (`gminfactor=3`), so fewer steps
+  fail. In development runs at tt the output-resistance deck's 16 operating points at 25 C took
+  10076 Newton iterations instead of 12738 and printed the same values, and the pulse deck's
+  operating point with main high took 1707 instead of 2142 and gave the same level.
+- The pulse deck skips the first, failing Newton attempt of each operating point (`noopiter`), as
+  the other decks already did.
+- The duty deck steps at most 10 ps instead of 5 ps. In development runs of the deck at tt the two
+  duty readings moved from 44.536 and 55.436 % to 44.551 and 55.419 %, which moves the duty error
+  at dcc 0 by 0.001 %. dcc stays 0 at every corner.
+
+In the paired runs below the codes and the de-emphasis came out as before at every corner, the eye
+heights within 0.01 % and the peak-distortion widths within 0.002 %. The duty-cycle term of the
+budget follows the duty error, which sits within 0.02 % of 50 % and moves with the step limit. It
+moved most at ss_cold, from 0.00043 to 0.00006 UI (duty error -0.0108 to -0.0016 %), which moves the
+eye width at 1e-12 from 0.6938 to 0.6942 UI. Elsewhere that width moved by less than 0.0001 UI.
+
+| CPU s, before / after | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bench, cpu_s | 400 / 346 | 216 / 207 | 279 / 251 | 256 / 261 |
+| trim deck | 7 / 4 | 7 / 8 | 12 / 11 | 7 / 6 |
+| bridge deck | 64 / 58 | 14 / 16 | 25 / 24 | 22 / 22 |
+| output resistance deck | 115 / 85 | 22 / 23 | 24 / 25 | 31 / 44 |
+| duty deck | 60 / 42 | 38 / 27 | 59 / 45 | 60 / 40 |
+| pulse deck | 148 / 154 | 130 / 129 | 155 / 142 | 131 / 146 |
+| bring-up in Icarus | 4 / 3 | 3 / 2 | 3 / 3 | 2 / 2 |
+
+CPU time on this machine depends on what else runs on its eight cores, and the load was heavy
+while these runs were made. So each corner in the table was run twice at the same time, once with
+the committed decks in a copy of the project and once with these, both with the bias_ref that has
+weak start-up devices. Earlier single runs of this session with the previous bias_ref took 345,
+298, 305 and 288 CPU s (tt, ss_hot, ss_cold, ff_cold) with the committed decks and 222, 200, 200
+and 268 CPU s with these.
+
+Tried and not kept:
+
+| Change | Result in development runs at tt |
+|---|---|
+| pulse deck steps of at most 20 ps | eye height 3.5 % lower, delay against VDDDRV doubled |
+| output resistance from the slope of a dc sweep of the probe current | 1 to 4 ohm above the 10 MHz value, since the bias loops settle at dc |
+| codes of the bridge and trim decks as a dc sweep | every point restarted from nothing, no saving |
+| the bias nodes of a first operating point as nodesets for the pulse transients, in a second session | the raised-rail operating point converged in about 50 Newton steps instead of a gmin stepping, but ngspice spends about 0.2 s a step on nodesets in this matrix and the second session parses the deck again, so the saving stayed within the spread that the load gives |
+| nodesets on bias_ref in the output-resistance and bridge decks | more iterations |
+| ngspice's bypass option | the far end drifted by 5.9 mV before the first pulse, so the settled check failed |
+| source stepping instead of gmin stepping, or 200 iterations a gmin step | more iterations |
+
+The bench still takes more than 180 CPU s at every corner at this load, and more than its 240 s
+at tt, ss_cold and ff_cold. What remains is the pulse deck's three operating points and its 19 ns of
+transient at 10 ps, and at tt the 96 operating points of the bridge and output resistance.
+
 ## Planted fault
 
 `tests/faults/post_uncrossed.patch` leaves the post pre-driver's inputs uncrossed in the output
@@ -181,7 +242,9 @@ channel still leaves a wide eye without equalisation: with the fault it reads 0.
 0.67 UI at tt, ss_hot, ss_cold and ff_cold, against 0.76, 0.76, 0.68 and 0.76 UI without it, in
 `signoff sim` runs of a patched copy of the project made with the same bench. The fault is caught by
 the goal that holds the model's own de-emphasis at post 11 to the specification's 6 dB range. It
-reads -6.8 to -6.9 dB with the fault at all four corners and 6.8 to 6.9 dB without it.
+reads -6.8 to -6.9 dB with the fault at all four corners and 6.8 to 6.9 dB without it. These fault runs
+were made before the pre-driver and bias_ref changes and the deck changes of CPU time, and were not
+repeated with them.
 
 ## Assumptions and limits
 
