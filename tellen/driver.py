@@ -1,4 +1,9 @@
-"""Driver bench: rtrim and cal through zcal's comparator, then output resistance at every code."""
+"""Driver bench: rtrim and cal through zcal's comparator, then output resistance at every code.
+
+Two ngspice sessions make a sample: calibrate.sp finds the codes, and grid.sp measures the data path
+at them. Both put bias_ref first, so the mismatch that both sessions share is drawn the same in each,
+which the bench checks.
+"""
 
 import os
 import re
@@ -14,7 +19,8 @@ import numpy as np
 from tellen import bench, deck, measure
 from tellen.bench import BenchError
 
-DECK = bench.ROOT / "benches" / "driver" / "driver.sp"
+CALIBRATE_DECK = bench.ROOT / "benches" / "driver" / "calibrate.sp"
+GRID_DECK = bench.ROOT / "benches" / "driver" / "grid.sp"
 REGISTERS = bench.ROOT / "rtl" / "regs.sv"
 SEQUENCER = bench.ROOT / "rtl" / "seq.sv"
 PROBE_HZ = 10e6
@@ -25,6 +31,7 @@ LEVEL_WINDOW = 20e-9         # end of a transition state over which its pad leve
 AMPS = range(8)
 POSTS = range(12)            # post codes the register block can send
 RTRIM_DISAGREEMENT = 8       # codes between the two SWAP searches of rtrim
+BIAS_DRAW_TOLERANCE = 1e-5   # V of threshold between the sessions' bias_ref; a different draw moves it by mV
 FROZEN_TEMPS = (-20, 105)
 WIDTHS = {"rtrim": 6, "cal": 8}
 COARSE_BITS = {"rtrim": 0, "cal": 2}
@@ -209,7 +216,8 @@ def variation_pct(values):
 # the ngspice log
 
 LINE_FIELDS = {"slot": {3}, "decision": {9}, "result": {5}, "code": {4, 6}, "state": {7}, "headroom": {9},
-               "transition": {3}, "frozen": {2}, "settle": {2}, "grid": {2}, "check": {6}, "finished": {1}}
+               "transition": {3}, "frozen": {2}, "settle": {2}, "grid": {2}, "check": {6}, "finished": {1},
+               "bias_ref": {4}}
 
 
 def parse_log(log):
@@ -240,6 +248,19 @@ def check_slot(lines):
     slot, settle = (number(value) for value in lines["slot"][0])
     if abs(slot - SLOT) > 1e-12 or abs(settle - SETTLE) > 1e-12:
         raise BenchError(f"the deck's slot {slot:.4g} s and settling {settle:.4g} s differ from the bench's")
+
+
+def same_bias_draw(calibrate_lines, grid_lines, tolerance=BIAS_DRAW_TOLERANCE):
+    """bias_ref's thresholds in the two sessions, which agree only if both drew its mismatch alike."""
+    if len(calibrate_lines["bias_ref"]) != 1 or len(grid_lines["bias_ref"]) != 1:
+        raise BenchError("each session must print bias_ref's thresholds once")
+    first = [number(value) for value in calibrate_lines["bias_ref"][0]]
+    second = [number(value) for value in grid_lines["bias_ref"][0]]
+    worst = max(abs(a - b) for a, b in zip(first, second))
+    if worst > tolerance:
+        raise BenchError(f"bias_ref differs between the sessions by {worst * 1e3:.3f} mV of threshold, "
+                         "so its mismatch was not drawn alike")
+    return worst
 
 
 def calibration(lines, vdd, settings):
@@ -329,6 +350,15 @@ def headroom_figures(lines):
     return figures
 
 
+def frozen_temps(lines, frozen):
+    """Temperatures of the frozen-code runs: all of them where the figure is due, none elsewhere."""
+    temps = [int(number(fields[0])) for fields in lines["frozen"]]
+    expected = list(FROZEN_TEMPS) if frozen else []
+    if temps != expected:
+        raise BenchError(f"frozen-code runs at {temps} C, expected {expected}")
+    return temps
+
+
 def frozen_figures(path):
     time, traces = measure.load_wrdata(path, ["padp", "padn", "isensep", "isensen"])
     values = []
@@ -363,7 +393,8 @@ def check_figures(lines, states):
     return max(errors, key=abs)
 
 
-def measure_run(lines, folder, vdd, settings):
+def calibrated_codes(lines, vdd, settings, frozen=True):
+    """Figures and faults of the calibration session, and the codes that the grid session applies."""
     figures = {}
     codes, faults = calibration(lines, vdd, settings)
     rtrim0, rtrim1, rtrim = codes[("rtrim", "25")]
@@ -372,11 +403,19 @@ def measure_run(lines, folder, vdd, settings):
     corner_tag = corner_tags[0] if corner_tags else "25"
     cal0, cal1, cal = codes[("cal", corner_tag)]
     figures.update(cal_swap0=cal0, cal_swap1=cal1, cal=cal)
-    if corner_tag != "25":
+    if frozen and corner_tag != "25" and ("cal", "25") not in codes:
+        raise BenchError("the frozen-code figure needs the 25 C cal search, which the log lacks")
+    if corner_tag != "25" and ("cal", "25") in codes:
         cal0, cal1, cal = codes[("cal", "25")]
         figures.update(cal_25c_swap0=cal0, cal_25c_swap1=cal1, cal_25c=cal)
     figures["calibration_failed"] = int(any(search == "cal" for search, _ in faults))
+    applied = {"rtrim_code": figures["rtrim"], "cal_code": figures["cal"],
+               "cal_frozen": figures.get("cal_25c", figures["cal"])}
+    return figures, [fault for _, fault in faults], applied
 
+
+def measure_grid(lines, folder, frozen=True):
+    figures = {}
     names = ["padp", "padn", "isensep", "isensen", "idrva", "idrvd"]
     time, traces = measure.load_wrdata(folder / "grid.txt", names)
     states = grid_figures(lines, time, traces)
@@ -409,40 +448,42 @@ def measure_run(lines, folder, vdd, settings):
     if lines["check"]:
         figures["rout_check_ohm_error"] = check_figures(lines, states)
 
-    for temp in FROZEN_TEMPS:
+    for temp in frozen_temps(lines, frozen):
         label = f"m{-temp}" if temp < 0 else f"{temp}"
         low, high = frozen_figures(folder / f"frozen_{temp}.txt")
         figures[f"rout_frozen_{label}c_min_ohm"] = low
         figures[f"rout_frozen_{label}c_max_ohm"] = high
-    return figures, [fault for _, fault in faults]
+    return figures
 
 
-def run_deck(corner, folder, outputs, params):
-    """Render and run the deck; its output goes straight to the log, so a long run can be followed."""
+def run_deck(corner, folder, source, outputs, params, phase_ends):
+    """Render and run one deck; its output goes straight to the log, so a long run can be followed."""
+    name = source.stem
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ["driver.log", "driver.err", *outputs]:
-        (folder / name).unlink(missing_ok=True)
-    (folder / "driver.sp").write_text(deck.render(corner, DECK, params=params))
+    for output in [f"{name}.log", f"{name}.err", *outputs]:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck.render(corner, source, params=params))
     # ngspice's notes on stderr would break echoed lines apart, so they go to a file of their own
-    with open(folder / "driver.log", "w") as log, open(folder / "driver.err", "w") as err:
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
         # line-buffered, so that each phase's last line reaches the log when it is printed
-        proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "driver.sp"], cwd=folder, stdout=log, stderr=err)
-        phases = follow_phases(proc, folder / "driver.log")
-    text = (folder / "driver.log").read_text(errors="replace")
-    bad = bench.FATAL.search(text + (folder / "driver.err").read_text(errors="replace"))
+        proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=err)
+        phases = follow_phases(proc, folder / f"{name}.log", phase_ends)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = bench.FATAL.search(text + (folder / f"{name}.err").read_text(errors="replace"))
     if proc.returncode != 0 or bad:
         where = bad.group(0).strip() if bad else f"exit {proc.returncode}"
-        raise BenchError(f"ngspice run failed: {where} (log {folder / 'driver.log'})")
+        raise BenchError(f"ngspice run failed: {where} (log {folder / f'{name}.log'})")
     for name in outputs:
         if not (folder / name).is_file() or (folder / name).stat().st_size == 0:
             raise BenchError(f"the deck wrote no {name}")
     return text, phases
 
 
-# first echoed line of each phase's end, and the name of the phase it ends
-PHASE_ENDS = [("decision rtrim", "load_and_op"), ("code rtrim", "rtrim"), ("calibrated", "cal"),
-              ("frozen 105", "frozen"), ("settle", "grid_data1"), ("transition 0", "grid_data0"),
-              ("grid", "transitions"), ("finished", "check")]
+# first echoed line of each phase's end, and the name of the phase it ends, in each session
+CALIBRATE_PHASES = [("decision rtrim", "load_and_op"), ("code rtrim", "rtrim"), ("calibrated", "cal"),
+                    ("finished", "cal_end")]
+GRID_PHASES = [("loaded", "grid_load"), ("frozen 105", "frozen"), ("settle", "grid_data1"),
+               ("transition 0", "grid_data0"), ("grid", "transitions"), ("finished", "check")]
 
 
 def process_cpu_seconds(pid):
@@ -454,18 +495,27 @@ def process_cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def follow_phases(proc, log_path, poll=1.0):
+def follow_phases(proc, log_path, phase_ends, poll=1.0):
     """Wait for ngspice, noting its CPU time when each phase's last line reaches the log."""
     marks, cpu = {}, 0.0
     while proc.poll() is None:
         now = process_cpu_seconds(proc.pid)
         cpu = now if now is not None else cpu
         text = log_path.read_text(errors="replace") if log_path.is_file() else ""
-        for marker, phase in PHASE_ENDS:
+        for marker, phase in phase_ends:
             if phase not in marks and re.search(rf"(?m)^{marker}\b", text):
                 marks[phase] = cpu
         time.sleep(poll)
     return marks
+
+
+def close_phases(log, marks, total, phase_ends):
+    """Phases that ended after the last poll, which in a short tail is every one left, end at `total`."""
+    closed = dict(marks)
+    for marker, phase in phase_ends:
+        if phase not in closed and re.search(rf"(?m)^{marker}\b", log):
+            closed[phase] = total
+    return closed
 
 
 def ngspice_cpu_seconds():
@@ -473,30 +523,50 @@ def ngspice_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def session(corner, folder, source, outputs, params, phase_ends):
+    """One deck run: its parsed log, the log itself, its CPU seconds and their split over phases."""
+    before = ngspice_cpu_seconds()
+    log, phases = run_deck(corner, folder, source, outputs, params, phase_ends)
+    cpu = ngspice_cpu_seconds() - before
+    lines = parse_log(log)
+    if not lines["finished"]:
+        raise BenchError(f"{source.name} did not reach its end")
+    phases = close_phases(log, phases, cpu, phase_ends)
+    split, previous = {}, 0.0
+    for _, phase in phase_ends:
+        if phase in phases:
+            split[f"driver_cpu_{phase}_s"] = phases[phase] - previous
+            previous = phases[phase]
+    return lines, cpu, split
+
+
 def main():
     corner = bench.Corner()
     folder = corner.dir / "driver"
-    outputs = ["grid.txt"] + [f"frozen_{temp}.txt" for temp in FROZEN_TEMPS]
     settings = sequencer_settings()
-    # the ac check costs six operating points, so only the run without mismatch makes it
+    # The ac check, the 25 C search and the frozen-code figure go in the run without mismatch only,
+    # which keeps them out of the CPU time of every mismatch sample.
     nominal = re.search(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", corner.header) is None
-    params = {"temp_corner": f"{corner.temp:g}", "check": int(nominal), **settings}
-    before = ngspice_cpu_seconds()
-    log, phases = run_deck(corner, folder, outputs, params)
-    cpu = ngspice_cpu_seconds() - before
-    lines = parse_log(log)
-    check_slot(lines)
-    if not lines["grid"] or not lines["finished"]:
-        raise BenchError("the deck did not reach the end of its grid run")
-    if nominal and not lines["check"]:
+
+    params = {"temp_corner": f"{corner.temp:g}", "frozen": int(nominal), **settings}
+    calibrate_lines, calibrate_cpu, calibrate_split = session(corner, folder, CALIBRATE_DECK, [], params,
+                                                              CALIBRATE_PHASES)
+    figures, faults, applied = calibrated_codes(calibrate_lines, corner.vdd, settings, frozen=nominal)
+
+    outputs = ["grid.txt"] + ([f"frozen_{temp}.txt" for temp in FROZEN_TEMPS] if nominal else [])
+    params = {"temp_corner": f"{corner.temp:g}", "check": int(nominal), "frozen": int(nominal), **applied}
+    grid_lines, grid_cpu, grid_split = session(corner, folder, GRID_DECK, outputs, params, GRID_PHASES)
+    check_slot(grid_lines)
+    if not grid_lines["grid"]:
+        raise BenchError("the grid session did not reach the end of its grid run")
+    if nominal and not grid_lines["check"]:
         raise BenchError("the nominal run printed no ac check")
-    figures, faults = measure_run(lines, folder, corner.vdd, settings)
-    figures["driver_cpu_s"] = cpu
-    previous = 0.0
-    for _, phase in PHASE_ENDS:
-        if phase in phases:
-            figures[f"driver_cpu_{phase}_s"] = phases[phase] - previous
-            previous = phases[phase]
+    figures["bias_ref_draw_difference_v"] = same_bias_draw(calibrate_lines, grid_lines)
+    figures.update(measure_grid(grid_lines, folder, frozen=nominal))
+
+    figures["driver_cpu_s"] = calibrate_cpu + grid_cpu
+    figures.update(calibrate_split)
+    figures.update(grid_split)
     for fault in faults:
         print(f"failed calibration: {fault}")
     figures["cpu_s"] = bench.cpu_seconds()

@@ -146,6 +146,17 @@ def test_calibration_applies_the_mean_when_it_passes():
     assert faults == []
 
 
+def test_sample_at_a_hot_corner_has_only_the_corner_search():
+    lines = cal_lines(97, 95, 96, 96, 0)
+    for kind in ("decision", "result", "code"):
+        for fields in lines[kind]:
+            if fields[0] == "cal":
+                fields[1] = "105"
+    codes, faults = driver.calibration(lines, VDD, SETTINGS)
+    assert set(codes) == {("rtrim", "25"), ("cal", "105")}
+    assert codes[("cal", "105")] == (97, 95, 96) and faults == []
+
+
 def test_failed_calibration_is_measured_at_the_register_default():
     # SWAP low ends at fine 63; the mean would have been 249
     codes, faults = driver.calibration(cal_lines(255, 242, 96, 249, 1), VDD, SETTINGS)
@@ -313,6 +324,17 @@ def test_frozen_figures_take_min_and_max_over_sides_and_levels(tmp_path, order):
     assert high == pytest.approx(53.0, rel=1e-3)
 
 
+def test_frozen_runs_only_where_the_figure_is_due():
+    nominal = driver.parse_log("frozen -20\nfrozen 105\n")
+    assert driver.frozen_temps(nominal, True) == [-20, 105]
+    assert driver.frozen_temps(driver.parse_log(""), False) == []
+    # a sample that ran them, or a nominal run that missed one, is caught
+    with pytest.raises(BenchError):
+        driver.frozen_temps(nominal, False)
+    with pytest.raises(BenchError):
+        driver.frozen_temps(driver.parse_log("frozen 105\n"), True)
+
+
 def test_frozen_figures_fail_on_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         driver.frozen_figures(tmp_path / "frozen_105.txt")
@@ -322,6 +344,43 @@ def test_process_cpu_seconds_of_a_gone_process_is_none():
     import os
     assert driver.process_cpu_seconds(os.getpid()) >= 0
     assert driver.process_cpu_seconds(2 ** 22 + 12345) is None
+
+
+def test_phases_after_the_last_poll_end_at_the_total():
+    log = "loaded\nsettle 96\ntransition 0 1\ngrid 205\nfinished\n"
+    marks = {"grid_load": 10.0, "grid_data1": 200.0}
+    closed = driver.close_phases(log, marks, 320.0, driver.GRID_PHASES)
+    assert closed["grid_data0"] == 320.0 and closed["transitions"] == 320.0 and closed["check"] == 320.0
+    assert closed["grid_data1"] == 200.0
+    # a phase whose line never came stays out
+    assert "frozen" not in closed
+    assert "grid_data0" not in driver.close_phases("loaded\n", marks, 320.0, driver.GRID_PHASES)
+    log = "decision rtrim 25\ncode rtrim 25 29\ncalibrated\nbias_ref 0.7 0.7 -0.8\nfinished\n"
+    closed = driver.close_phases(log, {"load_and_op": 5.0}, 40.0, driver.CALIBRATE_PHASES)
+    assert closed == {"load_and_op": 5.0, "rtrim": 40.0, "cal": 40.0, "cal_end": 40.0}
+
+
+def bias_lines(*values):
+    return {"bias_ref": [[f"{value:.10e}" for value in values]]}
+
+
+def test_bias_draw_agrees_between_sessions():
+    same = driver.same_bias_draw(bias_lines(0.7012, 0.7034, -0.8121), bias_lines(0.7012, 0.7034, -0.8121 + 2e-6))
+    assert same == pytest.approx(2e-6)
+    # another draw moves a threshold by millivolts, in either session
+    with pytest.raises(BenchError):
+        driver.same_bias_draw(bias_lines(0.7012, 0.7034, -0.8121), bias_lines(0.7012, 0.7064, -0.8121))
+    with pytest.raises(BenchError):
+        driver.same_bias_draw(bias_lines(0.7042, 0.7034, -0.8121), bias_lines(0.7012, 0.7034, -0.8121))
+    with pytest.raises(BenchError):
+        driver.same_bias_draw({"bias_ref": []}, bias_lines(0.7012, 0.7034, -0.8121))
+
+
+def test_decks_put_bias_ref_first():
+    for deck in (driver.CALIBRATE_DECK, driver.GRID_DECK):
+        instances = [line.split()[0].lower() for line in deck.read_text().splitlines()
+                     if line[:1].lower() == "x"]
+        assert instances[0] == "xbias", deck.name
 
 
 def test_slot_check_known_answer_and_mismatch():

@@ -293,8 +293,8 @@ The comparator clock is a 15.6 MHz source through 100 ohm with 200 ps edges, hig
 | Step | Temperature | RCAL | Search |
 |---|---|---|---|
 | rtrim | 25 C | 50 ohm, 2 pF | 6-bit successive approximation with SWAP low, then high, and their mean |
-| cal for the frozen-code figures | 25 C | open | the sequencer's search, SWAP low and high |
-| cal | the corner's | open | as above (at 25 C corners the first cal run serves both) |
+| cal | the corner's | open | the sequencer's search, SWAP low and high |
+| cal for the frozen-code figures | 25 C | open | as above, before the corner's search, in runs without mismatch at corners other than tt |
 
 The cal search is the sequencer's, as described in "Logic" (section "Calibration"). The two coarse bits are tried with fine at 16, a kept coarse bit leaves fine at 0, and then the six fine bits follow. ZCMP = 1 asks for a higher code with SWAP low, and the SWAP-high decision is read inverted. The two results are averaged on the scale 32 x coarse + fine, rounded up, and the mean goes in the higher of the two coarse codes where it fits. A search that ends at fine 0 or 63, or two results more than cal_limit apart on that scale, is a failed calibration. The bench reads the coarse trial from the sequencer's `COARSE_TRIAL_FINE` and cal_limit and cal_default from the register block's reset values every time it runs (16, 63 and 0x60 at present), and hands them to the deck. A sample whose calibration fails is measured at cal_default (96, coarse 1, fine 32), as the error state leaves it, prints a `failed calibration:` line for each reason and `calibration_failed = 1`, and exits 0, because only a failed simulation makes it exit non-zero. The sequencer's flip check at cal 0 is not run.
 
@@ -308,11 +308,11 @@ Every nominal run checks this method against an ac analysis at 10 MHz, each from
 
 A cheaper probe does not give the 10 MHz figure, because the output resistance changes fastest with frequency near 10 MHz. In an ac sweep of a scratch copy outside sign-off (tt, no mismatch, cal 97, rtrim 29, amp 7, post 0, data 1) the pad-high side fell from 53.54 ohm at 1 kHz to 52.68 at 10.9 MHz and 51.90 at 63 MHz, and the pad-low side from 50.64 to 48.53 and 46.25 ohm. A 200 uA current step on the pad-low side of the same copy, read 1 to 10 ns after the edge, gave 46.6 to 48.4 ohm. A 10 MHz sine in that copy, read over the first full period after switch-on, gave 52.77 and 48.735 ohm with a 5 ns step, 52.751 and 48.692 with 10 ns and 52.661 and 48.431 with 20 ns, against 52.758 and 48.733 ohm from ac, which is why the grid uses 10 ns.
 
-The static pad levels are the means over both probe periods of a slot. De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the grid's data 1 level (main and post both 1) and V_transition the level with main 1 and post 0, read over the last 20 ns of twelve 100 ns slots at the end of the run. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. Supply variation is (max - min) / mean of tx_driver's VDDA plus VDDDRV current over amp 0 to 7, the worst over post codes and data states. Headroom margins (Vds - Vdsat) are read at amp 7, post 0 at the end of the slot. The frozen-code figures use the 25 C cal code at -20 C and 105 C, amp 7, post 0, both data states, one transient per temperature.
+The static pad levels are the means over both probe periods of a slot. De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the grid's data 1 level (main and post both 1) and V_transition the level with main 1 and post 0, read over the last 20 ns of twelve 100 ns slots at the end of the run. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. Supply variation is (max - min) / mean of tx_driver's VDDA plus VDDDRV current over amp 0 to 7, the worst over post codes and data states. Headroom margins (Vds - Vdsat) are read at amp 7, post 0 at the end of the slot. The frozen-code figures use the 25 C cal code at -20 C and 105 C, amp 7, post 0, both data states, one transient per temperature. They are made in the runs without mismatch only, together with the 25 C cal search that they need, so the mismatch samples print no `rout_frozen_*` and no `cal_25c_*` figures.
 
 ### Results
 
-Figures from `signoff sim signoff/tellen.toml driver` runs of this session on the schematics, with the bench as described above. The sample column gives the range over the eight samples of one tt run and, for the locked rows, the statistic that sign-off judges (mean less or plus 3 sigma).
+Figures from `signoff sim signoff/tellen.toml driver` runs of this session on the schematics, with the bench as described above. The sample column gives the range over the eight samples of one tt run and, for the locked rows, the statistic that sign-off judges (mean less or plus 3 sigma). The eight samples were run again after bias_ref's start-up devices were made weaker and after the samples stopped making the frozen-code figure (`--samples 8 --out build/signoff/fast3-tt-samples`). Every code and every figure of the table came out as before, to the rounding shown, and only the CPU time changed.
 
 | Figure | Limit | tt nominal | tt, 8 samples | mean -/+ 3 sigma |
 |---|---|---|---|---|
@@ -326,11 +326,11 @@ Figures from `signoff sim signoff/tellen.toml driver` runs of this session on th
 | cal applied | | 96 (mean) | 96 to 148 | |
 | failed calibrations | | none | 5 of 8 | |
 | follower current at amp 7, post 0, pad high and pad low, mA | | 2.00 and 2.04 | 1.93 to 2.26 and 1.89 to 2.30 | |
-| frozen code at -20 C, lowest and highest, ohm | | 45.15 and 48.63 | 42.46 to 50.15 | |
-| frozen code at 105 C, lowest and highest, ohm | | 55.27 and 60.49 | 50.97 to 62.10 | |
+| frozen code at -20 C, lowest and highest, ohm | | 45.15 and 48.63 | not made in samples | |
+| frozen code at 105 C, lowest and highest, ohm | | 55.27 and 60.49 | not made in samples | |
 | tx_driver supply at amp 7, post 0, mA | | 12.19 | 11.85 to 12.63 | |
 | ac check, grid less ac, ohm | | -0.056 | not run | |
-| ngspice CPU time, s | | 406 | 336 to 426 | |
+| ngspice CPU time, s | | 355 | 308 to 410 | |
 
 The cal searches of the samples, and the code each was measured at:
 
@@ -345,7 +345,7 @@ The cal searches of the samples, and the code each was measured at:
 | 7 | 112, 152 | 8 | 148 | 45.58, 50.70 |
 | 8 | 216, 16 | 104 | 96 (failed) | 49.84, 53.66 |
 
-The other corners ran once each without mismatch (`--samples 0`), each in its own `signoff sim` run:
+The other corners ran once each without mismatch (`--samples 0`), each in its own `signoff sim` run. The table gives the runs made after the bias_ref change with the bench as it is now (`--out build/signoff/fast4-CORNER-nom`, tt from the sample run above), whose figures agree with the earlier runs to the rounding shown except the frozen-code low at -20 C of the slow corners (45.84 against 45.81 ohm):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -364,30 +364,30 @@ The other corners ran once each without mismatch (`--samples 0`), each in its ow
 | margin of sink, pad low and high, mV | 468, 818 | 312, 601 | 420, 724 | 541, 961 |
 | margin of PMOS source, pad low and high, mV | 179, 138 | 143, 119 | 130, 104 | 228, 162 |
 | margin of PMOS cascode, pad low and high, mV | 468, 157 | 466, 198 | 565, 284 | 483, 132 |
-| frozen code at -20 C, lowest and highest, ohm | 45.15, 48.63 | 45.81, 48.45 | 45.81, 48.45 | 42.49, 49.36 |
+| frozen code at -20 C, lowest and highest, ohm | 45.15, 48.63 | 45.84, 48.45 | 45.84, 48.45 | 42.49, 49.36 |
 | frozen code at 105 C, lowest and highest, ohm | 55.27, 60.49 | 55.98, 60.30 | 55.98, 60.30 | 51.91, 59.80 |
-| ngspice CPU time, s | 406 | 465 | 346 | 447 |
+| ngspice CPU time, s | 355 | 392 | 447 | 538 |
 
 Every headroom margin is above the 50 mV that the plan asks for, the least being the switch at the low pad at ss_hot (74 mV). Both slow corners calibrate their 25 C code on the same process and supply, so their frozen-code figures come out alike.
 
 ### CPU time
 
-A sample took 406 CPU seconds in the nominal tt run (the ac check included) and 336 to 426 in the 8 samples, against the 90 s that the bench may take, so the budget is not met, and the 36 runs still need about 4 CPU hours. The earlier bench took 410 to 550 s. The runs shared the machine's cores with other work, which adds to the CPU time of each. In the nominal tt run the time went as follows, read from ngspice's CPU time at each phase's last echoed line:
+A sample still takes far more than the 90 CPU s that the bench may take. In this session's `signoff sim` runs at tt the nominal run took 357 s (the ac check and the frozen-code transients included) and the eight samples 309 to 413 s, so the 36 runs of CI need about 3.5 CPU hours. The time went as follows, read from ngspice's CPU time at each phase's last echoed line:
 
-| Phase | CPU s |
-|---|---|
-| netlist expansion and the first operating point | 13.7 |
-| rtrim, 12 decisions | 42.0 |
-| cal, 16 decisions | 69.2 |
-| frozen code, two temperatures | 22.1 |
-| grid at data 1, 96 slots | 118.9 |
-| grid at data 0, a settling slot and 96 slots | 113.7 |
-| transition slots and output | 5.0 |
-| ac check, six operating points (nominal runs only) | 21.6 |
+| Phase | tt nominal, s | tt samples, s |
+|---|---|---|
+| netlist expansion and the first operating point | 8.9 | 9.9 to 16.0 |
+| rtrim, 12 decisions | 32.8 | 31.1 to 46.0 |
+| cal, 16 decisions | 46.2 | 47.2 to 73.5 |
+| frozen code, two temperatures | 14.1 | not run |
+| grid at data 1, 96 slots | 123.7 | 87.6 to 150.9 |
+| grid at data 0, a settling slot and 96 slots | 103.4 | 97.0 to 145.8 |
+| transition slots and output | 4.0 | 4.4 to 6.8 (samples 5 to 8) |
+| ac check, six operating points | 21.8 | not run |
 
-The same nominal tt case, run again by the sample run when the machine was less loaded, took 294 s with the same figures.
+The runs shared the machine's eight cores with other work (a load of 6 to 7), and the same phase took up to 70 % longer in one sample than in another. Samples 1 to 4 printed no transition time, because ngspice ended between two polls of its CPU time. The bench now books the phases that end after the last poll at the run's total. The mismatch samples no longer run the 25 C cal search or the frozen-code transients. At tt that removes only the frozen transients (about 14 s), but at the other corners it also removes one of the two cal searches, about half of a cal phase that took 71, 94 and 151 CPU s in the nominal ss_hot, ss_cold and ff_cold runs.
 
-Corners other than tt add a second cal run (16 decisions) at 25 C, which took the cal phase to 110.5 s at ss_hot.
+Two parts set the cost, and neither can fall to the budget with the present measurements. The 28 decisions of one calibration took 78 to 119 s in the tt samples, because each is a full 64 ns comparator cycle of a circuit with 6136 equations, and no step or tolerance setting that was tried kept every decision and bridge voltage as it was while saving much time (see "Failures found"). The grid needs two 10 MHz periods a state for 192 states and took 191 to 283 s, and neither its operating-point form nor a shorter slot gave the 10 MHz figure. Meeting the budget needs a different measurement plan, for example fewer decisions or states per sample with the rest covered by the nominal run, and that is a change to what the rows cover which has not been made.
 
 ### Failures found
 
@@ -402,5 +402,13 @@ Corners other than tt add a second cal run (16 decisions) at 25 C, which took th
 **Output resistance rows.** Both rows miss at tt in the 8-sample run (43.59 and 57.01 ohm against 45 and 55). The lowest value is the pad-low side and the highest the pad-high side, both at amp 7 and post 0, about 4 ohm apart in every sample (52.92 and 48.85 ohm at tt nominal). The lowest and highest values spread over the samples with sigma 1.56 and 1.40 ohm, partly because the samples that fail calibration sit at cal_default and those that pass at their own code, and partly because of rtrim (26 to 31). Half the split plus 3 sigma of that spread is more than the 5 ohm on each side of 50 ohm. Without mismatch the highest value at ss_hot is 55.37 ohm, above the limit before any sample is drawn.
 
 **Drift with the code frozen.** Calibrated at 25 C and read at 105 C the output resistance rises to 55.27 to 60.49 ohm at tt nominal, and it falls to 45.15 to 48.63 ohm at -20 C, so background tracking has to remove about 10 % hot, as the design review expected.
+
+**Grid as operating points.** A dc sweep in place of the grid transient was tried in a scratch copy of the deck outside sign-off (tt, no mismatch, rtrim 29, cal 96). One index source set every code pin, both data inputs and the probe current through B sources, five points a state (probe off, +200 and -200 uA on each pad). Each point after the first fell back from the continuation step to gmin stepping, about 1000 Newton iterations or 2.4 CPU s a point, so the 982 points would cost more than the transient. It did so with bypass off, with the continuation limit raised from 50 to 300 iterations, and for a sweep of the probe current alone with the codes fixed, while a sweep of a two-transistor inverter with the same models converged at once, and the cause was not found. The static figure is not the 10 MHz one either: the sweep gave 53.74 ohm at the high pad (amp 7, post 0, data 1), where the 10 MHz grid reads about 52.9 ohm, as the ac sweep above leads one to expect. Two traps were met on the way. B sources chained through nodes (index to state to row to code) reach their values one Newton iteration a stage, and the first operating point then fell into a dead state with the pads at 93 mV and the start-up inverters at mid-rail, while sources that are each a function of the index alone gave the live state. A `.func` that calls another `.func` is not expanded inside a B source in this ngspice.
+
+**Device bypass.** With `option bypass=1` the calibration of tt sample 1 (cut after calibration, current netlists) took 46.6 CPU s of analysis against 94.5 s and made the same 28 decisions and codes, but two bridge voltages moved by 0.13 and 0.14 mV, above the 0.1 mV that a change of tolerance may move them. In the probe runs bypass skips the small-signal swing, and a `signoff sim` run at ss_hot with bypass throughout read the grid 2.36 ohm below the ac check. The bench does not use it.
+
+**Shorter probe slot.** A slot of 300 ns, reading each pad over the first period after switch-on, was run in `signoff sim` at tt and ss_hot without mismatch. The grid then read 0.14 ohm above the ac check at both corners (0.144 and 0.140), where the 400 ns slot reads 0.06 ohm below it (-0.056 and -0.055), and the highest output resistance rose by 0.13 and 0.17 ohm. The grid phases took 233 and 244 CPU s on the loaded machine against 227 and 239 s with 400 ns, so the bench keeps 400 ns.
+
+**Cost of a decision.** `rusage all` on the rtrim phase of a scratch copy (tt, no mismatch) gave 1384 accepted and 288 rejected time points for 12 decisions, 5.6 Newton iterations a point, 6136 equations and 77 % of the analysis time in loading the devices. The points of a decision fall around the clock's falling and rising edges (about 37 each, through the comparator's delay chain and latch), after the code change (about 12) and at the 2 ns step limit elsewhere (about 25). On the same phase, Gear integration moved a bridge voltage by 0.23 mV and trtol 20 by 0.60 mV, while abstol 1e-10 and chgtol 1e-13 changed 6 and 9 of the 12 decisions. A largest step of 8 ns moved none by more than 0.031 mV but saved only 12 % of the time points. The bench keeps the default tolerances, trapezoidal integration and the 2 ns step.
 
 **Planted fault.** `tests/faults/driver_post_groups_swapped.patch` swaps the sizes of the post groups of 2 and 4 slices. In a copy of the project with the patch applied and `make netlist` run, `signoff sim signoff/tellen.toml driver --corner tt --samples 0` gave a largest step of 1.773 dB (row missed) and a range of 7.94 dB, against 0.896 and 6.89 dB without it, in 405 CPU s.
