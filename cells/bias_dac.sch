@@ -48,37 +48,37 @@ C {devices/lab_pin.sym} 1380 -600 0 0 {name=l22 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 T {sets mirror Vds near 0.3 V} 1360 -550 0 0 0.2 0.2 {}
-T {fine master, fed by four large units} 40 -490 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MPF L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=pfet_01v8 spiceprefix=X}
+T {fine master, fed by sixteen large units} 40 -490 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MPF L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l25 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l26 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l27 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {four large units, 8 uA: the fine gate line settles four times faster than with one} 60 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -400 0 0 {name=MPFC L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=pfet_01v8 spiceprefix=X}
+T {sixteen large units, 32 uA: a fine step of 1 uA, and the fine gate line settles sixteen times faster than with one} 60 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -400 0 0 {name=MPFC L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -370 0 1 {name=l29 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 340 -400 0 0 {name=l30 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 380 -430 0 1 {name=l31 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 380 -400 0 1 {name=l32 sig_type=std_logic lab=VDDA}
-T {cascodes of the four units} 320 -350 0 0 0.2 0.2 {}
+T {cascodes of the sixteen units} 320 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=MNF1 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -430 0 1 {name=l33 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 600 -400 0 0 {name=l34 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 640 -370 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -400 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {diode, 8/4 for 8 uA: the copy's density} 580 -350 0 0 0.2 0.2 {}
+T {diode, 8/4 for 32 uA: the copy's density} 580 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MNF2 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l37 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l38 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 -400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {sinks 8 uA from the fine master} 840 -350 0 0 0.2 0.2 {}
+T {sinks 32 uA from the fine master} 840 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -400 0 0 {name=MPFM L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=32 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -370 0 1 {name=l41 sig_type=std_logic lab=SFM}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l42 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 1160 -430 0 1 {name=l43 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1160 -400 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-T {32 small units, 0.25 uA each} 1100 -350 0 0 0.2 0.2 {}
+T {32 small units, 1 uA each} 1100 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPFMC L=0.5 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=32 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l45 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l46 sig_type=std_logic lab=PC}
@@ -97,14 +97,14 @@ C {devices/lab_pin.sym} 380 -170 0 1 {name=l53 sig_type=std_logic lab=ITAIL}
 C {devices/lab_pin.sym} 340 -200 0 0 {name=l54 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 380 -230 0 1 {name=l55 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 380 -200 0 1 {name=l56 sig_type=std_logic lab=VDDA}
-T {ICAL base, 10 uA} 40 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MPB L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=5 model=pfet_01v8 spiceprefix=X}
+T {ICAL base, 4 uA} 40 -90 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MPB L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l57 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l58 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l60 sig_type=std_logic lab=VDDA}
-T {5 large units} 60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPBC L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=5 model=pfet_01v8 spiceprefix=X}
+T {2 large units} 60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPBC L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l61 sig_type=std_logic lab=ICAL}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l62 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l63 sig_type=std_logic lab=SB}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 140 200 0 1 {name=l66 sig_type=std_logic lab=calb[7:0]}
 C {sky130_stdcells/inv_1.sym} 360 200 0 0 {name=XINV2[7:0] VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l67 sig_type=std_logic lab=calb[7:0]}
 C {devices/lab_pin.sym} 400 200 0 1 {name=l68 sig_type=std_logic lab=calt[7:0]}
-T {fine bits of 0.25 uA, coarse bits of 8 uA} 40 310 0 0 0.4 0.4 {}
+T {fine bits of 1 uA, coarse bits of 32 uA} 40 310 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MPS0 L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l69 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l70 sig_type=std_logic lab=PBF}
@@ -255,13 +255,13 @@ C {devices/lab_pin.sym} 1900 800 0 0 {name=l162 sig_type=std_logic lab=calt[5]}
 C {devices/lab_pin.sym} 1940 770 0 1 {name=l163 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 1940 800 0 1 {name=l164 sig_type=std_logic lab=VDDA}
 T {steer to VSS} 1880 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MPS6 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MPS6 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1030 0 1 {name=l165 sig_type=std_logic lab=S6}
 C {devices/lab_pin.sym} 80 1000 0 0 {name=l166 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 120 970 0 1 {name=l167 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 120 1000 0 1 {name=l168 sig_type=std_logic lab=VDDA}
-T {4 large units} 60 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1000 0 0 {name=MPSC6 L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=4 model=pfet_01v8 spiceprefix=X}
+T {16 large units} 60 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1000 0 0 {name=MPSC6 L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1030 0 1 {name=l169 sig_type=std_logic lab=D6}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l170 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 380 970 0 1 {name=l171 sig_type=std_logic lab=S6}
@@ -278,13 +278,13 @@ C {devices/lab_pin.sym} 860 1000 0 0 {name=l178 sig_type=std_logic lab=calt[6]}
 C {devices/lab_pin.sym} 900 970 0 1 {name=l179 sig_type=std_logic lab=D6}
 C {devices/lab_pin.sym} 900 1000 0 1 {name=l180 sig_type=std_logic lab=VDDA}
 T {steer to VSS} 840 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1000 0 0 {name=MPS7 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1000 0 0 {name=MPS7 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=32 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 1030 0 1 {name=l181 sig_type=std_logic lab=S7}
 C {devices/lab_pin.sym} 1120 1000 0 0 {name=l182 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1160 970 0 1 {name=l183 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1160 1000 0 1 {name=l184 sig_type=std_logic lab=VDDA}
-T {8 large units} 1100 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MPSC7 L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=8 model=pfet_01v8 spiceprefix=X}
+T {32 large units} 1100 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MPSC7 L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=32 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1030 0 1 {name=l185 sig_type=std_logic lab=D7}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l186 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 1420 970 0 1 {name=l187 sig_type=std_logic lab=S7}
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 2720 1370 0 0 {name=l928 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 2680 1400 0 0 {name=l929 sig_type=std_logic lab=SUD}
 C {devices/lab_pin.sym} 2720 1430 0 0 {name=l930 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 1400 0 0 {name=l931 sig_type=std_logic lab=VSS}
-T {pulls the fine master gate line down, 3 pF against its 8 uA} 2660 1450 0 0 0.2 0.2 {}
+T {pulls the fine master gate line down, 3 pF against its 32 uA} 2660 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 620 1400 0 0 {name=RSS L=115 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l932 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l933 sig_type=std_logic lab=SUS}

@@ -63,7 +63,8 @@ bcode5 code5 0 v = {vdd} * (floor((v(codeval) + 0.5) / 32) - 2 * floor((v(codeva
 bcode6 code6 0 v = {vdd} * (floor((v(codeval) + 0.5) / 64) - 2 * floor((v(codeval) + 0.5) / 128))
 bcode7 code7 0 v = {vdd} * (floor((v(codeval) + 0.5) / 128) - 2 * floor((v(codeval) + 0.5) / 256))
 vmcal ical calgate 0
-xcalload calgate calgate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+* ICAL load as tx_driver's diode: two 6/1 units, so the top code (160 uA) keeps the output in compliance
+xcalload calgate calgate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 m=2
 vmtail itail tailgate 0
 xtailload tailgate tailgate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 m=1
 

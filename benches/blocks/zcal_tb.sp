@@ -1,8 +1,12 @@
 zcal block bench: rtrim against a 50 ohm RCAL, bridge voltages against ICALR, comparator decisions
 * IREF and ICALR come from PMOS mirrors like bias_ref's and bias_dac's outputs. RCAL carries the
 * production-test resistor (50 ohm) for the rtrim step at 25 C and is then left open.
-* ical_drv is the ICAL at which driver_tb.sp puts the mean output resistance on 50 ohm at tt.
-.param rcalx=50 tck=64n ical_drv=26.11u
+* ical_drv is the driver's ICAL for a mean output resistance of 50 ohm at tt: driver_tb.sp found 26.11 uA
+* with the sinks at 64 x ICAL, so 52.22 uA now that they carry 32 x ICAL.
+* quick=1 leaves out the comparator transients, for the mismatch samples.
+.param rcalx=50 tck=64n ical_drv=52.22u quick=0
+* fingers in each replica; the main follower has 24
+.param fingers=8
 
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vdd}
@@ -40,17 +44,23 @@ XPOC ICALR pbc VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 * production-test resistor and pad capacitance on RCAL
 Rcx RCAL 0 {rcalx}
 Ccx RCAL 0 2p
+* With RCAL open the test-mode loop (RCAL, TEST, MST) also balances at mid-rail, an equilibrium that a
+* transient leaves at once but an operating point can land on (ss_hot, SWAP high). Rpu holds the open
+* pad at VDDA in the mission operating points, where it carries no current.
+Rpu RCAL VDDA 1e12
 
 XZ ICALR rt5 rt4 rt3 rt2 rt1 rt0 swap CK RCAL ZCMP IREF VDDA VDDD VDDDRV 0 zcal
 Cz ZCMP 0 10f
 
-* small-signal probe: one replica finger at the mean replica current, gate at VG, drain on VDDDRV
+* small-signal probe: one replica finger at the mean current of a finger, gate at VG, drain on VDDDRV
 XPR VDDDRV pgate prb prb sky130_fd_pr__nfet_01v8_lvt L=0.2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
 + sa=0 sb=0 sd=0 mult=1 m=1
 Iprb prb 0 dc 80u ac 1
 Vpg pgate 0 1.5
 .csparam vddc={vdd}
 .csparam ical_drv={ical_drv}
+.csparam quick={quick}
+.csparam fingers={fingers}
 
 .control
 set num_threads=1
@@ -140,7 +150,7 @@ echo rtrim_code = $&rtcode
 let x = 1e3 * best
 echo rtrim_residual_mv = $&x
 echo rref_25c_ohm = $&rrefbest
-let x = rrefbest / 24
+let x = rrefbest * fingers / 24
 echo rref_per_finger_25c_ohm = $&x
 let x = 1 + kbest
 echo rcal_current_ratio = $&x
@@ -165,10 +175,12 @@ foreach c 0 1
   let x = 1e3 * (v(rcal) - (v(xz.reft1) - v(xz.rep1)))
   echo test_bridge_mv_$c = $&x
   destroy all
-  tran 0.1n 200n
-  meas tran z1 find v(zcmp) at=195n
-  echo zcmp_test_$c = $&z1
-  destroy all
+  if quick < 0.5
+    tran 0.1n 200n
+    meas tran z1 find v(zcmp) at=195n
+    echo zcmp_test_$c = $&z1
+    destroy all
+  end
 end
 let b = rtcode
 let i = 0
@@ -182,8 +194,33 @@ while i < 6
   end
   let i = i + 1
 end
-option temp=$tcorner
 alter rcx = 1e12
+alter rpu = 10k
+
+* R_ref against temperature at the trimmed code, from the drop and the reference current
+foreach t -20 25 105
+  option temp=$t
+  op
+  let x = (v(xz.reft1) - v(xz.rep1)) / @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id]
+  set rtv = "$&x"
+  setplot const
+  destroy all
+  let rref_t = $rtv
+  echo rref_$t = $&rref_t
+  if $t = 25
+    let rref_at25 = rref_t
+  end
+end
+foreach t -20 105
+  option temp=$t
+  op
+  let x = 100 * ((v(xz.reft1) - v(xz.rep1)) / @m.xz.xmrs.msky130_fd_pr__pfet_01v8[id] / rref_at25 - 1)
+  set rtv = "$&x"
+  setplot const
+  destroy all
+  echo rref_drift_pct_$t = $rtv
+end
+option temp=$tcorner
 
 * mission, SWAP = 0: replica difference REP1 - REP2 against the reference drop REFT1 - REP1
 foreach f 0.5 0.75 1 1.25 1.5
@@ -250,16 +287,71 @@ set imid2 = "$&ib"
 set vgv = "$&v(xz.vg)"
 set rch = "$&chord"
 destroy all
-let im = ($imid + $imid2) / 2
+let im = ($imid + $imid2) / (2 * fingers)
 alter iprb dc = im
 alter vpg dc = $vgv
 ac lin 1 10meg 10meg
 let rss = -real(v(prb))
 set rssv = "$&rss"
 destroy all
-echo rss_replica_ohm = $rssv
-let x = $rch / $rssv
+echo rss_finger_ohm = $rssv
+let x = fingers * $rch / $rssv
 echo chord_over_rss = $&x
+
+* the same crossing with SWAP high: the replica difference REP2 - REP1 against REFT2 - REP2. The mean
+* of both is what the two searches average to; their distance is the replica and sink offset.
+alter vsw dc = vddc
+let lo = icross * 0.5
+let hi = icross * 2
+let k = 0
+while k < 18
+  let mid = (lo + hi) / 2
+  alter ibc dc = mid
+  op
+  let b = (v(xz.rep2) - v(xz.rep1)) - (v(xz.reft2) - v(xz.rep2))
+  set bv = "$&b"
+  setplot const
+  destroy all
+  if $bv > 0
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let k = k + 1
+end
+let icross1 = mid
+alter vsw dc = 0
+alter ibc dc = (icross + icross1) / 2
+op
+let x = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
+let scale = @m.xpoc.msky130_fd_pr__pfet_01v8[id] / ((icross + icross1) / 2)
+set xv = "$&x"
+set sv = "$&scale"
+setplot const
+destroy all
+echo icalr_cross_mean_ua = $xv
+let x = 1e6 * (icross1 - icross) * $sv
+echo icalr_cross_apart_ua = $&x
+foreach w 0 1
+  if $w = 1
+    alter vsw dc = vddc
+  else
+    alter vsw dc = 0
+  end
+  alter ibc dc = (icross + icross1) / 2
+  op
+  if $w = 1
+    let b = (v(xz.rep2) - v(xz.rep1)) - (v(xz.reft2) - v(xz.rep2))
+  else
+    let b = (v(xz.rep1) - v(xz.rep2)) - (v(xz.reft1) - v(xz.rep1))
+  end
+  let x = 1e3 * b
+  set bv = "$&x"
+  setplot const
+  destroy all
+  echo bridge_at_mean_mv_swap$w = $bv
+end
+alter vsw dc = 0
 
 * the replica's difference at the driver's 50 ohm ICAL, and the R_ref that would cross there
 alter ibc dc = ic
@@ -271,6 +363,10 @@ echo ical_drv_ua = $&x
 destroy all
 
 * comparator decisions at +1 mV and -1 mV of bridge, both SWAP states
+if quick > 0.5
+  rusage cputime
+  quit
+end
 foreach s 1 -1
   let target = $s * 1m
   if $s > 0

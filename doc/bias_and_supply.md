@@ -41,33 +41,35 @@ An earlier `bias_ref` was a beta multiplier (an NMOS diode and a four times wide
 
 | Part of ICAL | Units | Nominal |
 |---|---|---|
-| base, always on | 5 large | 10 uA |
-| cal[6], cal[7] (coarse) | 4 and 8 large | 8 and 16 uA |
-| cal[0] to cal[5] (fine) | 1 to 32 small | 0.25 to 8 uA |
+| base, always on | 2 large | 4 uA |
+| cal[6], cal[7] (coarse) | 16 and 32 large | 32 and 64 uA |
+| cal[0] to cal[5] (fine) | 1 to 32 small | 1 to 32 uA |
 
-The small units (1/4) cannot be mirrored straight from the large master, because at W = 1 um the kit's narrow-width effect nearly doubles the current per width. The fine bits therefore have their own master of 32 small units, fed by four large units through an NMOS mirror (8/4 diode and copy), so a fine step is exactly 1/8 of a large unit by ratio of identical devices. Four large units rather than one let the fine gate line (about 3 pF) settle four times faster at power-up. To change a range, change the `mult` of the base, coarse or fine instances, or the master count. Every unit has a cascode and a PMOS switch pair that steers its current either to ICAL or to VSS, so a unit's current does not depend on the code. The switch gates are cal and its complement made by two kit inverters on VDDD.
+The small units (1/4) cannot be mirrored straight from the large master, because at W = 1 um the kit's narrow-width effect nearly doubles the current per width. The fine bits therefore have their own master of 32 small units, fed by sixteen large units through an NMOS mirror (8/4 diode and copy), so a fine step is half a large unit by ratio of identical devices. Sixteen large units rather than one also let the fine gate line (about 3 pF) settle sixteen times faster at power-up. To change a range, change the `mult` of the base, coarse or fine instances, or the master count. Every unit has a cascode and a PMOS switch pair that steers its current either to ICAL or to VSS, so a unit's current does not depend on the code. The switch gates are cal and its complement made by two kit inverters on VDDD.
 
 | Port | Direction | Function |
 |---|---|---|
 | cal[7:0] | in | CMOS code on VDDD, coarse cal[7:6], fine cal[5:0] |
 | IREF | in | 50 uA from bias_ref |
-| ICAL | out | 10 + 8 coarse + 0.25 fine uA into a diode-connected NMOS |
+| ICAL | out | 4 + 32 coarse + 1 fine uA into a diode-connected NMOS |
 | ITAIL | out | 100 uA into a diode-connected NMOS |
 | VDDA, VDDD, VSS | supply | |
 
 | Figure (bias_tb.sp, tt, blocksim run of this session) | Value |
 |---|---|
 | ITAIL | 99.38 uA |
-| ICAL base, coarse step, fine step | 9.94, 7.950, 0.2481 uA |
-| ICAL at code 255 | 49.41 uA |
-| fine step inside each coarse segment | 0.9995 to 1.0000 LSB |
-| superposition check at the carries | 0.003 LSB |
-| ICAL and ITAIL change between 0.5 V and 0.9 V at code 255 | 0.003 % and 0.008 % |
-| VDDA current of the bench (both DACs and bias_ref) | 2.700 mA |
+| ICAL base, coarse step, fine step | 3.98, 31.80, 0.977 uA |
+| ICAL at code 255 | 160.8 uA |
+| fine step inside each coarse segment | 0.981 to 1.001 LSB |
+| superposition check at the carries | 0.09 LSB |
+| ICAL and ITAIL change between 0.5 V and 0.9 V at code 255 | 0.10 % and 0.008 % |
+| VDDA current of the bench (both DACs and bias_ref) | 3.017 mA |
 
-The same deck on the netlists before the start-up boost and the wider fine master gave the same figures except a fine step of 0.2479 uA, 49.40 uA at code 255 and 2.645 mA of VDDA. At ss_hot (run of this session) it gives ITAIL 81.98 uA, base 8.20 uA, coarse step 6.558 uA, fine step 0.2051 uA and compliance figures of 0.004 % and 0.009 %, against a fine step of 0.2050 uA and the same compliance figures on the previous netlists.
+The bench's ICAL load is now a 12/1 diode like tx_driver's, because the 2/1 diode it had left the top codes out of compliance (17 LSB of superposition error at 160 uA). The fine step is 1.7 % below 1/32 of the coarse step, which the overlap of the fine range over a coarse step absorbs. At ss_hot (run of this session) the deck gives ITAIL 81.98 uA, base 3.28 uA, coarse step 26.23 uA, fine step 0.806 uA, a superposition error of 0.18 LSB and compliance figures of 0.19 % and 0.009 %.
 
-The bench finds every code by superposition. It solves code 0 and each bit alone, sums them, and then checks the sum against full operating points at codes 31, 32, 63, 64, 127, 128, 192 and 255. A direct operating point per code converges only through gmin stepping and took 56 s for the 256 codes. The fine DAC is monotonic by construction, since a larger code only adds units. The coarse step (8 uA, 32 fine steps) is smaller than the fine range (15.75 uA), so the code as a whole is not monotonic across a coarse carry, and the search must run coarse first, then fine. The whole DAC scales with IREF. These ss_cold figures came from the same deck with the earlier beta-multiplier reference (IREF 37 % low): base 6.24 uA, coarse step 4.99 uA, fine step 0.154 uA, ITAIL 62.4 uA. With the present reference the same deck gives base 8.70 uA, coarse step 6.96 uA, fine step 0.215 uA and ITAIL 87.0 uA at ss_cold.
+The range is set by the calibration bridge. A fine step now moves the follower current by 31 uA (0.977 uA of ICAL times tx_driver's 32) against 16 uA before, and code 0 gives 127 uA against 636 uA, so the 160 codes of the 32 x coarse + fine scale cover twice the follower current. The nominal calibrations land on index 26 at ff_cold and 96 at ss_hot (driver bench), which leaves room at both ends for the two SWAP searches, about 13 fine steps apart at 1 sigma in the mismatch runs of zcal_tb.sp, and for the sample-to-sample spread of their mean. A first widening to a 0.75 uA step (0.375 uA on the old scale) left a ss_hot sample with its SWAP-high search on the top code (see "Calibration range at ss_hot" in "Output stage").
+
+The bench finds every code by superposition. It solves code 0 and each bit alone, sums them, and then checks the sum against full operating points at codes 31, 32, 63, 64, 127, 128, 192 and 255. A direct operating point per code converges only through gmin stepping and took 56 s for the 256 codes. The fine DAC is monotonic by construction, since a larger code only adds units. The coarse step (32 uA, 32 fine steps) is smaller than the fine range (62 uA), so the code as a whole is not monotonic across a coarse carry, and the search must run coarse first, then fine. The whole DAC scales with IREF. These ss_cold figures came from the same deck with the earlier beta-multiplier reference (IREF 37 % low): base 6.24 uA, coarse step 4.99 uA, fine step 0.154 uA, ITAIL 62.4 uA. With the present reference and the DAC before its last range change, the same deck gave base 8.70 uA, coarse step 6.96 uA, fine step 0.215 uA and ITAIL 87.0 uA at ss_cold. The new range was not run at ss_cold.
 
 ## Start-up
 

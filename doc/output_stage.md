@@ -2,7 +2,7 @@
 
 The lane's output is a differential super-buffer after the one described in "5 Gb/s Laser-Driver GaAs IC" (section "Output driver"). Each pad is the source of a follower, so the output resistance is the follower's 1/gm, and the data only moves currents that are switched into the pads. Three cells make it up: `tx_driver` (followers, slices, gate drive, sources and sinks), `predrv` (one for the main tap and one, with crossed inputs, for the post tap) and `zcal` (the replica bridge that sets the follower current against a trimmed resistor).
 
-Every figure below names its deck and corner. The decks are `benches/blocks/driver_tb.sp`, `benches/blocks/driver_cm_tb.sp` (pad common mode under PRBS7), `benches/blocks/powerup_tb.sp` (start from rest) and `benches/blocks/zcal_tb.sp`, run with `scripts/blocksim.sh`. The zcal figures at ss_hot, ss_cold and ff_cold come from copies of `zcal_tb.sp` in which only `ical_drv` was set to that corner's driver ICAL, and they say so. No mismatch run was made.
+Every figure below names its deck and corner. The decks are `benches/blocks/driver_tb.sp`, `benches/blocks/driver_cm_tb.sp` (pad common mode under PRBS7), `benches/blocks/powerup_tb.sp` (start from rest) and `benches/blocks/zcal_tb.sp`, run with `scripts/blocksim.sh`. The zcal figures at ss_hot, ss_cold and ff_cold come from `zcal_tb.sp` with `ical_drv` set to that corner's driver ICAL, and they say so. The only mismatch runs of these block decks are the zcal_tb.sp runs under "Mismatch of the bridge".
 
 ## How the super-buffer works here
 
@@ -139,7 +139,7 @@ The ITAIL line is now charged by the start-up boost in bias_dac, and the ICAL li
 
 ## Calibration bridge (zcal)
 
-Two replica followers (MR1, MR2) are single 3 um fingers of the main follower, also in deep n-well, with a common gate VG about 0.27 V below VDDA. Each has a sink of 1.4 I_F/24, made of 56/15 of ICALR (so 64/24 ICALR in the driver's terms) plus 7 units of IREF (1.4 x 15.6 uA, the driver's 0.375 mA offset over 24). A reference current of 0.8 I_F/24 (32/15 ICALR plus 4 IREF units, through a 1:1 PMOS mirror) enters REFT1 when SWAP = 0, crosses the trimmed reference R_ref into REP1 and leaves through REP1's sink. So REP1 runs at 0.6 I_F/24 and REP2 at 1.4 I_F/24, which is (I_F +- delta)/24 with delta = 0.4 I_F, and REP1 sits higher than REP2.
+Two replica followers (MR1, MR2) are eight 3 um fingers of the main follower each, a third of it, also in deep n-well, with a common gate VG about 0.27 V below VDDA. Each has a sink of 1.4 I_F/3, made of 224/15 of ICALR (so 32/3 ICALR in the driver's terms) plus 56 units of IREF (1.4 x 125 uA, the driver's 0.375 mA offset over 3). A reference current of 0.8 I_F/3 (16/15 ICALR plus 4 IREF units, through a 1:8 PMOS mirror) enters REFT1 when SWAP = 0, crosses the trimmed reference R_ref into REP1 and leaves through REP1's sink. So REP1 runs at 0.6 I_F/3 and REP2 at 1.4 I_F/3, which is (I_F +- delta)/3 with delta = 0.4 I_F, and REP1 sits higher than REP2. Every finger runs at the main follower's current density.
 
 The nets to read in an operating point are those of the zcal instance (`xz` in the bench):
 
@@ -148,45 +148,140 @@ The nets to read in an operating point are those of the zcal instance (`xz` in t
 | 0 | V(REP1) - V(REP2) | V(REFT1) - V(REP1) | difference > drop |
 | 1 | V(REP2) - V(REP1) | V(REFT2) - V(REP2) | difference < drop |
 
-The difference exceeds the drop when the replica's resistance is above the reference, and then the cal code must rise. With SWAP = 1 the reference current moves to REFT2 and the comparator's decision inverts, so the sequencer reads it inverted and averages the two searches.
+The difference exceeds the drop when the replica's resistance is above the reference, and then the cal code must rise. With SWAP = 1 the reference current moves to REFT2 and the comparator's decision inverts, so the sequencer reads it inverted and averages the two searches. Only the reference current separates the two replica currents, so an error of the reference mirror scales the difference and the drop alike and cancels.
 
-R_ref is trimmed to 24 times about 52.5 ohm, chosen so that calibration puts the main driver's small-signal output resistance on 50 ohm at tt. Its size comes from two measured ratios. The replica's chord resistance over 2 delta is 2.0 % above its small-signal resistance (zcal_tb.sp, tt: 1282.0 ohm against 1256.1 ohm at the crossing, so 53.42 and 52.34 ohm per finger), and the main driver at about the same current density reads about 4 % lower again, because the pad node carries the source, sink and switch conductances and the bias-line coupling described below. The bench prints the R_ref that would cross exactly at the driver's 50 ohm ICAL (1260.4 ohm at tt).
+### Sizes
+
+The replica size is set by the distance between the two SWAP searches. A Vgs offset between MR1 and MR2, or a current offset between their sinks, enters the bridge with opposite signs in the two states. The mean of the searches cancels it, but the searches must stay within cal_limit (63 fine steps) of each other. With single fingers they did not (see "SWAP searches far apart" under the driver bench). Eight fingers cut the offset by sqrt(8), and the mismatch runs below show the searches 13 fine steps apart at 1 sigma.
+
+Everything that carries the replica current scales with it, namely the sinks, the IREF part, the enable switches MSE, the steering switches MSR, the test switch MST, and R_ref, which is 3 x 51.85 = 155.6 ohm instead of 24 x 52.6 ohm. The reference mirror is 1:8 (MRD 4 units, MRS 32), so its input side stays at the current it had.
+
+The sinks hang off ICALR with a ratio of about 15, and their gate line is large (448 units). A trial code reaches the comparator one clock phase (24 ns) after it is applied. With the 2/1 units of the single-finger design and the ICAL of that time, the line of a twelve-finger trial took 30 to 40 ns to settle after ICALR stepped from 38 to 26 uA (a scratch copy of zcal_tb.sp at tt), and the four-finger design was already slow enough for the driver bench to take wrong coarse decisions (see the failures below). Two changes bring the settling under 10 ns (the same check with ICALR stepping between 76 and 52 uA): the ICALR diode, the sinks and MRC use 1/0.5 units (same W/L, a quarter of the gate area), and bias_dac's ICAL is doubled, with tx_driver's sinks at 32 x ICAL instead of 64 x, so the ratio inside zcal halves. The sequencer itself waits cal_settle (64 cycles, 512 ns) before it samples, so the chip has far more time than the bench gives.
+
+R_ref is made of high_po alone. The fixed part is three short units (res_high_po_5p73, L = 0.934 um, two in parallel each) in series. In the kit's model a resistor head has no temperature coefficient, and at this length the heads are almost half of each unit, so the fixed part drifts about half as much as a long resistor. The six trim branches use widths from 0.35 to 5.73 um at lengths of 28 to 31 um, so that their heads stay a small share and match well. The trim law stays close to that of the gate-drive load, and rtrim lands within a code of where the gate drive wants it (30, 5 and 56 against 30, 6 and 57 at tt, ss and ff_cold). R_ref moves by -1.24 % at -20 C and +2.93 % at 105 C against 25 C (zcal_tb.sp, tt), where the single long resistor moved by -1.9 and +4.7 %.
+
+R_ref is trimmed to 3 x 51.85 ohm, chosen so that calibration centres the main driver's span of output resistance (about 4 ohm over codes and levels) on 50 ohm at tt. The replica's chord resistance over 2 delta is 2.0 % above its small-signal resistance, and the main driver at the same current density reads about 4 % lower again, because the pad node carries the source, sink and switch conductances and the bias-line coupling described below. The bench prints the R_ref that would cross exactly at the driver's 50 ohm ICAL.
 
 | zcal_tb.sp, tt | Value |
 |---|---|
 | rtrim found at 25 C | 30 |
-| R_ref at 25 C | 1262.9 ohm (52.62 ohm per finger) |
-| ICALR where difference and drop are equal | 25.87 uA (driver's 50 ohm ICAL: 26.11 uA) |
-| difference = drop at that point | 81.5 mV |
-| replica currents | 54.7 and 118.3 uA, reference 64.5 uA |
-| chord over 2 delta, small-signal at the mean current | 1282.0 and 1256.1 ohm, ratio 1.021 |
+| R_ref at 25 C | 155.55 ohm (51.85 ohm per finger) |
+| R_ref at -20 C and 105 C against 25 C | -1.24 %, +2.93 % |
+| ICALR where difference and drop are equal | 54.07 uA (driver's 50 ohm ICAL: 52.22 uA) |
+| difference = drop at that point | 81.9 mV |
+| replica currents | 452 and 970 uA, reference 526 uA |
+| chord over 2 delta, against small-signal at the mean current | ratio 1.020 |
+| R_ref that crosses at the driver's 50 ohm ICAL | 157.7 ohm |
 | decisions at +1 mV, SWAP 0 and 1 | 1, 0 |
 | decisions at -1 mV, SWAP 0 and 1 | 0, 1 |
-| supply | VDDA 0.33 mA, VDDD 0.07 mA, VDDDRV 0.25 mA, IREF 50 uA |
+| supply | VDDA 0.79 mA, VDDD 0.07 mA, VDDDRV 1.50 mA, IREF 50 uA |
 
-Since 1 % of output resistance is about 0.8 mV of bridge at tt, a 0.5 mV comparator offset is 0.6 % of output resistance.
+Since 1 % of output resistance is about 0.8 mV of bridge at tt, a 0.5 mV comparator offset is 0.6 % of output resistance. zcal draws 1.7 mA more than the single-finger design (0.65 mA), about 0.8 pJ/bit at 4 Gb/s. The lane's energy figure (26.0 pJ/bit at tt against 35) was not run again.
+
+### Mismatch of the bridge
+
+The spread between the SWAP states was estimated from operating points of zcal_tb.sp with `MC_MM_SWITCH=1` and `.option seed=N`, at tt (blocksim runs of scratch copies with `quick=1`, which leaves out the comparator transients). Each sample runs the rtrim search, then finds the ICALR where each SWAP state crosses. The comparator's own offset is not in these figures, and neither are the driver's DAC and sinks.
+
+| zcal_tb.sp mismatch runs, tt | samples | bridge offset between states, mV, 1 sigma (largest) | searches apart, fine steps, 1 sigma (largest) | mean crossing, 1 sigma |
+|---|---|---|---|---|
+| single fingers (the design before) | 6 | 8.6 (16.0) | 48 (78) | 6.1 % |
+| four fingers, 2/1 sink units | 10 | 5.2 (8.8) | 25 (44) | 3.1 % |
+| eight fingers, 1/0.5 sink units, ICAL doubled | 12 | 3.5 (6.8) | 13 (24) | 3.4 % |
+
+The bridge offset is half the difference of the two states' bridge voltages at the mean crossing. The fine steps are the DAC's step of each design at tt (0.25, 0.371 and 0.977 uA of ICALR). rtrim landed on 29 to 31 in the last set.
+
+The mean of the two crossings is the current the calibration settles on. Its spread of 3.4 % turns into about 1.2 % of output resistance at 1 sigma, since ICAL carries about 83 % of I_F and the output resistance goes about as I_F^-0.43 near the calibrated current. Scratch copies with the same seeds show where it comes from. With 16/8 um units for the ICALR mirror (the diode, the sinks and MRC) the spread fell to 1.4 % (12 samples), and with the same for the IREF mirror it stayed at 3.3 %. The short ICALR units set it, and they are short only because the driver bench gives a trial code 24 ns to settle. The sequencer's cal_settle (512 ns) would leave room for units large enough to match, which would take zcal's share of the sample spread from about 0.6 to 0.25 ohm at 1 sigma (an estimate from the figures above, not run through the driver bench).
 
 ### Setting rtrim against RCAL
 
-At production test a 50 ohm 0.1 % resistor goes on RCAL at 25 C. RCAL is then low, so zcal enters test: VG is pulled down (the replicas are off), the replica sinks are off, and the reference current runs REFT1, R_ref, REP1 and out to RCAL. A PMOS copy of the reference mirror (96 units against its 4, behind steering switches at the same current density) adds 24.2 times the reference current into RCAL, so the comparator sees V(REFT1) - V(REP1) against V(RCAL), and balance means R_ref = 25.2 x 50 ohm. ZCMP = 1 asks for a higher code. Without the resistor, a weak pull-up keeps RCAL at VDDA and zcal in mission mode.
+At production test a 50 ohm 0.1 % resistor goes on RCAL at 25 C. RCAL is then low, so zcal enters test: VG is pulled down (the replicas are off), the replica sinks are off, and the reference current runs REFT1, R_ref, REP1 and out to RCAL. A PMOS copy of the reference mirror (67 units against its 32, behind steering switches at the same current density) adds 2.11 times the reference current into RCAL, so the comparator sees V(REFT1) - V(REP1) against V(RCAL), and balance means R_ref = 3.11 x 50 ohm. ZCMP = 1 asks for a higher code. Without the resistor, a weak pull-up keeps RCAL at VDDA and zcal in mission mode.
 
-The lane bench should do this step at the corner's process and 25 C: put 50 ohm and the pad capacitance on RCAL, set ICALR to its default code, run one operating point per rtrim code of a 6-step binary search and compare V(xz.REFT1) - V(xz.REP1) with V(RCAL), taking the highest code where V(RCAL) is still larger (zcal_tb.sp does this). A 200 ns transient with CMPCLK running then checks the comparator's sense a little either side of that code (zcal_tb.sp runs one code below and two above with SWAP = 0, about 0.6 mV each way). One code is 0.54 % of R_ref, about 0.45 mV of bridge, which is below the comparator offset seen at the slow corners, so a single-code check through the comparator needs both SWAP states averaged. Then the bench opens RCAL and moves to the corner's temperature.
+zcal_tb.sp does this step at the corner's process and 25 C, with 50 ohm and the pad capacitance on RCAL, ICALR at the bench's value, one operating point per rtrim code of a 6-step binary search comparing V(xz.REFT1) - V(xz.REP1) with V(RCAL), taking the highest code where V(RCAL) is still larger. A 200 ns transient with CMPCLK running then checks the comparator's sense one code below and two above with SWAP = 0 (about 0.4 to 0.9 mV each way). One code is 0.54 % of R_ref, about 0.44 mV of bridge, which is below the comparator offset in test at tt, ss_cold and ff_cold, where the decision a code above was wrong. A single-code check through the comparator therefore needs both SWAP states averaged, as the driver bench does. Then the bench opens RCAL and moves to the corner's temperature.
+
+With RCAL open, the loop through RCAL, the inverter to TEST and MST also has a balance point at mid-rail. A transient leaves it at once, but an operating point can land on it (zcal_tb.sp at ss_hot with SWAP high put RCAL at 0.78 V and TEST at 0.77 V), so the bench holds RCAL at VDDA through 10 kohm in its mission operating points, where no current flows.
 
 ### Across corners
 
-| Copy of zcal_tb.sp | tt | ss_hot | ss_cold | ff_cold |
+| zcal_tb.sp (ical_drv at the corner's value) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| rtrim from zcal (from the driver's 265 ohm rule) | 30 (30) | 6 (6) | 6 (6) | 57 (57) |
-| R_ref at 25 C, ohm | 1262.9 | 1262.5 | 1262.4 | 1260.7 |
-| RCAL current ratio | 25.21 | 25.24 | 25.21 | 25.19 |
-| R_ref at the corner's temperature, ohm | 1264.6 | 1322.4 | 1239.8 | 1236.8 |
-| R_ref for the driver's 50 ohm ICAL, ohm | 1260.4 | 1256.4 | 1251.0 | 1300.1 |
-| ICALR at the crossing, uA | 25.87 | 36.81 | 24.61 | 19.30 |
-| driver ICAL for 50 ohm (driver_tb.sp), uA | 26.11 | 42.89 | 24.00 | 16.86 |
-| estimated calibrated output resistance, ohm | 50.2 | 52.9 | 49.6 | 47.6 |
-| chord over small-signal | 1.021 | 1.018 | 1.019 | 1.022 |
+| rtrim from zcal (gate drive's 265 ohm rule) | 30 (30) | 5 (6) | 5 (6) | 56 (57) |
+| R_ref at 25 C, ohm | 155.55 | 155.47 | 155.46 | 155.88 |
+| RCAL current ratio | 3.112 | 3.115 | 3.112 | 3.111 |
+| R_ref at -20 C and 105 C against 25 C, % | -1.24, +2.93 | -1.33, +3.15 | -1.34, +3.15 | -1.11, +2.64 |
+| R_ref at the corner's temperature, ohm | 155.78 | 160.60 | 153.63 | 154.25 |
+| R_ref for the driver's 50 ohm ICAL, ohm | 157.72 | 156.93 | 156.85 | 162.39 |
+| ICALR at the crossing, uA | 54.07 | 80.15 | 50.84 | 38.77 |
+| driver ICAL for 50 ohm, uA | 52.22 | 85.78 | 48.00 | 33.72 |
+| estimated calibrated output resistance, ohm | 49.4 | 51.2 | 49.0 | 47.5 |
+| chord over small-signal | 1.020 | 1.017 | 1.018 | 1.022 |
+| zcal supply, VDDA and VDDDRV, mA | 0.79, 1.50 | 0.99, 2.00 | 0.73, 1.40 | 0.67, 1.21 |
 
-The estimate uses the driver bench's own slope (its mean output resistance at 1.05 times the calibrated ICAL) as a power law. Most of the ss_hot error is the resistor's temperature coefficient (R_ref is 4.7 % higher at 105 C than at 25 C), and ff_cold adds a replica offset that no longer matches the driver's (0.42 mA in the driver against 0.375 mA in the replica).
+The driver ICAL for 50 ohm is twice the figure driver_tb.sp found with the sinks at 64 x ICAL (26.11, 42.89, 24.00 and 16.86 uA), and driver_tb.sp was not run again. The estimate is 50 ohm times the ratio of the two R_ref rows, a first-order figure, and the driver bench gives the real one. At ss_hot R_ref's drift still leaves about +2.4 %, and ff_cold sits low because its replica offset no longer matches the driver's (0.42 mA in the driver against 0.375 mA in the replica). At ff_cold_rchigh (ff, 1.89 V, -20 C, high resistors, outside sign-off) rtrim now lands on 4, where the single-finger design ended on 1.
+
+### Third attempt on the output-resistance rows
+
+The first two attempts are recorded under the driver bench ("SWAP searches far apart", "Output resistance rows"). This one changed zcal (eight-finger replicas, the ICALR mirror on short units, R_ref with short fixed units), bias_dac (ICAL doubled, a fine step twice as large on the old scale, a lower base) and tx_driver's sink ratio (32 x ICAL). Every figure below comes from a `signoff sim signoff/tellen.toml driver` run of this session on the schematics, with the driver bench as described under "Driver bench". The sample columns are sign-off's statistic over eight fixed-seed samples (mean less or plus 3 sigma). The steps on the way were run as well and are kept in the second table.
+
+| Row, sign-off's statistic over eight samples | Limit | tt | ss_hot |
+|---|---|---|---|
+| lowest output resistance, mean less 3 sigma, ohm | at least 45 | 45.93 (met) | 44.69 (missed) |
+| highest output resistance, mean plus 3 sigma, ohm | at most 55 | 54.87 (met) | 56.57 (missed) |
+| sigma of the lowest and highest values, ohm | | 0.74, 0.84 | 1.00, 0.74 |
+| failed calibrations | | none | none |
+
+| Nominal (no mismatch) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| rtrim | 31 | 5 | 5 | 56 |
+| cal searches, SWAP low and high, at the corner | 48, 81 | 159, 160 | 88, 88 | 25, 27 |
+| cal applied (index on the 32 x coarse + fine scale) | 81 (49) | 160 (96) | 88 (56) | 26 (26) |
+| lowest and highest output resistance, ohm | 49.04, 52.92 | 48.46, 54.84 | 49.19, 51.92 | 45.91, 53.57 |
+| follower current, pad high and low, mA | 2.04, 2.04 | 2.93, 2.78 | 1.93, 1.98 | 1.52, 1.73 |
+| margin of the switch at the low pad, mV | 125.8 | 66.2 | 180.0 | 112.9 |
+| frozen code at -20 C, lowest and highest, ohm | 45.35, 48.60 | 45.48, 48.15 | 45.48, 48.15 | 42.77, 49.74 |
+| frozen code at 105 C, lowest and highest, ohm | 55.41, 60.55 | 55.31, 59.94 | 55.31, 59.94 | 52.25, 60.27 |
+| ac check, grid less ac, ohm | -0.052 | -0.049 | -0.031 | -0.069 |
+| ngspice CPU time, s | 365 | 400 | 329 | 371 |
+
+| tt sample | rtrim | cal SWAP low, high | apart, fine steps | cal applied | lowest, highest output resistance, ohm |
+|---|---|---|---|---|---|
+| 1 | 32 | 48, 97 | 17 | 89 | 47.71, 51.38 |
+| 2 | 31 | 88, 39 | 17 | 80 | 49.36, 53.75 |
+| 3 | 28 | 44, 94 | 18 | 85 | 47.00, 51.85 |
+| 4 | 30 | 86, 83 | 3 | 85 | 48.34, 52.37 |
+| 5 | 31 | 88, 44 | 12 | 82 | 48.39, 52.56 |
+| 6 | 29 | 83, 86 | 3 | 85 | 47.79, 52.24 |
+| 7 | 30 | 88, 89 | 1 | 89 | 47.76, 51.45 |
+| 8 | 31 | 89, 39 | 18 | 80 | 48.86, 53.28 |
+
+| ss_hot sample | rtrim | cal SWAP low, high | apart, fine steps | cal applied | lowest, highest output resistance, ohm |
+|---|---|---|---|---|---|
+| 1 | 5 | 159, 216 | 25 | 204 | 46.66, 53.71 |
+| 2 | 5 | 169, 144 | 25 | 157 | 49.17, 55.60 |
+| 3 | 3 | 152, 176 | 24 | 164 | 47.16, 54.26 |
+| 4 | 4 | 167, 167 | 0 | 167 | 47.98, 54.15 |
+| 5 | 5 | 167, 153 | 14 | 160 | 47.95, 54.79 |
+| 6 | 3 | 167, 167 | 0 | 167 | 46.63, 54.04 |
+| 7 | 4 | 207, 175 | 0 | 207 | 46.94, 53.29 |
+| 8 | 5 | 204, 144 | 28 | 158 | 48.96, 54.98 |
+
+The cal codes of the samples are those at the corner's temperature. CPU time was 339 to 454 s a sample at tt and 385 to 473 s at ss_hot, about what the earlier bench took.
+
+| Step on the way (driver bench) | Corner | Result |
+|---|---|---|
+| four-finger replicas, 2/1 sink units, 52.0 ohm a finger, DAC step 0.371 uA, sinks at 64 x ICAL | tt, 8 samples and nominal | nominal 48.35 to 52.18 ohm (cal 62 and 91, applied 93), samples 47.29 to 49.07 and 51.18 to 53.80 ohm, sign-off's statistic 46.08 and 54.79 ohm (both rows met at tt), with samples 4 and 7 measured at cal_default (96) after their SWAP-low searches ended on cal 63, a settling error |
+| eight fingers, 1/0.5 units, ICAL doubled, fine step 0.75 uA | tt nominal | 48.50 to 52.41 ohm, both searches on cal 94 |
+| the same | ss_hot nominal | 47.92 to 54.49 ohm, cal 220 and 222 at 105 C |
+| the same | ff_cold nominal | 45.21 to 52.69 ohm, cal 30 and 31 at -20 C |
+| the same | tt, first two samples | 47.86 to 51.52 and 49.81 to 54.21 ohm |
+| the same | ss_hot, first sample | SWAP high on cal 255 at 105 C, failed, 64.60 to 67.48 ohm at cal_default |
+
+At tt both rows are met, and no sample failed calibration. The two searches were 1 to 18 fine steps apart, against 8 to 112 in the single-finger design. The margins are small (0.93 and 0.13 ohm), and the nominal tt calibration sits on the low-current side of its fine step (49.04 to 52.92 ohm, centre 50.98, against a mean centre of 50.25 over the samples). A step of 0.977 uA of ICAL moves the output resistance by about 0.7 %.
+
+At ss_hot both rows miss. The driver alone spans 6.4 ohm there over codes and levels before mismatch (48.46 to 54.84), against 3.9 ohm at tt, mostly because the gate-drive load's temperature coefficient makes the gate swing larger than the pad swing (see "Open problems"). With samples spreading by 0.7 to 1.0 ohm at 1 sigma, no centring of the calibration fits both rows at ss_hot: at this spread the span would have to be under about 4.8 ohm, and at this span the spread under 0.6 ohm. The calibration itself did what it should at ss_hot. Every sample calibrated, the searches were 0 to 28 fine steps apart, and the calibrated codes sat between index 93 and 111 of 159. ff_cold is in the same position on the low side, with a span of 7.7 ohm, mostly from the coupling of the low pad into ITAIL. Samples were run at tt and ss_hot only, and ss_cold and ff_cold were run nominal (table above).
+
+The sample spread (0.74 to 1.00 ohm at 1 sigma) is larger than zcal's mean spread in the mismatch runs (3.4 % of ICALR, about 0.6 ohm) alone. zcal_tb.sp does not hold the driver side, where the driver's DAC against zcal's copy (each fed by its own bias_ref output) and the driver's sinks against their diode are the likely rest. Neither share was traced, and neither was the origin of zcal's own 3.4 %.
+
+Best figures of this attempt: 45.93 and 54.87 ohm at tt (met), 44.69 and 56.57 ohm at ss_hot (missed), and before mismatch 45.91 to 53.57 ohm at ff_cold and 49.19 to 51.92 ohm at ss_cold. What still stands between the rows and the hot and cold corners is the driver's own spread over levels at ss_hot and ff_cold, a flat R_ref (+2.9 % at 105 C is left), and the sample spread from the DAC copies and sinks.
 
 ## Headroom
 
@@ -271,6 +366,14 @@ These use the bench's fixed ITAIL of 100 uA. In the lane ITAIL comes from the sa
 **Pad common-mode kick.** The pads kicked up by 77 mVpp at tt and 89 at ss_hot under PRBS7 (driver_cm_tb.sp). The switch gates cross at mid-swing, where the slice tail node would have to drop by 0.1 V, and its 3.8 pF let the switched current collapse to about 40 % instead. CT2 on the pre-driver's output tail lifted the crossing and brought the kick to 65 and 80 mVpp with no static change. Splitting the pre-driver's output stage into two halves that cross high then brought it to 33 mVpp at tt, 33 at ss_hot, 41 at ss_cold and 23 at ff_cold.
 
 **Slow PBIAS at power-up.** PBIAS (about 22 pF) was pulled down by the 100 uA of MPB only, about 150 ns after the ITAIL line was up (powerup_tb.sp at tt). A sensed pull-down (MSX, RSX, MSXD) now takes it down in a few ns.
+
+**SWAP searches far apart (third attempt).** The single-finger replicas put the two cal searches 65 to 144 fine steps apart in the driver bench's samples. In zcal_tb.sp mismatch runs at tt the bridge offset between the SWAP states was 8.6 mV at 1 sigma (6 samples). Four-finger replicas brought it to 5.2 mV (10 samples), still 25 fine steps apart at 1 sigma with the DAC of that time. The replicas now have eight fingers each (3.5 mV, 13 fine steps of the present DAC at 1 sigma, 24 at most in 12 samples), with every part that carries their current scaled to match.
+
+**Wrong coarse decisions after a code step.** With four-finger replicas on the 2/1 sink units, two of eight tt samples of a driver bench run ended the SWAP-low search at fine 63 (cal 63) and failed, and the nominal tt run ended it at cal 62 while the SWAP-high search found 91. The coarse trial at cal 80 read the bridge while it was still settling from cal 144 (+9 mV of bridge decided low). The sink gate line on ICALR took 30 to 40 ns to settle against the 24 ns that the bench leaves. The ICALR mirror now uses 1/0.5 units, and bias_dac's ICAL is doubled with tx_driver's sinks at 32 x ICAL, so the line settles in under 10 ns. The nominal tt searches now end one fine step apart (cal 48 and 81, index 48 and 49), and no sample of the final tt and ss_hot runs failed.
+
+**R_ref temperature coefficient.** R_ref (res_high_po) rose 4.7 % from 25 C to 105 C, which put the ss_hot output resistance above 55 ohm before mismatch. A series share of res_xhigh_po was tried first, sized from the kit's temperature coefficient for its body (about -2500 ppm/K at the nominal sheet resistance). Two things stopped it. ngspice drops that coefficient, because the body's resistance is an expression of its own voltage, and a plain resistor with the same model and an expression value showed the same loss in a scratch deck (1111 ohm at -20 C as a constant, 1000 ohm as an expression). Its voltage term also gives the mission operating point a second solution with tens of volts across the xhigh_po part (zcal_tb.sp at tt, nodes inside the xhigh_po units at -2.5 and +50 V, with five units of 1.1 um in parallel, with nine of 2 um, and with the xhigh_po part at either end). R_ref now has short high_po units in its fixed part, whose heads carry no temperature coefficient, and drifts +2.9 % instead. A flat R_ref is still open.
+
+**Calibration range at ss_hot.** At ss_hot the SWAP-high search needed index 146 of 159 on the 32 x coarse + fine scale, and the lower drift of R_ref asks a little more current. A first widening of bias_dac's fine step by half (0.25 to 0.375 uA on the old scale of ICAL) put the nominal ss_hot calibration on index 125, but in the first ss_hot sample of the driver bench the SWAP-high search at 105 C ended on cal 255 while SWAP low found 220, 35 steps lower, and the sample was measured at cal_default (64.6 to 67.5 ohm). The fine step is now twice the old one on that scale (1 uA of the doubled ICAL) and the base fell from 10 to 2 uA, so the codes of every corner sit well inside the range (see "Third attempt on the output-resistance rows").
 
 ## Open problems
 
