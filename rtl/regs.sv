@@ -123,7 +123,7 @@ module regs (
       enable_tracking <= 1'b1;
       cal_limit       <= 6'd63;
       dcc_limit       <= 6'd24;
-      cal_default     <= 8'h60;
+      cal_default     <= 8'h52;
       dcc_default     <= 6'd0;
       cal_settle      <= 16'd64;
       dcc_settle      <= 16'd160;

@@ -56,6 +56,13 @@ def _interpolate(xs, ys, x, extrapolate=False):
     return ys[index] + (ys[index + 1] - ys[index]) * (x - x0) / (x1 - x0)
 
 
+def _resistance_at(fines, resistances, fine):
+    """Follower resistance at fine, from samples at fines: 1/R^2 is linear in the current."""
+    if any(not value > 0 for value in resistances):
+        raise CurvesError(f"output resistances {resistances} must be positive")
+    return _interpolate(fines, [value ** -2 for value in resistances], fine) ** -0.5
+
+
 class Loops:
     """Answers of the comparators, duty detector and phase detector at a corner."""
 
@@ -113,7 +120,10 @@ class Loops:
             rows.append(_numbers(row, where, len(codes)))
         return rows
 
-    def _at_cal(self, rows, codes, cal, temp_c, temps):
+    def _at_cal(self, rows, codes, cal, temp_c, temps, resistance=False):
+        """A table's value at cal and temp_c, within cal's coarse value. The DAC's current is linear
+        in fine there, and so is the bridge. A follower's resistance goes as one over the root of
+        its current, so output resistance is interpolated as 1/R^2."""
         if isinstance(cal, bool) or int(cal) != cal or not 0 <= cal < CAL_CODES:
             raise CurvesError(f"cal {cal} is not a code from 0 to {CAL_CODES - 1}")
         cal = int(cal)
@@ -123,7 +133,8 @@ class Loops:
         coarse = cal // FINE_CODES
         members = [index for index, code in enumerate(codes) if code // FINE_CODES == coarse]
         fines = [codes[index] % FINE_CODES for index in members]
-        values = [_interpolate(fines, [row[index] for index in members], cal % FINE_CODES) for row in rows]
+        interpolate = _resistance_at if resistance else _interpolate
+        values = [interpolate(fines, [row[index] for index in members], cal % FINE_CODES) for row in rows]
         return _interpolate(temps, values, temp_c)
 
     # questions
@@ -143,7 +154,7 @@ class Loops:
     def rout(self, cal, temp_c):
         temps, codes = self._once("temps_c", self.temps), self._once("cal_codes", self._cal_codes)
         rows = self._once("rout_ohm", lambda: self._table("rout_ohm", temps, codes))
-        return self._at_cal(rows, codes, cal, temp_c, temps)
+        return self._at_cal(rows, codes, cal, temp_c, temps, resistance=True)
 
     def trim_bridge_mv(self, rtrim):
         if isinstance(rtrim, bool) or int(rtrim) != rtrim or not 0 <= rtrim < RTRIM_CODES:

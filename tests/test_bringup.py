@@ -6,23 +6,25 @@ import sys
 
 import pytest
 
-from tellen import bringup
+from tellen import bringup, driver
 from tellen.bench import ROOT, BenchError
 
 FAST = {"cal_settle": 4, "dcc_settle": 4, "startup_wait": 8, "training_length": 8}
 
 
 def curves(crossing=100.5, duty_zero=-2.6):
-    """Bridge falling 0.4 mV a fine code through zero at crossing; duty 50 % at dcc duty_zero."""
+    """Bridge falling 0.4 mV a fine code through zero at crossing, where the follower is at 50 ohm
+    with its current linear in the DAC index; duty 50 % at dcc duty_zero."""
     codes = [64 * coarse + fine for coarse in range(4) for fine in (0, 63)]
     index = [32 * (code // 64) + code % 64 for code in codes]
     level = 32 * (crossing // 64) + crossing % 64
+    rout = [50.0 * ((32 + level) / (32 + value)) ** 0.5 for value in index]
     swap0 = [0.4 * (level - value) for value in index]
     return {
         "corner": "tt", "temp_c": 25, "temps_c": [25],
         "rtrim_codes": [0, 63], "rtrim_bridge_mv": [10.0, -15.2],
         "cal_codes": codes, "cal_bridge_mv": [[swap0, [-value for value in swap0]]],
-        "rout_ohm": [[50.0 + 0.2 * (level - value) for value in index]],
+        "rout_ohm": [rout],
         "dcc_codes": [-32, 31], "duty_pct": [50 + 0.25 * (-32 - duty_zero), 50 + 0.25 * (31 - duty_zero)],
         "early": 0,
     }
@@ -53,7 +55,7 @@ def test_offset_and_limit(tmp_path):
     assert (within["cal_swap0"], within["cal_swap1"], within["cal"]) == (105, 95, 100)
     beyond = bringup.run(dict(curves(), zcmp_offset_mv=2.0), tmp_path / "beyond", dict(FAST, cal_limit=8))
     assert (beyond["state"], beyond["failed_step"], beyond["fail_cause"]) == ("error", "cal_swap1", "limit")
-    assert beyond["cal"] == 0x60 and beyond["idle"] == 1
+    assert beyond["cal"] == driver.sequencer_settings()["cal_default"] and beyond["idle"] == 1
 
 
 def test_missing_curve_key_is_an_error(tmp_path):

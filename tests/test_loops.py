@@ -11,6 +11,17 @@ from tellen.loops import CurvesError, Loops, load
 CODES = [64 * coarse + fine for coarse in range(4) for fine in (0, 32, 63)]
 
 
+def current(code):
+    # the DAC: linear in fine within each coarse value, with coarse steps below the fine range
+    coarse, fine = divmod(code, 64)
+    return 1.0 + 0.5 * coarse + fine / 63
+
+
+def resistance(code, scale=1.0):
+    # a follower: resistance as one over the root of its current
+    return 50.0 * scale / current(code) ** 0.5
+
+
 def bridge(temp_shift):
     # linear in fine within each coarse value; coarse 1 crosses zero at fine 40 at 25 C
     row = []
@@ -30,7 +41,7 @@ def curves():
         "rtrim_bridge_mv": [8.0, -8.0, -23.5],
         "cal_codes": list(CODES),
         "cal_bridge_mv": [[swap0[temp], [-value for value in swap0[temp]]] for temp in (-20, 25)],
-        "rout_ohm": [[40.0 + code / 8 for code in CODES], [50.0 + code / 8 for code in CODES]],
+        "rout_ohm": [[resistance(code, 0.97) for code in CODES], [resistance(code) for code in CODES]],
         "dcc_codes": [-32, 0, 31],
         "duty_pct": [42.0, 50.0, 57.75],
         "early": 1,
@@ -63,9 +74,10 @@ def test_temperature_interpolation():
     loops = Loops(curves())
     assert loops.bridge_mv(64 + 40, 0, -20) == pytest.approx(-4.0)
     assert loops.bridge_mv(64 + 40, 0, 2.5) == pytest.approx(-2.0)
-    assert loops.rout(96, 25) == pytest.approx(62.0)
-    assert loops.rout(96, -20) == pytest.approx(52.0)
-    assert loops.rout(96 + 8, 25) == pytest.approx(63.0)
+    # output resistance goes as one over the root of the current, which is linear in fine
+    for code in (64, 64 + 8, 96, 96 + 8, 127):
+        assert loops.rout(code, 25) == pytest.approx(resistance(code))
+        assert loops.rout(code, -20) == pytest.approx(resistance(code, 0.97))
 
 
 def test_trim_crossing():

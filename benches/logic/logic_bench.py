@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from tellen import bringup                                  # noqa: E402
 from tellen.bench import ROOT, BenchError, emit             # noqa: E402
+from tellen.driver import sequencer_settings                # noqa: E402
 from tellen.bench import cpu_seconds as bench_cpu_seconds   # noqa: E402
 from tellen.loops import CurvesError, Loops                 # noqa: E402
 from tellen.prbs import TAPS, pack_words                    # noqa: E402
@@ -24,7 +25,10 @@ CURVES = ROOT / "tests" / "cases" / "curves"
 ROUT_LIMITS = (45.0, 55.0)
 
 # register defaults that the checks need
-CAL_DEFAULT = 0x60
+SEQUENCER = sequencer_settings()
+CAL_DEFAULT = SEQUENCER["cal_default"]
+CAL_LIMIT = SEQUENCER["cal_limit"]
+CAL_TOP = 255
 DCC_DEFAULT = 0
 
 # shortened settle counts and training for the cases that run long in mission data
@@ -178,15 +182,25 @@ class Bench:
             check_cal(failures, Loops(self.curves["tt"]), result, self.curves["tt"]["temp_c"])
         return failures
 
+    def bridge_ends(self, corner):
+        """zcal's bridge with SWAP low at the flip-check code and at the top of the range."""
+        curves = self.curves[corner]
+        loops = Loops(curves)
+        return loops.bridge_mv(0, 0, curves["temp_c"]), loops.bridge_mv(CAL_TOP, 0, curves["temp_c"])
+
     def offset_beyond(self):
-        # At tt the bridge is smaller at the flip-check code (18 mV) than at the far end of the
-        # range (-25 mV), so an offset past the range fails the flip check first. At ss_hot the
-        # far end is near the trip (-2 mV), so 10 mV passes the flip check and runs a search off
-        # the end. Both must end in the error state.
+        # An offset past the bridge at the flip-check code makes both SWAP states decide alike. One
+        # between the bridge at the top of the range and that at the flip code passes the flip check
+        # and runs the SWAP-low search off the top; such an offset exists at ss_hot, where the top
+        # of the range lies closest to the trip. Both must end in the error state.
         failures = []
-        result = self.run("offset_beyond", dict(self.curves["tt"], zcmp_offset_mv=40.0))
+        flip, _ = self.bridge_ends("tt")
+        result = self.run("offset_beyond", dict(self.curves["tt"], zcmp_offset_mv=flip + 10.0))
         expect_error(failures, result, "cal_flip", "flip")
-        result = self.run("offset_beyond_end", dict(self.curves["ss_hot"], zcmp_offset_mv=10.0))
+        flip, top = self.bridge_ends("ss_hot")
+        check(failures, -top < flip, f"no offset at ss_hot passes the flip check ({flip:.1f} mV) and runs "
+              f"off the top ({top:.1f} mV)")
+        result = self.run("offset_beyond_end", dict(self.curves["ss_hot"], zcmp_offset_mv=(flip - top) / 2))
         expect_error(failures, result, "cal_swap0", "end")
         return failures
 
@@ -199,16 +213,28 @@ class Bench:
         return curves
 
     def needed_beyond(self):
-        result = self.run("needed_beyond", self.shifted(30.0))
+        # shifted past the bridge at the top of the range, so that no code balances it
+        _, top = self.bridge_ends("tt")
+        result = self.run("needed_beyond", self.shifted(-top + 5.0))
         failures = []
         expect_error(failures, result, "cal_swap0", "end")
         return failures
 
     def disagreement(self):
-        # 12 mV passes the flip check at tt (18 mV there) and puts the searches about 86 steps apart
-        curves = dict(self.curves["tt"], zcmp_offset_mv=12.0)
-        result = self.run("disagreement", curves)
+        # An offset of d mV moves the two SWAP searches d / slope fine steps apart each way, so one of
+        # (cal_limit + 16) steps in all puts them past the limit; it stays below the flip check.
+        curves = self.curves["tt"]
+        loops = Loops(curves)
+        temp = curves["temp_c"]
+        crossing = next(code for code in range(CAL_TOP) if code % 64 < 63
+                        and loops.bridge_mv(code, 0, temp) > 0 >= loops.bridge_mv(code + 1, 0, temp))
+        low, high = max(crossing - 8, crossing // 64 * 64), min(crossing + 8, crossing // 64 * 64 + 63)
+        slope = (loops.bridge_mv(low, 0, temp) - loops.bridge_mv(high, 0, temp)) / (high - low)
+        offset = (CAL_LIMIT + 16) * slope / 2
         failures = []
+        flip, _ = self.bridge_ends("tt")
+        check(failures, offset < flip, f"an offset of {offset:.1f} mV fails the flip check ({flip:.1f} mV)")
+        result = self.run("disagreement", dict(curves, zcmp_offset_mv=offset))
         expect_error(failures, result, "cal_swap1", "limit")
         return failures
 

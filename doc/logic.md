@@ -60,7 +60,7 @@ combinational.
 | 0x14 | ENABLES | 4:0 | enable_bias, enable_duty, enable_rphase, enable_training, enable_tracking | all 1 | step enables |
 | 0x18 | LIMITS | 5:0 | cal_limit | 63 | largest difference of the two SWAP results, fine steps |
 | | | 13:8 | dcc_limit | 24 | largest difference of the two CHOP results, dcc codes |
-| 0x1C | DEFAULTS | 7:0 | cal_default | 0x60 | cal in idle and in the error state (coarse 1, fine 32) |
+| 0x1C | DEFAULTS | 7:0 | cal_default | 0x52 | cal in idle and in the error state (coarse 1, fine 18, the typical code) |
 | | | 13:8 | dcc_default | 0 | dcc in idle and in the error state |
 | 0x20 | SETTLE | 15:0 | cal_settle | 64 | cycles after a cal, SWAP or rtrim change before a decision |
 | | | 31:16 | dcc_settle | 160 | cycles after a dcc or CHOP change before a decision |
@@ -232,7 +232,10 @@ behaviour are unchanged, and `tests/test_prbs.py` passes.
 curves (ZCMP at a cal code, SWAP state and temperature, ZCMP against rtrim in trim, DUTY_HI at a dcc
 code and CHOP state, EARLY, and the output resistance at a cal code). It interpolates cal in fine
 within one coarse code only, temperature linearly between the tables, and duty linearly with
-extrapolation. A missing key that a question needs is an error, except the three offsets and input
+extrapolation. The bridge is linear in fine there, since the DAC's current is, but the output
+resistance goes as one over the root of the follower's current, so it is interpolated as 1/R^2.
+With the wider DAC of the third calibration attempt a coarse code spans 63 uA, and at ff_cold the
+linear reading at cal 27 was 65 ohm where the follower sits near 50. A missing key that a question needs is an error, except the three offsets and input
 duty that default to 0, 0 and 50.
 
 `tellen/bringup.py` runs `lane_logic` in Icarus under cocotb with those answers closed around it.
@@ -258,9 +261,9 @@ miss. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
 | normal_CORNER (4) | each corner's curves, default registers | mission data; flip check first; each search result on its comparator's crossing; cal and dcc are the means; output resistance 45 to 55 ohm at cal; rphase = EARLY |
 | stuck_0, stuck_1 | ZCMP stuck | error at cal_flip, cause flip, no search run, driver idle, cal and dcc at the defaults |
 | restart | ZCMP stuck, then mended; start cleared and set again | first run errs at cal_flip, idle between, second run reaches mission data with good codes |
-| offset_beyond | 40 mV comparator offset | error at cal_swap0, cause end |
-| needed_beyond | bridge 30 mV higher at every code, so the needed code lies above cal 255 | error at cal_swap0, cause end |
-| disagreement | 6 mV comparator offset | error at cal_swap1, cause limit |
+| offset_beyond | tt: a comparator offset 10 mV past the bridge at the flip-check code; ss_hot: an offset between the bridge at cal 255 and that at the flip code | tt: error at cal_flip, cause flip; ss_hot: error at cal_swap0, cause end |
+| needed_beyond | bridge shifted 5 mV past its value at cal 255 at every code, so the needed code lies above cal 255 | error at cal_swap0, cause end |
+| disagreement | a comparator offset of (cal_limit + 16) fine steps of the bridge's slope at its crossing, in all | error at cal_swap1, cause limit |
 | no_start | rtrim written, no start bit | idle, no decision taken, defaults held |
 | no_rtrim | start bit without an rtrim write | idle, no decision taken, rtrim not counted as written |
 | timeout | timeout_dcc of 100 cycles, below one dcc decision | error at dcc_chop0, cause time-out, after a good cal search |
@@ -342,3 +345,13 @@ and the case now passes.
   two SWAP states needs a zcal test mode in which SWAP inverts the RCAL comparison, which zcal does
   not document.
 - Tracking stops at the ends of the cal and dcc ranges without telling the host.
+
+### Stimuli that follow the curves
+
+The offset_beyond, needed_beyond and disagreement cases first used fixed offsets (40, 30 and
+12 mV) chosen on the curves of the first DAC. When the DAC range grew, those offsets no longer
+reached past the range or the limit, and the cases reached mission data. Their offsets are now
+taken from each corner's curves (the bridge at the flip-check code and at cal 255, and its slope
+at the crossing), so each case stays the condition its name gives. At ss_hot an offset between
+24 and 38 mV passes the flip check and runs a search off the top, and the case checks that such
+an offset exists before it runs.
