@@ -151,8 +151,11 @@ It added L1 to L6.
      - high
      - The driver bench finds rtrim and cal through the clocked, auto-zeroed comparator's ZCMP in
        both SWAP states, with mismatch. It showed that the replica followers' mismatch, not the
-       comparator, dominates: the two SWAP searches land up to 112 fine steps apart at tt, and
-       the rout rows miss at 3 sigma. Larger replicas are open.
+       comparator, dominated: the two SWAP searches landed up to 112 fine steps apart at tt. With
+       eight-finger replicas and a wider DAC they land at most 28 apart, every sample calibrates,
+       and the rout rows are met at tt and ss_cold. They miss at ss_hot (55.25 ohm) and ff_cold
+       (42.96 and 56.80 ohm), where the driver's own spread over codes and levels is the larger
+       part.
      - Driver bench, eight samples at every corner (``rout_min_ohm``, ``rout_max_ohm``).
    * - L3
      - The pad common mode kicks upward at every transition (91 mVpp in the tt lane), because
@@ -186,7 +189,8 @@ It added L1 to L6.
        240 CPU minutes that CI may use.
      - medium
      - Every bench has a CPU budget and prints ``cpu_s``, and CI prints a table of them. The
-       lane costs about 3.5 CPU seconds a simulated bit. The driver bench is over its budget
-       (300 to 470 CPU s a sample against 90), which puts the whole CI over its 240 CPU
-       minutes; that stays open.
+       lane costs about 3.5 CPU seconds a simulated bit. The clock bench is within its budget.
+       The driver bench runs calibration and the code grid in two ngspice sessions and takes
+       130 to 195 CPU s a sample against 90, and the model bench 242 to 321 s a corner against
+       240, both on a fully loaded machine; both stay open.
      - ``scripts/cpu_table.py`` in ``.ci/run``; the README's CPU table.

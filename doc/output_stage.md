@@ -385,9 +385,11 @@ These use the bench's fixed ITAIL of 100 uA. In the lane ITAIL comes from the sa
 
 ## Driver bench
 
-The driver bench (`benches/driver/driver.sp`, run by `python3 -m tellen.driver` as the sign-off bench `driver`, or `make driver CORNER=tt`) holds tx_driver with its calibration DAC, zcal on its own DAC copy, both pre-drivers behind their cmos2cml stages, and bias_ref, which feeds every block from one 50 uA output each. The supplies are ideal, and tx_driver has its own VDDA and VDDDRV sources so that its supply current can be read apart from the rest. Code pins and data come from CMOS-level sources through 1 kohm. The pads see the channel's far end as it looks at 10 MHz: 200 fF of pad capacitance, the 1.2 nH bond wire, the lines' 1.8 ohm of DC resistance (an ac run of the channel alone gives 103.6 ohm differential at 1 Hz), and 50 ohm with 250 fF per side to a tap on 100 pF.
+The driver bench (`benches/driver/calibrate.sp` and `benches/driver/grid.sp`, run by `python3 -m tellen.driver` as the sign-off bench `driver`, or `make driver CORNER=tt`) holds tx_driver with its calibration DAC, zcal on its own DAC copy, both pre-drivers behind their cmos2cml stages, and bias_ref, which feeds every block from one 50 uA output each. The supplies are ideal, and tx_driver has its own VDDA and VDDDRV sources so that its supply current can be read apart from the rest. Code pins and data come from CMOS-level sources through 1 kohm. The pads see the channel's far end as it looks at 10 MHz: 200 fF of pad capacitance, the 1.2 nH bond wire, the lines' 1.8 ohm of DC resistance (an ac run of the channel alone gives 103.6 ohm differential at 1 Hz), and 50 ohm with 250 fF per side to a tap on 100 pF.
 
-A whole sample is one ngspice session, so the comparator offset that calibration sees and the output resistance measured afterwards come from the same mismatch draw. Each phase is one transient that the control script pauses (`stop when time gt ...`, then `resume`) at every decision or code change, so an operating point is solved once per phase and not once per code. Every decision and every code state is echoed, and the Python side replays both searches from the echoed comparator levels and checks them against the codes that the deck applied.
+A sample is two ngspice sessions. `calibrate.sp` holds bias_ref, zcal and zcal's DAC copy and finds rtrim and cal. `grid.sp` holds bias_ref, the DAC, tx_driver and the pre-drivers and measures them at the codes that the first session found. In each session bias_ref's outputs to the blocks that the session leaves out go into diode-connected NMOS loads, as their cells take them. The two blocks that both sessions must see alike are bias_ref and the supplies. ngspice draws each device's mismatch when it builds the circuit, in netlist order, from the seed in the header, so two sessions with the same seed draw the same values for the instances that come first in both. bias_ref is the first instance in both decks, and every other block is in one session only, so its draw is its own either way. Each session prints the thresholds of three bias_ref devices (both inputs of its error amplifier and its master mirror), and the bench fails a sample where they differ by more than 10 uV between the sessions (`bias_ref_draw_difference_v`). In every run so far, with and without mismatch, the difference was exactly 0.
+
+Each phase of a session is one transient that the control script pauses (`stop when time gt ...`, then `resume`) at every decision or code change, so an operating point is solved once per phase and not once per code. Every decision and every code state is echoed, and the Python side replays both searches from the echoed comparator levels and checks them against the codes that the deck applied before it hands them to the grid session.
 
 ### Calibration
 
@@ -399,7 +401,7 @@ The comparator clock is a 15.6 MHz source through 100 ohm with 200 ps edges, hig
 | cal | the corner's | open | the sequencer's search, SWAP low and high |
 | cal for the frozen-code figures | 25 C | open | as above, before the corner's search, in runs without mismatch at corners other than tt |
 
-The cal search is the sequencer's, as described in "Logic" (section "Calibration"). The two coarse bits are tried with fine at 16, a kept coarse bit leaves fine at 0, and then the six fine bits follow. ZCMP = 1 asks for a higher code with SWAP low, and the SWAP-high decision is read inverted. The two results are averaged on the scale 32 x coarse + fine, rounded up, and the mean goes in the higher of the two coarse codes where it fits. A search that ends at fine 0 or 63, or two results more than cal_limit apart on that scale, is a failed calibration. The bench reads the coarse trial from the sequencer's `COARSE_TRIAL_FINE` and cal_limit and cal_default from the register block's reset values every time it runs (16, 63 and 0x60 at present), and hands them to the deck. A sample whose calibration fails is measured at cal_default (96, coarse 1, fine 32), as the error state leaves it, prints a `failed calibration:` line for each reason and `calibration_failed = 1`, and exits 0, because only a failed simulation makes it exit non-zero. The sequencer's flip check at cal 0 is not run.
+The cal search is the sequencer's, as described in "Logic" (section "Calibration"). The two coarse bits are tried with fine at 16, a kept coarse bit leaves fine at 0, and then the six fine bits follow. ZCMP = 1 asks for a higher code with SWAP low, and the SWAP-high decision is read inverted. The two results are averaged on the scale 32 x coarse + fine, rounded up, and the mean goes in the higher of the two coarse codes where it fits. A search that ends at fine 0 or 63, or two results more than cal_limit apart on that scale, is a failed calibration. The bench reads the coarse trial from the sequencer's `COARSE_TRIAL_FINE` and cal_limit and cal_default from the register block's reset values every time it runs (16, 63 and 0x52 at present), and hands them to the deck. A sample whose calibration fails is measured at cal_default (82, coarse 1, fine 18), as the error state leaves it, prints a `failed calibration:` line for each reason and `calibration_failed = 1`, and exits 0, because only a failed simulation makes it exit non-zero. The sequencer's flip check at cal 0 is not run.
 
 ### Output resistance at every code
 
@@ -415,82 +417,55 @@ The static pad levels are the means over both probe periods of a slot. De-emphas
 
 ### Results
 
-Figures from `signoff sim signoff/tellen.toml driver` runs of this session on the schematics, with the bench as described above. The sample column gives the range over the eight samples of one tt run and, for the locked rows, the statistic that sign-off judges (mean less or plus 3 sigma). The eight samples were run again after bias_ref's start-up devices were made weaker and after the samples stopped making the frozen-code figure (`--samples 8 --out build/signoff/fast3-tt-samples`). Every code and every figure of the table came out as before, to the rounding shown, and only the CPU time changed.
+Figures from `signoff sim signoff/tellen.toml driver --corner CORNER --samples 8` runs of this session (`--out build/signoff/d3-CORNER`) with the two-session bench, on the schematics with the third-attempt zcal and DAC (see "Third attempt on the output-resistance rows"). The machine ran 8 to 11 simulations at once on its eight cores during these runs, so the CPU times are those of a fully loaded machine. The sample rows give the range over the eight samples and, for the locked rows, the statistic that sign-off judges (mean less or plus 3 sigma).
 
-| Figure | Limit | tt nominal | tt, 8 samples | mean -/+ 3 sigma |
+| Without mismatch | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lowest output resistance, ohm | at least 45 | 48.85 | 45.58 to 49.84 | 43.59 (missed) |
-| highest output resistance, ohm | at most 55 | 52.92 | 50.70 to 54.48 | 57.01 (missed) |
-| de-emphasis range, dB | at least 6 | 6.89 | 6.69 to 6.94 | |
-| largest de-emphasis step, dB | at most 1 | 0.896 | 0.865 to 0.903 | |
-| supply variation over amp codes, % | at most 5 (stretch) | 0.93 | 0.75 to 1.04 | |
-| rtrim, SWAP low, high and mean | | 28, 30, 29 | mean 26 to 31 | |
-| cal, SWAP low and high | | 96, 95 | see below | |
-| cal applied | | 96 (mean) | 96 to 148 | |
-| failed calibrations | | none | 5 of 8 | |
-| follower current at amp 7, post 0, pad high and pad low, mA | | 2.00 and 2.04 | 1.93 to 2.26 and 1.89 to 2.30 | |
-| frozen code at -20 C, lowest and highest, ohm | | 45.15 and 48.63 | not made in samples | |
-| frozen code at 105 C, lowest and highest, ohm | | 55.27 and 60.49 | not made in samples | |
-| tx_driver supply at amp 7, post 0, mA | | 12.19 | 11.85 to 12.63 | |
-| ac check, grid less ac, ohm | | -0.056 | not run | |
-| ngspice CPU time, s | | 355 | 308 to 410 | |
+| rtrim | 31 | 5 | 5 | 56 |
+| cal at the corner, SWAP low, high and applied | 48, 81, 81 | 159, 160, 160 | 88, 88, 88 | 25, 27, 26 |
+| cal at 25 C, SWAP low, high and applied | as above | 103, 103, 103 | 103, 103, 103 | 31, 35, 33 |
+| lowest and highest output resistance, ohm | 49.04, 52.92 | 48.46, 54.84 | 49.19, 51.92 | 45.91, 53.57 |
+| ac check, grid less ac, ohm | -0.052 | -0.049 | -0.031 | -0.069 |
+| de-emphasis range and largest step, dB | 6.88, 0.898 | 6.83, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
+| supply variation, % | 0.93 | 0.95 | 1.28 | 0.71 |
+| follower current, pad high and low, mA | 2.04, 2.04 | 2.93, 2.78 | 1.93, 1.98 | 1.52, 1.73 |
+| margin of switch at the low pad, mV | 126 | 66 | 180 | 113 |
+| frozen code at -20 C, lowest and highest, ohm | 45.35, 48.60 | 45.50, 48.22 | 45.50, 48.22 | 42.77, 50.13 |
+| frozen code at 105 C, lowest and highest, ohm | 55.41, 60.55 | 55.31, 59.98 | 55.31, 59.98 | 52.25, 60.27 |
+| bench CPU time, s | 159 | 188 | 153 | 175 |
 
-The cal searches of the samples, and the code each was measured at:
-
-| Sample | cal SWAP low, high | apart, fine steps | cal applied | lowest, highest output resistance, ohm |
+| Eight samples | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1 | 15, 223 | 112 | 96 (failed) | 49.67, 54.36 |
-| 2 | 159, 23 | 72 | 96 (failed) | 49.51, 54.48 |
-| 3 | 31, 160 | 65 | 96 (failed) | 49.19, 53.12 |
-| 4 | 152, 88 | 32 | 136 | 47.35, 51.75 |
-| 5 | 167, 33 | 70 | 96 (failed) | 48.38, 52.98 |
-| 6 | 96, 147 | 19 | 138 | 46.77, 51.33 |
-| 7 | 112, 152 | 8 | 148 | 45.58, 50.70 |
-| 8 | 216, 16 | 104 | 96 (failed) | 49.84, 53.66 |
+| lowest output resistance, range over samples, ohm | 47.25 to 49.46 | 46.93 to 48.68 | 48.35 to 49.56 | 44.13 to 47.23 |
+| mean less 3 sigma, ohm (at least 45) | 46.63 | 46.44 | 47.71 | 42.96 (missed) |
+| highest output resistance, range over samples, ohm | 51.86 to 53.45 | 54.21 to 54.89 | 51.44 to 52.46 | 51.96 to 55.46 |
+| mean plus 3 sigma, ohm (at most 55) | 54.25 | 55.25 (missed) | 52.93 | 56.80 (missed) |
+| cal searches apart, fine steps | 0 to 24 | 0 to 28 | 1 to 27 | 1 to 17 |
+| failed calibrations | 0 | 0 | 0 | 0 |
+| rtrim | 29 to 31 | 3 to 6 | 3 to 6 | 55 to 56 |
+| bias_ref's threshold difference between the sessions, V | 0 | 0 | 0 | 0 |
+| de-emphasis largest step, dB | 0.865 to 0.916 | 0.864 to 0.909 | 0.852 to 0.909 | 0.872 to 0.922 |
+| bench CPU time, s | 130 to 151 | 132 to 176 | 154 to 195 | 159 to 192 |
 
-The other corners ran once each without mismatch (`--samples 0`), each in its own `signoff sim` run. The table gives the runs made after the bias_ref change with the bench as it is now (`--out build/signoff/fast4-CORNER-nom`, tt from the sample run above), whose figures agree with the earlier runs to the rounding shown except the frozen-code low at -20 C of the slow corners (45.84 against 45.81 ohm):
-
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| rtrim | 29 | 5 | 5 | 56 |
-| cal at the corner, SWAP low, high and applied | 96, 95, 96 | 240, 243, 242 | 112, 144, 144 | 15, 22, 19 |
-| cal at 25 C, SWAP low, high and applied | as above | 163, 168, 166 | 163, 168, 166 | 31, 35, 33 |
-| failed calibration | none | none | none | none |
-| lowest and highest output resistance, ohm | 48.85, 52.92 | 49.54, 55.37 | 48.65, 51.33 | 45.67, 53.24 |
-| ac check, grid less ac, ohm | -0.056 | -0.055 | -0.038 | -0.070 |
-| de-emphasis range and largest step, dB | 6.89, 0.896 | 6.84, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
-| supply variation, % | 0.93 | 0.96 | 1.28 | 0.71 |
-| follower current, pad high and low, mA | 2.00, 2.04 | 2.77, 2.63 | 1.95, 2.00 | 1.52, 1.73 |
-| pad high and low, V | 0.984, 0.634 | 0.842, 0.553 | 0.870, 0.566 | 1.084, 0.663 |
-| margin of slice tail, mV | 273 | 204 | 188 | 358 |
-| margin of switch at the low pad, mV | 130 | 74 | 179 | 113 |
-| margin of sink, pad low and high, mV | 468, 818 | 312, 601 | 420, 724 | 541, 961 |
-| margin of PMOS source, pad low and high, mV | 179, 138 | 143, 119 | 130, 104 | 228, 162 |
-| margin of PMOS cascode, pad low and high, mV | 468, 157 | 466, 198 | 565, 284 | 483, 132 |
-| frozen code at -20 C, lowest and highest, ohm | 45.15, 48.63 | 45.84, 48.45 | 45.84, 48.45 | 42.49, 49.36 |
-| frozen code at 105 C, lowest and highest, ohm | 55.27, 60.49 | 55.98, 60.30 | 55.98, 60.30 | 51.91, 59.80 |
-| ngspice CPU time, s | 355 | 392 | 447 | 538 |
-
-Every headroom margin is above the 50 mV that the plan asks for, the least being the switch at the low pad at ss_hot (74 mV). Both slow corners calibrate their 25 C code on the same process and supply, so their frozen-code figures come out alike.
+Both rows are met at tt and ss_cold. At ss_hot the highest figure misses by 0.25 ohm and at ff_cold both miss, because before any mismatch the driver spans 6.4 ohm over codes and levels at ss_hot and 7.7 ohm at ff_cold, against 3.9 ohm at tt, and calibration moves the whole span but cannot narrow it. Every sample calibrated, with its two SWAP searches at most 28 fine steps apart (the limit is 63). The mismatch draws differ from those of the one-session bench of the third attempt, since each session now draws its own blocks, so the samples are other dice than those in that section's tables. The headroom margins are all above the 50 mV that the plan asks for, the least being the switch at the low pad at ss_hot (66 mV).
 
 ### CPU time
 
-A sample still takes far more than the 90 CPU s that the bench may take. In this session's `signoff sim` runs at tt the nominal run took 357 s (the ac check and the frozen-code transients included) and the eight samples 309 to 413 s, so the 36 runs of CI need about 3.5 CPU hours. The time went as follows, read from ngspice's CPU time at each phase's last echoed line:
+A sample still takes more than the 90 CPU s that the bench may take: 130 to 195 s in the runs above, 153 to 188 s for the runs without mismatch, which also make the frozen-code figure and the ac check. The split by phase, at tt without mismatch:
 
-| Phase | tt nominal, s | tt samples, s |
+| Phase | Session | CPU s |
 |---|---|---|
-| netlist expansion and the first operating point | 8.9 | 9.9 to 16.0 |
-| rtrim, 12 decisions | 32.8 | 31.1 to 46.0 |
-| cal, 16 decisions | 46.2 | 47.2 to 73.5 |
-| frozen code, two temperatures | 14.1 | not run |
-| grid at data 1, 96 slots | 123.7 | 87.6 to 150.9 |
-| grid at data 0, a settling slot and 96 slots | 103.4 | 97.0 to 145.8 |
-| transition slots and output | 4.0 | 4.4 to 6.8 (samples 5 to 8) |
-| ac check, six operating points | 21.8 | not run |
+| netlist expansion and the first operating point | calibration | 4.0 |
+| rtrim, 12 decisions | calibration | 10.0 |
+| cal, 16 decisions | calibration | 13.7 |
+| netlist expansion | grid | 3.0 |
+| frozen code, two temperatures | grid | 7.0 |
+| grid at data 1, 96 slots | grid | 55.2 |
+| grid at data 0, a settling slot and 96 slots | grid | 53.2 |
+| transition slots and output | grid | 2.0 |
+| ac check, six operating points | grid | 8.2 |
 
-The runs shared the machine's eight cores with other work (a load of 6 to 7), and the same phase took up to 70 % longer in one sample than in another. Samples 1 to 4 printed no transition time, because ngspice ended between two polls of its CPU time. The bench now books the phases that end after the last poll at the run's total. The mismatch samples no longer run the 25 C cal search or the frozen-code transients. At tt that removes only the frozen transients (about 14 s), but at the other corners it also removes one of the two cal searches, about half of a cal phase that took 71, 94 and 151 CPU s in the nominal ss_hot, ss_cold and ff_cold runs.
-
-Two parts set the cost, and neither can fall to the budget with the present measurements. The 28 decisions of one calibration took 78 to 119 s in the tt samples, because each is a full 64 ns comparator cycle of a circuit with 6136 equations, and no step or tolerance setting that was tried kept every decision and bridge voltage as it was while saving much time (see "Failures found"). The grid needs two 10 MHz periods a state for 192 states and took 191 to 283 s, and neither its operating-point form nor a shorter slot gave the 10 MHz figure. Meeting the budget needs a different measurement plan, for example fewer decisions or states per sample with the rest covered by the nominal run, and that is a change to what the rows cover which has not been made.
+These come from a run on a lightly loaded machine (`--out build/signoff/split-tt-nom`, 157 CPU s in all, before the third-attempt cells), which shows how much the load adds: the same run took 159 s on the loaded machine above, but the one-session bench took 357 s at tt nominal under a similar load. The split into two sessions took a sample from 309 to 413 s to 130 to 195 s, because each transient now solves only the blocks it needs. The calibration session leaves out tx_driver, its DAC and the pre-drivers, and its 28 decisions took about 24 s in place of 78 to 119 s. The grid is what is left, 192 code states at two 10 MHz periods each, and no cheaper probe has been shown to give the 10 MHz figure (see "Failures found").
 
 ### Failures found
 
@@ -513,5 +488,7 @@ Two parts set the cost, and neither can fall to the budget with the present meas
 **Shorter probe slot.** A slot of 300 ns, reading each pad over the first period after switch-on, was run in `signoff sim` at tt and ss_hot without mismatch. The grid then read 0.14 ohm above the ac check at both corners (0.144 and 0.140), where the 400 ns slot reads 0.06 ohm below it (-0.056 and -0.055), and the highest output resistance rose by 0.13 and 0.17 ohm. The grid phases took 233 and 244 CPU s on the loaded machine against 227 and 239 s with 400 ns, so the bench keeps 400 ns.
 
 **Cost of a decision.** `rusage all` on the rtrim phase of a scratch copy (tt, no mismatch) gave 1384 accepted and 288 rejected time points for 12 decisions, 5.6 Newton iterations a point, 6136 equations and 77 % of the analysis time in loading the devices. The points of a decision fall around the clock's falling and rising edges (about 37 each, through the comparator's delay chain and latch), after the code change (about 12) and at the 2 ns step limit elsewhere (about 25). On the same phase, Gear integration moved a bridge voltage by 0.23 mV and trtol 20 by 0.60 mV, while abstol 1e-10 and chgtol 1e-13 changed 6 and 9 of the 12 decisions. A largest step of 8 ns moved none by more than 0.031 mV but saved only 12 % of the time points. The bench keeps the default tolerances, trapezoidal integration and the 2 ns step.
+
+**Two sessions.** A check with three devices and the seeded header showed that ngspice draws each device's mismatch when it builds the circuit, in netlist order: two runs of one deck drew the same values, and removing the second device changed the draw of the third and not that of the first. The bench was split on that. bias_ref, the only block that both calibration and measurement need, is the first instance of both decks, and each session prints three of its thresholds. In every run of this session the two sessions agreed exactly (0 V). The test ran with the header that signoff writes for a sample.
 
 **Planted fault.** `tests/faults/driver_post_groups_swapped.patch` swaps the sizes of the post groups of 2 and 4 slices. In a copy of the project with the patch applied and `make netlist` run, `signoff sim signoff/tellen.toml driver --corner tt --samples 0` gave a largest step of 1.773 dB (row missed) and a range of 7.94 dB, against 0.896 and 6.89 dB without it, in 405 CPU s.
