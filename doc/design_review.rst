@@ -181,7 +181,7 @@ It added L1 to L6.
      - Start-up boosts in bias_dac and tx_driver that release themselves bring the follower
        current within 2 % in 157 to 241 ns. The sequencer's first wait is 1 us. bias_ref's own
        start-up devices were then made weak, so it peaks at 1.07 to 1.14 times its final
-       current, and the followers settle in 140 to 164 ns.
+       current. With the third-attempt DAC the followers settle in 184 to 276 ns.
      - ``benches/blocks/powerup_tb.sp`` at tt, ss_hot, ss_cold and ff_cold
        (``doc/bias_and_supply.md``).
    * - L6
@@ -190,7 +190,8 @@ It added L1 to L6.
      - medium
      - Every bench has a CPU budget and prints ``cpu_s``, and CI prints a table of them. The
        lane costs about 3.5 CPU seconds a simulated bit. The clock bench is within its budget.
-       The driver bench runs calibration and the code grid in two ngspice sessions and takes
-       130 to 195 CPU s a sample against 90, and the model bench 242 to 321 s a corner against
-       240, both on a fully loaded machine; both stay open.
+       The driver bench runs calibration and the code grid in two ngspice sessions. In the CI
+       run on a fresh clone of ddc2e75 the whole of ``.ci/run`` took 237.2 CPU minutes against
+       240. The driver bench took 124 to 201 CPU s a sample against 90 and the model 285 s at tt
+       against 240, and both stay open.
      - ``scripts/cpu_table.py`` in ``.ci/run``; the README's CPU table.

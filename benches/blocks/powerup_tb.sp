@@ -49,7 +49,7 @@ xsn sp 0 st 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 m=1
 xrsp sp VDDA 0 sky130_fd_pr__res_high_po_5p73 L=16.4 mult=1 m=1
 xrsn sn VDDA 0 sky130_fd_pr__res_high_po_5p73 L=16.4 mult=1 m=1
 
-* codes: amp 7, post 5, idle 0, rtrim 29, cal 97
+* codes: amp 7, post 5, idle 0, rtrim 30, cal 82 (the lane's tt codes)
 xbamp2 VDDD 0 0 VDDD VDDD amp2 sky130_fd_sc_hd__buf_1
 xbamp1 VDDD 0 0 VDDD VDDD amp1 sky130_fd_sc_hd__buf_1
 xbamp0 VDDD 0 0 VDDD VDDD amp0 sky130_fd_sc_hd__buf_1
@@ -62,16 +62,16 @@ xbrtrim5 0 0 0 VDDD VDDD rtrim5 sky130_fd_sc_hd__buf_1
 xbrtrim4 VDDD 0 0 VDDD VDDD rtrim4 sky130_fd_sc_hd__buf_1
 xbrtrim3 VDDD 0 0 VDDD VDDD rtrim3 sky130_fd_sc_hd__buf_1
 xbrtrim2 VDDD 0 0 VDDD VDDD rtrim2 sky130_fd_sc_hd__buf_1
-xbrtrim1 0 0 0 VDDD VDDD rtrim1 sky130_fd_sc_hd__buf_1
-xbrtrim0 VDDD 0 0 VDDD VDDD rtrim0 sky130_fd_sc_hd__buf_1
+xbrtrim1 VDDD 0 0 VDDD VDDD rtrim1 sky130_fd_sc_hd__buf_1
+xbrtrim0 0 0 0 VDDD VDDD rtrim0 sky130_fd_sc_hd__buf_1
 xbcal7 0 0 0 VDDD VDDD cal7 sky130_fd_sc_hd__buf_1
 xbcal6 VDDD 0 0 VDDD VDDD cal6 sky130_fd_sc_hd__buf_1
-xbcal5 VDDD 0 0 VDDD VDDD cal5 sky130_fd_sc_hd__buf_1
-xbcal4 0 0 0 VDDD VDDD cal4 sky130_fd_sc_hd__buf_1
+xbcal5 0 0 0 VDDD VDDD cal5 sky130_fd_sc_hd__buf_1
+xbcal4 VDDD 0 0 VDDD VDDD cal4 sky130_fd_sc_hd__buf_1
 xbcal3 0 0 0 VDDD VDDD cal3 sky130_fd_sc_hd__buf_1
 xbcal2 0 0 0 VDDD VDDD cal2 sky130_fd_sc_hd__buf_1
-xbcal1 0 0 0 VDDD VDDD cal1 sky130_fd_sc_hd__buf_1
-xbcal0 VDDD 0 0 VDDD VDDD cal0 sky130_fd_sc_hd__buf_1
+xbcal1 VDDD 0 0 VDDD VDDD cal1 sky130_fd_sc_hd__buf_1
+xbcal0 0 0 0 VDDD VDDD cal0 sky130_fd_sc_hd__buf_1
 
 xout sp sn sp sn amp2 amp1 amp0 post3 post2 post1 post0 idle rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
 + cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 ipdm ipdp idac PADP PADN VDDA VDDD VDDDRV 0 tx_output

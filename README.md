@@ -22,59 +22,61 @@ the transistor lane then carries PRBS7 through pads and channel with exactly tho
 
 ## Results
 
-Figures from `signoff sim` runs of the lane, model, driver and clock benches made on 2026-12-20
-on the schematics (no layout is drawn yet), with the codes that the lane's own sequencer found on
-the link model at each corner. The lane compares 130 bits of PRBS7 after 132 bits of start-up. A
-run this short proves no low error rate, and ngspice's devices are silent in transient, so the
-bit count is given with every error figure. The lane runs at tt, ss_hot and ff_cold were made with
-the final data path, before the last changes to clk_in's trim unit and duty_det, which are off the
-data path. The ss_cold lane column comes from the `signoff run` on a fresh clone of commit 9860d14
-described below, with the final circuits. The driver
-and clock rows are 3 sigma of eight fixed-seed mismatch samples.
+Figures from the `signoff run` of `.ci/run` on a fresh clone of commit ddc2e75, on the
+schematics (no layout is drawn yet), with the codes that the lane's own sequencer found on the
+link model at each corner. The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run
+this short proves no low error rate, and ngspice's devices are silent in transient, so the bit
+count is given with every error figure. The driver and clock rows are 3 sigma of eight fixed-seed
+mismatch samples.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 130 | 130 | 130 | 130 |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, mVppd | at least 150 (slow corners) | 330 | 253 | 309 | 397 |
-| Far-end eye width, UI | at least 0.60 (slow corners) | 0.93 | 0.87 | 0.94 | 0.95 |
-| Model's eye height, mVppd (error) | within 20 % | 327 (0.7 %) | 265 (4.9 %) | 303 (1.9 %) | 391 (1.6 %) |
+| Far-end eye height, mVppd | at least 150 (slow corners) | 331 | 252 | 308 | 396 |
+| Far-end eye width, UI | at least 0.60 (slow corners) | 0.94 | 0.87 | 0.94 | 0.95 |
+| Model's eye height, mVppd (error) | within 20 % | 328 (0.8 %) | 264 (4.8 %) | 303 (1.9 %) | 391 (1.4 %) |
 | Driver-rail ripple, mVpp | at most 40 | 1.5 | 1.4 | 1.5 | 1.8 |
 | Pad common mode, mVpp |  | 37 | 30 | 36 | 44 |
-| Energy, pJ/bit | at most 35 (tt) | 26.0 | 21.2 | 21.8 | 32.8 |
+| Energy, pJ/bit | at most 35 (tt) | 27.2 | 22.7 | 22.6 | 33.7 |
 | Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.72 | 0.77 | 0.69 | 0.73 |
-| Output resistance, 3 sigma, ohm | 45 to 55 | 43.6 to 57.0 (missed) | 61.8 to 71.1 (missed) | 43.5 to 60.9, 6 samples (missed) | 45.7 to 53.2, nominal only |
-| De-emphasis range, largest step, dB | at least 6, at most 1 | 6.89, 0.896 | 6.84, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
-| Duty error after trim from 45 and 55 %, 3 sigma, % | -2 to +2 | -1.06 to +1.05 | -1.27 to +1.42 | -1.10 to +0.52 | -1.14 to +0.58 |
-| Codes: rtrim, cal, dcc, rphase, post |  | 29, 97, 0, 1, 7 | 5, 243, 0, 1, 7 | 5, 110, 0, 1, 6 | 56, 21, 0, 0, 7 |
+| Output resistance, 3 sigma, ohm | 45 to 55 | 46.63 to 54.25 | 46.44 to 55.25 (missed) | 47.71 to 52.93 | 42.96 to 56.80 (missed) |
+| Output resistance without mismatch, ohm |  | 49.04 to 52.92 | 48.46 to 54.84 | 49.19 to 51.92 | 45.91 to 53.57 |
+| De-emphasis range, largest step, dB | at least 6, at most 1 | 6.88, 0.898 | 6.83, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
+| Duty error after trim from 45 and 55 %, 3 sigma, % | -2 to +2 | -1.13 to +1.05 | -1.48 to +0.99 | -1.17 to +0.75 | -1.10 to +0.62 |
+| Codes: rtrim, cal, dcc, rphase, post |  | 30, 82, 0, 1, 7 | 5, 161, 0, 1, 7 | 5, 88, 0, 1, 6 | 55, 27, 0, 0, 7 |
 
 The model's eye width at 1e-12 is an estimate: peak-distortion analysis of the transistor pulse
 responses, less 2 ps rms of random jitter at 1e-12, the duty error left after trim, and the
 driver-rail ripple turned into jitter through the driver's measured delay against its rail. The
-ss_hot and ss_cold clock figures were made before clk_in's trim unit grew. The logic bench runs 23
-cases with 0 failures, and its reset test finds 0 unknown outputs.
+logic bench runs 23 cases with 0 failures, and its reset test finds 0 unknown outputs.
 
-Both output-resistance rows are unmet and stand in `signoff/pending`. The zcal replica followers'
-mismatch spreads the two SWAP searches by 65 to 144 fine steps, and at ss_hot the SWAP-high search
-runs off the top of the cal range. A sample that fails calibration is measured at the default code,
-as the error state leaves it, and 19 of the first 22 samples of a `signoff run` on a fresh clone of
-commit 9860d14 failed (its ss_hot and ss_cold driver figures above come from that run, which had
-not finished when this was written). At ss_hot the highest figure is over 55 ohm even before
-mismatch. Every other open row
-and every part not built yet is listed there too, with its reason, and CI prints the list.
+The output-resistance rows stay unmet at ss_hot (highest 55.25 ohm) and ff_cold (42.96 and
+56.80 ohm) after three recorded attempts (`doc/output_stage.md`). Every sample now calibrates,
+with its two SWAP searches at most 28 fine steps apart, and the rows are met at tt and ss_cold.
+What is left at ss_hot and ff_cold is mostly the driver's own spread over codes and levels before
+any mismatch (6.4 and 7.7 ohm, against 3.9 ohm at tt), which calibration moves but cannot narrow.
+Every other open row and every part not built yet is listed in `signoff/pending` with its reason,
+and CI prints the list.
 
 ### CPU time
 
+From the same CI run on a fresh clone of ddc2e75, on this machine's eight cores (`scripts/cpu_table.py`
+and the shell's `times`):
+
 | Bench | Runs in CI | CPU s a run | Budget a run |
 |---|---|---|---|
-| lane (training and the whole lane) | 4 | 1120 to 1250, of which the lane deck 900 to 960 (3.5 s a simulated bit) | |
-| model | 4 | about 250 to 320 | 240 |
-| driver | 36 | 300 to 470 | 90 |
-| clock | 36 | 65 to 134 | 120 |
-| logic | 1 | about 27 | |
+| lane (training and the whole lane) | 4 | 1115 to 1182, of which the lane deck 861 to 948 (3.26 to 3.59 s a simulated bit) | |
+| model | 4 | 194 to 285 (tt 285) | 240 |
+| driver | 36 | 124 to 201 | 90 |
+| clock | 32 | 32 to 74 | 120 |
+| logic | 1 | 16 | |
+| the three planted faults | 6 | 22 to 293 | |
 
-The driver bench is over its budget, so the whole of CI is over its 240 CPU minutes. CI prints
-each bench's CPU time from its `cpu_s` line (`scripts/cpu_table.py`).
+The benches took 218.8 CPU minutes and the whole of `.ci/run` 237.2 (234 min 10 s user and
+2 min 59 s system), against 240, in 42 min 28 s. The driver bench (two ngspice sessions a sample)
+and the model at tt are over their own budgets, and both stand in `signoff/pending`. CI prints each
+bench's CPU time from its `cpu_s` line.
 
 ## Getting started
 

@@ -84,13 +84,16 @@ bias_dac now has a start-up boost. A replica of two of the driver's tail units (
 | follower within 2 % of its final current, before, ns | 810 | 893 | 912 | 706 |
 | follower within 2 % of its final current, after, ns | 192 | 241 | 217 | 157 |
 | the same with the weak bias_ref start-up, ns | 164 | 161 | 156 | 140 |
+| the same with the third-attempt DAC (cal 82, rtrim 30), ns | 220 | 276 | 256 | 184 |
 | final follower current after, pad P and pad N, mA | 2.05, 1.99 | 1.83, 1.46 | 1.92, 1.59 | 2.26, 2.75 |
 | peak follower current, before, mA | 8.96 | 7.79 | 8.17 | 10.20 |
 | peak follower current, after, mA | 9.74 | 7.80 | 8.18 | 14.8 |
 | the same with the weak bias_ref start-up, mA | 8.96 | 7.80 | 8.18 | 12.6 |
+| the same with the third-attempt DAC, mA | 11.1 | 7.80 | 10.2 | 16.2 |
 | bias_ref output into bias_dac, final, uA | 50.0 | 41.2 | 44.0 | 60.7 |
 | its peak before and after, uA (times final) | 140 (2.81), 140 (2.81) | 107 (2.60), 107 (2.60) | 125 (2.84), 125 (2.84) | 177 (2.91), 177 (2.92) |
 | the same with the weak bias_ref start-up, uA (times final) | 55.7 (1.11) | 44.1 (1.07) | 50.0 (1.14) | 69.4 (1.14) |
+| the same with the third-attempt DAC, times final | 1.12 | 1.07 | 1.14 | 1.14 |
 | bias_ref output within 2 % of final, before and after, ns | 38, 38 | 42, 42 | 43, 43 | 32, 35 |
 | the same with the weak bias_ref start-up, ns | 78 | 105 | 96 | 59 |
 | CPU time of the run, before and after, s | 52, 35 | 59, 40 | 57, 47 | 43, 53 |
@@ -99,7 +102,7 @@ The "before" rows are the same deck on the previous netlists. Their times are lo
 
 The runs in this table use blocksim's present settings (`ngbehavior=hsa`, as signoff runs ngspice). The steps in the failures table below were run before blocksim took that setting on, so their times and peaks differ a little from these.
 
-The sequencer's first wait after reset must be at least 512 ns (64 cycles of the 125 MHz clock). That is 3.1 times the slowest settling time measured with the present start-up (164 ns at tt), and 2.1 times the slowest before it (241 ns at ss_hot). Other cal codes were not run, and the margin is meant to cover them.
+The sequencer's first wait after reset must be at least 512 ns (64 cycles of the 125 MHz clock). With the third-attempt DAC (ICAL doubled, rows "with the third-attempt DAC", powerup_tb.sp runs at the lane's new tt codes) the slowest settling time measured is 276 ns at ss_hot, so 512 ns is 1.9 times it, and the sequencer's own first wait of 1 us is 3.6 times it. The follower's peak at ff_cold rose to 16.2 mA (12.6 mA before the DAC change), and its cause was not traced again. Other cal codes were not run, and the margin is meant to cover them.
 
 ## Decoupling and package supply
 

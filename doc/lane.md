@@ -55,24 +55,26 @@ ngspice run, `lane_cpu_s_per_bit` over the 264 simulated bits, and `cpu_s` for t
 
 ## Runs with trained codes
 
-`signoff sim` runs of the lane bench on 2026-12-20, on the schematics, each training the lane at
-its corner and then running it with those codes. The tt, ss_hot and ff_cold runs had the final
-data path. The ss_cold column comes from the lane bench of a `signoff run` on a fresh clone of
-commit 9860d14, with the final circuits.
+The lane bench of the `signoff run` in `.ci/run` on a fresh clone of commit ddc2e75, on the
+schematics with the third-attempt zcal and DAC, each corner training the lane and then running it
+with those codes. The earlier runs of this note (`signoff sim` runs on 2026-12-20 with the first
+zcal and DAC) gave eyes within 2 mVppd of these, at cal codes of 97, 243, 110 and 21, and 0.8 to
+1.5 pJ/bit less. The difference is the current that the third attempt added in zcal and
+bias_dac, which was not measured apart.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | bits compared, errors | 130, 0 | 130, 0 | 130, 0 | 130, 0 |
-| eye height, mVppd | 330 | 253 | 309 | 397 |
-| eye width, UI | 0.93 | 0.87 | 0.94 | 0.95 |
-| model's eye height, mVppd (error) | 327 (0.7 %) | 265 (4.9 %) | 303 (1.9 %) | 391 (1.6 %) |
+| eye height, mVppd | 331 | 252 | 308 | 396 |
+| eye width, UI | 0.94 | 0.87 | 0.94 | 0.95 |
+| model's eye height, mVppd (error) | 328 (0.8 %) | 264 (4.8 %) | 303 (1.9 %) | 391 (1.4 %) |
 | pad common mode, mVpp | 37 | 30 | 36 | 44 |
 | ripple on VDDDRV, mVpp | 1.5 | 1.4 | 1.5 | 1.8 |
-| energy, pJ/bit | 26.0 | 21.2 | 21.8 | 32.8 |
-| retime stage 1 setup and hold, ps | 152, 325 | 290, 169 | 202, 258 | 146, 337 |
-| rtrim, cal, dcc, rphase, post | 29, 97, 0, 1, 7 | 5, 243, 0, 1, 7 | 5, 110, 0, 1, 6 | 56, 21, 0, 0, 7 |
-| CPU s of the lane deck (a simulated bit) | 921 (3.49) | 902 (3.42) | 1001 (3.79) | 960 (3.64) |
-| CPU s of the whole bench | 1221 | 1119 | 1226 | 1254 |
+| energy, pJ/bit | 27.2 | 22.7 | 22.6 | 33.7 |
+| retime stage 1 setup and hold, ps | 150, 327 | 289, 169 | 202, 258 | 146, 337 |
+| rtrim, cal, dcc, rphase, post | 30, 82, 0, 1, 7 | 5, 161, 0, 1, 7 | 5, 88, 0, 1, 6 | 55, 27, 0, 0, 7 |
+| CPU s of the lane deck (a simulated bit) | 861 (3.26) | 896 (3.40) | 890 (3.37) | 948 (3.59) |
+| CPU s of the whole bench | 1115 | 1121 | 1126 | 1182 |
 
 Before the model picked the preset (post 5 at every corner, from the channel's pulse with an ideal
 trapezoid), the ss_hot eye was 205 mVppd. With post 7 from the corner's own pulses it was 220, and

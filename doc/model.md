@@ -128,6 +128,7 @@ peak distortion at the picked preset unless the row says otherwise.
 | cal (mean of both SWAP searches) | 97 | 243 | 110 | 21 |
 | cal, SWAP low | 97 | 243 | 110 | 21 |
 | cal, SWAP high | 97 | 243 | 110 | 21 |
+| cal with the third-attempt zcal and DAC (CI run on ddc2e75) | 82 | 161 | 88 | 27 |
 | dcc | 0 | 0 | 0 | 0 |
 | rphase | 1 | 1 | 1 | 0 |
 | post preset picked by the model | 7 | 7 | 6 | 7 |
@@ -150,8 +151,12 @@ peak distortion at the picked preset unless the row says otherwise.
 
 The bench's CPU time is in the section below.
 
-The cal found at ss_hot (243 of 255) leaves 12 fine codes above it, close to the 8 that the plan
-keeps in reserve at each end of the range. The preset is 6 or 7, against the 5 that the lane picked
+The cal found at ss_hot (243 of 255) left 12 fine codes above it, close to the 8 that the plan
+keeps in reserve at each end of the range. With the wider DAC of the third calibration attempt the
+codes are 82, 161, 88 and 27 (index 50, 97, 56 and 27 of 159), and the model's other figures in
+the table came out within 1.5 mVppd and 0.001 UI of the values shown (`signoff sim` runs
+`--out build/signoff/m5` of this session, and the CI run on a fresh clone of ddc2e75). The rtrim at tt
+moved from 29 to 30 and at ff_cold from 56 to 55. The preset is 6 or 7, against the 5 that the lane picked
 from an ideal trapezoid. The superposition of the pulses agrees with the transistors on the pulse
 run's own PRBS7 stretch within the row "stretch model error".
 
