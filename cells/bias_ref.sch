@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 1940 -230 0 1 {name=lsu16 sig_type=std_logic lab=SUN}
 C {devices/lab_pin.sym} 1900 -200 0 0 {name=lsu17 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 1940 -170 0 1 {name=lsu18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 -200 0 1 {name=lsu19 sig_type=std_logic lab=VSS}
-T {full-swing SU for MSI's gate, minimum size: one 2 um gate} 1620 -150 0 0 0.2 0.2 {}
+T {full-swing SU for MSI's gate, minimum size: one 1 x 1 um gate} 1620 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 0 {name=MSPD L=2 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -230 0 1 {name=lsu20 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 2160 -200 0 0 {name=lsu21 sig_type=std_logic lab=SUB}
@@ -192,6 +192,7 @@ C {devices/lab_pin.sym} 2460 -170 0 1 {name=lsu122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2460 -200 0 1 {name=lsu123 sig_type=std_logic lab=VSS}
 T {pulls the cascode gates down with it, so that current} 2400 -150 0 0 0.2 0.2 {}
 T {flows and SU can trip while PB is still falling} 2400 -130 0 0 0.2 0.2 {}
+T {weak (1/2) like MSPD} 2400 -110 0 0 0.2 0.2 {}
 T {outputs, 50 uA each} 40 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MPO[39:0] L=0.5 W=40 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l97 sig_type=std_logic lab=SO[39:0]}

@@ -473,9 +473,9 @@ def run_deck(corner, folder, source, outputs, params, phase_ends):
     if proc.returncode != 0 or bad:
         where = bad.group(0).strip() if bad else f"exit {proc.returncode}"
         raise BenchError(f"ngspice run failed: {where} (log {folder / f'{name}.log'})")
-    for name in outputs:
-        if not (folder / name).is_file() or (folder / name).stat().st_size == 0:
-            raise BenchError(f"the deck wrote no {name}")
+    for output in outputs:
+        if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
+            raise BenchError(f"{source.name} wrote no {output}")
     return text, phases
 
 
