@@ -10,9 +10,9 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/prbs.sv rtl/ser32to16.sv rtl/lane_word.sv
 LOGIC_RTL := rtl/prbs.sv rtl/regs.sv rtl/seq.sv rtl/lane_logic.sv
 
-.PHONY: all netlist rtl lint test lane clock driver model curves layout logic datasheet sweep-codes channel clean
+.PHONY: all netlist rtl gds lint test lane clock driver model curves layout logic datasheet sweep-codes channel clean
 
-all: netlist rtl
+all: netlist rtl gds
 
 netlist: $(NETLISTS)
 
@@ -56,7 +56,29 @@ curves:
 	    echo "tests/cases/curves/$$corner.json from $(RUN)" && found=1; fi; done; \
 	  test $$found = 1 || { echo "no model curves in $(RUN)"; exit 1; }
 
-layout datasheet sweep-codes:
+# the drawn output driver: GDS, then the extracted netlist that the benches simulate
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/batch.tcl
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+
+gds: build/layout/tx_driver.pex.spice
+
+build/layout/tx_driver.gds: layout/tx_driver.tcl layout/batch.tcl
+	mkdir -p build/layout
+	LAYOUT_SCRIPT=layout/tx_driver.tcl $(MAGIC) </dev/null >build/layout/draw.log 2>&1 || { tail -5 build/layout/draw.log; exit 1; }
+	test -s $@
+
+build/layout/tx_driver.pex.spice: build/layout/tx_driver.gds layout/extract.tcl
+	LAYOUT_SCRIPT=layout/extract.tcl $(MAGIC) </dev/null >build/layout/extract.log 2>&1 || { tail -5 build/layout/extract.log; exit 1; }
+	grep -q '^.subckt tx_driver ' $@
+
+# draw, check and extract the driver, then the lane at one corner (ss_hot unless given)
+layout: CORNER = ss_hot
+layout: all
+	$(SIGNOFF) run signoff/tx_driver.toml
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+datasheet sweep-codes:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

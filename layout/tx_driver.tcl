@@ -1,0 +1,729 @@
+# tx_driver layout: Magic batch script, devices from the kit's generators
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tx_driver.tcl
+# writes build/layout/tx_driver.gds and build/layout/tx_driver.report
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+load tx_driver -silent
+snap internal
+drc off
+
+# units and primitives (um in, 5 nm internal units out)
+
+proc iu {x} { return [expr {round($x * 200.0)}] }
+
+# via positions on a 10 nm grid, so that every cut lands whole
+proc grid {x} { return [expr {round($x * 100.0) / 100.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [iu $x1]i [iu $y1]i [iu $x2]i [iu $y2]i
+    paint $layer
+}
+
+proc mcon {x y} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# via1, metal1 and metal2 stretched along x (h) or y (v)
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} { set ex 0.13; set ey 0.16 } else { set ex 0.16; set ey 0.13 }
+    rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    rect metal2 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal1 to metal3 on one spot
+proc stack13 {x y {dir h}} {
+    via1 $x $y $dir
+    via2 $x $y
+}
+
+# generator placement, lower left corner at (left, bottom); returns the geometry
+proc stripe_pitch {l} {
+    if {$l < 0.19} { return 0.48 }
+    return [expr {$l + 0.29}]
+}
+
+# the generator's own cell names come from a short hash that can repeat for other sizes, so
+# each size gets a cell named after its parameters
+proc device_cell {gencell params} {
+    set name $gencell
+    foreach {key value} $params { append name _$key[string map {. p - m} $value] }
+    if {[cellname list exists $name] eq 0} {
+        set parameters [sky130::${gencell}_check [dict merge [sky130::${gencell}_defaults] $params]]
+        cellname create $name
+        pushstack $name
+        sky130::${gencell}_draw $parameters
+        property library sky130
+        property gencell $gencell
+        property parameters $parameters
+        popstack
+    }
+    return $name
+}
+
+proc place {name gencell left bottom params} {
+    set cell [device_cell $gencell $params]
+    box values 0 0 0 0
+    getcell $cell
+    identify $name
+    select cell $name
+    set b [box values]
+    set dx [expr {[iu $left] - [lindex $b 0]}]
+    set dy [expr {[iu $bottom] - [lindex $b 1]}]
+    if {$dx >= 0} { move e ${dx}i } else { move w [expr {-$dx}]i }
+    if {$dy >= 0} { move n ${dy}i } else { move s [expr {-$dy}]i }
+    select clear
+    set width [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}]
+    set height [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]
+    return [list $width $height]
+}
+
+# sizes: total width W in fingers of at most wmax
+proc fingers {W wmax} {
+    set nf [expr {max(1, int(ceil(double($W) / $wmax - 1e-9)))}]
+    set w [expr {round(double($W) / $nf * 100.0) / 100.0}]
+    return [list $w $nf]
+}
+
+# terminals of a placed transistor: metal2 straps on the stripes, metal1 gate bars,
+# a body rail on the guard ring's lower side, and a drop position for every terminal
+proc mos_terminals {row sl sr cx cy w l nf h nets pad} {
+    lassign $nets a g b body
+    set p [stripe_pitch $l]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend xs [grid [expr {$cx + ($k - $nf / 2.0) * $p}]] }
+    set top [expr {ceil(($cy + $w / 2.0 + $pad) * 100.0) / 100.0}]
+    set bottom [expr {floor(($cy - $w / 2.0 - $pad) * 100.0) / 100.0}]
+    set rail [grid [expr {$cy - $h / 2.0 + 0.265}]]
+    rect metal1 [expr {$sl + 0.25}] [expr {$top - 0.13}] [expr {$sr - 0.25}] [expr {$top + 0.13}]
+    rect metal1 [expr {$sl + 0.25}] [expr {$bottom - 0.13}] [expr {$sr - 0.25}] [expr {$bottom + 0.13}]
+    rect metal1 [expr {$sl + 0.25}] [expr {$rail - 0.115}] [expr {$sr - 0.25}] [expr {$rail + 0.115}]
+    if {$nf == 1} {
+        set cy [grid $cy]
+        set cx [grid $cx]
+        via1 [lindex $xs 0] $cy
+        via1 [lindex $xs 1] $cy
+        rect metal2 [expr {$sl + 0.25}] [expr {$cy - 0.15}] [expr {[lindex $xs 0] + 0.13}] [expr {$cy + 0.15}]
+        rect metal2 [expr {[lindex $xs 1] - 0.13}] [expr {$cy - 0.15}] [expr {$sr - 0.25}] [expr {$cy + 0.15}]
+        set reach [expr {$p / 2.0 + 0.6}]
+        set spots [list [list a [expr {$cx - $reach}]] [list g $cx] [list b [expr {$cx + $reach}]] \
+            [list body [expr {$cx + $reach + 0.75}]]]
+        set ya $cy
+        set yb $cy
+    } else {
+        set ya [grid [expr {$cy + $w / 4.0}]]
+        set yb [grid [expr {$cy - $w / 4.0}]]
+        for {set k 0} {$k <= $nf} {incr k} {
+            via1 [lindex $xs $k] [expr {$k % 2 ? $yb : $ya}]
+        }
+        rect metal2 [expr {$sl + 0.25}] [expr {$ya - 0.2}] [expr {$sr - 0.25}] [expr {$ya + 0.2}]
+        rect metal2 [expr {$sl + 0.25}] [expr {$yb - 0.2}] [expr {$sr - 0.25}] [expr {$yb + 0.2}]
+        # a via2 on a strap keeps clear of that strap's via1s: a-drops away from the even
+        # stripes, b-drops away from the odd ones
+        set spots {}
+        set roles {a g b body}
+        set k 0
+        set last -1e9
+        for {set x [expr {$sl + 0.55}]} {$x <= $sr - 0.55} {set x [expr {$x + 0.05}]} {
+            if {$x - $last < 0.75} { continue }
+            set role [lindex $roles [expr {$k % 4}]]
+            set clear 1
+            if {$role eq "a" || $role eq "b"} {
+                for {set j [expr {$role eq "a" ? 0 : 1}]} {$j <= $nf} {incr j 2} {
+                    if {abs($x - [lindex $xs $j]) < 0.3} { set clear 0 }
+                }
+            }
+            if {!$clear} { continue }
+            lappend spots [list $role [grid $x]]
+            set last $x
+            incr k
+        }
+        if {$k < 4} { error "device at $cx has room for $k of its four drops" }
+    }
+    foreach spot $spots {
+        lassign $spot role x
+        switch $role {
+            a { via2 $x $ya; drop $row $a $x $ya }
+            b { via2 $x $yb; drop $row $b $x $yb }
+            g { stack13 $x $top; stack13 $x $bottom; drop $row $g $x $top }
+            body { stack13 $x $rail; drop $row $body $x $rail }
+        }
+    }
+}
+
+# a drop is a metal3 line from a terminal down to its net's track in the row's channel
+proc drop {row net x y} {
+    global DROPS
+    lappend DROPS($row) [list $net $x $y]
+}
+
+# one row of devices, left to right, bottoms aligned; returns the row's right end and height
+#   mos NAME MODEL W L WMAX {source gate drain body} ?extra generator parameters?
+#   gap WIDTH
+proc row {name left bottom specs {spacing 0.6}} {
+    global ROWS
+    set x $left
+    set tallest 0
+    foreach spec $specs {
+        set kind [lindex $spec 0]
+        if {$kind eq "gap"} { set x [expr {$x + [lindex $spec 1]}]; continue }
+        if {$kind eq "mos"} {
+            lassign $spec kind inst model W l wmax nets extra
+            lassign [fingers $W $wmax] w nf
+            lassign [place $inst sky130_fd_pr__$model $x $bottom [list w $w l $l nf $nf viagb 100 {*}$extra]] width height
+            set minslot [expr {$nf == 1 ? 4.0 + $l : 4.4}]
+            set slot [expr {max($width, $minslot)}]
+            set shift [expr {($slot - $width) / 2.0}]
+            if {$shift > 0} { select cell $inst; move e [iu $shift]i; select clear }
+            set cx [expr {$x + $slot / 2.0}]
+            set cy [expr {$bottom + $height / 2.0}]
+            # gate contacts sit 45 nm further out on the p-channel devices
+            set pad [expr {[string match pfet* $model] ? 0.32 : 0.275}]
+            mos_terminals $name $x [expr {$x + $slot}] $cx $cy $w $l $nf $height $nets $pad
+            set x [expr {$x + $slot + $spacing}]
+            set tallest [expr {max($tallest, $height)}]
+        }
+        if {$kind eq "res"} {
+            lassign $spec kind inst model l nets nx
+            if {$nx eq ""} { set nx 1 }
+            set w [expr {$model eq "res_high_po_5p73" ? 5.73 : 0.35}]
+            set params [list w $w l $l nx $nx viagb 100]
+            if {$nx > 1} { lappend params snake 1 }
+            lassign [place $inst sky130_fd_pr__$model [expr {$x + 1.3}] $bottom $params] width height
+            set slot [expr {$width + 2.6}]
+            set cx [expr {$x + $slot / 2.0}]
+            set cy [expr {$bottom + $height / 2.0}]
+            res_terminals $name $x [expr {$x + $slot}] $cx $cy $l $height $model $nets [expr {$nx > 1}]
+            set x [expr {$x + $slot + $spacing}]
+            set tallest [expr {max($tallest, $height)}]
+        }
+        if {$kind eq "cap"} {
+            lassign $spec kind inst w l nets
+            lassign [place $inst sky130_fd_pr__cap_mim_m3_1 [expr {$x + 3.0}] [expr {$bottom + 0.6}] [list w $w l $l]] width height
+            set cx [expr {$x + 3.0 + $width / 2.0}]
+            set cy [expr {$bottom + 0.6 + $height / 2.0}]
+            cap_terminals $name $x $cx $cy $w $l $nets
+            set x [expr {$x + 3.0 + $width + 1.5 + $spacing}]
+            set tallest [expr {max($tallest, $height + 0.6)}]
+        }
+    }
+    set ROWS($name) [list $left $bottom $x [expr {$bottom + $tallest}]]
+    return [list $x $tallest]
+}
+
+# resistor: top and bottom heads on metal1, each taken sideways to its own drop
+proc res_terminals {row sl sr cx cy l h model nets snake} {
+    lassign $nets a b body
+    set cx [grid $cx]
+    set rail [grid [expr {$cy - $h / 2.0 + 0.265}]]
+    rect metal1 [expr {$sl + 0.25}] [expr {$rail - 0.115}] [expr {$sr - 0.25}] [expr {$rail + 0.115}]
+    if {$snake} {
+        set ya [grid [expr {$cy + $h / 2.0 - 1.91}]]
+        set yb [grid [expr {$cy - $h / 2.0 + 1.91}]]
+        set xa [expr {$cx + 0.83}]
+        set xb [expr {$cx - 0.83}]
+        foreach {x y} [list $xa $ya $xb $yb] {
+            foreach dy {-0.6 0 0.6} { mcon $x [expr {$y + $dy}] }
+            rect metal1 [expr {$x - 0.115}] [expr {$y - 0.9}] [expr {$x + 0.115}] [expr {$y + 0.9}]
+        }
+        set ta [expr {$cx + 1.6}]
+        set tb [expr {$cx - 1.6}]
+        rect metal1 $xa [expr {$ya - 0.115}] $ta [expr {$ya + 0.115}]
+        rect metal1 $tb [expr {$yb - 0.115}] $xb [expr {$yb + 0.115}]
+        set tbody [expr {$cx + 0.4}]
+    } else {
+        set ya [grid [expr {$cy + $l / 2.0 + 1.0}]]
+        set yb [grid [expr {$cy - $l / 2.0 - 1.0}]]
+        set ta [expr {$cx - 0.85}]
+        set tb [expr {$cx + 0.85}]
+        if {$model eq "res_high_po_0p35"} {
+            rect metal1 $ta [expr {$ya - 0.115}] $cx [expr {$ya + 0.115}]
+            rect metal1 $cx [expr {$yb - 0.115}] $tb [expr {$yb + 0.115}]
+        }
+        set tbody [expr {$cx + 1.6}]
+    }
+    stack13 $ta $ya
+    drop $row $a $ta $ya
+    stack13 $tb $yb
+    drop $row $b $tb $yb
+    stack13 $tbody $rail
+    drop $row $body $tbody $rail
+}
+
+# MIM capacitor: the bottom plate drops straight down on metal3, the top plate leaves
+# on metal4 to the left and comes down through via3
+proc cap_terminals {row sl cx cy w l nets} {
+    lassign $nets top bottom
+    set cx [grid $cx]
+    set cy [grid $cy]
+    set plate_left [expr {$cx - $w / 2.0 - 0.93}]
+    set xt [grid [expr {$plate_left - 1.8}]]
+    rect metal4 [expr {$xt - 0.3}] [expr {$cy - 0.5}] [expr {$cx - $w / 2.0}] [expr {$cy + 0.5}]
+    via3 $xt $cy
+    drop $row $top $xt $cy
+    set yb [expr {$cy - $l / 2.0 - 0.2}]
+    drop $row $bottom $cx [expr {$yb + 0.3}]
+}
+
+# channels: one metal2 track a net under each row; tracks of a net in several channels
+# meet on a metal4 spine at the left edge
+set TRACK_PITCH 0.75
+
+# the pad wires: metal2 tracks and a metal4 spine wide enough for the pad currents
+array set WIDE {OUTP 3.0 OUTN 3.0}
+
+proc nets_of {specs} {
+    set nets {}
+    foreach spec $specs {
+        switch [lindex $spec 0] {
+            mos { lappend nets {*}[lindex $spec 6] }
+            res { lappend nets {*}[lindex $spec 4] }
+            cap { lappend nets {*}[lindex $spec 4] }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+proc channel_depth {nets} {
+    global TRACK_PITCH WIDE
+    set depth [expr {1.2 + [llength $nets] * $TRACK_PITCH}]
+    foreach net $nets {
+        if {[info exists WIDE($net)]} { set depth [expr {$depth + $WIDE($net)}] }
+    }
+    return $depth
+}
+
+# OUTN first and OUTP last, so that other tracks lie between the two pads
+proc track_order {nets} {
+    set middle [lsearch -all -inline -not -regexp $nets {^OUT[NP]$}]
+    set order {}
+    if {"OUTN" in $nets} { lappend order OUTN }
+    lappend order {*}$middle
+    if {"OUTP" in $nets} { lappend order OUTP }
+    return $order
+}
+
+proc track_half {net} {
+    global WIDE
+    return [expr {[info exists WIDE($net)] ? $WIDE($net) / 2.0 : 0.2}]
+}
+
+proc channel {name {clearance 0}} {
+    global DROPS ROWS TRACKS TRACK_PITCH
+    lassign $ROWS($name) left bottom right top
+    set nets [track_order [lsort -unique [lmap d $DROPS($name) {lindex $d 0}]]]
+    set cursor [expr {$bottom - 0.7 - $clearance}]
+    foreach net $nets {
+        set half [track_half $net]
+        set ty($net) [grid [expr {$cursor - $half}]]
+        set cursor [expr {$cursor - 2 * $half - $TRACK_PITCH + 0.4}]
+        set xmin($net) 1e9
+        set xmax($net) -1e9
+    }
+    foreach d $DROPS($name) {
+        lassign $d net x yt
+        rect metal3 [expr {$x - 0.15}] [expr {$ty($net) - 0.15}] [expr {$x + 0.15}] $yt
+        via2 $x $ty($net)
+        set xmin($net) [expr {min($xmin($net), $x)}]
+        set xmax($net) [expr {max($xmax($net), $x)}]
+    }
+    foreach net $nets {
+        lappend TRACKS($net) [list $ty($net) $xmin($net) $xmax($net)]
+    }
+    return $cursor
+}
+
+proc spines {left right ports} {
+    global TRACKS SPINE WIDE
+    set x $left
+    foreach net [lsort [array names TRACKS]] {
+        if {[info exists WIDE($net)]} { continue }
+        if {[llength $TRACKS($net)] < 2 && [lsearch -exact $ports $net] < 0} { continue }
+        set SPINE($net) $x
+        set x [expr {$x + 0.9}]
+    }
+    set wide_x [expr {$right - 2.5}]
+    foreach net [lsort -decreasing [array names WIDE]] {
+        set SPINE($net) [expr {$wide_x - 2.0}]
+        set wide_x [expr {$wide_x - 5.5}]
+    }
+    if {$x > $wide_x + 1.0} { error "spines reach x = $x, into the pad spines" }
+    foreach net [array names TRACKS] {
+        if {![info exists SPINE($net)]} {
+            lassign [lindex $TRACKS($net) 0] y x1 x2
+            rect metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+            continue
+        }
+        set xs $SPINE($net)
+        set ys {}
+        if {[info exists WIDE($net)]} {
+            set half [expr {$WIDE($net) / 2.0}]
+            foreach t $TRACKS($net) {
+                lassign $t y x1 x2
+                rect metal2 [expr {$xs - 2.0}] [expr {$y - $half}] [expr {$x2 + 0.2}] [expr {$y + $half}]
+                rect metal3 [expr {$xs - 2.0}] [expr {$y - $half}] [expr {$xs + 2.0}] [expr {$y + $half}]
+                rect via2 [expr {$xs - 1.85}] [expr {$y - $half + 0.15}] [expr {$xs + 1.85}] [expr {$y + $half - 0.15}]
+                rect via3 [expr {$xs - 1.85}] [expr {$y - $half + 0.15}] [expr {$xs + 1.85}] [expr {$y + $half - 0.15}]
+                lappend ys $y
+            }
+            set y1 [expr {[tcl::mathfunc::min {*}$ys] - $half}]
+            set y2 [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+            rect metal4 [expr {$xs - 2.0}] $y1 [expr {$xs + 2.0}] $y2
+            continue
+        }
+        foreach t $TRACKS($net) {
+            lassign $t y x1 x2
+            rect metal2 [expr {$xs - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+            rect metal3 [expr {$xs - 0.25}] [expr {$y - 0.25}] [expr {$xs + 0.25}] [expr {$y + 0.25}]
+            via2 $xs $y
+            via3 $xs $y
+            lappend ys $y
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+        rect metal4 [expr {$xs - 0.2}] $y1 [expr {$xs + 0.2}] $y2
+    }
+    return $x
+}
+
+# kit standard cells in one row, a tap cell after each; every pin drops to the channel below
+#   spec: INST CELL {PIN NET ...}
+array set PINS {
+    and2_1 {A {0.2325 1.505} B {1.165 1.2} X {2.09 1.2}}
+    inv_1 {A {0.485 1.195} Y {0.935 1.2}}
+}
+array set CELL_WIDTH {and2_1 2.3 inv_1 1.38 tapvpwrvgnd_1 0.46}
+
+proc kit_cell {cell x y} {
+    box values [iu $x]i [iu $y]i [iu $x]i [iu $y]i
+    getcell sky130_fd_sc_hd__$cell child 0 0
+}
+
+proc stdcells {name left bottom specs power ground} {
+    global PINS CELL_WIDTH ROWS
+    set x $left
+    foreach k {1 2 3} { kit_cell tapvpwrvgnd_1 $x $bottom; set x [expr {$x + 0.46}] }
+    stack13 [expr {$left + 0.3}] $bottom
+    drop $name $ground [expr {$left + 0.3}] $bottom
+    stack13 [expr {$left + 1.1}] [expr {$bottom + 2.72}]
+    drop $name $power [expr {$left + 1.1}] [expr {$bottom + 2.72}]
+    foreach spec $specs {
+        lassign $spec inst cell pins
+        kit_cell $cell $x $bottom
+        foreach {pin net} $pins {
+            lassign [dict get $PINS($cell) $pin] px py
+            set px [grid [expr {$x + $px}]]
+            set py [grid [expr {$bottom + $py}]]
+            mcon $px $py
+            via1 $px $py
+            if {$cell eq "inv_1" && $pin eq "Y"} {
+                set jog [expr {$x + 1.75}]
+                rect metal2 $px [expr {$py - 0.2}] $jog [expr {$py + 0.2}]
+                set px $jog
+            }
+            via2 $px $py
+            drop $name $net $px $py
+        }
+        set x [expr {$x + $CELL_WIDTH($cell)}]
+        set fill [expr {$cell eq "inv_1" ? 2 : 1}]
+        for {set k 0} {$k < $fill} {incr k} { kit_cell tapvpwrvgnd_1 $x $bottom; set x [expr {$x + 0.46}] }
+    }
+    set ROWS($name) [list $left $bottom $x [expr {$bottom + 2.72}]]
+    return $x
+}
+
+# deep n-well under a device: an n-well ring with its tap on metal1, the deep n-well edge
+# inside the ring
+proc isolate {x1 y1 x2 y2 net row} {
+    set gap 0.6
+    set ring 2.0
+    set a1 [expr {$x1 - $gap}]; set b1 [expr {$y1 - $gap}]
+    set a2 [expr {$x2 + $gap}]; set b2 [expr {$y2 + $gap}]
+    set o1 [expr {$a1 - $ring}]; set p1 [expr {$b1 - $ring}]
+    set o2 [expr {$a2 + $ring}]; set p2 [expr {$b2 + $ring}]
+    rect dnwell [expr {$o1 + 0.4}] [expr {$p1 + 0.4}] [expr {$o2 - 0.4}] [expr {$p2 - 0.4}]
+    rect pwell $a1 $b1 $a2 $b2
+    rect nwell $o1 $p1 $o2 $b1
+    rect nwell $o1 $b2 $o2 $p2
+    rect nwell $o1 $b1 $a1 $b2
+    rect nwell $a2 $b1 $o2 $b2
+    set c [expr {$ring / 2.0}]
+    foreach {u1 v1 u2 v2} [list [expr {$o1 + $c}] [expr {$p1 + $c}] [expr {$o2 - $c}] [expr {$p1 + $c}] \
+                               [expr {$o1 + $c}] [expr {$p2 - $c}] [expr {$o2 - $c}] [expr {$p2 - $c}] \
+                               [expr {$o1 + $c}] [expr {$p1 + $c}] [expr {$o1 + $c}] [expr {$p2 - $c}] \
+                               [expr {$o2 - $c}] [expr {$p1 + $c}] [expr {$o2 - $c}] [expr {$p2 - $c}]] {
+        rect nsubdiff [expr {$u1 - 0.25}] [expr {$v1 - 0.25}] [expr {$u2 + 0.25}] [expr {$v2 + 0.25}]
+        rect locali [expr {$u1 - 0.1}] [expr {$v1 - 0.1}] [expr {$u2 + 0.1}] [expr {$v2 + 0.1}]
+        rect metal1 [expr {$u1 - 0.15}] [expr {$v1 - 0.15}] [expr {$u2 + 0.15}] [expr {$v2 + 0.15}]
+    }
+    for {set x [expr {$o1 + $c + 0.4}]} {$x < $o2 - $c - 0.4} {set x [expr {$x + 0.5}]} {
+        foreach y [list [expr {$p1 + $c}] [expr {$p2 - $c}]] {
+            rect nsc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+    set x [grid [expr {$x1 - 1.3}]]
+    set y [grid [expr {$p1 + $c}]]
+    stack13 $x $y
+    drop $row $net $x $y
+}
+
+# ---------------------------------------------------------------------------------------------
+# slice groups: name, slices, post bit (-1 for the main tap)
+set GROUPS {main 25 -1 p0 1 0 p1 2 1 p2 4 2 p3 8 3}
+set UNITS {7 3 6 12}
+
+proc select_gate {group bit unit kind} {
+    if {$kind eq "SB"} { return [expr {$unit == 7 ? "idle" : "dis$unit"}] }
+    if {$bit < 0} { return en$unit }
+    return [expr {$kind eq "SM" ? "emp${bit}_$unit" : "eqp${bit}_$unit"}]
+}
+
+# switches of one group: unit selects, then the data and bypass pairs
+#   widths: {unit select width ...} data bypass; drive: pad or gate nodes
+proc switch_specs {group bit selects data bypass outp outn {prefix ""}} {
+    set g $prefix$group
+    set pads {}
+    lappend pads [list mos XWP$g nfet_01v8 $data 0.15 5 [list dm_$g MP $outn VSS]]
+    lappend pads [list mos XWN$g nfet_01v8 $data 0.15 5 [list dm_$g MN $outp VSS]]
+    if {$bit >= 0} {
+        lappend pads [list mos XXP$g nfet_01v8 $data 0.15 5 [list dq_$g PP $outn VSS]]
+        lappend pads [list mos XXN$g nfet_01v8 $data 0.15 5 [list dq_$g PN $outp VSS]]
+    }
+    lappend pads [list mos XYP$g nfet_01v8 $bypass 0.5 5 [list db_$g VBP $outp VSS]]
+    lappend pads [list mos XYN$g nfet_01v8 $bypass 0.5 5 [list db_$g VBP $outn VSS]]
+    set units {}
+    foreach unit $::UNITS width $selects {
+        foreach kind {SM SQ SB} {
+            if {$kind eq "SQ" && $bit < 0} { continue }
+            set drain [dict get {SM dm SQ dq SB db} $kind]_$g
+            lappend units [list mos X$kind$unit$g nfet_01v8 $width 0.15 5 \
+                [list t${unit}_$g [select_gate $g $bit $unit $kind] $drain VSS]]
+        }
+    }
+    return [list $pads $units]
+}
+
+proc tail_specs {group prefix widths} {
+    set specs {}
+    foreach unit $::UNITS width $widths {
+        lappend specs [list mos XT$unit$prefix$group nfet_01v8 $width 0.5 21 [list VSS ITAIL t${unit}_$prefix$group VSS]]
+    }
+    return $specs
+}
+
+# ---------------------------------------------------------------------------------------------
+# rows, bottom to top
+
+set LEFT 120.0
+set floor 0.0
+
+proc next_row {name specs {spacing 0.6}} {
+    global LEFT floor
+    set bottom [grid [expr {$floor + [channel_depth [nets_of $specs]]}]]
+    lassign [row $name $LEFT $bottom $specs $spacing] right height
+    if {[channel $name] < $floor} { error "the channel of $name reaches below its floor" }
+    set floor [grid [expr {$bottom + $height + 1.0}]]
+    return $right
+}
+
+# decoding: idle and amp to unit enables, post bits to main and post selects
+set decode [list \
+    {XIDB inv_1 {A idle Y en7}} \
+    {XEN0 and2_1 {A amp[0] B en7 X en3}} \
+    {XEN1 and2_1 {A amp[1] B en7 X en6}} \
+    {XEN2 and2_1 {A amp[2] B en7 X en12}} \
+    {XDIS3 inv_1 {A en3 Y dis3}} \
+    {XDIS6 inv_1 {A en6 Y dis6}} \
+    {XDIS12 inv_1 {A en12 Y dis12}}]
+foreach bit {0 1 2 3} {
+    lappend decode [list XPB$bit inv_1 [list A "post\[$bit\]" Y postb$bit]]
+    foreach unit $UNITS {
+        lappend decode [list XMp${bit}_$unit and2_1 [list A en$unit B postb$bit X emp${bit}_$unit]]
+        lappend decode [list XQp${bit}_$unit and2_1 [list A en$unit B "post\[$bit\]" X eqp${bit}_$unit]]
+    }
+}
+set decode_nets {}
+foreach spec $decode { foreach {pin net} [lindex $spec 2] { lappend decode_nets $net } }
+set bottom [grid [expr {$floor + [channel_depth [concat [lsort -unique $decode_nets] VDDD VSS]]}]]
+set right [stdcells decode $LEFT $bottom $decode VDDD VSS]
+channel decode
+set floor [expr {$bottom + 2.72 + 1.5}]
+
+# gate-drive loads, bias dividers and start-up resistor
+set loads {}
+foreach side {P N} gate {GP GN} {
+    lappend loads [list res XRLf$side res_high_po_5p73 4.356 [list $gate VDDA VSS]]
+    foreach bit {0 1 2 3 4 5} length {48.421 23.753 11.403 5.217 2.124 0.577} {
+        lappend loads [list res XRL$bit$side res_high_po_0p35 $length [list $gate tr$bit$side VSS]]
+    }
+}
+lappend loads {res XRBD1 res_high_po_0p35 41.2 {VBD VDDA VSS}}
+lappend loads {res XRBD2 res_high_po_0p35 47.78 {VSS VBD VSS} 3}
+lappend loads {res XRBP res_high_po_0p35 3.27 {VBP VDDA VSS}}
+lappend loads {res XRSX res_high_po_0p35 48 {VSS sux VSS}}
+next_row resistors $loads
+
+# bias decoupling
+next_row caps {
+    {cap XCPB 20 20 {VDDDRV PBIAS}}
+    {cap XCPC 20 20 {VDDDRV PCAS}}
+    {cap XCBP 20 20 {VBP VSS}}
+    {cap XCBD 10 10 {VBD VSS}}
+}
+
+# bias mirrors, gate-drive bleed, start-up and the sink reference
+next_row bias {
+    {mos XMPB nfet_01v8 96 0.5 20 {VSS ITAIL pbn VSS}}
+    {mos XMPBC nfet_01v8 3.45 0.15 5 {pbn VBP PBIAS VSS}}
+    {mos XMCB nfet_01v8 48 0.5 20 {VSS ITAIL PCAS VSS}}
+    {mos XMTD nfet_01v8 96 0.5 20 {VSS ITAIL tdn VSS}}
+    {mos XMTDC nfet_01v8 2.3 0.15 5 {tdn VBD ITAIL VSS}}
+    {mos XMBB nfet_01v8 96 0.5 20 {VSS ITAIL VBP VSS}}
+    {mos XMBLP nfet_01v8 36 0.15 5 {VSS ITAIL GP VSS}}
+    {mos XMBLN nfet_01v8 36 0.15 5 {VSS ITAIL GN VSS}}
+    {mos XMSX1N nfet_01v8 0.42 0.5 5 {VSS sux sxb VSS}}
+    {mos XMSXD nfet_01v8 8 0.5 20 {VSS sxb PBIAS VSS}}
+    {mos XMSD nfet_01v8 12 1 12 {VSS ICAL ICAL VSS}}
+}
+
+# gate drive: a fifth-scale copy of the slice groups, one group after another
+set drive {
+    gmain -1 {210 90 180 360} {17.5 7.5 15 30} 30 25
+    gp0 0 {8.4 3.6 7.2 14.4} {0.7 0.42 0.6 1.2} 1.2 1
+    gp1 1 {16.8 7.2 14.4 28.8} {1.4 0.6 1.2 2.4} 2.4 2
+    gp2 2 {33.6 14.4 28.8 57.6} {2.8 1.2 2.4 4.8} 4.8 4
+    gp3 3 {67.2 28.8 57.6 115.2} {5.6 2.4 4.8 9.6} 9.6 8
+}
+set specs {}
+foreach {g bit tails selects data bypass} $drive {
+    set group [string range $g 1 end]
+    lappend specs {*}[tail_specs $group g $tails]
+    lassign [switch_specs $group $bit $selects $data $bypass GP GN g] pads units
+    lappend specs {*}$pads {*}$units
+    if {$g eq "gp0"} { next_row drive_a $specs; set specs {} }
+}
+next_row drive_b $specs
+
+# slice tails: 40 slices in two mirrored rows of 20, each group centred on the array, a
+# dummy at each end
+set order_a {main main p3 main p2 main main p3 main p1 p0 main p3 main main p2 main p3 main main}
+set order_b [lreverse [lreplace $order_a 10 10 main]]
+set n 0
+foreach name {tails_a tails_b} order [list $order_a $order_b] {
+    set specs [list [list mos XDUM${name}_l nfet_01v8 36 0.5 21 {VSS VSS VSS VSS}]]
+    foreach group $order {
+        foreach unit $UNITS width {42 18 36 72} {
+            lappend specs [list mos XT${unit}_s$n nfet_01v8 $width 0.5 21 [list VSS ITAIL t${unit}_$group VSS]]
+        }
+        incr n
+    }
+    lappend specs [list mos XDUM${name}_r nfet_01v8 36 0.5 21 {VSS VSS VSS VSS}]
+    next_row $name $specs
+}
+
+# slice switches, the pairs on the pads at the left end of each row next to the pad spines
+lassign [switch_specs main -1 {87.5 37.5 75 150} 150 125 OUTP OUTN] pads units
+next_row switch_main [concat $pads $units]
+set pads_all {}
+set units_all {}
+foreach {group bit scale} {p3 3 8 p2 2 4 p1 1 2 p0 0 1} {
+    set selects [lmap w {3.5 1.5 3 6} {expr {$w * $scale}}]
+    lassign [switch_specs $group $bit $selects [expr {6 * $scale}] [expr {5 * $scale}] OUTP OUTN] pads units
+    lappend pads_all {*}$pads
+    lappend units_all {*}$units
+}
+next_row switch_post [concat $pads_all $units_all]
+
+# calibrated sinks on the pads
+next_row sinks {
+    {mos XMSKP nfet_01v8 384 1 12 {VSS ICAL OUTP VSS}}
+    {gap 4}
+    {mos XMSKN nfet_01v8 384 1 12 {VSS ICAL OUTN VSS}}
+}
+
+# followers, each in its own p-well in deep n-well with the body on the source
+set followers {
+    {mos XMFP nfet_01v8_lvt 72 0.2 3 {OUTP GP VDDDRV OUTP}}
+    {gap 12}
+    {mos XMFN nfet_01v8_lvt 72 0.2 3 {OUTN GN VDDDRV OUTN}}
+}
+set bottom [grid [expr {$floor + [channel_depth {OUTP OUTN GP GN VDDDRV}] + 3.0}]]
+lassign [row followers $LEFT $bottom $followers] right height
+foreach inst {XMFP XMFN} {
+    select cell $inst
+    lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
+    select clear
+    isolate $x1 $y1 $x2 $y2 VDDDRV followers
+}
+channel followers 3.0
+set floor [grid [expr {$bottom + $height + 4.0}]]
+
+# PMOS sources and cascodes at the pads, their reference and the start-up sense
+next_row pfets_vdddrv {
+    {mos XMPCP pfet_01v8 200 0.15 10 {pcP PCAS OUTP VDDDRV}}
+    {mos XMPCN pfet_01v8 200 0.15 10 {pcN PCAS OUTN VDDDRV}}
+    {mos XMPSP pfet_01v8 1260 1 20 {VDDDRV PBIAS pcP VDDDRV}}
+    {mos XMPSN pfet_01v8 1260 1 20 {VDDDRV PBIAS pcN VDDDRV}}
+    {mos XMPD pfet_01v8 40 1 20 {VDDDRV PBIAS pbx VDDDRV}}
+    {mos XMPCD pfet_01v8 6.35 0.15 7 {pbx PCAS PBIAS VDDDRV}}
+    {mos XMCD pfet_01v8 2.6 0.5 5 {VDDDRV PCAS PCAS VDDDRV}}
+    {mos XMSX pfet_01v8 10 1 20 {VDDDRV PBIAS sux VDDDRV}}
+} 1.4
+
+# rtrim switches on VDDA
+set specs {}
+foreach side {P N} {
+    foreach bit {0 1 2 3 4 5} width {2.2 4.4 8.8 17.6 35 70} {
+        lappend specs [list mos XMR$bit$side pfet_01v8 $width 0.15 7 [list VDDA "rtrim\[$bit\]" tr$bit$side VDDA]]
+    }
+}
+lappend specs {mos XMSX1P pfet_01v8 0.42 1 5 {VDDA sux sxb VDDA}}
+next_row pfets_vdda $specs 1.4
+
+# ---------------------------------------------------------------------------------------------
+# spines and ports
+
+set PORTS {MP MN PP PN amp[2] amp[1] amp[0] post[3] post[2] post[1] post[0] idle
+           rtrim[5] rtrim[4] rtrim[3] rtrim[2] rtrim[1] rtrim[0] ICAL ITAIL OUTP OUTN VDDA VDDD VDDDRV VSS}
+spines 2.0 $LEFT $PORTS
+set index 1
+foreach port $PORTS {
+    set x $SPINE($port)
+    set y [expr {[lindex [lsort -real -decreasing [lmap t $TRACKS($port) {lindex $t 0}]] 0] + 0.2}]
+    box values [iu [expr {$x - 0.2}]]i [iu $y]i [iu [expr {$x + 0.2}]]i [iu [expr {$y + 0.2}]]i
+    label $port c metal4
+    port make $index
+    incr index
+}
+
+select top cell
+set b [box values]
+set width [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}]
+set height [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]
+set report [open $out/tx_driver.report w]
+puts $report "width_um $width"
+puts $report "height_um $height"
+puts $report "area_um2 [expr {$width * $height}]"
+puts $report "spines [array size SPINE]"
+foreach net [lsort [array names TRACKS]] {
+    foreach t $TRACKS($net) { puts $report "track $net $t" }
+}
+close $report
+gds write $out/tx_driver.gds
+quit -noprompt

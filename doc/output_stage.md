@@ -492,3 +492,85 @@ These come from a run on a lightly loaded machine (`--out build/signoff/split-tt
 **Two sessions.** A check with three devices and the seeded header showed that ngspice draws each device's mismatch when it builds the circuit, in netlist order: two runs of one deck drew the same values, and removing the second device changed the draw of the third and not that of the first. The bench was split on that. bias_ref, the only block that both calibration and measurement need, is the first instance of both decks, and each session prints three of its thresholds. In every run of this session the two sessions agreed exactly (0 V). The test ran with the header that signoff writes for a sample.
 
 **Planted fault.** `tests/faults/driver_post_groups_swapped.patch` swaps the sizes of the post groups of 2 and 4 slices. In a copy of the project with the patch applied and `make netlist` run, `signoff sim signoff/tellen.toml driver --corner tt --samples 0` gave a largest step of 1.773 dB (row missed) and a range of 7.94 dB, against 0.896 and 6.89 dB without it, in 405 CPU s.
+
+## Return loss and overshoot
+
+Two command benches hold the driver to the return-loss rows and to the overshoot row of the specification. Both read tx_driver from `$SIGNOFF_NETLIST` and probe nothing inside it, so the extracted driver can replace the schematic once it is drawn. Every figure in this section is from a `signoff sim` run of this session on the schematics (no layout exists yet), unless it is called a scratch run.
+
+### Return-loss bench
+
+`python3 -m tellen.driver_rl` runs `benches/driver_rl/return_loss.sp`, which holds tx_driver and nothing else of the project, so the same bench serves the kind-analog configuration `signoff/tx_driver.toml`. The bias pins are fed by bench current sources at the ICAL and ITAIL that bias_dac gives at the corner's calibrated code. The code pins are tied by `spice/codes.sp` to the calibration state (amp 7, post 0, idle 0) and the corner's rtrim. MP, MN, PP and PN come from sources at the pre-driver's levels behind 75 ohm, the pre-driver's load resistors. We sweep three states: data high (MP above MN), data low, and all four inputs at the level where MP and MN cross during a data edge.
+
+Each pad carries 200 fF of pad and ESD capacitance as an explicit capacitor, the channel model's `PAD_CAPACITANCE`, so that the value is exactly the channel's. The follower's isolated p-well sits on the pad, since its body is tied to the source, and its junction to the deep n-well on VDDDRV is the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn`. Its area and perimeter are the deck parameters `pwell_area` (600 um2) and `pwell_perimeter` (110 um) until the layout gives them. In a scratch ac run at tt this junction is 196 fF at 1 V of reverse bias. A bond wire of `lbond` (from `SIGNOFF_LBOND`, 0.4 or 1.2 nH) joins each pad to the port. The port is two 50 ohm arms from a 1 V differential source that meet at a tap on 100 pF, as the far-end termination does, so the pads keep their DC load and the followers their current.
+
+The bench takes Zd = Vd / Id at the port, where Id is the differential-mode current (ip - in) / 2, and RL = -20 log10 |(Zd - 100) / (Zd + 100)|. The ac sweep runs from 0.1 to 4 GHz in 10 MHz steps, and 2 GHz belongs to both bands. `rl_2g_db` is the lowest value from 0.1 to 2 GHz over the three states, and `rl_4g_db` the lowest from 2 to 4 GHz. The bench also prints each state's worst value and its frequency.
+
+| Corner inputs | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| rtrim, cal (driver bench in CI) | 31, 81 | 5, 160 | 5, 88 | 56, 26 |
+| ICAL, uA | 52.39 | 81.30 | 51.59 | 35.72 |
+| ITAIL, uA | 99.38 | 81.98 | 86.98 | 120.64 |
+| pre-driver high, low and crossing level, V | 1.296, 0.920, 1.200 | 1.227, 0.872, 1.134 | 1.217, 0.842, 1.139 | 1.366, 0.975, 1.269 |
+
+These come from a scratch deck run with `scripts/blocksim.sh` at each corner. It holds bias_ref, bias_dac at the calibrated code with tx_driver as its load, and both pre-drivers behind cmos2cml. ICAL, ITAIL and the static levels are from its operating point, and the crossing level from a data step in a 2.5 ns transient. ITAIL is the lane's value and not a fixed 100 uA, because bias_dac makes it from bias_ref's output, which moves with the corner. The table sits in `tellen/driver_rl.py`.
+
+| Return loss, dB | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0.1 to 2 GHz, 1.2 nH, data high or low | 11.20 | 10.60 | 10.96 | 11.21 |
+| 0.1 to 2 GHz, 1.2 nH, crossing | 10.33 | 9.00 | 10.35 | 10.21 |
+| 0.1 to 2 GHz, 0.4 nH, data high or low | 9.35 | 8.93 | 9.12 | 9.45 |
+| 0.1 to 2 GHz, 0.4 nH, crossing | 8.99 | 7.73 | 8.92 | 9.37 |
+| 2 to 4 GHz, 1.2 nH, data high or low | 5.14 | 4.46 | 4.69 | 5.42 |
+| 2 to 4 GHz, 1.2 nH, crossing | 4.60 | 3.42 | 4.45 | 5.19 |
+| 2 to 4 GHz, 0.4 nH, data high or low | 4.93 | 4.31 | 4.48 | 5.30 |
+| 2 to 4 GHz, 0.4 nH, crossing | 4.64 | 3.44 | 4.44 | 5.51 |
+| `rl_2g_db` at 0.4 and 1.2 nH (at least 10) | 8.99, 10.33 | 7.73, 9.00 | 8.92, 10.35 | 9.37, 10.21 |
+| `rl_4g_db` at 0.4 and 1.2 nH (at least 6) | 4.64, 4.60 | 3.44, 3.42 | 4.44, 4.45 | 5.30, 5.19 |
+
+Every worst value lies at the top of its band (2 or 4 GHz), and data high and data low read the same to the digits shown. The 2 GHz row is met with 1.2 nH at tt, ss_cold and ff_cold only, and the 4 GHz row is missed everywhere. `signoff sim signoff/tx_driver.toml driver_rl --corner tt --samples 0` ran both bond wires through the kind-analog configuration and gave the same figures as the tt column. A whole `signoff run signoff/tx_driver.toml` judged its one row at the four corners and both wires (3.42 to 5.30 dB against 6) and noted DRC, LVS and extraction as not applicable until the layout exists.
+
+The cause is the capacitance at the pad node. Taking the two bond wires out of Zd at tt with 1.2 nH leaves about 50 ohm in parallel with 1.25 pF a side in the data states and 1.43 pF at the crossing, where both switch pairs conduct and the slice tail nodes show through them. Of the 1.25 pF, 0.2 pF is the pad and 0.2 pF the p-well junction, and 0.86 pF is the driver's own devices (scratch runs of the deck at tt, 1.2 nH, with the pad capacitor and the junction each left out). With neither, the data states read 16.0 and 8.7 dB and the crossing 13.8 and 7.2 dB. The design review checked return loss with about 0.6 pF at the pad. The drain junctions on each pad in a scratch operating point at tt (data high) are listed below. Gate overlap and the follower's gate-source capacitance make up the rest.
+
+| Drain junction on OUTP, tt | fF |
+|---|---|
+| sinks, 64 units of 6/1 | 171 |
+| switches of the main and post slices (MW and MX) | 147 |
+| bypass pairs (MY) | 89 |
+| PMOS source cascode (200/0.15) | 48 |
+| follower drain to its p-well | 17 |
+
+The schematic gives every unit its own unshared drain. A layout that shares drains between fingers cuts these junctions, and the sinks are the largest group. That is what the layout can still move, and the return loss of the drawn driver will tell. The crossing state also sees the slice tail nodes, so their capacitance counts there.
+
+### Overshoot bench
+
+`python3 -m tellen.driver_step` runs `benches/driver_step/step.sp`, the lane's output stage with the data made at the bench. A PWL source with 30 ps edges drives a kit buffer (sky130_fd_sc_hd__buf_2) and cmos2cml for each tap, the post stream one UI (250 ps) later, into `tx_output` (both pre-drivers with the post inputs crossed, bias_dac and tx_driver). bias_ref feeds every block as in the driver bench. The codes are amp 0, post 0, idle 0 and the corner's rtrim and cal. The pads see 200 fF, the 1.2 nH bond wire and the far end straight away, 50 ohm and 250 fF a side to a tap on 100 pF, with no line in between. The operating point is the long run of zeros, the data step is at 0.5 ns and the run ends at 4 ns.
+
+The bench reads the far-end differential voltage. The settled level is its mean over the last 0.3 ns, which must span less than 1 % of the step. The peak is looked for between the step and that window, so a trace that only creeps up to its level has none. `overshoot_pct` is 100 (peak - settled) / settled, which is twice the overshoot as a share of the whole step from -settled to +settled. `step_rise_ps` is the 10 to 90 % time of that step.
+
+The p-well junction of the return-loss deck is left out here, because the transient does badly with the kit's diode under KLU. In scratch runs at tt the step took 78 CPU s with the junction and 8 without. In scratch copies that drive tx_driver alone from bench sources, it took 48 s with the junction and KLU, 18 s with the junction and the default solver, and 6 s without the junction. In the scratch run at tt with the junction, the overshoot read 11.8 % against 14.4 % without it.
+
+| driver_step | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `overshoot_pct` (at most 10, stretch) | 14.37 | 20.95 | 22.16 | 9.09 |
+| settled far-end level, mV | 87.17 | 72.36 | 75.61 | 103.49 |
+| peak, mV | 99.69 | 87.52 | 92.37 | 112.90 |
+| `step_rise_ps` | 82.1 | 98.2 | 73.9 | 70.1 |
+
+The stretch row is met at ff_cold only. The overshoot starts in the gate drive. In scratch copies of the deck that saved more nodes, the follower gates (GP less GN) overshoot by 14.4 % of their settled value at tt and 22.2 % at ss_hot, as the pads do, while the main pre-driver's output overshoots by 0.1 %. At amp 7 the same tt deck gives 4.4 % (15 mV) against 14.4 % (12.5 mV) at amp 0, so the overshoot is about a fixed charge per edge, which weighs four times as much against the quarter swing of amp 0. The slice tail nodes dip and recover at every crossing of MP and MN (see Pad common mode), which fits such a charge, but that link was not proven. A passive model of the pad (a 50 ohm source with an 80 ps ramp, 0.4 to 1.25 pF, the bond wire and the far end, in Python) overshoots by at most 2.3 %, so the package alone does not explain it.
+
+### CPU time
+
+| Bench | Runs | ngspice CPU s a run | Bench CPU s a run |
+|---|---|---|---|
+| driver_rl, one corner and bond wire | 8 in tellen.toml, 2 in tx_driver.toml | 2.8 to 4.2 | 3.5 to 5.2 |
+| driver_step, one corner | 4 | 9.1 to 14.8 | 10.1 to 15.7 |
+
+The ranges cover two rounds of the same runs, the second after the last change to the Python side, with the same figures in both. Other runs shared the machine during them. Both are well inside their 30 s budgets on the schematic. The return-loss run is three operating points and three ac sweeps of 391 points, and the step run a 4 ns transient with a 5 ps step limit.
+
+### Failures found
+
+**Return loss below both rows.** The pad node carries 1.25 to 1.43 pF a side against the 0.6 pF that the design review assumed, so `rl_4g_db` reads 3.42 to 5.30 dB against 6, and `rl_2g_db` 7.73 to 10.35 dB against 10. Not mended here. The driver's own 0.86 pF is the part to cut, starting with the drain junctions in the layout.
+
+**Overshoot at minimum amplitude.** 14.4 to 22.2 % at tt and the slow corners against the 10 % stretch row, from the gate drive (above). Not mended here.
+
+**The step run stopped with timestep too small.** With `reltol=1e-4` and the p-well diode, the first step deck stopped at 3.3 ns with "timestep too small" on PADP. The deck now runs at the default tolerance and without the diode, as described above.
