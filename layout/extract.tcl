@@ -1,4 +1,4 @@
-# tx_driver extraction for simulation: Magic's capacitances between nets and to the substrate,
+# tx_driver extraction for simulation: Magic's capacitances of 0.5 fF and more, between nets and to the substrate,
 # with the fingers of each device merged into one instance (m), which keeps the lane's run time
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -20,7 +20,7 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice cthresh 0
+ext2spice cthresh 0.5
 ext2spice merge conservative
 ext2spice -o ../tx_driver.pex.spice
 quit -noprompt

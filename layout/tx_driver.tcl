@@ -286,6 +286,8 @@ set TRACK_PITCH 0.75
 
 # the pad wires: metal2 tracks and a metal4 spine wide enough for the pad currents
 array set WIDE {OUTP 3.0 OUTN 3.0}
+# the fast nets' spines sit next to the rows, so that their tracks stay short
+set NEAR {GP GN MP MN PP PN}
 
 proc nets_of {specs} {
     set nets {}
@@ -352,7 +354,7 @@ proc spines {left right ports} {
     global TRACKS SPINE WIDE
     set x $left
     foreach net [lsort [array names TRACKS]] {
-        if {[info exists WIDE($net)]} { continue }
+        if {[info exists WIDE($net)] || $net in $::NEAR} { continue }
         if {[llength $TRACKS($net)] < 2 && [lsearch -exact $ports $net] < 0} { continue }
         set SPINE($net) $x
         set x [expr {$x + 0.9}]
@@ -362,7 +364,12 @@ proc spines {left right ports} {
         set SPINE($net) [expr {$wide_x - 2.0}]
         set wide_x [expr {$wide_x - 5.5}]
     }
-    if {$x > $wide_x + 1.0} { error "spines reach x = $x, into the pad spines" }
+    set near_x [expr {$wide_x + 0.5}]
+    foreach net $::NEAR {
+        set SPINE($net) $near_x
+        set near_x [expr {$near_x - 0.9}]
+    }
+    if {$x > $near_x + 0.5} { error "spines reach x = $x, into the spines next to the rows" }
     foreach net [array names TRACKS] {
         if {![info exists SPINE($net)]} {
             lassign [lindex $TRACKS($net) 0] y x1 x2
@@ -458,6 +465,8 @@ proc isolate {x1 y1 x2 y2 net row} {
     set o2 [expr {$a2 + $ring}]; set p2 [expr {$b2 + $ring}]
     rect dnwell [expr {$o1 + 0.4}] [expr {$p1 + 0.4}] [expr {$o2 - 0.4}] [expr {$p2 - 0.4}]
     rect pwell $a1 $b1 $a2 $b2
+    global PWELL
+    set PWELL [list [expr {($a2 - $a1) * ($b2 - $b1)}] [expr {2 * ($a2 - $a1 + $b2 - $b1)}]]
     rect nwell $o1 $p1 $o2 $b1
     rect nwell $o1 $b2 $o2 $p2
     rect nwell $o1 $b1 $a1 $b2
@@ -565,20 +574,6 @@ set right [stdcells decode $LEFT $bottom $decode VDDD VSS]
 channel decode
 set floor [expr {$bottom + 2.72 + 1.5}]
 
-# gate-drive loads, bias dividers and start-up resistor
-set loads {}
-foreach side {P N} gate {GP GN} {
-    lappend loads [list res XRLf$side res_high_po_5p73 4.356 [list $gate VDDA VSS]]
-    foreach bit {0 1 2 3 4 5} length {48.421 23.753 11.403 5.217 2.124 0.577} {
-        lappend loads [list res XRL$bit$side res_high_po_0p35 $length [list $gate tr$bit$side VSS]]
-    }
-}
-lappend loads {res XRBD1 res_high_po_0p35 41.2 {VBD VDDA VSS}}
-lappend loads {res XRBD2 res_high_po_0p35 47.78 {VSS VBD VSS} 3}
-lappend loads {res XRBP res_high_po_0p35 3.27 {VBP VDDA VSS}}
-lappend loads {res XRSX res_high_po_0p35 48 {VSS sux VSS}}
-next_row resistors $loads
-
 # bias decoupling
 next_row caps {
     {cap XCPB 20 20 {VDDDRV PBIAS}}
@@ -587,7 +582,7 @@ next_row caps {
     {cap XCBD 10 10 {VBD VSS}}
 }
 
-# bias mirrors, gate-drive bleed, start-up and the sink reference
+# bias mirrors, start-up and the sink reference
 next_row bias {
     {mos XMPB nfet_01v8 96 0.5 20 {VSS ITAIL pbn VSS}}
     {mos XMPBC nfet_01v8 3.45 0.15 5 {pbn VBP PBIAS VSS}}
@@ -595,30 +590,10 @@ next_row bias {
     {mos XMTD nfet_01v8 96 0.5 20 {VSS ITAIL tdn VSS}}
     {mos XMTDC nfet_01v8 2.3 0.15 5 {tdn VBD ITAIL VSS}}
     {mos XMBB nfet_01v8 96 0.5 20 {VSS ITAIL VBP VSS}}
-    {mos XMBLP nfet_01v8 36 0.15 5 {VSS ITAIL GP VSS}}
-    {mos XMBLN nfet_01v8 36 0.15 5 {VSS ITAIL GN VSS}}
     {mos XMSX1N nfet_01v8 0.42 0.5 5 {VSS sux sxb VSS}}
     {mos XMSXD nfet_01v8 8 0.5 20 {VSS sxb PBIAS VSS}}
-    {mos XMSD nfet_01v8 12 1 12 {VSS ICAL ICAL VSS}}
+    {mos XMSD nfet_01v8 6 0.5 6 {VSS ICAL ICAL VSS}}
 }
-
-# gate drive: a fifth-scale copy of the slice groups, one group after another
-set drive {
-    gmain -1 {210 90 180 360} {17.5 7.5 15 30} 30 25
-    gp0 0 {8.4 3.6 7.2 14.4} {0.7 0.42 0.6 1.2} 1.2 1
-    gp1 1 {16.8 7.2 14.4 28.8} {1.4 0.6 1.2 2.4} 2.4 2
-    gp2 2 {33.6 14.4 28.8 57.6} {2.8 1.2 2.4 4.8} 4.8 4
-    gp3 3 {67.2 28.8 57.6 115.2} {5.6 2.4 4.8 9.6} 9.6 8
-}
-set specs {}
-foreach {g bit tails selects data bypass} $drive {
-    set group [string range $g 1 end]
-    lappend specs {*}[tail_specs $group g $tails]
-    lassign [switch_specs $group $bit $selects $data $bypass GP GN g] pads units
-    lappend specs {*}$pads {*}$units
-    if {$g eq "gp0"} { next_row drive_a $specs; set specs {} }
-}
-next_row drive_b $specs
 
 # slice tails: 40 slices in two mirrored rows of 20, each group centred on the array, a
 # dummy at each end
@@ -638,24 +613,37 @@ foreach name {tails_a tails_b} order [list $order_a $order_b] {
 }
 
 # slice switches, the pairs on the pads at the left end of each row next to the pad spines
-lassign [switch_specs main -1 {87.5 37.5 75 150} 150 125 OUTP OUTN] pads units
-next_row switch_main [concat $pads $units]
 set pads_all {}
 set units_all {}
 foreach {group bit scale} {p3 3 8 p2 2 4 p1 1 2 p0 0 1} {
     set selects [lmap w {3.5 1.5 3 6} {expr {$w * $scale}}]
-    lassign [switch_specs $group $bit $selects [expr {6 * $scale}] [expr {5 * $scale}] OUTP OUTN] pads units
+    lassign [switch_specs $group $bit $selects [expr {4 * $scale}] [expr {2.5 * $scale}] OUTP OUTN] pads units
     lappend pads_all {*}$pads
     lappend units_all {*}$units
 }
 next_row switch_post [concat $pads_all $units_all]
+lassign [switch_specs main -1 {87.5 37.5 75 150} 100 62.5 OUTP OUTN] pads units
+next_row switch_main [concat $pads $units]
 
 # calibrated sinks on the pads
 next_row sinks {
-    {mos XMSKP nfet_01v8 384 1 12 {VSS ICAL OUTP VSS}}
+    {mos XMSKP nfet_01v8 192 0.5 6 {VSS ICAL OUTP VSS}}
     {gap 4}
-    {mos XMSKN nfet_01v8 384 1 12 {VSS ICAL OUTN VSS}}
+    {mos XMSKN nfet_01v8 192 0.5 6 {VSS ICAL OUTN VSS}}
 }
+
+# PMOS sources and cascodes at the pads, their reference and the start-up sense
+next_row pfets_vdddrv {
+    {mos XMPCP pfet_01v8 200 0.15 10 {pcP PCAS OUTP VDDDRV}}
+    {mos XMPCN pfet_01v8 200 0.15 10 {pcN PCAS OUTN VDDDRV}}
+    {mos XMPSP pfet_01v8 1260 1 20 {VDDDRV PBIAS pcP VDDDRV}}
+    {mos XMPSN pfet_01v8 1260 1 20 {VDDDRV PBIAS pcN VDDDRV}}
+    {mos XMPD pfet_01v8 40 1 20 {VDDDRV PBIAS pbx VDDDRV}}
+    {mos XMPCD pfet_01v8 6.35 0.15 7 {pbx PCAS PBIAS VDDDRV}}
+    {mos XMCD pfet_01v8 2.6 0.5 5 {VDDDRV PCAS PCAS VDDDRV}}
+    {mos XMSX pfet_01v8 10 1 20 {VDDDRV PBIAS sux VDDDRV}}
+} 1.4
+
 
 # followers, each in its own p-well in deep n-well with the body on the source
 set followers {
@@ -674,17 +662,19 @@ foreach inst {XMFP XMFN} {
 channel followers 3.0
 set floor [grid [expr {$bottom + $height + 4.0}]]
 
-# PMOS sources and cascodes at the pads, their reference and the start-up sense
-next_row pfets_vdddrv {
-    {mos XMPCP pfet_01v8 200 0.15 10 {pcP PCAS OUTP VDDDRV}}
-    {mos XMPCN pfet_01v8 200 0.15 10 {pcN PCAS OUTN VDDDRV}}
-    {mos XMPSP pfet_01v8 1260 1 20 {VDDDRV PBIAS pcP VDDDRV}}
-    {mos XMPSN pfet_01v8 1260 1 20 {VDDDRV PBIAS pcN VDDDRV}}
-    {mos XMPD pfet_01v8 40 1 20 {VDDDRV PBIAS pbx VDDDRV}}
-    {mos XMPCD pfet_01v8 6.35 0.15 7 {pbx PCAS PBIAS VDDDRV}}
-    {mos XMCD pfet_01v8 2.6 0.5 5 {VDDDRV PCAS PCAS VDDDRV}}
-    {mos XMSX pfet_01v8 10 1 20 {VDDDRV PBIAS sux VDDDRV}}
-} 1.4
+# gate-drive loads, bias dividers and start-up resistor
+set loads {}
+foreach side {P N} gate {GP GN} {
+    lappend loads [list res XRLf$side res_high_po_5p73 4.356 [list $gate VDDA VSS]]
+    foreach bit {0 1 2 3 4 5} length {48.421 23.753 11.403 5.217 2.124 0.577} {
+        lappend loads [list res XRL$bit$side res_high_po_0p35 $length [list $gate tr$bit$side VSS]]
+    }
+}
+lappend loads {res XRBD1 res_high_po_0p35 41.2 {VBD VDDA VSS}}
+lappend loads {res XRBD2 res_high_po_0p35 47.78 {VSS VBD VSS} 3}
+lappend loads {res XRBP res_high_po_0p35 3.27 {VBP VDDA VSS}}
+lappend loads {res XRSX res_high_po_0p35 48 {VSS sux VSS}}
+next_row resistors $loads
 
 # rtrim switches on VDDA
 set specs {}
@@ -695,6 +685,35 @@ foreach side {P N} {
 }
 lappend specs {mos XMSX1P pfet_01v8 0.42 1 5 {VDDA sux sxb VDDA}}
 next_row pfets_vdda $specs 1.4
+
+# gate drive: a fifth-scale copy of the slice groups, with the bleeds and every pair on GP and
+# GN at the left end, next to the gate-drive spines
+set drive {
+    gmain -1 {210 90 180 360} {17.5 7.5 15 30} 20 12.5
+    gp0 0 {8.4 3.6 7.2 14.4} {0.7 0.42 0.6 1.2} 0.8 0.5
+    gp1 1 {16.8 7.2 14.4 28.8} {1.4 0.6 1.2 2.4} 1.6 1
+    gp2 2 {33.6 14.4 28.8 57.6} {2.8 1.2 2.4 4.8} 3.2 2
+    gp3 3 {67.2 28.8 57.6 115.2} {5.6 2.4 4.8 9.6} 6.4 4
+}
+set drive_rows(a) {
+    {mos XMBLP nfet_01v8 36 0.15 5 {VSS ITAIL GP VSS}}
+    {mos XMBLN nfet_01v8 36 0.15 5 {VSS ITAIL GN VSS}}
+}
+set drive_rows(b) {}
+foreach part {pads rest} {
+    foreach {g bit tails selects data bypass} $drive {
+        set group [string range $g 1 end]
+        set half [expr {$g in {gmain gp0} ? "a" : "b"}]
+        lassign [switch_specs $group $bit $selects $data $bypass GP GN g] pads units
+        if {$part eq "pads"} {
+            lappend drive_rows($half) {*}$pads
+        } else {
+            lappend drive_rows($half) {*}[tail_specs $group g $tails] {*}$units
+        }
+    }
+}
+next_row drive_a $drive_rows(a)
+next_row drive_b $drive_rows(b)
 
 # ---------------------------------------------------------------------------------------------
 # spines and ports
@@ -721,8 +740,13 @@ puts $report "width_um $width"
 puts $report "height_um $height"
 puts $report "area_um2 [expr {$width * $height}]"
 puts $report "spines [array size SPINE]"
+puts $report "pwell_area_um2 [format %.2f [lindex $PWELL 0]]"
+puts $report "pwell_perimeter_um [format %.2f [lindex $PWELL 1]]"
+foreach name [array names ROWS] {
+    puts $report "row $name [lmap v $ROWS($name) {format %.2f $v}]"
+}
 foreach net [lsort [array names TRACKS]] {
-    foreach t $TRACKS($net) { puts $report "track $net $t" }
+    foreach t $TRACKS($net) { puts $report "track $net [lmap v $t {format %.2f $v}]" }
 }
 close $report
 gds write $out/tx_driver.gds

@@ -414,7 +414,16 @@ def calibrated_codes(lines, vdd, settings, frozen=True):
     return figures, [fault for _, fault in faults], applied
 
 
-def measure_grid(lines, folder, frozen=True):
+def has_schematic_devices(netlist):
+    """True when tx_driver in the netlist is the schematic, whose devices keep their names."""
+    text = Path(netlist).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+tx_driver\s.*?^\.ends", text)
+    if match is None:
+        raise BenchError(f"{netlist} holds no subckt tx_driver")
+    return re.search(r"(?im)^XMFP\s", match.group(0)) is not None
+
+
+def measure_grid(lines, folder, frozen=True, probes=True):
     figures = {}
     names = ["padp", "padn", "isensep", "isensen", "idrva", "idrvd"]
     time, traces = measure.load_wrdata(folder / "grid.txt", names)
@@ -440,11 +449,15 @@ def measure_grid(lines, folder, frozen=True):
     for state in states:
         if state["amp"] == 7 and state["post"] == 0:
             high, low = ("p", "n") if state["data"] == 1 else ("n", "p")
-            figures[f"ifollow_{high}_pad_high_ma"] = state[f"ifollow_{high}"]
-            figures[f"ifollow_{low}_pad_low_ma"] = state[f"ifollow_{low}"]
+            if probes:
+                figures[f"ifollow_{high}_pad_high_ma"] = state[f"ifollow_{high}"]
+                figures[f"ifollow_{low}_pad_low_ma"] = state[f"ifollow_{low}"]
             figures[f"rout_{high}_pad_high_amp7_ohm"] = state[f"rout_{high}"]
             figures[f"rout_{low}_pad_low_amp7_ohm"] = state[f"rout_{low}"]
-    figures.update(headroom_figures(lines))
+    if probes:
+        figures.update(headroom_figures(lines))
+    elif lines["headroom"]:
+        raise BenchError("the grid printed headroom lines with its device probes off")
     if lines["check"]:
         figures["rout_check_ohm_error"] = check_figures(lines, states)
 
@@ -554,7 +567,11 @@ def main():
     figures, faults, applied = calibrated_codes(calibrate_lines, corner.vdd, settings, frozen=nominal)
 
     outputs = ["grid.txt"] + ([f"frozen_{temp}.txt" for temp in FROZEN_TEMPS] if nominal else [])
-    params = {"temp_corner": f"{corner.temp:g}", "check": int(nominal), "frozen": int(nominal), **applied}
+    # follower currents and headroom margins need the schematic's device names; the extracted
+    # driver has the same operating point, so they are printed from schematic runs only
+    probes = has_schematic_devices(corner.netlist)
+    params = {"temp_corner": f"{corner.temp:g}", "check": int(nominal), "frozen": int(nominal),
+              "device_probes": int(probes), **applied}
     grid_lines, grid_cpu, grid_split = session(corner, folder, GRID_DECK, outputs, params, GRID_PHASES)
     check_slot(grid_lines)
     if not grid_lines["grid"]:
@@ -562,7 +579,8 @@ def main():
     if nominal and not grid_lines["check"]:
         raise BenchError("the nominal run printed no ac check")
     figures["bias_ref_draw_difference_v"] = same_bias_draw(calibrate_lines, grid_lines)
-    figures.update(measure_grid(grid_lines, folder, frozen=nominal))
+    figures.update(measure_grid(grid_lines, folder, frozen=nominal, probes=probes))
+    figures["driver_device_probes"] = int(probes)
 
     figures["driver_cpu_s"] = calibrate_cpu + grid_cpu
     figures.update(calibrate_split)

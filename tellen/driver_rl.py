@@ -8,12 +8,13 @@ from typing import NamedTuple
 
 import numpy as np
 
-from tellen import bench, deck, measure
+from tellen import bench, deck, driver, measure
 from tellen.bench import BenchError
 from tellen.channel import PAD_CAPACITANCE
 from tellen.measure import MeasureError
 
 DECK = bench.ROOT / "benches" / "driver_rl" / "return_loss.sp"
+LAYOUT_REPORT = bench.ROOT / "build" / "layout" / "tx_driver.report"
 REFERENCE_OHM = 100.0
 SWEEP_HZ = (100e6, 4e9, 10e6)
 BANDS = {"2g": (100e6, 2e9), "4g": (2e9, 4e9)}
@@ -125,6 +126,23 @@ def band_figures(by_state):
     return figures
 
 
+def layout_pwell(report=LAYOUT_REPORT):
+    """Area (um2) and perimeter (um) of a follower's p-well in deep n-well, from the layout's report."""
+    try:
+        text = report.read_text()
+    except OSError:
+        raise BenchError(f"the driver is extracted but its layout report {report} is missing: run make gds")
+    values = {}
+    for name in ("pwell_area_um2", "pwell_perimeter_um"):
+        found = re.findall(rf"(?m)^{name}\s+([0-9.eE+-]+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"{report} gives {len(found)} values of {name}")
+        values[name] = float(found[0])
+        if not values[name] > 0:
+            raise BenchError(f"{report} gives {name} = {found[0]}")
+    return values["pwell_area_um2"], values["pwell_perimeter_um"]
+
+
 def ngspice_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -140,6 +158,10 @@ def main():
               "ical": f"{bias.ical:.6g}", "itail": f"{bias.itail:.6g}", "level_high": bias.level_high,
               "level_low": bias.level_low, "level_cross": bias.level_cross,
               "fstart": f"{start:g}", "fstop": f"{stop:g}", "fstep": f"{step:g}"}
+    # the drawn p-well once the driver is extracted; the deck's own estimate on the schematic
+    if not driver.has_schematic_devices(corner.netlist):
+        area, perimeter = layout_pwell()
+        params.update(pwell_area=f"{area:g}", pwell_perimeter=f"{perimeter:g}")
     outputs = [f"rl_{index}.txt" for index in range(len(STATES))]
 
     before = ngspice_cpu_seconds()

@@ -403,3 +403,18 @@ def test_check_takes_the_largest_difference_either_way():
         driver.check_figures({"check": rows[:2]}, states)
     with pytest.raises(BenchError):
         driver.check_figures({"check": [rows[0], rows[1], ["1", "5", "5", "50", "50"]]}, states)
+
+
+def test_schematic_devices_are_told_from_an_extracted_driver(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt bias_ref A B\nXMFP a b c d model\n.ends\n"
+                         ".subckt tx_driver OUTP OUTN\nXMFP VDDDRV GP OUTP OUTP lvt W=72\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt tx_driver OUTP OUTN\nX0 VDDDRV gp OUTP OUTP lvt w=3 m=24\n.ends\n"
+                         ".subckt zcal A\nXMFP a b c d model\n.ends\n")
+    assert driver.has_schematic_devices(schematic)
+    assert not driver.has_schematic_devices(extracted)
+    missing = tmp_path / "missing.spice"
+    missing.write_text(".subckt zcal A\nXMFP a b c d model\n.ends\n")
+    with pytest.raises(BenchError):
+        driver.has_schematic_devices(missing)

@@ -147,3 +147,17 @@ def test_unknown_corner_fails():
     assert driver_rl.corner_bias("ss_hot").cal == 160
     with pytest.raises(BenchError):
         driver_rl.corner_bias("ff_hot")
+
+
+def test_layout_pwell_reads_the_report(tmp_path):
+    report = tmp_path / "tx_driver.report"
+    report.write_text("width_um 538.0\npwell_area_um2 92.17\npwell_perimeter_um 41.86\n")
+    assert driver_rl.layout_pwell(report) == (92.17, 41.86)
+    report.write_text("pwell_area_um2 92.17\n")
+    with pytest.raises(BenchError):
+        driver_rl.layout_pwell(report)
+    report.write_text("pwell_area_um2 0\npwell_perimeter_um 41.86\n")
+    with pytest.raises(BenchError):
+        driver_rl.layout_pwell(report)
+    with pytest.raises(BenchError):
+        driver_rl.layout_pwell(tmp_path / "missing.report")

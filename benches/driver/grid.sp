@@ -5,11 +5,14 @@ tellen-drive driver bench, grid: output resistance and levels at every code afte
 .param slot=400n settle=100n check=0 frozen=0
 * codes from the calibration session
 .param rtrim_code=-1 cal_code=-1 cal_frozen=-1
+* device operating points exist on the schematic only: extraction renumbers the devices
+.param device_probes=1
 .csparam vddc={vdd}
 .csparam tcorner={temp_corner}
 .csparam slot={slot}
 .csparam settle={settle}
 .csparam check={check}
+.csparam device_probes={device_probes}
 .csparam frozen={frozen}
 .csparam rtrim_code={rtrim_code}
 .csparam cal_code={cal_code}
@@ -224,10 +227,14 @@ foreach data 1 0
     else
       resume
     end
-    let ifp = @m.xdriver.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
-    let ifn = @m.xdriver.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
+    let ifp = 0
+    let ifn = 0
+    if device_probes gt 0
+      let ifp = @m.xdriver.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
+      let ifn = @m.xdriver.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
+    end
     echo state $&index $data $&amp $&post $&ifp $&ifn
-    if amp eq 7
+    if amp eq 7 and device_probes gt 0
       if post eq 0
         * Vds - Vdsat at the end of the slot, where the N probe crosses zero
         let last = length(time) - 1

@@ -21,7 +21,7 @@ The follower size is set by the current range. With 96 um the follower reaches 5
 
 There are 40 slices of 175 uA. The main tap has 25 of them, and the post groups have 1, 2, 4 and 8, each of which takes the post pre-driver (PP, PN) when its post bit is 1 and the main pre-driver otherwise. To keep the lane fast, each group is one set of devices with m equal to its size.
 
-Each slice's tail is split into 7, 3, 6 and 12 units of 6.25 uA (W = 6, L = 0.5 each). The 7 units always feed the switch pair, and amp[0], amp[1] and amp[2] move the 3, 6 and 12 units from the bypass pair to the switch pair, so the switched share runs from 7/28 = 25 % to 28/28 in equal steps of 3/28. A bypass pair (W = 5, L = 0.5, gate VBP) splits its current equally between the two pads, so the pad common mode and the follower current stay put across amp codes and in idle. idle = 1 puts every unit on the bypass. Select switches (W = 0.5 per unit, L = 0.15) steer each unit, and kit standard cells on VDDD decode the codes.
+Each slice's tail is split into 7, 3, 6 and 12 units of 6.25 uA (W = 6, L = 0.5 each). The 7 units always feed the switch pair, and amp[0], amp[1] and amp[2] move the 3, 6 and 12 units from the bypass pair to the switch pair, so the switched share runs from 7/28 = 25 % to 28/28 in equal steps of 3/28. Each slice steers its units through a switch pair (W = 4, L = 0.15 per side). A bypass pair (W = 2.5, L = 0.5, gate VBP) splits its current equally between the two pads, so the pad common mode and the follower current stay put across amp codes and in idle. idle = 1 puts every unit on the bypass. Select switches (W = 0.5 per unit, L = 0.15) steer each unit, and kit standard cells on VDDD decode the codes.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -493,6 +493,66 @@ These come from a run on a lightly loaded machine (`--out build/signoff/split-tt
 
 **Planted fault.** `tests/faults/driver_post_groups_swapped.patch` swaps the sizes of the post groups of 2 and 4 slices. In a copy of the project with the patch applied and `make netlist` run, `signoff sim signoff/tellen.toml driver --corner tt --samples 0` gave a largest step of 1.773 dB (row missed) and a range of 7.94 dB, against 0.896 and 6.89 dB without it, in 405 CPU s.
 
+## Layout
+
+tx_driver is the one drawn block. `layout/tx_driver.tcl` draws it in Magic's batch mode from the kit's device generators (MOS, res_high_po and MIM capacitor) and the kit's standard cells, and `make gds` writes `build/layout/tx_driver.gds` and then, through `layout/extract.tcl`, the extracted netlist `build/layout/tx_driver.pex.spice` that every bench simulates. `signoff/tx_driver.toml` signs the drawn block off on its own. `layout/plot.py` makes the picture below from the GDS.
+
+![tx_driver layout](layout_tx_driver.png)
+
+### Floor plan
+
+The block is 538 by 589 um (0.317 mm2). Rows of devices run left to right, bottoms aligned, each with a routing channel under it. From the bottom:
+
+| Row | Contents |
+|---|---|
+| decode | the code decoding, 43 kit cells (inv_1, and2_1) with a tap cell after each, on VDDD |
+| resistors | the gate-drive loads (res_high_po_5p73 and the six rtrim branches a side), the bias dividers RBD1 and RBD2 (RBD2 in three legs) and RBP, and the start-up resistor |
+| caps | the four MIM decoupling capacitors (PBIAS, PCAS, VBP, VBD) |
+| bias | the ITAIL mirrors, the gate-drive bleeds, the start-up devices and the sink reference |
+| drive_a, drive_b | the gate-drive copy, a fifth of the slices, group after group |
+| tails_a, tails_b | the slice tails: 40 slices, each four tail units (7, 3, 6 and 12 of 6.25 uA) |
+| switch_main, switch_post | the select, data and bypass switches of each slice group, the pairs on the pads first |
+| sinks | the calibrated sinks, 32 fingers of 12/1 a pad |
+| followers | the two followers, each in its own p-well in deep n-well |
+| pfets_vdddrv | the PMOS cascodes at the pads, then the PMOS sources (63 fingers of 20/1 a pad) and their reference |
+| pfets_vdda | the rtrim switches and the start-up sense |
+
+The slice tails are the part whose matching sets the de-emphasis steps, so they are the array: two mirrored rows of 20 slices, with a dummy of the tail size at each end of each row. Row A reads main main p3 main p2 main main p3 main p1 p0 main p3 main main p2 main p3 main main, and row B is row A reversed with p0's place given to the 25th main slice. Each post group then has its centroid at the middle of both rows, and the main group is off by half a slice in one row. Within a group the tail nodes of its slices are joined in the channel, as the schematic's devices with m = slices have them. The switches of a group are one device each (its fingers are the group's slices), since their currents are set by the tails.
+
+### Wiring
+
+Every device is wired the same way. Its source and drain stripes (even and odd) each get a metal2 strap, the gate contacts on both ends of the fingers a metal1 bar, and the guard ring's lower side a metal1 body rail. From each of these a metal3 line runs down to a metal2 track of its net in the channel under the row, and the tracks of a net that appears in several channels meet on a metal4 spine at the left edge, where every port is labelled. A via2 on a strap keeps 0.3 um from the strap's own via1s, because a via2 tile that overlaps a via1 tile loses its cut in the GDS that Magic writes (see Failures met in the layout).
+
+OUTP and OUTN are the pad wires. All devices on the pads sit at the left end of five neighbouring rows (switch_main, switch_post, sinks, followers, pfets_vdddrv), next to two 4 um metal4 pad spines, so their tracks are short, and in each channel OUTN is the first track and OUTP the last, with the other tracks between them. The electromigration limits below are the kit's technology LEF figures at 90 C, derated by 1.8 to 105 C by Black's law (current exponent 2, 0.9 eV).
+
+| Pad wire | Width | Limit at 105 C | Largest DC current | Density at that current |
+|---|---|---|---|---|
+| metal4 pad spine | 4.0 um | 15.2 mA | 12 mA (all pad currents into the port) | 3.0 mA/um |
+| metal2 pad track, switch_main | 3.0 um | 4.7 mA | 4.4 mA (25 slices of 175 uA at amp 7) | 1.5 mA/um |
+| metal2 pad track, switch_post | 3.0 um | 4.7 mA | 2.6 mA (15 slices) | 0.9 mA/um |
+| metal2 pad track, sinks, followers, pfets_vdddrv | 3.0 um | 4.7 mA | 3.2 mA (PMOS sources, 63 x 50 uA) | 1.1 mA/um |
+| via2 and via3 arrays at the pad spines | 63 and 54 cuts | 17 and 14.6 mA | 4.4 mA | |
+
+The device side of the pad wires is not held to these limits yet. Each metal3 drop has a single via2 (0.27 mA at 105 C) and each strap is 0.4 um of metal2 (0.62 mA), so a pad device carries its current through one drop in four along its width: the main WN switch (4.4 mA) through five drops, about 0.9 mA a drop, and each follower (up to 3 mA) through six. This is listed in `signoff/pending` (layout_pad_em).
+
+### Deep n-well
+
+Each follower (nfet_01v8_lvt, 24 fingers of 3/0.2) sits in a p-well of 14.63 by 6.30 um (92.2 um2, perimeter 41.9 um) inside deep n-well, with the generator's p-tap ring as its body contact, wired to the source (the pad). A 2 um n-well ring with its n-tap on metal1 closes the well, tied to VDDDRV, and the deep n-well edge lies 0.4 um inside the ring's outer edge. The two followers are 12 um apart, so their deep n-wells keep the 6.3 um spacing. The return-loss bench takes the p-well's area and perimeter from the layout's report (`build/layout/tx_driver.report`) once the driver is extracted.
+
+### Checks and extraction
+
+`signoff run signoff/tx_driver.toml` checks the drawn block: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen against `build/netlist/tx_driver.spice`, and the return-loss row on the extracted netlist. Both DRCs find no error and LVS matches (runs of this session, `signoff run --only drc` and `signoff extract` on the present script). Antenna rules are not run by the sign-off command, and no density check is asked of this block.
+
+Signoff's own extraction gives one device a finger, 1705 devices. The benches simulate the project's extraction instead (`extracted = ` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`). It holds 493 devices and 6601 capacitors, 17.09 pF in all, the same total as signoff's.
+
+| Capacitance on the pad nets (extracted, layout of this session) | OUTP | OUTN |
+|---|---|---|
+| all wiring and device-metal capacitance, fF | 517 | 472 |
+| of it to VSS, fF | 127 | 122 |
+| between OUTP and OUTN, fF | 25 | 25 |
+
+This is Magic's capacitance of the nets, which includes the metal and local interconnect of the devices' own stripes besides the tracks and spines. The first version of the floor plan, with the pad devices spread over the rows and the pad tracks reaching the left spine region, had 567 and 575 fF, 119 fF of it between the two pads.
+
 ## Return loss and overshoot
 
 Two command benches hold the driver to the return-loss rows and to the overshoot row of the specification. Both read tx_driver from `$SIGNOFF_NETLIST` and probe nothing inside it, so the extracted driver can replace the schematic once it is drawn. Every figure in this section is from a `signoff sim` run of this session on the schematics (no layout exists yet), unless it is called a scratch run.
@@ -569,8 +629,114 @@ The ranges cover two rounds of the same runs, the second after the last change t
 
 ### Failures found
 
-**Return loss below both rows.** The pad node carries 1.25 to 1.43 pF a side against the 0.6 pF that the design review assumed, so `rl_4g_db` reads 3.42 to 5.30 dB against 6, and `rl_2g_db` 7.73 to 10.35 dB against 10. Not mended here. The driver's own 0.86 pF is the part to cut, starting with the drain junctions in the layout.
+**Return loss below both rows.** The pad node carries 1.25 to 1.43 pF a side against the 0.6 pF that the design review assumed, so `rl_4g_db` reads 3.42 to 5.30 dB against 6, and `rl_2g_db` 7.73 to 10.35 dB against 10. The driver's own 0.86 pF is the part to cut. Three attempts on the schematic (see "Attempts on the return-loss rows") cut the devices' own capacitance on a pad at tt from 0.76 to 1.03 pF to 0.49 to 0.61 pF (sums from operating points, data high to data low) and leave only `rl_4g_db` at ss_hot with 0.4 nH missed on the schematic.
 
 **Overshoot at minimum amplitude.** 14.4 to 22.2 % at tt and the slow corners against the 10 % stretch row, from the gate drive (above). Not mended here.
 
 **The step run stopped with timestep too small.** With `reltol=1e-4` and the p-well diode, the first step deck stopped at 3.3 ns with "timestep too small" on PADP. The deck now runs at the default tolerance and without the diode, as described above.
+
+### Attempts on the return-loss rows
+
+Three attempts were made on the schematic of tx_driver to take capacitance off the pad nodes. Each was built on the one before and each is kept, so the schematic now holds all three. Every bench figure in this subsection comes from `signoff sim` runs of this session on the schematics, with the drawn driver's extracted netlist left out of the configuration for these runs. The capacitance and amp 0 figures come from scratch operating points of the rendered return-loss deck, as said where they appear. The return-loss runs are `driver_rl --corner tt,ss_hot --at lbond=0.4n,1.2n --samples 0`, and the driver runs are `driver --corner tt,ss_hot --samples 0` (the nominal run, which calibrates and then measures). The "before" column is the same commands on the schematic as it stood. ss_cold and ff_cold were run before and after the third attempt only. The 8-sample mismatch run of the driver bench was not made for any attempt, so the output-resistance figures below are without mismatch.
+
+#### Where the capacitance sits
+
+Each device's own capacitance at OUTP was read from an operating point of a scratch copy of the rendered return-loss deck (tt, 1.2 nH). It is the drain (or source) junction, the gate overlap and the intrinsic self capacitance (cdd or css) of every device with a terminal on OUTP, summed by group. OUTN reads the same with the data states swapped.
+
+| fF on OUTP, tt | data high (OUTP high) | data low (OUTP low) | crossing |
+|---|---|---|---|
+| sinks | 265 | 287 | 275 |
+| switch pairs (MW and MX) | 227 | 248 | 242 |
+| bypass pairs (MY) | 139 | 366 | 292 |
+| follower | 76 | 74 | 75 |
+| PMOS cascode | 57 | 50 | 53 |
+| sum | 764 | 1025 | 936 |
+
+The low pad carries 0.26 pF more than the high pad, and the bypass pairs are the reason. At amp 7 every unit is on the switch pair, so the bypass pair carries no current and its common node floats to the low pad. The bypass device on the low pad then sits at Vds of about 0 with its gate on VBP and its channel formed, and most of its gate area shows on the pad (136 fF of intrinsic capacitance for the 25 main slices alone). At any lower amp code both bypass devices carry current in saturation and this part goes away, but return loss is judged at amp 7, the calibration state.
+
+#### Attempt 1: sink units of 3/0.5
+
+The sinks XMSKP and XMSKN (64 units each) and their diode XMSD (2 units) went from 6/1 to 3/0.5 units. W/L and the ratio of 32 stay, so the current and Vdsat stay (0.162 V at tt and 0.245 V at ss_hot, against 0.166 and 0.246), while the drain junction and the overlap on the pad halve (sinks 133 fF at data high). The sink's output conductance rises from 99 to 136 uS at the high pad and from 125 to 181 uS at the low pad.
+
+The cost is matching, and the mismatch run was not made. From the kit's threshold mismatch (3.356 mV um over the square root of the gate area), the diode's sigma goes from 0.97 to 1.94 mV and each side's sinks from 0.17 to 0.34 mV. The diode moves both sides together, and with gm/Id of about 10 per volt at tt its share goes from 1.0 % to 1.9 % of the sink current at 1 sigma. Since ICAL carries about 83 % of the follower current and the output resistance goes about as I_F^-0.43 (see "Mismatch of the bridge"), that is about 0.36 ohm of output resistance at 1 sigma against 0.18 ohm before. Added in quadrature to the 0.74 to 1.00 ohm that the samples of the third attempt on the output-resistance rows spread by, it adds 0.04 to 0.06 ohm at 1 sigma, or up to 0.2 ohm to mean plus 3 sigma.
+
+#### Attempt 2: bypass units of 2.5/0.5
+
+The bypass pairs XMYP and XMYN went from W = 5 to 2.5 at L = 0.5, and their 1/5 copies in the gate drive with them (12.5 um in 3 fingers for the main copy, 0.5, 1, 2 and 4 um for the post copies). The gate area on the pad halves. At amp 7 the bench's margins do not see the bypass, so its headroom was read from operating points of the return-loss deck with amp set to 0 (scratch copies, main slices). There the bypass carries 21 of each slice's 28 units, and its Vdsat rises from 0.23 to 0.31 V at ss_hot. The bypass devices keep their margin (79 to 105 mV at the low pad at ss_hot), but the tail units that feed the bypass lose 100 mV (247 to 147 mV at ss_hot, 301 to 206 mV at tt), and they lose 2.9 % of their current to it at ss_hot (2.5 % at tt).
+
+#### Attempt 3: switch units of 4/0.15
+
+The switch pairs XMWP, XMWN, XMXP and XMXN went from W = 6 to 4 at L = 0.15, and their 1/5 copies in the gate drive with them (20 um in 5 fingers for the main copy, 0.8, 1.6, 3.2 and 6.4 um for the post copies). The switch's margin at the low pad rises and the slice tail's falls. In an operating point of the return-loss deck at ss_hot (scratch copy, amp 7), the narrower switch needs 50 mV more Vgs, which lowers the tail node by as much, while its Vdsat rises by only 21 mV (0.163 to 0.184 V). The off switch of the main pair leaks 40 uA against 22 uA, and the tail units carry 1.5 % less at their lower drain. The slices then switch about 2 % less current, which lowers the pad swing by 1.5 % and the follower current by 2 %, and raises the output resistance by 0.4 to 0.6 ohm at tt.
+
+#### Figures
+
+| Return loss, dB (`rl_2g_db`, `rl_4g_db`) | before | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| tt, 0.4 nH | 8.99, 4.64 | 9.87, 5.36 | 10.99, 6.34 | 12.52, 6.99 |
+| tt, 1.2 nH | 10.33, 4.60 | 11.32, 5.34 | 12.67, 6.37 | 15.17, 7.44 |
+| ss_hot, 0.4 nH | 7.73, 3.44 | 8.64, 4.05 | 10.12, 5.15 | 11.37, 5.66 |
+| ss_hot, 1.2 nH | 9.00, 3.42 | 10.14, 4.10 | 12.12, 5.37 | 14.19, 6.21 |
+| ss_cold, 0.4 nH | 8.92, 4.44 | | | 12.56, 6.76 |
+| ss_cold, 1.2 nH | 10.35, 4.45 | | | 15.44, 7.35 |
+| ff_cold, 0.4 nH | 9.37, 5.30 | | | 12.74, 7.86 |
+| ff_cold, 1.2 nH | 10.21, 5.19 | | | 14.21, 7.76 |
+
+The worst state is still the crossing, and every worst value still lies at 2 or 4 GHz. The driver's own capacitance on OUTP at tt fell from 764, 1025 and 936 fF (data high, data low, crossing) to 487, 612 and 573 fF.
+
+| Driver bench, nominal, tt | before | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| cal, rtrim | 81, 31 | 81, 31 | 81, 31 | 81, 31 |
+| lowest and highest output resistance, ohm | 49.04, 52.92 | 49.25, 53.12 | 49.67, 52.97 | 50.25, 53.34 |
+| follower current at amp 7, pad high and low, mA | 2.04, 2.04 | 2.04, 2.03 | 2.03, 2.04 | 1.99, 1.99 |
+| pad high and low at amp 7, V | 0.982, 0.630 | 0.982, 0.631 | 0.982, 0.630 | 0.983, 0.637 |
+| margin of slice tail, mV | 272.7 | 272.8 | 272.7 | 225.6 |
+| margin of switch at the low pad, mV | 125.8 | 126.3 | 126.1 | 154.6 |
+| margin of sink, pad low and high, mV | 463.1, 814.7 | 467.0, 817.4 | 466.7, 817.7 | 473.4, 819.2 |
+| margin of PMOS source, pad low and high, mV | 179.1, 138.6 | 179.1, 138.6 | 179.1, 138.6 | 178.4, 138.4 |
+| margin of PMOS cascode, pad low and high, mV | 471.8, 159.1 | 471.4, 159.0 | 471.6, 158.8 | 465.6, 157.5 |
+| de-emphasis range and largest step, dB | 6.885, 0.898 | 6.885, 0.898 | 6.899, 0.897 | 6.895, 0.894 |
+| supply current variation, % | 0.93 | 0.94 | 1.16 | 0.93 |
+
+| Driver bench, nominal, ss_hot | before | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| cal, rtrim | 160, 5 | 160, 5 | 160, 5 | 160, 5 |
+| lowest and highest output resistance, ohm | 48.46, 54.84 | 48.67, 55.01 | 50.06, 54.59 | 50.61, 54.73 |
+| follower current at amp 7, pad high and low, mA | 2.93, 2.78 | 2.92, 2.75 | 2.90, 2.77 | 2.86, 2.72 |
+| pad high and low at amp 7, V | 0.833, 0.545 | 0.834, 0.547 | 0.836, 0.546 | 0.836, 0.553 |
+| margin of slice tail, mV | 203.5 | 203.7 | 203.6 | 154.0 |
+| margin of switch at the low pad, mV | 66.2 | 67.7 | 66.8 | 100.3 |
+| margin of sink, pad low and high, mV | 296.6, 585.1 | 299.0, 586.3 | 298.0, 587.3 | 305.0, 588.1 |
+| margin of PMOS source, pad low and high, mV | 143.8, 119.4 | 143.7, 119.3 | 143.8, 119.2 | 143.2, 119.1 |
+| margin of PMOS cascode, pad low and high, mV | 473.3, 206.0 | 471.8, 205.0 | 472.8, 204.1 | 466.3, 203.4 |
+| de-emphasis range and largest step, dB | 6.829, 0.890 | 6.832, 0.890 | 6.867, 0.893 | 6.857, 0.888 |
+| supply current variation, % | 0.95 | 0.96 | 0.95 | 0.98 |
+
+| Driver bench, nominal | ss_cold before | ss_cold after attempt 3 | ff_cold before | ff_cold after attempt 3 |
+|---|---|---|---|---|
+| cal, rtrim | 88, 5 | 88, 5 | 26, 56 | 26, 56 |
+| lowest and highest output resistance, ohm | 49.19, 51.93 | 49.89, 52.57 | 45.91, 53.57 | 47.49, 54.45 |
+| follower current at amp 7, pad high and low, mA | 1.93, 1.98 | 1.88, 1.91 | 1.52, 1.73 | 1.47, 1.67 |
+| pad high and low at amp 7, V | 0.871, 0.566 | 0.873, 0.574 | 1.083, 0.663 | 1.086, 0.672 |
+| margin of slice tail, mV | 188.2 | 146.1 | 358.3 | 302.3 |
+| margin of switch at the low pad, mV | 180.0 | 209.6 | 112.9 | 136.9 |
+| margin of sink, pad low and high, mV | 421.6, 726.0 | 431.8, 730.8 | 540.5, 960.8 | 552.8, 966.2 |
+| margin of PMOS source, pad low and high, mV | 129.5, 104.0 | 128.9, 103.8 | 228.1, 162.5 | 226.8, 162.1 |
+| margin of PMOS cascode, pad low and high, mV | 564.5, 282.8 | 557.8, 280.5 | 483.4, 132.2 | 476.2, 130.0 |
+| de-emphasis range and largest step, dB | 6.887, 0.885 | 6.880, 0.883 | 6.898, 0.901 | 6.892, 0.900 |
+| supply current variation, % | 1.28 | 1.32 | 0.71 | 1.14 |
+
+The pad swing is twice pad high less pad low at amp 7: 703 mVppd before and 693 after at tt, 577 and 567 at ss_hot, 609 and 599 at ss_cold and 840 and 829 at ff_cold. The overshoot bench was run before and after attempt 3 only (`driver_step --corner tt,ss_hot`). `overshoot_pct` went from 14.37 to 13.66 % at tt and from 20.95 to 15.55 % at ss_hot, still above the 10 % stretch row, and `step_rise_ps` from 82.1 to 68.0 ps at tt and from 98.2 to 82.1 ps at ss_hot.
+
+The table under "Figures at amp 7, post 0" reads a larger static swing at ss_hot (683 mVppd from driver_tb.sp), and the difference between the two benches was not traced. A driver run took 131 to 212 CPU s (bench total, other runs sharing the machine) and a return-loss run 2.5 to 4.4 ngspice CPU s.
+
+#### Kept, and why
+
+All three are kept. Together they lift `rl_4g_db` by 2.2 to 2.9 dB and `rl_2g_db` by 3.4 to 5.2 dB, and every return-loss figure run here now meets its row except `rl_4g_db` at ss_hot with 0.4 nH (5.66 dB against 6). The de-emphasis and supply rows stay met at every corner run, and every headroom margin stays above the 50 mV that the plan asks for, the least now being the switch at the low pad at ss_hot (100 mV) and the PMOS source at the high pad at ss_cold (104 mV). The slice tail fell to 154 mV at ss_hot and 146 mV at ss_cold. The narrower bypass also narrowed the output-resistance span at ss_hot from 6.38 to 4.53 ohm (4.12 after attempt 3), and after attempt 3 the span at ff_cold is 6.96 ohm against 7.67. The cause was not traced. At ff_cold the lowest figure rises by 1.58 ohm and the highest by 0.88 ohm, and both of those rows were already missed there.
+
+What the output-resistance rows will read with mismatch is open. Before mismatch the highest figure rises by 0.42 ohm at tt over the three attempts (52.92 to 53.34), most of it from the lower switched current of attempt 3, and attempt 1 adds up to 0.2 ohm of mean plus 3 sigma. The tt row read 54.25 ohm against 55 in the last CI run, so the 8-sample driver run at tt must be made before the sizes go into the layout. If that row is missed, attempt 3 is the one to take back (its switches can return to 6 um), and attempts 1 and 2 alone give 6.34 and 6.37 dB at tt and 5.15 and 5.37 dB at ss_hot.
+
+The drawn driver still has the earlier sizes, so its extracted figures describe the earlier design. Several statements above describe the earlier sizes as well: the drain-junction table under "Return-loss bench", the 6 um slice switches under "Pre-driver", and the 6.4 pF on ICAL under "Start-up", which is about 1.6 pF with the 3/0.5 units (estimated from the gate area). The driver_tb.sp tables were run with the earlier sizes and were not run again.
+
+#### What is left
+
+At ss_hot (0.4 nH deck, data low) the driver still puts 702 fF on the low pad: 220 fF of bypass pairs, 188 fF of switch pairs, 162 fF of sinks, 76 fF of follower and 56 fF of PMOS cascode. Most of the bypass share is still the idle channel described above, and it is the largest part that no attempt has removed. Keeping the bypass common node below the low pad at amp 7, so that neither bypass device has a channel on a pad, could take most of it, at the cost of a standing current in the bypass. A narrower PMOS cascode (200 um) with its diode MPCD scaled, a cascode on the sinks and shared drains in the layout are the other candidates. None of them was tried.
