@@ -68,8 +68,11 @@ build/layout/tx_driver.gds: layout/tx_driver.tcl layout/batch.tcl
 	LAYOUT_SCRIPT=layout/tx_driver.tcl $(MAGIC) </dev/null >build/layout/draw.log 2>&1 || { tail -5 build/layout/draw.log; exit 1; }
 	test -s $@
 
+# Magic writes a merged device as M=N; the kit's models scale their mismatch by the instance's
+# mult, so each merged device gets mult=N beside it, as the schematics' devices carry both
 build/layout/tx_driver.pex.spice: build/layout/tx_driver.gds layout/extract.tcl
 	LAYOUT_SCRIPT=layout/extract.tcl $(MAGIC) </dev/null >build/layout/extract.log 2>&1 || { tail -5 build/layout/extract.log; exit 1; }
+	sed -E '/^X/ s/ M=([0-9]+)/ mult=\1 M=\1/' build/layout/extract/tx_driver.raw.spice >$@
 	grep -q '^.subckt tx_driver ' $@
 
 # draw, check and extract the driver, then the lane at one corner (ss_hot unless given)
@@ -78,7 +81,12 @@ layout: all
 	$(SIGNOFF) run signoff/tx_driver.toml
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
-datasheet sweep-codes:
+# the datasheet of a whole sign-off run, every configuration's run folder under RUN
+datasheet: RUN = build/signoff
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(RUN)
+
+sweep-codes:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

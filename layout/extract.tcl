@@ -1,6 +1,7 @@
-# tx_driver extraction for simulation: Magic's capacitances of 0.5 fF and more, between nets and to the substrate,
-# with the fingers of each device merged into one instance (m), which keeps the lane's run time
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
+# tx_driver extraction for simulation: Magic's capacitances of 0.5 fF and more, between nets and
+# to the substrate, with the fingers of each device merged into one instance (m), which keeps the
+# lane's run time
+# (make gds runs it through layout/batch.tcl)
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 crashbackups stop
 drc off
@@ -22,5 +23,5 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0.5
 ext2spice merge conservative
-ext2spice -o ../tx_driver.pex.spice
+ext2spice -o tx_driver.raw.spice
 quit -noprompt

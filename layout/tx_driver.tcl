@@ -1,6 +1,5 @@
-# tx_driver layout: Magic batch script, devices from the kit's generators
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tx_driver.tcl
-# writes build/layout/tx_driver.gds and build/layout/tx_driver.report
+# tx_driver layout: Magic batch script, devices from the kit's generators (make gds runs it through
+# layout/batch.tcl); writes build/layout/tx_driver.gds and build/layout/tx_driver.report
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -52,7 +51,7 @@ proc stack13 {x y {dir h}} {
     via2 $x $y
 }
 
-# generator placement, lower left corner at (left, bottom); returns the geometry
+# source and drain stripe pitch of the kit's MOS generator
 proc stripe_pitch {l} {
     if {$l < 0.19} { return 0.48 }
     return [expr {$l + 0.29}]
@@ -76,6 +75,7 @@ proc device_cell {gencell params} {
     return $name
 }
 
+# a generator device with its lower left corner at (left, bottom); returns its size
 proc place {name gencell left bottom params} {
     set cell [device_cell $gencell $params]
     box values 0 0 0 0
@@ -174,6 +174,8 @@ proc drop {row net x y} {
 
 # one row of devices, left to right, bottoms aligned; returns the row's right end and height
 #   mos NAME MODEL W L WMAX {source gate drain body} ?extra generator parameters?
+#   res NAME MODEL L {top bottom body} ?legs?
+#   cap NAME W L {top bottom}
 #   gap WIDTH
 proc row {name left bottom specs {spacing 0.6}} {
     global ROWS

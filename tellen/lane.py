@@ -80,8 +80,10 @@ def analyse_lane(corner, time, traces, folder):
     t_stop = t_first + n_bits * UI
     ripple = measure.ripple_pp(time, traces["vdddrv"] - traces["vss"], t_first, t_stop)
     common = measure.ripple_pp(time, (traces["padp"] + traces["padn"]) / 2, t_first, t_stop)
-    supplies = [(corner.vdd, traces[f"i{name}"]) for name in SUPPLIES]
-    energy = measure.energy_per_bit(time, supplies, t_first, t_stop, BIT_RATE)
+    supplies = {name: (corner.vdd, traces[f"i{name}"]) for name in SUPPLIES}
+    energy = measure.energy_per_bit(time, list(supplies.values()), t_first, t_stop, BIT_RATE)
+    rails = {f"energy_{name}_pj_per_bit": measure.energy_per_bit(time, [supply], t_first, t_stop, BIT_RATE) * 1e12
+             for name, supply in supplies.items()}
     measure.plot_eye(time, diff, UI, t_first + (eye.phase - 0.5) * UI, n_bits, folder / "eye.png",
                      f"far-end eye, {corner.name}, {n_bits} bits")
     figures = {
@@ -92,6 +94,7 @@ def analyse_lane(corner, time, traces, folder):
         "ripple_mvpp": ripple * 1e3,
         "pad_common_mode_mvpp": common * 1e3,
         "energy_pj_per_bit": energy * 1e12,
+        **rails,
     }
     return figures, alignment.shift
 

@@ -1,0 +1,276 @@
+"""The datasheet generator: run folders, pending reasons, pins and registers."""
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "datasheet"
+SCRIPT = ROOT / "scripts" / "datasheet.py"
+spec = importlib.util.spec_from_file_location("datasheet", SCRIPT)
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+DatasheetError = datasheet.DatasheetError
+
+
+def case_config():
+    return datasheet.load_config(CASES, CASES / "config.toml")
+
+
+def case_run(folder=CASES):
+    return datasheet.read_run(case_config(), folder)
+
+
+def copy_case(tmp_path):
+    shutil.copytree(CASES / "spec", tmp_path / "spec")
+    return tmp_path
+
+
+def write_log(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(text)
+
+
+# rows and their figures
+
+def test_row_figures_per_corner():
+    rows = {row.name: row for row in case_run().rows}
+    assert rows["eye_height"].figures == {"tt": "", "ss_hot": "252.4"}
+    assert rows["eye_height"].limit == "at least 150" and rows["eye_height"].unit == "mVppd"
+    assert rows["rout_low"].figures == {"tt": "46.63 to 50.58", "ss_hot": "42.96 to 48.54"}
+    assert rows["rout_low"].statistic == "mean ± 3σ of 8 mismatch samples"
+    assert rows["return_loss_4g"].figures["ss_hot"] == "4.799 (lbond=0.4n), 6.04 (lbond=1.2n)"
+    assert rows["overshoot"].figures == {"tt": "", "ss_hot": ""} and rows["overshoot"].stretch
+
+
+def test_rows_keep_the_table_order():
+    assert [row.name for row in case_run().rows] == ["eye_height", "rout_low", "return_loss_4g", "eye_width_1e12",
+                                                     "logic_bench", "overshoot"]
+
+
+def test_source_labels():
+    rows = {row.name: row for row in case_run().rows}
+    assert rows["rout_low"].source == "schematic"
+    assert rows["return_loss_4g"].source == "extracted"
+    assert rows["eye_width_1e12"].source == "model"
+    assert rows["logic_bench"].source == "bench"
+    assert rows["overshoot"].source == ""
+
+
+def test_extracted_cells_come_from_the_runs():
+    rows = {row.name: row for row in case_run().rows}
+    assert datasheet.extracted_cells(CASES / "spec") == {"lane": {"tx_driver"}}
+    assert rows["eye_height"].source == "extracted tx_driver, schematic rest"
+
+
+def test_source_label_of_each_netlist():
+    def value(netlist):
+        return datasheet.Value("row", "tt", "", 1.0, "dB", netlist)
+
+    assert datasheet.source_label("Return loss", [value("configured")], ["tx_driver"], {"tx_driver"}) == "extracted"
+    assert datasheet.source_label("Return loss", [value("layout")], ["tx_driver"], set()) == "extracted"
+    assert datasheet.source_label("De-emphasis", [value("schematic")], ["tx_driver", "zcal"], set()) == "schematic"
+    assert datasheet.source_label("Logic", [value("configured")], [], set()) == "bench"
+    assert datasheet.source_label("Eye width (model)", [value("schematic")], ["tx_driver"], {"tx_driver"}) == "model"
+
+
+def test_runs_that_disagree_on_extracted_cells_fail(tmp_path):
+    copy_case(tmp_path)
+    (tmp_path / "spec" / "lane" / "tt" / "cells.spice").write_text("* The cells of bench lane\n* tx_driver\n")
+    with pytest.raises(DatasheetError, match="different cells extracted"):
+        case_run(tmp_path)
+
+
+def test_numbers_keep_four_digits():
+    assert datasheet.number(252.415) == "252.4"
+    assert datasheet.number(0.868361) == "0.8684"
+    assert datasheet.number(130.0) == "130"
+    assert datasheet.number(-1.4777) == "-1.478"
+    assert datasheet.number(0.0) == "0"
+
+
+def test_where_splits_corner_and_qualifier():
+    corners = ["tt", "ss_hot"]
+    assert datasheet.parse_where("ss_hot, 3sigma of 8 samples", corners) == ("ss_hot", "3sigma of 8 samples")
+    assert datasheet.parse_where("tt lbond=1.2n", corners) == ("tt", "lbond=1.2n")
+    assert datasheet.parse_where("tt", corners) == ("tt", "")
+    with pytest.raises(ValueError):
+        datasheet.parse_where("ff_cold", corners)
+
+
+# missing and garbled inputs
+
+def test_missing_table_fails(tmp_path):
+    copy_case(tmp_path)
+    (tmp_path / "spec" / "table.md").unlink()
+    with pytest.raises(DatasheetError, match="table.md is missing"):
+        case_run(tmp_path)
+
+
+GARBLED = [
+    ("table.md", "| Logic bench failures | at most 0 | 0 | cases | tt | 0 | 0 | met |",
+     "| Logic bench failures | at most 0 | 0 |", "3 cells"),
+    ("table.md", "Far-end eye height", "Far-end eye heigth", "in no"),
+    ("values.csv", "252.415", "252.4.15", "values.csv:2"),
+    ("values.csv", "eye_height,ss_hot", "eye_height,ff_cold", "no corner"),
+    ("values.csv", "252.415,mVppd,schematic", "252.415,mVppd,guessed", "netlist"),
+]
+
+
+@pytest.mark.parametrize("name, old, new, message", GARBLED)
+def test_garbled_input_fails(tmp_path, name, old, new, message):
+    copy_case(tmp_path)
+    path = tmp_path / "spec" / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError, match=message):
+        case_run(tmp_path)
+
+
+def test_missing_cpu_line_fails(tmp_path):
+    copy_case(tmp_path)
+    write_log(tmp_path / "spec" / "lane" / "tt", "lane bench failed: ngspice exited\n")
+    with pytest.raises(DatasheetError, match="0 cpu_s lines"):
+        case_run(tmp_path)
+
+
+def test_missing_command_log_fails(tmp_path):
+    copy_case(tmp_path)
+    (tmp_path / "spec" / "lane" / "ss_hot" / "command.log").unlink()
+    with pytest.raises(DatasheetError, match="command.log is missing"):
+        case_run(tmp_path)
+
+
+def test_bench_without_runs_fails(tmp_path):
+    copy_case(tmp_path)
+    shutil.rmtree(tmp_path / "spec" / "lane")
+    with pytest.raises(DatasheetError, match="no run of bench lane"):
+        case_run(tmp_path)
+
+
+def test_missing_run_folder_exits_1(tmp_path, capsys):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(CASES / "config.toml", tmp_path / "signoff" / "case.toml")
+    assert datasheet.main(["--root", str(tmp_path), "--run", str(tmp_path / "build"), "--commit", "0000000"]) == 1
+    assert "no run of configuration case" in capsys.readouterr().err
+
+
+# CPU time
+
+@pytest.mark.parametrize("first, second", [(900.0, 1200.0), (1200.0, 900.0)])
+def test_cpu_least_and_greatest_in_either_order(tmp_path, first, second):
+    write_log(tmp_path / "lane" / "ss_hot", f"lane_cpu_s = 5000\ncpu_s = {first}\n")
+    write_log(tmp_path / "lane" / "tt", f"cpu_s = {second}\n")
+    assert datasheet.bench_cpu(tmp_path) == {"lane": (900.0, 1200.0, 2)}
+
+
+def test_case_cpu():
+    assert case_run().cpu == {"lane": (1115.25, 1182.5, 2)}
+
+
+# energy by rail
+
+def test_rails_of_the_case():
+    energy, rails = datasheet.energy_by_rail(case_run().lane_figures)
+    assert rails == ["vdda", "vddd", "vdddrv"]
+    assert energy["tt"] == {"total": 27.2, "vdda": 13.6, "vddd": 2.7, "vdddrv": 10.9}
+
+
+def test_runs_without_rails_give_the_total_alone():
+    energy, rails = datasheet.energy_by_rail({"tt": {"energy_pj_per_bit": 27.2}})
+    assert rails == [] and energy == {"tt": {"total": 27.2}}
+
+
+def test_rails_that_miss_the_total_fail():
+    figures = {"energy_pj_per_bit": 27.2, "energy_vdda_pj_per_bit": 13.6, "energy_vdddrv_pj_per_bit": 10.9}
+    with pytest.raises(DatasheetError, match="add up"):
+        datasheet.energy_by_rail({"tt": figures})
+
+
+def test_lane_run_without_energy_fails():
+    with pytest.raises(DatasheetError, match="energy_pj_per_bit"):
+        datasheet.energy_by_rail({"tt": {"eye_height_mvppd": 331.2}})
+
+
+# pending reasons
+
+def test_pending_reason_by_key_and_pattern():
+    entries = datasheet.read_pending(CASES / "pending")
+    assert datasheet.pending_reason(entries, "tellen", "rout_low").endswith("42.96 ohm at ss_hot")
+    assert datasheet.pending_reason(entries, "tellen", "return_loss_4g").startswith("missed on the extracted")
+    assert datasheet.pending_reason(entries, "tx_driver", "rout_low") is None
+    assert datasheet.pending_reason(entries, "tellen", "overshoot") is None
+
+
+def test_pending_key_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("tellen:spec:rout_low\n")
+    with pytest.raises(DatasheetError, match="without its reason"):
+        datasheet.read_pending(path)
+
+
+def test_unmet_statuses():
+    assert not datasheet.unmet("met on the schematic")
+    assert not datasheet.unmet("met")
+    assert datasheet.unmet("missed on the schematic")
+    assert datasheet.unmet("not measured (stretch)")
+
+
+# pins and registers of the project's own sources
+
+def test_lane_pins():
+    pins = {datasheet.pin_name(pin.names): pin for pin in datasheet.lane_pins(datasheet.Hierarchy(ROOT))}
+    assert pins["CLKP"].direction == "input" and "clk_in CLKP" in pins["CLKP"].reaches
+    assert pins["W[15:0]"].direction == "input"
+    assert pins["CK250"].direction == "output"
+    assert pins["ZCMP"].direction == "output"
+    assert pins["PADP"].direction == "inout"
+    assert pins["VDDDRV"].direction == "supply" and pins["VSS"].direction == "ground"
+    assert datasheet.reaches_text(pins["rtrim[5:0]"].reaches) == "tx_driver rtrim[5:0], zcal rtrim[5:0]"
+
+
+def test_driver_rail_feeds_the_driver_and_bridge():
+    hierarchy = datasheet.Hierarchy(ROOT)
+    assert datasheet.rail_blocks(hierarchy, "VDDDRV") == {"tx_driver": 1, "zcal": 1}
+
+
+def test_registers():
+    registers = {(register.name, register.field): register
+                 for register in datasheet.read_registers(ROOT / "rtl" / "regs.sv", ROOT / "doc" / "logic.md")}
+    amp = registers[("DRIVE", "amp")]
+    assert (amp.address, amp.bits, amp.width, amp.reset, amp.access) == (0x04, "2:0", 3, "7", "read/write")
+    assert registers[("PRESETS", "presets")].reset == "0xBA976420"
+    chop = registers[("DCC", "dcc_chop1")]
+    assert (chop.address, chop.bits, chop.access) == (0x48, "21:16", "read-only")
+    assert registers[("STATUS", "fail_cause")].bits == "10:8"
+
+
+def test_read_map_of_the_wrong_width_fails(tmp_path):
+    source = (ROOT / "rtl" / "regs.sv").read_text()
+    garbled = source.replace("RTRIM:    prdata = {26'd0, rtrim};", "RTRIM:    prdata = {25'd0, rtrim};")
+    assert garbled != source
+    (tmp_path / "regs.sv").write_text(garbled)
+    with pytest.raises(DatasheetError, match="31 bits"):
+        datasheet.read_registers(tmp_path / "regs.sv", ROOT / "doc" / "logic.md")
+
+
+def test_unmet_rows_with_their_reasons():
+    run = case_run()
+    run.config.name = "tellen"
+    lines = datasheet.unmet_list([run], datasheet.read_pending(CASES / "pending"))
+    assert len(lines) == 3
+    assert lines[0].startswith("- Output resistance, lowest (tellen rout_low, missed on the schematic): unmet after")
+    assert lines[1].endswith("missed on the extracted layout: 4.80 dB at ss_hot")
+    assert lines[2].endswith("(tellen overshoot, not measured (stretch)): failed, no reason on record")
+
+
+def test_energy_table_gives_each_rail_and_its_share():
+    text = "\n".join(datasheet.energy_section([case_run()], {"VDDDRV": {"tx_driver": 1, "zcal": 1}}))
+    assert "| total | 27.2 | 22.7 |" in text
+    assert "| VDDA | 13.6 (50 %) | 11.5 (51 %) |" in text
+    assert "| VDDDRV | 10.9 (40 %) | 9 (40 %) |" in text
+    assert "| VDDDRV | tx_driver (1), zcal (1) |" in text
+    assert "print no figure by rail" not in text

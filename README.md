@@ -5,7 +5,8 @@ chip of an optical module. It takes a 32-bit word at 125 MHz, serialises it at h
 drives a flex and trace into the 50 Ω input of a modulator driver. The output stage is a
 differential super-buffer: its 50 Ω is the 1/gm of source followers held at constant current,
 so amplitude and the post-cursor tap move only bypass currents. Every block of the data and
-clock path is transistors of the kit, on schematics (the driver's layout is not drawn yet). The
+clock path is transistors of the kit. The output driver is drawn in Magic and simulated from its
+extracted netlist, and the other blocks are schematics. The
 lane trains itself: its own SystemVerilog sequencer finds the calibration, duty and retime codes
 on a link model built from block runs at each corner, the model picks the post-cursor preset, and
 the transistor lane then carries PRBS7 through pads and channel with exactly those codes.
@@ -81,13 +82,15 @@ bench's CPU time from its `cpu_s` line.
 ## Getting started
 
 The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and Icarus
-co-simulation, xschem, Icarus Verilog 13, Verilator, Yosys with read_slang, and `signoff`, the
-sign-off command. `signoff` judges every figure against the specification. Its last line is the
+co-simulation, xschem, Magic, Icarus Verilog 13, Verilator, Yosys with read_slang, and `signoff`,
+the sign-off command (which runs KLayout, Magic and Netgen for the drawn driver's checks). The
+layout picture needs a Python with the klayout module (`$PYTHON_EXE`). `signoff` judges every figure against the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. The Python parts need numpy, scipy, scikit-rf,
 matplotlib, pytest and cocotb (`requirements.txt`).
 
 ```
-make test                  # netlists, RTL image and lint, then the Python tests
+make test                  # netlists, RTL image, the driver's GDS and extraction, lint, then the Python tests
+make layout CORNER=ss_hot  # draw and extract the driver, sign it off (signoff/tx_driver.toml), then the lane
 make lane CORNER=ss_hot    # training on the model, then PRBS7 through the transistor lane
 make model CORNER=tt       # block runs, curves, bring-up and the link model alone
 make driver CORNER=tt      # output resistance, de-emphasis and supply, eight mismatch samples
@@ -105,17 +108,18 @@ configuration in `signoff/`, and prints the CPU time of every bench and `signoff
 |---|---|
 | cells/ | xschem leaf schematics, one cell a file |
 | spice/ | hand-written SPICE above the leaves: divider, CMOS tree, clock path, retime, output stage, supply network, code pins, lane, and the generated channel |
+| layout/ | the output driver's Magic script, its extraction script and the picture's generator |
 | rtl/ | SystemVerilog: register block, bring-up sequencer, PRBS generator, 32:16 stage, the word source co-simulated in the lane |
 | tellen/ | Python: channel generator, measurements, link model and its training, loops and bring-up runner, lane, driver and clock benches |
 | benches/ | plain ngspice decks of the lane, model, driver and clock benches, the logic bench, and block testbenches in `benches/blocks/` (`scripts/blocksim.sh DECK CORNER [NAME=VALUE]`) |
-| signoff/ | the specification's locked rows, the configuration and the pending list |
+| signoff/ | the specification's locked rows, the two configurations (the lane and the drawn driver) and the pending list |
 | tests/ | Python tests, curves and other inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | doc/ | design notes, the design review and plots |
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan and what covers each finding
-- `doc/output_stage.md`: super-buffer driver, pre-driver and calibration bridge
+- `doc/output_stage.md`: super-buffer driver, pre-driver, calibration bridge, and the driver's layout (`doc/layout_tx_driver.png`, from `layout/plot.py`)
 - `doc/cml_path.md`: CML latches, muxes, retime and clock path
 - `doc/cmos_tree.md`: divider, CMOS serialiser and level converters
 - `doc/bias_and_supply.md`: bias, calibration DAC, decoupling and duty detector

@@ -501,21 +501,23 @@ tx_driver is the one drawn block. `layout/tx_driver.tcl` draws it in Magic's bat
 
 ### Floor plan
 
-The block is 538 by 589 um (0.317 mm2). Rows of devices run left to right, bottoms aligned, each with a routing channel under it. From the bottom:
+The block is 538 by 581 um (0.313 mm2). Rows of devices run left to right, bottoms aligned, each with a routing channel under it. From the bottom:
 
 | Row | Contents |
 |---|---|
 | decode | the code decoding, 43 kit cells (inv_1, and2_1) with a tap cell after each, on VDDD |
-| resistors | the gate-drive loads (res_high_po_5p73 and the six rtrim branches a side), the bias dividers RBD1 and RBD2 (RBD2 in three legs) and RBP, and the start-up resistor |
 | caps | the four MIM decoupling capacitors (PBIAS, PCAS, VBP, VBD) |
-| bias | the ITAIL mirrors, the gate-drive bleeds, the start-up devices and the sink reference |
-| drive_a, drive_b | the gate-drive copy, a fifth of the slices, group after group |
+| bias | the ITAIL mirrors, the start-up devices and the sink reference |
 | tails_a, tails_b | the slice tails: 40 slices, each four tail units (7, 3, 6 and 12 of 6.25 uA) |
-| switch_main, switch_post | the select, data and bypass switches of each slice group, the pairs on the pads first |
-| sinks | the calibrated sinks, 32 fingers of 12/1 a pad |
-| followers | the two followers, each in its own p-well in deep n-well |
+| switch_post, switch_main | the data, bypass and select switches of each slice group, the pairs on the pads first |
+| sinks | the calibrated sinks, 32 fingers of 6/0.5 a pad |
 | pfets_vdddrv | the PMOS cascodes at the pads, then the PMOS sources (63 fingers of 20/1 a pad) and their reference |
+| followers | the two followers, each in its own p-well in deep n-well |
+| resistors | the gate-drive loads (res_high_po_5p73 and the six rtrim branches a side), the bias dividers RBD1 and RBD2 (RBD2 in three legs) and RBP, and the start-up resistor |
 | pfets_vdda | the rtrim switches and the start-up sense |
+| drive_a, drive_b | the gate drive, a fifth of the slices, with the GP and GN bleeds and the pairs on GP and GN first |
+
+The order follows the fast nets. The five rows with devices on the pads are neighbours, and so are the four rows on GP and GN (followers, loads, rtrim switches and gate drive).
 
 The slice tails are the part whose matching sets the de-emphasis steps, so they are the array: two mirrored rows of 20 slices, with a dummy of the tail size at each end of each row. Row A reads main main p3 main p2 main main p3 main p1 p0 main p3 main main p2 main p3 main main, and row B is row A reversed with p0's place given to the 25th main slice. Each post group then has its centroid at the middle of both rows, and the main group is off by half a slice in one row. Within a group the tail nodes of its slices are joined in the channel, as the schematic's devices with m = slices have them. The switches of a group are one device each (its fingers are the group's slices), since their currents are set by the tails.
 
@@ -523,7 +525,7 @@ The slice tails are the part whose matching sets the de-emphasis steps, so they 
 
 Every device is wired the same way. Its source and drain stripes (even and odd) each get a metal2 strap, the gate contacts on both ends of the fingers a metal1 bar, and the guard ring's lower side a metal1 body rail. From each of these a metal3 line runs down to a metal2 track of its net in the channel under the row, and the tracks of a net that appears in several channels meet on a metal4 spine at the left edge, where every port is labelled. A via2 on a strap keeps 0.3 um from the strap's own via1s, because a via2 tile that overlaps a via1 tile loses its cut in the GDS that Magic writes (see Failures met in the layout).
 
-OUTP and OUTN are the pad wires. All devices on the pads sit at the left end of five neighbouring rows (switch_main, switch_post, sinks, followers, pfets_vdddrv), next to two 4 um metal4 pad spines, so their tracks are short, and in each channel OUTN is the first track and OUTP the last, with the other tracks between them. The electromigration limits below are the kit's technology LEF figures at 90 C, derated by 1.8 to 105 C by Black's law (current exponent 2, 0.9 eV).
+OUTP and OUTN are the pad wires. All devices on the pads sit at the left end of their rows, next to two 4 um metal4 pad spines, so their tracks are short, and in each channel OUTN is the first track and OUTP the last, with the other tracks between them. The spines of GP, GN, MP, MN, PP and PN stand next to the pad spines, for the same reason. The electromigration limits below are the kit's technology LEF figures at 90 C, derated by 1.8 to 105 C by Black's law (current exponent 2, 0.9 eV). The currents are estimates from the design's DC currents, not simulated.
 
 | Pad wire | Width | Limit at 105 C | Largest DC current | Density at that current |
 |---|---|---|---|---|
@@ -533,7 +535,7 @@ OUTP and OUTN are the pad wires. All devices on the pads sit at the left end of 
 | metal2 pad track, sinks, followers, pfets_vdddrv | 3.0 um | 4.7 mA | 3.2 mA (PMOS sources, 63 x 50 uA) | 1.1 mA/um |
 | via2 and via3 arrays at the pad spines | 63 and 54 cuts | 17 and 14.6 mA | 4.4 mA | |
 
-The device side of the pad wires is not held to these limits yet. Each metal3 drop has a single via2 (0.27 mA at 105 C) and each strap is 0.4 um of metal2 (0.62 mA), so a pad device carries its current through one drop in four along its width: the main WN switch (4.4 mA) through five drops, about 0.9 mA a drop, and each follower (up to 3 mA) through six. This is listed in `signoff/pending` (layout_pad_em).
+The device side of the pad wires is not held to these limits yet. Each metal3 drop has a single via2 (0.27 mA at 105 C) and each strap is 0.4 um of metal2 (0.62 mA), so a pad device carries its current through one drop in four along its width: the main WN switch (4.4 mA) through five drops, about 0.9 mA a drop, and each follower (up to 3 mA) through four or five. This is listed in `signoff/pending` (layout_pad_em).
 
 ### Deep n-well
 
@@ -543,15 +545,44 @@ Each follower (nfet_01v8_lvt, 24 fingers of 3/0.2) sits in a p-well of 14.63 by 
 
 `signoff run signoff/tx_driver.toml` checks the drawn block: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen against `build/netlist/tx_driver.spice`, and the return-loss row on the extracted netlist. Both DRCs find no error and LVS matches (runs of this session, `signoff run --only drc` and `signoff extract` on the present script). Antenna rules are not run by the sign-off command, and no density check is asked of this block.
 
-Signoff's own extraction gives one device a finger, 1705 devices. The benches simulate the project's extraction instead (`extracted = ` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`). It holds 493 devices and 6601 capacitors, 17.09 pF in all, the same total as signoff's.
+Signoff's own extraction gives one device a finger, 1613 devices. The benches simulate the project's extraction instead (`extracted =` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`) and capacitors under 0.5 fF left out. It holds 493 devices and 1291 capacitors, 16.79 pF in all, 97 % of the 17.31 pF of signoff's netlist. At tt the driver bench read the same output resistance and de-emphasis with and without the small capacitors (48.01 to 51.39 ohm and 6.90 dB against 48.01 to 51.40 ohm and 6.90 dB, earlier sizes) and took 201 CPU s against 283 s.
 
-| Capacitance on the pad nets (extracted, layout of this session) | OUTP | OUTN |
+| Capacitance on the fast nets (signoff's extraction of the present layout) | fF |
+|---|---|
+| OUTP, OUTN | 399, 356 |
+| GP, GN | 151, 160 |
+| MP, MN | 154, 163 |
+
+This is Magic's capacitance of the nets, which includes the metal and local interconnect of the devices' own stripes besides the tracks and spines. The first floor plan, with the pad devices spread over the rows and every spine at the far left, had 567 and 575 fF on the pads (119 fF of it between them) and 291 and 284 fF on MP and MN.
+
+### Extracted against the schematic
+
+| Driver bench, nominal, tt | schematic | extracted |
 |---|---|---|
-| all wiring and device-metal capacitance, fF | 517 | 472 |
-| of it to VSS, fF | 127 | 122 |
-| between OUTP and OUTN, fF | 25 | 25 |
+| lowest and highest output resistance, ohm | 50.25, 53.34 | see the CI run in the README |
 
-This is Magic's capacitance of the nets, which includes the metal and local interconnect of the devices' own stripes besides the tracks and spines. The first version of the floor plan, with the pad devices spread over the rows and the pad tracks reaching the left spine region, had 567 and 575 fF, 119 fF of it between the two pads.
+| Return loss on the extracted driver, dB (`rl_2g_db`, `rl_4g_db`) | 0.4 nH | 1.2 nH |
+|---|---|---|
+| tt | 10.77, 5.74 | 13.17, 5.98 |
+| ss_hot | 10.11, 4.80 | 12.40, 5.10 |
+| ss_cold | 10.85, 5.55 | 13.46, 5.96 |
+| ff_cold | 10.26, 5.90 | 11.98, 6.04 |
+
+These are `signoff sim signoff/tx_driver.toml driver_rl --samples 0` runs of this session on the layout with the attempt sizes below. The 0.1 to 2 GHz row is met at every corner, and the 2 to 4 GHz row is missed everywhere but ff_cold with 1.2 nH. Against the schematic with the same sizes the layout loses 0.7 to 1.5 dB at 4 GHz, about 0.1 pF a pad. The first drawing, before any attempt, read 6.94 and 2.77 dB at tt with 1.2 nH, and the floor plan above raised that to 7.89 and 3.13 dB with the earlier device sizes.
+
+### Failures met in the layout
+
+**Generator cells drawn over each other.** Two devices of different sizes ended up in one cell, with a second device's stripes inside the first. The generator names its cells by a 30-bit hash of the parameters, and two sizes gave the same name, so the second was drawn into the first's cell. The script now names each device cell after its parameters (`device_cell`) and calls the generator's draw procedure itself.
+
+**A via2 with no cut.** A drain drop was open in LVS although the drawing showed its via2. Where a via2 tile overlapped a via1 tile of a stripe, the GDS that Magic wrote had no via2 cut. Drops on a strap now keep 0.3 um from that strap's via1s, and every via lies on a 10 nm grid.
+
+**OUTP shorted to VDDDRV, GP to VDDDRV.** The deep n-well ring of a follower lay in the channel under its row, so the ring's tap and its drop met other tracks. The follower channel now starts 3 um lower.
+
+**Both follower bodies on one node.** The first isolated p-wells were not recognised, and OUTP and OUTN were shorted through the bodies. Magic needs the p-well painted inside the deep n-well to extract it as a node of its own.
+
+**Wrong substrate in the project's extraction.** Extracted cell by cell, Magic gave the substrate the name OUTN and hung 6.7 pF of substrate capacitance on that pad, which read as 0.2 dB of return loss. Flattening the layout before extraction, as signoff does, gives VSS.
+
+**DRC.** The first clean LVS left 262 spacing errors in metal1 and 734 in metal2 and the deep n-well spacing. Via pads stood out of 0.23 um gate bars and 0.3 um straps and made notches (bars and straps are now 0.26 and 0.4 um), the p-channel generator puts its gate contacts 45 nm further out than the n-channel one, the MIM capacitors' top-plate exits came too near their bottom plates, and the two deep n-wells were 5.6 um apart against 6.3.
 
 ## Return loss and overshoot
 
@@ -735,7 +766,7 @@ All three are kept. Together they lift `rl_4g_db` by 2.2 to 2.9 dB and `rl_2g_db
 
 What the output-resistance rows will read with mismatch is open. Before mismatch the highest figure rises by 0.42 ohm at tt over the three attempts (52.92 to 53.34), most of it from the lower switched current of attempt 3, and attempt 1 adds up to 0.2 ohm of mean plus 3 sigma. The tt row read 54.25 ohm against 55 in the last CI run, so the 8-sample driver run at tt must be made before the sizes go into the layout. If that row is missed, attempt 3 is the one to take back (its switches can return to 6 um), and attempts 1 and 2 alone give 6.34 and 6.37 dB at tt and 5.15 and 5.37 dB at ss_hot.
 
-The drawn driver still has the earlier sizes, so its extracted figures describe the earlier design. Several statements above describe the earlier sizes as well: the drain-junction table under "Return-loss bench", the 6 um slice switches under "Pre-driver", and the 6.4 pF on ICAL under "Start-up", which is about 1.6 pF with the 3/0.5 units (estimated from the gate area). The driver_tb.sp tables were run with the earlier sizes and were not run again.
+The drawn driver was redrawn with these sizes (see Layout). Several statements above describe the earlier sizes: the drain-junction table under "Return-loss bench", the 6 um slice switches under "Pre-driver", and the 6.4 pF on ICAL under "Start-up", which is about 1.6 pF with the 3/0.5 units (estimated from the gate area). The driver_tb.sp tables were run with the earlier sizes and were not run again.
 
 #### What is left
 
