@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/prbs.sv rtl/ser32to16.sv rtl/lane_word.sv
 LOGIC_RTL := rtl/prbs.sv rtl/regs.sv rtl/seq.sv rtl/lane_logic.sv
 
-.PHONY: all netlist rtl gds lint test lane clock driver model curves layout logic datasheet sweep-codes channel clean
+.PHONY: all netlist rtl gds lint test lane clock driver model curves layout logic flow datasheet sweep-codes channel clean
 
 all: netlist rtl gds
 
@@ -80,6 +80,11 @@ layout: CORNER = ss_hot
 layout: all
 	$(SIGNOFF) run signoff/tx_driver.toml
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+# routed logic: the flow script in a fresh build/flow, three threads
+flow:
+	rm -rf build/flow && mkdir -p build/flow
+	cd build/flow && NUM_CORES=3 openroad -exit -no_init -threads 3 $(CURDIR)/flow/flow.tcl
 
 # the datasheet of a whole sign-off run, every configuration's run folder under RUN
 datasheet: RUN = build/signoff

@@ -195,3 +195,16 @@ It added L1 to L6.
        240. The driver bench took 124 to 201 CPU s a sample against 90 and the model 285 s at tt
        against 240, and both stay open.
      - ``scripts/cpu_table.py`` in ``.ci/run``; the README's CPU table.
+   * - L7
+     - The plan's review checked return loss with about 0.6 pF at the pad. The driver's own
+       devices put 0.86 pF on each pad in the schematic, and the first drawing added 0.5 pF of
+       metal, so the extracted driver read 2.8 dB from 2 to 4 GHz at tt against 6.
+     - high
+     - The pad devices sit next to two pad spines, with OUTP and OUTN kept apart, and three
+       recorded attempts shrank the sinks (3/0.5 units), the bypass pairs (2.5 um) and the switch
+       pairs (4 um). The 0.1 to 2 GHz row is met at every corner. The 2 to 4 GHz row reads 4.8 to
+       6.0 dB and stays open, with the idle bypass channel on the low pad as the largest part
+       left (``doc/output_stage.md``, Attempts on the return-loss rows).
+     - ``driver_rl`` on the extracted driver at every corner with 0.4 and 1.2 nH, in both
+       configurations.
+

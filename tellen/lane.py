@@ -124,7 +124,7 @@ def model_error_pct(model_eye, lane_eye):
 
 def main():
     corner = bench.Corner()
-    trained = training.train(corner)
+    trained = training.train(corner, ramp=False)
     codes = dict(trained.codes, amp=training.AMP, idle=0)
     figures = training.figures(trained)
     lane_figures, shift = run_lane(corner, codes)

@@ -105,8 +105,8 @@ def bridge_input_mv(swap, rep1, rep2, reft1, reft2):
 
 # block runs
 
-def temperatures(corner):
-    return list(RAMP_TEMPS) if corner.name == "tt" else [corner.temp]
+def temperatures(corner, ramp=True):
+    return list(RAMP_TEMPS) if corner.name == "tt" and ramp else [corner.temp]
 
 
 def _temperature_params(temps):
@@ -404,12 +404,16 @@ class Training(NamedTuple):
     bringup_cpu_s: float
 
 
-def train(corner):
-    """Measure the blocks at the corner, bring the logic up on their curves, and build the model."""
+def train(corner, ramp=True):
+    """Measure the blocks at the corner, bring the logic up on their curves, and build the model.
+
+    ramp=False leaves out the tt curves at the ramp's end temperatures, which only the logic
+    bench's curves need; the bring-up at the corner's own temperature reads the same values.
+    """
     from tellen import bringup
 
     cpu = Cpu()
-    temps = temperatures(corner)
+    temps = temperatures(corner, ramp)
     curves = {"corner": corner.name, "temp_c": corner.temp, "temps_c": temps,
               "input_duty_pct": 50.0, "duty_offset_pct": 0.0, "zcmp_offset_mv": 0.0}
 

@@ -150,3 +150,12 @@ def test_trim_with_a_missing_code_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(training.deck, "run", lambda *args, **keywords: "trim 0 0.08 0.17 0.09\n")
     with pytest.raises(BenchError):
         training.trim_curve(FakeCorner(tmp_path), training.Cpu())
+
+
+def test_the_ramp_temperatures_are_asked_for_at_tt_only():
+    class Corner:
+        def __init__(self, name, temp):
+            self.name, self.temp = name, temp
+    assert training.temperatures(Corner("tt", 25.0)) == [-20.0, 25.0, 105.0]
+    assert training.temperatures(Corner("tt", 25.0), ramp=False) == [25.0]
+    assert training.temperatures(Corner("ss_hot", 105.0)) == [105.0]

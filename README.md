@@ -23,61 +23,76 @@ the transistor lane then carries PRBS7 through pads and channel with exactly tho
 
 ## Results
 
-Figures from the `signoff run` of `.ci/run` on a fresh clone of commit ddc2e75, on the
-schematics (no layout is drawn yet), with the codes that the lane's own sequencer found on the
-link model at each corner. The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run
-this short proves no low error rate, and ngspice's devices are silent in transient, so the bit
-count is given with every error figure. The driver and clock rows are 3 sigma of eight fixed-seed
-mismatch samples.
+Figures from the `signoff run` of `.ci/run` on a fresh clone of commit e8ccf41, with the output
+driver simulated from its extracted layout and the other blocks from their schematics, and with
+the codes that the lane's own sequencer found on the link model at each corner. The "schematic"
+column gives the figure of the CI run of ddc2e75, before the layout and the return-loss attempts,
+where it moved. The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run this short
+proves no low error rate, and ngspice's devices are silent in transient, so the bit count is given
+with every error figure. The driver and clock rows are 3 sigma of eight fixed-seed mismatch samples.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 130 | 130 | 130 | 130 |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, mVppd | at least 150 (slow corners) | 331 | 252 | 308 | 396 |
-| Far-end eye width, UI | at least 0.60 (slow corners) | 0.94 | 0.87 | 0.94 | 0.95 |
-| Model's eye height, mVppd (error) | within 20 % | 328 (0.8 %) | 264 (4.8 %) | 303 (1.9 %) | 391 (1.4 %) |
-| Driver-rail ripple, mVpp | at most 40 | 1.5 | 1.4 | 1.5 | 1.8 |
-| Pad common mode, mVpp |  | 37 | 30 | 36 | 44 |
-| Energy, pJ/bit | at most 35 (tt) | 27.2 | 22.7 | 22.6 | 33.7 |
-| Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.72 | 0.77 | 0.69 | 0.73 |
-| Output resistance, 3 sigma, ohm | 45 to 55 | 46.63 to 54.25 | 46.44 to 55.25 (missed) | 47.71 to 52.93 | 42.96 to 56.80 (missed) |
-| Output resistance without mismatch, ohm |  | 49.04 to 52.92 | 48.46 to 54.84 | 49.19 to 51.92 | 45.91 to 53.57 |
-| De-emphasis range, largest step, dB | at least 6, at most 1 | 6.88, 0.898 | 6.83, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
+| Far-end eye height, mVppd | at least 150 (slow corners) | 285 | 216 | 265 | 334 |
+| the same, schematic driver (ddc2e75) | | 331 | 252 | 308 | 396 |
+| Far-end eye width, UI | at least 0.60 (slow corners) | 0.89 | 0.87 | 0.90 | 0.93 |
+| Model's eye height, mVppd (error) | within 20 % | 285 (4.1 %) | 234 (5.4 %) | 277 (0.1 %) | 326 (5.6 %) |
+| Driver-rail ripple, mVpp | at most 40 | 1.4 | 1.2 | 1.4 | 1.6 |
+| Pad common mode, mVpp |  | 32 | 28 | 37 | 35 |
+| Energy, pJ/bit (VDDA, VDDD, VDDDRV) | at most 35 (tt) | 27.1 (21.3, 0.5, 5.3) | 22.6 | 22.5 | 33.7 |
+| Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.66 | 0.73 | 0.68 | 0.65 |
+| Output resistance, 3 sigma, ohm | 45 to 55 | 45.43 to 53.83 | 46.72 to 54.44 | 45.89 to 53.15 | 41.09 to 57.03 (missed) |
+| Output resistance without mismatch, ohm |  | 48.83 to 51.83 | 49.26 to 53.42 | 48.35 to 51.12 | 45.12 to 52.90 |
+| Return loss 0.1 to 2 GHz, dB, 0.4 and 1.2 nH | at least 10 | 10.8, 13.2 | 10.1, 12.4 | 10.8, 13.5 | 10.3, 12.0 |
+| Return loss 2 to 4 GHz, dB, 0.4 and 1.2 nH | at least 6 | 5.7, 6.0 (missed) | 4.8, 5.1 (missed) | 5.6, 6.0 (missed) | 5.9, 6.0 (missed) |
+| De-emphasis range, largest step, dB | at least 6, at most 1 | 6.89, 0.899 | 6.88, 0.893 | 6.90, 0.890 | 6.88, 0.895 |
+| Overshoot at amp 0, % (stretch) | at most 10 | 4.4 | 13.0 | 12.8 | 0.0 |
 | Duty error after trim from 45 and 55 %, 3 sigma, % | -2 to +2 | -1.13 to +1.05 | -1.48 to +0.99 | -1.17 to +0.75 | -1.10 to +0.62 |
-| Codes: rtrim, cal, dcc, rphase, post |  | 30, 82, 0, 1, 7 | 5, 161, 0, 1, 7 | 5, 88, 0, 1, 6 | 55, 27, 0, 0, 7 |
+| Codes: rtrim, cal, dcc, rphase, post |  | 30, 82, 0, 1, 8 | 5, 161, 0, 1, 9 | 5, 88, 0, 1, 8 | 55, 27, 0, 0, 8 |
 
 The model's eye width at 1e-12 is an estimate: peak-distortion analysis of the transistor pulse
 responses, less 2 ps rms of random jitter at 1e-12, the duty error left after trim, and the
 driver-rail ripple turned into jitter through the driver's measured delay against its rail. The
-logic bench runs 23 cases with 0 failures, and its reset test finds 0 unknown outputs.
+logic bench runs 23 cases with 0 failures, and its reset test finds 0 unknown outputs. The drawn
+driver passes DRC in the kit's KLayout deck and in Magic's full rules, and matches its schematic in
+LVS (`signoff/tx_driver.toml`). Its four planted faults' catches and misses are in `signoff/pending`.
 
-The output-resistance rows stay unmet at ss_hot (highest 55.25 ohm) and ff_cold (42.96 and
-56.80 ohm) after three recorded attempts (`doc/output_stage.md`). Every sample now calibrates,
-with its two SWAP searches at most 28 fine steps apart, and the rows are met at tt and ss_cold.
-What is left at ss_hot and ff_cold is mostly the driver's own spread over codes and levels before
-any mismatch (6.4 and 7.7 ohm, against 3.9 ohm at tt), which calibration moves but cannot narrow.
-Every other open row and every part not built yet is listed in `signoff/pending` with its reason,
-and CI prints the list.
+The extracted driver's eye height is 14 to 16 % below the schematic's at every corner. The layout
+puts about 0.1 pF of metal on each pad and 0.15 pF on each follower gate (GP, GN), and the return-loss
+attempts narrowed the switch pairs, which switch about 2 % less current; both slow the edge into the
+channel, and the model, fed from the same extracted driver, follows within 5.6 %. The output-resistance
+rows are met at tt, ss_hot and ss_cold and missed at ff_cold after three recorded attempts, where the
+driver's own spread over codes and levels before mismatch (7.8 ohm) is the larger part. The return
+loss from 2 to 4 GHz misses by up to 1.2 dB after four recorded attempts on the pad capacitance
+(`doc/output_stage.md`). Every open row and every part not built yet is listed in `signoff/pending`
+with its reason, and CI prints the list.
+
+![drawn output driver](doc/layout_tx_driver.png)
 
 ### CPU time
 
-From the same CI run on a fresh clone of ddc2e75, on this machine's eight cores (`scripts/cpu_table.py`
-and the shell's `times`):
+From the same CI run on a fresh clone of e8ccf41, on this machine's eight cores (`scripts/cpu_table.py`
+and the shell's `times`). Other jobs shared the machine during the run:
 
 | Bench | Runs in CI | CPU s a run | Budget a run |
 |---|---|---|---|
-| lane (training and the whole lane) | 4 | 1115 to 1182, of which the lane deck 861 to 948 (3.26 to 3.59 s a simulated bit) | |
-| model | 4 | 194 to 285 (tt 285) | 240 |
-| driver | 36 | 124 to 201 | 90 |
-| clock | 32 | 32 to 74 | 120 |
-| logic | 1 | 16 | |
-| the three planted faults | 6 | 22 to 293 | |
+| lane (training and the whole lane) | 4 | 1184 to 1289 | |
+| model | 4 | 257 to 371 (tt 371) | 240 |
+| driver | 36 | 162 to 273 | 90 |
+| clock | 32 | 53 to 93 | 120 |
+| driver_rl, in both configurations | 16 | 5 to 9 | 30 |
+| driver_step | 4 | 14 to 15 | 30 |
+| logic | 1 | 22 | |
 
-The benches took 218.8 CPU minutes and the whole of `.ci/run` 237.2 (234 min 10 s user and
-2 min 59 s system), against 240, in 42 min 28 s. The driver bench (two ngspice sessions a sample)
-and the model at tt are over their own budgets, and both stand in `signoff/pending`. CI prints each
-bench's CPU time from its `cpu_s` line.
+The benches took 263.6 CPU minutes (262.5 in the lane configuration, 1.1 in the driver's) and the whole of `.ci/run` 277.7 (274 min 18 s user and
+3 min 26 s system) in 55 min 48 s. Other runs shared the machine, and the clock bench, unchanged
+since the CI run of c54b779, took 16 % more CPU time than there, so on a quiet machine the whole
+run would come to about 239 CPU minutes against the 240 that CI may use. The driver bench (two
+ngspice sessions a sample, about 18 % slower on the extracted driver) and the model at tt are over
+their own budgets, and both stand in `signoff/pending`, as does the flow bench, which is built but
+costs 1230 CPU s a run and is not yet in CI.
 
 ## Getting started
 
@@ -97,6 +112,8 @@ make driver CORNER=tt      # output resistance, de-emphasis and supply, eight mi
 make clock CORNER=tt       # duty error after trim from 45 and 55 % inputs, eight samples
 make logic                 # the logic bench: bring-up and failure cases, reset test
 make curves RUN=build/signoff/tellen   # the model's curves of a sign-off run into tests/cases
+make flow                  # the logic through OpenROAD-flow-scripts (by hand, not in CI)
+make datasheet RUN=build/signoff       # doc/datasheet.md from a whole sign-off run
 ```
 
 `.ci/run` installs the Python packages, runs `make test`, then `signoff run` on every
@@ -109,6 +126,7 @@ configuration in `signoff/`, and prints the CPU time of every bench and `signoff
 | cells/ | xschem leaf schematics, one cell a file |
 | spice/ | hand-written SPICE above the leaves: divider, CMOS tree, clock path, retime, output stage, supply network, code pins, lane, and the generated channel |
 | layout/ | the output driver's Magic script, its extraction script and the picture's generator |
+| flow/ | the logic's OpenROAD flow script, its configuration, constraints and top |
 | rtl/ | SystemVerilog: register block, bring-up sequencer, PRBS generator, 32:16 stage, the word source co-simulated in the lane |
 | tellen/ | Python: channel generator, measurements, link model and its training, loops and bring-up runner, lane, driver and clock benches |
 | benches/ | plain ngspice decks of the lane, model, driver and clock benches, the logic bench, and block testbenches in `benches/blocks/` (`scripts/blocksim.sh DECK CORNER [NAME=VALUE]`) |
@@ -125,6 +143,8 @@ configuration in `signoff/`, and prints the CPU time of every bench and `signoff
 - `doc/bias_and_supply.md`: bias, calibration DAC, decoupling and duty detector
 - `doc/channel.md`: the channel model
 - `doc/rtl.md`: RTL and its co-simulation
+- `doc/flow.md`: the logic through OpenROAD-flow-scripts
+- `doc/datasheet.md`: the datasheet, generated from a sign-off run by `scripts/datasheet.py`
 - `doc/logic.md`: register block and bring-up sequencer, and the logic bench
 - `doc/model.md`: the link model, its inputs and budgets
 - `doc/lane.md`: the lane bench and its runs

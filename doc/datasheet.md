@@ -10,8 +10,8 @@ Every figure below comes from one `signoff run` of each configuration on the tre
 
 | Configuration | Kind | Commit | Run finished | Folder |
 |---|---|---|---|---|
-| tellen | models | de824b3 | 2026-12-20 22:28 UTC | build/signoff/tellen |
-| tx_driver | analog | de824b3 | 2026-12-20 22:34 UTC | build/signoff/tx_driver |
+| tellen | models | e8ccf41 | 2026-12-20 23:33 UTC | build/signoff/tellen |
+| tx_driver | analog | e8ccf41 | 2026-12-20 23:41 UTC | build/signoff/tx_driver |
 
 ## Specification
 
@@ -23,8 +23,8 @@ Each row is given at every corner at which it is held, and a blank cell is a cor
 |---|---|---|---|---|---|---|---|
 | Far-end eye height, extracted lane, slow corner, preset picked by the model | at least 150 mVppd |  | 215.5 | 264.8 |  | extracted tx_driver, schematic rest | met on the schematic |
 | Far-end eye width, extracted lane, slow corner, preset picked by the model | at least 0.6 UI |  | 0.8738 | 0.903 |  | extracted tx_driver, schematic rest | met on the schematic |
-| Output resistance per side after calibration, lowest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at least 45 ohm | 43.3 to 52.17 | 45.46 to 51.4 | 44.11 to 50.95 | 38.1 to 49.97 | extracted tx_driver, schematic rest | missed on the schematic |
-| Output resistance per side after calibration, highest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at most 55 ohm | 48.57 to 54.5 | 51.78 to 54.72 | 48.11 to 54.06 | 46.59 to 58.98 | extracted tx_driver, schematic rest | missed on the schematic |
+| Output resistance per side after calibration, lowest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at least 45 ohm | 45.43 to 50.76 | 46.72 to 50.64 | 45.89 to 50 | 41.09 to 48.08 | extracted tx_driver, schematic rest | missed on the schematic |
+| Output resistance per side after calibration, highest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at most 55 ohm | 49.17 to 53.83 | 51.94 to 54.44 | 48.84 to 53.15 | 48.27 to 57.03 | extracted tx_driver, schematic rest | missed on the schematic |
 | Differential return loss from 0.1 to 2 GHz, extracted, 0.4 and 1.2 nH bond wires | at least 10 dB | 10.77 (lbond=0.4n), 13.17 (lbond=1.2n) | 10.1 (lbond=0.4n), 12.4 (lbond=1.2n) | 10.84 (lbond=0.4n), 13.46 (lbond=1.2n) | 10.26 (lbond=0.4n), 11.98 (lbond=1.2n) | extracted | met |
 | Differential return loss from 2 to 4 GHz, extracted, 0.4 and 1.2 nH bond wires | at least 6 dB | 5.742 (lbond=0.4n), 5.98 (lbond=1.2n) | 4.799 (lbond=0.4n), 5.099 (lbond=1.2n) | 5.553 (lbond=0.4n), 5.961 (lbond=1.2n) | 5.899 (lbond=0.4n), 6.04 (lbond=1.2n) | extracted | missed |
 | De-emphasis range | at least 6 dB | 6.893 | 6.876 | 6.897 | 6.878 | extracted tx_driver, schematic rest | met on the schematic |
@@ -33,14 +33,14 @@ Each row is given at every corner at which it is held, and a blank cell is a cor
 | Duty-cycle error after trim from a 45 % input, detector offset included (mean ± 3σ of 8 mismatch samples) | at least -2, at most 2 % | -1.128 to 0.457 | -1.478 to 0.3717 | -1.168 to 0.0884 | -1.102 to 0.478 | schematic | met on the schematic |
 | Duty-cycle error after trim from a 55 % input, detector offset included (mean ± 3σ of 8 mismatch samples) | at least -2, at most 2 % | -0.3249 to 1.053 | -0.2892 to 0.9894 | -0.6015 to 0.7504 | -0.2805 to 0.6211 | schematic | met on the schematic |
 | Energy per bit at typical, clock buffers included | at most 35 pJ/bit | 27.14 |  |  |  | extracted tx_driver, schematic rest | met on the schematic |
-| Eye width at an estimated 1e-12 error rate, 2 ps rms random jitter and the lane's supply ripple (model) | at least 0.45 UI | 0.6561 | 0.7265 | 0.6779 | 0.6499 | model | met on the schematic |
+| Eye width at an estimated 1e-12 error rate, 2 ps rms random jitter and the lane's supply ripple (model) | at least 0.45 UI | 0.6563 | 0.7265 | 0.678 | 0.6499 | model | met on the schematic |
 | Overshoot at minimum amplitude, extracted (stretch) | at most 10 % | 4.362 | 12.97 | 12.79 | 0 | extracted tx_driver, schematic rest | missed on the schematic (stretch) |
 | Supply current variation across amplitude codes (stretch) | at most 5 % | 0.941 | 0.9951 | 1.324 | 1.113 | extracted tx_driver, schematic rest | met on the schematic (stretch) |
 | PRBS7 bit errors through the transistor lane and channel, typical corner | at most 0 bits | 0 |  |  |  | extracted tx_driver, schematic rest | met on the schematic |
 | PRBS7 bits compared, typical corner | at least 127 bits | 130 |  |  |  | extracted tx_driver, schematic rest | met on the schematic |
 | PRBS7 bit errors through the transistor lane and channel, every corner | at most 0 bits | 0 | 0 | 0 | 0 | extracted tx_driver, schematic rest | met on the schematic |
 | PRBS7 bits compared, every corner | at least 127 bits | 130 | 130 | 130 | 130 | extracted tx_driver, schematic rest | met on the schematic |
-| Model eye height against the transistor lane, error | at most 20 % | 4.11 | 5.372 | 0.09364 | 5.589 | extracted tx_driver, schematic rest | met on the schematic |
+| Model eye height against the transistor lane, error | at most 20 % | 4.111 | 5.372 | 0.1169 | 5.589 | extracted tx_driver, schematic rest | met on the schematic |
 | Logic bench failures, loops closed around the model | at most 0 cases | 0 |  |  |  | bench | met |
 | Logic bench cases run, calibration failure among them | at least 6 cases | 23 |  |  |  | bench | met |
 | Outputs unknown after reset, Icarus | at most 0 bits | 0 |  |  |  | bench | met |
@@ -80,11 +80,12 @@ The status column is the sign-off command's own wording. It reads "on the schema
 
 Energy per bit of the whole lane over the compared bits of PRBS7, from the lane runs of tellen. The specification's limit of 35 pJ/bit holds at tt.
 
-The lane runs of this sign-off run print no figure by rail (they predate the lane bench's rail figures), so only the total is given.
-
 | pJ/bit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | total | 27.14 | 22.63 | 22.52 | 33.7 |
+| VDDA | 21.29 (78 %) | 16.65 (74 %) | 17.52 (78 %) | 27.44 (81 %) |
+| VDDD | 0.5437 (2 %) | 0.489 (2 %) | 0.4563 (2 %) | 0.5862 (2 %) |
+| VDDDRV | 5.309 (20 %) | 5.493 (24 %) | 4.543 (20 %) | 5.679 (17 %) |
 
 Each supply pin of the lane feeds these blocks (instances):
 
@@ -188,11 +189,11 @@ CPU seconds a run from the cpu_s line of each bench run, ngspice and Icarus incl
 
 | Configuration | Bench | Runs | Least CPU s | Greatest CPU s |
 |---|---|---|---|---|
-| tellen | clock | 32 | 60 | 94 |
-| tellen | driver | 36 | 193 | 294 |
-| tellen | driver_rl | 8 | 7 | 10 |
-| tellen | driver_step | 4 | 14 | 16 |
-| tellen | lane | 4 | 1254 | 1329 |
-| tellen | logic | 1 | 21 | 21 |
-| tellen | model | 4 | 246 | 347 |
-| tx_driver | driver_rl | 8 | 6 | 8 |
+| tellen | clock | 32 | 53 | 93 |
+| tellen | driver | 36 | 162 | 273 |
+| tellen | driver_rl | 8 | 5 | 7 |
+| tellen | driver_step | 4 | 14 | 15 |
+| tellen | lane | 4 | 1184 | 1289 |
+| tellen | logic | 1 | 22 | 22 |
+| tellen | model | 4 | 257 | 371 |
+| tx_driver | driver_rl | 8 | 7 | 9 |

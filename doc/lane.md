@@ -81,8 +81,9 @@ trapezoid), the ss_hot eye was 205 mVppd. With post 7 from the corner's own puls
 with the wider cml_mux2 input pairs 253. Before the pre-driver was made to cross high, the tt lane's
 pad common mode was 91 mVpp.
 
-`doc/eye_tt.png` and `doc/eye_ss_hot.png` are the far-end eyes that the tt and ss_hot runs above
-plotted (their `lane/eye.png`), with the palette reduced to 32 colours.
+`doc/eye_tt.png`, `doc/eye_ss_hot.png`, `doc/eye_ss_cold.png` and `doc/eye_ff_cold.png` are the
+far-end eyes of the CI run of e8ccf41, on the extracted driver (each run's `lane/eye.png`, with the
+palette reduced to 32 colours).
 
 **The other rphase.** EARLY picks rphase 1 at tt. One run of the lane deck at tt with the same codes
 but rphase 0, made outside CI by a scratch script that called the bench's `run_lane` (not kept in

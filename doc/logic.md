@@ -355,3 +355,7 @@ taken from each corner's curves (the bridge at the flip-check code and at cal 25
 at the crossing), so each case stays the condition its name gives. At ss_hot an offset between
 24 and 38 mV passes the flip check and runs a search off the top, and the case checks that such
 an offset exists before it runs.
+
+`doc/training_trace.png` (from `scripts/training_trace.py`) shows the bring-up case `normal_tt` of
+the logic bench in the CI run of e8ccf41: each search's trial codes against time, cal with SWAP low
+and high, then dcc with chop low and high, ending at cal 82 and dcc 0.

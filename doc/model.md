@@ -178,8 +178,9 @@ points of the pulse deck, whose matrix holds 15150 equations, most of them the c
 HSPICE compatibility mode, which the sign-off's settings select, restarts every point of a dc sweep
 the same way, so sweeping the codes saves nothing over a loop of operating points. The output
 resistance needs an ac analysis at every code and level, and each ac analysis makes its own
-operating point. At tt the bridge and output-resistance decks run at three temperatures for the
-logic's temperature ramp, which is 96 operating points.
+operating point. At tt the model bench runs the bridge and output-resistance decks at three temperatures for the
+logic's temperature ramp, which is 96 operating points. The lane bench trains at the corner's own
+temperature only, since its bring-up reads the curves there and nowhere else.
 
 The pulse deck's step limit is the other part. In the `signoff sim` run of the committed deck at tt
 with the previous bias_ref, 1603 of the 1883 time points of its main transient sat at the 10 ps
@@ -264,3 +265,8 @@ repeated with them.
 - Random jitter is assumed at 2 ps rms. Nothing in these runs has noise.
 - No mismatch is simulated, so both SWAP searches and both CHOP states agree, and the comparators'
   offsets are left to the driver and clock benches.
+
+`doc/bathtub.png` (from `scripts/bathtub.py`) draws the error rate against the sampling phase at
+every corner of the CI run of e8ccf41: the dual-Dirac bathtub of the model's deterministic eye
+width with the 2 ps rms of random jitter that its 1e-12 estimate assumes. It is an estimate of the
+same kind as that row, not a measured error rate.

@@ -559,7 +559,11 @@ This is Magic's capacitance of the nets, which includes the metal and local inte
 
 | Driver bench, nominal, tt | schematic | extracted |
 |---|---|---|
-| lowest and highest output resistance, ohm | 50.25, 53.34 | see the CI run in the README |
+| lowest and highest output resistance, ohm | 50.25, 53.34 | 48.83, 51.83 |
+| de-emphasis range, dB | 6.895 | 6.893 |
+| CPU s of the run (bench total, loaded machine) | 195 | 232 |
+
+Both runs are `signoff sim signoff/tellen.toml driver --corner tt --samples 0` of this session on the same sizes, the first with `--schematic`. Both calibrate to rtrim 31 and cal 81, since calibration runs zcal and its DAC, which stay schematic. The extracted driver reads 1.4 to 1.5 ohm lower over the whole grid. The follower current is not probed on the extracted netlist (its devices are renumbered), so the cause was not split between the followers' extracted geometry and the wiring. zcal's replica followers are still schematic, so the calibration does not see this shift: it is an offset between the replica and the drawn followers, which the rout rows carry at every corner. The extracted grid costs about 18 % more CPU time than the schematic's, and leaving out capacitors under 2 fF instead of 0.5 fF saved nothing (230 s in both).
 
 | Return loss on the extracted driver, dB (`rl_2g_db`, `rl_4g_db`) | 0.4 nH | 1.2 nH |
 |---|---|---|
