@@ -495,8 +495,8 @@ proc isolate {x1 y1 x2 y2 net row} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# slice groups: name, slices, post bit (-1 for the main tap)
-set GROUPS {main 25 -1 p0 1 0 p1 2 1 p2 4 2 p3 8 3}
+# slice groups: main (25 slices), p0, p1, p2 and p3 (1, 2, 4 and 8 slices on post bits 0 to 3);
+# each slice's tail is split in units of 7, 3, 6 and 12
 set UNITS {7 3 6 12}
 
 proc select_gate {group bit unit kind} {
@@ -505,8 +505,8 @@ proc select_gate {group bit unit kind} {
     return [expr {$kind eq "SM" ? "emp${bit}_$unit" : "eqp${bit}_$unit"}]
 }
 
-# switches of one group: unit selects, then the data and bypass pairs
-#   widths: {unit select width ...} data bypass; drive: pad or gate nodes
+# switches of one group: the data and bypass pairs on the pads (or the gate nodes), and the unit
+# selects; returns the two lists apart, so that a row can put the pairs first
 proc switch_specs {group bit selects data bypass outp outn {prefix ""}} {
     set g $prefix$group
     set pads {}
