@@ -23,7 +23,8 @@ the transistor lane then carries PRBS7 through pads and channel with exactly tho
 
 ## Results
 
-Figures from the `signoff run` of `.ci/run` on a fresh clone of commit e8ccf41, with the output
+Figures from the `signoff run` of `.ci/run` on a fresh clone of commit e8ccf41 (the run of
+e910568 gave the same), with the output
 driver simulated from its extracted layout and the other blocks from their schematics, and with
 the codes that the lane's own sequencer found on the link model at each corner. The "schematic"
 column gives the figure of the CI run of ddc2e75, before the layout and the return-loss attempts,
@@ -73,26 +74,28 @@ with its reason, and CI prints the list.
 
 ### CPU time
 
-From the same CI run on a fresh clone of e8ccf41, on this machine's eight cores (`scripts/cpu_table.py`
-and the shell's `times`). Other jobs shared the machine during the run:
+From the CI run on a fresh clone of e910568 (the figures above came out the same to the digit),
+on this machine's eight cores with nothing else running (`scripts/cpu_table.py` and the shell's
+`times`):
 
 | Bench | Runs in CI | CPU s a run | Budget a run |
 |---|---|---|---|
-| lane (training and the whole lane) | 4 | 1184 to 1289 | |
-| model | 4 | 257 to 371 (tt 371) | 240 |
-| driver | 36 | 162 to 273 | 90 |
-| clock | 32 | 53 to 93 | 120 |
-| driver_rl, in both configurations | 16 | 5 to 9 | 30 |
-| driver_step | 4 | 14 to 15 | 30 |
-| logic | 1 | 22 | |
+| lane (training and the whole lane) | 4 | up to 1264 | |
+| model | 4 | up to 307 (tt) | 240 |
+| driver | 36 | up to 306 | 90 |
+| clock | 32 | up to 90 | 120 |
+| driver_rl, in both configurations | 16 | up to 8 | 30 |
+| driver_step | 4 | up to 15 | 30 |
+| logic | 1 | 17 | |
 
-The benches took 263.6 CPU minutes (262.5 in the lane configuration, 1.1 in the driver's) and the whole of `.ci/run` 277.7 (274 min 18 s user and
-3 min 26 s system) in 55 min 48 s. Other runs shared the machine, and the clock bench, unchanged
-since the CI run of c54b779, took 16 % more CPU time than there, so on a quiet machine the whole
-run would come to about 239 CPU minutes against the 240 that CI may use. The driver bench (two
-ngspice sessions a sample, about 18 % slower on the extracted driver) and the model at tt are over
-their own budgets, and both stand in `signoff/pending`, as does the flow bench, which is built but
-costs 1230 CPU s a run and is not yet in CI.
+The benches took 268.7 CPU minutes and the whole of `.ci/run` 280.6 (277 min 14 s user and
+3 min 25 s system) in 49 min 55 s, over the 240 that CI may use. The clock bench, whose code has not
+changed since the CI run of c54b779 (232.8 CPU minutes in all, 1865 s for the clock bench), took
+2318 s here, 24 % more, so the same work measures slower on this machine now, and the rest of the
+rise is the extracted driver (the driver bench is about 18 % slower on it than on the schematic in
+runs side by side), the return-loss and overshoot benches and the drawn block's own checks. The
+budget stands in `signoff/pending` (ci_budget), with the driver bench, the model at tt and the flow
+bench, which is built but costs 1230 CPU s a run and is not yet in CI.
 
 ## Getting started
 
