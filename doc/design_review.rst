@@ -25,7 +25,10 @@ means the covering bench is not built, and the item stands in ``signoff/pending`
        carry part of the slices' common-mode current so the follower runs at 2 to 3 mA, and the
        headroom is checked at both slow corners with 50 mV to spare.
      - Driver bench, every corner: Vds - Vdsat of tail, switch, sink, PMOS source and its
-       cascode at pad high and low, amp 7, post 0, at the calibrated code.
+       cascode at pad high and low, amp 7, post 0, at the calibrated code. Since the driver is
+       drawn, CI simulates its extraction, whose devices are renumbered, so these margins come
+       only from runs with ``--schematic`` (``doc/output_stage.md``, Attempts on the return-loss
+       rows); ``signoff/pending`` lists the gap (driver_headroom_extracted).
    * - R2
      - With the follower body on VSS the follower current moves by gmb times the swing, and an
        untrimmed gate-drive load is 0.835 of nominal at ff_cold. Pad low then reads 44 to 46 ohm.

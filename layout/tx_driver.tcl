@@ -173,7 +173,7 @@ proc drop {row net x y} {
 }
 
 # one row of devices, left to right, bottoms aligned; returns the row's right end and height
-#   mos NAME MODEL W L WMAX {source gate drain body} ?extra generator parameters?
+#   mos NAME MODEL W L WMAX {source gate drain body}
 #   res NAME MODEL L {top bottom body} ?legs?
 #   cap NAME W L {top bottom}
 #   gap WIDTH
@@ -185,9 +185,9 @@ proc row {name left bottom specs {spacing 0.6}} {
         set kind [lindex $spec 0]
         if {$kind eq "gap"} { set x [expr {$x + [lindex $spec 1]}]; continue }
         if {$kind eq "mos"} {
-            lassign $spec kind inst model W l wmax nets extra
+            lassign $spec kind inst model W l wmax nets
             lassign [fingers $W $wmax] w nf
-            lassign [place $inst sky130_fd_pr__$model $x $bottom [list w $w l $l nf $nf viagb 100 {*}$extra]] width height
+            lassign [place $inst sky130_fd_pr__$model $x $bottom [list w $w l $l nf $nf viagb 100]] width height
             set minslot [expr {$nf == 1 ? 4.0 + $l : 4.4}]
             set slot [expr {max($width, $minslot)}]
             set shift [expr {($slot - $width) / 2.0}]

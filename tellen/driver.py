@@ -567,8 +567,8 @@ def main():
     figures, faults, applied = calibrated_codes(calibrate_lines, corner.vdd, settings, frozen=nominal)
 
     outputs = ["grid.txt"] + ([f"frozen_{temp}.txt" for temp in FROZEN_TEMPS] if nominal else [])
-    # follower currents and headroom margins need the schematic's device names; the extracted
-    # driver has the same operating point, so they are printed from schematic runs only
+    # follower currents and headroom margins need the schematic's device names, so on the
+    # extracted driver they are left out; a run with --schematic prints them
     probes = has_schematic_devices(corner.netlist)
     params = {"temp_corner": f"{corner.temp:g}", "check": int(nominal), "frozen": int(nominal),
               "device_probes": int(probes), **applied}
