@@ -59,17 +59,39 @@ CKP.
   samples with the same delay as the stage-1 latches,
 - a replica of the launch, which is CK1G through a clocked CMOS mux stage with constant inputs, an
   output inverter and a cmos2cml pair,
-- three CML buffers with 3 x 3 um MIM loads, adding 125 ps (phase_det_tb, tt),
+- three CML buffers with 2.3 x 2.3 um MIM loads, adding 97 ps at tt (phase_det_tb),
 - latch A (samples on the rising edge) and latch C (holds A's sample for a whole cycle), latch B
   (samples on the falling edge), a CML XOR of C and B, and latch D, open on the low phase, when both
   samples are steady,
 - a comparator of three mirrors that turns D's output into the CMOS level EARLY on VDDD.
 
-The rule is exact in the detector's own terms. Let t be the time of a replica transition and r a
+The detector's CML stages take 200 uA each, half the tail of cml_latch, but not at its current
+density. The latches have 6 um track pairs and 10 um hold pairs, and the XOR's data and select pairs
+are 12 um. At ss, 1.71 V and 105 °C with low resistors a diode-connected 3 um device needs 1.02 V of
+Vgs for 200 uA, 6 um 0.89 V and 12 um 0.80 V (scratch DC sweep). The stages there swing only about
+0.3 V, which does not turn the off side of a 3 um pair off. The XOR suffers most, because its select
+pair sits under the data pairs at the same CML level and works with 0.03 to 0.3 V of Vds, so it
+steers well only when both pairs need little more than the threshold. The clock pairs stay at 3 um,
+so the select copy keeps its load and its delay. The wider latches take their samples earlier in the
+clock edge than the narrow ones did, we think because the wider hold pair already regenerates on a
+smaller share of the tail. In a scratch copy of the bench at tt with 2.5 x 2.5 um MIM loads (106 ps
+added) EARLY was undecided at -125 and +110 ps, so the window is about 235 ps wide and sat 8 ps
+early. The 2.3 x 2.3 um loads centre it.
+
+The rule is set in the detector's own terms. Let t be the time of a replica transition and r a
 rising edge of the sampling clock. EARLY is 1 when (t - r) modulo 500 ps lies between -125 ps and
 +125 ps, and 0 otherwise. The sequencer sets rphase = EARLY. Because the sampling clock copies the
-retime select delay (22.9 ps against 24.5 ps in the benches below) and the replica copies the
-launch, the same rule holds for the data at the stage-1 latches to within the replica's error.
+retime select delay (21.7 ps against 24.5 ps at tt) and the replica copies the launch, the same
+rule holds for the data at the stage-1 latches to within the replica's error.
+
+The detector meets the rule only as well as its delay line. Latch A and latch B see the replica
+transition at t plus the added delay, so the window runs from the added delay before the sampling
+edge to 250 ps less the added delay after it, shifted by the latches' own sampling offsets. The
+added delay is the RC of res_high_po loads and MIM caps and moves with their corners, from 75 ps at
+ff_cold to 128 ps at ss_hot, so steps within about 25 ps of the rule's edges can decide either way.
+Such a decision still left at least 104 ps between the replica transition and the chosen sampling
+edge at the four locked corners and at ss_hot_rclow and ff_cold_rchigh (phase_det_tb at commit
+919afcb, see Crossed corners).
 
 ## Retime chain
 
@@ -139,20 +161,21 @@ fixed against the source clock, so at ss_hot the slower clock path moves it by a
 
 phase_det_tb steps the delay of CK1G (through two kit inverters, as from the divider) against the
 rising CK edge at the detector pins. Its clock comes through clock_path with 17 extra latch clock
-pairs. The replica delay from a falling CK1G edge to the CML edge is 194.6 ps at tt.
+pairs. The replica delay from a falling CK1G edge to the CML edge is 194.4 ps at tt.
 
 | CK1G delay (ps) | replica transition from sampling edge (ps) | EARLY |
 |---|---|---|
-| 1 | 172 | 0 |
-| 63 | 235 | 0 |
-| 126 | -202 | 0 |
-| 188 | -141 | 0 |
-| 251 | -79 | 1 |
-| 313 | -16 | 1 |
-| 376 | 46 | 1 |
-| 438 | 109 | 1 |
+| 1 | 174 | 0 |
+| 64 | 236 | 0 |
+| 126 | -201 | 0 |
+| 189 | -140 | 0 |
+| 251 | -77 | 1 |
+| 314 | -15 | 1 |
+| 376 | 48 | 1 |
+| 439 | 110 | 1 |
 
-EARLY was steady over the last 4 ns of every step (phase_det_tb, tt).
+EARLY was steady over the last 4 ns of every step (`scripts/blocksim.sh
+benches/blocks/phase_det_tb.sp tt` at commit 919afcb, 325 CPU s on a shared machine).
 
 clk_in_tb measures the duty at the clk_in outputs and at the buffer outputs (the clock net), with
 clk_in loaded by the two clk_buf and those by 22 latch clock pairs.
@@ -177,7 +200,7 @@ CPU times are the user time of each `scripts/blocksim.sh` run on a shared machin
 |---|---|---|
 | retime_tb.sp | tt | 133 s |
 | retime_tb.sp | ss_hot | 154 s |
-| phase_det_tb.sp | tt | 95 s |
+| phase_det_tb.sp | tt | 324 s (commit 919afcb, beside a second simulation) |
 | clk_in_tb.sp | tt | 106 s |
 
 In all three decks IREF comes from ideal 50 uA-per-cell current sources, since bias_ref is not part

@@ -245,50 +245,93 @@ ss_hot_rclow is still half of that at ss_hot (339 mV) and is listed below.
 
 ### phase_det (phase_det_tb)
 
-EARLY at each CK1G delay step, against the replica transition time from the sampling edge. The
-rule gives 1 between -125 and +125 ps.
+EARLY at each CK1G delay step, against the replica transition time from the sampling edge. The rule
+gives 1 between -125 and +125 ps. The detector's own window is set by the delay that its three CML
+buffers add to the replica, which moves with the resistor and capacitor corners (see phase_det in
+the CML data and clock path note), so a step within about 25 ps of the rule's edges can decide
+against the rule. We therefore also give the margin of each decision, the time from the replica
+transition to the sampling edge that it picks (the rising edge for EARLY = 0, the falling edge for
+EARLY = 1). A decision by the rule leaves at least 125 ps, and retime_tb decodes with 39 to 75 ps at
+every crossing above.
+
+The detector as it stands has 6 um track and 10 um hold pairs in its latches, 12 um XOR pairs and
+2.3 x 2.3 um MIM loads in its delay line (commit 919afcb). It was run at the four locked corners and
+at ss_hot_rclow and ff_cold_rchigh, each run `scripts/blocksim.sh
+benches/blocks/phase_det_tb.sp CORNER` at 919afcb, and the same runs were made with the earlier
+sizes (3 um track, 5 um hold and 3 um XOR pairs, 3 x 3 um MIM loads) at 3c3ba75 for comparison.
+
+Each cell gives the earlier sizes first and the present ones second. CPU s is user plus system time
+on a shared machine, with a second simulation running during most of the runs.
+
+| Corner | Added delay, ps | Decisions against the rule | Smallest margin, ps | CPU s |
+|---|---|---|---|---|
+| tt | 124.8 / 97.2 | none / none | 140 / 140 | 298 / 325 |
+| ss_hot | 166.4 / 127.6 | 1 wrong, 1 undecided / 2 undecided | 107 / 108 | 289 / 252 |
+| ss_cold | 151.4 / 115.1 | 2 wrong / 1 wrong, 1 undecided | 108 / 108 | 305 / 307 |
+| ff_cold | 93.9 / 74.8 | 2 wrong / 2 wrong | 104 / 104 | 330 / 320 |
+| ss_hot_rclow | 105.5 / 85.5 | 4 wrong / 2 wrong | 9 / 115 | 305 / 334 |
+| ff_cold_rchigh | 148.5 / 112.2 | 2 wrong / 2 wrong | 116 / 117 | 343 / 290 |
+
+The decisions at each step, as the replica transition from the sampling edge in ps and EARLY (u for
+a step where EARLY was still changing after 5 ns, * for a decision against the rule):
+
+| Corner | Step 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 174: 0 | 236: 0 | -201: 0 | -140: 0 | -77: 1 | -15: 1 | 48: 1 | 110: 1 |
+| ss_hot | 222: 0 | -216: 0 | -142: u | -79: 1 | -17: 1 | 46: 1 | 108: u | 170: 0 |
+| ss_cold | -250: 0 | -188: 0 | -142: u | -79: 1 | -17: 1 | 46: 1 | 108: 0 * | 171: 0 |
+| ff_cold | 146: 1 * | 209: 0 | -228: 0 | -166: 0 | -109: 0 * | -47: 1 | 16: 1 | 78: 1 |
+| ss_hot_rclow | 249: 0 | -189: 0 | -116: 0 * | -53: 1 | 10: 1 | 72: 1 | 135: 1 * | 197: 0 |
+| ff_cold_rchigh | 123: 0 * | 185: 0 | 248: 0 | -190: 0 | -133: 1 * | -70: 1 | -8: 1 | 55: 1 |
+
+The earlier sizes decided against the rule at every corner but tt as well, since their window moved
+with the delay line in the same way. With the present sizes the smallest margin is 104 ps over the
+six runs. At ss_hot_rclow with every IREF source of the bench scaled to the lane's 55.0 uA (a
+scratch copy of the deck, same commit) EARLY was 1 at -52, 11 and 73 ps, 0 at -250, -187, -114
+(against the rule) and 198 ps, and still changing at 136 ps, with a smallest margin of 114 ps and
+84.9 ps of added delay (239 CPU s).
+
+The ports and every device on CKP, CKN and CK1G are unchanged, and so are the latch clock pairs that
+load the select copy, so the detector's input capacitance on the clock net and on CK1G did not move.
+No tail or mirror changed, and the detector still draws 2.5 mA. The select copy's delay moved from
+22.3 to 22.7 ps to 21.6 to 21.9 ps at tt. `signoff sim signoff/tellen.toml clock --corner tt
+--samples 0` at 919afcb, which loads the clock net with phase_det, gave duty errors after trim of
+-0.35 and +0.32 % from the 45 and 55 % inputs, dcc codes of +14 and -14 and a duty_det_offset_pct of
+0.062, against -0.34 and +0.32 %, the same codes and 0.079 with the phase_det netlist of 3c3ba75 in
+its place. The run took 102.0 CPU s against 88.6 s. The comparator trip, with the clock stopped,
+took 7.7 s of that rise, so the machine's load accounts for at least part of it.
+
+The earlier sizes were also run at these crossings, and none of them was repeated with the present
+sizes:
 
 | Crossing | Steps | Wrong decisions | EARLY still changing after 5 ns | Replica delay, ps |
 |---|---|---|---|---|
-| tt | 8 | 0 | none | 194.4 |
 | sf_hot | 8 | 0 | none | 199.4 |
 | fs_hot | 8 | 0 | at -134 and +116 ps | 208.8 |
 | sf_cold | 8 | 0 | at -135 and +115 ps | 190.1 |
 | fs_cold | 8 | 0 | none | 191.3 |
 
-No decision was wrong. At fs_hot and sf_cold the two steps that fell within 10 ps of the rule's
-edges (plus and minus 125 ps) had not settled by the end of the step. Either RPHASE then leaves
-about 115 ps or more between the data and the sampling edge, more than the 39 to 75 ps that
-retime_tb decodes at every crossing above.
+At fs_hot and sf_cold the two steps that fell within 10 ps of the rule's edges had not settled by
+the end of the step. Either RPHASE then leaves about 115 ps or more between the data and the
+sampling edge.
 
-phase_det was then run at ss_hot_rclow, with the bench's 50 uA and with a copy whose IREF sources
-were scaled to the lane's 55 uA, and at the locked ss_hot for comparison (`blocksim.sh` runs made
-after the cml_mux2 change):
-
-| Crossing, IREF | Steps | Wrong decisions | Replica delay, ps | Added delay, ps |
-|---|---|---|---|---|
-| ss_hot, 50 uA | 8 | 0 (one step at -143 ps undecided) | 259.7 | 166.4 |
-| ss_hot_rclow, 50 uA | 8 | 4: EARLY stays 0 at -116, -54, 9 and 71 ps | 258.3 | 105.5 |
-| ss_hot_rclow, 55.0 uA (scaled copy) | 8 | 4: EARLY stays 0 at -115, -52, 10 and 73 ps | 258.3 | 104.9 |
-
-At ss_hot_rclow EARLY never rises. A scratch copy of the 55 uA deck at the step of +10 ps shows
-why. The CML XOR of C and B stacks two pairs at the same CML levels, and there its outputs move
-between 1.44 and 1.62 V with the two sides overlapping, where latch C and latch B still swing
-1.35 to 1.72 V. Latch D and the comparator after it then never see a clear 1. The lower pair of
-the XOR sits at the same level as the upper pair's, so the lower pair has almost no Vds with slow
-transistors, low load resistors and the larger IREF that bias_ref gives there.
-
-A scratch copy of phase_det took B to the select pair through a CML level shifter (a common load
-resistor above the pair's loads, 0.44 V lower) and moved latch D's outputs down the same way for
-the comparator's input pair. At tt it gave the same eight decisions. At ss_hot_rclow (55 uA) the
-XOR's outputs then swung 0.22 V and D's 0.3 V, but EARLY still never rose. Waveforms at the +10 ps
-step show why. Latch C's output keeps moving through its hold phase, like a 1 GHz sine, and the
-XOR's output is not steady while D is open. The sampling clock at the latches swings 0.34 V
-differential against 0.43 V at ss_hot, so the clock pairs no longer switch the latch tails fully.
-Mending the detector at this crossing needs its sampling-clock copy and latches looked at together,
-and the scratch change was not kept. This is not mended. The retime chain at this crossing makes no error at either RPHASE
-(retime_tb above), so a lane there still carries data with the RPHASE = 0 that an EARLY stuck at
-0 gives, but the detector does not do its job.
+**EARLY stuck at 0 at ss_hot_rclow.** With the earlier sizes EARLY stayed 0 at every step at
+ss_hot_rclow, four of eight decisions wrong and a margin of 9 ps, with the bench's 50 uA and, in an
+earlier run of the scaled copy, with 55.0 uA (EARLY 0 at -115, -52, 10 and 73 ps), so training would have set rphase on a dead detector. A 3 um
+pair at 200 uA needs 1.02 V of Vgs there, and the detector's stages swing only about 0.3 V (the
+sampling clock 0.30 V differential), which does not turn the off side of such a pair off. In a
+scratch copy of the bench that also writes waveforms (not kept), at the +9 ps step, latches C and B
+held the same value at every closing of latch D where they should differ, and the XOR gave -0.12 to
+-0.15 V there, its outputs moving between 1.47 and 1.60 V and between 1.51 and 1.63 V. The XOR's
+select pair sits under its data pairs at the same CML level, with 0.1 to 0.3 V of Vds (0.03 to 0.3 V
+with the present sizes). An earlier scratch change that moved B down by 0.44 V for the select pair
+gave the XOR 0.22 V of swing but no decision, because the latches still did not hold their samples.
+The latch track and hold pairs were doubled and the XOR pairs made 12 um, which brings Vgs at 200 uA
+to 0.89 and 0.80 V. In the same scratch bench with the present sizes, C and B differ at D's closing,
+the XOR gives 0.27 V there (outputs 1.47 to 1.69 and 1.40 to 1.64 V) and latch D 0.30 V. At tt the
+XOR gives 0.37 V at D's closing, against 0.28 V with the earlier sizes. The wider latches sample
+earlier in the clock edge, and the delay line's MIM loads went from 3 x 3 to 2.3 x 2.3 um to centre
+the window at tt again.
 
 ### Other blocks
 
@@ -378,7 +421,7 @@ different netlists.
 | zcal | ss_hot_rclow | wrong decision at +1 mV with SWAP = 1 | reported |
 | zcal | ff_cold_rchigh | rtrim 1 of 0 to 63 | reported |
 | bias_ref | ff_cold_rchigh | start-up peak 400 % of the final current | weaker start-up devices; 126 % there and 110 to 126 % at the other crossings run |
-| phase_det | ss_hot_rclow | EARLY stays 0 at every step; the XOR's outputs overlap | reported |
+| phase_det | ss_hot_rclow | EARLY stays 0 at every step; the XOR's outputs overlap | latch pairs 6 and 10 um, XOR pairs 12 um, delay-line MIM 2.3 x 2.3 um; EARLY follows the window again, smallest margin 115 ps (114 ps with 55 uA) |
 
 ## Not run
 
@@ -392,3 +435,4 @@ different netlists.
   ff_cold_lowv carried only the one-device decks.
 - The crossings with the 20 um input pairs that cml_mux2 now has, other than retime_tb at
   ss_hot_rclow.
+- phase_det_tb with the present detector sizes at the sf, fs, supply and other resistor crossings.
