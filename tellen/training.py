@@ -37,8 +37,8 @@ EDGE = 40e-12
 DRV_STEP = 0.05
 
 # duty run: dcc_first until DUTY_SWITCH, dcc_second after it. EARLY is read over the last 2 ns of
-# 12 ns, as the clock bench reads it: phase_det first decides 2.3 ns (ss_hot) to 5.2 ns (ss_cold)
-# after the reset pin is released at 3.1 ns, and reads 0 until then.
+# 12 ns, as the clock bench reads it. phase_det reads 0 until its first decision a few ns after the
+# reset pin is released at 3.1 ns, and a run whose EARLY still moves in that window fails.
 DUTY_FIRST = (2.0e-9, 4.0e-9)
 DUTY_SECOND = (5.0e-9, 11.7e-9)
 DUTY_EARLY = (10.0e-9, 12.0e-9)
