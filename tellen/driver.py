@@ -33,6 +33,10 @@ POSTS = range(12)            # post codes the register block can send
 RTRIM_DISAGREEMENT = 8       # codes between the two SWAP searches of rtrim
 BIAS_DRAW_TOLERANCE = 1e-5   # V of threshold between the sessions' bias_ref; a different draw moves it by mV
 FROZEN_TEMPS = (-20, 105)
+LOGIC_PERIOD = 8e-9          # the sequencer's 125 MHz clock, in which cal_settle counts
+COMPARATOR_PERIOD = 64e-9    # zcal's clock, 125 MHz / 8
+READ_DELAY = 8e-9            # ZCMP is read this long after the latch edge
+FIRST_READ = 70e-9           # first read after the settle: compare from 30 ns, latch edge at 62 ns
 WIDTHS = {"rtrim": 6, "cal": 8}
 COARSE_BITS = {"rtrim": 0, "cal": 2}
 
@@ -67,15 +71,17 @@ def localparam(text, name):
 
 
 def sequencer_settings(registers=REGISTERS, sequencer=SEQUENCER):
-    """Coarse trial, SWAP limit and error-state cal code, as the logic has them."""
+    """Coarse trial, SWAP limit, error-state cal code and trial settle count, as the logic has them."""
     try:
         regs, seq = Path(registers).read_text(), Path(sequencer).read_text()
     except OSError as error:
         raise BenchError(f"cannot read the RTL: {error}") from None
     settings = {"coarse_fine": localparam(seq, "COARSE_TRIAL_FINE"),
                 "cal_limit": register_default(regs, "cal_limit"),
-                "cal_default": register_default(regs, "cal_default")}
-    if not 0 < settings["coarse_fine"] < 64 or not 0 <= settings["cal_default"] < 256:
+                "cal_default": register_default(regs, "cal_default"),
+                "cal_settle": register_default(regs, "cal_settle")}
+    if (not 0 < settings["coarse_fine"] < 64 or not 0 <= settings["cal_default"] < 256
+            or not 0 < settings["cal_settle"] < 65536):
         raise BenchError(f"sequencer settings out of range: {settings}")
     return settings
 
@@ -215,7 +221,7 @@ def variation_pct(values):
 
 # the ngspice log
 
-LINE_FIELDS = {"slot": {3}, "decision": {9}, "result": {5}, "code": {4, 6}, "state": {7}, "headroom": {9},
+LINE_FIELDS = {"trial": {3}, "slot": {3}, "decision": {9}, "result": {5}, "code": {4, 6}, "state": {7}, "headroom": {9},
                "transition": {3}, "frozen": {2}, "settle": {2}, "grid": {2}, "check": {6}, "finished": {1},
                "bias_ref": {4}}
 
@@ -248,6 +254,28 @@ def check_slot(lines):
     slot, settle = (number(value) for value in lines["slot"][0])
     if abs(slot - SLOT) > 1e-12 or abs(settle - SETTLE) > 1e-12:
         raise BenchError(f"the deck's slot {slot:.4g} s and settling {settle:.4g} s differ from the bench's")
+
+
+def check_trials(lines, settings):
+    """The deck's trials must hold each code for cal_settle cycles, and each decision must be read after
+    its own latch edge and before the next compare phase."""
+    if len(lines["trial"]) != 1:
+        raise BenchError("the calibration deck did not print its trial timing")
+    settle, step = (number(value) for value in lines["trial"][0])
+    due = settings["cal_settle"] * LOGIC_PERIOD
+    if abs(settle - due) > 1e-12 or abs(step - (due + COMPARATOR_PERIOD)) > 1e-12:
+        raise BenchError(f"the deck's trials settle {settle:.4g} s and last {step:.4g} s, "
+                         f"where cal_settle gives {due:.4g} s and {due + COMPARATOR_PERIOD:.4g} s")
+    times = defaultdict(list)
+    for search, tag, *_, when in lines["decision"]:
+        times[(search, tag)].append(number(when))
+    for (search, tag), whens in times.items():
+        for index, when in enumerate(whens):
+            late = when - (settle + FIRST_READ + index * step)
+            if not 0 <= late < settle + COMPARATOR_PERIOD / 2 - READ_DELAY:
+                raise BenchError(f"{search} decision {index} at {tag} C read at {when * 1e9:.1f} ns, "
+                                 f"{late * 1e9:.1f} ns after its latch edge and read time")
+    return settle
 
 
 def same_bias_draw(calibrate_lines, grid_lines, tolerance=BIAS_DRAW_TOLERANCE):
@@ -565,6 +593,7 @@ def main():
     calibrate_lines, calibrate_cpu, calibrate_split = session(corner, folder, CALIBRATE_DECK, [], params,
                                                               CALIBRATE_PHASES)
     figures, faults, applied = calibrated_codes(calibrate_lines, corner.vdd, settings, frozen=nominal)
+    figures["cal_settle_ns"] = check_trials(calibrate_lines, settings) * 1e9
 
     outputs = ["grid.txt"] + ([f"frozen_{temp}.txt" for temp in FROZEN_TEMPS] if nominal else [])
     # follower currents and headroom margins need the schematic's device names, so on the

@@ -10,7 +10,7 @@ VDD = 1.8
 # searches
 
 COARSE_FINE = 16
-SETTINGS = {"coarse_fine": COARSE_FINE, "cal_limit": 63, "cal_default": 96}
+SETTINGS = {"coarse_fine": COARSE_FINE, "cal_limit": 63, "cal_default": 96, "cal_settle": 64}
 
 
 def decisions_for(search, swap, target, coarse_fine=COARSE_FINE):
@@ -107,10 +107,11 @@ def test_cal_faults_end_codes_and_limit():
 
 def test_sequencer_settings_from_the_rtl(tmp_path):
     (tmp_path / "regs.sv").write_text("      cal_limit       <= 6'd63;\n      cal_default     <= 8'h60;\n"
-                                      "          cal_limit <= pwdata[5:0];\n")
+                                      "      cal_settle      <= 16'd64;\n"
+                                      "          cal_limit <= pwdata[5:0];\n          cal_settle <= pwdata[15:0];\n")
     (tmp_path / "seq.sv").write_text("  localparam logic [5:0] COARSE_TRIAL_FINE = 6'd16;\n")
     settings = driver.sequencer_settings(tmp_path / "regs.sv", tmp_path / "seq.sv")
-    assert settings == {"coarse_fine": 16, "cal_limit": 63, "cal_default": 0x60}
+    assert settings == {"coarse_fine": 16, "cal_limit": 63, "cal_default": 0x60, "cal_settle": 64}
 
 
 def test_sequencer_settings_fail_without_a_reset_value(tmp_path):
@@ -118,13 +119,50 @@ def test_sequencer_settings_fail_without_a_reset_value(tmp_path):
     (tmp_path / "seq.sv").write_text("  localparam logic [5:0] COARSE_TRIAL_FINE = 6'd16;\n")
     with pytest.raises(BenchError):
         driver.sequencer_settings(tmp_path / "regs.sv", tmp_path / "seq.sv")
+    # a zero or missing settle count fails too
+    for settle in ("16'd0", ""):
+        text = "      cal_limit       <= 6'd63;\n      cal_default     <= 8'h60;\n"
+        if settle:
+            text += f"      cal_settle      <= {settle};\n"
+        (tmp_path / "regs.sv").write_text(text)
+        with pytest.raises(BenchError):
+            driver.sequencer_settings(tmp_path / "regs.sv", tmp_path / "seq.sv")
     with pytest.raises(BenchError):
         driver.sequencer_settings(tmp_path / "missing.sv", tmp_path / "seq.sv")
 
 
 def test_sequencer_settings_of_the_project_parse():
     settings = driver.sequencer_settings()
-    assert set(settings) == {"coarse_fine", "cal_limit", "cal_default"}
+    assert set(settings) == {"coarse_fine", "cal_limit", "cal_default", "cal_settle"}
+    assert settings["cal_settle"] * driver.LOGIC_PERIOD >= 24e-9
+
+
+def trial_lines(settle, times):
+    """Trial timing and one rtrim decision at each of `times`."""
+    return {"trial": [[f"{settle:.6e}", f"{settle + 64e-9:.6e}"]],
+            "decision": [["rtrim", "25", "0", "5", "32", "1.8", "0.001", f"{when:.6e}"] for when in times]}
+
+
+def test_trials_hold_the_sequencer_settle():
+    # 64 cycles of 8 ns: first read at 582 ns, then every 576 ns
+    times = [582.2e-9, 1158.1e-9, 1734.4e-9]
+    assert driver.check_trials(trial_lines(512e-9, times), SETTINGS) == pytest.approx(512e-9)
+    # a deck still on the free-running clock of 64 ns, or with half the settle, is caught
+    with pytest.raises(BenchError):
+        driver.check_trials(trial_lines(0.0, [70.2e-9, 134.1e-9]), SETTINGS)
+    with pytest.raises(BenchError):
+        driver.check_trials(trial_lines(256e-9, [326.2e-9, 646.1e-9]), {**SETTINGS, "cal_settle": 64})
+
+
+def test_trials_reject_a_decision_off_its_latch_edge():
+    # read before the latch edge, or after the next compare phase began
+    for times in ([582.2e-9, 1150e-9], [582.2e-9, 1158.1e-9 + 540e-9]):
+        with pytest.raises(BenchError):
+            driver.check_trials(trial_lines(512e-9, times), SETTINGS)
+    # a read late in the same auto-zero phase still belongs to its edge
+    driver.check_trials(trial_lines(512e-9, [582.2e-9, 1158.1e-9 + 500e-9]), SETTINGS)
+    with pytest.raises(BenchError):
+        driver.check_trials({"trial": [], "decision": []}, SETTINGS)
 
 
 def cal_lines(code0, code1, applied, mean, failed):

@@ -393,7 +393,9 @@ Each phase of a session is one transient that the control script pauses (`stop w
 
 ### Calibration
 
-The comparator clock is a 15.6 MHz source through 100 ohm with 200 ps edges, high (auto-zero) at the operating point. A decision is ZCMP read 8 ns after a latch edge. The next trial code is applied at once, which leaves 24 ns of auto-zero and 32 ns of compare before the next edge, so every decision comes from a full auto-zero and latch cycle of the clocked comparator, offset included.
+Every trial gets the sequencer's settle time. The bench reads cal_settle from the register block's reset value (64 cycles of the 125 MHz logic clock, 512 ns) and hands it to the deck, as it does cal_limit and cal_default. A trial code is applied 8 ns after a latch edge, and the comparator clock (a source through 100 ohm with 200 ps edges) then stays high, in auto-zero, for the settle time and another 24 ns. One cycle of the 15.6 MHz clock follows: 32 ns low (compare), the rising latch edge, and ZCMP is read 8 ns after it. A trial thus lasts cal_settle x 8 ns + 64 ns (576 ns), and the bench checks from the echoed read times that each decision was read after its own latch edge and before the next compare phase. Every decision still comes from the clocked comparator, offset included.
+
+Holding the clock high through the settle gives the same decision as the free-running clock of the chip, because zcal's comparator keeps nothing from one cycle to the next. We checked this in `cells/zcal.sch`. While the clock is high, phz (the AND of two taps of the clock's delay chain) turns on MPZ1P/N, MPZ2P/N and MPZ3P/N, which tie the gates of all three preamplifier stages to VCM, and pha connects the sampling capacitors C1 and C2 to the first bridge node of the pair. The low phase (php) moves the plates to the second node, so the preamplifiers see only the difference between the two phases of this cycle, and the coupling capacitors C3 to C6 are zeroed again in the next high phase. The dynamic latch (MLT, MLP, MLN, MCP, MCN, MKP, MKN) is precharged through MRqm, MRqp, MRxp and MRxn while the clock is low and resolves at the rising edge. Only the set-reset pair XSR1 and XSR2 holds a value across cycles, and the next resolution overwrites it. The cycles that the chip runs during its settle therefore leave no trace in the decision that counts, and the held clock only makes the last auto-zero longer. The largest step is 16 ns. During the settle it keeps the time points few, and the comparator's edges are breakpoints of the clock source.
 
 | Step | Temperature | RCAL | Search |
 |---|---|---|---|
