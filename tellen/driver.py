@@ -25,11 +25,17 @@ REGISTERS = bench.ROOT / "rtl" / "regs.sv"
 SEQUENCER = bench.ROOT / "rtl" / "seq.sv"
 PROBE_HZ = 10e6
 PERIOD = 1 / PROBE_HZ
-SLOT = 400e-9                # one code state: settling, then 1.5 probe periods on each pad
-SETTLE = 100e-9              # after a code change; 50 ns left readings up to 1 ohm high at amp 7
-LEVEL_WINDOW = 20e-9         # end of a transition state over which its pad level is read
+# Slot of one code state and its settling before 1.5 probe periods on each pad: every code at one step
+# of one code from the last, or the end states only, which jump across the whole range. After such a
+# jump the pad levels take about 150 ns to settle.
+SLOT, SETTLE = 400e-9, 100e-9
+END_SLOT, END_SETTLE = 600e-9, 300e-9
+LEVEL_SLOT = 100e-9          # a static level for de-emphasis
+LEVEL_WINDOW = 20e-9         # end of a level slot over which its pad level is read
 AMPS = range(8)
 POSTS = range(12)            # post codes the register block can send
+END_AMPS = (0, 7)
+END_POSTS = (0, 11)
 RTRIM_DISAGREEMENT = 8       # codes between the two SWAP searches of rtrim
 BIAS_DRAW_TOLERANCE = 1e-5   # V of threshold between the sessions' bias_ref; a different draw moves it by mV
 FROZEN_TEMPS = (-20, 105)
@@ -183,9 +189,14 @@ def window_mean(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def slot_windows(index):
+def slot_timing(ends):
+    return (END_SLOT, END_SETTLE) if ends else (SLOT, SETTLE)
+
+
+def slot_windows(index, ends=False):
     """Probe windows of slot `index`: the last full period of each pad's 1.5 periods."""
-    start = index * SLOT + SETTLE
+    slot, settle = slot_timing(ends)
+    start = index * slot + settle
     return start + 0.5 * PERIOD, start + 2 * PERIOD
 
 
@@ -221,9 +232,9 @@ def variation_pct(values):
 
 # the ngspice log
 
-LINE_FIELDS = {"trial": {3}, "slot": {3}, "decision": {9}, "result": {5}, "code": {4, 6}, "state": {7}, "headroom": {9},
-               "transition": {3}, "frozen": {2}, "settle": {2}, "grid": {2}, "check": {6}, "finished": {1},
-               "bias_ref": {4}}
+LINE_FIELDS = {"trial": {3}, "slot": {4}, "decision": {9}, "result": {5}, "code": {4, 6}, "state": {7},
+               "states": {2}, "headroom": {9}, "level": {4}, "frozen": {2}, "settle": {2}, "grid": {2},
+               "check": {6}, "finished": {1}, "bias_ref": {4}}
 
 
 def parse_log(log):
@@ -247,13 +258,15 @@ def number(text):
         raise BenchError(f"not a number: {text}") from None
 
 
-def check_slot(lines):
-    """The deck's slot and settling time must be the ones the windows here assume."""
+def check_slot(lines, ends=False):
+    """The deck's slots and settling time must be the ones the windows here assume."""
     if len(lines["slot"]) != 1:
         raise BenchError("the deck did not print its slot")
-    slot, settle = (number(value) for value in lines["slot"][0])
-    if abs(slot - SLOT) > 1e-12 or abs(settle - SETTLE) > 1e-12:
-        raise BenchError(f"the deck's slot {slot:.4g} s and settling {settle:.4g} s differ from the bench's")
+    slot, settle, level_slot = (number(value) for value in lines["slot"][0])
+    due_slot, due_settle = slot_timing(ends)
+    if max(abs(slot - due_slot), abs(settle - due_settle), abs(level_slot - LEVEL_SLOT)) > 1e-12:
+        raise BenchError(f"the deck's slot {slot:.4g} s, settling {settle:.4g} s and level slot "
+                         f"{level_slot:.4g} s differ from the bench's")
 
 
 def check_trials(lines, settings):
@@ -331,12 +344,18 @@ def calibration(lines, vdd, settings):
     return codes, faults
 
 
-def grid_figures(lines, time, traces):
+def code_states(ends):
+    """(data, amp, post) of every state that the grid measures: all codes, or the ends of both ranges."""
+    amps, posts = (END_AMPS, END_POSTS) if ends else (AMPS, POSTS)
+    return {(data, amp, post) for data in (0, 1) for amp in amps for post in posts}
+
+
+def grid_figures(lines, time, traces, ends=False):
     """Output resistance, levels and supply current of each code state of the grid run."""
     states = []
     for index, data, amp, post, ifp, ifn in lines["state"]:
         index, data, amp, post = int(number(index)), int(data), int(amp), int(post)
-        p_start, n_start = slot_windows(index)
+        p_start, n_start = slot_windows(index, ends)
         rout_p = probe_resistance(time, traces["padp"], traces["isensep"], p_start)
         rout_n = probe_resistance(time, traces["padn"], traces["isensen"], n_start)
         diff = traces["padp"] - traces["padn"]
@@ -348,10 +367,52 @@ def grid_figures(lines, time, traces):
         states.append({"data": data, "amp": amp, "post": post, "rout_p": rout_p, "rout_n": rout_n,
                        "level": level, "supply": current, "ifollow_p": number(ifp) * 1e3,
                        "ifollow_n": number(ifn) * 1e3})
-    expected = {(data, amp, post) for data in (0, 1) for amp in AMPS for post in POSTS}
+    expected = code_states(ends)
     if {(state["data"], state["amp"], state["post"]) for state in states} != expected or len(states) != len(expected):
-        raise BenchError(f"grid run: {len(states)} states, expected every amp, post and level once")
+        raise BenchError(f"grid run: {len(states)} states, expected {len(expected)}, each once")
     return states
+
+
+def is_end(state):
+    return state["amp"] in END_AMPS and state["post"] in END_POSTS
+
+
+def describe(state, side):
+    pad = "P" if side == "rout_p" else "N"
+    return f"{state[side]:.3f} ohm at amp {state['amp']}, post {state['post']}, data {state['data']}, pad {pad}"
+
+
+def extreme_figures(states):
+    """Where the lowest and highest output resistance lie. A mismatch sample reads only the ends of the
+    amp and post ranges, so each extreme found inside them counts, and each margin is how far the
+    ends' own extreme lies beyond the inside's (negative when the inside reaches further)."""
+    readings = [(state[side], state, side) for state in states for side in ("rout_p", "rout_n")]
+    ends = [reading for reading in readings if is_end(reading[1])]
+    inside = [reading for reading in readings if not is_end(reading[1])]
+    if not ends or not inside:
+        raise BenchError("the extremes check needs states at the ends and inside the code ranges")
+    end_low, end_high = min(ends, key=lambda r: r[0]), max(ends, key=lambda r: r[0])
+    inside_low, inside_high = min(inside, key=lambda r: r[0]), max(inside, key=lambda r: r[0])
+    low_margin = inside_low[0] - end_low[0]
+    high_margin = end_high[0] - inside_high[0]
+    figures = {"rout_extreme_inside_codes": int(low_margin < 0) + int(high_margin < 0),
+               "rout_low_end_margin_ohm": low_margin, "rout_high_end_margin_ohm": high_margin}
+    lowest = end_low if low_margin >= 0 else inside_low
+    highest = end_high if high_margin >= 0 else inside_high
+    notes = [f"lowest output resistance {describe(lowest[1], lowest[2])}",
+             f"highest output resistance {describe(highest[1], highest[2])}"]
+    return figures, notes
+
+
+def swing_mvppd(states):
+    """Static differential swing at amp 7, post 0: data 1 level less data 0 level, 2 x (pad high - pad low)."""
+    levels = {state["data"]: state["level"] for state in states if state["amp"] == 7 and state["post"] == 0}
+    if set(levels) != {0, 1}:
+        raise measure.MeasureError(f"the swing needs amp 7, post 0 at both data levels, got {sorted(levels)}")
+    if not levels[1] > 0 > levels[0]:
+        raise measure.MeasureError(f"amp 7, post 0: data 1 at {levels[1]:.4g} V and data 0 at {levels[0]:.4g} V "
+                                   "are not of opposite signs with data 1 above")
+    return (levels[1] - levels[0]) * 1e3
 
 
 def headroom_figures(lines):
@@ -397,13 +458,16 @@ def frozen_figures(path):
     return min(values), max(values)
 
 
-def transition_levels(lines, time, traces):
-    levels = {}
+def static_levels(lines, time, traces):
+    """Differential pad levels of the de-emphasis slots, steady and transition, by post code."""
+    levels = {"steady": {}, "transition": {}}
     diff = traces["padp"] - traces["padn"]
-    for post, stop in lines["transition"]:
+    for kind, post, stop in lines["level"]:
+        if kind not in levels or int(number(post)) in levels[kind]:
+            raise BenchError(f"level line of kind {kind} at post {post} is unknown or repeated")
         stop = number(stop)
-        levels[int(post)] = window_mean(time, diff, stop - LEVEL_WINDOW, stop)
-    return levels
+        levels[kind][int(number(post))] = window_mean(time, diff, stop - LEVEL_WINDOW, stop)
+    return levels["steady"], levels["transition"]
 
 
 def check_figures(lines, states):
@@ -451,26 +515,44 @@ def has_schematic_devices(netlist):
     return re.search(r"(?im)^XMFP\s", match.group(0)) is not None
 
 
-def measure_grid(lines, folder, frozen=True, probes=True):
-    figures = {}
-    names = ["padp", "padn", "isensep", "isensen", "idrva", "idrvd"]
-    time, traces = measure.load_wrdata(folder / "grid.txt", names)
-    states = grid_figures(lines, time, traces)
-    routs = [state[side] for state in states for side in ("rout_p", "rout_n")]
-    figures["rout_min_ohm"] = min(routs)
-    figures["rout_max_ohm"] = max(routs)
-
-    steady = {state["post"]: state["level"] for state in states if state["data"] == 1 and state["amp"] == 7}
-    decibels = deemphasis_db(steady, transition_levels(lines, time, traces))
-    figures["deemph_range_db"], figures["deemph_step_db"] = deemphasis_figures(decibels)
-    figures["deemph_post11_db"] = decibels[-1]
-
+def supply_variation(states):
+    """Worst supply variation over amp codes at any post code and data level; needs every amp code."""
     variations = []
     for data in (0, 1):
         for post in POSTS:
-            currents = [state["supply"] for state in states if state["data"] == data and state["post"] == post]
-            variations.append(variation_pct(currents))
-    figures["supply_variation_pct"] = max(variations)
+            currents = {state["amp"]: state["supply"] for state in states
+                        if state["data"] == data and state["post"] == post}
+            if sorted(currents) != list(AMPS):
+                raise BenchError(f"supply variation at data {data}, post {post} has amp codes {sorted(currents)}")
+            variations.append(variation_pct(list(currents.values())))
+    return max(variations)
+
+
+def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
+    """Figures of the grid session, and lines that say where the extremes lie or which states were read."""
+    figures, notes = {}, []
+    names = ["padp", "padn", "isensep", "isensen", "idrva", "idrvd"]
+    time, traces = measure.load_wrdata(folder / "grid.txt", names)
+    states = grid_figures(lines, time, traces, ends)
+    routs = [state[side] for state in states for side in ("rout_p", "rout_n")]
+    figures["rout_min_ohm"] = min(routs)
+    figures["rout_max_ohm"] = max(routs)
+    figures["rout_states"] = len(states)
+    if ends:
+        notes.append("output resistance read at the end states only: amp 0 and 7, post 0 and 11, data 1 and 0")
+    else:
+        extremes, notes = extreme_figures(states)
+        figures.update(extremes)
+
+    steady, transition = static_levels(lines, time, traces)
+    decibels = deemphasis_db(steady, transition)
+    figures["deemph_range_db"], figures["deemph_step_db"] = deemphasis_figures(decibels)
+    figures["deemph_post11_db"] = decibels[-1]
+    figures["swing_amp7_mvppd"] = swing_mvppd(states)
+
+    # supply variation needs every amp code, so mismatch samples leave it out
+    if not ends:
+        figures["supply_variation_pct"] = supply_variation(states)
     at_amp7 = [state["supply"] for state in states if state["amp"] == 7 and state["post"] == 0]
     figures["supply_amp7_ma"] = float(np.mean(at_amp7)) * 1e3
 
@@ -494,7 +576,7 @@ def measure_grid(lines, folder, frozen=True, probes=True):
         low, high = frozen_figures(folder / f"frozen_{temp}.txt")
         figures[f"rout_frozen_{label}c_min_ohm"] = low
         figures[f"rout_frozen_{label}c_max_ohm"] = high
-    return figures
+    return figures, notes
 
 
 def run_deck(corner, folder, source, outputs, params, phase_ends):
@@ -524,7 +606,7 @@ def run_deck(corner, folder, source, outputs, params, phase_ends):
 CALIBRATE_PHASES = [("decision rtrim", "load_and_op"), ("code rtrim", "rtrim"), ("calibrated", "cal"),
                     ("finished", "cal_end")]
 GRID_PHASES = [("loaded", "grid_load"), ("frozen 105", "frozen"), ("settle", "grid_data1"),
-               ("transition 0", "grid_data0"), ("grid", "transitions"), ("finished", "check")]
+               ("level steady 0", "grid_data0"), ("grid", "levels"), ("finished", "check")]
 
 
 def process_cpu_seconds(pid):
@@ -585,8 +667,9 @@ def main():
     corner = bench.Corner()
     folder = corner.dir / "driver"
     settings = sequencer_settings()
-    # The ac check, the 25 C search and the frozen-code figure go in the run without mismatch only,
-    # which keeps them out of the CPU time of every mismatch sample.
+    # The ac check, the 25 C search, the frozen-code figure, the supply variation and the codes inside
+    # the amp and post ranges go in the run without mismatch only. Samples read the end states, where
+    # the nominal run shows the extremes to lie.
     nominal = re.search(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", corner.header) is None
 
     params = {"temp_corner": f"{corner.temp:g}", "frozen": int(nominal), **settings}
@@ -599,21 +682,29 @@ def main():
     # follower currents and headroom margins need the schematic's device names, so on the
     # extracted driver they are left out; a run with --schematic prints them
     probes = has_schematic_devices(corner.netlist)
+    slot, settle = slot_timing(not nominal)
     params = {"temp_corner": f"{corner.temp:g}", "check": int(nominal), "frozen": int(nominal),
+              "ends": int(not nominal), "slot": f"{slot * 1e9:g}n", "settle": f"{settle * 1e9:g}n",
               "device_probes": int(probes), **applied}
     grid_lines, grid_cpu, grid_split = session(corner, folder, GRID_DECK, outputs, params, GRID_PHASES)
-    check_slot(grid_lines)
+    check_slot(grid_lines, ends=not nominal)
     if not grid_lines["grid"]:
         raise BenchError("the grid session did not reach the end of its grid run")
+    expected = len(code_states(not nominal)) // 2
+    if [fields[0] for fields in grid_lines["states"]] != [str(expected)]:
+        raise BenchError(f"the grid deck set out {grid_lines['states']} code states a level, expected {expected}")
     if nominal and not grid_lines["check"]:
         raise BenchError("the nominal run printed no ac check")
     figures["bias_ref_draw_difference_v"] = same_bias_draw(calibrate_lines, grid_lines)
-    figures.update(measure_grid(grid_lines, folder, frozen=nominal, probes=probes))
+    grid, notes = measure_grid(grid_lines, folder, frozen=nominal, probes=probes, ends=not nominal)
+    figures.update(grid)
     figures["driver_device_probes"] = int(probes)
 
     figures["driver_cpu_s"] = calibrate_cpu + grid_cpu
     figures.update(calibrate_split)
     figures.update(grid_split)
+    for note in notes:
+        print(note)
     for fault in faults:
         print(f"failed calibration: {fault}")
     figures["cpu_s"] = bench.cpu_seconds()

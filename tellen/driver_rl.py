@@ -1,4 +1,4 @@
-"""Return-loss bench: tx_driver alone behind its bond wires, at three static data states."""
+"""Return-loss bench: tx_driver alone behind its bond wires, at four amp codes and three data states each."""
 
 import os
 import re
@@ -16,9 +16,10 @@ from tellen.measure import MeasureError
 DECK = bench.ROOT / "benches" / "driver_rl" / "return_loss.sp"
 LAYOUT_REPORT = bench.ROOT / "build" / "layout" / "tx_driver.report"
 REFERENCE_OHM = 100.0
-SWEEP_HZ = (100e6, 4e9, 10e6)
+SWEEP_HZ = (100e6, 4e9, 20e6)
 BANDS = {"2g": (100e6, 2e9), "4g": (2e9, 4e9)}
 STATES = ("high", "low", "cross")
+AMP_CODES = (0, 3, 6, 7)
 
 
 class CornerBias(NamedTuple):
@@ -111,19 +112,40 @@ def state_figures(frequency, voltage, current):
     return {band: worst_in_band(frequency, loss, low, high) for band, (low, high) in BANDS.items()}
 
 
-def band_figures(by_state):
-    """Figures of every state, and the worst of each band across states."""
-    if set(by_state) != set(STATES):
-        raise MeasureError(f"return loss of states {sorted(by_state)}, expected {list(STATES)}")
+def band_figures(by_code):
+    """Worst of each band for every amp code, for every data state over the codes, and over all."""
+    if set(by_code) != set(AMP_CODES):
+        raise MeasureError(f"return loss at amp codes {sorted(by_code)}, expected {list(AMP_CODES)}")
+    for amp, by_state in by_code.items():
+        if set(by_state) != set(STATES):
+            raise MeasureError(f"return loss at amp {amp} in states {sorted(by_state)}, expected {list(STATES)}")
     figures = {}
     for band in BANDS:
-        figures[f"rl_{band}_db"] = min(by_state[state][band][0] for state in STATES)
-    for state in STATES:
-        for band in BANDS:
-            loss, frequency = by_state[state][band]
-            figures[f"rl_{band}_{state}_db"] = loss
-            figures[f"rl_{band}_{state}_ghz"] = frequency / 1e9
+        readings = [(by_code[amp][state][band], amp, state) for amp in AMP_CODES for state in STATES]
+        (loss, frequency), amp, state = min(readings, key=lambda reading: reading[0][0])
+        figures[f"rl_{band}_db"] = loss
+        figures[f"rl_{band}_ghz"] = frequency / 1e9
+        figures[f"rl_{band}_worst_amp"] = amp
+        for code in AMP_CODES:
+            figures[f"rl_{band}_amp{code}_db"] = min(by_code[code][state][band][0] for state in STATES)
+        for state in STATES:
+            figures[f"rl_{band}_{state}_db"] = min(by_code[code][state][band][0] for code in AMP_CODES)
     return figures
+
+
+def check_states(log):
+    """The deck's echoed states: each amp code and data state once, in order, with the ties holding the code."""
+    rows = re.findall(r"(?m)^state (\S+) (\S+) (\S+)\s*$", log)
+    expected = [(str(amp), str(index)) for amp in AMP_CODES for index in range(len(STATES))]
+    if [(amp, index) for amp, index, _ in rows] != expected or not re.search(r"(?m)^finished\s*$", log):
+        raise BenchError(f"{DECK.name} ran states {[row[:2] for row in rows]} and did not finish them all")
+    for amp, index, tied in rows:
+        try:
+            held = float(tied)
+        except ValueError:
+            raise BenchError(f"amp {amp}: tied code {tied!r} is not a number") from None
+        if held != int(amp):
+            raise BenchError(f"amp {amp}: the code pins were tied to {tied}")
 
 
 def layout_pwell(report=LAYOUT_REPORT):
@@ -162,19 +184,17 @@ def main():
     if not driver.has_schematic_devices(corner.netlist):
         area, perimeter = layout_pwell()
         params.update(pwell_area=f"{area:g}", pwell_perimeter=f"{perimeter:g}")
-    outputs = [f"rl_{index}.txt" for index in range(len(STATES))]
+    outputs = {(amp, state): f"rl_{amp}_{index}.txt" for amp in AMP_CODES for index, state in enumerate(STATES)}
 
     before = ngspice_cpu_seconds()
-    log = deck.run(corner, folder, DECK, params, expect=outputs)
+    log = deck.run(corner, folder, DECK, params, expect=list(outputs.values()))
     cpu = ngspice_cpu_seconds() - before
-    done = re.findall(r"(?m)^state (\d+)\s*$", log)
-    if done != [str(index) for index in range(len(STATES))] or not re.search(r"(?m)^finished\s*$", log):
-        raise BenchError(f"{DECK.name} ran states {done} and did not finish all three")
+    check_states(log)
 
-    by_state = {}
-    for index, state in enumerate(STATES):
-        by_state[state] = state_figures(*read_ac(folder / outputs[index]))
-    figures = band_figures(by_state)
+    by_code = {amp: {} for amp in AMP_CODES}
+    for (amp, state), name in outputs.items():
+        by_code[amp][state] = state_figures(*read_ac(folder / name))
+    figures = band_figures(by_code)
     figures.update(lbond_nh=lbond * 1e9, rtrim=bias.rtrim, cal=bias.cal, ical_ua=bias.ical * 1e6,
                    itail_ua=bias.itail * 1e6, driver_rl_cpu_s=cpu, cpu_s=bench.cpu_seconds())
     bench.emit(figures)

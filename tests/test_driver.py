@@ -251,6 +251,137 @@ def test_probe_rejects_a_window_outside_the_trace():
 def test_slot_windows_are_the_last_period_of_each_pad():
     assert driver.slot_windows(0) == pytest.approx((150e-9, 300e-9))
     assert driver.slot_windows(2) == pytest.approx((950e-9, 1100e-9))
+    assert driver.slot_windows(2, ends=True) == pytest.approx((1550e-9, 1700e-9))
+
+
+# code states, extremes and swing
+
+def grid_states(rout):
+    """Every code state at both levels, with output resistance rout(data, amp, post, side)."""
+    return [{"data": data, "amp": amp, "post": post, "rout_p": rout(data, amp, post, "p"),
+             "rout_n": rout(data, amp, post, "n"), "level": 0.0, "supply": 0.0}
+            for data, amp, post in sorted(driver.code_states(False))]
+
+
+def smooth_rout(data, amp, post, side):
+    # rises with amp, falls with post, pad high above pad low: extremes at the ends
+    high = (side == "p") == (data == 1)
+    return 50.0 + (1.0 if high else -1.0) * (0.3 * amp + 0.1 * (11 - post))
+
+
+def test_code_states_all_and_ends():
+    assert len(driver.code_states(False)) == 192
+    ends = driver.code_states(True)
+    assert len(ends) == 8
+    assert {(amp, post) for _, amp, post in ends} == {(0, 0), (0, 11), (7, 0), (7, 11)}
+
+
+def test_extremes_at_the_ends_pass():
+    figures, notes = driver.extreme_figures(grid_states(smooth_rout))
+    assert figures["rout_extreme_inside_codes"] == 0
+    # lowest 50 - 3.2 at amp 7, post 0; next inside 50 - 3.1 (amp 7, post 1) or 50 - 2.9 (amp 6, post 0)
+    assert figures["rout_low_end_margin_ohm"] == pytest.approx(0.1)
+    assert figures["rout_high_end_margin_ohm"] == pytest.approx(0.1)
+    assert "amp 7, post 0" in notes[0] and "amp 7, post 0" in notes[1]
+
+
+@pytest.mark.parametrize("low", [True, False])
+def test_extreme_inside_the_codes_counts(low):
+    def rout(data, amp, post, side):
+        value = smooth_rout(data, amp, post, side)
+        if (data, amp, post, side) == (1, 4, 6, "p"):
+            value = 40.0 if low else 60.0
+        return value
+    figures, notes = driver.extreme_figures(grid_states(rout))
+    assert figures["rout_extreme_inside_codes"] == 1
+    margin = "rout_low_end_margin_ohm" if low else "rout_high_end_margin_ohm"
+    other = "rout_high_end_margin_ohm" if low else "rout_low_end_margin_ohm"
+    # the ends reach 46.8 and 53.2 ohm
+    assert figures[margin] == pytest.approx(40.0 - 46.8 if low else 53.2 - 60.0)
+    assert figures[other] == pytest.approx(0.1)
+    assert "amp 4, post 6, data 1, pad P" in notes[0 if low else 1]
+
+
+def test_extremes_both_inside_count_two_and_a_tie_counts_none():
+    def rout(data, amp, post, side):
+        if (data, amp, post, side) == (0, 3, 5, "n"):
+            return 70.0
+        if (data, amp, post, side) == (1, 2, 9, "n"):
+            return 30.0
+        return smooth_rout(data, amp, post, side)
+    assert driver.extreme_figures(grid_states(rout))[0]["rout_extreme_inside_codes"] == 2
+    # an inside state equal to the ends' extreme is no extreme beyond them
+    tie = lambda data, amp, post, side: 50.0
+    assert driver.extreme_figures(grid_states(tie))[0]["rout_extreme_inside_codes"] == 0
+
+
+def test_extremes_need_both_groups():
+    ends_only = [state for state in grid_states(smooth_rout) if driver.is_end(state)]
+    with pytest.raises(BenchError):
+        driver.extreme_figures(ends_only)
+
+
+def swing_states(high, low):
+    return [{"data": 1, "amp": 7, "post": 0, "level": high}, {"data": 0, "amp": 7, "post": 0, "level": low},
+            {"data": 1, "amp": 7, "post": 11, "level": 0.1}, {"data": 1, "amp": 0, "post": 0, "level": 0.2}]
+
+
+def test_swing_known_answer():
+    # pad high less pad low of 0.35 V each way is 700 mVppd
+    assert driver.swing_mvppd(swing_states(0.35, -0.35)) == pytest.approx(700.0)
+    assert driver.swing_mvppd(swing_states(0.36, -0.34)) == pytest.approx(700.0)
+
+
+def test_swing_rejects_a_swapped_sign_or_a_missing_level():
+    with pytest.raises(measure.MeasureError):
+        driver.swing_mvppd(swing_states(-0.35, 0.35))
+    with pytest.raises(measure.MeasureError):
+        driver.swing_mvppd(swing_states(0.35, -0.35)[::2])
+
+
+def level_trace(steady, transition, level_slot=100e-9):
+    """Log lines and traces of the level slots: steady and transition at each post, in the deck's order."""
+    lines, time, diff, stop = {"level": []}, [0.0], [0.0], 0.0
+    for post in range(12):
+        order = ("steady", "transition") if post % 2 == 0 else ("transition", "steady")
+        for kind in order:
+            value = (steady if kind == "steady" else transition)[post]
+            time += [stop + 1e-9, stop + level_slot]
+            diff += [value, value]
+            stop += level_slot
+            lines["level"].append([kind, str(post), f"{stop:.6e}"])
+    time, diff = np.array(time + [stop + 1e-9]), np.array(diff + [diff[-1]])
+    return lines, time, {"padp": diff / 2, "padn": -diff / 2}
+
+
+def test_static_levels_by_kind_and_post():
+    steady = {post: 0.35 - 0.01 * post for post in range(12)}
+    transition = {post: 0.35 for post in range(12)}
+    lines, time, traces = level_trace(steady, transition)
+    got_steady, got_transition = driver.static_levels(lines, time, traces)
+    assert got_steady == pytest.approx(steady) and got_transition == pytest.approx(transition)
+    decibels = driver.deemphasis_db(got_steady, got_transition)
+    assert decibels[11] == pytest.approx(20 * np.log10(0.35 / 0.24))
+
+
+def test_static_levels_reject_repeats_and_unknown_kinds():
+    lines, time, traces = level_trace({p: 0.3 for p in range(12)}, {p: 0.35 for p in range(12)})
+    lines["level"].append(list(lines["level"][0]))
+    with pytest.raises(BenchError):
+        driver.static_levels(lines, time, traces)
+    lines["level"][-1] = ["steadyish", "3", lines["level"][0][2]]
+    with pytest.raises(BenchError):
+        driver.static_levels(lines, time, traces)
+
+
+def test_supply_variation_needs_every_amp_code():
+    states = [{"data": data, "amp": amp, "post": post, "supply": 10e-3 + 1e-5 * amp * (1 + data)}
+              for data, amp, post in driver.code_states(False)]
+    # data 1: 10.00 to 10.14 mA, mean 10.07
+    assert driver.supply_variation(states) == pytest.approx(0.14 / 10.07 * 100)
+    ends = [state for state in states if driver.is_end(state)]
+    with pytest.raises(BenchError):
+        driver.supply_variation(ends)
 
 
 # de-emphasis and supply
@@ -385,10 +516,10 @@ def test_process_cpu_seconds_of_a_gone_process_is_none():
 
 
 def test_phases_after_the_last_poll_end_at_the_total():
-    log = "loaded\nsettle 96\ntransition 0 1\ngrid 205\nfinished\n"
+    log = "loaded\nsettle 96\nlevel steady 0 7.74e-05\ngrid 193\nfinished\n"
     marks = {"grid_load": 10.0, "grid_data1": 200.0}
     closed = driver.close_phases(log, marks, 320.0, driver.GRID_PHASES)
-    assert closed["grid_data0"] == 320.0 and closed["transitions"] == 320.0 and closed["check"] == 320.0
+    assert closed["grid_data0"] == 320.0 and closed["levels"] == 320.0 and closed["check"] == 320.0
     assert closed["grid_data1"] == 200.0
     # a phase whose line never came stays out
     assert "frozen" not in closed
@@ -422,9 +553,15 @@ def test_decks_put_bias_ref_first():
 
 
 def test_slot_check_known_answer_and_mismatch():
-    driver.check_slot({"slot": [["4e-07", "1e-07"]]})
+    driver.check_slot({"slot": [["4e-07", "1e-07", "1e-07"]]})
     with pytest.raises(BenchError):
-        driver.check_slot({"slot": [["4.5e-07", "1.5e-07"]]})
+        driver.check_slot({"slot": [["4.5e-07", "1.5e-07", "1e-07"]]})
+    with pytest.raises(BenchError):
+        driver.check_slot({"slot": [["4e-07", "1e-07", "5e-08"]]})
+    # the end states of a sample settle for 300 ns in 600 ns slots, and a nominal slot is wrong there
+    driver.check_slot({"slot": [["6e-07", "3e-07", "1e-07"]]}, ends=True)
+    with pytest.raises(BenchError):
+        driver.check_slot({"slot": [["4e-07", "1e-07", "1e-07"]]}, ends=True)
     with pytest.raises(BenchError):
         driver.check_slot({"slot": []})
 

@@ -78,21 +78,62 @@ def test_parallel_rc_gives_its_analytic_return_loss(tmp_path):
         assert where == pytest.approx(stop)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_worst_state_sets_each_band(order):
-    states = {"high": {"2g": (12.0, 2e9), "4g": (7.0, 4e9)},
-              "low": {"2g": (11.0, 1.9e9), "4g": (7.5, 4e9)},
-              "cross": {"2g": (13.0, 2e9), "4g": (6.5, 3.9e9)}}
-    if order:
-        states = dict(reversed(list(states.items())))
+def code_states(worst_2g, worst_4g):
+    """Band figures of every amp code; the code's own worst sits in the crossing state."""
+    return {amp: {"high": {"2g": (worst_2g[amp] + 1.0, 2e9), "4g": (worst_4g[amp] + 0.5, 4e9)},
+                  "low": {"2g": (worst_2g[amp] + 1.5, 1.9e9), "4g": (worst_4g[amp] + 0.7, 4e9)},
+                  "cross": {"2g": (worst_2g[amp], 2e9), "4g": (worst_4g[amp], 3.9e9)}}
+            for amp in worst_2g}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_code_and_state_set_each_band(order):
+    # amp 0 worst at 2 GHz, amp 6 worst at 4 GHz; the order of the codes must not matter
+    worst_2g = dict(zip((0, 3, 6, 7), [9.0, 10.0, 10.5, 11.0]))
+    worst_4g = dict(zip((0, 3, 6, 7), [6.2, 6.1, 5.4, 5.8]))
+    states = code_states(worst_2g, worst_4g)
+    states = dict(list(states.items())[::order])
     figures = driver_rl.band_figures(states)
-    assert figures["rl_2g_db"] == 11.0 and figures["rl_4g_db"] == 6.5
-    assert figures["rl_4g_cross_ghz"] == pytest.approx(3.9)
+    assert figures["rl_2g_db"] == 9.0 and figures["rl_2g_worst_amp"] == 0
+    assert figures["rl_4g_db"] == 5.4 and figures["rl_4g_worst_amp"] == 6
+    assert figures["rl_4g_ghz"] == pytest.approx(3.9)
+    assert figures["rl_2g_amp3_db"] == 10.0 and figures["rl_4g_amp7_db"] == 5.8
+    assert figures["rl_2g_low_db"] == 10.5 and figures["rl_4g_cross_db"] == 5.4
+    # no code is worse than the figure that the row judges
+    for band in ("2g", "4g"):
+        assert all(figures[f"rl_{band}_amp{amp}_db"] >= figures[f"rl_{band}_db"] for amp in (0, 3, 6, 7))
 
 
-def test_missing_state_fails():
+def test_worst_moves_with_the_code_either_way():
+    low_first = driver_rl.band_figures(code_states({0: 8.0, 3: 9, 6: 9, 7: 12.0}, {0: 5, 3: 5, 6: 5, 7: 4.0}))
+    low_last = driver_rl.band_figures(code_states({0: 12.0, 3: 9, 6: 9, 7: 8.0}, {0: 4.0, 3: 5, 6: 5, 7: 5}))
+    assert (low_first["rl_2g_worst_amp"], low_first["rl_4g_worst_amp"]) == (0, 7)
+    assert (low_last["rl_2g_worst_amp"], low_last["rl_4g_worst_amp"]) == (7, 0)
+
+
+def test_missing_code_or_state_fails():
+    states = code_states({0: 9, 3: 9, 6: 9, 7: 9}, {0: 5, 3: 5, 6: 5, 7: 5})
     with pytest.raises(MeasureError):
-        driver_rl.band_figures({"high": {"2g": (12.0, 2e9), "4g": (7.0, 4e9)}})
+        driver_rl.band_figures({amp: states[amp] for amp in (0, 3, 7)})
+    del states[6]["cross"]
+    with pytest.raises(MeasureError):
+        driver_rl.band_figures(states)
+
+
+def deck_log(rows, finished=True):
+    return "".join(f"state {amp} {index} {tied}\n" for amp, index, tied in rows) + ("finished\n" if finished else "")
+
+
+def test_deck_states_each_code_and_state_with_its_tie():
+    rows = [(amp, index, amp) for amp in (0, 3, 6, 7) for index in range(3)]
+    driver_rl.check_states(deck_log(rows))
+    # a code that the ties do not hold, a state left out, a run cut short, a garbled tie
+    bad = list(rows)
+    bad[4] = (3, 1, 7)
+    for log in (deck_log(bad), deck_log(rows[:-1]), deck_log(rows, finished=False),
+                deck_log(rows[:3] + [(3, 0, "x")] + rows[4:])):
+        with pytest.raises(BenchError):
+            driver_rl.check_states(log)
 
 
 # missing and garbled output

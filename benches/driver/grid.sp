@@ -2,7 +2,9 @@ tellen-drive driver bench, grid: output resistance and levels at every code afte
 * The second of the bench's two sessions, at the codes that calibrate.sp found. bias_ref is the first
 * instance here and there, so both sessions draw the same mismatch for it.
 .param temp_corner=25 inject=200u
-.param slot=400n settle=100n check=0 frozen=0
+.param slot=400n settle=100n level_slot=100n check=0 frozen=0
+* ends=1 measures only the ends of the amp and post ranges, as a mismatch sample does
+.param ends=0
 * codes from the calibration session
 .param rtrim_code=-1 cal_code=-1 cal_frozen=-1
 * device operating points exist on the schematic only: extraction renumbers the devices
@@ -11,6 +13,8 @@ tellen-drive driver bench, grid: output resistance and levels at every code afte
 .csparam tcorner={temp_corner}
 .csparam slot={slot}
 .csparam settle={settle}
+.csparam level_slot={level_slot}
+.csparam ends={ends}
 .csparam check={check}
 .csparam device_probes={device_probes}
 .csparam frozen={frozen}
@@ -126,7 +130,7 @@ binjn 0 PADN i = v(inject_on) * {inject} * sin(6.283185307e7 * time)
 .control
 set num_threads=1
 option klu
-echo slot $&slot $&settle
+echo slot $&slot $&settle $&level_slot
 if cal_code lt 0
   echo rtrim_code, cal_code and cal_frozen were not set
   quit 1
@@ -174,18 +178,30 @@ if frozen gt 0
   end
 end
 
-* ---- every amp and post code at both static levels, at the corner's temperature ---------------
+* ---- amp and post codes at both static levels, at the corner's temperature --------------------
+* every code, or the four ends (amp 0 and 7, post 0 and 11). The codes run as a snake (post up, then
+* down at the next amp), and the data 0 pass runs it backwards, so each slot changes one code.
 option temp=$&tcorner
 let value = cal_code
 foreach k 0 1 2 3 4 5 6 7
   let level = vddc * (floor(value / 2^$k) - 2 * floor(value / 2^($k + 1)))
   alter vcal$k dc = $&level
 end
-let tstop = 193 * slot + 1350n
+let amps = 8
+let posts = 12
+let amp_step = 1
+let post_step = 1
+if ends gt 0
+  let amps = 2
+  let posts = 2
+  let amp_step = 7
+  let post_step = 11
+end
+let count = amps * posts
+echo states $&count
+let tstop = (2 * count + 1) * slot + 100n + 24 * level_slot + 50n
 let index = 0
 let running = 0
-* the codes run as a snake (post up, then down at the next amp), and the data 0 pass runs it
-* backwards, so that each slot differs from the last by one step of one code
 foreach data 1 0
   let level = vddc * $data
   alter vdatam dc = $&level
@@ -200,16 +216,18 @@ foreach data 1 0
     let index = index + 1
   end
   let step = 0
-  while step lt 96
+  while step lt count
     let n = step
     if $data = 0
-      let n = 95 - step
+      let n = count - 1 - step
     end
-    let amp = floor(n / 12)
-    let post = n - 12 * amp
-    if amp - 2 * floor(amp / 2) eq 1
-      let post = 11 - post
+    let row = floor(n / posts)
+    let column = n - posts * row
+    if row - 2 * floor(row / 2) eq 1
+      let column = posts - 1 - column
     end
+    let amp = amp_step * row
+    let post = post_step * column
     foreach k 0 1 2
       let level = vddc * (floor(amp / 2^$k) - 2 * floor(amp / 2^($k + 1)))
       alter vamp$k dc = $&level
@@ -264,25 +282,38 @@ foreach data 1 0
   end
 end
 
-* transition states for de-emphasis at amp 7: main 1 after a post 0, probes off, 100 ns each
-* (the first 200 ns)
+* static levels for de-emphasis at amp 7, probes off: steady (main and post 1) and transition
+* (main 1 after a post 0) at every post code, 100 ns each, read over the last 20 ns. The first slot
+* gets another 100 ns after the grid's last code.
 alter vinject dc = 0
 foreach k 0 1 2
   alter vamp$k dc = vddc
 end
 alter vdatam dc = vddc
-alter vdatap dc = 0
 let tbase = index * slot + 100n
+let part = 0
 foreach post 0 1 2 3 4 5 6 7 8 9 10 11
   foreach k 0 1 2 3
     let level = vddc * (floor($post / 2^$k) - 2 * floor($post / 2^($k + 1)))
     alter vpost$k dc = $&level
   end
-  delete all
-  let tnext = tbase + ($post + 1) * 100n
-  stop when time gt $&tnext
-  resume
-  echo transition $post $&tnext
+  * steady first at even codes and last at odd ones, so that only one input changes a slot
+  let odd = $post - 2 * floor($post / 2)
+  foreach half 0 1
+    let steady = odd eq $half
+    let level = vddc * steady
+    alter vdatap dc = $&level
+    delete all
+    let tnext = tbase + (part + 1) * level_slot
+    stop when time gt $&tnext
+    resume
+    if steady
+      echo level steady $post $&tnext
+    else
+      echo level transition $post $&tnext
+    end
+    let part = part + 1
+  end
 end
 delete all
 resume

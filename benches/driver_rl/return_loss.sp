@@ -5,7 +5,7 @@ tellen-drive driver_rl: differential return loss of tx_driver through its bond w
 .param lbond=1.2n cpad=200f pwell_area=600 pwell_perimeter=110
 .param rtrim_code=31 ical=52.39u itail=99.38u
 .param level_high=1.2955 level_low=0.9203 level_cross=1.2002 rsource=75
-.param fstart=100meg fstop=4g fstep=10meg
+.param fstart=100meg fstop=4g fstep=20meg
 .csparam level_high={level_high}
 .csparam level_low={level_low}
 .csparam level_cross={level_cross}
@@ -22,7 +22,7 @@ vvss VSS 0 0
 iical VDDA ICAL {ical}
 iitail VDDA ITAIL {itail}
 
-* amp 7, post 0, idle 0: the calibration state
+* post 0, idle 0; amp starts at 7 and the control script sets each amp code in turn
 xamp amp2 amp1 amp0 VDDD VSS code3 value=7
 xpost post3 post2 post1 post0 VDDD VSS code4 value=0
 xidle idle VDDD VSS code1 value=0
@@ -63,7 +63,7 @@ option klu
 let points = (fstop - fstart) / fstep + 1
 echo sweep $&fstart $&fstop $&points
 
-* data high (MP above MN), data low, and both at the pre-driver's crossing level
+* at each amp code: data high (MP above MN), data low, and both at the pre-driver's crossing level
 let main_p = vector(3)
 let main_n = vector(3)
 let main_p[0] = level_high
@@ -72,23 +72,38 @@ let main_p[1] = level_low
 let main_n[1] = level_high
 let main_p[2] = level_cross
 let main_n[2] = level_cross
-foreach n 0 1 2
-  let mp_level = main_p[$n]
-  let mn_level = main_n[$n]
-  alter vmp dc = $&mp_level
-  alter vmn dc = $&mn_level
-  alter vpp dc = $&mn_level
-  alter vpn dc = $&mp_level
-  ac lin $&points $&fstart $&fstop
-  let vd = v(portp) - v(portn)
-  let id = (i(vportn) - i(vportp)) / 2
-  let vd_re = real(vd)
-  let vd_im = imag(vd)
-  let id_re = real(id)
-  let id_im = imag(id)
-  wrdata rl_{$n}.txt vd_re vd_im id_re id_im
-  echo state $n
-  setplot const
+foreach amp 0 3 6 7
+  * each amp bit tied through 1 ohm to VDDD or VSS, as codes.sp ties it
+  foreach k 0 1 2
+    let bit = floor($amp / 2^$k) - 2 * floor($amp / 2^($k + 1))
+    let to_high = 1 + (1 - bit) * (1e9 - 1)
+    let to_low = 1 + bit * (1e9 - 1)
+    alter r.xamp.x{$k}.rhigh resistance = $&to_high
+    alter r.xamp.x{$k}.rlow resistance = $&to_low
+  end
+  foreach n 0 1 2
+    let mp_level = main_p[$n]
+    let mn_level = main_n[$n]
+    alter vmp dc = $&mp_level
+    alter vmn dc = $&mn_level
+    alter vpp dc = $&mn_level
+    alter vpn dc = $&mp_level
+    ac lin $&points $&fstart $&fstop
+    let vd = v(portp) - v(portn)
+    let id = (i(vportn) - i(vportp)) / 2
+    let vd_re = real(vd)
+    let vd_im = imag(vd)
+    let id_re = real(id)
+    let id_im = imag(id)
+    wrdata rl_{$amp}_{$n}.txt vd_re vd_im id_re id_im
+    * the code that the ties now hold, read back from the tie resistors
+    let tied = 0
+    foreach k 0 1 2
+      let tied = tied + 2^$k * (@r.xamp.x{$k}.rhigh[resistance] lt @r.xamp.x{$k}.rlow[resistance])
+    end
+    echo state $amp $n $&tied
+    setplot const
+  end
 end
 echo finished
 rusage cputime
