@@ -1,4 +1,5 @@
-"""Driver bench: rtrim and cal through zcal's comparator, then output resistance at every code.
+"""Driver bench: rtrim and cal through zcal's comparator, then output resistance at every code, or at
+the ends of the code ranges in a mismatch sample.
 
 Two ngspice sessions make a sample: calibrate.sp finds the codes, and grid.sp measures the data path
 at them. Both put bias_ref first, so the mismatch that both sessions share is drawn the same in each,

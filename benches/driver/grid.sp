@@ -1,4 +1,4 @@
-tellen-drive driver bench, grid: output resistance and levels at every code after calibration
+tellen-drive driver bench, grid: output resistance and levels at the calibrated codes
 * The second of the bench's two sessions, at the codes that calibrate.sp found. bias_ref is the first
 * instance here and there, so both sessions draw the same mismatch for it.
 .param temp_corner=25 inject=200u
@@ -118,9 +118,9 @@ cfarp FARP VSS 250f
 cfarn FARN VSS 250f
 ctap tap VSS 100p
 
-* 10 MHz probe currents: each slot of 400 ns starts with 100 ns for the new codes to settle, then the
-* P pad gets 1.5 periods and the N pad 1.5 periods. They switch at zero crossings of the sine, and the
-* bench reads the last full period of each.
+* 10 MHz probe currents: each slot (400 ns, or 600 ns for the end states) starts with 100 ns (300 ns)
+* for the new codes to settle, then the P pad gets 1.5 periods and the N pad 1.5 periods. They switch
+* at zero crossings of the sine, and the bench reads the last full period of each.
 vinject inject_on 0 0
 binjp 0 PADP i = v(inject_on) * {inject} * sin(6.283185307e7 * time)
 + * u((time - {slot} * floor(time / {slot})) - {settle}) * u({settle} + 150n - (time - {slot} * floor(time / {slot})))
