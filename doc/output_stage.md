@@ -387,113 +387,144 @@ These use the bench's fixed ITAIL of 100 uA. In the lane ITAIL comes from the sa
 
 The driver bench (`benches/driver/calibrate.sp` and `benches/driver/grid.sp`, run by `python3 -m tellen.driver` as the sign-off bench `driver`, or `make driver CORNER=tt`) holds tx_driver with its calibration DAC, zcal on its own DAC copy, both pre-drivers behind their cmos2cml stages, and bias_ref, which feeds every block from one 50 uA output each. The supplies are ideal, and tx_driver has its own VDDA and VDDDRV sources so that its supply current can be read apart from the rest. Code pins and data come from CMOS-level sources through 1 kohm. The pads see the channel's far end as it looks at 10 MHz: 200 fF of pad capacitance, the 1.2 nH bond wire, the lines' 1.8 ohm of DC resistance (an ac run of the channel alone gives 103.6 ohm differential at 1 Hz), and 50 ohm with 250 fF per side to a tap on 100 pF.
 
-A sample is two ngspice sessions. `calibrate.sp` holds bias_ref, zcal and zcal's DAC copy and finds rtrim and cal. `grid.sp` holds bias_ref, the DAC, tx_driver and the pre-drivers and measures them at the codes that the first session found. In each session bias_ref's outputs to the blocks that the session leaves out go into diode-connected NMOS loads, as their cells take them. The two blocks that both sessions must see alike are bias_ref and the supplies. ngspice draws each device's mismatch when it builds the circuit, in netlist order, from the seed in the header, so two sessions with the same seed draw the same values for the instances that come first in both. bias_ref is the first instance in both decks, and every other block is in one session only, so its draw is its own either way. Each session prints the thresholds of three bias_ref devices (both inputs of its error amplifier and its master mirror), and the bench fails a sample where they differ by more than 10 uV between the sessions (`bias_ref_draw_difference_v`). In every run so far, with and without mismatch, the difference was exactly 0.
+A run is two ngspice sessions. `calibrate.sp` holds bias_ref, zcal and zcal's DAC copy and finds rtrim and cal. `grid.sp` holds bias_ref, the DAC, tx_driver and the pre-drivers and measures them at the codes that the first session found. In each session bias_ref's outputs to the blocks that the session leaves out go into diode-connected NMOS loads, as their cells take them. ngspice draws each device's mismatch when it builds the circuit, in netlist order, from the seed in the header, so two sessions with the same seed draw the same values for the instances that come first in both. bias_ref is the first instance in both decks and every other block is in one session only, so both sessions see the same bias_ref and each block keeps its own draw. Each session prints the thresholds of three bias_ref devices (both inputs of its error amplifier and its master mirror), and the bench fails a sample where they differ by more than 10 uV between the sessions (`bias_ref_draw_difference_v`). The difference has been exactly 0 in every run, with and without mismatch.
 
-Each phase of a session is one transient that the control script pauses (`stop when time gt ...`, then `resume`) at every decision or code change, so an operating point is solved once per phase and not once per code. Every decision and every code state is echoed, and the Python side replays both searches from the echoed comparator levels and checks them against the codes that the deck applied before it hands them to the grid session.
+Each phase of a session is one transient that the control script pauses (`stop when time gt ...`, then `resume`) at every decision or code change, so an operating point is solved once per phase and not once per code. Every decision and every code state is echoed. The Python side replays both searches from the echoed comparator levels and checks them against the codes that the deck applied before it hands them to the grid session.
+
+A run without mismatch (the nominal run) measures output resistance at all 192 code states at both data levels and adds the ac check, the frozen-code figures and the supply variation. A mismatch sample measures only the eight end states, as described below.
 
 ### Calibration
 
-Every trial gets the sequencer's settle time. The bench reads cal_settle from the register block's reset value (64 cycles of the 125 MHz logic clock, 512 ns) and hands it to the deck, as it does cal_limit and cal_default. A trial code is applied 8 ns after a latch edge, and the comparator clock (a source through 100 ohm with 200 ps edges) then stays high, in auto-zero, for the settle time and another 24 ns. One cycle of the 15.6 MHz clock follows: 32 ns low (compare), the rising latch edge, and ZCMP is read 8 ns after it. A trial thus lasts cal_settle x 8 ns + 64 ns (576 ns), and the bench checks from the echoed read times that each decision was read after its own latch edge and before the next compare phase. Every decision still comes from the clocked comparator, offset included.
+Every trial gets the sequencer's settle time. The bench reads cal_settle from the register block's reset value (64 cycles of the 125 MHz logic clock, 512 ns) and hands it to the deck, as it does cal_limit and cal_default. A trial code is applied 8 ns after a latch edge, and the comparator clock (a source through 100 ohm with 200 ps edges) then stays high, in auto-zero, for the settle time and another 24 ns. One cycle of the 15.6 MHz clock follows: 32 ns low (compare), the rising latch edge, and ZCMP is read 8 ns after it. A trial thus lasts cal_settle x 8 ns + 64 ns (576 ns), and the bench checks from the echoed read times that each decision was read after its own latch edge and before the next compare phase (`cal_settle_ns` is printed). The largest step is 16 ns. During the settle it keeps the time points few, and the clock edges are breakpoints of the source.
 
-Holding the clock high through the settle gives the same decision as the free-running clock of the chip, because zcal's comparator keeps nothing from one cycle to the next. We checked this in `cells/zcal.sch`. While the clock is high, phz (the AND of two taps of the clock's delay chain) turns on MPZ1P/N, MPZ2P/N and MPZ3P/N, which tie the gates of all three preamplifier stages to VCM, and pha connects the sampling capacitors C1 and C2 to the first bridge node of the pair. The low phase (php) moves the plates to the second node, so the preamplifiers see only the difference between the two phases of this cycle, and the coupling capacitors C3 to C6 are zeroed again in the next high phase. The dynamic latch (MLT, MLP, MLN, MCP, MCN, MKP, MKN) is precharged through MRqm, MRqp, MRxp and MRxn while the clock is low and resolves at the rising edge. Only the set-reset pair XSR1 and XSR2 holds a value across cycles, and the next resolution overwrites it. The cycles that the chip runs during its settle therefore leave no trace in the decision that counts, and the held clock only makes the last auto-zero longer. The largest step is 16 ns. During the settle it keeps the time points few, and the comparator's edges are breakpoints of the clock source.
+Holding the clock high through the settle gives the same decision as the free-running clock of the chip, because zcal's comparator keeps nothing from one cycle to the next. We checked this in `cells/zcal.sch`. While the clock is high, phz (the AND of two taps of the clock's delay chain) turns on MPZ1P/N, MPZ2P/N and MPZ3P/N, which tie the gates of all three preamplifier stages to VCM, and pha connects the sampling capacitors C1 and C2 to the first bridge node of the pair. The low phase (php) moves the plates to the second node, so the preamplifiers see only the difference between the two phases of this cycle, and the coupling capacitors C3 to C6 are zeroed again in the next high phase. The dynamic latch (MLT, MLP, MLN, MCP, MCN, MKP, MKN) is precharged through MRqm, MRqp, MRxp and MRxn while the clock is low and resolves at the rising edge. Only the set-reset pair XSR1 and XSR2 holds a value across cycles, and the next resolution overwrites it. The cycles that the chip runs during its settle therefore leave no trace in the decision that counts, and the held clock only makes the last auto-zero longer.
+
+We compared the calibration at tt without mismatch in scratch copies of the rendered deck of `signoff sim signoff/tellen.toml driver --corner tt --samples 0`. A copy whose clock runs free at 15.6 MHz through the settle (nine cycles a trial) made the same 28 decisions as the held clock, with bridge voltages within 0.017 mV, at 377 CPU s against 75 s. Largest steps of 2, 8, 16 and 32 ns gave the same decisions with bridge voltages within 0.019 mV, and 64 ns turned the last one. Against the bench before the settle (24 ns of auto-zero a trial), one decision differs. The SWAP-low coarse trial at code 80 (coarse 1, fine 16), which follows the trial at 144, read low after 24 ns and reads high after the settle. Its bridge sits 1.05 mV from balance, at the comparator's threshold, so the search now keeps coarse 1 and ends at 80 in place of 48 (coarse 0, fine 48). Both are index 48 on the scale 32 x coarse + fine, so the mean and the applied code stay 81, and rtrim stays 31. The settle costs about 4 CPU s a calibration (75.4 against 71.1 s for the same deck with cal_settle at 0, run side by side).
 
 | Step | Temperature | RCAL | Search |
 |---|---|---|---|
 | rtrim | 25 C | 50 ohm, 2 pF | 6-bit successive approximation with SWAP low, then high, and their mean |
 | cal | the corner's | open | the sequencer's search, SWAP low and high |
-| cal for the frozen-code figures | 25 C | open | as above, before the corner's search, in runs without mismatch at corners other than tt |
+| cal for the frozen-code figures | 25 C | open | as above, before the corner's search, in nominal runs at corners other than tt |
 
-The cal search is the sequencer's, as described in "Logic" (section "Calibration"). The two coarse bits are tried with fine at 16, a kept coarse bit leaves fine at 0, and then the six fine bits follow. ZCMP = 1 asks for a higher code with SWAP low, and the SWAP-high decision is read inverted. The two results are averaged on the scale 32 x coarse + fine, rounded up, and the mean goes in the higher of the two coarse codes where it fits. A search that ends at fine 0 or 63, or two results more than cal_limit apart on that scale, is a failed calibration. The bench reads the coarse trial from the sequencer's `COARSE_TRIAL_FINE` and cal_limit and cal_default from the register block's reset values every time it runs (16, 63 and 0x52 at present), and hands them to the deck. A sample whose calibration fails is measured at cal_default (82, coarse 1, fine 18), as the error state leaves it, prints a `failed calibration:` line for each reason and `calibration_failed = 1`, and exits 0, because only a failed simulation makes it exit non-zero. The sequencer's flip check at cal 0 is not run.
+The cal search is the sequencer's, as described in "Logic" (section "Calibration"). The two coarse bits are tried with fine at 16, a kept coarse bit leaves fine at 0, and then the six fine bits follow. ZCMP = 1 asks for a higher code with SWAP low, and the SWAP-high decision is read inverted. The two results are averaged on the scale 32 x coarse + fine, rounded up, and the mean goes in the higher of the two coarse codes where it fits. A search that ends at fine 0 or 63, or two results more than cal_limit apart on that scale, is a failed calibration. The bench reads the coarse trial from the sequencer's `COARSE_TRIAL_FINE` and cal_limit, cal_default and cal_settle from the register block's reset values every time it runs (16, 63, 0x52 and 64 at present). A sample whose calibration fails is measured at cal_default (82, coarse 1, fine 18), as the error state leaves it, prints a `failed calibration:` line for each reason and `calibration_failed = 1`, and exits 0, because only a failed simulation makes it exit non-zero. The sequencer's flip check at cal 0 is not run.
 
 ### Output resistance at every code
 
-After calibration the comparator clock is held high and the 10 MHz probe currents are switched on. The grid run steps through every amp code (0 to 7) and every post code (0 to 11) at data 1, then, after one settling slot, at data 0. The codes run as a snake (post up, then down at the next amp, and the data 0 pass backwards), so each slot differs from the one before by one step of one code.
+After calibration the comparator clock is held high and the 10 MHz probe currents are switched on. The nominal run steps through every amp code (0 to 7) and every post code (0 to 11) at data 1, then, after one settling slot, at data 0. The codes run as a snake (post up, then down at the next amp, and the data 0 pass backwards), so each slot differs from the one before by one step of one code.
 
-Each slot of 400 ns leaves 100 ns for the new codes to settle, then gives the P pad 1.5 periods of a 200 uA sine and the N pad 1.5 periods, switched at zero crossings, and the bench reads the last full period of each. The transient's largest step is 10 ns. Output resistance is 1/Re(I/V) at 10 MHz, where I is the driver's own pad current (through a 0 V source between the driver pin and the pad) and V the pad voltage, so it is the driver's resistance with the other pad on its load.
+Each slot of 400 ns leaves 100 ns for the new codes to settle, then gives the P pad 1.5 periods of a 200 uA sine and the N pad 1.5 periods, switched at zero crossings, and the bench reads the last full period of each. The transient's largest step is 10 ns. Output resistance is 1/Re(I/V) at 10 MHz, where I is the driver's own pad current (through a 0 V source between the driver pin and the pad) and V the pad voltage, so it is the driver's resistance with the other pad on its load. `rout_min_ohm` and `rout_max_ohm` are the lowest and highest over every state, side and level that the run measured, and `rout_states` is the number of code states (192 in a nominal run).
 
-Every nominal run checks this method against an ac analysis at 10 MHz, each from a fresh operating point in the same session at the calibrated codes, at three states: amp 7, post 0, data 1; amp 0, post 11, data 0; amp 4, post 6, data 1. The largest difference, grid less ac, is printed as `rout_check_ohm_error`. In the `signoff sim` run of this session at tt without mismatch the grid read 52.921 and 48.853 ohm against 52.932 and 48.909 ohm at amp 7, post 0, and the largest difference was -0.056 ohm. The readings of the earlier bench that sat 0.4 to 1.0 ohm above ac are not seen with this slot. Their cause was not traced.
+Every nominal run checks this method against an ac analysis at 10 MHz, each from a fresh operating point in the same session at the calibrated codes, at three states: amp 7, post 0, data 1; amp 0, post 11, data 0; amp 4, post 6, data 1. The largest difference, grid less ac, is printed as `rout_check_ohm_error` (-0.041 ohm at tt, see the table below).
 
-A cheaper probe does not give the 10 MHz figure, because the output resistance changes fastest with frequency near 10 MHz. In an ac sweep of a scratch copy outside sign-off (tt, no mismatch, cal 97, rtrim 29, amp 7, post 0, data 1) the pad-high side fell from 53.54 ohm at 1 kHz to 52.68 at 10.9 MHz and 51.90 at 63 MHz, and the pad-low side from 50.64 to 48.53 and 46.25 ohm. A 200 uA current step on the pad-low side of the same copy, read 1 to 10 ns after the edge, gave 46.6 to 48.4 ohm. A 10 MHz sine in that copy, read over the first full period after switch-on, gave 52.77 and 48.735 ohm with a 5 ns step, 52.751 and 48.692 with 10 ns and 52.661 and 48.431 with 20 ns, against 52.758 and 48.733 ohm from ac, which is why the grid uses 10 ns.
+A cheaper probe does not give the 10 MHz figure, because the output resistance changes fastest with frequency near 10 MHz. In an ac sweep of a scratch copy (tt, no mismatch, schematic driver, cal 97, rtrim 29, amp 7, post 0, data 1) the pad-high side fell from 53.54 ohm at 1 kHz to 52.68 at 10.9 MHz and 51.90 at 63 MHz, and the pad-low side from 50.64 to 48.53 and 46.25 ohm. A 10 MHz sine in that copy, read over the first full period after switch-on, gave 52.77 and 48.735 ohm with a 5 ns step, 52.751 and 48.692 with 10 ns and 52.661 and 48.431 with 20 ns, against 52.758 and 48.733 ohm from ac, which is why the grid uses 10 ns.
 
-The static pad levels are the means over both probe periods of a slot. De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the grid's data 1 level (main and post both 1) and V_transition the level with main 1 and post 0, read over the last 20 ns of twelve 100 ns slots at the end of the run. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. Supply variation is (max - min) / mean of tx_driver's VDDA plus VDDDRV current over amp 0 to 7, the worst over post codes and data states. Headroom margins (Vds - Vdsat) are read at amp 7, post 0 at the end of the slot. The frozen-code figures use the 25 C cal code at -20 C and 105 C, amp 7, post 0, both data states, one transient per temperature. They are made in the runs without mismatch only, together with the 25 C cal search that they need, so the mismatch samples print no `rout_frozen_*` and no `cal_25c_*` figures.
+### End states of a mismatch sample
 
-### Results
+A mismatch sample measures output resistance at the ends of both code ranges only: amp 0 and 7 with post 0 and 11, at both data levels, eight states in all. It prints `rout_states = 8` and the line `output resistance read at the end states only: amp 0 and 7, post 0 and 11, data 1 and 0`, and its `rout_min_ohm` and `rout_max_ohm` are taken over those states. The order is a snake as in the nominal run, so every slot after the first jumps across a whole range. After such a jump the pad levels take about 150 ns to settle (common mode and swing read in 20 ns windows of a scratch copy at tt), against the 100 ns that one code step needs. The end-state slots are therefore 600 ns with 300 ns of settling. In scratch copies at tt with the nominal codes, 300 ns read every end state within 0.033 ohm of a copy that settled for 1.8 us, while 100 ns read up to 0.116 ohm low.
 
-Figures from `signoff sim signoff/tellen.toml driver --corner CORNER --samples 8` runs of this session (`--out build/signoff/d3-CORNER`) with the two-session bench, on the schematics with the third-attempt zcal and DAC (see "Third attempt on the output-resistance rows"). The machine ran 8 to 11 simulations at once on its eight cores during these runs, so the CPU times are those of a fully loaded machine. The sample rows give the range over the eight samples and, for the locked rows, the statistic that sign-off judges (mean less or plus 3 sigma).
+The end states hold the rows `rout_low` and `rout_high` because output resistance follows the static pad swing (design review, finding D3). The pad-high side rises and the pad-low side falls with the swing, and the swing grows with every amp step and shrinks with every post step, since each step adds or takes whole slices. The largest swing, and with it both extremes, therefore lies at amp 7, post 0, and the smallest at amp 0, post 11, whatever the mismatch of a die, because mismatch moves a slice's current by a few per cent and never turns the sign of a step. The eight end states hold both. The nominal run checks this at every corner. `rout_extreme_inside_codes` counts the extremes that lie inside the ranges, that is a lowest reading inside below the lowest at the ends, and a highest inside above the highest at the ends, so it is 0, 1 or 2. The project's row `rout_extremes_at_code_ends` in `signoff/tellen.toml` holds it to 0 at every corner, so a design in which an inside code sets an extreme fails sign-off, and the samples would then no longer stand for the row. The run also prints how far the ends' extremes lie beyond the inside ones (`rout_low_end_margin_ohm`, `rout_high_end_margin_ohm`) and a line naming the state of each extreme.
 
-| Without mismatch | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| rtrim | 31 | 5 | 5 | 56 |
-| cal at the corner, SWAP low, high and applied | 48, 81, 81 | 159, 160, 160 | 88, 88, 88 | 25, 27, 26 |
-| cal at 25 C, SWAP low, high and applied | as above | 103, 103, 103 | 103, 103, 103 | 31, 35, 33 |
-| lowest and highest output resistance, ohm | 49.04, 52.92 | 48.46, 54.84 | 49.19, 51.92 | 45.91, 53.57 |
-| ac check, grid less ac, ohm | -0.052 | -0.049 | -0.031 | -0.069 |
-| de-emphasis range and largest step, dB | 6.88, 0.898 | 6.83, 0.890 | 6.89, 0.885 | 6.90, 0.901 |
-| supply variation, % | 0.93 | 0.95 | 1.28 | 0.71 |
-| follower current, pad high and low, mA | 2.04, 2.04 | 2.93, 2.78 | 1.93, 1.98 | 1.52, 1.73 |
-| margin of switch at the low pad, mV | 126 | 66 | 180 | 113 |
-| frozen code at -20 C, lowest and highest, ohm | 45.35, 48.60 | 45.50, 48.22 | 45.50, 48.22 | 42.77, 50.13 |
-| frozen code at 105 C, lowest and highest, ohm | 55.41, 60.55 | 55.31, 59.98 | 55.31, 59.98 | 52.25, 60.27 |
-| bench CPU time, s | 159 | 188 | 153 | 175 |
+### De-emphasis, swing and the other figures
 
-| Eight samples | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| lowest output resistance, range over samples, ohm | 47.25 to 49.46 | 46.93 to 48.68 | 48.35 to 49.56 | 44.13 to 47.23 |
-| mean less 3 sigma, ohm (at least 45) | 46.63 | 46.44 | 47.71 | 42.96 (missed) |
-| highest output resistance, range over samples, ohm | 51.86 to 53.45 | 54.21 to 54.89 | 51.44 to 52.46 | 51.96 to 55.46 |
-| mean plus 3 sigma, ohm (at most 55) | 54.25 | 55.25 (missed) | 52.93 | 56.80 (missed) |
-| cal searches apart, fine steps | 0 to 24 | 0 to 28 | 1 to 27 | 1 to 17 |
-| failed calibrations | 0 | 0 | 0 | 0 |
-| rtrim | 29 to 31 | 3 to 6 | 3 to 6 | 55 to 56 |
-| bias_ref's threshold difference between the sessions, V | 0 | 0 | 0 | 0 |
-| de-emphasis largest step, dB | 0.865 to 0.916 | 0.864 to 0.909 | 0.852 to 0.909 | 0.872 to 0.922 |
-| bench CPU time, s | 130 to 151 | 132 to 176 | 154 to 195 | 159 to 192 |
+De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the differential pad level with main and post both 1 and V_transition the level with main 1 and post 0. Both come from 24 level slots of 100 ns at the end of the grid run, with the probes off, read over the last 20 ns of each. They step through post 0 to 11 with steady first at even codes and last at odd ones, so each slot changes one input, and the first gets another 100 ns after the grid's last code. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. Every run makes them, with and without mismatch. Sign-off judges the rows `deemph_range` and `deemph_step` on the nominal run, since they carry no `samples` key, and the samples print them so that their spread can be read.
 
-Both rows are met at tt and ss_cold. At ss_hot the highest figure misses by 0.25 ohm and at ff_cold both miss, because before any mismatch the driver spans 6.4 ohm over codes and levels at ss_hot and 7.7 ohm at ff_cold, against 3.9 ohm at tt, and calibration moves the whole span but cannot narrow it. Every sample calibrated, with its two SWAP searches at most 28 fine steps apart (the limit is 63). The mismatch draws differ from those of the one-session bench of the third attempt, since each session now draws its own blocks, so the samples are other dice than those in that section's tables. The headroom margins are all above the 50 mV that the plan asks for, the least being the switch at the low pad at ss_hot (66 mV).
+`swing_amp7_mvppd` is the static differential swing at amp 7, post 0: the data 1 level less the data 0 level, that is 2 x (pad high - pad low), from the means over both probe periods of the two grid slots. Every run prints it. `supply_amp7_ma` is tx_driver's VDDA plus VDDDRV current at amp 7, post 0.
+
+Supply variation is (max - min) / mean of that current over amp 0 to 7, the worst over post codes and data states. It needs every amp code, so only the nominal run prints it. Its row (`supply_flatness`) is a stretch row without samples, and the samples print no `supply_variation_pct`.
+
+Headroom margins (Vds - Vdsat) and the follower currents are read at amp 7, post 0 at the end of the slot. They need the schematic's device names, so only a run with `--schematic` prints them. The frozen-code figures use the 25 C cal code at -20 C and 105 C, amp 7, post 0, both data states, one transient per temperature. They are made in the nominal run only, together with the 25 C cal search that they need.
+
+### Figures
+
+From `signoff sim signoff/tellen.toml driver` runs of commit 0788ea6 on the extracted driver (the other cells as schematics): `--corner ss_hot --samples 0`, `--corner ff_cold --samples 0`, and `--corner tt --samples 2`, whose nominal run gives the tt column.
+
+| Without mismatch | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| rtrim, SWAP low, high and applied | 30, 31, 31 | 4, 6, 5 | 56, 56, 56 |
+| cal at the corner, SWAP low, high and applied | 80, 81, 81 | 160, 160, 160 | 25, 25, 25 |
+| cal at 25 C, SWAP low, high and applied | as above | 103, 102, 103 | 33, 33, 33 |
+| lowest and highest output resistance, ohm | 48.83, 51.83 | 49.26, 53.42 | 45.64, 53.59 |
+| both at | amp 7, post 0, data 1 | amp 7, post 0, data 1 | amp 7, post 0, data 1 |
+| margin of the ends over the inside, low and high, ohm | 0.119, 0.097 | 0.108, 0.097 | 0.332, 0.264 |
+| ac check, grid less ac, ohm | -0.041 | -0.052 | -0.072 |
+| de-emphasis range and largest step, dB | 6.90, 0.899 | 6.87, 0.892 | 6.87, 0.893 |
+| static swing at amp 7, post 0, mVppd | 697 | 571 | 831 |
+| supply variation, % | 0.94 | 1.00 | 1.12 |
+| frozen code at -20 C, lowest and highest, ohm | 44.64, 47.59 | 44.69, 47.22 | 42.03, 48.89 |
+| frozen code at 105 C, lowest and highest, ohm | 56.48, 59.20 | 55.63, 58.77 | 54.68, 58.41 |
+| bench CPU time, s | 483 | 489 | 540 |
+
+The eight-sample figures are from `signoff sim signoff/tellen.toml driver --corner CORNER --samples 8` runs of commit 4c39767 (the same bench as 0788ea6 with a comment changed), whose nominal runs repeated the figures above to the digits shown, and whose first two samples at tt are those of the two-sample run. The statistic is the one that sign-off judges (mean less or plus 3 sigma).
+
+| Eight samples | tt | ff_cold |
+|---|---|---|
+| lowest output resistance, range over samples, ohm | 46.95 to 49.81 | 43.19 to 46.85 |
+| mean less 3 sigma, ohm (at least 45) | 45.53 | 41.07 (missed) |
+| highest output resistance, range over samples, ohm | 50.45 to 52.96 | 50.99 to 56.00 |
+| mean plus 3 sigma, ohm (at most 55) | 53.91 | 57.41 (missed) |
+| rtrim | 29 to 31 | 55 to 56 |
+| cal searches apart, fine steps on the index scale | 0 to 24 | 3 to 16 |
+| failed calibrations | 0 | 0 |
+| de-emphasis range, dB | 6.83 to 6.97 | 6.71 to 6.94 |
+| de-emphasis largest step, dB | 0.885 to 0.917 | 0.858 to 0.911 |
+| static swing at amp 7, post 0, mVppd | 664 to 705 | 790 to 842 |
+| bench CPU time, s | 105 to 137 | 123 to 154 |
+
+Both rows are met at tt and missed at ff_cold, as before these changes (`signoff/pending`). The static swing at amp 7 spans 571 mVppd at ss_hot to 831 mVppd at ff_cold before mismatch, which is the spread that finding D3 of the design review traces the ff_cold span to.
 
 ### CPU time
 
-A sample still takes more than the 90 CPU s that the bench may take: 130 to 195 s in the runs above, 153 to 188 s for the runs without mismatch, which also make the frozen-code figure and the ac check. The split by phase, at tt without mismatch:
+The split by phase below is from the tt runs above, with a run of the bench before these changes (commit 3c3ba75, same command) beside it. Other simulations shared the machine's eight cores during all of them (a load average of 6 to 8), so the times are those of a loaded machine. The run before the changes took 452 s here, where the quiet CI run of e910568 gave at most 306 s for any run of this bench, so these times run at least 1.48 times high. The load also moves from run to run: the ff_cold nominal run took 540 s in `--samples 0` and 425 s inside the eight-sample run, with the same figures. The CI run on a quiet machine will give the figures that the budget judges.
 
-| Phase | Session | CPU s |
-|---|---|---|
-| netlist expansion and the first operating point | calibration | 4.0 |
-| rtrim, 12 decisions | calibration | 10.0 |
-| cal, 16 decisions | calibration | 13.7 |
-| netlist expansion | grid | 3.0 |
-| frozen code, two temperatures | grid | 7.0 |
-| grid at data 1, 96 slots | grid | 55.2 |
-| grid at data 0, a settling slot and 96 slots | grid | 53.2 |
-| transition slots and output | grid | 2.0 |
-| ac check, six operating points | grid | 8.2 |
+| Phase | Session | Nominal before, s | Nominal now, s | Sample now, s |
+|---|---|---|---|---|
+| netlist expansion and the first operating point | calibration | 7.0 | 6.9 | 8.0 |
+| rtrim, 12 decisions | calibration | 27.0 | 28.0 | 22.0 |
+| cal, 16 decisions | calibration | 36.9 | 42.3 | 36.9 |
+| netlist expansion | grid | 4.0 | 4.0 | 3.0 |
+| frozen code, two temperatures | grid | 19.0 | 16.0 | |
+| grid at data 1 (96 slots, or 4) | grid | 168.3 | 153.7 | 14.0 |
+| grid at data 0 (a settling slot and 96 slots, or 4) | grid | 150.0 | 172.7 | 6.0 |
+| transition slots (12, before) or level slots (24) and output | grid | 11.0 | 28.1 | 15.4 |
+| ac check, six operating points | grid | 26.9 | 28.3 | |
+| whole bench (`cpu_s`) | | 452 | 483 | 106 |
 
-These come from a run on a lightly loaded machine (`--out build/signoff/split-tt-nom`, 157 CPU s in all, before the third-attempt cells), which shows how much the load adds: the same run took 159 s on the loaded machine above, but the one-session bench took 357 s at tt nominal under a similar load. The split into two sessions took a sample from 309 to 413 s to 130 to 195 s, because each transient now solves only the blocks it needs. The calibration session leaves out tx_driver, its DAC and the pre-drivers, and its 28 decisions took about 24 s in place of 78 to 119 s. The grid is what is left, 192 code states at two 10 MHz periods each, and no cheaper probe has been shown to give the 10 MHz figure (see "Failures found").
+A sample now costs a quarter of the nominal run: 105 to 137 s in the eight samples at tt and 123 to 154 s at ff_cold. Most of it is the calibration (57 to 86 s at tt, 73 to 93 s at ff_cold), whose 28 decisions each cost about 130 time points, and the level slots take 16 to 33 s. Divided by 1.48, the samples come to at most 71 to 93 s at tt and 83 to 104 s at ff_cold on a quiet machine, so the budget of 90 s is about met at tt and not shown at ff_cold. The nominal run costs 7 % more than before (the level slots and the settle), because it keeps all 192 states at 400 ns and a 10 ns step, about 53 time points a slot, 16 of them in the first 20 ns after the code change. Divided the same way it comes to at most 326 s, so its budget of 300 s is not shown to be met. No cheaper slot has kept the figures (see the failures below).
 
 ### Failures found
 
-**Coarse cal trial on a coarse boundary.** A coarse step of bias_dac is 32 fine steps, so the earlier bench's coarse trial at fine 32 was exactly the next coarse code at fine 0. A search that kept coarse c therefore always ended between fine 33 and 63, and a die within the comparator's offset below a coarse boundary ended at fine 63 (the nominal tt SWAP-low search of the earlier bench kept coarse 0 and ended at 63). The bench now tries the coarse bits at the sequencer's fine 16, so the fine result lands between 16 and 48, and the nominal tt searches end at 96 and 95 (coarse 1, fine 32 and 31).
+**Calibration trial shorter than the chip's.** The bench gave a trial 24 ns of auto-zero after its code change, where the sequencer waits cal_settle (512 ns). zcal's ICALR units had to stay short to settle in 24 ns, which cost matching (design review, finding D3). Each trial now waits cal_settle with the clock held in auto-zero (see "Calibration").
 
-**Grid CPU time.** The earlier grid took 193 slots of 450 ns with a 5 ns step, about 1.6 s a slot and 303 s a sample at tt, because a 10 MHz probe needs about ten steps a period and the step limit sets the step count (about 60 of the 70 time points of a slot). An operating point from scratch costs about 1000 Newton iterations of gmin stepping on this circuit (about 5 s), so an ac analysis per state would cost more. The slot is now 400 ns with a 10 ns step, about 50 time points (11 of them in the first 20 ns after the code change), which took 233 s at tt nominal. The budget of 90 s a sample is not met: a 10 MHz probe of both pads needs at least two periods a state, so 192 states need about 5800 time points, some 140 s at the 24 ms a time point seen here, before calibration. Meeting the budget needs a different measurement, for example fewer states or a probe whose figure is shown to equal the 10 MHz one, and that is open.
+**Sample CPU time.** A sample measured all 192 code states, 300 to 490 CPU s on the extracted driver against its budget of 90 s (design review, finding D6). Samples now read the eight end states, and the nominal run shows that the extremes lie there.
 
-**Comparator decisions.** A decision takes one comparator period (64 ns) already. On tt sample 1 a copy of the deck cut after calibration made the same 28 decisions with a largest step of 8 ns as with the present 2 ns, with bridge voltages within 0.15 mV at every decision, but took 131.5 against 139.2 CPU s, so the cost of a decision is set by the clock edges and the latch, not by the step limit, and the bench keeps 2 ns.
+**End states read low after a jump.** With the nominal slot (100 ns of settling) the end states read up to 0.116 ohm below a copy that settled for 1.8 us, at amp 0, post 11, data 0 after the jump from amp 7. A jump across a whole range takes about 150 ns to settle, so the end-state slots are 600 ns with 300 ns of settling.
 
-**SWAP searches far apart.** With mismatch the two cal searches of the tt samples landed 8 to 112 fine steps apart, and 5 of the 8 samples failed cal_limit (63) and were measured at cal_default. In the earlier bench's samples the bridge differed between the two SWAP states by up to 30 mV at the same code, where 1 % of output resistance is about 0.8 mV. The replicas MR1 and MR2 are single 3 x 0.2 um nfet_01v8_lvt fingers, so their Vgs mismatch enters the bridge with opposite signs in the two states. The mean cancels it to first order, but a difference of that size leaves the searches further apart than any limit the register holds. This is a design failure of zcal that the bench now reports, and it is not mended here.
+**Probe through the settling time.** A 350 ns slot, with the P probe running from the code change and read from 100 ns after it, took about a fifth less CPU time in a scratch run at tt but read up to 0.34 ohm off after every amp step. The nominal slot stays at 400 ns.
 
-**Output resistance rows.** Both rows miss at tt in the 8-sample run (43.59 and 57.01 ohm against 45 and 55). The lowest value is the pad-low side and the highest the pad-high side, both at amp 7 and post 0, about 4 ohm apart in every sample (52.92 and 48.85 ohm at tt nominal). The lowest and highest values spread over the samples with sigma 1.56 and 1.40 ohm, partly because the samples that fail calibration sit at cal_default and those that pass at their own code, and partly because of rtrim (26 to 31). Half the split plus 3 sigma of that spread is more than the 5 ohm on each side of 50 ohm. Without mismatch the highest value at ss_hot is 55.37 ohm, above the limit before any sample is drawn.
+**Slow code edges.** A 5 pF capacitor on every code and data pin (5 ns behind the 1 kohm) was tried to cut the 16 time points after each code change. The scratch run at tt had used 319 CPU s, about what the whole plain grid takes, before it finished, and was stopped.
 
-**Drift with the code frozen.** Calibrated at 25 C and read at 105 C the output resistance rises to 55.27 to 60.49 ohm at tt nominal, and it falls to 45.15 to 48.63 ohm at -20 C, so background tracking has to remove about 10 % hot, as the design review expected.
+**Level slots.** Level slots of 60, 100 and 200 ns gave largest de-emphasis steps of 0.901, 0.900 and 0.902 dB in scratch runs at tt, and stepping all steady levels before all transition levels (one data change in place of twelve) gave 0.897 dB at the same cost. The 100 ns slot was kept, so the figures carry about 0.003 dB of this uncertainty.
 
-**Grid as operating points.** A dc sweep in place of the grid transient was tried in a scratch copy of the deck outside sign-off (tt, no mismatch, rtrim 29, cal 96). One index source set every code pin, both data inputs and the probe current through B sources, five points a state (probe off, +200 and -200 uA on each pad). Each point after the first fell back from the continuation step to gmin stepping, about 1000 Newton iterations or 2.4 CPU s a point, so the 982 points would cost more than the transient. It did so with bypass off, with the continuation limit raised from 50 to 300 iterations, and for a sweep of the probe current alone with the codes fixed, while a sweep of a two-transistor inverter with the same models converged at once, and the cause was not found. The static figure is not the 10 MHz one either: the sweep gave 53.74 ohm at the high pad (amp 7, post 0, data 1), where the 10 MHz grid reads about 52.9 ohm, as the ac sweep above leads one to expect. Two traps were met on the way. B sources chained through nodes (index to state to row to code) reach their values one Newton iteration a stage, and the first operating point then fell into a dead state with the pads at 93 mV and the start-up inverters at mid-rail, while sources that are each a function of the index alone gave the live state. A `.func` that calls another `.func` is not expanded inside a B source in this ngspice.
+**Coarse cal trial on a coarse boundary.** A coarse step of bias_dac is 32 fine steps, so a coarse trial at fine 32 is the next coarse code at fine 0, and a die just below a coarse boundary ended at fine 63. The bench tries the coarse bits at the sequencer's fine 16.
 
-**Device bypass.** With `option bypass=1` the calibration of tt sample 1 (cut after calibration, current netlists) took 46.6 CPU s of analysis against 94.5 s and made the same 28 decisions and codes, but two bridge voltages moved by 0.13 and 0.14 mV, above the 0.1 mV that a change of tolerance may move them. In the probe runs bypass skips the small-signal swing, and a `signoff sim` run at ss_hot with bypass throughout read the grid 2.36 ohm below the ac check. The bench does not use it.
+**SWAP searches far apart.** With the single-finger replicas MR1 and MR2 of an earlier zcal, the two cal searches of tt samples landed up to 112 fine steps apart and 5 of 8 samples failed cal_limit, because the replicas' Vgs mismatch enters the bridge with opposite signs in the two SWAP states. That is zcal's (see "Mismatch of the bridge"). The bench reports such a die as a failed calibration and measures it at cal_default.
 
-**Shorter probe slot.** A slot of 300 ns, reading each pad over the first period after switch-on, was run in `signoff sim` at tt and ss_hot without mismatch. The grid then read 0.14 ohm above the ac check at both corners (0.144 and 0.140), where the 400 ns slot reads 0.06 ohm below it (-0.056 and -0.055), and the highest output resistance rose by 0.13 and 0.17 ohm. The grid phases took 233 and 244 CPU s on the loaded machine against 227 and 239 s with 400 ns, so the bench keeps 400 ns.
+**Output resistance rows.** The rows are missed at ff_cold with mismatch (`signoff/pending`), because the driver's own span over codes and levels before mismatch is more than calibration can narrow. Not mended here.
 
-**Cost of a decision.** `rusage all` on the rtrim phase of a scratch copy (tt, no mismatch) gave 1384 accepted and 288 rejected time points for 12 decisions, 5.6 Newton iterations a point, 6136 equations and 77 % of the analysis time in loading the devices. The points of a decision fall around the clock's falling and rising edges (about 37 each, through the comparator's delay chain and latch), after the code change (about 12) and at the 2 ns step limit elsewhere (about 25). On the same phase, Gear integration moved a bridge voltage by 0.23 mV and trtol 20 by 0.60 mV, while abstol 1e-10 and chgtol 1e-13 changed 6 and 9 of the 12 decisions. A largest step of 8 ns moved none by more than 0.031 mV but saved only 12 % of the time points. The bench keeps the default tolerances, trapezoidal integration and the 2 ns step.
+**Drift with the code frozen.** Calibrated at 25 C and read at 105 C, the output resistance rises to 56.5 to 59.2 ohm at tt, and at -20 C it falls to 44.6 to 47.6 ohm (table above), so background tracking has to remove about 10 % hot.
 
-**Two sessions.** A check with three devices and the seeded header showed that ngspice draws each device's mismatch when it builds the circuit, in netlist order: two runs of one deck drew the same values, and removing the second device changed the draw of the third and not that of the first. The bench was split on that. bias_ref, the only block that both calibration and measurement need, is the first instance of both decks, and each session prints three of its thresholds. In every run of this session the two sessions agreed exactly (0 V). The test ran with the header that signoff writes for a sample.
+**Grid as operating points.** A dc sweep in place of the grid transient fell back to gmin stepping at every point (about 1000 Newton iterations, 2.4 CPU s a point), which costs more than the transient, and its static figure is not the 10 MHz one. Two traps were met. B sources chained through nodes reach their values one Newton iteration a stage, which left the first operating point in a dead state, and a `.func` that calls another `.func` is not expanded inside a B source.
 
-**Planted fault.** `tests/faults/driver_post_groups_swapped.patch` swaps the sizes of the post groups of 2 and 4 slices. In a copy of the project with the patch applied and `make netlist` run, `signoff sim signoff/tellen.toml driver --corner tt --samples 0` gave a largest step of 1.773 dB (row missed) and a range of 7.94 dB, against 0.896 and 6.89 dB without it, in 405 CPU s.
+**Device bypass.** `option bypass=1` halved the calibration's analysis time but moved two bridge voltages by 0.13 and 0.14 mV, and the grid read 2.36 ohm below the ac check at ss_hot. The bench does not use it.
+
+**Shorter probe slot.** A 300 ns slot that read each pad over the first period after switch-on read 0.14 ohm above the ac check, against 0.06 ohm below for 400 ns, and saved little.
+
+**Cost of a decision.** A decision costs about 130 time points: about 38 at the falling clock edge and 41 from the rising edge to the read, through the comparator's delay chain and latch, and about 45 over the settle. A 2 ns step limit nearly doubled the calibration's CPU time (139 against 75 s in scratch runs side by side), and the default tolerances and trapezoidal integration are kept, because Gear integration, trtol 20, abstol 1e-10 or chgtol 1e-13 moved bridge voltages or decisions.
+
+**Two sessions.** A check with three devices and the seeded header showed that ngspice draws mismatch in netlist order when it builds the circuit. The bench was split into two sessions on that, with bias_ref first in both decks.
+
+**Planted fault.** `tests/faults/driver_post_groups_swapped.patch` swaps the sizes of the post groups of 2 and 4 slices in the schematic. On the schematic driver it gave a largest step of 1.773 dB against 0.896 dB. Every bench now simulates the drawn driver, so the fault stands as a listed miss in `signoff/pending`.
 
 ## Layout
 
@@ -596,11 +627,24 @@ Two command benches hold the driver to the return-loss rows and to the overshoot
 
 ### Return-loss bench
 
-`python3 -m tellen.driver_rl` runs `benches/driver_rl/return_loss.sp`, which holds tx_driver and nothing else of the project, so the same bench serves the kind-analog configuration `signoff/tx_driver.toml`. The bias pins are fed by bench current sources at the ICAL and ITAIL that bias_dac gives at the corner's calibrated code. The code pins are tied by `spice/codes.sp` to the calibration state (amp 7, post 0, idle 0) and the corner's rtrim. MP, MN, PP and PN come from sources at the pre-driver's levels behind 75 ohm, the pre-driver's load resistors. We sweep three states: data high (MP above MN), data low, and all four inputs at the level where MP and MN cross during a data edge.
+`python3 -m tellen.driver_rl` runs `benches/driver_rl/return_loss.sp`, which holds tx_driver and nothing else of the project, so the same bench serves the kind-analog configuration `signoff/tx_driver.toml`. The bias pins are fed by bench current sources at the ICAL and ITAIL that bias_dac gives at the corner's calibrated code. The code pins are tied by `spice/codes.sp` (1 ohm to VDDD or VSS a bit) to post 0, idle 0 and the corner's rtrim. MP, MN, PP and PN come from sources at the pre-driver's levels behind 75 ohm, the pre-driver's load resistors. We sweep four amp codes (0, 3, 6 and 7) and at each of them three states: data high (MP above MN), data low, and all four inputs at the level where MP and MN cross during a data edge. The control script sets each amp code by altering the tie resistors of `codes.sp`, so the code reaches tx_driver's pins as a real level, and it reads the code back from the ties after each sweep. The bench fails unless every code and state ran in order with its ties holding that code.
 
 Each pad carries 200 fF of pad and ESD capacitance as an explicit capacitor, the channel model's `PAD_CAPACITANCE`, so that the value is exactly the channel's. The follower's isolated p-well sits on the pad, since its body is tied to the source, and its junction to the deep n-well on VDDDRV is the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn`. Its area and perimeter are the deck parameters `pwell_area` (600 um2) and `pwell_perimeter` (110 um) until the layout gives them. In a scratch ac run at tt this junction is 196 fF at 1 V of reverse bias. A bond wire of `lbond` (from `SIGNOFF_LBOND`, 0.4 or 1.2 nH) joins each pad to the port. The port is two 50 ohm arms from a 1 V differential source that meet at a tap on 100 pF, as the far-end termination does, so the pads keep their DC load and the followers their current.
 
-The bench takes Zd = Vd / Id at the port, where Id is the differential-mode current (ip - in) / 2, and RL = -20 log10 |(Zd - 100) / (Zd + 100)|. The ac sweep runs from 0.1 to 4 GHz in 10 MHz steps, and 2 GHz belongs to both bands. `rl_2g_db` is the lowest value from 0.1 to 2 GHz over the three states, and `rl_4g_db` the lowest from 2 to 4 GHz. The bench also prints each state's worst value and its frequency.
+The bench takes Zd = Vd / Id at the port, where Id is the differential-mode current (ip - in) / 2, and RL = -20 log10 |(Zd - 100) / (Zd + 100)|. The ac sweep runs from 0.1 to 4 GHz in 20 MHz steps, and 2 GHz belongs to both bands. `rl_2g_db` is the lowest value from 0.1 to 2 GHz over every amp code and state, and `rl_4g_db` the lowest from 2 to 4 GHz, so no code reads worse than the figure that the row judges. The bench also prints each code's worst value in both bands (`rl_2g_amp0_db` and so on), each state's worst over the codes, and the code (`rl_4g_worst_amp`) and frequency of each band's worst. With 10 MHz steps the run at tt with 1.2 nH gave the same figures to the digits printed, since the worst values lie at the top of each band, and its sweeps took twice as long.
+
+In `signoff sim signoff/tx_driver.toml driver_rl --corner tt,ss_hot --samples 0` at commit 0788ea6 (the extracted driver alone) every band's worst value lies at amp 7 and at the top of the band. The lower codes read up to 2.0 dB better at 2 GHz and 1.0 dB better at 4 GHz.
+
+| Worst over the three states, dB | amp 0 | amp 3 | amp 6 | amp 7 |
+|---|---|---|---|---|
+| tt, 0.4 nH, 0.1 to 2 GHz | 11.61 | 11.29 | 10.98 | 10.77 |
+| tt, 1.2 nH, 0.1 to 2 GHz | 14.81 | 14.11 | 13.55 | 13.17 |
+| tt, 0.4 nH, 2 to 4 GHz | 5.93 | 5.92 | 5.87 | 5.74 |
+| tt, 1.2 nH, 2 to 4 GHz | 6.57 | 6.44 | 6.30 | 5.98 |
+| ss_hot, 0.4 nH, 0.1 to 2 GHz | 11.21 | 10.98 | 10.66 | 10.11 |
+| ss_hot, 1.2 nH, 0.1 to 2 GHz | 14.41 | 13.89 | 13.27 | 12.40 |
+| ss_hot, 0.4 nH, 2 to 4 GHz | 5.45 | 5.45 | 5.36 | 4.80 |
+| ss_hot, 1.2 nH, 2 to 4 GHz | 6.11 | 6.01 | 5.81 | 5.10 |
 
 | Corner inputs | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -659,10 +703,10 @@ The stretch row is met at ff_cold only. The overshoot starts in the gate drive. 
 
 | Bench | Runs | ngspice CPU s a run | Bench CPU s a run |
 |---|---|---|---|
-| driver_rl, one corner and bond wire | 8 in tellen.toml, 2 in tx_driver.toml | 2.8 to 4.2 | 3.5 to 5.2 |
+| driver_rl, one corner and bond wire, four amp codes | 8 in tellen.toml, 8 in tx_driver.toml | 33 to 36 | 34 to 38 |
 | driver_step, one corner | 4 | 9.1 to 14.8 | 10.1 to 15.7 |
 
-The ranges cover two rounds of the same runs, the second after the last change to the Python side, with the same figures in both. Other runs shared the machine during them. Both are well inside their 30 s budgets on the schematic. The return-loss run is three operating points and three ac sweeps of 391 points, and the step run a 4 ns transient with a 5 ps step limit.
+The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner tt,ss_hot --samples 0` at commit 0788ea6, with other simulations sharing the eight cores (a load average of 6 to 8). `signoff sim signoff/tellen.toml driver_rl --corner tt --samples 0` at commit 4c39767 took 47 and 49 s under a heavier load, with the same figures as the tt runs of `signoff/tx_driver.toml`. A return-loss run is twelve operating points and twelve ac sweeps of 196 points. The operating points take most of it, about 750 Newton iterations each in gmin stepping (ngspice's `rusage all` on a scratch copy at tt), and the netlist expansion about 8 s. These loaded runs do not show the 30 s budget met, and the quiet CI run will tell. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
 
 ### Failures found
 
