@@ -25,18 +25,22 @@ proc mcon {x y} {
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# via1, metal1 and metal2 stretched along x (h) or y (v)
-proc via1 {x y {dir v}} {
-    if {$dir eq "v"} { set ex 0.13; set ey 0.16 } else { set ex 0.16; set ey 0.13 }
+# via1, metal1 and metal2 stretched along x (h) or y (v); a column of cuts cuts
+# high (Magic tiles a via area into cuts at a 0.32 um pitch)
+proc via1 {x y {dir v} {cuts 1}} {
+    set hy [expr {0.13 + 0.16 * ($cuts - 1)}]
+    if {$dir eq "v"} { set ex 0.13; set ey [expr {$hy + 0.03}] } else { set ex 0.16; set ey $hy }
     rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
     rect metal2 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - $hy}] [expr {$x + 0.13}] [expr {$y + $hy}]
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+# via2 with a column of cuts at a 0.4 um pitch
+proc via2 {x y {cuts 1}} {
+    set hy [expr {0.14 + 0.2 * ($cuts - 1)}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - $hy - 0.045}] [expr {$x + 0.14}] [expr {$y + $hy + 0.045}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - $hy - 0.025}] [expr {$x + 0.165}] [expr {$y + $hy + 0.025}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - $hy}] [expr {$x + 0.14}] [expr {$y + $hy}]
 }
 
 proc via3 {x y} {
@@ -101,8 +105,11 @@ proc fingers {W wmax} {
 }
 
 # terminals of a placed transistor: metal2 straps on the stripes, metal1 gate bars,
-# a body rail on the guard ring's lower side, and a drop position for every terminal
-proc mos_terminals {row sl sr cx cy w l nf h nets pad} {
+# a body rail on the guard ring's lower side, and a drop position for every terminal;
+# a device that carries a pad current (current in mA) gets 1.3 um straps, three via1
+# cuts a stripe, and drops of three via2 cuts that alternate between source and drain
+proc mos_terminals {row inst sl sr cx cy w l nf h nets pad {current 0}} {
+    global EM
     lassign $nets a g b body
     set p [stripe_pitch $l]
     set xs {}
@@ -113,7 +120,11 @@ proc mos_terminals {row sl sr cx cy w l nf h nets pad} {
     rect metal1 [expr {$sl + 0.25}] [expr {$top - 0.13}] [expr {$sr - 0.25}] [expr {$top + 0.13}]
     rect metal1 [expr {$sl + 0.25}] [expr {$bottom - 0.13}] [expr {$sr - 0.25}] [expr {$bottom + 0.13}]
     rect metal1 [expr {$sl + 0.25}] [expr {$rail - 0.115}] [expr {$sr - 0.25}] [expr {$rail + 0.115}]
+    set heavy [expr {$current > 0}]
     if {$nf == 1} {
+        set half 0.15
+        set cuts 1
+        set v2 1
         set cy [grid $cy]
         set cx [grid $cx]
         via1 [lindex $xs 0] $cy
@@ -128,20 +139,29 @@ proc mos_terminals {row sl sr cx cy w l nf h nets pad} {
     } else {
         set ya [grid [expr {$cy + $w / 4.0}]]
         set yb [grid [expr {$cy - $w / 4.0}]]
+        set half [expr {$heavy ? min(1.05, $w / 4.0 - 0.1) : 0.2}]
+        set cuts [expr {$heavy ? min(5, int((2 * $half - 0.32) / 0.32) + 1) : 1}]
+        set v2 [expr {$heavy ? min(5, int((2 * $half - 0.37) / 0.4) + 1) : 1}]
         for {set k 0} {$k <= $nf} {incr k} {
-            via1 [lindex $xs $k] [expr {$k % 2 ? $yb : $ya}]
+            via1 [lindex $xs $k] [expr {$k % 2 ? $yb : $ya}] v $cuts
         }
-        rect metal2 [expr {$sl + 0.25}] [expr {$ya - 0.2}] [expr {$sr - 0.25}] [expr {$ya + 0.2}]
-        rect metal2 [expr {$sl + 0.25}] [expr {$yb - 0.2}] [expr {$sr - 0.25}] [expr {$yb + 0.2}]
+        rect metal2 [expr {$sl + 0.25}] [expr {$ya - $half}] [expr {$sr - 0.25}] [expr {$ya + $half}]
+        rect metal2 [expr {$sl + 0.25}] [expr {$yb - $half}] [expr {$sr - 0.25}] [expr {$yb + $half}]
         # a via2 on a strap keeps clear of that strap's via1s: a-drops away from the even
         # stripes, b-drops away from the odd ones
+        # on a heavy device source and drain drops alternate 0.7 um apart over the stripes,
+        # and the gate and body drop at the ends of its wider slot
         set spots {}
-        set roles {a g b body}
+        set roles [expr {$heavy ? {b a} : {a g b body}}]
+        set pitch [expr {$heavy ? 0.7 : 0.75}]
+        set start [expr {$heavy ? $sl + 1.25 : $sl + 0.55}]
+        set stop [expr {$heavy ? $sr - 1.25 : $sr - 0.55}]
+        if {$heavy} { lappend spots [list g [grid [expr {$sl + 0.55}]]] }
         set k 0
         set last -1e9
-        for {set x [expr {$sl + 0.55}]} {$x <= $sr - 0.55} {set x [expr {$x + 0.05}]} {
-            if {$x - $last < 0.75} { continue }
-            set role [lindex $roles [expr {$k % 4}]]
+        for {set x $start} {$x <= $stop} {set x [expr {$x + 0.05}]} {
+            if {$x - $last < $pitch} { continue }
+            set role [lindex $roles [expr {$k % [llength $roles]}]]
             set clear 1
             if {$role eq "a" || $role eq "b"} {
                 for {set j [expr {$role eq "a" ? 0 : 1}]} {$j <= $nf} {incr j 2} {
@@ -153,23 +173,70 @@ proc mos_terminals {row sl sr cx cy w l nf h nets pad} {
             set last $x
             incr k
         }
-        if {$k < 4} { error "device at $cx has room for $k of its four drops" }
+        if {$heavy} { lappend spots [list body [grid [expr {$sr - 0.55}]]] }
+        if {$k < 4 - 2 * $heavy} { error "device at $cx has room for $k of its four drops" }
     }
     foreach spot $spots {
         lassign $spot role x
         switch $role {
-            a { via2 $x $ya; drop $row $a $x $ya }
-            b { via2 $x $yb; drop $row $b $x $yb }
+            a { via2 $x $ya $v2; drop $row $a $x $ya $heavy }
+            b { via2 $x $yb $v2; drop $row $b $x $yb $heavy }
             g { stack13 $x $top; stack13 $x $bottom; drop $row $g $x $top }
             body { stack13 $x $rail; drop $row $body $x $rail }
         }
     }
+    if {$heavy} {
+        set da {}
+        set db {}
+        foreach spot $spots {
+            lassign $spot role x
+            if {$role eq "a"} { lappend da $x }
+            if {$role eq "b"} { lappend db $x }
+        }
+        set EM($inst) [list $row $current $nets $xs $da $db [expr {2 * $half}] $cuts $v2]
+    }
 }
 
 # a drop is a metal3 line from a terminal down to its net's track in the row's channel
-proc drop {row net x y} {
-    global DROPS
-    lappend DROPS($row) [list $net $x $y]
+proc drop {row net x y {heavy 0}} {
+    global DROPS PAD_DROPS
+    if {$net in {OUTP OUTN}} {
+        lappend PAD_DROPS($row) [list $net $x $y $heavy]
+        return
+    }
+    lappend DROPS($row) [list $net $x $y $heavy]
+}
+
+# pad buses: a metal4 bus a pad over its own devices, below their lowest pad strap, fed from
+# each pad drop by a metal3 jog and a column of via3 cuts; OUTP runs left to its spine and OUTN
+# right to its own
+proc via3_column {x y cuts} {
+    set hy [expr {0.16 + 0.2 * ($cuts - 1)}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - $hy - 0.06}] [expr {$x + 0.2}] [expr {$y + $hy + 0.06}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - $hy - 0.065}] [expr {$x + 0.2}] [expr {$y + $hy + 0.065}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - $hy}] [expr {$x + 0.16}] [expr {$y + $hy}]
+}
+
+proc buses {row width} {
+    global PAD_DROPS BUS
+    if {![info exists PAD_DROPS($row)]} { return }
+    set low 1e9
+    foreach d $PAD_DROPS($row) { set low [expr {min($low, [lindex $d 2])}] }
+    set y [grid [expr {$low - 2.3}]]
+    set cuts [expr {min(5, int(($width - 0.45) / 0.4) + 1)}]
+    foreach net {OUTP OUTN} {
+        set xs {}
+        foreach d $PAD_DROPS($row) {
+            lassign $d n x yt heavy
+            if {$n ne $net} { continue }
+            rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $yt
+            via3_column $x $y $cuts
+            lappend xs $x
+        }
+        if {$xs eq ""} { continue }
+        set BUS($row,$net) [list $y $width [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] \
+            [llength $xs] $cuts]
+    }
 }
 
 # one row of devices, left to right, bottoms aligned; returns the row's right end and height
@@ -177,27 +244,40 @@ proc drop {row net x y} {
 #   res NAME MODEL L {top bottom body} ?legs?
 #   cap NAME W L {top bottom}
 #   gap WIDTH
-proc row {name left bottom specs {spacing 0.6}} {
+# direction -1 places the devices leftwards from left, which is then the row's right end
+proc row {name left bottom specs {spacing 0.6} {direction 1}} {
     global ROWS
     set x $left
     set tallest 0
     foreach spec $specs {
         set kind [lindex $spec 0]
-        if {$kind eq "gap"} { set x [expr {$x + [lindex $spec 1]}]; continue }
+        if {$kind eq "gap"} { set x [expr {$x + $direction * [lindex $spec 1]}]; continue }
         if {$kind eq "mos"} {
-            lassign $spec kind inst model W l wmax nets
+            lassign $spec kind inst model W l wmax nets current
+            if {$current eq ""} { set current 0 }
             lassign [fingers $W $wmax] w nf
-            lassign [place $inst sky130_fd_pr__$model $x $bottom [list w $w l $l nf $nf viagb 100]] width height
+            set params [list w $w l $l nf $nf viagb 100]
+            # a pad switch, sink or cascode keeps metal1 on each stripe's strap half only, so
+            # that the source and drain stripes do not face each other on metal1
+            if {$current > 0 && $nf > 1 && ![string match *lvt $model]} {
+                lappend params viadrn -50 viasrc +50
+            }
+            lassign [place $inst sky130_fd_pr__$model $x $bottom $params] width height
             set minslot [expr {$nf == 1 ? 4.0 + $l : 4.4}]
-            set slot [expr {max($width, $minslot)}]
+            set slot [expr {max($width + ($current > 0 && $nf > 1 ? 1.6 : 0.0), $minslot)}]
             set shift [expr {($slot - $width) / 2.0}]
-            if {$shift > 0} { select cell $inst; move e [iu $shift]i; select clear }
+            if {$direction < 0} {
+                select cell $inst; move w [iu [expr {$slot - $shift}]]i; select clear
+                set x [expr {$x - $slot}]
+            } elseif {$shift > 0} {
+                select cell $inst; move e [iu $shift]i; select clear
+            }
             set cx [expr {$x + $slot / 2.0}]
             set cy [expr {$bottom + $height / 2.0}]
             # gate contacts sit 45 nm further out on the p-channel devices
             set pad [expr {[string match pfet* $model] ? 0.32 : 0.275}]
-            mos_terminals $name $x [expr {$x + $slot}] $cx $cy $w $l $nf $height $nets $pad
-            set x [expr {$x + $slot + $spacing}]
+            mos_terminals $name $inst $x [expr {$x + $slot}] $cx $cy $w $l $nf $height $nets $pad $current
+            set x [expr {$direction < 0 ? $x - $spacing : $x + $slot + $spacing}]
             set tallest [expr {max($tallest, $height)}]
         }
         if {$kind eq "res"} {
@@ -224,7 +304,15 @@ proc row {name left bottom specs {spacing 0.6}} {
             set tallest [expr {max($tallest, $height + 0.6)}]
         }
     }
-    set ROWS($name) [list $left $bottom $x [expr {$bottom + $tallest}]]
+    set x1 [expr {min($left, $x)}]
+    set x2 [expr {max($left, $x)}]
+    if {[info exists ROWS($name)]} {
+        lassign $ROWS($name) l0 b0 r0 t0
+        set x1 [expr {min($x1, $l0)}]
+        set x2 [expr {max($x2, $r0)}]
+        set tallest [expr {max($tallest, $t0 - $bottom)}]
+    }
+    set ROWS($name) [list $x1 $bottom $x2 [expr {$bottom + $tallest}]]
     return [list $x $tallest]
 }
 
@@ -286,10 +374,14 @@ proc cap_terminals {row sl cx cy w l nets} {
 # meet on a metal4 spine at the left edge
 set TRACK_PITCH 0.75
 
-# the pad wires: metal2 tracks and a metal4 spine wide enough for the pad currents
-array set WIDE {OUTP 3.0 OUTN 3.0}
+# tracks wider than the default 0.4 um (none at present: the pads run on their own buses)
+array set WIDE {}
 # the fast nets' spines sit next to the rows, so that their tracks stay short
 set NEAR {GP GN MP MN PP PN}
+foreach group {main p0 p1 p2 p3} {
+    lappend NEAR dm_$group db_$group
+    if {$group ne "main"} { lappend NEAR dq_$group }
+}
 
 proc nets_of {specs} {
     set nets {}
@@ -300,7 +392,7 @@ proc nets_of {specs} {
             cap { lappend nets {*}[lindex $spec 4] }
         }
     }
-    return [lsort -unique $nets]
+    return [lsearch -all -inline -not -regexp [lsort -unique $nets] {^OUT[NP]$}]
 }
 
 proc channel_depth {nets} {
@@ -330,6 +422,7 @@ proc track_half {net} {
 proc channel {name {clearance 0}} {
     global DROPS ROWS TRACKS TRACK_PITCH
     lassign $ROWS($name) left bottom right top
+    if {![info exists DROPS($name)]} { return [expr {$bottom - 0.7 - $clearance}] }
     set nets [track_order [lsort -unique [lmap d $DROPS($name) {lindex $d 0}]]]
     set cursor [expr {$bottom - 0.7 - $clearance}]
     foreach net $nets {
@@ -353,21 +446,17 @@ proc channel {name {clearance 0}} {
 }
 
 proc spines {left right ports} {
-    global TRACKS SPINE WIDE
+    global TRACKS SPINE
     set x $left
     foreach net [lsort [array names TRACKS]] {
-        if {[info exists WIDE($net)] || $net in $::NEAR} { continue }
+        if {$net in $::NEAR} { continue }
         if {[llength $TRACKS($net)] < 2 && [lsearch -exact $ports $net] < 0} { continue }
         set SPINE($net) $x
         set x [expr {$x + 0.9}]
     }
-    set wide_x [expr {$right - 2.5}]
-    foreach net [lsort -decreasing [array names WIDE]] {
-        set SPINE($net) [expr {$wide_x - 2.0}]
-        set wide_x [expr {$wide_x - 5.5}]
-    }
-    set near_x [expr {$wide_x + 0.5}]
+    set near_x [expr {$right - 4.0}]
     foreach net $::NEAR {
+        if {![info exists TRACKS($net)]} { continue }
         set SPINE($net) $near_x
         set near_x [expr {$near_x - 0.9}]
     }
@@ -380,21 +469,6 @@ proc spines {left right ports} {
         }
         set xs $SPINE($net)
         set ys {}
-        if {[info exists WIDE($net)]} {
-            set half [expr {$WIDE($net) / 2.0}]
-            foreach t $TRACKS($net) {
-                lassign $t y x1 x2
-                rect metal2 [expr {$xs - 2.0}] [expr {$y - $half}] [expr {$x2 + 0.2}] [expr {$y + $half}]
-                rect metal3 [expr {$xs - 2.0}] [expr {$y - $half}] [expr {$xs + 2.0}] [expr {$y + $half}]
-                rect via2 [expr {$xs - 1.85}] [expr {$y - $half + 0.15}] [expr {$xs + 1.85}] [expr {$y + $half - 0.15}]
-                rect via3 [expr {$xs - 1.85}] [expr {$y - $half + 0.15}] [expr {$xs + 1.85}] [expr {$y + $half - 0.15}]
-                lappend ys $y
-            }
-            set y1 [expr {[tcl::mathfunc::min {*}$ys] - $half}]
-            set y2 [expr {[tcl::mathfunc::max {*}$ys] + $half}]
-            rect metal4 [expr {$xs - 2.0}] $y1 [expr {$xs + 2.0}] $y2
-            continue
-        }
         foreach t $TRACKS($net) {
             lassign $t y x1 x2
             rect metal2 [expr {$xs - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
@@ -408,6 +482,28 @@ proc spines {left right ports} {
         rect metal4 [expr {$xs - 0.2}] $y1 [expr {$xs + 0.2}] $y2
     }
     return $x
+}
+
+# pad spines: both in the middle of the cluster, OUTP's devices to their left and OUTN's to
+# their right, so that neither pad wire passes the other pad's devices
+proc pad_spines {width} {
+    global BUS PAD_SPINE MIDDLE
+    foreach net {OUTP OUTN} x [list [expr {$MIDDLE - 2.2}] [expr {$MIDDLE + 2.2}]] {
+        set ys {}
+        foreach key [array names BUS *,$net] {
+            lassign $BUS($key) y w x1 x2
+            if {$net eq "OUTP"} {
+                rect metal4 [expr {$x1 - 0.2}] [expr {$y - $w / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $w / 2.0}]
+            } else {
+                rect metal4 [expr {$x - $width / 2.0}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.2}] [expr {$y + $w / 2.0}]
+            }
+            lappend ys [expr {$y - $w / 2.0}] [expr {$y + $w / 2.0}]
+        }
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        rect metal4 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+        set PAD_SPINE($net) [list $x $y1 $y2 $width]
+    }
 }
 
 # kit standard cells in one row, a tap cell after each; every pin drops to the channel below
@@ -506,18 +602,26 @@ proc select_gate {group bit unit kind} {
 }
 
 # switches of one group: the data and bypass pairs on the pads (or the gate nodes), and the unit
-# selects; returns the two lists apart, so that a row can put the pairs first
-proc switch_specs {group bit selects data bypass outp outn {prefix ""}} {
+# selects; the pairs come back as the devices of each output, apart from the selects.
+# slices > 0 marks the pad groups, whose pairs carry their DC currents for the wiring (mA):
+# a data switch the group's whole current at amp 7, a bypass device 21 of 28 units split
+# between the pads at amp 0
+proc switch_specs {group bit selects data bypass outp outn {prefix ""} {slices 0}} {
     set g $prefix$group
-    set pads {}
-    lappend pads [list mos XWP$g nfet_01v8 $data 0.15 5 [list dm_$g MP $outn VSS]]
-    lappend pads [list mos XWN$g nfet_01v8 $data 0.15 5 [list dm_$g MN $outp VSS]]
+    set on [expr {$slices * 0.175}]
+    set by [expr {$slices * 0.175 * 21.0 / 28.0 / 2.0}]
+    # a single-finger switch would take 175 uA through one stripe: two fingers at least
+    set wmax [expr {$slices == 0 ? 5 : $data < 10 ? $data / 2.0 : $data < 50 ? 4 : 5}]
+    set left {}
+    set right {}
+    lappend right [list mos XWP$g nfet_01v8 $data 0.15 $wmax [list dm_$g MP $outn VSS] $on]
+    lappend left [list mos XWN$g nfet_01v8 $data 0.15 $wmax [list dm_$g MN $outp VSS] $on]
     if {$bit >= 0} {
-        lappend pads [list mos XXP$g nfet_01v8 $data 0.15 5 [list dq_$g PP $outn VSS]]
-        lappend pads [list mos XXN$g nfet_01v8 $data 0.15 5 [list dq_$g PN $outp VSS]]
+        lappend right [list mos XXP$g nfet_01v8 $data 0.15 $wmax [list dq_$g PP $outn VSS] $on]
+        lappend left [list mos XXN$g nfet_01v8 $data 0.15 $wmax [list dq_$g PN $outp VSS] $on]
     }
-    lappend pads [list mos XYP$g nfet_01v8 $bypass 0.5 5 [list db_$g VBP $outp VSS]]
-    lappend pads [list mos XYN$g nfet_01v8 $bypass 0.5 5 [list db_$g VBP $outn VSS]]
+    lappend left [list mos XYP$g nfet_01v8 $bypass 0.5 5 [list db_$g VBY $outp VSS] $by]
+    lappend right [list mos XYN$g nfet_01v8 $bypass 0.5 5 [list db_$g VBY $outn VSS] $by]
     set units {}
     foreach unit $::UNITS width $selects {
         foreach kind {SM SQ SB} {
@@ -527,7 +631,7 @@ proc switch_specs {group bit selects data bypass outp outn {prefix ""}} {
                 [list t${unit}_$g [select_gate $g $bit $unit $kind] $drain VSS]]
         }
     }
-    return [list $pads $units]
+    return [list $left $right $units]
 }
 
 proc tail_specs {group prefix widths} {
@@ -553,6 +657,27 @@ proc next_row {name specs {spacing 0.6}} {
     return $right
 }
 
+# a row of the pad cluster: OUTP's devices leftwards from the middle, the first nearest the
+# pad spines, OUTN's rightwards
+set MIDDLE 230.0
+set HALF_GAP 4.0
+
+proc cluster_row {name outp outn {spacing 0.6} {extra 0}} {
+    global LEFT floor MIDDLE HALF_GAP ROWS
+    set bottom [grid [expr {$floor + [channel_depth [nets_of [concat $outp $outn]]] + $extra}]]
+    lassign [row $name [expr {$MIDDLE - $HALF_GAP}] $bottom $outp $spacing -1] right height
+    lassign [row $name [expr {$MIDDLE + $HALF_GAP}] $bottom $outn $spacing] right height
+    if {[lindex $ROWS($name) 0] < $LEFT} { error "$name reaches left of the spines" }
+    return $bottom
+}
+
+proc finish_row {name {clearance 0} {bus 2.2}} {
+    global floor ROWS
+    buses $name $bus
+    if {[channel $name $clearance] < $floor} { error "the channel of $name reaches below its floor" }
+    set floor [grid [expr {[lindex $ROWS($name) 3] + 1.0 + $clearance}]]
+}
+
 # decoding: idle and amp to unit enables, post bits to main and post selects
 set decode [list \
     {XIDB inv_1 {A idle Y en7}} \
@@ -561,7 +686,10 @@ set decode [list \
     {XEN2 and2_1 {A amp[2] B en7 X en12}} \
     {XDIS3 inv_1 {A en3 Y dis3}} \
     {XDIS6 inv_1 {A en6 Y dis6}} \
-    {XDIS12 inv_1 {A en12 Y dis12}}]
+    {XDIS12 inv_1 {A en12 Y dis12}} \
+    {XBYB and2_1 {A en6 B en12 X en6_12}} \
+    {XBYA and2_1 {A en3 B en6_12 X all_on}} \
+    {XBYI inv_1 {A all_on Y bypass_on}}]
 foreach bit {0 1 2 3} {
     lappend decode [list XPB$bit inv_1 [list A "post\[$bit\]" Y postb$bit]]
     foreach unit $UNITS {
@@ -595,6 +723,8 @@ next_row bias {
     {mos XMSX1N nfet_01v8 0.42 0.5 5 {VSS sux sxb VSS}}
     {mos XMSXD nfet_01v8 8 0.5 20 {VSS sxb PBIAS VSS}}
     {mos XMSD nfet_01v8 6 0.5 6 {VSS ICAL ICAL VSS}}
+    {mos XMBYS nfet_01v8 4 0.15 5 {VBP bypass_on VBY VSS}}
+    {mos XMBYD nfet_01v8 0.42 0.5 5 {VBY all_on VSS VSS}}
 }
 
 # slice tails: 40 slices in two mirrored rows of 20, each group centred on the array, a
@@ -614,55 +744,64 @@ foreach name {tails_a tails_b} order [list $order_a $order_b] {
     next_row $name $specs
 }
 
-# slice switches, the pairs on the pads at the left end of each row next to the pad spines
-set pads_all {}
-set units_all {}
+# unit selects of every group
+set outp_side {}
+set outn_side {}
+set units_post {}
 foreach {group bit scale} {p3 3 8 p2 2 4 p1 1 2 p0 0 1} {
     set selects [lmap w {3.5 1.5 3 6} {expr {$w * $scale}}]
-    lassign [switch_specs $group $bit $selects [expr {4 * $scale}] [expr {2.5 * $scale}] OUTP OUTN] pads units
-    lappend pads_all {*}$pads
-    lappend units_all {*}$units
+    lassign [switch_specs $group $bit $selects [expr {4 * $scale}] [expr {2.5 * $scale}] OUTP OUTN "" $scale] left right units
+    lappend outp_side {*}$left
+    set outn_side [concat [lreverse $right] $outn_side]
+    lappend units_post {*}$units
 }
-next_row switch_post [concat $pads_all $units_all]
-lassign [switch_specs main -1 {87.5 37.5 75 150} 100 62.5 OUTP OUTN] pads units
-next_row switch_main [concat $pads $units]
+lassign [switch_specs main -1 {87.5 37.5 75 150} 100 62.5 OUTP OUTN "" 25] left right units_main
+set outp_side [concat $left $outp_side]
+lappend outn_side {*}[lreverse $right]
+next_row switch_post $units_post
+next_row switch_main $units_main
 
-# calibrated sinks on the pads
-next_row sinks {
-    {mos XMSKP nfet_01v8 192 0.5 6 {VSS ICAL OUTP VSS}}
-    {gap 4}
-    {mos XMSKN nfet_01v8 192 0.5 6 {VSS ICAL OUTN VSS}}
-}
-
-# PMOS sources and cascodes at the pads, their reference and the start-up sense
+# PMOS sources and their reference, below the cluster so that pcP and pcN stay short
 next_row pfets_vdddrv {
-    {mos XMPCP pfet_01v8 200 0.15 10 {pcP PCAS OUTP VDDDRV}}
-    {mos XMPCN pfet_01v8 200 0.15 10 {pcN PCAS OUTN VDDDRV}}
     {mos XMPSP pfet_01v8 1260 1 20 {VDDDRV PBIAS pcP VDDDRV}}
     {mos XMPSN pfet_01v8 1260 1 20 {VDDDRV PBIAS pcN VDDDRV}}
     {mos XMPD pfet_01v8 40 1 20 {VDDDRV PBIAS pbx VDDDRV}}
-    {mos XMPCD pfet_01v8 6.35 0.15 7 {pbx PCAS PBIAS VDDDRV}}
+    {mos XMPCD pfet_01v8 4.44 0.15 7 {pbx PCAS PBIAS VDDDRV}}
     {mos XMCD pfet_01v8 2.6 0.5 5 {VDDDRV PCAS PCAS VDDDRV}}
     {mos XMSX pfet_01v8 10 1 20 {VDDDRV PBIAS sux VDDDRV}}
 } 1.4
 
+# the pad cluster: every device with a terminal on a pad, each row with its own pad buses
+# (currents in mA: the switch pairs 40 slices at amp 7, the sinks 32 x 85 uA of ICAL, the PMOS
+# cascodes 63 x 50 uA, the followers 3.5)
+set PAD_CURRENT(pairs) 7.0
+cluster_row pairs $outp_side [lreverse $outn_side]
+finish_row pairs
 
-# followers, each in its own p-well in deep n-well with the body on the source
-set followers {
-    {mos XMFP nfet_01v8_lvt 72 0.2 3 {OUTP GP VDDDRV OUTP}}
-    {gap 12}
-    {mos XMFN nfet_01v8_lvt 72 0.2 3 {OUTN GN VDDDRV OUTN}}
-}
-set bottom [grid [expr {$floor + [channel_depth {OUTP OUTN GP GN VDDDRV}] + 3.0}]]
-lassign [row followers $LEFT $bottom $followers] right height
+set PAD_CURRENT(sinks) 2.72
+cluster_row sinks {{mos XMSKP nfet_01v8 192 0.5 6 {VSS ICAL OUTP VSS} 2.72}} \
+    {{mos XMSKN nfet_01v8 192 0.5 6 {VSS ICAL OUTN VSS} 2.72}}
+finish_row sinks
+
+set PAD_CURRENT(cascodes) 3.15
+cluster_row cascodes {{mos XMPCP pfet_01v8 140 0.15 7 {pcP PCAS OUTP VDDDRV} 3.15}} \
+    {{mos XMPCN pfet_01v8 140 0.15 7 {pcN PCAS OUTN VDDDRV} 3.15}} 1.4
+finish_row cascodes
+
+# followers, each in its own p-well in deep n-well with the body on the source; the deep
+# n-wells keep 6.3 um apart across the middle
+set PAD_CURRENT(followers) 3.5
+set HALF_GAP 6.0
+cluster_row followers {{mos XMFP nfet_01v8_lvt 72 0.2 3 {VDDDRV GP OUTP OUTP} 3.5}} \
+    {{mos XMFN nfet_01v8_lvt 72 0.2 3 {VDDDRV GN OUTN OUTN} 3.5}} 0.6 3.0
 foreach inst {XMFP XMFN} {
     select cell $inst
     lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
     select clear
     isolate $x1 $y1 $x2 $y2 VDDDRV followers
 }
-channel followers 3.0
-set floor [grid [expr {$bottom + $height + 4.0}]]
+finish_row followers 3.0
+set floor [grid [expr {$floor + 2.0}]]
 
 # gate-drive loads, bias dividers and start-up resistor
 set loads {}
@@ -706,9 +845,9 @@ foreach part {pads rest} {
     foreach {g bit tails selects data bypass} $drive {
         set group [string range $g 1 end]
         set half [expr {$g in {gmain gp0} ? "a" : "b"}]
-        lassign [switch_specs $group $bit $selects $data $bypass GP GN g] pads units
+        lassign [switch_specs $group $bit $selects $data $bypass GP GN g] left right units
         if {$part eq "pads"} {
-            lappend drive_rows($half) {*}$pads
+            lappend drive_rows($half) {*}$right {*}$left
         } else {
             lappend drive_rows($half) {*}[tail_specs $group g $tails] {*}$units
         }
@@ -718,15 +857,91 @@ next_row drive_a $drive_rows(a)
 next_row drive_b $drive_rows(b)
 
 # ---------------------------------------------------------------------------------------------
+# electromigration of the pad devices and pad wires, from the drawn geometry: the technology
+# LEF's DC limits at 90 C, derated by 1.8 to 105 C (Black's law, n = 2, 0.9 eV)
+
+set DERATE 1.8
+array set LIMIT [list via1 [expr {0.29 / $DERATE}] via2 [expr {0.48 / $DERATE}] via3 [expr {0.48 / $DERATE}] \
+    metal2 [expr {2.8 / $DERATE}] metal3 [expr {6.8 / $DERATE}] metal4 [expr {6.8 / $DERATE}]]
+
+# stripes of one terminal to their nearest drops: the largest drop current and the largest
+# current along the strap on either side of a drop
+proc terminal_currents {current stripes drops} {
+    set each [expr {double($current) / [llength $stripes]}]
+    foreach d $drops { set left($d) 0.0; set right($d) 0.0 }
+    foreach x $stripes {
+        set best [lindex $drops 0]
+        foreach d $drops { if {abs($x - $d) < abs($x - $best)} { set best $d } }
+        if {$x < $best} { set left($best) [expr {$left($best) + $each}] } else { set right($best) [expr {$right($best) + $each}] }
+    }
+    set drop 0.0
+    set strap 0.0
+    foreach d $drops {
+        set drop [expr {max($drop, $left($d) + $right($d))}]
+        set strap [expr {max($strap, $left($d), $right($d))}]
+    }
+    return [list $each $drop $strap]
+}
+
+proc em_line {report what amps unit limit} {
+    set ok [expr {$amps <= $limit ? "inside" : "OVER"}]
+    puts $report [format "em %-34s %7.3f %-9s limit %6.3f  %s" $what $amps $unit $limit $ok]
+    return [expr {$amps <= $limit}]
+}
+
+proc em_report {file} {
+    global EM LIMIT BUS PAD_CURRENT SPINE_WIDTH SPINE_CURRENT
+    set report [open $file a]
+    set good 1
+    puts $report "# largest DC current per cut (mA) and per um of width (mA/um), limits at 105 C"
+    foreach inst [lsort [array names EM]] {
+        lassign $EM($inst) row current nets xs da db strap cuts v2
+        lassign $nets a g b body
+        foreach terminal {a b} drops [list $da $db] net [list $a $b] {
+            set stripes {}
+            for {set k [expr {$terminal eq "a" ? 0 : 1}]} {$k < [llength $xs]} {incr k 2} { lappend stripes [lindex $xs $k] }
+            lassign [terminal_currents $current $stripes $drops] each drop along
+            set good [expr {[em_line $report "$inst $net via1 ($cuts a stripe)" [expr {$each / $cuts}] mA/cut $LIMIT(via1)] && $good}]
+            set good [expr {[em_line $report "$inst $net strap ($strap um)" [expr {$along / $strap}] mA/um $LIMIT(metal2)] && $good}]
+            set good [expr {[em_line $report "$inst $net via2 ($v2 a drop)" [expr {$drop / $v2}] mA/cut $LIMIT(via2)] && $good}]
+            if {$net in {OUTP OUTN}} {
+                set good [expr {[em_line $report "$inst $net jog (0.4 um)" [expr {$drop / 0.4}] mA/um $LIMIT(metal3)] && $good}]
+                set via3 [lindex $BUS($row,$net) 5]
+                set good [expr {[em_line $report "$inst $net via3 ($via3 a drop)" [expr {$drop / $via3}] mA/cut $LIMIT(via3)] && $good}]
+            }
+        }
+    }
+    foreach key [lsort [array names BUS]] {
+        lassign [split $key ,] row net
+        set width [lindex $BUS($key) 1]
+        set good [expr {[em_line $report "$net bus $row ($width um)" [expr {$PAD_CURRENT($row) / $width}] mA/um $LIMIT(metal4)] && $good}]
+    }
+    foreach net {OUTP OUTN} {
+        set good [expr {[em_line $report "$net spine ($SPINE_WIDTH um)" [expr {$SPINE_CURRENT / $SPINE_WIDTH}] mA/um $LIMIT(metal4)] && $good}]
+    }
+    puts $report "em_all_inside $good"
+    close $report
+}
+
+# ---------------------------------------------------------------------------------------------
 # spines and ports
 
 set PORTS {MP MN PP PN amp[2] amp[1] amp[0] post[3] post[2] post[1] post[0] idle
            rtrim[5] rtrim[4] rtrim[3] rtrim[2] rtrim[1] rtrim[0] ICAL ITAIL OUTP OUTN VDDA VDDD VDDDRV VSS}
 spines 2.0 $LEFT $PORTS
+# pairs and sinks draw at most 9.72 mA from one pad, which is the most any spine segment carries
+set SPINE_WIDTH 2.8
+set SPINE_CURRENT 9.72
+pad_spines $SPINE_WIDTH
 set index 1
 foreach port $PORTS {
-    set x $SPINE($port)
-    set y [expr {[lindex [lsort -real -decreasing [lmap t $TRACKS($port) {lindex $t 0}]] 0] + 0.2}]
+    if {[info exists PAD_SPINE($port)]} {
+        lassign $PAD_SPINE($port) x y1 y
+        set y [expr {$y - 0.4}]
+    } else {
+        set x $SPINE($port)
+        set y [expr {[lindex [lsort -real -decreasing [lmap t $TRACKS($port) {lindex $t 0}]] 0] + 0.2}]
+    }
     box values [iu [expr {$x - 0.2}]]i [iu $y]i [iu [expr {$x + 0.2}]]i [iu [expr {$y + 0.2}]]i
     label $port c metal4
     port make $index
@@ -751,5 +966,6 @@ foreach net [lsort [array names TRACKS]] {
     foreach t $TRACKS($net) { puts $report "track $net [lmap v $t {format %.2f $v}]" }
 }
 close $report
+em_report $out/tx_driver.report
 gds write $out/tx_driver.gds
 quit -noprompt
