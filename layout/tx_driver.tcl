@@ -781,12 +781,12 @@ finish_row pairs
 set PAD_CURRENT(sinks) 2.72
 cluster_row sinks {{mos XMSKP nfet_01v8 192 0.5 6 {VSS ICAL OUTP VSS} 2.72}} \
     {{mos XMSKN nfet_01v8 192 0.5 6 {VSS ICAL OUTN VSS} 2.72}}
-finish_row sinks
+finish_row sinks 0 1.0
 
 set PAD_CURRENT(cascodes) 3.15
 cluster_row cascodes {{mos XMPCP pfet_01v8 140 0.15 7 {pcP PCAS OUTP VDDDRV} 3.15}} \
     {{mos XMPCN pfet_01v8 140 0.15 7 {pcN PCAS OUTN VDDDRV} 3.15}} 1.4
-finish_row cascodes
+finish_row cascodes 0 1.4
 
 # followers, each in its own p-well in deep n-well with the body on the source; the deep
 # n-wells keep 6.3 um apart across the middle
@@ -800,7 +800,7 @@ foreach inst {XMFP XMFN} {
     select clear
     isolate $x1 $y1 $x2 $y2 VDDDRV followers
 }
-finish_row followers 3.0
+finish_row followers 3.0 1.4
 set floor [grid [expr {$floor + 2.0}]]
 
 # gate-drive loads, bias dividers and start-up resistor
