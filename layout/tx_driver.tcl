@@ -688,8 +688,7 @@ set decode [list \
     {XDIS6 inv_1 {A en6 Y dis6}} \
     {XDIS12 inv_1 {A en12 Y dis12}} \
     {XBYB and2_1 {A en6 B en12 X en6_12}} \
-    {XBYA and2_1 {A en3 B en6_12 X all_on}} \
-    {XBYI inv_1 {A all_on Y bypass_on}}]
+    {XBYA and2_1 {A en3 B en6_12 X all_on}}]
 foreach bit {0 1 2 3} {
     lappend decode [list XPB$bit inv_1 [list A "post\[$bit\]" Y postb$bit]]
     foreach unit $UNITS {
@@ -723,7 +722,6 @@ next_row bias {
     {mos XMSX1N nfet_01v8 0.42 0.5 5 {VSS sux sxb VSS}}
     {mos XMSXD nfet_01v8 8 0.5 20 {VSS sxb PBIAS VSS}}
     {mos XMSD nfet_01v8 6 0.5 6 {VSS ICAL ICAL VSS}}
-    {mos XMBYS nfet_01v8 4 0.15 5 {VBP bypass_on VBY VSS}}
     {mos XMBYD nfet_01v8 0.42 0.5 5 {VBY all_on VSS VSS}}
 }
 
@@ -817,7 +815,7 @@ lappend loads {res XRBP res_high_po_0p35 3.27 {VBP VDDA VSS}}
 lappend loads {res XRSX res_high_po_0p35 48 {VSS sux VSS}}
 next_row resistors $loads
 
-# rtrim switches on VDDA
+# rtrim switches on VDDA, and the VBY pass switch
 set specs {}
 foreach side {P N} {
     foreach bit {0 1 2 3 4 5} width {2.2 4.4 8.8 17.6 35 70} {
@@ -825,6 +823,7 @@ foreach side {P N} {
     }
 }
 lappend specs {mos XMSX1P pfet_01v8 0.42 1 5 {VDDA sux sxb VDDA}}
+lappend specs {mos XMBYS pfet_01v8 4 0.15 5 {VBP all_on VBY VDDA}}
 next_row pfets_vdda $specs 1.4
 
 # gate drive: a fifth-scale copy of the slice groups, with the bleeds and every pair on GP and

@@ -21,7 +21,11 @@ The follower size is set by the current range. With 96 um the follower reaches 5
 
 There are 40 slices of 175 uA. The main tap has 25 of them, and the post groups have 1, 2, 4 and 8, each of which takes the post pre-driver (PP, PN) when its post bit is 1 and the main pre-driver otherwise. To keep the lane fast, each group is one set of devices with m equal to its size.
 
-Each slice's tail is split into 7, 3, 6 and 12 units of 6.25 uA (W = 6, L = 0.5 each). The 7 units always feed the switch pair, and amp[0], amp[1] and amp[2] move the 3, 6 and 12 units from the bypass pair to the switch pair, so the switched share runs from 7/28 = 25 % to 28/28 in equal steps of 3/28. Each slice steers its units through a switch pair (W = 4, L = 0.15 per side). A bypass pair (W = 2.5, L = 0.5, gate VBP) splits its current equally between the two pads, so the pad common mode and the follower current stay put across amp codes and in idle. idle = 1 puts every unit on the bypass. Select switches (W = 0.5 per unit, L = 0.15) steer each unit, and kit standard cells on VDDD decode the codes.
+Each slice's tail is split into 7, 3, 6 and 12 units of 6.25 uA (W = 6, L = 0.5 each). The 7 units always feed the switch pair, and amp[0], amp[1] and amp[2] move the 3, 6 and 12 units from the bypass pair to the switch pair, so the switched share runs from 7/28 = 25 % to 28/28 in equal steps of 3/28. Each slice steers its units through a switch pair (W = 4, L = 0.15 per side). A bypass pair (W = 2.5, L = 0.5, gate VBY) splits its current equally between the two pads, so the pad common mode and the follower current stay put across amp codes and in idle. idle = 1 puts every unit on the bypass. Select switches (W = 0.5 per unit, L = 0.15) steer each unit, and kit standard cells on VDDD decode the codes.
+
+At amp 7 with idle low every unit is on the switch pairs, and the bypass pairs would carry nothing. Their gates are then pulled to VSS, because an idle bypass device with its gate on VBP keeps its channel on the low pad (about 100 fF a pad in the crossing state). VBY is a net of its own for every bypass gate, the gate-drive copies included. A PMOS pass switch MBYS (4/0.15, n-well on VDDA) joins it to VBP whenever any unit is on the bypass, and an NMOS pull-down MBYD (0.42/0.5) holds it at VSS at amp 7. Two and2_1 cells decode en3, en6 and en12 into all_on, which drives both gates. The pass switch is a PMOS because VBP sits near 1.25 V: it has 1.25 V of Vsg, so VBY stays an ac ground, while an NMOS from VDDD would be left in weak inversion (see the failure below). MBYD is small and long, so that its leakage stays far below what MBYS supplies. XMPBC keeps its gate on VBP.
+
+When the code leaves amp 7, the bypass gates (about 120 um2 of gate, roughly 1.1 pF with overlap) are charged from VBP, which holds 0.8 pF in CBP and little else. Charge sharing pulls VBP down by about 1.25 V x 1.1 / 1.9, some 0.7 V. RBP (about 5.6 kohm, from the 0.46 V it drops at the 82 uA that MBB sinks at ss_hot) then recharges both through MBYS with a time constant near 11 ns, so VBP is back within 1 mV after about 70 ns. These are hand estimates from the gate area and the operating point (VBP 1.254 V at ss_hot), not a transient. During that time PBIAS moves through XMPBC, so a code change is a configuration step and not something to do while data matters.
 
 | Port | Direction | Function |
 |---|---|---|
