@@ -499,84 +499,94 @@ These come from a run on a lightly loaded machine (`--out build/signoff/split-tt
 
 ## Layout
 
-tx_driver is the one drawn block. `layout/tx_driver.tcl` draws it in Magic's batch mode from the kit's device generators (MOS, res_high_po and MIM capacitor) and the kit's standard cells, and `make gds` writes `build/layout/tx_driver.gds` and then, through `layout/extract.tcl`, the extracted netlist `build/layout/tx_driver.pex.spice` that every bench simulates. `signoff/tx_driver.toml` signs the drawn block off on its own. `layout/plot.py` makes the picture below from the GDS.
+tx_driver is the one drawn block. `layout/tx_driver.tcl` draws it in Magic's batch mode from the kit's device generators (MOS, res_high_po and MIM capacitor) and the kit's standard cells, and `make gds` writes `build/layout/tx_driver.gds`, the layout report `build/layout/tx_driver.report` and then, through `layout/extract.tcl`, the extracted netlist `build/layout/tx_driver.pex.spice` that every bench simulates. `signoff/tx_driver.toml` signs the drawn block off on its own. `layout/plot.py` makes the picture below from the GDS.
 
 ![tx_driver layout](layout_tx_driver.png)
 
 ### Floor plan
 
-The block is 538 by 581 um (0.313 mm2). Rows of devices run left to right, bottoms aligned, each with a routing channel under it. From the bottom:
+The block is 538 by 583 um (0.313 mm2). Rows of devices run left to right, each with a routing channel under it. The rows are placed by how much their nets load the pads. Every device with a terminal on a pad sits in one cluster of four rows, and everything else (slice tails, selects, decoding, bias and the PMOS sources) is kept out of it. From the bottom:
 
 | Row | Contents |
 |---|---|
-| decode | the code decoding, 43 kit cells (inv_1, and2_1) with a tap cell after each, on VDDD |
+| decode | the code decoding on VDDD, 45 kit cells (inv_1, and2_1) with a tap cell after each |
 | caps | the four MIM decoupling capacitors (PBIAS, PCAS, VBP, VBD) |
-| bias | the ITAIL mirrors, the start-up devices and the sink reference |
+| bias | the ITAIL mirrors, the start-up devices, the sink reference and the VBY pull-down MBYD |
 | tails_a, tails_b | the slice tails: 40 slices, each four tail units (7, 3, 6 and 12 of 6.25 uA) |
-| switch_post, switch_main | the data, bypass and select switches of each slice group, the pairs on the pads first |
-| sinks | the calibrated sinks, 32 fingers of 6/0.5 a pad |
-| pfets_vdddrv | the PMOS cascodes at the pads, then the PMOS sources (63 fingers of 20/1 a pad) and their reference |
-| followers | the two followers, each in its own p-well in deep n-well |
+| switch_post, switch_main | the unit selects of each slice group |
+| pfets_vdddrv | the PMOS sources (63 fingers of 20/1 a pad), their reference and the start-up sense |
+| pairs | cluster: the data and bypass pairs of every slice group |
+| sinks | cluster: the calibrated sinks, 32 fingers of 6/0.5 a pad |
+| cascodes | cluster: the PMOS cascodes, 20 fingers of 7/0.15 a pad |
+| followers | cluster: the two followers, each in its own p-well in deep n-well |
 | resistors | the gate-drive loads (res_high_po_5p73 and the six rtrim branches a side), the bias dividers RBD1 and RBD2 (RBD2 in three legs) and RBP, and the start-up resistor |
-| pfets_vdda | the rtrim switches and the start-up sense |
+| pfets_vdda | the rtrim switches, the start-up sense inverter's PMOS and the VBY pass switch MBYS |
 | drive_a, drive_b | the gate drive, a fifth of the slices, with the GP and GN bleeds and the pairs on GP and GN first |
 
-The order follows the fast nets. The five rows with devices on the pads are neighbours, and so are the four rows on GP and GN (followers, loads, rtrim switches and gate drive).
+In every cluster row OUTP's devices are placed leftwards from the middle of the cluster (x = 230 um) and OUTN's rightwards, so each pad's devices lie on one side only. The devices with the largest current stand nearest the middle: the main group's pairs, then the post groups from the largest to the smallest. The only nets that run from the rest of the block into the cluster are the slice-group nodes (dm_, dq_ and db_ of each group, which join the selects to the pairs), the gates (MP, MN, PP, PN, VBY, GP, GN, ICAL, PCAS), pcP and pcN from the PMOS sources in the row below, and the supplies. The group nodes have their spines next to the rows, beside those of GP, GN, MP, MN, PP and PN, so their tracks stay short.
 
 The slice tails are the part whose matching sets the de-emphasis steps, so they are the array: two mirrored rows of 20 slices, with a dummy of the tail size at each end of each row. Row A reads main main p3 main p2 main main p3 main p1 p0 main p3 main main p2 main p3 main main, and row B is row A reversed with p0's place given to the 25th main slice. Each post group then has its centroid at the middle of both rows, and the main group is off by half a slice in one row. Within a group the tail nodes of its slices are joined in the channel, as the schematic's devices with m = slices have them. The switches of a group are one device each (its fingers are the group's slices), since their currents are set by the tails.
 
 ### Wiring
 
-Every device is wired the same way. Its source and drain stripes (even and odd) each get a metal2 strap, the gate contacts on both ends of the fingers a metal1 bar, and the guard ring's lower side a metal1 body rail. From each of these a metal3 line runs down to a metal2 track of its net in the channel under the row, and the tracks of a net that appears in several channels meet on a metal4 spine at the left edge, where every port is labelled. A via2 on a strap keeps 0.3 um from the strap's own via1s, because a via2 tile that overlaps a via1 tile loses its cut in the GDS that Magic writes (see Failures met in the layout).
+Every device gets a metal2 strap on its source stripes and one on its drain stripes, the gate contacts at both ends of the fingers a metal1 bar, and the guard ring's lower side a metal1 body rail. From each of these a metal3 line runs down to a metal2 track of its net in the channel under the row, and the tracks of a net that appears in several channels meet on a metal4 spine at the left, where every port but the pads is labelled. A via2 on a strap keeps 0.3 um from the strap's own via1s, because a via2 tile that overlaps a via1 tile loses its cut in the GDS that Magic writes (see Failures met in the layout).
 
-OUTP and OUTN are the pad wires. All devices on the pads sit at the left end of their rows, next to two 4 um metal4 pad spines, so their tracks are short, and in each channel OUTN is the first track and OUTP the last, with the other tracks between them. The spines of GP, GN, MP, MN, PP and PN stand next to the pad spines, for the same reason. The electromigration limits below are the kit's technology LEF figures at 90 C, derated by 1.8 to 105 C by Black's law (current exponent 2, 0.9 eV). The currents are estimates from the design's DC currents, not simulated.
+The pads have no channel track. Each cluster row has a metal4 bus a pad, 2.3 um below the centre of its lowest pad strap, and every pad drop reaches it through a short metal3 jog and a column of via3 cuts. The OUTP buses run right to the OUTP spine and the OUTN buses left to the OUTN spine. Both spines (metal4, 2.8 um) stand in the middle of the cluster, 1.6 um apart, and carry the port labels at their top ends, so no pad wire passes the other pad's devices. The two pads couple by 1.8 fF in the extraction. A VSS shield between the spines was not drawn, because it could take away at most those 1.8 fF and would add capacitance of its own to VSS.
 
-| Pad wire | Width | Limit at 105 C | Largest DC current | Density at that current |
-|---|---|---|---|---|
-| metal4 pad spine | 4.0 um | 15.2 mA | 12 mA (all pad currents into the port) | 3.0 mA/um |
-| metal2 pad track, switch_main | 3.0 um | 4.7 mA | 4.4 mA (25 slices of 175 uA at amp 7) | 1.5 mA/um |
-| metal2 pad track, switch_post | 3.0 um | 4.7 mA | 2.6 mA (15 slices) | 0.9 mA/um |
-| metal2 pad track, sinks, followers, pfets_vdddrv | 3.0 um | 4.7 mA | 3.2 mA (PMOS sources, 63 x 50 uA) | 1.1 mA/um |
-| via2 and via3 arrays at the pad spines | 63 and 54 cuts | 17 and 14.6 mA | 4.4 mA | |
+The pad devices are wired for their currents. Their straps grow with the finger width (0.8 to 2.1 um), each stripe lands on its strap through a column of up to five via1 cuts, and source and drain drops alternate 0.7 um apart over the whole device with up to five via2 cuts each. The gate and body drops take the two ends of a slot that is 1.6 um wider than the device. On the data and bypass pairs, the sinks and the cascodes the generator puts metal1 and its contacts only on the half of each stripe where its strap runs, so source and drain stripes face each other on local interconnect but not on metal1. The local interconnect then carries the far half's current, which adds a few ohms to each device that the extraction, being capacitance only, does not see (about 20 mV at the far end of a main-switch stripe at 0.44 mA, by hand). The followers keep full metal1, since their source resistance is part of the output resistance and their fingers copy zcal's replica.
 
-The device side of the pad wires is not held to these limits yet. Each metal3 drop has a single via2 (0.27 mA at 105 C) and each strap is 0.4 um of metal2 (0.62 mA), so a pad device carries its current through one drop in four along its width: the main WN switch (4.4 mA) through five drops, about 0.9 mA a drop, and each follower (up to 3 mA) through four or five. This is listed in `signoff/pending` (layout_pad_em).
+The layout script prints the electromigration figures of every pad device and pad wire into its report, from its own geometry: each terminal's stripes are given to their nearest drops, which gives the largest current a via1 cut, a via2 cut, a via3 cut and a um of strap, jog, bus or spine. The limits are the kit's technology LEF figures at 90 C (sky130_fd_sc_hd nom.tlef: via 0.29 mA, via2 and via3 0.48 mA a cut, metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um), derated by 1.8 to 105 C by Black's law (current exponent 2, 0.9 eV). The currents are the design's DC worst cases, not simulated: a data switch carries its group's whole current at amp 7 (175 uA a slice), a bypass device 21 of the 28 units of its group split between the pads at amp 0, the sinks 32 x 85 uA of ICAL at ss_hot, the PMOS cascodes 63 x 50 uA, and the followers 3.5 mA. The follower figure is the largest follower current the driver bench has read, 3.16 mA at ss_hot, rounded up. That current already includes the line's share, since the high pad's follower supplies the 3.5 mA into the line while its PMOS source cancels most of its sink. Every figure is inside its limit.
+
+| Pad device (fingers) | DC current, mA | via1, mA a cut | strap, mA/um | via2, mA a cut | via3, mA a cut |
+|---|---|---|---|---|---|
+| main data switches XWNmain, XWPmain (20 of 5/0.15) | 4.38 | 0.087 (5 a stripe) | 0.21 (2.1 um) | 0.175 (5 a drop) | 0.175 (5 a drop) |
+| post data switches p3 and p2 (8 and 4 of 4/0.15) | 1.40, 0.70 | 0.070 | 0.19 (1.8 um) | 0.175 (4) | 0.140 (5) |
+| post data switches p1 (2 of 4/0.15) | 0.35 | 0.070 | 0.19 (1.8 um) | 0.087 (4) | 0.070 (5) |
+| post data switches p0 (2 of 2/0.15) | 0.18 | 0.087 (2) | 0.22 (0.8 um) | 0.087 (2) | 0.035 (5) |
+| main bypass pair (13 of 4.81/0.5) | 1.64 | 0.047 | 0.11 (2.1 um) | 0.047 | 0.047 |
+| bypass pairs p3 and p2 | 0.53, 0.26 | 0.053 | 0.13 (2.1 um) | 0.053 | 0.053 |
+| bypass pairs p1 and p0 (one finger) | 0.13, 0.07 | 0.131 (1) | 0.44 (0.3 um) | 0.131 (1) | 0.026 (5) |
+| sinks (32 of 6/0.5) | 2.72 | 0.034 | 0.08 (2.1 um) | 0.034 | 0.085 (2) |
+| PMOS cascodes (20 of 7/0.15) | 3.15 | 0.063 | 0.15 (2.1 um) | 0.126 | 0.210 (3) |
+| followers (24 of 3/0.2) | 3.5 | 0.073 (4) | 0.22 (1.3 um) | 0.194 (3) | 0.194 (3) |
+| limit at 105 C | | 0.161 | 1.556 | 0.267 | 0.267 |
+
+| Pad wire | Width, um | DC current, mA | mA/um (limit 3.78) |
+|---|---|---|---|
+| metal4 bus, pairs (40 slices at amp 7) | 2.2 | 7.0 | 3.18 |
+| metal4 bus, sinks | 1.0 | 2.72 | 2.72 |
+| metal4 bus, cascodes | 1.4 | 3.15 | 2.25 |
+| metal4 bus, followers | 1.4 | 3.5 | 2.50 |
+| metal4 spine (the pairs and sinks together, the most any segment carries) | 2.8 | 9.72 | 3.47 |
+| metal3 jogs to the buses | 0.4 | up to 0.88 a jog | up to 2.19 |
+
+Each row holds the figure of the worse terminal of the devices in it. The report (`em` lines and `em_all_inside`) lists both terminals of every device. The source side of the pad devices ends on channel tracks of 0.4 um with one via2 each, and those tracks (the slice-group and tail nodes in particular) are not held to these limits yet. They are listed in `signoff/pending` (layout_group_em).
+
+### Pad capacitance
+
+The extracted metal on each pad, the sum of every capacitor on OUTP or OUTN in `build/layout/tx_driver.pex.spice`, is 237.5 and 237.3 fF. Signoff's own extraction of the same layout, in the run folder of `signoff run signoff/tx_driver.toml`, gives 238.9 and 237.3 fF. Of the 237.5 fF on OUTP, 52 fF go to VSS (substrate, guard rings and the sinks' sources), 40 to VDDDRV (the cascodes' n-well and the follower's drain), 19 to the cascode's source node, 17 and 14 to the main group's data and bypass nodes, 12 to MN, 11 to ICAL and 1.8 to OUTN. Most of it is now the devices' own interleaved stripes, straps and gate bars rather than wires. The 120 fF a pad that the design review asked for is not reached.
 
 ### Deep n-well
 
-Each follower (nfet_01v8_lvt, 24 fingers of 3/0.2) sits in a p-well of 14.63 by 6.30 um (92.2 um2, perimeter 41.9 um) inside deep n-well, with the generator's p-tap ring as its body contact, wired to the source (the pad). A 2 um n-well ring with its n-tap on metal1 closes the well, tied to VDDDRV, and the deep n-well edge lies 0.4 um inside the ring's outer edge. The two followers are 12 um apart, so their deep n-wells keep the 6.3 um spacing. The return-loss bench takes the p-well's area and perimeter from the layout's report (`build/layout/tx_driver.report`) once the driver is extracted.
+Each follower (nfet_01v8_lvt, 24 fingers of 3/0.2) sits in a p-well of 14.63 by 6.30 um (92.2 um2, perimeter 41.9 um) inside deep n-well, with the generator's p-tap ring as its body contact, wired to the source (the pad). A 2 um n-well ring with its n-tap on metal1 closes the well, tied to VDDDRV, and the deep n-well edge lies 0.4 um inside the ring's outer edge. The two followers are 12 um apart across the middle of the cluster, so their deep n-wells keep the 6.3 um spacing. The return-loss bench takes the p-well's area and perimeter from the layout report.
 
 ### Checks and extraction
 
-`signoff run signoff/tx_driver.toml` checks the drawn block: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen against `build/netlist/tx_driver.spice`, and the return-loss row on the extracted netlist. Both DRCs find no error and LVS matches (runs of this session, `signoff run --only drc` and `signoff extract` on the present script). Antenna rules are not run by the sign-off command, and no density check is asked of this block.
+`signoff run signoff/tx_driver.toml` checks the drawn block: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen against `build/netlist/tx_driver.spice`, the layout fault and the return-loss row at four corners on the extracted netlist. On the present script both DRCs find no error, LVS matches and the fault is caught. Antenna rules are not run by the sign-off command, and no density check is asked of this block.
 
-Signoff's own extraction gives one device a finger, 1613 devices. The benches simulate the project's extraction instead (`extracted =` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`) and capacitors under 0.5 fF left out. It holds 493 devices and 1291 capacitors, 16.79 pF in all, 97 % of the 17.31 pF of signoff's netlist. At tt the driver bench read the same output resistance and de-emphasis with and without the small capacitors (48.01 to 51.39 ohm and 6.90 dB against 48.01 to 51.40 ohm and 6.90 dB, earlier sizes) and took 201 CPU s against 283 s.
-
-| Capacitance on the fast nets (signoff's extraction of the present layout) | fF |
-|---|---|
-| OUTP, OUTN | 399, 356 |
-| GP, GN | 151, 160 |
-| MP, MN | 154, 163 |
-
-This is Magic's capacitance of the nets, which includes the metal and local interconnect of the devices' own stripes besides the tracks and spines. The first floor plan, with the pad devices spread over the rows and every spine at the far left, had 567 and 575 fF on the pads (119 fF of it between them) and 291 and 284 fF on MP and MN.
+Signoff's own extraction gives one device a finger, 1635 devices and 16.72 pF. The benches simulate the project's extraction instead (`extracted =` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`) and capacitors under 0.5 fF left out. It holds 507 devices and 1293 capacitors, 16.18 pF in all, 97 % of signoff's. MP and MN carry 142 and 130 fF in it.
 
 ### Extracted against the schematic
 
 | Driver bench, nominal, tt | schematic | extracted |
 |---|---|---|
-| lowest and highest output resistance, ohm | 50.25, 53.34 | 48.83, 51.83 |
-| de-emphasis range, dB | 6.895 | 6.893 |
-| CPU s of the run (bench total, loaded machine) | 195 | 232 |
+| rtrim, cal | 31, 81 | 31, 81 |
+| lowest and highest output resistance, ohm | 50.28, 53.06 | 48.94, 51.61 |
+| de-emphasis range and largest step, dB | 6.901, 0.896 | 6.901, 0.894 |
+| supply current variation, % | 0.93 | 0.95 |
+| bench CPU s (loaded machine) | 318 | 465 |
 
-Both runs are `signoff sim signoff/tellen.toml driver --corner tt --samples 0` of this session on the same sizes, the first with `--schematic`. Both calibrate to rtrim 31 and cal 81, since calibration runs zcal and its DAC, which stay schematic. The extracted driver reads 1.4 to 1.5 ohm lower over the whole grid. The follower current is not probed on the extracted netlist (its devices are renumbered), so the cause was not split between the followers' extracted geometry and the wiring. zcal's replica followers are still schematic, so the calibration does not see this shift: it is an offset between the replica and the drawn followers, which the rout rows carry at every corner. The extracted grid costs about 18 % more CPU time than the schematic's, and leaving out capacitors under 2 fF instead of 0.5 fF saved nothing (230 s in both).
-
-| Return loss on the extracted driver, dB (`rl_2g_db`, `rl_4g_db`) | 0.4 nH | 1.2 nH |
-|---|---|---|
-| tt | 10.77, 5.74 | 13.17, 5.98 |
-| ss_hot | 10.11, 4.80 | 12.40, 5.10 |
-| ss_cold | 10.85, 5.55 | 13.46, 5.96 |
-| ff_cold | 10.26, 5.90 | 11.98, 6.04 |
-
-These are `signoff sim signoff/tx_driver.toml driver_rl --samples 0` runs of this session on the layout with the attempt sizes below. The 0.1 to 2 GHz row is met at every corner, and the 2 to 4 GHz row is missed everywhere but ff_cold with 1.2 nH. Against the schematic with the same sizes the layout loses 0.7 to 1.5 dB at 4 GHz, about 0.1 pF a pad. The first drawing, before any attempt, read 6.94 and 2.77 dB at tt with 1.2 nH, and the floor plan above raised that to 7.89 and 3.13 dB with the earlier device sizes.
+Both runs are `signoff sim signoff/tellen.toml driver --corner tt --samples 0` on the present design, the first with `--schematic`. Both calibrate to the same codes, since calibration runs zcal and its DAC, which stay schematic. The extracted driver reads 1.34 to 1.45 ohm lower over the whole grid, against 1.42 to 1.51 ohm for the layout before the pad cluster, so the offset hardly moved with the pad metal. The follower current is not probed on the extracted netlist (its devices are renumbered), so the offset was not split between the followers' extracted geometry and the wiring. zcal's replica followers are still schematic, so the calibration does not see it: it is an offset between the replica and the drawn followers, which the output-resistance rows carry at every corner. The return-loss figures of the extracted driver are under "Attempts on the return-loss rows" (attempt 5).
 
 ### Failures met in the layout
 
@@ -592,9 +602,13 @@ These are `signoff sim signoff/tx_driver.toml driver_rl --samples 0` runs of thi
 
 **DRC.** The first clean LVS left 262 spacing errors in metal1 and 734 in metal2 and the deep n-well spacing. Via pads stood out of 0.23 um gate bars and 0.3 um straps and made notches (bars and straps are now 0.26 and 0.4 um), the p-channel generator puts its gate contacts 45 nm further out than the n-channel one, the MIM capacitors' top-plate exits came too near their bottom plates, and the two deep n-wells were 5.6 um apart against 6.3.
 
+**Pad drops over their via limit.** In the first drawing of the cluster the gate and body drops took two of the alternating drop places of each pad device, and on the p3 switches and the cascodes one drain drop carried 0.27 to 0.35 mA a via2 cut against 0.267. The gate and body now drop at the ends of a slot 1.6 um wider than the device, and the p3 and p2 data switches use 4 um fingers and the cascodes 7 um fingers, which gives each terminal more drops.
+
+**OUTN's buses over bare substrate.** With the OUTN spine at the right end of the widest cluster row, the OUTN buses of the shorter rows ran up to 150 um past their devices, and OUTN carried 274 fF against OUTP's 240. Both spines now stand in the middle of the cluster, each pad's devices on its own side.
+
 ## Return loss and overshoot
 
-Two command benches hold the driver to the return-loss rows and to the overshoot row of the specification. Both read tx_driver from `$SIGNOFF_NETLIST` and probe nothing inside it, so the extracted driver can replace the schematic once it is drawn. Every figure in this section is from a `signoff sim` run of this session on the schematics (no layout exists yet), unless it is called a scratch run.
+Two command benches hold the driver to the return-loss rows and to the overshoot row of the specification. Both read tx_driver from `$SIGNOFF_NETLIST` and probe nothing inside it, so the extracted driver can replace the schematic once it is drawn. The figures of the two bench descriptions below come from `signoff sim` runs on the schematics, made before the layout existed, unless they are called scratch runs. The attempt records say which runs their own figures come from.
 
 ### Return-loss bench
 
@@ -668,7 +682,9 @@ The ranges cover two rounds of the same runs, the second after the last change t
 
 ### Failures found
 
-**Return loss below both rows.** The pad node carries 1.25 to 1.43 pF a side against the 0.6 pF that the design review assumed, so `rl_4g_db` reads 3.42 to 5.30 dB against 6, and `rl_2g_db` 7.73 to 10.35 dB against 10. The driver's own 0.86 pF is the part to cut. Three attempts on the schematic (see "Attempts on the return-loss rows") cut the devices' own capacitance on a pad at tt from 0.76 to 1.03 pF to 0.49 to 0.61 pF (sums from operating points, data high to data low) and leave only `rl_4g_db` at ss_hot with 0.4 nH missed on the schematic.
+**Return loss below both rows.** The pad node carries 1.25 to 1.43 pF a side against the 0.6 pF that the design review assumed, so `rl_4g_db` reads 3.42 to 5.30 dB against 6, and `rl_2g_db` 7.73 to 10.35 dB against 10. The driver's own 0.86 pF is the part to cut. Three attempts on the schematic (see "Attempts on the return-loss rows") cut the devices' own capacitance on a pad at tt from 0.76 to 1.03 pF to 0.49 to 0.61 pF (sums from operating points, data high to data low) and leave only `rl_4g_db` at ss_hot with 0.4 nH missed on the schematic. On the drawn driver both rows were missed at 2 to 4 GHz until the fifth attempt, which meets them at every corner with about 1 to 2 dB to spare.
+
+**Output resistance 3.7 ohm low with an NMOS pass switch on VBY.** With an NMOS from VDDD passing VBP (1.25 V) to VBY, the pass device had almost no overdrive, so VBY floated in small signal at every code below amp 7 and the bypass gates moved with the pads. The extracted driver read 45.13 to 51.61 ohm at tt and 41.99 to 52.63 ohm at ff_cold, and the bench's ac check was 1.12 and 1.16 ohm off its grid. A PMOS pass switch with its n-well on VDDA holds VBY, and the same runs then read 48.94 to 51.61 and 45.53 to 52.63 ohm with the check within 0.08 ohm. A scratch probe of the pad impedance at 10 MHz (return-loss deck on the schematic, ss_hot, amp 3) read the same with the PMOS as with VBY tied straight to VBP.
 
 **Overshoot at minimum amplitude.** 14.4 to 22.2 % at tt and the slow corners against the 10 % stretch row, from the gate drive (above). Not mended here.
 
@@ -676,7 +692,7 @@ The ranges cover two rounds of the same runs, the second after the last change t
 
 ### Attempts on the return-loss rows
 
-Three attempts were made on the schematic of tx_driver to take capacitance off the pad nodes. Each was built on the one before and each is kept, so the schematic now holds all three. Every bench figure in this subsection comes from `signoff sim` runs of this session on the schematics, with the drawn driver's extracted netlist left out of the configuration for these runs. The capacitance and amp 0 figures come from scratch operating points of the rendered return-loss deck, as said where they appear. The return-loss runs are `driver_rl --corner tt,ss_hot --at lbond=0.4n,1.2n --samples 0`, and the driver runs are `driver --corner tt,ss_hot --samples 0` (the nominal run, which calibrates and then measures). The "before" column is the same commands on the schematic as it stood. ss_cold and ff_cold were run before and after the third attempt only. The 8-sample mismatch run of the driver bench was not made for any attempt, so the output-resistance figures below are without mismatch.
+Three attempts were made on the schematic of tx_driver to take capacitance off the pad nodes. Each was built on the one before and each is kept, so the schematic now holds all three. Every bench figure in this subsection comes from `signoff sim` runs of this session on the schematics, with the drawn driver's extracted netlist left out of the configuration for these runs. The capacitance and amp 0 figures come from scratch operating points of the rendered return-loss deck, as said where they appear. The return-loss runs are `driver_rl --corner tt,ss_hot --at lbond=0.4n,1.2n --samples 0`, and the driver runs are `driver --corner tt,ss_hot --samples 0` (the nominal run, which calibrates and then measures). The "before" column is the same commands on the schematic as it stood. ss_cold and ff_cold were run before and after the third attempt only. The 8-sample mismatch run of the driver bench was not made for any attempt, so the output-resistance figures below are without mismatch. Attempts 4 and 5 were made on the drawn driver, and their records name their own runs.
 
 #### Where the capacitance sits
 
@@ -776,6 +792,96 @@ What the output-resistance rows will read with mismatch is open. Before mismatch
 
 The drawn driver was redrawn with these sizes (see Layout). Several statements above describe the earlier sizes: the drain-junction table under "Return-loss bench", the 6 um slice switches under "Pre-driver", and the 6.4 pF on ICAL under "Start-up", which is about 1.6 pF with the 3/0.5 units (estimated from the gate area). The driver_tb.sp tables were run with the earlier sizes and were not run again.
 
+#### Attempt 4: the pad devices beside the pad spines
+
+The first drawing spread the pad devices over the rows with every spine at the far left. It had 567 and 575 fF of extracted metal on the pads (119 fF of it between them) and read 6.94 and 2.77 dB (`rl_2g_db`, `rl_4g_db`) at tt with 1.2 nH. Putting the pad devices at the left end of their rows, next to two 4 um metal4 pad spines, cut the metal to 399 and 356 fF and gave 7.89 and 3.13 dB with the earlier device sizes. With the sizes of attempts 1 to 3 the extracted driver read as below, 0.7 to 1.5 dB under the schematic at 4 GHz.
+
+| Extracted, attempt 4 (`rl_2g_db`, `rl_4g_db`) | 0.4 nH | 1.2 nH |
+|---|---|---|
+| tt | 10.77, 5.74 | 13.17, 5.98 |
+| ss_hot | 10.11, 4.80 | 12.40, 5.10 |
+| ss_cold | 10.85, 5.55 | 13.46, 5.96 |
+| ff_cold | 10.26, 5.90 | 11.98, 6.04 |
+
+#### Attempt 5: bypass gates off at amp 7, 140 um cascodes and the pad cluster
+
+This attempt changed the schematic and the layout together, on the extracted driver:
+
+- VBY: the bypass gates leave VBP and go to VSS at amp 7 (see Slices and codes), which removes the idle bypass channel from the low pad.
+- The PMOS cascodes XMPCP and XMPCN went from 200 to 140 um at L = 0.15, and their reference XMPCD from 6.35 to 4.44 um, which keeps the reference branch at the cascodes' current density. 100 um would break the 50 mV headroom rule at ff_cold.
+- The floor plan and wiring described under Layout: one pad cluster, metal4 pad buses and spines in its middle, pad devices wired for their currents, and metal1 on half of each stripe of the pairs, sinks and cascodes.
+
+The extracted metal on each pad moved as follows while the layout was built (sums of every capacitor on the pad in the project's extraction):
+
+| Step | OUTP, OUTN, fF |
+|---|---|
+| attempt 4 | 395, 355 |
+| cluster, pad spines at the cluster's two ends, 3-cut drops | 240, 274 |
+| straps and via columns for the pad currents, first pass | 274, 308 |
+| both spines in the middle of the cluster | 273, 274 |
+| metal1 on half of each stripe (pairs, sinks, cascodes) | 213, 214 |
+| every drop within its via limits (wider slots, 4 um fingers on p3 and p2, 7 um on the cascodes) | 244, 243 |
+| buses sized for each row's current | 237.5, 237.3 |
+
+The straps and via columns that electromigration asks for cost about 30 fF a pad, and the half-metal stripes saved about 60. On the schematic alone, VBY and the 140 um cascodes lifted `rl_4g_db` with 0.4 nH from 5.66 to 6.96 dB at ss_hot and from 7.86 to 8.45 dB at ff_cold (`driver_rl --schematic`, NMOS pass switch then, which does not change the amp 7 state).
+
+| Return loss, extracted (`rl_2g_db`, `rl_4g_db`) | 0.4 nH | 1.2 nH |
+|---|---|---|
+| tt | 12.62, 7.41 | 15.55, 7.96 |
+| ss_hot | 12.55, 6.97 | 16.22, 7.72 |
+| ss_cold | 12.75, 7.17 | 15.96, 7.86 |
+| ff_cold | 11.90, 7.50 | 13.05, 7.44 |
+
+These are from `signoff run signoff/tx_driver.toml`, which judged both rows at the four corners and both bond wires. Both rows are met everywhere, and the goal of this attempt (6.5 dB from 2 to 4 GHz, 11 dB from 0.1 to 2 GHz) as well: the least values are 6.97 dB at ss_hot and 11.90 dB at ff_cold, both with 0.4 nH. The crossing state is still the worst one at ss_hot.
+
+Return loss is judged at amp 7, the calibration state. Scratch copies of the rendered return-loss deck with 0.4 nH, run with ngspice on the extracted driver with only the amp code changed, read:
+
+| `rl_2g_db`, `rl_4g_db`, 0.4 nH | amp 0 | amp 3 | amp 6 | amp 7 |
+|---|---|---|---|---|
+| tt | 13.42, 7.47 | 13.00, 7.43 | 12.60, 7.34 | 12.62, 7.41 |
+| ss_hot | 12.97, 6.88 | 12.69, 6.86 | 12.27, 6.71 | 12.55, 6.97 |
+
+The lower codes are not all at least as good as amp 7. At ss_hot amp 6 loses 0.26 dB at 4 GHz and 0.28 dB at 2 GHz, and amps 0 and 3 lose about 0.1 dB at 4 GHz. At amp 6 the bypass pairs carry only the 3-unit share, so their common node sits high and the device on the low pad is close to triode, which is the idle channel of before in a smaller form. Every code still meets both rows and this attempt's goal.
+
+Headroom was checked on the schematic, since the driver bench prints its margins only there (`signoff sim signoff/tellen.toml driver --corner ss_hot,ff_cold --samples 0 --schematic`, 140 um cascodes). The "before" columns are attempt 3's figures above.
+
+| Margin (Vds - Vdsat), mV | ss_hot before | ss_hot | ff_cold before | ff_cold |
+|---|---|---|---|---|
+| PMOS source, pad low and high | 143.2, 119.1 | 90.5, 66.0 | 226.8, 162.1 | 172.4, 108.0 |
+| PMOS cascode, pad low and high | 466.3, 203.4 | 469.4, 205.5 | 476.2, 130.0 | 481.0, 135.1 |
+| switch at the low pad | 100.3 | 99.7 | 136.9 | 136.7 |
+| slice tail | 154.0 | 153.9 | 302.3 | 302.3 |
+| sink, pad low and high | 305.0, 588.1 | 304.4, 588.5 | 552.8, 966.2 | 552.5, 966.0 |
+
+The narrower cascode needs about 53 mV more Vsg, and since PCAS is set by its own diode (MCD), that comes out of the PMOS source's Vsd. Every margin stays above the plan's 50 mV, the least being the PMOS source at the high pad at ss_hot (66 mV). At tt the same margin is 86 mV (138 mV before), from the schematic run under Layout, Extracted against the schematic.
+
+The driver bench ran on the new extracted driver at tt and ff_cold (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` and the same at ff_cold, no mismatch). The tt "before" column is attempt 4's extracted driver (Layout, Extracted against the schematic, before this attempt), and the ff_cold one the design review's CI run of 3c3ba75.
+
+| Driver bench, nominal, extracted | tt before | tt | ff_cold before | ff_cold |
+|---|---|---|---|---|
+| rtrim, cal | 31, 81 | 31, 81 | 56, 26 | 56, 26 |
+| lowest and highest output resistance, ohm | 48.83, 51.83 | 48.94, 51.61 | 45.12, 52.90 | 45.53, 52.63 |
+| output resistance at amp 7, pad high and low, ohm | | 51.61, 48.98 | 52.90, 45.12 | 52.63, 45.53 |
+| de-emphasis range and largest step, dB | 6.893 | 6.901, 0.894 | | 6.868, 0.892 |
+| supply current variation, % | | 0.95 | | 1.08 |
+| ac check, grid less ac, ohm | | -0.049 | | -0.077 |
+| bench CPU s | 232 | 465 | | 514 |
+
+The output-resistance span narrowed by 0.3 ohm at tt and 0.7 ohm at ff_cold, and both extremes are still the amp 7 states. The de-emphasis and supply rows stay met. The CPU times were taken with other runs on the machine.
+
+The overshoot bench (`signoff sim signoff/tellen.toml driver_step --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, extracted driver) before and after this attempt:
+
+| driver_step | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `overshoot_pct` before, after | 4.36, 3.51 | 12.97, 12.11 | 12.79, 11.64 | 0, 0 |
+| `step_rise_ps` before, after | 121.7, 119.2 | 137.3, 134.8 | 109.0, 106.1 | 112.4, 110.0 |
+
+The lighter pads took about 1 % off the overshoot and 2 to 3 ps off the rise. The stretch row (10 %) is still missed at ss_hot and ss_cold, since the overshoot comes from the gate drive.
+
+#### Kept, and why, for attempt 5
+
+All of it is kept. The return-loss rows are met with about 1 to 2 dB to spare, the electromigration figures of every pad device and pad wire are inside the kit's derated limits, and DRC, LVS and the layout fault pass. The cost is the narrower cascode's headroom (the PMOS source at the high pad at ss_hot keeps 66 mV) and the few ohms of local-interconnect resistance in the half-metal stripes, which the capacitance-only extraction does not simulate.
+
 #### What is left
 
-At ss_hot (0.4 nH deck, data low) the driver still puts 702 fF on the low pad: 220 fF of bypass pairs, 188 fF of switch pairs, 162 fF of sinks, 76 fF of follower and 56 fF of PMOS cascode. Most of the bypass share is still the idle channel described above, and it is the largest part that no attempt has removed. Keeping the bypass common node below the low pad at amp 7, so that neither bypass device has a channel on a pad, could take most of it, at the cost of a standing current in the bypass. A narrower PMOS cascode (200 um) with its diode MPCD scaled, a cascode on the sinks and shared drains in the layout are the other candidates. None of them was tried.
+The pad metal is 237 fF a pad against the 120 fF that the design review set. Most of it is now the pad devices' own stripes, straps and gate bars, to VSS (52 fF), VDDDRV (40 fF), the cascode's source node, the main group's data and bypass nodes and the gates. Candidates not tried: half metal on the followers (it adds source resistance to the output resistance and breaks the copy of zcal's replica), one gate bar instead of two on the pad devices, and a tighter cluster row for the pairs, whose OUTP half is 95 um long.
