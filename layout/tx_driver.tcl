@@ -374,8 +374,6 @@ proc cap_terminals {row sl cx cy w l nets} {
 # meet on a metal4 spine at the left edge
 set TRACK_PITCH 0.75
 
-# tracks wider than the default 0.4 um (none at present: the pads run on their own buses)
-array set WIDE {}
 # the fast nets' spines sit next to the rows, so that their tracks stay short
 set NEAR {GP GN MP MN PP PN}
 foreach group {main p0 p1 p2 p3} {
@@ -396,39 +394,19 @@ proc nets_of {specs} {
 }
 
 proc channel_depth {nets} {
-    global TRACK_PITCH WIDE
-    set depth [expr {1.2 + [llength $nets] * $TRACK_PITCH}]
-    foreach net $nets {
-        if {[info exists WIDE($net)]} { set depth [expr {$depth + $WIDE($net)}] }
-    }
-    return $depth
-}
-
-# OUTN first and OUTP last, so that other tracks lie between the two pads
-proc track_order {nets} {
-    set middle [lsearch -all -inline -not -regexp $nets {^OUT[NP]$}]
-    set order {}
-    if {"OUTN" in $nets} { lappend order OUTN }
-    lappend order {*}$middle
-    if {"OUTP" in $nets} { lappend order OUTP }
-    return $order
-}
-
-proc track_half {net} {
-    global WIDE
-    return [expr {[info exists WIDE($net)] ? $WIDE($net) / 2.0 : 0.2}]
+    global TRACK_PITCH
+    return [expr {1.2 + [llength $nets] * $TRACK_PITCH}]
 }
 
 proc channel {name {clearance 0}} {
     global DROPS ROWS TRACKS TRACK_PITCH
     lassign $ROWS($name) left bottom right top
     if {![info exists DROPS($name)]} { return [expr {$bottom - 0.7 - $clearance}] }
-    set nets [track_order [lsort -unique [lmap d $DROPS($name) {lindex $d 0}]]]
+    set nets [lsort -unique [lmap d $DROPS($name) {lindex $d 0}]]
     set cursor [expr {$bottom - 0.7 - $clearance}]
     foreach net $nets {
-        set half [track_half $net]
-        set ty($net) [grid [expr {$cursor - $half}]]
-        set cursor [expr {$cursor - 2 * $half - $TRACK_PITCH + 0.4}]
+        set ty($net) [grid [expr {$cursor - 0.2}]]
+        set cursor [expr {$cursor - $TRACK_PITCH}]
         set xmin($net) 1e9
         set xmax($net) -1e9
     }
