@@ -25,8 +25,8 @@ proc mcon {x y} {
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# via1, metal1 and metal2 stretched along x (h) or y (v); a column of cuts cuts
-# high (Magic tiles a via area into cuts at a 0.32 um pitch)
+# via1, metal1 and metal2 stretched along x (h) or y (v), with a column of cuts when
+# asked (Magic tiles a via area into cuts at a 0.32 um pitch)
 proc via1 {x y {dir v} {cuts 1}} {
     set hy [expr {0.13 + 0.16 * ($cuts - 1)}]
     if {$dir eq "v"} { set ex 0.13; set ey [expr {$hy + 0.03}] } else { set ex 0.16; set ey $hy }
@@ -106,8 +106,8 @@ proc fingers {W wmax} {
 
 # terminals of a placed transistor: metal2 straps on the stripes, metal1 gate bars,
 # a body rail on the guard ring's lower side, and a drop position for every terminal;
-# a device that carries a pad current (current in mA) gets 1.3 um straps, three via1
-# cuts a stripe, and drops of three via2 cuts that alternate between source and drain
+# a device that carries a pad current (current in mA) gets straps as wide as its fingers
+# allow, up to five via1 cuts a stripe and drops of up to five via2 cuts
 proc mos_terminals {row inst sl sr cx cy w l nf h nets pad {current 0}} {
     global EM
     lassign $nets a g b body
@@ -208,8 +208,8 @@ proc drop {row net x y {heavy 0}} {
 }
 
 # pad buses: a metal4 bus a pad over its own devices, below their lowest pad strap, fed from
-# each pad drop by a metal3 jog and a column of via3 cuts; OUTP runs left to its spine and OUTN
-# right to its own
+# each pad drop by a metal3 jog and a column of via3 cuts; pad_spines runs each bus to its
+# spine in the middle of the cluster
 proc via3_column {x y cuts} {
     set hy [expr {0.16 + 0.2 * ($cuts - 1)}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - $hy - 0.06}] [expr {$x + 0.2}] [expr {$y + $hy + 0.06}]
