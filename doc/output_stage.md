@@ -531,7 +531,7 @@ The slice tails are the part whose matching sets the de-emphasis steps, so they 
 
 Every device gets a metal2 strap on its source stripes and one on its drain stripes, the gate contacts at both ends of the fingers a metal1 bar, and the guard ring's lower side a metal1 body rail. From each of these a metal3 line runs down to a metal2 track of its net in the channel under the row, and the tracks of a net that appears in several channels meet on a metal4 spine at the left, where every port but the pads is labelled. A via2 on a strap keeps 0.3 um from the strap's own via1s, because a via2 tile that overlaps a via1 tile loses its cut in the GDS that Magic writes (see Failures met in the layout).
 
-The pads have no channel track. Each cluster row has a metal4 bus a pad, 2.3 um below the centre of its lowest pad strap, and every pad drop reaches it through a short metal3 jog and a column of via3 cuts. The OUTP buses run right to the OUTP spine and the OUTN buses left to the OUTN spine. Both spines (metal4, 2.8 um) stand in the middle of the cluster, 1.6 um apart, and carry the port labels at their top ends, so no pad wire passes the other pad's devices. The two pads couple by 1.8 fF in the extraction. A VSS shield between the spines was not drawn, because it could take away at most those 1.8 fF and would add capacitance of its own to VSS.
+The pads have no channel track. Each cluster row has a metal4 bus a pad, 2.3 um below the centre of its lowest pad strap, and every pad drop reaches it through a short metal3 jog and a column of via3 cuts. The OUTP buses run right to the OUTP spine and the OUTN buses left to the OUTN spine. Both spines (metal4, 2.8 um wide and 38 um long) stand in the middle of the cluster, 1.6 um apart, and carry the port labels at their top ends, so no pad wire passes the other pad's devices. The two pads couple by 1.8 fF in the extraction. A VSS shield between the spines was not drawn, because it could take away at most those 1.8 fF and would add capacitance of its own to VSS.
 
 The pad devices are wired for their currents. Their straps grow with the finger width (0.8 to 2.1 um), each stripe lands on its strap through a column of up to five via1 cuts, and source and drain drops alternate 0.7 um apart over the whole device with up to five via2 cuts each. The gate and body drops take the two ends of a slot that is 1.6 um wider than the device. On the data and bypass pairs, the sinks and the cascodes the generator puts metal1 and its contacts only on the half of each stripe where its strap runs, so source and drain stripes face each other on local interconnect but not on metal1. The local interconnect then carries the far half's current, which adds a few ohms to each device that the extraction, being capacitance only, does not see (about 20 mV at the far end of a main-switch stripe at 0.44 mA, by hand). The followers keep full metal1, since their source resistance is part of the output resistance and their fingers copy zcal's replica.
 
