@@ -1,5 +1,5 @@
-"""Driver bench: rtrim and cal through zcal's comparator, then output resistance at every code, or at
-the ends of the code ranges in a mismatch sample.
+"""Driver bench: rtrim and cal through zcal's comparator, then output resistance at every code and at
+the ends of the code ranges, or at the ends only in a mismatch sample.
 
 Two ngspice sessions make a sample: calibrate.sp finds the codes, and grid.sp measures the data path
 at them. Both put bias_ref first, so the mismatch that both sessions share is drawn the same in each,
@@ -26,10 +26,10 @@ REGISTERS = bench.ROOT / "rtl" / "regs.sv"
 SEQUENCER = bench.ROOT / "rtl" / "seq.sv"
 PROBE_HZ = 10e6
 PERIOD = 1 / PROBE_HZ
-# Slot of one code state and its settling before 1.5 probe periods on each pad: every code at one step
-# of one code from the last, or the end states only, which jump across the whole range. After such a
-# jump the pad levels take about 150 ns to settle.
-SLOT, SETTLE = 400e-9, 100e-9
+# Slot of one code state and its settling. Every code is read on the P pad alone (1.5 probe periods),
+# one step of one code from the last. The end states are read on both pads (1.5 periods each) after a
+# jump across the whole range, and the pad levels take about 150 ns to settle after such a jump.
+SLOT, SETTLE = 250e-9, 100e-9
 END_SLOT, END_SETTLE = 600e-9, 300e-9
 LEVEL_SLOT = 100e-9          # a static level for de-emphasis
 LEVEL_WINDOW = 20e-9         # end of a level slot over which its pad level is read
@@ -37,13 +37,14 @@ AMPS = range(8)
 POSTS = range(12)            # post codes the register block can send
 END_AMPS = (0, 7)
 END_POSTS = (0, 11)
+GRID_SLOTS = 2 * len(AMPS) * len(POSTS) + 1   # both levels and a slot to settle after the data flip
 RTRIM_DISAGREEMENT = 8       # codes between the two SWAP searches of rtrim
 BIAS_DRAW_TOLERANCE = 1e-5   # V of threshold between the sessions' bias_ref; a different draw moves it by mV
 FROZEN_TEMPS = (-20, 105)
 LOGIC_PERIOD = 8e-9          # the sequencer's 125 MHz clock, in which cal_settle counts
 COMPARATOR_PERIOD = 64e-9    # zcal's clock, 125 MHz / 8
 READ_DELAY = 8e-9            # ZCMP is read this long after the latch edge
-FIRST_READ = 70e-9           # first read after the settle: compare from 30 ns, latch edge at 62 ns
+READ_TOLERANCE = 1e-9        # a read lands on the first time point after its due time
 WIDTHS = {"rtrim": 6, "cal": 8}
 COARSE_BITS = {"rtrim": 0, "cal": 2}
 
@@ -77,6 +78,40 @@ def localparam(text, name):
     return verilog_number(values[0])
 
 
+# The sequencer's phase counter steps every logic cycle. zcal_clk is high while the counter reads 4 to 7,
+# a decision is taken at phase 3 and the sequencer arms at phase 7 once the settle count has run out.
+# zcal's latch resolves on the rising edge of its clock, and the SR latch behind it holds ZCMP.
+DECISION_TIMING = {"decide": r"assign\s+decide\s*=.*phase\s*==\s*3'd3\s*;",
+                   "arm": r"else\s+if\s*\(\s*!armed\s*&&\s*sampling\s*&&\s*phase\s*==\s*3'd7\s*\)",
+                   "clock": r"zcal_clk\s*<=\s*zcal_run\s*&&\s*\(\s*phase\s*\+\s*3'd1\s*>=\s*3'd4\s*\)\s*;",
+                   "synchroniser": r"zcmp_sync\s*<=\s*\{\s*zcmp_sync\[0\]\s*,\s*zcmp\s*\}\s*;"}
+
+
+def deciding_edge_cycles(settle):
+    """Logic cycles from a code change to the zcal latch edge whose result the sequencer takes.
+
+    The code changes on a decision edge, where the phase counter goes from 3 to 4 and zcal_clk rises.
+    The settle count runs out `settle` cycles later, the sequencer arms on the next edge that leaves
+    phase 7 and decides 4 cycles after that. It takes ZCMP from the synchroniser, that is as sampled
+    2 cycles before the decision, and the last rising zcal_clk edge before that sample lies 8 cycles
+    before the decision.
+    """
+    if settle < 1:
+        raise BenchError(f"cal_settle of {settle} cycles")
+    arm = settle + 1
+    while arm % 8 != 4:
+        arm += 1
+    return arm + 4 - 8
+
+
+def check_decision_timing(text):
+    """The sequencer must still time its decisions as deciding_edge_cycles assumes."""
+    missing = [name for name, pattern in DECISION_TIMING.items() if re.search(pattern, text) is None]
+    if missing:
+        raise BenchError(f"the sequencer's decision timing has changed ({', '.join(missing)}); "
+                         "the bench's trial time must be derived again")
+
+
 def sequencer_settings(registers=REGISTERS, sequencer=SEQUENCER):
     """Coarse trial, SWAP limit, error-state cal code and trial settle count, as the logic has them."""
     try:
@@ -90,7 +125,13 @@ def sequencer_settings(registers=REGISTERS, sequencer=SEQUENCER):
     if (not 0 < settings["coarse_fine"] < 64 or not 0 <= settings["cal_default"] < 256
             or not 0 < settings["cal_settle"] < 65536):
         raise BenchError(f"sequencer settings out of range: {settings}")
+    check_decision_timing(seq)
     return settings
+
+
+def decision_time(settings):
+    """Seconds from a code change to the deciding latch edge in the chip."""
+    return deciding_edge_cycles(settings["cal_settle"]) * LOGIC_PERIOD
 
 
 # searches
@@ -190,15 +231,19 @@ def window_mean(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def slot_timing(ends):
-    return (END_SLOT, END_SETTLE) if ends else (SLOT, SETTLE)
+def ends_start(ends):
+    """Time at which the end states begin: at once in a sample, after every code in a nominal run."""
+    return 0.0 if ends else GRID_SLOTS * SLOT
 
 
-def slot_windows(index, ends=False):
-    """Probe windows of slot `index`: the last full period of each pad's 1.5 periods."""
-    slot, settle = slot_timing(ends)
-    start = index * slot + settle
-    return start + 0.5 * PERIOD, start + 2 * PERIOD
+def slot_windows(index, ends=False, start_time=0.0):
+    """Probe windows of slot `index`, the last full period of each pad's 1.5 periods. The every-code
+    slots probe the P pad alone, so their N window is None."""
+    if ends:
+        start = start_time + index * END_SLOT + END_SETTLE
+        return start + 0.5 * PERIOD, start + 2 * PERIOD
+    start = index * SLOT + SETTLE
+    return start + 0.5 * PERIOD, None
 
 
 # figures from levels and currents
@@ -233,8 +278,8 @@ def variation_pct(values):
 
 # the ngspice log
 
-LINE_FIELDS = {"trial": {3}, "slot": {4}, "decision": {9}, "result": {5}, "code": {4, 6}, "state": {7},
-               "states": {2}, "headroom": {9}, "level": {4}, "frozen": {2}, "settle": {2}, "grid": {2},
+LINE_FIELDS = {"trial": {3}, "slot": {7}, "decision": {9}, "result": {5}, "code": {4, 6}, "state": {8},
+               "states": {3}, "headroom": {9}, "level": {4}, "frozen": {2}, "settle": {3}, "grid": {2},
                "check": {6}, "finished": {1}, "bias_ref": {4}}
 
 
@@ -260,36 +305,45 @@ def number(text):
 
 
 def check_slot(lines, ends=False):
-    """The deck's slots and settling time must be the ones the windows here assume."""
+    """The deck's slots and settling times must be the ones the windows here assume."""
     if len(lines["slot"]) != 1:
         raise BenchError("the deck did not print its slot")
-    slot, settle, level_slot = (number(value) for value in lines["slot"][0])
-    due_slot, due_settle = slot_timing(ends)
-    if max(abs(slot - due_slot), abs(settle - due_settle), abs(level_slot - LEVEL_SLOT)) > 1e-12:
-        raise BenchError(f"the deck's slot {slot:.4g} s, settling {settle:.4g} s and level slot "
-                         f"{level_slot:.4g} s differ from the bench's")
+    printed = [number(value) for value in lines["slot"][0]]
+    due = [SLOT, SETTLE, END_SLOT, END_SETTLE, ends_start(ends), LEVEL_SLOT]
+    if max(abs(a - b) for a, b in zip(printed, due)) > 1e-12:
+        raise BenchError(f"the deck's slot, settling, end-state slot and settling, end-state start and "
+                         f"level slot {printed} differ from the bench's {due}")
 
 
 def check_trials(lines, settings):
-    """The deck's trials must hold each code for cal_settle cycles, and each decision must be read after
-    its own latch edge and before the next compare phase."""
+    """Each trial must give the comparator exactly the chip's time from the code change to the deciding
+    latch edge. The deck changes the code when it reads a decision, so each read must come READ_DELAY
+    after its own edge, and the first trial of a run starts from the operating point at time 0."""
     if len(lines["trial"]) != 1:
         raise BenchError("the calibration deck did not print its trial timing")
-    settle, step = (number(value) for value in lines["trial"][0])
-    due = settings["cal_settle"] * LOGIC_PERIOD
-    if abs(settle - due) > 1e-12 or abs(step - (due + COMPARATOR_PERIOD)) > 1e-12:
-        raise BenchError(f"the deck's trials settle {settle:.4g} s and last {step:.4g} s, "
-                         f"where cal_settle gives {due:.4g} s and {due + COMPARATOR_PERIOD:.4g} s")
+    decide, step = (number(value) for value in lines["trial"][0])
+    due = decision_time(settings)
+    if abs(decide - due) > 1e-12 or abs(step - (due + READ_DELAY)) > 1e-12:
+        raise BenchError(f"the deck's trials decide {decide * 1e9:.4g} ns after the code change and last "
+                         f"{step * 1e9:.4g} ns, where the sequencer gives {due * 1e9:.4g} and "
+                         f"{(due + READ_DELAY) * 1e9:.4g} ns")
     times = defaultdict(list)
     for search, tag, *_, when in lines["decision"]:
         times[(search, tag)].append(number(when))
+    if not times:
+        raise BenchError("the calibration deck printed no decisions")
     for (search, tag), whens in times.items():
+        change = 0.0
         for index, when in enumerate(whens):
-            late = when - (settle + FIRST_READ + index * step)
-            if not 0 <= late < settle + COMPARATOR_PERIOD / 2 - READ_DELAY:
-                raise BenchError(f"{search} decision {index} at {tag} C read at {when * 1e9:.1f} ns, "
-                                 f"{late * 1e9:.1f} ns after its latch edge and read time")
-    return settle
+            edge = decide + index * step
+            late = when - edge - READ_DELAY
+            trial = edge - change
+            if not 0 <= late < READ_TOLERANCE or not decide - READ_TOLERANCE < trial <= decide + 1e-12:
+                raise BenchError(f"{search} decision {index} at {tag} C read at {when * 1e9:.2f} ns, "
+                                 f"{late * 1e9:.2f} ns after its read time, and its code held "
+                                 f"{trial * 1e9:.2f} ns before its latch edge against {decide * 1e9:.4g} ns")
+            change = when
+    return decide
 
 
 def same_bias_draw(calibrate_lines, grid_lines, tolerance=BIAS_DRAW_TOLERANCE):
@@ -352,26 +406,65 @@ def code_states(ends):
 
 
 def grid_figures(lines, time, traces, ends=False):
-    """Output resistance, levels and supply current of each code state of the grid run."""
-    states = []
-    for index, data, amp, post, ifp, ifn in lines["state"]:
-        index, data, amp, post = int(number(index)), int(data), int(amp), int(post)
-        p_start, n_start = slot_windows(index, ends)
-        rout_p = probe_resistance(time, traces["padp"], traces["isensep"], p_start)
-        rout_n = probe_resistance(time, traces["padn"], traces["isensen"], n_start)
-        diff = traces["padp"] - traces["padn"]
-        supply = -(traces["idrva"] + traces["idrvd"])
-        level = (window_mean(time, diff, p_start, p_start + PERIOD)
-                 + window_mean(time, diff, n_start, n_start + PERIOD)) / 2
-        current = (window_mean(time, supply, p_start, p_start + PERIOD)
-                   + window_mean(time, supply, n_start, n_start + PERIOD)) / 2
-        states.append({"data": data, "amp": amp, "post": post, "rout_p": rout_p, "rout_n": rout_n,
-                       "level": level, "supply": current, "ifollow_p": number(ifp) * 1e3,
-                       "ifollow_n": number(ifn) * 1e3})
-    expected = code_states(ends)
-    if {(state["data"], state["amp"], state["post"]) for state in states} != expected or len(states) != len(expected):
-        raise BenchError(f"grid run: {len(states)} states, expected {len(expected)}, each once")
-    return states
+    """Output resistance, levels and supply current of each code state of the grid run: the every-code
+    states (P pad only) and the end states (both pads)."""
+    diff = traces["padp"] - traces["padn"]
+    supply = -(traces["idrva"] + traces["idrvd"])
+    start_time = ends_start(ends)
+    passes = {"0": [], "1": []}
+    for fields in lines["state"]:
+        if fields[0] not in passes:
+            raise BenchError(f"state line of pass {fields[0]}")
+        passes[fields[0]].append(fields[1:])
+    for run, due in (("0", set() if ends else code_states(False)), ("1", code_states(True))):
+        found = [(int(data), int(amp), int(post)) for _, data, amp, post, _, _ in passes[run]]
+        if set(found) != due or len(found) != len(due):
+            raise BenchError(f"grid run, pass {run}: {len(found)} states, expected {len(due)}, each once")
+
+    result = {}
+    for run, rows in passes.items():
+        result[run] = []
+        for index, data, amp, post, ifp, ifn in rows:
+            p_start, n_start = slot_windows(int(number(index)), run == "1", start_time)
+            windows = [p_start] + ([n_start] if n_start is not None else [])
+            state = {"data": int(data), "amp": int(amp), "post": int(post),
+                     "rout_p": probe_resistance(time, traces["padp"], traces["isensep"], p_start),
+                     "level": np.mean([window_mean(time, diff, start, start + PERIOD) for start in windows]),
+                     "supply": np.mean([window_mean(time, supply, start, start + PERIOD) for start in windows]),
+                     "ifollow_p": number(ifp) * 1e3, "ifollow_n": number(ifn) * 1e3}
+            if n_start is not None:
+                state["rout_n"] = probe_resistance(time, traces["padn"], traces["isensen"], n_start)
+            result[run].append(state)
+    return result["0"], result["1"]
+
+
+def mirrored(states):
+    """Every-code states with the N pad's figure taken from the P pad's at the other data level. Without
+    mismatch the driver is its own mirror image, so the N pad at data d is the P pad at data 1 - d."""
+    by_key = {(state["data"], state["amp"], state["post"]): state for state in states}
+    result = []
+    for (data, amp, post), state in sorted(by_key.items()):
+        other = by_key.get((1 - data, amp, post))
+        if other is None:
+            raise BenchError(f"amp {amp}, post {post}: the P pad was not read at data {1 - data}")
+        result.append({**state, "rout_n": other["rout_p"]})
+    return result
+
+
+def mirror_difference(states):
+    """Largest |rout_P(d) - rout_N(1 - d)| over the states read on both pads, and where it lies."""
+    by_key = {(state["data"], state["amp"], state["post"]): state for state in states}
+    worst = None
+    for (data, amp, post), state in sorted(by_key.items()):
+        other = by_key.get((1 - data, amp, post))
+        if other is None or "rout_n" not in other:
+            raise BenchError(f"amp {amp}, post {post}: no N pad reading at data {1 - data} to mirror")
+        difference = abs(state["rout_p"] - other["rout_n"])
+        if worst is None or difference > worst[0]:
+            worst = (difference, data, amp, post)
+    if worst is None:
+        raise BenchError("no states to compare with their mirror image")
+    return worst
 
 
 def is_end(state):
@@ -450,12 +543,11 @@ def frozen_temps(lines, frozen):
 
 
 def frozen_figures(path):
+    """Lowest and highest output resistance with the code frozen: the P pad high (slot 0) and low
+    (slot 2), which by the mirror are the N pad low and high."""
     time, traces = measure.load_wrdata(path, ["padp", "padn", "isensep", "isensen"])
-    values = []
-    for index in (0, 2):
-        p_start, n_start = slot_windows(index)
-        values.append(probe_resistance(time, traces["padp"], traces["isensep"], p_start))
-        values.append(probe_resistance(time, traces["padn"], traces["isensen"], n_start))
+    values = [probe_resistance(time, traces["padp"], traces["isensep"], slot_windows(index)[0])
+              for index in (0, 2)]
     return min(values), max(values)
 
 
@@ -534,8 +626,10 @@ def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
     figures, notes = {}, []
     names = ["padp", "padn", "isensep", "isensen", "idrva", "idrvd"]
     time, traces = measure.load_wrdata(folder / "grid.txt", names)
-    states = grid_figures(lines, time, traces, ends)
-    routs = [state[side] for state in states for side in ("rout_p", "rout_n")]
+    every, end_states = grid_figures(lines, time, traces, ends)
+    states = end_states if ends else mirrored(every)
+    read = states + ([] if ends else end_states)
+    routs = [state[side] for state in read for side in ("rout_p", "rout_n")]
     figures["rout_min_ohm"] = min(routs)
     figures["rout_max_ohm"] = max(routs)
     figures["rout_states"] = len(states)
@@ -544,6 +638,11 @@ def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
     else:
         extremes, notes = extreme_figures(states)
         figures.update(extremes)
+        # the every-code states stand for both pads only as far as the mirror holds
+        difference, data, amp, post = mirror_difference(end_states)
+        figures["rout_mirror_ohm"] = difference
+        notes.append(f"largest mirror difference {difference:.4f} ohm: P pad at data {data} against N pad at "
+                     f"data {1 - data}, amp {amp}, post {post}")
 
     steady, transition = static_levels(lines, time, traces)
     decibels = deemphasis_db(steady, transition)
@@ -557,7 +656,7 @@ def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
     at_amp7 = [state["supply"] for state in states if state["amp"] == 7 and state["post"] == 0]
     figures["supply_amp7_ma"] = float(np.mean(at_amp7)) * 1e3
 
-    for state in states:
+    for state in end_states:
         if state["amp"] == 7 and state["post"] == 0:
             high, low = ("p", "n") if state["data"] == 1 else ("n", "p")
             if probes:
@@ -606,8 +705,9 @@ def run_deck(corner, folder, source, outputs, params, phase_ends):
 # first echoed line of each phase's end, and the name of the phase it ends, in each session
 CALIBRATE_PHASES = [("decision rtrim", "load_and_op"), ("code rtrim", "rtrim"), ("calibrated", "cal"),
                     ("finished", "cal_end")]
-GRID_PHASES = [("loaded", "grid_load"), ("frozen 105", "frozen"), ("settle", "grid_data1"),
-               ("level steady 0", "grid_data0"), ("grid", "levels"), ("finished", "check")]
+GRID_PHASES = [("loaded", "grid_load"), ("frozen 105", "frozen"), ("settle 0", "grid_data1"),
+               ("states 1", "grid_data0"), ("level steady 0", "end_states"), ("grid", "levels"),
+               ("finished", "check")]
 
 
 def process_cpu_seconds(pid):
@@ -673,27 +773,29 @@ def main():
     # the nominal run shows the extremes to lie.
     nominal = re.search(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", corner.header) is None
 
-    params = {"temp_corner": f"{corner.temp:g}", "frozen": int(nominal), **settings}
+    params = {"temp_corner": f"{corner.temp:g}", "frozen": int(nominal), **settings,
+              "tdecide": f"{decision_time(settings) * 1e9:g}n"}
     calibrate_lines, calibrate_cpu, calibrate_split = session(corner, folder, CALIBRATE_DECK, [], params,
                                                               CALIBRATE_PHASES)
     figures, faults, applied = calibrated_codes(calibrate_lines, corner.vdd, settings, frozen=nominal)
-    figures["cal_settle_ns"] = check_trials(calibrate_lines, settings) * 1e9
+    figures["cal_decision_ns"] = check_trials(calibrate_lines, settings) * 1e9
 
     outputs = ["grid.txt"] + ([f"frozen_{temp}.txt" for temp in FROZEN_TEMPS] if nominal else [])
     # follower currents and headroom margins need the schematic's device names, so on the
     # extracted driver they are left out; a run with --schematic prints them
     probes = has_schematic_devices(corner.netlist)
-    slot, settle = slot_timing(not nominal)
     params = {"temp_corner": f"{corner.temp:g}", "check": int(nominal), "frozen": int(nominal),
-              "ends": int(not nominal), "slot": f"{slot * 1e9:g}n", "settle": f"{settle * 1e9:g}n",
-              "device_probes": int(probes), **applied}
+              "ends": int(not nominal), "slot": f"{SLOT * 1e9:g}n", "settle": f"{SETTLE * 1e9:g}n",
+              "end_slot": f"{END_SLOT * 1e9:g}n", "end_settle": f"{END_SETTLE * 1e9:g}n",
+              "ends_start": f"{ends_start(not nominal) * 1e9:g}n", "device_probes": int(probes), **applied}
     grid_lines, grid_cpu, grid_split = session(corner, folder, GRID_DECK, outputs, params, GRID_PHASES)
     check_slot(grid_lines, ends=not nominal)
     if not grid_lines["grid"]:
         raise BenchError("the grid session did not reach the end of its grid run")
-    expected = len(code_states(not nominal)) // 2
-    if [fields[0] for fields in grid_lines["states"]] != [str(expected)]:
-        raise BenchError(f"the grid deck set out {grid_lines['states']} code states a level, expected {expected}")
+    expected = ([["0", str(len(AMPS) * len(POSTS))]] if nominal else []) + [["1", str(len(END_AMPS) * len(END_POSTS))]]
+    if grid_lines["states"] != expected:
+        raise BenchError(f"the grid deck set out {grid_lines['states']} code states a level and pass, "
+                         f"expected {expected}")
     if nominal and not grid_lines["check"]:
         raise BenchError("the nominal run printed no ac check")
     figures["bias_ref_draw_difference_v"] = same_bias_draw(calibrate_lines, grid_lines)

@@ -105,13 +105,23 @@ def test_cal_faults_end_codes_and_limit():
     assert driver.rtrim_faults(30, 31) == []
 
 
+DECISION_LINES = ("  assign decide = sampling && armed && phase == 3'd3;\n"
+                  "      zcmp_sync  <= {zcmp_sync[0], zcmp};\n"
+                  "      zcal_clk <= zcal_run && (phase + 3'd1 >= 3'd4);\n"
+                  "      else if (!armed && sampling && phase == 3'd7)\n")
+
+
 def test_sequencer_settings_from_the_rtl(tmp_path):
     (tmp_path / "regs.sv").write_text("      cal_limit       <= 6'd63;\n      cal_default     <= 8'h60;\n"
                                       "      cal_settle      <= 16'd64;\n"
                                       "          cal_limit <= pwdata[5:0];\n          cal_settle <= pwdata[15:0];\n")
-    (tmp_path / "seq.sv").write_text("  localparam logic [5:0] COARSE_TRIAL_FINE = 6'd16;\n")
+    (tmp_path / "seq.sv").write_text("  localparam logic [5:0] COARSE_TRIAL_FINE = 6'd16;\n" + DECISION_LINES)
     settings = driver.sequencer_settings(tmp_path / "regs.sv", tmp_path / "seq.sv")
     assert settings == {"coarse_fine": 16, "cal_limit": 63, "cal_default": 0x60, "cal_settle": 64}
+    # without the decision timing that the trial time is derived from, the settings are refused
+    (tmp_path / "seq.sv").write_text("  localparam logic [5:0] COARSE_TRIAL_FINE = 6'd16;\n")
+    with pytest.raises(BenchError):
+        driver.sequencer_settings(tmp_path / "regs.sv", tmp_path / "seq.sv")
 
 
 def test_sequencer_settings_fail_without_a_reset_value(tmp_path):
@@ -137,32 +147,58 @@ def test_sequencer_settings_of_the_project_parse():
     assert settings["cal_settle"] * driver.LOGIC_PERIOD >= 24e-9
 
 
-def trial_lines(settle, times):
+def trial_lines(decide, times, step=None):
     """Trial timing and one rtrim decision at each of `times`."""
-    return {"trial": [[f"{settle:.6e}", f"{settle + 64e-9:.6e}"]],
+    step = decide + 8e-9 if step is None else step
+    return {"trial": [[f"{decide:.6e}", f"{step:.6e}"]],
             "decision": [["rtrim", "25", "0", "5", "32", "1.8", "0.001", f"{when:.6e}"] for when in times]}
 
 
-def test_trials_hold_the_sequencer_settle():
-    # 64 cycles of 8 ns: first read at 582 ns, then every 576 ns
-    times = [582.2e-9, 1158.1e-9, 1734.4e-9]
+def test_deciding_edge_of_the_sequencer():
+    # 64 cycles: settle out at 64, armed at 68 (phase 7), decision at 72 on the ZCMP sampled at 70,
+    # which the rising zcal_clk edge at 64 set
+    assert driver.deciding_edge_cycles(64) == 64
+    assert driver.decision_time(SETTINGS) == pytest.approx(512e-9)
+    # the edge waits for the next arming phase: 65 to 67 still decide on the edge at 64, 68 on 72
+    assert [driver.deciding_edge_cycles(n) for n in (60, 65, 67, 68, 72)] == [64, 64, 64, 72, 72]
+    with pytest.raises(BenchError):
+        driver.deciding_edge_cycles(0)
+
+
+def test_decision_timing_is_read_from_the_rtl():
+    text = driver.SEQUENCER.read_text()
+    driver.check_decision_timing(text)
+    # a sequencer that decides in another phase or clocks zcal the other way round is caught
+    with pytest.raises(BenchError):
+        driver.check_decision_timing(text.replace("phase == 3'd3;", "phase == 3'd5;"))
+    with pytest.raises(BenchError):
+        driver.check_decision_timing(text.replace("(phase + 3'd1 >= 3'd4)", "(phase + 3'd1 < 3'd4)"))
+
+
+def test_trials_hold_the_chip_time():
+    # latch edges at 512 ns and then every 520 ns, each read 8 ns later at the next code change
+    times = [520.2e-9, 1040.1e-9, 1560.3e-9]
     assert driver.check_trials(trial_lines(512e-9, times), SETTINGS) == pytest.approx(512e-9)
-    # a deck still on the free-running clock of 64 ns, or with half the settle, is caught
+    # the trial of the deck before (512 ns of held auto-zero, 24 more and 32 of compare) is caught,
+    # and so is half the settle
     with pytest.raises(BenchError):
-        driver.check_trials(trial_lines(0.0, [70.2e-9, 134.1e-9]), SETTINGS)
+        driver.check_trials(trial_lines(568e-9, [582.2e-9, 1158.1e-9], step=576e-9), SETTINGS)
     with pytest.raises(BenchError):
-        driver.check_trials(trial_lines(256e-9, [326.2e-9, 646.1e-9]), {**SETTINGS, "cal_settle": 64})
+        driver.check_trials(trial_lines(256e-9, [264.2e-9, 528.1e-9]), SETTINGS)
 
 
-def test_trials_reject_a_decision_off_its_latch_edge():
-    # read before the latch edge, or after the next compare phase began
-    for times in ([582.2e-9, 1150e-9], [582.2e-9, 1158.1e-9 + 540e-9]):
+def test_trials_reject_a_read_off_its_time():
+    # read before its read time, or so late that the next trial is cut short
+    for times in ([520.2e-9, 1039.9e-9], [520.2e-9, 1041.5e-9]):
         with pytest.raises(BenchError):
             driver.check_trials(trial_lines(512e-9, times), SETTINGS)
-    # a read late in the same auto-zero phase still belongs to its edge
-    driver.check_trials(trial_lines(512e-9, [582.2e-9, 1158.1e-9 + 500e-9]), SETTINGS)
+    # a read whose trial would last longer than the chip's: code changed before the previous read time
+    with pytest.raises(BenchError):
+        driver.check_trials(trial_lines(512e-9, [519.0e-9, 1040.1e-9]), SETTINGS)
     with pytest.raises(BenchError):
         driver.check_trials({"trial": [], "decision": []}, SETTINGS)
+    with pytest.raises(BenchError):
+        driver.check_trials({"trial": [["5.12e-07", "5.2e-07"]], "decision": []}, SETTINGS)
 
 
 def cal_lines(code0, code1, applied, mean, failed):
@@ -249,9 +285,14 @@ def test_probe_rejects_a_window_outside_the_trace():
 
 
 def test_slot_windows_are_the_last_period_of_each_pad():
-    assert driver.slot_windows(0) == pytest.approx((150e-9, 300e-9))
-    assert driver.slot_windows(2) == pytest.approx((950e-9, 1100e-9))
+    # every code: 250 ns slots, the P pad from 100 ns, read from 150 ns
+    assert driver.slot_windows(0) == (pytest.approx(150e-9), None)
+    assert driver.slot_windows(2) == (pytest.approx(650e-9), None)
+    # end states: 600 ns slots from their start, P read from 350 ns and N from 500 ns
     assert driver.slot_windows(2, ends=True) == pytest.approx((1550e-9, 1700e-9))
+    start = driver.ends_start(False)
+    assert start == pytest.approx(193 * 250e-9) and driver.ends_start(True) == 0
+    assert driver.slot_windows(1, True, start) == pytest.approx((start + 950e-9, start + 1100e-9))
 
 
 # code states, extremes and swing
@@ -465,28 +506,31 @@ def test_headroom_rejects_a_missing_side():
         driver.headroom_figures({"headroom": [["1", "p", "1", "0", "0", "0", "0", "0"]] * 4})
 
 
-def write_probe_file(path, resistances):
-    """wrdata-style file of three slots: P then N probe in each, pad resistances given per slot and side."""
-    time = np.linspace(0, 3 * driver.SLOT, 9001)
+def probe_columns(time, on_p, on_n, r_p, r_n):
     phase = np.sin(2 * np.pi * driver.PROBE_HZ * time)
-    slot = np.minimum((time // driver.SLOT).astype(int), 2)
-    within = time - slot * driver.SLOT - driver.SETTLE
-    on_p = (within >= 0) & (within < 1.5 * driver.PERIOD)
-    on_n = within >= 1.5 * driver.PERIOD
     current_p = np.where(on_p, 200e-6 * phase, 0.0)
     current_n = np.where(on_n, 200e-6 * phase, 0.0)
-    r_p = np.array([resistances[index][0] for index in slot])
-    r_n = np.array([resistances[index][1] for index in slot])
-    columns = [0.9 + r_p * current_p, 0.6 + r_n * current_n, current_p, current_n]
+    return [0.9 + r_p * current_p, 0.6 + r_n * current_n, current_p, current_n]
+
+
+def write_columns(path, time, columns):
     rows = ["  ".join(f"{t:.9e} {value[index]:.9e}" for value in columns) for index, t in enumerate(time)]
     path.write_text("\n".join(rows) + "\n")
 
 
+def write_probe_file(path, resistances):
+    """wrdata-style file of three every-code slots, the P pad probed in each; the N pad carries its own
+    resistance times nothing, so a reading taken there would fail."""
+    time = np.linspace(0, 3 * driver.SLOT, 6001)
+    slot = np.minimum((time // driver.SLOT).astype(int), 2)
+    within = time - slot * driver.SLOT - driver.SETTLE
+    r_p = np.array([resistances[index] for index in slot])
+    write_columns(path, time, probe_columns(time, within >= 0, np.zeros_like(time, bool), r_p, r_p))
+
+
 @pytest.mark.parametrize("order", [0, 1])
-def test_frozen_figures_take_min_and_max_over_sides_and_levels(tmp_path, order):
-    slots = [(51.0, 49.0), (0.0, 0.0), (48.0, 53.0)]
-    if order:
-        slots = [(53.0, 48.0), (0.0, 0.0), (49.0, 51.0)]
+def test_frozen_figures_take_min_and_max_over_both_levels(tmp_path, order):
+    slots = [53.0, 0.0, 48.0] if order else [48.0, 0.0, 53.0]
     write_probe_file(tmp_path / "frozen.txt", slots)
     low, high = driver.frozen_figures(tmp_path / "frozen.txt")
     assert low == pytest.approx(48.0, rel=1e-3)
@@ -516,10 +560,12 @@ def test_process_cpu_seconds_of_a_gone_process_is_none():
 
 
 def test_phases_after_the_last_poll_end_at_the_total():
-    log = "loaded\nsettle 96\nlevel steady 0 7.74e-05\ngrid 193\nfinished\n"
+    log = "loaded\nsettle 0 96\nstates 1 4\nlevel steady 0 7.74e-05\ngrid 5.4e-05\nfinished\n"
     marks = {"grid_load": 10.0, "grid_data1": 200.0}
     closed = driver.close_phases(log, marks, 320.0, driver.GRID_PHASES)
-    assert closed["grid_data0"] == 320.0 and closed["levels"] == 320.0 and closed["check"] == 320.0
+    assert closed["grid_data0"] == 320.0 and closed["end_states"] == 320.0 and closed["check"] == 320.0
+    # the settling slot of the end states does not end the every-code phase
+    assert "grid_data1" not in driver.close_phases("loaded\nsettle 1 4\n", {}, 9.0, driver.GRID_PHASES)
     assert closed["grid_data1"] == 200.0
     # a phase whose line never came stays out
     assert "frozen" not in closed
@@ -553,15 +599,18 @@ def test_decks_put_bias_ref_first():
 
 
 def test_slot_check_known_answer_and_mismatch():
-    driver.check_slot({"slot": [["4e-07", "1e-07", "1e-07"]]})
+    nominal = ["2.5e-07", "1e-07", "6e-07", "3e-07", "4.825e-05", "1e-07"]
+    driver.check_slot({"slot": [nominal]})
+    # the end states start at once in a sample, after every code in a nominal run
+    driver.check_slot({"slot": [nominal[:4] + ["0"] + nominal[5:]]}, ends=True)
     with pytest.raises(BenchError):
-        driver.check_slot({"slot": [["4.5e-07", "1.5e-07", "1e-07"]]})
-    with pytest.raises(BenchError):
-        driver.check_slot({"slot": [["4e-07", "1e-07", "5e-08"]]})
-    # the end states of a sample settle for 300 ns in 600 ns slots, and a nominal slot is wrong there
-    driver.check_slot({"slot": [["6e-07", "3e-07", "1e-07"]]}, ends=True)
-    with pytest.raises(BenchError):
-        driver.check_slot({"slot": [["4e-07", "1e-07", "1e-07"]]}, ends=True)
+        driver.check_slot({"slot": [nominal]}, ends=True)
+    # the slot of the bench before (400 ns), a short level slot or short end-state settling
+    for position, value in ((0, "4e-07"), (5, "5e-08"), (3, "1e-07")):
+        wrong = list(nominal)
+        wrong[position] = value
+        with pytest.raises(BenchError):
+            driver.check_slot({"slot": [wrong]})
     with pytest.raises(BenchError):
         driver.check_slot({"slot": []})
 
@@ -593,3 +642,109 @@ def test_schematic_devices_are_told_from_an_extracted_driver(tmp_path):
     missing.write_text(".subckt zcal A\nXMFP a b c d model\n.ends\n")
     with pytest.raises(BenchError):
         driver.has_schematic_devices(missing)
+
+
+# every code on the P pad, the ends on both pads, and the mirror between them
+
+def grid_run(rout, ends=False):
+    """State lines and traces of a grid run. rout(data, amp, post, side) gives each pad's resistance; the
+    every-code pass (nominal runs only) probes the P pad, the end-state pass both pads."""
+    start_time = driver.ends_start(ends)
+    lines = {"state": []}
+    segments = []
+    if not ends:
+        order = [(1, amp, post) for amp in driver.AMPS for post in driver.POSTS]
+        order += [None] + [(0, amp, post) for amp in driver.AMPS for post in driver.POSTS]
+        for index, state in enumerate(order):
+            if state is not None:
+                lines["state"].append(["0", str(index), *map(str, state), "0", "0"])
+                segments.append((index * driver.SLOT, driver.SLOT, driver.SETTLE, state, False))
+    order = [(1, 0, 0), (1, 0, 11), (1, 7, 11), (1, 7, 0), None, (0, 7, 0), (0, 7, 11), (0, 0, 11), (0, 0, 0)]
+    if not ends:
+        order = [None] + order
+    for index, state in enumerate(order):
+        if state is not None:
+            lines["state"].append(["1", str(index), *map(str, state), "0", "0"])
+            segments.append((start_time + index * driver.END_SLOT, driver.END_SLOT, driver.END_SETTLE, state, True))
+    step = 0.5e-9
+    time = np.arange(0, start_time + len(order) * driver.END_SLOT + step, step)
+    on_p = np.zeros_like(time, bool)
+    on_n = np.zeros_like(time, bool)
+    r_p, r_n = np.full_like(time, 50.0), np.full_like(time, 50.0)
+    for begin, slot, settle, (data, amp, post), both in segments:
+        inside = (time >= begin) & (time < begin + slot)
+        within = time - begin - settle
+        on_p |= inside & (within >= 0) & (within < 1.5 * driver.PERIOD)
+        if both:
+            on_n |= inside & (within >= 1.5 * driver.PERIOD)
+        r_p[inside] = rout(data, amp, post, "p")
+        r_n[inside] = rout(data, amp, post, "n")
+    padp, padn, isensep, isensen = probe_columns(time, on_p, on_n, r_p, r_n)
+    traces = {"padp": padp, "padn": padn, "isensep": isensep, "isensen": isensen,
+              "idrva": np.full_like(time, -6e-3), "idrvd": np.full_like(time, -6e-3)}
+    return lines, time, traces
+
+
+def test_grid_reads_every_code_on_p_and_the_ends_on_both_pads():
+    lines, time, traces = grid_run(smooth_rout)
+    every, ends = driver.grid_figures(lines, time, traces)
+    assert len(every) == 192 and len(ends) == 8
+    assert all("rout_n" not in state for state in every)
+    for state in every + ends:
+        assert state["rout_p"] == pytest.approx(smooth_rout(state["data"], state["amp"], state["post"], "p"),
+                                                rel=1e-3)
+    for state in ends:
+        assert state["rout_n"] == pytest.approx(smooth_rout(state["data"], state["amp"], state["post"], "n"),
+                                                rel=1e-3)
+    # a sample has the end pass only
+    lines, time, traces = grid_run(smooth_rout, ends=True)
+    every, ends = driver.grid_figures(lines, time, traces, ends=True)
+    assert every == [] and len(ends) == 8
+
+
+def test_grid_rejects_missing_repeated_or_foreign_states():
+    lines, time, traces = grid_run(smooth_rout)
+    for change in (lambda rows: rows[1:], lambda rows: rows + rows[-1:],
+                   lambda rows: [["2", *rows[0][1:]]] + rows[1:]):
+        with pytest.raises(BenchError):
+            driver.grid_figures({"state": change(lines["state"])}, time, traces)
+    # a sample that ran the every-code pass is caught too
+    with pytest.raises(BenchError):
+        driver.grid_figures(lines, time, traces, ends=True)
+
+
+def test_mirror_fills_the_n_pad_from_the_other_level():
+    every = [{"data": data, "amp": amp, "post": post, "rout_p": smooth_rout(data, amp, post, "p")}
+             for data, amp, post in sorted(driver.code_states(False))]
+    for state in driver.mirrored(every):
+        assert state["rout_n"] == smooth_rout(state["data"], state["amp"], state["post"], "n")
+    with pytest.raises(BenchError):
+        driver.mirrored([state for state in every if (state["data"], state["amp"]) != (0, 3)])
+
+
+@pytest.mark.parametrize("where", [(1, 0, 11), (0, 7, 0)])
+def test_mirror_difference_takes_the_worst_state_either_level(where):
+    def rout(data, amp, post, side):
+        value = smooth_rout(data, amp, post, side)
+        # the N pad of the state mirrored onto `where` reads 0.25 ohm high, every other one 0.01
+        if side == "n" and (1 - data, amp, post) == where:
+            return value + 0.25
+        return value + (0.01 if side == "n" else 0.0)
+    states = [{"data": data, "amp": amp, "post": post, "rout_p": rout(data, amp, post, "p"),
+               "rout_n": rout(data, amp, post, "n")} for data, amp, post in sorted(driver.code_states(True))]
+    for order in (states, states[::-1]):
+        difference, data, amp, post = driver.mirror_difference(order)
+        assert difference == pytest.approx(0.25) and (data, amp, post) == where
+
+
+def test_mirror_difference_needs_both_levels_and_pads():
+    states = [{"data": data, "amp": amp, "post": post, "rout_p": 50.0, "rout_n": 50.0}
+              for data, amp, post in sorted(driver.code_states(True))]
+    assert driver.mirror_difference(states)[0] == 0
+    with pytest.raises(BenchError):
+        driver.mirror_difference(states[1:])
+    with pytest.raises(BenchError):
+        driver.mirror_difference([{key: value for key, value in state.items() if key != "rout_n"}
+                                  for state in states])
+    with pytest.raises(BenchError):
+        driver.mirror_difference([])

@@ -1,11 +1,10 @@
 tellen-drive driver bench, calibration: rtrim and cal through zcal's comparator
 * The first of the bench's two sessions. bias_ref is the first instance here and in grid.sp, so
 * both sessions draw the same mismatch for it; every other block of a session draws its own.
-.param temp_corner=25 tck=64n tlogic=8n cal_step=16n frozen=0
-* the sequencer's coarse trial, SWAP limit, error-state code and settle count; the bench sets them
-* from the RTL
-.param coarse_fine=-1 cal_limit=-1 cal_default=-1 cal_settle=-1
-.param tsettle={cal_settle * tlogic}
+.param temp_corner=25 tck=64n tread=8n cal_step=16n frozen=0
+* the sequencer's coarse trial, SWAP limit, error-state code and settle count, and the time from a
+* code change to the latch edge that decides it; the bench sets them from the RTL
+.param coarse_fine=-1 cal_limit=-1 cal_default=-1 cal_settle=-1 tdecide=-1
 .csparam vddc={vdd}
 .csparam tcorner={temp_corner}
 .csparam cal_step={cal_step}
@@ -14,7 +13,8 @@ tellen-drive driver bench, calibration: rtrim and cal through zcal's comparator
 .csparam cal_limit={cal_limit}
 .csparam cal_default={cal_default}
 .csparam cal_settle={cal_settle}
-.csparam tsettle={tsettle}
+.csparam tdecide={tdecide}
+.csparam tread={tread}
 .csparam tck={tck}
 
 * ideal rails
@@ -65,10 +65,10 @@ xload2 ib_pdm ib_pdm VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 xload3 ib_pdp ib_pdp VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 xload4 ib_dac ib_dac VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 
-* comparator clock through 100 ohm with 200 ps edges. A trial holds it high (auto-zero) for the
-* sequencer's settle time after the code change, then runs one cycle of the 15.6 MHz clock: 32 ns of
-* compare and the latch edge. High at the operating point, first latch edge at tsettle + 62 ns.
-vcmpclk cmpclk_src 0 pulse({vdd} 0 {tsettle+30n} 200p 200p {tck/2-200p} {tsettle+tck})
+* comparator clock through 100 ohm with 200 ps edges. A trial holds it high (auto-zero) from the code
+* change, then gives 32 ns of compare, so the latch edge comes tdecide after the code change as in the
+* chip. ZCMP is read tread after the edge and the next code goes in at once.
+vcmpclk cmpclk_src 0 pulse({vdd} 0 {tdecide-tck/2} 200p 200p {tck/2-200p} {tdecide+tread})
 rcmpclk cmpclk_src CMPCLK 100
 
 * calibration bridge on its own DAC copy; production-test resistor and pad capacitance on RCAL
@@ -81,20 +81,19 @@ czcmp ZCMP 0 10f
 .control
 set num_threads=1
 option klu
-if cal_settle lt 0
-  echo coarse_fine, cal_limit, cal_default and cal_settle were not set
+if tdecide lt 0
+  echo coarse_fine, cal_limit, cal_default, cal_settle and tdecide were not set
   quit 1
 end
 
 * Vectors made while a transient runs belong to its plot, so every value that outlives a run is kept
 * in a shell variable, and each run ends with setplot const.
 
-* decision n is read 8 ns after the n-th latch edge, and the next trial code goes in at once, which
-* leaves the settle time and 24 ns of auto-zero, then 32 ns of compare, before the next edge
-let tfirst = tsettle + 70n
-let tstep = tsettle + tck
+* decision n is read tread after the n-th latch edge, and the next trial code goes in at once
+let tfirst = tdecide + tread
+let tstep = tdecide + tread
 let tmaxcal = cal_step
-echo trial $&tsettle $&tstep
+echo trial $&tdecide $&tstep
 
 * ---- rtrim against RCAL at 25 C, SWAP low then high --------------------------------------------
 option temp=25
