@@ -26,10 +26,10 @@ REGISTERS = bench.ROOT / "rtl" / "regs.sv"
 SEQUENCER = bench.ROOT / "rtl" / "seq.sv"
 PROBE_HZ = 10e6
 PERIOD = 1 / PROBE_HZ
-# Slot of one code state and its settling. Every code is read on the P pad alone (1.5 probe periods),
-# one step of one code from the last. The end states are read on both pads (1.5 periods each) after a
-# jump across the whole range, and the pad levels take about 150 ns to settle after such a jump.
-SLOT, SETTLE = 250e-9, 100e-9
+# Slot of one code state and its settling before 1.5 probe periods on each pad: every code at data 1,
+# one step of one code from the last, or the end states, which jump across the whole range. After such
+# a jump the pad levels take about 150 ns to settle.
+SLOT, SETTLE = 400e-9, 100e-9
 END_SLOT, END_SETTLE = 600e-9, 300e-9
 LEVEL_SLOT = 100e-9          # a static level for de-emphasis
 LEVEL_WINDOW = 20e-9         # end of a level slot over which its pad level is read
@@ -37,7 +37,7 @@ AMPS = range(8)
 POSTS = range(12)            # post codes the register block can send
 END_AMPS = (0, 7)
 END_POSTS = (0, 11)
-GRID_SLOTS = 2 * len(AMPS) * len(POSTS) + 1   # both levels and a slot to settle after the data flip
+GRID_SLOTS = len(AMPS) * len(POSTS)   # every code at data 1
 RTRIM_DISAGREEMENT = 8       # codes between the two SWAP searches of rtrim
 BIAS_DRAW_TOLERANCE = 1e-5   # V of threshold between the sessions' bias_ref; a different draw moves it by mV
 FROZEN_TEMPS = (-20, 105)
@@ -237,13 +237,9 @@ def ends_start(ends):
 
 
 def slot_windows(index, ends=False, start_time=0.0):
-    """Probe windows of slot `index`, the last full period of each pad's 1.5 periods. The every-code
-    slots probe the P pad alone, so their N window is None."""
-    if ends:
-        start = start_time + index * END_SLOT + END_SETTLE
-        return start + 0.5 * PERIOD, start + 2 * PERIOD
-    start = index * SLOT + SETTLE
-    return start + 0.5 * PERIOD, None
+    """Probe windows of slot `index`, the last full period of each pad's 1.5 periods."""
+    start = start_time + index * END_SLOT + END_SETTLE if ends else index * SLOT + SETTLE
+    return start + 0.5 * PERIOD, start + 2 * PERIOD
 
 
 # figures from levels and currents
@@ -400,14 +396,19 @@ def calibration(lines, vdd, settings):
 
 
 def code_states(ends):
-    """(data, amp, post) of every state that the grid measures: all codes, or the ends of both ranges."""
+    """(data, amp, post) of every state: all codes, or the ends of both ranges, at both levels."""
     amps, posts = (END_AMPS, END_POSTS) if ends else (AMPS, POSTS)
     return {(data, amp, post) for data in (0, 1) for amp in amps for post in posts}
 
 
+def every_code_states():
+    """States of the every-code pass of a nominal run: data 1 only, the mirror gives data 0."""
+    return {state for state in code_states(False) if state[0] == 1}
+
+
 def grid_figures(lines, time, traces, ends=False):
     """Output resistance, levels and supply current of each code state of the grid run: the every-code
-    states (P pad only) and the end states (both pads)."""
+    states at data 1 and the end states at both levels."""
     diff = traces["padp"] - traces["padn"]
     supply = -(traces["idrva"] + traces["idrvd"])
     start_time = ends_start(ends)
@@ -416,7 +417,7 @@ def grid_figures(lines, time, traces, ends=False):
         if fields[0] not in passes:
             raise BenchError(f"state line of pass {fields[0]}")
         passes[fields[0]].append(fields[1:])
-    for run, due in (("0", set() if ends else code_states(False)), ("1", code_states(True))):
+    for run, due in (("0", set() if ends else every_code_states()), ("1", code_states(True))):
         found = [(int(data), int(amp), int(post)) for _, data, amp, post, _, _ in passes[run]]
         if set(found) != due or len(found) != len(due):
             raise BenchError(f"grid run, pass {run}: {len(found)} states, expected {len(due)}, each once")
@@ -426,29 +427,26 @@ def grid_figures(lines, time, traces, ends=False):
         result[run] = []
         for index, data, amp, post, ifp, ifn in rows:
             p_start, n_start = slot_windows(int(number(index)), run == "1", start_time)
-            windows = [p_start] + ([n_start] if n_start is not None else [])
-            state = {"data": int(data), "amp": int(amp), "post": int(post),
-                     "rout_p": probe_resistance(time, traces["padp"], traces["isensep"], p_start),
-                     "level": np.mean([window_mean(time, diff, start, start + PERIOD) for start in windows]),
-                     "supply": np.mean([window_mean(time, supply, start, start + PERIOD) for start in windows]),
-                     "ifollow_p": number(ifp) * 1e3, "ifollow_n": number(ifn) * 1e3}
-            if n_start is not None:
-                state["rout_n"] = probe_resistance(time, traces["padn"], traces["isensen"], n_start)
-            result[run].append(state)
+            windows = (p_start, n_start)
+            result[run].append({
+                "data": int(data), "amp": int(amp), "post": int(post),
+                "rout_p": probe_resistance(time, traces["padp"], traces["isensep"], p_start),
+                "rout_n": probe_resistance(time, traces["padn"], traces["isensen"], n_start),
+                "level": float(np.mean([window_mean(time, diff, start, start + PERIOD) for start in windows])),
+                "supply": float(np.mean([window_mean(time, supply, start, start + PERIOD) for start in windows])),
+                "ifollow_p": number(ifp) * 1e3, "ifollow_n": number(ifn) * 1e3})
     return result["0"], result["1"]
 
 
 def mirrored(states):
-    """Every-code states with the N pad's figure taken from the P pad's at the other data level. Without
-    mismatch the driver is its own mirror image, so the N pad at data d is the P pad at data 1 - d."""
-    by_key = {(state["data"], state["amp"], state["post"]): state for state in states}
-    result = []
-    for (data, amp, post), state in sorted(by_key.items()):
-        other = by_key.get((1 - data, amp, post))
-        if other is None:
-            raise BenchError(f"amp {amp}, post {post}: the P pad was not read at data {1 - data}")
-        result.append({**state, "rout_n": other["rout_p"]})
-    return result
+    """Every-code states at data 1 and their mirror images at data 0. Without mismatch the driver is its
+    own mirror image: the P pad at data 0 reads as the N pad at data 1, and the other way round."""
+    keys = [(state["data"], state["amp"], state["post"]) for state in states]
+    if any(data != 1 for data, _, _ in keys) or len(set(keys)) != len(keys):
+        raise BenchError("the mirror needs every-code states at data 1, each once")
+    images = [{**state, "data": 0, "rout_p": state["rout_n"], "rout_n": state["rout_p"],
+               "level": -state["level"]} for state in states]
+    return list(states) + images
 
 
 def mirror_difference(states):
@@ -543,11 +541,12 @@ def frozen_temps(lines, frozen):
 
 
 def frozen_figures(path):
-    """Lowest and highest output resistance with the code frozen: the P pad high (slot 0) and low
-    (slot 2), which by the mirror are the N pad low and high."""
     time, traces = measure.load_wrdata(path, ["padp", "padn", "isensep", "isensen"])
-    values = [probe_resistance(time, traces["padp"], traces["isensep"], slot_windows(index)[0])
-              for index in (0, 2)]
+    values = []
+    for index in (0, 2):
+        p_start, n_start = slot_windows(index)
+        values.append(probe_resistance(time, traces["padp"], traces["isensep"], p_start))
+        values.append(probe_resistance(time, traces["padn"], traces["isensen"], n_start))
     return min(values), max(values)
 
 
@@ -638,7 +637,7 @@ def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
     else:
         extremes, notes = extreme_figures(states)
         figures.update(extremes)
-        # the every-code states stand for both pads only as far as the mirror holds
+        # the every-code states stand for data 0 only as far as the mirror holds
         difference, data, amp, post = mirror_difference(end_states)
         figures["rout_mirror_ohm"] = difference
         notes.append(f"largest mirror difference {difference:.4f} ohm: P pad at data {data} against N pad at "
@@ -648,7 +647,7 @@ def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
     decibels = deemphasis_db(steady, transition)
     figures["deemph_range_db"], figures["deemph_step_db"] = deemphasis_figures(decibels)
     figures["deemph_post11_db"] = decibels[-1]
-    figures["swing_amp7_mvppd"] = swing_mvppd(states)
+    figures["swing_amp7_mvppd"] = swing_mvppd(end_states)
 
     # supply variation needs every amp code, so mismatch samples leave it out
     if not ends:
@@ -705,9 +704,8 @@ def run_deck(corner, folder, source, outputs, params, phase_ends):
 # first echoed line of each phase's end, and the name of the phase it ends, in each session
 CALIBRATE_PHASES = [("decision rtrim", "load_and_op"), ("code rtrim", "rtrim"), ("calibrated", "cal"),
                     ("finished", "cal_end")]
-GRID_PHASES = [("loaded", "grid_load"), ("frozen 105", "frozen"), ("settle 0", "grid_data1"),
-               ("states 1", "grid_data0"), ("level steady 0", "end_states"), ("grid", "levels"),
-               ("finished", "check")]
+GRID_PHASES = [("loaded", "grid_load"), ("frozen 105", "frozen"), ("states 1", "grid_every"),
+               ("level steady 0", "end_states"), ("grid", "levels"), ("finished", "check")]
 
 
 def process_cpu_seconds(pid):
@@ -792,7 +790,7 @@ def main():
     check_slot(grid_lines, ends=not nominal)
     if not grid_lines["grid"]:
         raise BenchError("the grid session did not reach the end of its grid run")
-    expected = ([["0", str(len(AMPS) * len(POSTS))]] if nominal else []) + [["1", str(len(END_AMPS) * len(END_POSTS))]]
+    expected = ([["0", str(GRID_SLOTS)]] if nominal else []) + [["1", str(len(END_AMPS) * len(END_POSTS))]]
     if grid_lines["states"] != expected:
         raise BenchError(f"the grid deck set out {grid_lines['states']} code states a level and pass, "
                          f"expected {expected}")

@@ -285,13 +285,13 @@ def test_probe_rejects_a_window_outside_the_trace():
 
 
 def test_slot_windows_are_the_last_period_of_each_pad():
-    # every code: 250 ns slots, the P pad from 100 ns, read from 150 ns
-    assert driver.slot_windows(0) == (pytest.approx(150e-9), None)
-    assert driver.slot_windows(2) == (pytest.approx(650e-9), None)
+    # every code: 400 ns slots, P read from 150 ns and N from 300 ns
+    assert driver.slot_windows(0) == pytest.approx((150e-9, 300e-9))
+    assert driver.slot_windows(2) == pytest.approx((950e-9, 1100e-9))
     # end states: 600 ns slots from their start, P read from 350 ns and N from 500 ns
     assert driver.slot_windows(2, ends=True) == pytest.approx((1550e-9, 1700e-9))
     start = driver.ends_start(False)
-    assert start == pytest.approx(193 * 250e-9) and driver.ends_start(True) == 0
+    assert start == pytest.approx(96 * 400e-9) and driver.ends_start(True) == 0
     assert driver.slot_windows(1, True, start) == pytest.approx((start + 950e-9, start + 1100e-9))
 
 
@@ -519,18 +519,22 @@ def write_columns(path, time, columns):
 
 
 def write_probe_file(path, resistances):
-    """wrdata-style file of three every-code slots, the P pad probed in each; the N pad carries its own
-    resistance times nothing, so a reading taken there would fail."""
-    time = np.linspace(0, 3 * driver.SLOT, 6001)
+    """wrdata-style file of three slots: P then N probe in each, pad resistances given per slot and side."""
+    time = np.linspace(0, 3 * driver.SLOT, 9001)
     slot = np.minimum((time // driver.SLOT).astype(int), 2)
     within = time - slot * driver.SLOT - driver.SETTLE
-    r_p = np.array([resistances[index] for index in slot])
-    write_columns(path, time, probe_columns(time, within >= 0, np.zeros_like(time, bool), r_p, r_p))
+    on_p = (within >= 0) & (within < 1.5 * driver.PERIOD)
+    on_n = within >= 1.5 * driver.PERIOD
+    r_p = np.array([resistances[index][0] for index in slot])
+    r_n = np.array([resistances[index][1] for index in slot])
+    write_columns(path, time, probe_columns(time, on_p, on_n, r_p, r_n))
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_frozen_figures_take_min_and_max_over_both_levels(tmp_path, order):
-    slots = [53.0, 0.0, 48.0] if order else [48.0, 0.0, 53.0]
+def test_frozen_figures_take_min_and_max_over_sides_and_levels(tmp_path, order):
+    slots = [(51.0, 49.0), (0.0, 0.0), (48.0, 53.0)]
+    if order:
+        slots = [(53.0, 48.0), (0.0, 0.0), (49.0, 51.0)]
     write_probe_file(tmp_path / "frozen.txt", slots)
     low, high = driver.frozen_figures(tmp_path / "frozen.txt")
     assert low == pytest.approx(48.0, rel=1e-3)
@@ -560,16 +564,15 @@ def test_process_cpu_seconds_of_a_gone_process_is_none():
 
 
 def test_phases_after_the_last_poll_end_at_the_total():
-    log = "loaded\nsettle 0 96\nstates 1 4\nlevel steady 0 7.74e-05\ngrid 5.4e-05\nfinished\n"
-    marks = {"grid_load": 10.0, "grid_data1": 200.0}
+    log = "loaded\nstates 0 96\nstates 1 4\nsettle 1 4\nlevel steady 0 4.4e-05\ngrid 4.6e-05\nfinished\n"
+    marks = {"grid_load": 10.0, "grid_every": 200.0}
     closed = driver.close_phases(log, marks, 320.0, driver.GRID_PHASES)
-    assert closed["grid_data0"] == 320.0 and closed["end_states"] == 320.0 and closed["check"] == 320.0
-    # the settling slot of the end states does not end the every-code phase
-    assert "grid_data1" not in driver.close_phases("loaded\nsettle 1 4\n", {}, 9.0, driver.GRID_PHASES)
-    assert closed["grid_data1"] == 200.0
-    # a phase whose line never came stays out
+    assert closed["end_states"] == 320.0 and closed["levels"] == 320.0 and closed["check"] == 320.0
+    assert closed["grid_every"] == 200.0
+    # a phase whose line never came stays out, and the every-code pass does not end at its own start
     assert "frozen" not in closed
-    assert "grid_data0" not in driver.close_phases("loaded\n", marks, 320.0, driver.GRID_PHASES)
+    assert "grid_every" not in driver.close_phases("loaded\nstates 0 96\n", {}, 9.0, driver.GRID_PHASES)
+    assert "end_states" not in driver.close_phases("loaded\n", marks, 320.0, driver.GRID_PHASES)
     log = "decision rtrim 25\ncode rtrim 25 29\ncalibrated\nbias_ref 0.7 0.7 -0.8\nfinished\n"
     closed = driver.close_phases(log, {"load_and_op": 5.0}, 40.0, driver.CALIBRATE_PHASES)
     assert closed == {"load_and_op": 5.0, "rtrim": 40.0, "cal": 40.0, "cal_end": 40.0}
@@ -599,14 +602,14 @@ def test_decks_put_bias_ref_first():
 
 
 def test_slot_check_known_answer_and_mismatch():
-    nominal = ["2.5e-07", "1e-07", "6e-07", "3e-07", "4.825e-05", "1e-07"]
+    nominal = ["4e-07", "1e-07", "6e-07", "3e-07", "3.84e-05", "1e-07"]
     driver.check_slot({"slot": [nominal]})
     # the end states start at once in a sample, after every code in a nominal run
     driver.check_slot({"slot": [nominal[:4] + ["0"] + nominal[5:]]}, ends=True)
     with pytest.raises(BenchError):
         driver.check_slot({"slot": [nominal]}, ends=True)
-    # the slot of the bench before (400 ns), a short level slot or short end-state settling
-    for position, value in ((0, "4e-07"), (5, "5e-08"), (3, "1e-07")):
+    # a shorter slot, a short level slot or short end-state settling
+    for position, value in ((0, "2.5e-07"), (5, "5e-08"), (3, "1e-07")):
         wrong = list(nominal)
         wrong[position] = value
         with pytest.raises(BenchError):
@@ -654,29 +657,24 @@ def grid_run(rout, ends=False):
     segments = []
     if not ends:
         order = [(1, amp, post) for amp in driver.AMPS for post in driver.POSTS]
-        order += [None] + [(0, amp, post) for amp in driver.AMPS for post in driver.POSTS]
         for index, state in enumerate(order):
-            if state is not None:
-                lines["state"].append(["0", str(index), *map(str, state), "0", "0"])
-                segments.append((index * driver.SLOT, driver.SLOT, driver.SETTLE, state, False))
+            lines["state"].append(["0", str(index), *map(str, state), "0", "0"])
+            segments.append((index * driver.SLOT, driver.SLOT, driver.SETTLE, state))
     order = [(1, 0, 0), (1, 0, 11), (1, 7, 11), (1, 7, 0), None, (0, 7, 0), (0, 7, 11), (0, 0, 11), (0, 0, 0)]
-    if not ends:
-        order = [None] + order
     for index, state in enumerate(order):
         if state is not None:
             lines["state"].append(["1", str(index), *map(str, state), "0", "0"])
-            segments.append((start_time + index * driver.END_SLOT, driver.END_SLOT, driver.END_SETTLE, state, True))
+            segments.append((start_time + index * driver.END_SLOT, driver.END_SLOT, driver.END_SETTLE, state))
     step = 0.5e-9
     time = np.arange(0, start_time + len(order) * driver.END_SLOT + step, step)
     on_p = np.zeros_like(time, bool)
     on_n = np.zeros_like(time, bool)
     r_p, r_n = np.full_like(time, 50.0), np.full_like(time, 50.0)
-    for begin, slot, settle, (data, amp, post), both in segments:
+    for begin, slot, settle, (data, amp, post) in segments:
         inside = (time >= begin) & (time < begin + slot)
         within = time - begin - settle
         on_p |= inside & (within >= 0) & (within < 1.5 * driver.PERIOD)
-        if both:
-            on_n |= inside & (within >= 1.5 * driver.PERIOD)
+        on_n |= inside & (within >= 1.5 * driver.PERIOD)
         r_p[inside] = rout(data, amp, post, "p")
         r_n[inside] = rout(data, amp, post, "n")
     padp, padn, isensep, isensen = probe_columns(time, on_p, on_n, r_p, r_n)
@@ -685,17 +683,15 @@ def grid_run(rout, ends=False):
     return lines, time, traces
 
 
-def test_grid_reads_every_code_on_p_and_the_ends_on_both_pads():
+def test_grid_reads_every_code_at_data_1_and_the_ends_at_both_levels():
     lines, time, traces = grid_run(smooth_rout)
     every, ends = driver.grid_figures(lines, time, traces)
-    assert len(every) == 192 and len(ends) == 8
-    assert all("rout_n" not in state for state in every)
+    assert len(every) == 96 and len(ends) == 8
+    assert all(state["data"] == 1 for state in every)
     for state in every + ends:
-        assert state["rout_p"] == pytest.approx(smooth_rout(state["data"], state["amp"], state["post"], "p"),
-                                                rel=1e-3)
-    for state in ends:
-        assert state["rout_n"] == pytest.approx(smooth_rout(state["data"], state["amp"], state["post"], "n"),
-                                                rel=1e-3)
+        for side in ("p", "n"):
+            expected = smooth_rout(state["data"], state["amp"], state["post"], side)
+            assert state[f"rout_{side}"] == pytest.approx(expected, rel=1e-3)
     # a sample has the end pass only
     lines, time, traces = grid_run(smooth_rout, ends=True)
     every, ends = driver.grid_figures(lines, time, traces, ends=True)
@@ -713,13 +709,23 @@ def test_grid_rejects_missing_repeated_or_foreign_states():
         driver.grid_figures(lines, time, traces, ends=True)
 
 
-def test_mirror_fills_the_n_pad_from_the_other_level():
-    every = [{"data": data, "amp": amp, "post": post, "rout_p": smooth_rout(data, amp, post, "p")}
-             for data, amp, post in sorted(driver.code_states(False))]
-    for state in driver.mirrored(every):
-        assert state["rout_n"] == smooth_rout(state["data"], state["amp"], state["post"], "n")
+def test_mirror_gives_data_0_from_data_1():
+    every = [{"data": 1, "amp": amp, "post": post, "rout_p": smooth_rout(1, amp, post, "p"),
+              "rout_n": smooth_rout(1, amp, post, "n"), "level": 0.3, "supply": 0.012}
+             for _, amp, post in sorted(driver.every_code_states())]
+    states = driver.mirrored(every)
+    assert {(state["data"], state["amp"], state["post"]) for state in states} == driver.code_states(False)
+    for state in states:
+        for side in ("p", "n"):
+            assert state[f"rout_{side}"] == smooth_rout(state["data"], state["amp"], state["post"], side)
+        assert state["level"] == (0.3 if state["data"] == 1 else -0.3)
+    # the extremes check runs on the mirrored set
+    assert driver.extreme_figures(states)[0]["rout_extreme_inside_codes"] == 0
+    # a state at data 0 or a repeated one is refused
     with pytest.raises(BenchError):
-        driver.mirrored([state for state in every if (state["data"], state["amp"]) != (0, 3)])
+        driver.mirrored(every + [{**every[0], "data": 0}])
+    with pytest.raises(BenchError):
+        driver.mirrored(every + every[:1])
 
 
 @pytest.mark.parametrize("where", [(1, 0, 11), (0, 7, 0)])

@@ -2,10 +2,10 @@ tellen-drive driver bench, grid: output resistance and levels at the calibrated 
 * The second of the bench's two sessions, at the codes that calibrate.sp found. bias_ref is the first
 * instance here and there, so both sessions draw the same mismatch for it.
 .param temp_corner=25 inject=200u
-.param slot=250n settle=100n end_slot=600n end_settle=300n level_slot=100n check=0 frozen=0
-* ends=1 measures only the ends of the amp and post ranges, as a mismatch sample does; ends=0 measures
-* every code on the P pad first and the ends, on both pads, from ends_start
-.param ends=0 ends_start=48.25u
+.param slot=400n settle=100n end_slot=600n end_settle=300n level_slot=100n check=0 frozen=0
+* ends=1 measures only the ends of the amp and post ranges at both levels, as a mismatch sample does;
+* ends=0 measures every code at data 1 first and the ends from ends_start
+.param ends=0 ends_start=38.4u
 * codes from the calibration session
 .param rtrim_code=-1 cal_code=-1 cal_frozen=-1
 * device operating points exist on the schematic only: extraction renumbers the devices
@@ -122,17 +122,18 @@ cfarp FARP VSS 250f
 cfarn FARN VSS 250f
 ctap tap VSS 100p
 
-* 10 MHz probe currents. Up to ends_start each slot (250 ns) leaves 100 ns for the new codes to settle
-* and then gives the P pad 1.5 periods. From ends_start each slot (600 ns) leaves 300 ns, then gives the
-* P pad 1.5 periods and the N pad 1.5 periods. They switch at zero crossings of the sine, and the bench
-* reads the last full period of each.
+* 10 MHz probe currents. Each slot leaves time for the new codes to settle (100 ns in the 400 ns slots
+* of every code, 300 ns in the 600 ns slots of the end states from ends_start), then gives the P pad
+* 1.5 periods and the N pad 1.5 periods. They switch at zero crossings of the sine, and the bench reads
+* the last full period of each.
 vinject inject_on 0 0
 binjp 0 PADP i = v(inject_on) * {inject} * sin(6.283185307e7 * time) * (
-+ u({ends_start} - time) * u((time - {slot} * floor(time / {slot})) - {settle})
++ u({ends_start} - time) * u((time - {slot} * floor(time / {slot})) - {settle}) * u({settle} + 150n - (time - {slot} * floor(time / {slot})))
 + + u(time - {ends_start}) * u((time - {ends_start} - {end_slot} * floor((time - {ends_start}) / {end_slot})) - {end_settle})
 + * u({end_settle} + 150n - (time - {ends_start} - {end_slot} * floor((time - {ends_start}) / {end_slot}))))
-binjn 0 PADN i = v(inject_on) * {inject} * sin(6.283185307e7 * time) * u(time - {ends_start})
-+ * u((time - {ends_start} - {end_slot} * floor((time - {ends_start}) / {end_slot})) - {end_settle} - 150n)
+binjn 0 PADN i = v(inject_on) * {inject} * sin(6.283185307e7 * time) * (
++ u({ends_start} - time) * u((time - {slot} * floor(time / {slot})) - {settle} - 150n)
++ + u(time - {ends_start}) * u((time - {ends_start} - {end_slot} * floor((time - {ends_start}) / {end_slot})) - {end_settle} - 150n))
 
 .control
 set num_threads=1
@@ -185,8 +186,8 @@ if frozen gt 0
   end
 end
 
-* ---- amp and post codes at both static levels, at the corner's temperature --------------------
-* Pass 0 reads every code on the P pad, pass 1 the four ends (amp 0 and 7, post 0 and 11) on both pads.
+* ---- amp and post codes, at the corner's temperature ------------------------------------------
+* Pass 0 reads every code at data 1, pass 1 the four ends (amp 0 and 7, post 0 and 11) at both levels.
 * A mismatch sample runs pass 1 only. The codes run as a snake (post up, then down at the next amp), and
 * the data 0 half runs it backwards, so each slot changes one code. A data flip gets a slot to settle.
 option temp=$&tcorner
@@ -195,11 +196,7 @@ foreach k 0 1 2 3 4 5 6 7
   let level = vddc * (floor(value / 2^$k) - 2 * floor(value / 2^($k + 1)))
   alter vcal$k dc = $&level
 end
-let end_slots = 9
-if ends eq 0
-  let end_slots = 10
-end
-let tstop = ends_start + end_slots * end_slot + 100n + 24 * level_slot + 50n
+let tstop = ends_start + 9 * end_slot + 100n + 24 * level_slot + 50n
 let running = 0
 foreach pass 0 1
   let amps = 8
@@ -225,95 +222,95 @@ foreach pass 0 1
   if skip eq 0
     echo states $pass $&count
     foreach data 1 0
-      let level = vddc * $data
-      alter vdatam dc = $&level
-      alter vdatap dc = $&level
-      let flip = $data eq 0
-      if $pass = 1
-        if ends eq 0
-          let flip = 1
-        end
+      let off = 0
+      if $pass = 0
+        let off = $data eq 0
       end
-      if flip
-        * a slot to settle after the data flip, at the codes of the last slot
-        delete all
-        let tnext = pass_start + (index + 1) * pass_slot
-        stop when time gt $&tnext
-        if running = 0
-          tran 0.1n $&tstop 0 $&tmaxss
-          let running = 1
-        else
-          resume
-        end
-        echo settle $pass $&index
-        let index = index + 1
-      end
-      let step = 0
-      while step lt count
-        let n = step
+      if off eq 0
+        let level = vddc * $data
+        alter vdatam dc = $&level
+        alter vdatap dc = $&level
         if $data = 0
-          let n = count - 1 - step
+          * a slot to settle after the data flip, at the codes of the last slot
+          delete all
+          let tnext = pass_start + (index + 1) * pass_slot
+          stop when time gt $&tnext
+          if running = 0
+            tran 0.1n $&tstop 0 $&tmaxss
+            let running = 1
+          else
+            resume
+          end
+          echo settle $pass $&index
+          let index = index + 1
         end
-        let row = floor(n / posts)
-        let column = n - posts * row
-        if row - 2 * floor(row / 2) eq 1
-          let column = posts - 1 - column
-        end
-        let amp = amp_step * row
-        let post = post_step * column
-        foreach k 0 1 2
-          let level = vddc * (floor(amp / 2^$k) - 2 * floor(amp / 2^($k + 1)))
-          alter vamp$k dc = $&level
-        end
-        foreach k 0 1 2 3
-          let level = vddc * (floor(post / 2^$k) - 2 * floor(post / 2^($k + 1)))
-          alter vpost$k dc = $&level
-        end
-        delete all
-        let tnext = pass_start + (index + 1) * pass_slot
-        stop when time gt $&tnext
-        if running = 0
-          tran 0.1n $&tstop 0 $&tmaxss
-          let running = 1
-        else
-          resume
-        end
-        let ifp = 0
-        let ifn = 0
-        if device_probes gt 0
-          let ifp = @m.xdriver.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
-          let ifn = @m.xdriver.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
-        end
-        echo state $pass $&index $data $&amp $&post $&ifp $&ifn
-        if amp eq 7 and device_probes gt 0
-          if post eq 0
-            if $pass = 1
-              * Vds - Vdsat at the end of the slot, where the N probe crosses zero
-              let last = length(time) - 1
-              let tail = 10
-              foreach group main p0 p1 p2 p3
-                foreach unit 7 3 6 12
-                  let margin = @m.xdriver.xmt{$unit}{$group}.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmt{$unit}{$group}.msky130_fd_pr__nfet_01v8[vdsat]
-                  let tail = min(tail, margin)
+        let step = 0
+        while step lt count
+          let n = step
+          if $data = 0
+            let n = count - 1 - step
+          end
+          let row = floor(n / posts)
+          let column = n - posts * row
+          if row - 2 * floor(row / 2) eq 1
+            let column = posts - 1 - column
+          end
+          let amp = amp_step * row
+          let post = post_step * column
+          foreach k 0 1 2
+            let level = vddc * (floor(amp / 2^$k) - 2 * floor(amp / 2^($k + 1)))
+            alter vamp$k dc = $&level
+          end
+          foreach k 0 1 2 3
+            let level = vddc * (floor(post / 2^$k) - 2 * floor(post / 2^($k + 1)))
+            alter vpost$k dc = $&level
+          end
+          delete all
+          let tnext = pass_start + (index + 1) * pass_slot
+          stop when time gt $&tnext
+          if running = 0
+            tran 0.1n $&tstop 0 $&tmaxss
+            let running = 1
+          else
+            resume
+          end
+          let ifp = 0
+          let ifn = 0
+          if device_probes gt 0
+            let ifp = @m.xdriver.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
+            let ifn = @m.xdriver.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]
+          end
+          echo state $pass $&index $data $&amp $&post $&ifp $&ifn
+          if amp eq 7 and device_probes gt 0
+            if post eq 0
+              if $pass = 1
+                * Vds - Vdsat at the end of the slot, where the N probe crosses zero
+                let last = length(time) - 1
+                let tail = 10
+                foreach group main p0 p1 p2 p3
+                  foreach unit 7 3 6 12
+                    let margin = @m.xdriver.xmt{$unit}{$group}.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmt{$unit}{$group}.msky130_fd_pr__nfet_01v8[vdsat]
+                    let tail = min(tail, margin)
+                  end
                 end
+                let sink_p = @m.xdriver.xmskp.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
+                let sink_n = @m.xdriver.xmskn.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
+                let switch_p = @m.xdriver.xmwnmain.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmwnmain.msky130_fd_pr__nfet_01v8[vdsat]
+                let switch_n = @m.xdriver.xmwpmain.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmwpmain.msky130_fd_pr__nfet_01v8[vdsat]
+                let source_p = abs(@m.xdriver.xmpsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdriver.xmpsp.msky130_fd_pr__pfet_01v8[vdsat])
+                let source_n = abs(@m.xdriver.xmpsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdriver.xmpsn.msky130_fd_pr__pfet_01v8[vdsat])
+                let cascode_p = abs(@m.xdriver.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdriver.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
+                let cascode_n = abs(@m.xdriver.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdriver.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
+                let pad_p = v(padp)[last]
+                let pad_n = v(padn)[last]
+                echo headroom $data p $&pad_p $&tail $&switch_p $&sink_p $&source_p $&cascode_p
+                echo headroom $data n $&pad_n $&tail $&switch_n $&sink_n $&source_n $&cascode_n
               end
-              let sink_p = @m.xdriver.xmskp.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
-              let sink_n = @m.xdriver.xmskn.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
-              let switch_p = @m.xdriver.xmwnmain.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmwnmain.msky130_fd_pr__nfet_01v8[vdsat]
-              let switch_n = @m.xdriver.xmwpmain.msky130_fd_pr__nfet_01v8[vds] - @m.xdriver.xmwpmain.msky130_fd_pr__nfet_01v8[vdsat]
-              let source_p = abs(@m.xdriver.xmpsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdriver.xmpsp.msky130_fd_pr__pfet_01v8[vdsat])
-              let source_n = abs(@m.xdriver.xmpsn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdriver.xmpsn.msky130_fd_pr__pfet_01v8[vdsat])
-              let cascode_p = abs(@m.xdriver.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdriver.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
-              let cascode_n = abs(@m.xdriver.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdriver.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
-              let pad_p = v(padp)[last]
-              let pad_n = v(padn)[last]
-              echo headroom $data p $&pad_p $&tail $&switch_p $&sink_p $&source_p $&cascode_p
-              echo headroom $data n $&pad_n $&tail $&switch_n $&sink_n $&source_n $&cascode_n
             end
           end
+          let index = index + 1
+          let step = step + 1
         end
-        let index = index + 1
-        let step = step + 1
       end
     end
   end
