@@ -391,15 +391,28 @@ A run is two ngspice sessions. `calibrate.sp` holds bias_ref, zcal and zcal's DA
 
 Each phase of a session is one transient that the control script pauses (`stop when time gt ...`, then `resume`) at every decision or code change, so an operating point is solved once per phase and not once per code. Every decision and every code state is echoed. The Python side replays both searches from the echoed comparator levels and checks them against the codes that the deck applied before it hands them to the grid session.
 
-A run without mismatch (the nominal run) measures output resistance at all 192 code states at both data levels and adds the ac check, the frozen-code figures and the supply variation. A mismatch sample measures only the eight end states, as described below.
+A run without mismatch (the nominal run) measures output resistance at all 96 code states at data 1 on both pads, takes data 0 from the driver's mirror image, reads the eight end states at both levels, and adds the ac check, the frozen-code figures and the supply variation. A mismatch sample measures only the eight end states, as described below.
 
 ### Calibration
 
-Every trial gets the sequencer's settle time. The bench reads cal_settle from the register block's reset value (64 cycles of the 125 MHz logic clock, 512 ns) and hands it to the deck, as it does cal_limit and cal_default. A trial code is applied 8 ns after a latch edge, and the comparator clock (a source through 100 ohm with 200 ps edges) then stays high, in auto-zero, for the settle time and another 24 ns. One cycle of the 15.6 MHz clock follows: 32 ns low (compare), the rising latch edge, and ZCMP is read 8 ns after it. A trial thus lasts cal_settle x 8 ns + 64 ns (576 ns), and the bench checks from the echoed read times that each decision was read after its own latch edge and before the next compare phase (`cal_settle_ns` is printed). The largest step is 16 ns. During the settle it keeps the time points few, and the clock edges are breakpoints of the source.
+Every trial gives the comparator exactly the time that the chip gives it, from the code change to the latch edge whose result the sequencer takes. The bench derives that time from `rtl/seq.sv` and cal_settle (the register block's reset value, 64 cycles of the 125 MHz logic clock). The sequencer's 3-bit phase counter steps every cycle, zcal_clk is high while the counter reads 4 to 7, a decision is taken at phase 3, and the sequencer arms at phase 7 once the settle count has run out. zcal's latch (MLT on the buffered CMPCLK) resolves on the rising clock edge, and the set-reset pair holds ZCMP until the next one. Counting cycles from the decision edge at which a trial code goes in:
 
-Holding the clock high through the settle gives the same decision as the free-running clock of the chip, because zcal's comparator keeps nothing from one cycle to the next. We checked this in `cells/zcal.sch`. While the clock is high, phz (the AND of two taps of the clock's delay chain) turns on MPZ1P/N, MPZ2P/N and MPZ3P/N, which tie the gates of all three preamplifier stages to VCM, and pha connects the sampling capacitors C1 and C2 to the first bridge node of the pair. The low phase (php) moves the plates to the second node, so the preamplifiers see only the difference between the two phases of this cycle, and the coupling capacitors C3 to C6 are zeroed again in the next high phase. The dynamic latch (MLT, MLP, MLN, MCP, MCN, MKP, MKN) is precharged through MRqm, MRqp, MRxp and MRxn while the clock is low and resolves at the rising edge. Only the set-reset pair XSR1 and XSR2 holds a value across cycles, and the next resolution overwrites it. The cycles that the chip runs during its settle therefore leave no trace in the decision that counts, and the held clock only makes the last auto-zero longer.
+| Cycle | Event |
+|---|---|
+| 0 | decision edge: the trial code (cal_bridge, SWAP or rtrim) goes in, the counter goes from 3 to 4, zcal_clk rises, the settle count is loaded with cal_settle |
+| 60 | zcal_clk falls, compare phase |
+| 64 | the settle count reaches 0, zcal_clk rises: the deciding latch edge |
+| 68 | the sequencer arms (the first edge out of phase 7 with the count at 0), zcal_clk falls |
+| 70 | ZCMP enters the synchroniser |
+| 72 | decision on that ZCMP, and the next trial code goes in |
 
-We compared the calibration at tt without mismatch in scratch copies of the rendered deck of `signoff sim signoff/tellen.toml driver --corner tt --samples 0`. A copy whose clock runs free at 15.6 MHz through the settle (nine cycles a trial) made the same 28 decisions as the held clock, with bridge voltages within 0.017 mV, at 377 CPU s against 75 s. Largest steps of 2, 8, 16 and 32 ns gave the same decisions with bridge voltages within 0.019 mV, and 64 ns turned the last one. Against the bench before the settle (24 ns of auto-zero a trial), one decision differs. The SWAP-low coarse trial at code 80 (coarse 1, fine 16), which follows the trial at 144, read low after 24 ns and reads high after the settle. Its bridge sits 1.05 mV from balance, at the comparator's threshold, so the search now keeps coarse 1 and ends at 80 in place of 48 (coarse 0, fine 48). Both are index 48 on the scale 32 x coarse + fine, so the mean and the applied code stay 81, and rtrim stays 31. The settle costs about 4 CPU s a calibration (75.4 against 71.1 s for the same deck with cal_settle at 0, run side by side).
+So the deciding edge comes cal_settle x 8 ns = 512 ns after the code change. For a settle count that is not a multiple of 8 the edge lies at the next multiple of 8 cycles past cal_settle - 4, and `deciding_edge_cycles` in `tellen/driver.py` counts it that way. The bench refuses to run if the lines of `seq.sv` that this count rests on (the decide phase, the arming phase, zcal_clk and the ZCMP synchroniser) change. Note that `seq.sv` and the logic note say both comparators decide on the falling edge. That holds for duty_det but not for zcal, whose latch resolves on the rising edge.
+
+The bench changes the code when it reads a decision. The comparator clock (a source through 100 ohm with 200 ps edges) is then held high, in auto-zero, for 480 ns, goes low for 32 ns of compare, and rises at 512 ns. ZCMP is read 8 ns after that edge and the next code goes in at once, so a trial lasts 520 ns of simulated time. The bench checks every echoed read time: each read must come within 1 ns after its edge plus 8 ns, and each trial's code must have been in for between 511 and 512 ns before its edge, which is the chip's time less the lateness of the read before it (at most 0.4 ns in the runs below). `cal_decision_ns` is printed. The largest step is 16 ns. During the auto-zero it keeps the time points few, and the clock edges are breakpoints of the source.
+
+Holding the clock high through the settle gives the same decision as the free-running clock of the chip, because zcal's comparator keeps nothing from one cycle to the next. We checked this in `cells/zcal.sch`. While the clock is high, phz (the AND of two taps of the clock's delay chain) turns on MPZ1P/N, MPZ2P/N and MPZ3P/N, which tie the gates of all three preamplifier stages to VCM, and pha connects the sampling capacitors C1 and C2 to the first bridge node of the pair. The low phase (php) moves the plates to the second node, so the preamplifiers see only the difference between the two phases of this cycle, and the coupling capacitors C3 to C6 are zeroed again in the next high phase. The dynamic latch (MLT, MLP, MLN, MCP, MCN, MKP, MKN) is precharged through MRqm, MRqp, MRxp and MRxn while the clock is low and resolves at the rising edge. Only the set-reset pair XSR1 and XSR2 holds a value across cycles, and the next resolution overwrites it. The cycles that the chip runs during its settle therefore leave no trace in the decision that counts, the last compare phase (480 to 512 ns) is the chip's, and the held clock only makes the last auto-zero longer.
+
+The free-running clock was compared with the held one in scratch copies of the rendered deck of an earlier form of the bench, whose trials held the code for 568 ns (512 ns of auto-zero, 24 ns more and 32 ns of compare). A copy whose clock ran free at 15.6 MHz made the same 28 decisions at tt without mismatch, with bridge voltages within 0.017 mV, at 377 CPU s against 75 s. Largest steps of 2, 8, 16 and 32 ns gave the same decisions with bridge voltages within 0.019 mV, and 64 ns turned the last one. The present 512 ns trial makes the same 28 decisions at tt without mismatch as the 568 ns trial, with bridge voltages within 0.008 mV (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 8b2a6da against the run of commit 0788ea6).
 
 | Step | Temperature | RCAL | Search |
 |---|---|---|---|
@@ -411,51 +424,66 @@ The cal search is the sequencer's, as described in "Logic" (section "Calibration
 
 ### Output resistance at every code
 
-After calibration the comparator clock is held high and the 10 MHz probe currents are switched on. The nominal run steps through every amp code (0 to 7) and every post code (0 to 11) at data 1, then, after one settling slot, at data 0. The codes run as a snake (post up, then down at the next amp, and the data 0 pass backwards), so each slot differs from the one before by one step of one code.
+After calibration the comparator clock is held high and the 10 MHz probe currents are switched on. The nominal run steps through every amp code (0 to 7) and every post code (0 to 11) at data 1. The codes run as a snake (post up, then down at the next amp), so each slot differs from the one before by one step of one code.
 
-Each slot of 400 ns leaves 100 ns for the new codes to settle, then gives the P pad 1.5 periods of a 200 uA sine and the N pad 1.5 periods, switched at zero crossings, and the bench reads the last full period of each. The transient's largest step is 10 ns. Output resistance is 1/Re(I/V) at 10 MHz, where I is the driver's own pad current (through a 0 V source between the driver pin and the pad) and V the pad voltage, so it is the driver's resistance with the other pad on its load. `rout_min_ohm` and `rout_max_ohm` are the lowest and highest over every state, side and level that the run measured, and `rout_states` is the number of code states (192 in a nominal run).
+Each slot of 400 ns leaves 100 ns for the new codes to settle, then gives the P pad 1.5 periods of a 200 uA sine and the N pad 1.5 periods, switched at zero crossings, and the bench reads the last full period of each. The transient's largest step is 10 ns. Output resistance is 1/Re(I/V) at 10 MHz, where I is the driver's own pad current (through a 0 V source between the driver pin and the pad) and V the pad voltage, so it is the driver's resistance with the other pad on its load. `rout_min_ohm` and `rout_max_ohm` are the lowest and highest over every state, side and level that the run covers, the end states included, and `rout_states` is the number of code states covered (192 in a nominal run).
 
-Every nominal run checks this method against an ac analysis at 10 MHz, each from a fresh operating point in the same session at the calibrated codes, at three states: amp 7, post 0, data 1; amp 0, post 11, data 0; amp 4, post 6, data 1. The largest difference, grid less ac, is printed as `rout_check_ohm_error` (-0.041 ohm at tt, see the table below).
+Data 0 is not simulated in the every-code pass. Without mismatch the driver is its own mirror image: the P and N halves of tx_driver are the same devices with MP and MN, PP and PN and the two pads exchanged, both pre-drivers are identical cells driven by complementary data, the bench's load is the same on both sides and the codes are common. Flipping the data exchanges the two halves exactly, so the P pad at data 0 reads as the N pad at data 1 (rout_P(0) = rout_N(1)), and the other way round. The extracted layout breaks the mirror only slightly, since the pads' capacitances differ by about 40 fF, which at 10 MHz is far above 50 ohm. Mismatch breaks it, so the samples read both levels. The nominal run reads the end states at both levels as well (below) and prints the largest mirror difference over them, |rout_P(d) - rout_N(1 - d)|, as `rout_mirror_ohm`. The project's row `rout_mirror` in `signoff/tellen.toml` holds it to 0.1 ohm, so the mirror is a gate and not an assumption. It read 0.028 ohm at tt and ss_hot and 0.041 ohm at ff_cold (table below).
 
-A cheaper probe does not give the 10 MHz figure, because the output resistance changes fastest with frequency near 10 MHz. In an ac sweep of a scratch copy (tt, no mismatch, schematic driver, cal 97, rtrim 29, amp 7, post 0, data 1) the pad-high side fell from 53.54 ohm at 1 kHz to 52.68 at 10.9 MHz and 51.90 at 63 MHz, and the pad-low side from 50.64 to 48.53 and 46.25 ohm. A 10 MHz sine in that copy, read over the first full period after switch-on, gave 52.77 and 48.735 ohm with a 5 ns step, 52.751 and 48.692 with 10 ns and 52.661 and 48.431 with 20 ns, against 52.758 and 48.733 ohm from ac, which is why the grid uses 10 ns.
+The bench's CPU time is set by the number of code changes more than by the length of a slot. A code change costs about 16 time points in the first 20 ns, through the decoders and the slices, against 5 points in 50 ns of probing at the 10 ns step. Reading every code at data 1 on both pads therefore costs half of reading both levels, while a P-pad-only grid at both levels in 250 ns slots saved only 14 % (see the failures below).
 
-### End states of a mismatch sample
+Every nominal run checks this method against an ac analysis at 10 MHz, each from a fresh operating point in the same session at the calibrated codes, at three states: amp 7, post 0, data 1; amp 0, post 11, data 0; amp 4, post 6, data 1. The grid's figure at data 0 is the mirror image of its data 1 reading, so the check covers the mirror at an inside code as well. The largest difference, grid less ac, is printed as `rout_check_ohm_error` (-0.041 ohm at tt, see the table below).
 
-A mismatch sample measures output resistance at the ends of both code ranges only: amp 0 and 7 with post 0 and 11, at both data levels, eight states in all. It prints `rout_states = 8` and the line `output resistance read at the end states only: amp 0 and 7, post 0 and 11, data 1 and 0`, and its `rout_min_ohm` and `rout_max_ohm` are taken over those states. The order is a snake as in the nominal run, so every slot after the first jumps across a whole range. After such a jump the pad levels take about 150 ns to settle (common mode and swing read in 20 ns windows of a scratch copy at tt), against the 100 ns that one code step needs. The end-state slots are therefore 600 ns with 300 ns of settling. In scratch copies at tt with the nominal codes, 300 ns read every end state within 0.033 ohm of a copy that settled for 1.8 us, while 100 ns read up to 0.116 ohm low.
+A cheaper probe does not give the 10 MHz figure, because the output resistance changes fastest with frequency near 10 MHz. In an ac sweep of a scratch copy (tt, no mismatch, schematic driver, cal 97, rtrim 29, amp 7, post 0, data 1) the pad-high side fell from 53.54 ohm at 1 kHz to 52.68 at 10.9 MHz and 51.90 at 63 MHz, and the pad-low side from 50.64 to 48.53 and 46.25 ohm. A 10 MHz sine in that copy, read over the first full period after switch-on, gave 52.77 and 48.735 ohm with a 5 ns step, 52.751 and 48.692 with 10 ns and 52.661 and 48.431 with 20 ns, against 52.758 and 48.733 ohm from ac, which is why the grid uses 10 ns. The same figures rule out a second probe frequency on the N pad: the pad-low side moves by about 2.3 ohm a decade here, so a frequency within 0.05 ohm of the 10 MHz figure lies within about 5 % of it and needs a window of several microseconds to separate from 10 MHz.
 
-The end states hold the rows `rout_low` and `rout_high` because output resistance follows the static pad swing (design review, finding D3). The pad-high side rises and the pad-low side falls with the swing, and the swing grows with every amp step and shrinks with every post step, since each step adds or takes whole slices. The largest swing, and with it both extremes, therefore lies at amp 7, post 0, and the smallest at amp 0, post 11, whatever the mismatch of a die, because mismatch moves a slice's current by a few per cent and never turns the sign of a step. The eight end states hold both. The nominal run checks this at every corner. `rout_extreme_inside_codes` counts the extremes that lie inside the ranges, that is a lowest reading inside below the lowest at the ends, and a highest inside above the highest at the ends, so it is 0, 1 or 2. The project's row `rout_extremes_at_code_ends` in `signoff/tellen.toml` holds it to 0 at every corner, so a design in which an inside code sets an extreme fails sign-off, and the samples would then no longer stand for the row. The run also prints how far the ends' extremes lie beyond the inside ones (`rout_low_end_margin_ohm`, `rout_high_end_margin_ohm`) and a line naming the state of each extreme.
+### End states
+
+Every run reads the ends of both code ranges on both pads: amp 0 and 7 with post 0 and 11, at both data levels, eight states in all. In the nominal run they follow the every-code pass, and in a mismatch sample they are the only states read. A sample prints `rout_states = 8` and the line `output resistance read at the end states only: amp 0 and 7, post 0 and 11, data 1 and 0`, and its `rout_min_ohm` and `rout_max_ohm` are taken over those states. The order is a snake as in the every-code pass, with a settling slot after the data flip, so every slot after the first jumps across a whole range. After such a jump the pad levels take about 150 ns to settle (common mode and swing read in 20 ns windows of a scratch copy at tt), against the 100 ns that one code step needs. The end-state slots are therefore 600 ns with 300 ns of settling. In scratch copies at tt with the nominal codes, 300 ns read every end state within 0.033 ohm of a copy that settled for 1.8 us, while 100 ns read up to 0.116 ohm low.
+
+The end states hold the rows `rout_low` and `rout_high` because output resistance follows the static pad swing (design review, finding D3). The pad-high side rises and the pad-low side falls with the swing, and the swing grows with every amp step and shrinks with every post step, since each step adds or takes whole slices. The largest swing, and with it both extremes, therefore lies at amp 7, post 0, and the smallest at amp 0, post 11, whatever the mismatch of a die, because mismatch moves a slice's current by a few per cent and never turns the sign of a step. The eight end states hold both. The nominal run checks this at every corner on its every-code pass and the mirrored data 0 states. `rout_extreme_inside_codes` counts the extremes that lie inside the ranges, that is a lowest reading inside below the lowest at the ends, and a highest inside above the highest at the ends, so it is 0, 1 or 2. The project's row `rout_extremes_at_code_ends` in `signoff/tellen.toml` holds it to 0 at every corner, so a design in which an inside code sets an extreme fails sign-off, and the samples would then no longer stand for the row. The run also prints how far the ends' extremes lie beyond the inside ones (`rout_low_end_margin_ohm`, `rout_high_end_margin_ohm`) and a line naming the state of each extreme.
 
 ### De-emphasis, swing and the other figures
 
 De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the differential pad level with main and post both 1 and V_transition the level with main 1 and post 0. Both come from 24 level slots of 100 ns at the end of the grid run, with the probes off, read over the last 20 ns of each. They step through post 0 to 11 with steady first at even codes and last at odd ones, so each slot changes one input, and the first gets another 100 ns after the grid's last code. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. Every run makes them, with and without mismatch. Sign-off judges the rows `deemph_range` and `deemph_step` on the nominal run, since they carry no `samples` key, and the samples print them so that their spread can be read.
 
-`swing_amp7_mvppd` is the static differential swing at amp 7, post 0: the data 1 level less the data 0 level, that is 2 x (pad high - pad low), from the means over both probe periods of the two grid slots. Every run prints it. `supply_amp7_ma` is tx_driver's VDDA plus VDDDRV current at amp 7, post 0.
+`swing_amp7_mvppd` is the static differential swing at amp 7, post 0: the data 1 level less the data 0 level, that is 2 x (pad high - pad low), from the means over both probe periods of the two end-state slots. Every run prints it. `supply_amp7_ma` is tx_driver's VDDA plus VDDDRV current at amp 7, post 0.
 
-Supply variation is (max - min) / mean of that current over amp 0 to 7, the worst over post codes and data states. It needs every amp code, so only the nominal run prints it. Its row (`supply_flatness`) is a stretch row without samples, and the samples print no `supply_variation_pct`.
+Supply variation is (max - min) / mean of that current over amp 0 to 7, the worst over post codes (data 0 is the mirror image of data 1 and draws the same current). It needs every amp code, so only the nominal run prints it. Its row (`supply_flatness`) is a stretch row without samples, and the samples print no `supply_variation_pct`.
 
-Headroom margins (Vds - Vdsat) and the follower currents are read at amp 7, post 0 at the end of the slot. They need the schematic's device names, so only a run with `--schematic` prints them. The frozen-code figures use the 25 C cal code at -20 C and 105 C, amp 7, post 0, both data states, one transient per temperature. They are made in the nominal run only, together with the 25 C cal search that they need.
+Headroom margins (Vds - Vdsat) and the follower currents are read at amp 7, post 0 at the end of the end-state slot. They need the schematic's device names, so only a run with `--schematic` prints them. The frozen-code figures use the 25 C cal code at -20 C and 105 C, amp 7, post 0, both data states, one transient per temperature. They are made in the nominal run only, together with the 25 C cal search that they need.
 
 ### Figures
 
-From `signoff sim signoff/tellen.toml driver` runs of commit 0788ea6 on the extracted driver (the other cells as schematics): `--corner ss_hot --samples 0`, `--corner ff_cold --samples 0`, and `--corner tt --samples 2`, whose nominal run gives the tt column.
+From `signoff sim signoff/tellen.toml driver` runs of commit 65a2210 on the extracted driver (the other cells as schematics): `--corner ss_hot --samples 0`, `--corner ff_cold --samples 0`, and `--corner tt --samples 2`, whose nominal run gives the tt column. The figure before the slash is from the runs of commit 0788ea6 (400 ns slots at both levels, 568 ns trials), the one after it from the present bench.
 
-| Without mismatch | tt | ss_hot | ff_cold |
+| Without mismatch, before / now | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rtrim, SWAP low, high and applied | 30, 31, 31 | 4, 6, 5 | 56, 56, 56 |
-| cal at the corner, SWAP low, high and applied | 80, 81, 81 | 160, 160, 160 | 25, 25, 25 |
-| cal at 25 C, SWAP low, high and applied | as above | 103, 102, 103 | 33, 33, 33 |
-| lowest and highest output resistance, ohm | 48.83, 51.83 | 49.26, 53.42 | 45.64, 53.59 |
-| both at | amp 7, post 0, data 1 | amp 7, post 0, data 1 | amp 7, post 0, data 1 |
-| margin of the ends over the inside, low and high, ohm | 0.119, 0.097 | 0.108, 0.097 | 0.332, 0.264 |
-| ac check, grid less ac, ohm | -0.041 | -0.052 | -0.072 |
-| de-emphasis range and largest step, dB | 6.90, 0.899 | 6.87, 0.892 | 6.87, 0.893 |
-| static swing at amp 7, post 0, mVppd | 697 | 571 | 831 |
-| supply variation, % | 0.94 | 1.00 | 1.12 |
-| frozen code at -20 C, lowest and highest, ohm | 44.64, 47.59 | 44.69, 47.22 | 42.03, 48.89 |
-| frozen code at 105 C, lowest and highest, ohm | 56.48, 59.20 | 55.63, 58.77 | 54.68, 58.41 |
-| bench CPU time, s | 483 | 489 | 540 |
+| rtrim, SWAP low, high and applied | 30, 31, 31 / 30, 31, 31 | 4, 6, 5 / 4, 6, 5 | 56, 56, 56 / 56, 56, 56 |
+| cal at the corner, SWAP low, high and applied | 80, 81, 81 / 80, 81, 81 | 160, 160, 160 / 160, 160, 160 | 25, 25, 25 / 25, 25, 25 |
+| cal at 25 C, SWAP low, high and applied | as above / as above | 103, 102, 103 / 103, 103, 103 | 33, 33, 33 / 33, 33, 33 |
+| lowest and highest output resistance, ohm | 48.83, 51.83 / 48.82, 51.83 | 49.26, 53.42 / 49.25, 53.42 | 45.64, 53.59 / 45.64, 53.59 |
+| margin of the ends over the inside, low and high, ohm | 0.119, 0.097 / 0.119, 0.097 | 0.108, 0.097 / 0.108, 0.097 | 0.332, 0.264 / 0.332, 0.264 |
+| largest mirror difference, ohm | 0.028 | 0.028 | 0.041 |
+| ac check, grid less ac, ohm | -0.041 / -0.041 | -0.052 / -0.052 | -0.072 / -0.072 |
+| de-emphasis range and largest step, dB | 6.90, 0.899 / 6.90, 0.900 | 6.87, 0.892 / 6.87, 0.892 | 6.87, 0.893 / 6.87, 0.893 |
+| static swing at amp 7, post 0, mVppd | 697 / 697 | 571 / 571 | 831 / 831 |
+| supply variation, % | 0.94 / 0.94 | 1.00 / 0.99 | 1.12 / 1.12 |
+| frozen code at -20 C, lowest and highest, ohm | 44.64, 47.59 / 44.64, 47.59 | 44.69, 47.22 / 44.69, 47.22 | 42.03, 48.89 / 42.03, 48.89 |
+| frozen code at 105 C, lowest and highest, ohm | 56.48, 59.20 / 56.48, 59.20 | 55.63, 58.77 / 55.63, 58.77 | 54.68, 58.41 / 54.68, 58.41 |
+| bench CPU time, s | 483 / 329 | 489 / 390 | 540 / 435 |
 
-The eight-sample figures are from `signoff sim signoff/tellen.toml driver --corner CORNER --samples 8` runs of commit 4c39767 (the same bench as 0788ea6 with a comment changed), whose nominal runs repeated the figures above to the digits shown, and whose first two samples at tt are those of the two-sample run. The statistic is the one that sign-off judges (mean less or plus 3 sigma).
+The calibrations made the same decisions as before but one. At ss_hot the last decision of the 25 C search with SWAP high (code 103) read its bridge at 0.047 mV against 0.057 mV and turned, so that search ends at 103 in place of 102, and the applied code stays 103. Bridge voltages moved by at most 0.008 mV at tt, 0.033 mV at ss_hot and 0.006 mV at ff_cold. Every other figure moved by at most 0.013 ohm and 0.007 dB. The lowest figure at tt (48.817 ohm) now comes from the end states, which settle for 300 ns, where the every-code pass reads 48.830 ohm. The two samples of the tt run repeated the calibrations and the output resistance of the first two samples of the runs before.
+
+| Two samples, tt | sample 1 | sample 2 |
+|---|---|---|
+| rtrim, SWAP low, high and applied | 32, 28, 30 | 30, 32, 31 |
+| cal, SWAP low, high and applied | 92, 39, 82 | 95, 39, 83 |
+| lowest and highest output resistance, ohm | 48.39, 52.23 | 48.86, 51.95 |
+| de-emphasis range and largest step, dB | 6.94, 0.898 | 6.91, 0.899 |
+| static swing at amp 7, post 0, mVppd | 674.6 | 685.8 |
+| bench CPU time, s | 117.8 | 120.0 |
+
+The eight-sample figures are from `signoff sim signoff/tellen.toml driver --corner CORNER --samples 8` runs of commit 4c39767, the bench before these changes. Its samples read the same end states in the same slots with the 568 ns trial, and the eight-sample runs were not repeated with the present bench. The statistic is the one that sign-off judges (mean less or plus 3 sigma).
 
 | Eight samples | tt | ff_cold |
 |---|---|---|
@@ -471,36 +499,40 @@ The eight-sample figures are from `signoff sim signoff/tellen.toml driver --corn
 | static swing at amp 7, post 0, mVppd | 664 to 705 | 790 to 842 |
 | bench CPU time, s | 105 to 137 | 123 to 154 |
 
-Both rows are met at tt and missed at ff_cold, as before these changes (`signoff/pending`). The static swing at amp 7 spans 571 mVppd at ss_hot to 831 mVppd at ff_cold before mismatch, which is the spread that finding D3 of the design review traces the ff_cold span to.
+Both rows are met at tt and missed at ff_cold (`signoff/pending`). The static swing at amp 7 spans 571 mVppd at ss_hot to 831 mVppd at ff_cold before mismatch, which is the spread that finding D3 of the design review traces the ff_cold span to.
 
 ### CPU time
 
-The split by phase below is from the tt runs above, with a run of the bench before these changes (commit 3c3ba75, same command) beside it. Other simulations shared the machine's eight cores during all of them (a load average of 6 to 8), so the times are those of a loaded machine. The run before the changes took 452 s here, where the quiet CI run of e910568 gave at most 306 s for any run of this bench, so these times run at least 1.48 times high. The load also moves from run to run: the ff_cold nominal run took 540 s in `--samples 0` and 425 s inside the eight-sample run, with the same figures. The CI run on a quiet machine will give the figures that the budget judges.
+The split by phase below is from the tt runs above. Other simulations shared the machine's eight cores during all of them (a load average of 4 to 7), so the times are those of a loaded machine. The quiet CI run of e910568 gave at most 306 s for a run of the bench that took 452 s on this machine under such load, so these times run about 1.48 times high. The CI run on a quiet machine will give the figures that the budget judges.
 
-| Phase | Session | Nominal before, s | Nominal now, s | Sample now, s |
+| Phase | Session | Nominal before (0788ea6), s | Nominal now, s | Sample now, s |
 |---|---|---|---|---|
-| netlist expansion and the first operating point | calibration | 7.0 | 6.9 | 8.0 |
-| rtrim, 12 decisions | calibration | 27.0 | 28.0 | 22.0 |
-| cal, 16 decisions | calibration | 36.9 | 42.3 | 36.9 |
-| netlist expansion | grid | 4.0 | 4.0 | 3.0 |
-| frozen code, two temperatures | grid | 19.0 | 16.0 | |
-| grid at data 1 (96 slots, or 4) | grid | 168.3 | 153.7 | 14.0 |
-| grid at data 0 (a settling slot and 96 slots, or 4) | grid | 150.0 | 172.7 | 6.0 |
-| transition slots (12, before) or level slots (24) and output | grid | 11.0 | 28.1 | 15.4 |
-| ac check, six operating points | grid | 26.9 | 28.3 | |
-| whole bench (`cpu_s`) | | 452 | 483 | 106 |
+| netlist expansion and the first operating point | calibration | 6.9 | 5.8 | 6.4 |
+| rtrim, 12 decisions | calibration | 28.0 | 25.2 | 26.9 |
+| cal, 16 decisions | calibration | 42.3 | 41.7 | 42.4 |
+| netlist expansion | grid | 4.0 | 3.0 | 4.0 |
+| frozen code, two temperatures | grid | 16.0 | 15.0 | |
+| every code: 192 slots at both levels before, 96 at data 1 now | grid | 326.4 | 158.0 | |
+| end states, nine slots of 600 ns | grid | | 23.0 | 21.0 |
+| level slots (24) and output | grid | 28.1 | 28.0 | 17.0 |
+| ac check, six operating points | grid | 28.3 | 27.7 | |
+| whole bench (`cpu_s`) | | 483 | 329 | 118 |
 
-A sample now costs a quarter of the nominal run: 105 to 137 s in the eight samples at tt and 123 to 154 s at ff_cold. Most of it is the calibration (57 to 86 s at tt, 73 to 93 s at ff_cold), whose 28 decisions each cost about 130 time points, and the level slots take 16 to 33 s. Divided by 1.48, the samples come to at most 71 to 93 s at tt and 83 to 104 s at ff_cold on a quiet machine, so the budget of 90 s is about met at tt and not shown at ff_cold. The nominal run costs 7 % more than before (the level slots and the settle), because it keeps all 192 states at 400 ns and a 10 ns step, about 53 time points a slot, 16 of them in the first 20 ns after the code change. Divided the same way it comes to at most 326 s, so its budget of 300 s is not shown to be met. No cheaper slot has kept the figures (see the failures below).
+The nominal run now takes 329 s at tt, 390 s at ss_hot and 435 s at ff_cold on the loaded machine. The ss_hot and ff_cold runs shared it with more simulations than the others (a load average of 9 to 12 on eight cores), and their calibration phases took 92 and 96 s against 73 and 87 s in the runs before. The every-code pass is exactly the data 1 half of the earlier grid, which took 152 and 157 s in those runs, so at their load the present runs would take about 343 s at ss_hot and 391 s at ff_cold (the earlier totals less the data 0 half, plus the end states). Divided by 1.48 that is about 222 s at tt, 232 s at ss_hot and 264 s at ff_cold on a quiet machine, within the budget of 300 s, with the least margin at ff_cold, whose nominal run makes two cal searches. The every-code pass costs 1.6 to 2.0 s a slot, most of it in the first 20 ns after the code change, and the calibration is now the next largest part. A sample takes 118 to 120 s loaded, about 80 s quiet against its 90 s, of which the calibration is 75 s. The 512 ns trial saves 56 ns of simulated time a decision, which costs little, since the auto-zero takes few time points.
 
 ### Failures found
 
-**Calibration trial shorter than the chip's.** The bench gave a trial 24 ns of auto-zero after its code change, where the sequencer waits cal_settle (512 ns). zcal's ICALR units had to stay short to settle in 24 ns, which cost matching (design review, finding D3). Each trial now waits cal_settle with the clock held in auto-zero (see "Calibration").
+**Calibration trial shorter than the chip's.** The bench gave a trial 24 ns of auto-zero after its code change, where the sequencer waits cal_settle (512 ns). zcal's ICALR units had to stay short to settle in 24 ns, which cost matching (design review, finding D3). Each trial then waited cal_settle with the clock held in auto-zero.
+
+**Calibration trial longer than the chip's.** That fix held the auto-zero for cal_settle and another 24 ns and then ran a 32 ns compare phase, so the deciding edge came 568 ns after the code change against the chip's 512 ns, which flattered a slow bridge. The trial time is now derived from the sequencer's phases (see "Calibration"), and the bench checks every read against it.
 
 **Sample CPU time.** A sample measured all 192 code states, 300 to 490 CPU s on the extracted driver against its budget of 90 s (design review, finding D6). Samples now read the eight end states, and the nominal run shows that the extremes lie there.
 
+**Nominal CPU time.** With all 192 code states at both levels in 400 ns slots the nominal run took 483 to 540 CPU s on a loaded machine, about 330 to 365 s quiet, against its budget of 300 s. Reading the P pad alone at both levels in 250 ns slots (the end states on both pads after them) took 446 s at tt (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 8b2a6da, grid 280 s against 326 s before), because the 193 code changes and not the probe periods set the cost. The mirror difference of that run was 0.024 ohm. The every-code pass now reads data 1 on both pads, 96 code changes, and takes data 0 from the mirror image.
+
 **End states read low after a jump.** With the nominal slot (100 ns of settling) the end states read up to 0.116 ohm below a copy that settled for 1.8 us, at amp 0, post 11, data 0 after the jump from amp 7. A jump across a whole range takes about 150 ns to settle, so the end-state slots are 600 ns with 300 ns of settling.
 
-**Probe through the settling time.** A 350 ns slot, with the P probe running from the code change and read from 100 ns after it, took about a fifth less CPU time in a scratch run at tt but read up to 0.34 ohm off after every amp step. The nominal slot stays at 400 ns.
+**Probe through the settling time.** A 350 ns slot, with the P probe running from the code change and read from 100 ns after it, took about a fifth less CPU time in a scratch run at tt but read up to 0.34 ohm off after every amp step. The every-code slot stays at 400 ns.
 
 **Slow code edges.** A 5 pF capacitor on every code and data pin (5 ns behind the 1 kohm) was tried to cut the 16 time points after each code change. The scratch run at tt had used 319 CPU s, about what the whole plain grid takes, before it finished, and was stopped.
 
@@ -706,7 +738,7 @@ The stretch row is met at ff_cold only. The overshoot starts in the gate drive. 
 | driver_rl, one corner and bond wire, four amp codes | 8 in tellen.toml, 8 in tx_driver.toml | 33 to 36 | 34 to 38 |
 | driver_step, one corner | 4 | 9.1 to 14.8 | 10.1 to 15.7 |
 
-The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner tt,ss_hot --samples 0` at commit 0788ea6, with other simulations sharing the eight cores (a load average of 6 to 8). `signoff sim signoff/tellen.toml driver_rl --corner tt --samples 0` at commit 4c39767 took 47 and 49 s under a heavier load, with the same figures as the tt runs of `signoff/tx_driver.toml`. A return-loss run is twelve operating points and twelve ac sweeps of 196 points. The operating points take most of it, about 750 Newton iterations each in gmin stepping (ngspice's `rusage all` on a scratch copy at tt), and the netlist expansion about 8 s. These loaded runs do not show the 30 s budget met, and the quiet CI run will tell. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
+The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner tt,ss_hot --samples 0` at commit 0788ea6, with other simulations sharing the eight cores (a load average of 6 to 8). `signoff sim signoff/tellen.toml driver_rl --corner tt --samples 0` at commit 4c39767 took 47 and 49 s under a heavier load, with the same figures as the tt runs of `signoff/tx_driver.toml`. A return-loss run is twelve operating points and twelve ac sweeps of 196 points. The operating points take most of it, about 750 Newton iterations each in gmin stepping (ngspice's `rusage all` on a scratch copy at tt), and the netlist expansion about 8 s. These loaded runs do not show the 30 s budget met, and the quiet CI run will tell. Three ways to cheapen the operating points were tried on scratch copies of the rendered deck at tt (1.2 nH), run one after another on the loaded machine, and none was kept. Skipping the direct Newton iteration (`option noopiter`) gave the same figures in 50.1 s against 50.1 s, a longer direct iteration (`itl1=400`) took 61 s against 52 s, and source stepping in place of gmin stepping (`gminsteps=0`) took 40.4 s against 43.0 s but moved return loss by up to 0.035 dB, and one of its steppings failed. A sweep with one frequency point took 40.5 s of the 51.7 s, so the operating points are about four fifths of a run. ngspice solves a fresh operating point for every ac analysis and takes `.nodeset` only from the netlist, so starting each point from the one before would need a second netlist load per point, which was not tried. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
 
 ### Failures found
 
