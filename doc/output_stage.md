@@ -408,7 +408,7 @@ Every trial gives the comparator exactly the time that the chip gives it, from t
 
 So the deciding edge comes cal_settle x 8 ns = 512 ns after the code change. For a settle count that is not a multiple of 8 the edge lies at the next multiple of 8 cycles past cal_settle - 4, and `deciding_edge_cycles` in `tellen/driver.py` counts it that way. The bench refuses to run if the lines of `seq.sv` that this count rests on (the decide phase, the arming phase, zcal_clk and the ZCMP synchroniser) change. Note that `seq.sv` and the logic note say both comparators decide on the falling edge. That holds for duty_det but not for zcal, whose latch resolves on the rising edge.
 
-The bench changes the code when it reads a decision. The comparator clock (a source through 100 ohm with 200 ps edges) is then held high, in auto-zero, for 480 ns, goes low for 32 ns of compare, and rises at 512 ns. ZCMP is read 8 ns after that edge and the next code goes in at once, so a trial lasts 520 ns of simulated time. The bench checks every echoed read time: each read must come within 1 ns after its edge plus 8 ns, and each trial's code must have been in for between 511 and 512 ns before its edge, which is the chip's time less the lateness of the read before it (at most 0.4 ns in the runs below). `cal_decision_ns` is printed. The largest step is 16 ns. During the auto-zero it keeps the time points few, and the clock edges are breakpoints of the source.
+The bench changes the code when it reads a decision. The comparator clock (a source through 100 ohm with 200 ps edges) is then held high, in auto-zero, for 480 ns, goes low for 32 ns of compare, and rises at 512 ns. ZCMP is read 8 ns after that edge and the next code goes in at once, so a trial lasts 520 ns of simulated time. The bench checks every echoed read time: each read must come within 1 ns after its edge plus 8 ns, and each trial's code must have been in for between 511 and 512 ns before its edge, which is the chip's time less the lateness of the read before it (at most 0.53 ns in the runs below). `cal_decision_ns` is printed. The largest step is 16 ns. During the auto-zero it keeps the time points few, and the clock edges are breakpoints of the source.
 
 Holding the clock high through the settle gives the same decision as the free-running clock of the chip, because zcal's comparator keeps nothing from one cycle to the next. We checked this in `cells/zcal.sch`. While the clock is high, phz (the AND of two taps of the clock's delay chain) turns on MPZ1P/N, MPZ2P/N and MPZ3P/N, which tie the gates of all three preamplifier stages to VCM, and pha connects the sampling capacitors C1 and C2 to the first bridge node of the pair. The low phase (php) moves the plates to the second node, so the preamplifiers see only the difference between the two phases of this cycle, and the coupling capacitors C3 to C6 are zeroed again in the next high phase. The dynamic latch (MLT, MLP, MLN, MCP, MCN, MKP, MKN) is precharged through MRqm, MRqp, MRxp and MRxn while the clock is low and resolves at the rising edge. Only the set-reset pair XSR1 and XSR2 holds a value across cycles, and the next resolution overwrites it. The cycles that the chip runs during its settle therefore leave no trace in the decision that counts, the last compare phase (480 to 512 ns) is the chip's, and the held clock only makes the last auto-zero longer.
 
@@ -428,7 +428,7 @@ After calibration the comparator clock is held high and the 10 MHz probe current
 
 Each slot of 400 ns leaves 100 ns for the new codes to settle, then gives the P pad 1.5 periods of a 200 uA sine and the N pad 1.5 periods, switched at zero crossings, and the bench reads the last full period of each. The transient's largest step is 10 ns. Output resistance is 1/Re(I/V) at 10 MHz, where I is the driver's own pad current (through a 0 V source between the driver pin and the pad) and V the pad voltage, so it is the driver's resistance with the other pad on its load. `rout_min_ohm` and `rout_max_ohm` are the lowest and highest over every state, side and level that the run covers, the end states included, and `rout_states` is the number of code states covered (192 in a nominal run).
 
-Data 0 is not simulated in the every-code pass. Without mismatch the driver is its own mirror image: the P and N halves of tx_driver are the same devices with MP and MN, PP and PN and the two pads exchanged, both pre-drivers are identical cells driven by complementary data, the bench's load is the same on both sides and the codes are common. Flipping the data exchanges the two halves exactly, so the P pad at data 0 reads as the N pad at data 1 (rout_P(0) = rout_N(1)), and the other way round. The extracted layout breaks the mirror only slightly, since the pads' capacitances differ by about 40 fF, which at 10 MHz is far above 50 ohm. Mismatch breaks it, so the samples read both levels. The nominal run reads the end states at both levels as well (below) and prints the largest mirror difference over them, |rout_P(d) - rout_N(1 - d)|, as `rout_mirror_ohm`. The project's row `rout_mirror` in `signoff/tellen.toml` holds it to 0.1 ohm, so the mirror is a gate and not an assumption. It read 0.028 ohm at tt and ss_hot and 0.041 ohm at ff_cold (table below).
+Data 0 is not simulated in the every-code pass. Without mismatch the driver is its own mirror image: the P and N halves of tx_driver are the same devices with MP and MN, PP and PN and the two pads exchanged, both pre-drivers are identical cells driven by complementary data, the bench's load is the same on both sides and the codes are common. Flipping the data exchanges the two halves exactly, so the P pad at data 0 reads as the N pad at data 1 (rout_P(0) = rout_N(1)), and the other way round. The extracted layout can break it only through small differences between the two halves' parasitics. A difference of 40 fF on a pad, for example, is about 400 kohm at 10 MHz, far above 50 ohm. Mismatch breaks it, so the samples read both levels. The nominal run reads the end states at both levels as well (below) and prints the largest mirror difference over them, |rout_P(d) - rout_N(1 - d)|, as `rout_mirror_ohm`. The project's row `rout_mirror` in `signoff/tellen.toml` holds it to 0.1 ohm, so the mirror is a gate and not an assumption. It read 0.028 ohm at tt and ss_hot and 0.041 ohm at ff_cold (table below).
 
 The bench's CPU time is set by the number of code changes more than by the length of a slot. A code change costs about 16 time points in the first 20 ns, through the decoders and the slices, against 5 points in 50 ns of probing at the 10 ns step. Reading every code at data 1 on both pads therefore costs half of reading both levels, while a P-pad-only grid at both levels in 250 ns slots saved only 14 % (see the failures below).
 
