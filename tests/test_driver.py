@@ -484,6 +484,13 @@ def test_parse_log_keeps_echoed_lines_by_kind():
 def test_parse_log_rejects_a_garbled_line():
     with pytest.raises(BenchError):
         driver.parse_log("decision rtrim 0 5 32\n")
+    # a state line without its pass, or a slot line of the bench before, is caught
+    with pytest.raises(BenchError):
+        driver.parse_log("state 3 1 7 0 0 0\n")
+    with pytest.raises(BenchError):
+        driver.parse_log("slot 4e-07 1e-07 1e-07\n")
+    lines = driver.parse_log("states 0 96\nstate 0 3 1 0 3 0 0\n")
+    assert lines["states"] == [["0", "96"]] and lines["state"] == [["0", "3", "1", "0", "3", "0", "0"]]
 
 
 def test_headroom_orders_pads_by_level_in_both_states():
