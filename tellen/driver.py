@@ -42,7 +42,7 @@ RTRIM_DISAGREEMENT = 8       # codes between the two SWAP searches of rtrim
 BIAS_DRAW_TOLERANCE = 1e-5   # V of threshold between the sessions' bias_ref; a different draw moves it by mV
 FROZEN_TEMPS = (-20, 105)
 LOGIC_PERIOD = 8e-9          # the sequencer's 125 MHz clock, in which cal_settle counts
-COMPARATOR_PERIOD = 64e-9    # zcal's clock, 125 MHz / 8
+COMPARATOR_CYCLES = 8        # zcal_clk, 125 MHz / 8
 READ_DELAY = 8e-9            # ZCMP is read this long after the latch edge
 READ_TOLERANCE = 1e-9        # a read lands on the first time point after its due time
 WIDTHS = {"rtrim": 6, "cal": 8}
@@ -98,10 +98,11 @@ def deciding_edge_cycles(settle):
     """
     if settle < 1:
         raise BenchError(f"cal_settle of {settle} cycles")
+    half = COMPARATOR_CYCLES // 2
     arm = settle + 1
-    while arm % 8 != 4:
+    while arm % COMPARATOR_CYCLES != half:
         arm += 1
-    return arm + 4 - 8
+    return arm + half - COMPARATOR_CYCLES
 
 
 def check_decision_timing(text):
