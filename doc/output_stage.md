@@ -550,6 +550,8 @@ The nominal run now takes 329 s at tt, 390 s at ss_hot and 435 s at ff_cold on t
 
 **Device bypass.** `option bypass=1` halved the calibration's analysis time but moved two bridge voltages by 0.13 and 0.14 mV, and the grid read 2.36 ohm below the ac check at ss_hot. The bench does not use it.
 
+**Mirror row on the schematic driver.** `signoff sim signoff/tellen.toml driver --corner tt --samples 0 --schematic` at commit 2961e7d read `rout_mirror_ohm` = 0.106 ohm against the row's 0.1, at amp 7, post 11 (P pad at data 1, 52.616 ohm, against N pad at data 0, 52.510 ohm), while the extracted runs read 0.028 to 0.041 ohm. The schematic is symmetric, so this is the end states' settling and not the mirror. At amp 7, post 11 the every-code pass, which reaches each state by one step, reads 52.631 and 51.599 ohm for the P and N pads at data 1. The end state at data 1 follows the jump from amp 0 and reads 52.616 and 51.665 ohm, and the one at data 0 reads 51.598 (P) and 52.510 ohm (N). Where the end states agree with the every-code pass (amp 7, post 0, and amp 0), the mirror holds within 0.013 ohm on the schematic and the extracted driver alike. The end states at post 11 therefore still carry up to about 0.1 ohm of settling after a jump across the amp range, against the 0.033 ohm found when their slot was set. Not mended here. A longer end-state settle costs every sample, and the extremes, which lie at post 0, are not affected.
+
 **Shorter probe slot.** A 300 ns slot that read each pad over the first period after switch-on read 0.14 ohm above the ac check, against 0.06 ohm below for 400 ns, and saved little.
 
 **Cost of a decision.** A decision costs about 130 time points: about 38 at the falling clock edge and 41 from the rising edge to the read, through the comparator's delay chain and latch, and about 45 over the settle. A 2 ns step limit nearly doubled the calibration's CPU time (139 against 75 s in scratch runs side by side), and the default tolerances and trapezoidal integration are kept, because Gear integration, trtol 20, abstol 1e-10 or chgtol 1e-13 moved bridge voltages or decisions.
