@@ -472,7 +472,7 @@ From `signoff sim signoff/tellen.toml driver` runs of commit 65a2210 on the extr
 | frozen code at 105 C, lowest and highest, ohm | 56.48, 59.20 / 56.48, 59.20 | 55.63, 58.77 / 55.63, 58.77 | 54.68, 58.41 / 54.68, 58.41 |
 | bench CPU time, s | 483 / 329 | 489 / 390 | 540 / 435 |
 
-The calibrations made the same decisions as before but one. At ss_hot the last decision of the 25 C search with SWAP high (code 103) read its bridge at 0.047 mV against 0.057 mV and turned, so that search ends at 103 in place of 102, and the applied code stays 103. Bridge voltages moved by at most 0.008 mV at tt, 0.033 mV at ss_hot and 0.006 mV at ff_cold. Every other figure moved by at most 0.013 ohm and 0.007 dB. The lowest figure at tt (48.817 ohm) now comes from the end states, which settle for 300 ns, where the every-code pass reads 48.830 ohm. The two samples of the tt run repeated the calibrations and the output resistance of the first two samples of the runs before.
+The calibrations made the same decisions as before but one. At ss_hot the last decision of the 25 C search with SWAP high (code 103) read its bridge at 0.047 mV against 0.057 mV and turned, so that search ends at 103 in place of 102, and the applied code stays 103. Bridge voltages moved by at most 0.008 mV at tt, 0.033 mV at ss_hot and 0.006 mV at ff_cold. Every other figure moved by at most 0.013 ohm and 0.007 dB. The lowest figure at tt (48.817 ohm) now comes from the end states, which settle for 300 ns, where the every-code pass reads 48.830 ohm. The two samples of the tt run repeated the calibrations and the output resistance of the first two samples of the runs before. A repeat of the tt nominal run at commit 2961e7d (`--corner tt --samples 0`) gave the same figures to the digits shown in 345 CPU s.
 
 | Two samples, tt | sample 1 | sample 2 |
 |---|---|---|
@@ -550,7 +550,7 @@ The nominal run now takes 329 s at tt, 390 s at ss_hot and 435 s at ff_cold on t
 
 **Device bypass.** `option bypass=1` halved the calibration's analysis time but moved two bridge voltages by 0.13 and 0.14 mV, and the grid read 2.36 ohm below the ac check at ss_hot. The bench does not use it.
 
-**Mirror row on the schematic driver.** `signoff sim signoff/tellen.toml driver --corner tt --samples 0 --schematic` at commit 2961e7d read `rout_mirror_ohm` = 0.106 ohm against the row's 0.1, at amp 7, post 11 (P pad at data 1, 52.616 ohm, against N pad at data 0, 52.510 ohm), while the extracted runs read 0.028 to 0.041 ohm. The schematic is symmetric, so this is the end states' settling and not the mirror. At amp 7, post 11 the every-code pass, which reaches each state by one step, reads 52.631 and 51.599 ohm for the P and N pads at data 1. The end state at data 1 follows the jump from amp 0 and reads 52.616 and 51.665 ohm, and the one at data 0 reads 51.598 (P) and 52.510 ohm (N). Where the end states agree with the every-code pass (amp 7, post 0, and amp 0), the mirror holds within 0.013 ohm on the schematic and the extracted driver alike. The end states at post 11 therefore still carry up to about 0.1 ohm of settling after a jump across the amp range, against the 0.033 ohm found when their slot was set. Not mended here. A longer end-state settle costs every sample, and the extremes, which lie at post 0, are not affected.
+**Mirror row on the schematic driver.** `signoff sim signoff/tellen.toml driver --corner tt --samples 0 --schematic` at commit 2961e7d read `rout_mirror_ohm` = 0.106 ohm against the row's 0.1, at amp 7, post 11 (P pad at data 1, 52.616 ohm, against N pad at data 0, 52.510 ohm), while the extracted runs read 0.028 to 0.041 ohm. The schematic is symmetric, so this points to the end states' settling rather than to the mirror. At amp 7, post 11 the every-code pass, which reaches each state by one step, reads 52.631 and 51.599 ohm for the P and N pads at data 1. The end state at data 1 follows the jump from amp 0 and reads 52.616 and 51.665 ohm, and the one at data 0 reads 51.598 (P) and 52.510 ohm (N). Where the end states agree with the every-code pass (amp 7, post 0, and amp 0), the mirror holds within 0.013 ohm on the schematic and the extracted driver alike. The end states at post 11 therefore still carry up to about 0.1 ohm of settling after a jump across the amp range, against the 0.033 ohm found when their slot was set. Not mended here. A longer end-state settle costs every sample, and the extremes, which lie at post 0, are not affected.
 
 **Shorter probe slot.** A 300 ns slot that read each pad over the first period after switch-on read 0.14 ohm above the ac check, against 0.06 ohm below for 400 ns, and saved little.
 
