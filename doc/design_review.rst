@@ -211,3 +211,83 @@ It added L1 to L6.
      - ``driver_rl`` on the extracted driver at every corner with 0.4 and 1.2 nH, in both
        configurations.
 
+Review of the drawn driver
+--------------------------
+
+The drawn driver was measured from a fresh clone through ``.ci/run`` and read as it would be at a
+design review: the driver's netlist, the return-loss, driver and lane decks, the layout script and
+its picture, the logic and its flow. Scratch ac runs of the extracted return-loss deck split the pad
+capacitance by device group. It added D1 to D12. D8 to D12 concern the logic's flow and the
+documents and belong to the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Return loss from 2 to 4 GHz read 4.80 and 5.10 dB at ss_hot (0.4 and 1.2 nH) against 6 on
+       the extracted driver. Each pad carried 1.13 to 1.22 pF, and the largest part, about
+       390 fF, was the extracted metal of the pad nets, which no earlier attempt had touched.
+     - high
+     - The pad devices (followers, switch and bypass pairs, sinks, PMOS cascodes) sit in one
+       cluster with short metal4 pad buses and spines in its middle, and only the slice-group
+       nodes cross to it. The pad metal fell from 395 and 355 fF to about 237 fF a pad, against
+       a target of 120. The PMOS cascodes went from 200 to 140 um.
+     - ``driver_rl`` on the extracted driver at every corner and both bond wires, in both
+       configurations, worst over amp 0, 3, 6 and 7 (``rl_4g_amp*_db``).
+   * - D2
+     - At amp 7 the bypass pairs carry no current, and the device on the low pad keeps its
+       channel, about 100 fF more on that pad in the crossing state.
+     - medium
+     - The bypass gates have their own net (VBY), switched to VBP by a PMOS pass device while
+       any unit is on the bypass and pulled to VSS at amp 7. An NMOS pass device was tried first
+       and left VBY floating in small signal below amp 7, which moved the output resistance by
+       up to 3 ohm.
+     - ``driver_rl`` crossing state; the driver bench's de-emphasis and supply rows.
+   * - D3
+     - Output resistance at ff_cold spanned 45.12 to 52.90 ohm before mismatch and 41.09 to
+       57.03 ohm at 3 sigma. The span follows the static swing (829 mVppd at amp 7 against 693
+       at tt), through a follower current that differs between pad high and low.
+     - high
+     - See ``doc/output_stage.md`` (Output resistance over levels). zcal's ICALR mirror moved
+       to larger units, which the sequencer's 512 ns trial settle allows, and the driver bench
+       gives every trial exactly that settle.
+     - Driver bench, eight samples at every corner, with ``swing_amp7_mvppd`` printed.
+   * - D4
+     - One via2 a drop (0.27 mA allowed at 105 C) carried about 0.9 mA on the main switch, and
+       one via1 a stripe (0.16 mA) about 0.42 mA.
+     - high
+     - Via arrays (up to five via1 a stripe and five via2 and via3 a drop) and straps of 0.8 to
+       2.1 um on the pad devices. The layout script prints the largest current per cut and per
+       um of width of every pad device and pad wire against the kit's limit at 105 C.
+     - ``build/layout/tx_driver.report`` (``em`` lines); DRC and LVS in ``signoff/tx_driver.toml``.
+   * - D5
+     - Reset leaves ``cal`` and ``cal_bridge`` at 0, so the pad is unmatched while ``rst_n`` is
+       held.
+     - medium
+     - Not mended yet; it belongs to the logic's release work and stands in
+       ``signoff/pending``.
+     - Reset test on the routed top with clk250 running (not yet built).
+   * - D6
+     - CI took 280.6 CPU minutes against 240, and a driver sample 300 to 490 CPU s against 90.
+     - high
+     - The nominal driver run reads every code at data 1 on both pads and takes data 0 from
+       the mirror image, with the mirror held to 0.1 ohm at the eight end states and the
+       extremes held to the ends of the amp and post ranges by two project rows. Each
+       mismatch sample reads the eight end states (amp 0 and 7, post 0 and 11, both levels).
+     - CPU table of each CI run; rows ``rout_extremes_at_code_ends`` and ``rout_mirror``.
+   * - D7
+     - At ss_hot_rclow phase_det's EARLY stayed 0 at every step, so training would pick rphase
+       on a dead detector.
+     - medium
+     - Every CML pair of the detector ran at the latch's current density and could not switch
+       on the 0.3 V swing there. The latch pairs now run at half that density (6 and 10 um) and
+       the XOR pairs at a quarter (12 um), with the delay line's MIM cut to 2.3 by 2.3 um so
+       that the window stays centred at tt.
+     - ``benches/blocks/phase_det_tb.sp`` at ss_hot_rclow and the four sign-off corners
+       (``doc/crossed_corners.md``).
