@@ -1,7 +1,11 @@
-tx_driver block bench: two predrv from CML source stages, 200 fF pads, 50 ohm per side to a decoupled centre tap
-* ITAIL, IREF and ICAL come from PMOS mirrors like bias_dac's outputs. The control block sets ITAIL to 100 uA,
+tx_driver block bench: two predrv from CML source stages, 200 fF pads, 51.8 ohm per side to a decoupled centre tap
+* ITAIL, IREF and ICAL come from PMOS mirrors like bias_dac's outputs. The control block sets ITAIL to itail,
 * IREF to 100 uA (two predrv) and ICAL to the value that puts the mean small-signal output resistance on 50 ohm.
 .param ui=250p tr=40p
+* far end as the driver bench has it at 10 MHz: 50 ohm and the lines' 1.8 ohm of DC resistance
+.param rfar=51.8
+* ITAIL from bias_dac at the calibrated code is 99.4, 82.0, 87.0 and 120.6 uA at tt, ss_hot, ss_cold, ff_cold
+.param itail=100u
 
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vdd}
@@ -83,24 +87,27 @@ XD MP MN PP PN amp2 amp1 amp0 post3 post2 post1 post0 idle rt5 rt4 rt3 rt2 rt1 r
 * pads and far-end load
 Cpp OUTP 0 200f
 Cpn OUTN 0 200f
-Rlp OUTP CT 50
-Rln OUTN CT 50
+Rlp OUTP CT {rfar}
+Rln OUTN CT {rfar}
 Cct CT 0 100n
 Iacp 0 OUTP dc 0 ac 1
 Iacn 0 OUTN dc 0 ac 0
 .csparam vddc={vdd}
+.csparam rfar={rfar}
+.csparam itail={itail}
 
 .control
 set num_threads=1
 setplot const
 
-* ITAIL and IREF to 100 uA: two corrections of the bench currents
-let it = 100u
+* ITAIL to itail and IREF to 100 uA: two corrections of the bench currents
+let it = itail
 let ii = 100u
+alter ibt dc = it
 let k = 0
 while k < 2
   op
-  let ct = 100u / @m.xpot.msky130_fd_pr__pfet_01v8[id]
+  let ct = itail / @m.xpot.msky130_fd_pr__pfet_01v8[id]
   let ci = 100u / @m.xpoi.msky130_fd_pr__pfet_01v8[id]
   set ctv = "$&ct"
   set civ = "$&ci"
@@ -192,7 +199,7 @@ while k < 7
   alter vqp dc = 0
   alter vqn dc = vddc
   ac lin 1 10meg 10meg
-  let r = 1 / (real(1 / v(outp)) - 0.02)
+  let r = 1 / (real(1 / v(outp)) - (1 - real(v(ct) / v(outp))) / rfar)
   set ra = "$&r"
   setplot const
   destroy all
@@ -201,7 +208,7 @@ while k < 7
   alter vqp dc = vddc
   alter vqn dc = 0
   ac lin 1 10meg 10meg
-  let r = 1 / (real(1 / v(outp)) - 0.02)
+  let r = 1 / (real(1 / v(outp)) - (1 - real(v(ct) / v(outp))) / rfar)
   set rb = "$&r"
   setplot const
   destroy all
@@ -232,7 +239,7 @@ alter vdn dc = vddc
 alter vqp dc = 0
 alter vqn dc = vddc
 ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
+let r = 1 / (real(1 / v(outp)) - (1 - real(v(ct) / v(outp))) / rfar)
 set ra = "$&r"
 setplot const
 destroy all
@@ -241,7 +248,7 @@ alter vdn dc = 0
 alter vqp dc = vddc
 alter vqn dc = 0
 ac lin 1 10meg 10meg
-let r = 1 / (real(1 / v(outp)) - 0.02)
+let r = 1 / (real(1 / v(outp)) - (1 - real(v(ct) / v(outp))) / rfar)
 set rb = "$&r"
 setplot const
 destroy all
@@ -276,14 +283,14 @@ foreach d 1 0
   alter @iacp[acmag] = 1
   alter @iacn[acmag] = 0
   ac lin 1 10meg 10meg
-  let r = 1 / (real(1 / v(outp)) - 0.02)
+  let r = 1 / (real(1 / v(outp)) - (1 - real(v(ct) / v(outp))) / rfar)
   set rp$d = "$&r"
   setplot const
   destroy all
   alter @iacp[acmag] = 0
   alter @iacn[acmag] = 1
   ac lin 1 10meg 10meg
-  let r = 1 / (real(1 / v(outn)) - 0.02)
+  let r = 1 / (real(1 / v(outn)) - (1 - real(v(ct) / v(outn))) / rfar)
   set rn$d = "$&r"
   setplot const
   destroy all
@@ -296,6 +303,8 @@ foreach d 1 0
   set ifn$d = "$&x"
   let x = 2e3 * abs(v(outp) - v(outn))
   set sw$d = "$&x"
+  let x = 2e3 * abs(v(xd.gp) - v(xd.gn))
+  set gsw$d = "$&x"
   let x = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
   set ical$d = "$&x"
   let x = -1e3 * i(vdda)
@@ -356,6 +365,8 @@ foreach d 1 0
   let mpch = min(mpch, $mch)
 end
 
+let x = 1e6 * itail
+echo itail_ua = $&x
 echo rtrim_code = $&rtcode
 echo gate_load_25c_ohm = $&rload
 echo ical_ua = $ical1
@@ -370,6 +381,7 @@ echo rout_p_low_ohm = $rp0
 echo rout_n_high_ohm = $rn0
 echo rout_n_low_ohm = $rn1
 echo swing_static_mvppd = $sw1
+echo gate_swing_static_mvppd = $gsw1
 echo pad_high_v = $vop1
 echo pad_low_v = $von1
 echo gate_top_v = $vgp1
