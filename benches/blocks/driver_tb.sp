@@ -1,11 +1,13 @@
 tx_driver block bench: two predrv from CML source stages, 200 fF pads, 51.8 ohm per side to a decoupled centre tap
-* ITAIL, IREF and ICAL come from PMOS mirrors like bias_dac's outputs. The control block sets ITAIL to itail,
+* ITAIL, IREF and ICAL come from PMOS mirrors like bias_dac's outputs. The control block sets ITAIL to itail_set,
 * IREF to 100 uA (two predrv) and ICAL to the value that puts the mean small-signal output resistance on 50 ohm.
 .param ui=250p tr=40p
 * far end as the driver bench has it at 10 MHz: 50 ohm and the lines' 1.8 ohm of DC resistance
 .param rfar=51.8
 * ITAIL from bias_dac at the calibrated code is 99.4, 82.0, 87.0 and 120.6 uA at tt, ss_hot, ss_cold, ff_cold
-.param itail=100u
+.param itail_set=100u
+* rtrim_code 0 to 63 takes that code (zcal's) in place of the 265 ohm rule
+.param rtrim_code=-1
 
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vdd}
@@ -94,20 +96,21 @@ Iacp 0 OUTP dc 0 ac 1
 Iacn 0 OUTN dc 0 ac 0
 .csparam vddc={vdd}
 .csparam rfar={rfar}
-.csparam itail={itail}
+.csparam itail_set={itail_set}
+.csparam rtrim_code={rtrim_code}
 
 .control
 set num_threads=1
 setplot const
 
-* ITAIL to itail and IREF to 100 uA: two corrections of the bench currents
-let it = itail
+* ITAIL to itail_set and IREF to 100 uA: two corrections of the bench currents
+let it = itail_set
 let ii = 100u
 alter ibt dc = it
 let k = 0
 while k < 2
   op
-  let ct = itail / @m.xpot.msky130_fd_pr__pfet_01v8[id]
+  let ct = itail_set / @m.xpot.msky130_fd_pr__pfet_01v8[id]
   let ci = 100u / @m.xpoi.msky130_fd_pr__pfet_01v8[id]
   set ctv = "$&ct"
   set civ = "$&ci"
@@ -168,6 +171,9 @@ while step > 0.5
     end
   end
   let step = floor(step / 2)
+end
+if rtrim_code > -0.5
+  let rtcode = rtrim_code
 end
 let b = rtcode
 let i = 0
@@ -307,6 +313,8 @@ foreach d 1 0
   set gsw$d = "$&x"
   let x = 1e6 * @m.xpoc.msky130_fd_pr__pfet_01v8[id]
   set ical$d = "$&x"
+  let x = 1e6 * @m.xpot.msky130_fd_pr__pfet_01v8[id]
+  set itl$d = "$&x"
   let x = -1e3 * i(vdda)
   set ia$d = "$&x"
   let x = -1e3 * i(vddd)
@@ -365,11 +373,10 @@ foreach d 1 0
   let mpch = min(mpch, $mch)
 end
 
-let x = 1e6 * itail
-echo itail_ua = $&x
 echo rtrim_code = $&rtcode
 echo gate_load_25c_ohm = $&rload
 echo ical_ua = $ical1
+echo itail_ua = $itl1
 echo rout_mean_cal_ohm = $&rcal
 echo rout_mean_ical_plus5pct_ohm = $&rsens
 echo ifollow_p_high_ma = $ifp1

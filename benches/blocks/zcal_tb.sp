@@ -37,7 +37,9 @@ Rck cks CK 100
 Ibi pbi 0 dc 50u
 XPBI pbi pbi VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 XPOI IREF pbi VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
-Ibc pbc 0 dc {ical_drv} pwl(0 {ical_drv} 1 {ical_drv})
+Ibc pbc 0 dc {ical_drv}
+* step on ICALR for the settling check at the end of the run, zero until then
+Ist pbc 0 dc 0 pwl(0 0 1 0)
 XPBC pbc pbc VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 XPOC ICALR pbc VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=40 nf=1 mult=1 m=1
 
@@ -368,30 +370,6 @@ if quick > 0.5
   quit
 end
 
-* settling after a trial code: ICALR steps from three times the crossing current (the top of the
-* range) and from a twentieth of it (the bottom) to the crossing, SWAP low, clock held in auto-zero.
-* The time is the last one at which the bridge is 0.1 mV or more from its final value.
-set vh = "$&vddc"
-let x = tck / 2 - 200p
-set tw = "$&x"
-set tp = "$&tck"
-alter @vck[pulse] = [ $vh $vh 10n 200p 200p $tw $tp ]
-foreach g 3 0.05
-  let ifrom = icross * $g
-  alter ibc dc = ifrom
-  alter @ibc[pwl] = [ 0 $&ifrom 20n $&ifrom 20.2n $&icross 1u $&icross ]
-  tran 0.2n 1u
-  let bridge = (v(xz.rep1) - v(xz.rep2)) - (v(xz.reft1) - v(xz.rep1))
-  meas tran bfinal avg bridge from=0.9u to=1u
-  let err = abs(bridge - bfinal) - 0.1m
-  meas tran tband when err=0 cross=last
-  let x = 1e9 * (tband - 20.2n)
-  echo settle_from_x$g = $&x ns
-  destroy all
-end
-alter ibc dc = icross
-alter @vck[pulse] = [ 0 $vh 10n 200p 200p $tw $tp ]
-
 * comparator decisions at +1 mV and -1 mV of bridge, both SWAP states
 foreach s 1 -1
   let target = $s * 1m
@@ -435,6 +413,28 @@ foreach s 1 -1
     destroy all
   end
   alter vsw dc = 0
+end
+* settling after a trial code: ICALR steps from three times the crossing current (the top of the
+* range) and from a twentieth of it (the bottom) to the crossing, SWAP low, clock held in auto-zero.
+* The time is the last one at which the bridge is 0.1 mV or more from its final value.
+set vh = "$&vddc"
+let x = tck / 2 - 200p
+set tw = "$&x"
+set tp = "$&tck"
+alter @vck[pulse] = [ $vh $vh 10n 200p 200p $tw $tp ]
+alter ibc dc = icross
+foreach g 3 0.05
+  let istep = icross * ($g - 1)
+  alter ist dc = istep
+  alter @ist[pwl] = [ 0 $&istep 20n $&istep 20.2n 0 1u 0 ]
+  tran 0.2n 1u
+  let bridge = (v(xz.rep1) - v(xz.rep2)) - (v(xz.reft1) - v(xz.rep1))
+  meas tran bfinal avg bridge from=0.9u to=1u
+  let err = abs(bridge - bfinal) - 0.1m
+  meas tran tband when err=0 cross=last
+  let x = 1e9 * (tband - 20.2n)
+  echo settle_from_x$g = $&x ns
+  destroy all
 end
 rusage cputime
 .endc
