@@ -380,7 +380,7 @@ The reading that the gate swing falls short of the pad swing at -20 C by the loa
 | gate-drive copy on its own ITAIL line behind 20 kohm | | 51.53 / 48.47 (3.06) | 52.68 / 47.32 (5.35) |
 | rtrim 5 codes higher (gate load +2.7 %) | 51.06 / 48.94 (2.12) | 51.74 / 48.26 (3.49) | 52.61 / 47.39 (5.22) |
 
-The 1.8 ohm of line resistance in the driver bench's far end is a large share at ff_cold: with a 50 ohm far end the same copy read 52.06 / 47.95 ohm against 53.16 / 46.84 ohm (rtrim 57), and with ITAIL at 100 uA instead of 120.6 uA and the 50 ohm far end 51.66 / 48.34 ohm. It acts through the follower current, since the pads must swing 3.6 % further for the followers to stay balanced. rtrim's 265 ohm rule in `driver_tb.sp` was set with a 50 ohm far end, which is why that deck now carries the 51.8 ohm of the driver bench.
+The 1.8 ohm of line resistance in the driver bench's far end is a large share at ff_cold: with a 50 ohm far end the same copy read 52.06 / 47.95 ohm against 53.16 / 46.84 ohm (rtrim 57), and with ITAIL at 100 uA instead of 120.6 uA and the 50 ohm far end 51.66 / 48.34 ohm. It acts through the follower current, since the pads must swing 3.6 % further for the followers to stay balanced. rtrim's 265 ohm rule in `driver_tb.sp` was set with a 50 ohm far end, which is why that deck now carries the 51.8 ohm of the driver bench. The driver_tb.sp tables under "Headroom" and "Figures at amp 7, post 0" were made with the 50 ohm far end and 100 uA of ITAIL and were not run again.
 
 At ff_cold, then, about a third of the split is the ITAIL coupling, about a third the slice tail's conductance at the low pad, and the rest the follower current, of which the load's temperature coefficient is 0.8 ohm. At ss_hot the coefficient works the other way (the load is 4.6 % high at 105 C, the gate overdrives and the high pad's follower runs 0.16 mA hotter), and holding it at its 25 C value widens the split there. A gate load with half the coefficient, from short units whose heads carry none, is therefore worth about 0.4 ohm at ff_cold and costs about 0.1 ohm at ss_hot. It is not proposed.
 
@@ -391,7 +391,7 @@ Two changes to tx_driver narrow the split at every corner, and zcal's RCAL copy 
 1. **The gate-drive copy on its own tail line.** The gates of the gate-drive copy's tail units (XMT7gmain, XMT3gmain, XMT6gmain, XMT12gmain and XMT7, XMT3, XMT6, XMT12 of gp0 to gp3, twenty devices) and of the bleeds XMBLP and XMBLN move from ITAIL to a new net ITG, and one resistor XRTG (res_high_po_0p35, L = 20 um, about 21 kohm at tt) joins ITG to ITAIL. No DC current flows in XRTG, so the copy keeps its DC ratio to the slices. ITG carries about 4 pF of gate (estimated from the gate area), which puts its pole near 2 MHz, so the copy no longer follows the 10 MHz ripple that the low pad puts on ITAIL. The slices still do, which leaves about half of the coupling. Area: one 0.35 by 20 um resistor with its heads, about 3 by 25 um with spacing, next to the gate-drive copy.
 2. **A 2.7 % larger gate-drive load at every code.** The gate overdrives by 2.7 % more than today at every corner, which takes current from the low pad's follower and gives it to the high pad's. That offsets the low pad's extra conductance and covers the line resistance of the far end. New lengths (same widths, from the kit's head and body at tt): XRLfP and XRLfN 4.508 um (4.356), XRL0 49.754 (48.421), XRL1 24.420 (23.753), XRL2 11.737 (11.403), XRL3 5.384 (5.217), XRL4 2.207 (2.124), XRL5 0.619 (0.577), on both sides. About 1.5 um2 more resistor, no layout change beyond the lengths. The trim range keeps its codes. zcal's 68th RCAL unit already raises the load by 1.1 % through rtrim (two codes), so the gate overdrives by about 3.8 % more than today in all, seven codes' worth.
 
-Both were run together in a scratch copy of the tx_driver netlist, with `driver_tb.sp` at each corner's ITAIL of the driver bench and rtrim forced to zcal's code (`rtrim_code`), the present codes for the drawn driver (56, 5, 31) and two codes higher for the proposal, as zcal now gives them. These are nominal block runs of the schematic driver.
+Both were run together in a scratch copy of the tx_driver netlist, with `driver_tb.sp` at each corner's ITAIL of the driver bench and rtrim forced to zcal's code (`rtrim_code`), the present codes for the drawn driver (56, 5, 31) and two codes higher for the proposal, as zcal now gives them. The commands are `scripts/blocksim.sh benches/blocks/driver_tb.sp CORNER itail_set=I rtrim_code=N` on commit 60899e8, the after runs on the scratch netlist. These are nominal block runs of the schematic driver.
 
 | driver_tb.sp, before / after | tt | ss_hot | ff_cold |
 |---|---|---|---|
