@@ -197,11 +197,12 @@ The spread between the SWAP states was estimated from operating points of zcal_t
 | single fingers (the design before) | 6 | 8.6 (16.0) | 48 (78) | 6.1 % |
 | four fingers, 2/1 sink units | 10 | 5.2 (8.8) | 25 (44) | 3.1 % |
 | eight fingers, 1/0.5 sink units, ICAL doubled | 12 | 3.5 (6.8) | 13 (24) | 3.4 % |
-| eight fingers, 4/2 ICALR units (the design) | 12 | 3.6 (6.1) | 14 (23) | 1.6 % |
+| eight fingers, 4/2 ICALR units, 67 RCAL units | 12 | 3.6 (6.1) | 14 (23) | 1.6 % |
+| eight fingers, 4/2 ICALR units, 68 RCAL units (the design) | 11 of 12 | 3.5 (6.1) | 13 (23) | 2.0 % |
 
-The bridge offset is half the difference of the two states' bridge voltages at the mean crossing, and its 1 sigma is the rms over the samples. The fine steps are the DAC's step of each design at tt (0.25, 0.371, 0.977 and 0.977 uA of ICALR). The last two sets use seeds 1 to 12 and the same netlists apart from the ICALR units. The last set ran on a copy of zcal with the RCAL copy at 67 units, where rtrim landed on 29 to 31 as before (the design has 68, which moves every code up by two).
+The bridge offset is half the difference of the two states' bridge voltages at the mean crossing, and its 1 sigma is the rms over the samples. The fine steps are the DAC's step of each design at tt (0.25, 0.371, 0.977 and 0.977 uA of ICALR). The last three sets use seeds 1 to 12 and the same netlists apart from the ICALR units and the RCAL copy. rtrim landed on 29 to 31 with 67 RCAL units and on 30 to 33 with 68. In the last set the SWAP-high bisection of seed 11 ended on 76.5 uA with -12.45 mV of bridge at the mean current, which is no crossing, so that sample is left out. Its cause was not traced; with 67 units the same seed crossed at 47.7 uA.
 
-The mean of the two crossings is the current the calibration settles on. Since ICAL carries about 83 % of I_F and the output resistance goes about as I_F^-0.43 near the calibrated current, its spread of 1.6 % is about 0.6 % of output resistance (0.3 ohm) at 1 sigma, against 1.2 % (0.6 ohm) with the 1/0.5 units. The ICALR mirror set most of the old spread. Its diode is common to the sinks and to MRC, so its offset scales every ICALR-derived current, and the calibrated current moves by as much. Scratch copies with the same seeds gave 1.4 % with 16/8 units for that mirror, which settle too slowly for cal_settle, and 3.3 % with 16/8 units for the IREF mirror alone. The rest (about 1.4 %) was not traced. The offset between the SWAP states did not move (3.6 mV, 14 fine steps apart at 1 sigma), because it comes from the replica followers, whose mean cancels it.
+The mean of the two crossings is the current the calibration settles on. Since ICAL carries about 83 % of I_F and the output resistance goes about as I_F^-0.43 near the calibrated current, its spread of 1.6 to 2.0 % is about 0.6 to 0.7 % of output resistance (0.3 to 0.35 ohm) at 1 sigma, against 1.2 % (0.6 ohm) with the 1/0.5 units. The coarser spread of the last set comes partly from rtrim, which spans four codes (0.54 % each) there. The ICALR mirror set most of the old spread. Its diode is common to the sinks and to MRC, so its offset scales every ICALR-derived current, and the calibrated current moves by as much. Scratch copies with the same seeds gave 1.4 % with 16/8 units for that mirror, which settle too slowly for cal_settle, and 3.3 % with 16/8 units for the IREF mirror alone. The rest (about 1.4 %) was not traced. The offset between the SWAP states did not move (3.5 to 3.6 mV, 13 to 14 fine steps apart at 1 sigma), because it comes from the replica followers, whose mean cancels it.
 
 The longer units also change the mirror's systematic ratio. At tt (zcal_tb.sp, quick=1) the crossing moved from 54.07 to 54.95 uA of ICALR, which would have set about 0.3 ohm less output resistance. The RCAL copy went from 67 to 68 units to take that back (see the next subsection).
 
