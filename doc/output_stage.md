@@ -389,9 +389,9 @@ The 1.8 ohm of line resistance in the driver bench's far end is a large share at
 
 At ff_cold, then, about a third of the split is the ITAIL coupling, about a third the slice tail's conductance at the low pad, and the rest the follower current, of which the load's temperature coefficient is 0.8 ohm. At ss_hot the coefficient works the other way (the load is 4.6 % high at 105 C, the gate overdrives and the high pad's follower runs 0.16 mA hotter), and holding it at its 25 C value widens the split there. A gate load with half the coefficient, from short units whose heads carry none, is therefore worth about 0.4 ohm at ff_cold and costs about 0.1 ohm at ss_hot. It is not proposed.
 
-### What narrows it
+### What would narrow it
 
-Two changes to tx_driver narrow the split at every corner, and zcal's RCAL copy already gives part of the second.
+Two changes to tx_driver narrow the split at every corner in scratch runs. Neither is in the design yet: together they still leave the ff_cold rows short (see Mismatch share below), and they need the layout, the start-up bench and the lane run again, so they wait for the next attempt on the output-resistance rows together with a smaller spread. zcal's RCAL copy already gives part of the second.
 
 1. **The gate-drive copy on its own tail line.** The gates of the gate-drive copy's tail units (XMT7gmain, XMT3gmain, XMT6gmain, XMT12gmain and XMT7, XMT3, XMT6, XMT12 of gp0 to gp3, twenty devices) and of the bleeds XMBLP and XMBLN move from ITAIL to a new net ITG, and one resistor XRTG (res_high_po_0p35, L = 20 um, about 21 kohm at tt) joins ITG to ITAIL. No DC current flows in XRTG, so the copy keeps its DC ratio to the slices. ITG carries about 4 pF of gate (estimated from the gate area), which puts its pole near 2 MHz, so the copy no longer follows the 10 MHz ripple that the low pad puts on ITAIL. The slices still do, which leaves about half of the coupling. Area: one 0.35 by 20 um resistor with its heads, about 3 by 25 um with spacing, next to the gate-drive copy.
 2. **A 2.7 % larger gate-drive load at every code.** The gate overdrives by 2.7 % more than today at every corner, which takes current from the low pad's follower and gives it to the high pad's. That offsets the low pad's extra conductance and covers the line resistance of the far end. New lengths (same widths, from the kit's head and body at tt): XRLfP and XRLfN 4.508 um (4.356), XRL0 49.754 (48.421), XRL1 24.420 (23.753), XRL2 11.737 (11.403), XRL3 5.384 (5.217), XRL4 2.207 (2.124), XRL5 0.619 (0.577), on both sides. About 1.5 um2 more resistor, no layout change beyond the lengths. The trim range keeps its codes. zcal's 68th RCAL unit already raises the load by 1.1 % through rtrim (two codes), so the gate overdrives by about 3.8 % more than today in all, seven codes' worth.
@@ -410,7 +410,7 @@ Both were run together in a scratch copy of the tx_driver netlist, with `driver_
 | margin of switch at the low pad, mV | 147 / 136 | 165 / 155 | 63 / 50 |
 | margin of slice tail, mV | 225 / 224 | 82 / 81 | 371 / 369 |
 
-The split falls by 61 % at tt, 23 % at ss_hot and 46 % at ff_cold. The follower at the high pad now runs hotter than the one at the low pad, by 0.06 mA at ff_cold and 0.14 to 0.27 mA at tt and ss_hot, which is the intended trade. The cost is 10 to 13 mV of the switch's margin at the low pad, since the larger gate swing takes the low pad further down. This deck feeds both pre-drivers from a fixed 100 uA, so its margins are not those of the driver bench, which read 137 mV for this switch at ff_cold before the layout (see "Attempts on the return-loss rows"), and the sign-off run with `--schematic` must confirm the margin once the change is in. The de-emphasis moves by at most 0.01 dB static and 0.1 dB in the transient. Not run with the change: driver_cm_tb.sp, powerup_tb.sp (ITG now charges through XRTG, an estimated 80 ns behind ITAIL), the return-loss and overshoot benches, and the driver bench.
+The split falls by 61 % at tt, 23 % at ss_hot and 46 % at ff_cold. The follower at the high pad now runs hotter than the one at the low pad, by 0.06 mA at ff_cold and 0.14 to 0.27 mA at tt and ss_hot, which is the intended trade. The cost is 10 to 13 mV of the switch's margin at the low pad, since the larger gate swing takes the low pad further down. This deck feeds both pre-drivers from a fixed 100 uA, so its margins are not those of the driver bench, which read 137 mV for this switch at ff_cold before the layout (see "Attempts on the return-loss rows"), and a sign-off run with `--schematic` must confirm the margin when the change is made. The de-emphasis moves by at most 0.01 dB static and 0.1 dB in the transient. Not run with the change: driver_cm_tb.sp, powerup_tb.sp (ITG now charges through XRTG, an estimated 80 ns behind ITAIL), the return-loss and overshoot benches, and the driver bench.
 
 A slice current taken from zcal's trimmed R_ref would hold the swing near 693 mVppd at every corner. The split scales with the swing, so it would narrow ff_cold by about 0.8 ohm (the 100 uA run above) and widen ss_hot by about as much (567 to 693 mVppd), and it does not touch the ratio of gate swing to pad swing. It is not needed for these rows and was not built.
 
