@@ -8,6 +8,12 @@ load tx_driver -silent
 snap internal
 drc off
 
+# electromigration limits: the technology LEF's DC figures at 90 C, derated by 1.8 to 105 C
+# (Black's law, n = 2, 0.9 eV)
+set DERATE 1.8
+array set LIMIT [list via1 [expr {0.29 / $DERATE}] via2 [expr {0.48 / $DERATE}] via3 [expr {0.48 / $DERATE}] \
+    metal2 [expr {2.8 / $DERATE}] metal3 [expr {6.8 / $DERATE}] metal4 [expr {6.8 / $DERATE}]]
+
 # units and primitives (um in, 5 nm internal units out)
 
 proc iu {x} { return [expr {round($x * 200.0)}] }
@@ -53,6 +59,17 @@ proc via3 {x y} {
 proc stack13 {x y {dir h}} {
     via1 $x $y $dir
     via2 $x $y
+}
+
+# a device is wired for its current (wide straps, via columns, many drops) when it has a pad
+# terminal or carries more than a via2 cut takes; only the pad devices lose half their metal1
+proc heavy {current nets} {
+    set pad [expr {"OUTP" in $nets || "OUTN" in $nets}]
+    return [expr {$current > 0 && ($pad || $current > 0.2)}]
+}
+
+proc pad_device {current nets} {
+    return [expr {$current > 0 && ("OUTP" in $nets || "OUTN" in $nets)}]
 }
 
 # source and drain stripe pitch of the kit's MOS generator
@@ -104,6 +121,26 @@ proc fingers {W wmax} {
     return [list $w $nf]
 }
 
+# stripes of one terminal to their nearest drops: the largest drop current and the largest
+# current along the strap on either side of a drop
+proc terminal_currents {current stripes drops} {
+    if {$drops eq "" || $stripes eq ""} { return {0.0 0.0 0.0} }
+    set each [expr {double($current) / [llength $stripes]}]
+    foreach d $drops { set left($d) 0.0; set right($d) 0.0 }
+    foreach x $stripes {
+        set best [lindex $drops 0]
+        foreach d $drops { if {abs($x - $d) < abs($x - $best)} { set best $d } }
+        if {$x < $best} { set left($best) [expr {$left($best) + $each}] } else { set right($best) [expr {$right($best) + $each}] }
+    }
+    set drop 0.0
+    set strap 0.0
+    foreach d $drops {
+        set drop [expr {max($drop, $left($d) + $right($d))}]
+        set strap [expr {max($strap, $left($d), $right($d))}]
+    }
+    return [list $each $drop $strap]
+}
+
 # terminals of a placed transistor: metal2 straps on the stripes, metal1 gate bars,
 # a body rail on the guard ring's lower side, and a drop position for every terminal;
 # a device that carries a pad current (current in mA) gets straps as wide as its fingers
@@ -120,15 +157,15 @@ proc mos_terminals {row inst sl sr cx cy w l nf h nets pad {current 0}} {
     rect metal1 [expr {$sl + 0.25}] [expr {$top - 0.13}] [expr {$sr - 0.25}] [expr {$top + 0.13}]
     rect metal1 [expr {$sl + 0.25}] [expr {$bottom - 0.13}] [expr {$sr - 0.25}] [expr {$bottom + 0.13}]
     rect metal1 [expr {$sl + 0.25}] [expr {$rail - 0.115}] [expr {$sr - 0.25}] [expr {$rail + 0.115}]
-    set heavy [expr {$current > 0}]
+    set heavy [heavy $current $nets]
     if {$nf == 1} {
         set half 0.15
-        set cuts 1
+        set cuts [expr {$heavy && $w >= 1.0 ? 2 : 1}]
         set v2 1
         set cy [grid $cy]
         set cx [grid $cx]
-        via1 [lindex $xs 0] $cy
-        via1 [lindex $xs 1] $cy
+        via1 [lindex $xs 0] $cy v $cuts
+        via1 [lindex $xs 1] $cy v $cuts
         rect metal2 [expr {$sl + 0.25}] [expr {$cy - 0.15}] [expr {[lindex $xs 0] + 0.13}] [expr {$cy + 0.15}]
         rect metal2 [expr {[lindex $xs 1] - 0.13}] [expr {$cy - 0.15}] [expr {$sr - 0.25}] [expr {$cy + 0.15}]
         set reach [expr {$p / 2.0 + 0.6}]
@@ -176,35 +213,40 @@ proc mos_terminals {row inst sl sr cx cy w l nf h nets pad {current 0}} {
         if {$heavy} { lappend spots [list body [grid [expr {$sr - 0.55}]]] }
         if {$k < 4 - 2 * $heavy} { error "device at $cx has room for $k of its four drops" }
     }
+    set da {}
+    set db {}
+    foreach spot $spots {
+        lassign $spot role x
+        if {$role eq "a"} { lappend da $x }
+        if {$role eq "b"} { lappend db $x }
+    }
+    set stripes_a {}
+    set stripes_b {}
+    for {set k 0} {$k < [llength $xs]} {incr k} { lappend stripes_[expr {$k % 2 ? "b" : "a"}] [lindex $xs $k] }
+    set peak_a [lindex [terminal_currents $current $stripes_a $da] 1]
+    set peak_b [lindex [terminal_currents $current $stripes_b $db] 1]
     foreach spot $spots {
         lassign $spot role x
         switch $role {
-            a { via2 $x $ya $v2; drop $row $a $x $ya $heavy }
-            b { via2 $x $yb $v2; drop $row $b $x $yb $heavy }
+            a { via2 $x $ya $v2; drop $row $a $x $ya $heavy $peak_a }
+            b { via2 $x $yb $v2; drop $row $b $x $yb $heavy $peak_b }
             g { stack13 $x $top; stack13 $x $bottom; drop $row $g $x $top }
             body { stack13 $x $rail; drop $row $body $x $rail }
         }
     }
-    if {$heavy} {
-        set da {}
-        set db {}
-        foreach spot $spots {
-            lassign $spot role x
-            if {$role eq "a"} { lappend da $x }
-            if {$role eq "b"} { lappend db $x }
-        }
+    if {$current > 0} {
         set EM($inst) [list $row $current $nets $xs $da $db [expr {2 * $half}] $cuts $v2]
     }
 }
 
 # a drop is a metal3 line from a terminal down to its net's track in the row's channel
-proc drop {row net x y {heavy 0}} {
+proc drop {row net x y {heavy 0} {current 0}} {
     global DROPS PAD_DROPS
     if {$net in {OUTP OUTN}} {
         lappend PAD_DROPS($row) [list $net $x $y $heavy]
         return
     }
-    lappend DROPS($row) [list $net $x $y $heavy]
+    lappend DROPS($row) [list $net $x $y $heavy $current]
 }
 
 # pad buses: a metal4 bus a pad over its own devices, below their lowest pad strap, fed from
@@ -259,12 +301,12 @@ proc row {name left bottom specs {spacing 0.6} {direction 1}} {
             set params [list w $w l $l nf $nf viagb 100]
             # a pad switch, sink or cascode keeps metal1 on each stripe's strap half only, so
             # that the source and drain stripes do not face each other on metal1
-            if {$current > 0 && $nf > 1 && ![string match *lvt $model]} {
+            if {[pad_device $current $nets] && $nf > 1 && ![string match *lvt $model]} {
                 lappend params viadrn -50 viasrc +50
             }
             lassign [place $inst sky130_fd_pr__$model $x $bottom $params] width height
             set minslot [expr {$nf == 1 ? 4.0 + $l : 4.4}]
-            set slot [expr {max($width + ($current > 0 && $nf > 1 ? 1.6 : 0.0), $minslot)}]
+            set slot [expr {max($width + ([heavy $current $nets] && $nf > 1 ? 1.6 : 0.0), $minslot)}]
             set shift [expr {($slot - $width) / 2.0}]
             if {$direction < 0} {
                 select cell $inst; move w [iu [expr {$slot - $shift}]]i; select clear
@@ -372,7 +414,6 @@ proc cap_terminals {row sl cx cy w l nets} {
 
 # channels: one metal2 track a net under each row; tracks of a net in several channels
 # meet on a metal4 spine at the left edge
-set TRACK_PITCH 0.75
 
 # the fast nets' spines sit next to the rows, so that their tracks stay short
 set NEAR {GP GN MP MN PP PN}
@@ -393,73 +434,178 @@ proc nets_of {specs} {
     return [lsearch -all -inline -not -regexp [lsort -unique $nets] {^OUT[NP]$}]
 }
 
-proc channel_depth {nets} {
-    global TRACK_PITCH
-    return [expr {1.2 + [llength $nets] * $TRACK_PITCH}]
+# track widths of a row's channel for the DC currents of its devices: each net gets the sum of its
+# devices' source and drain currents, but no more than CAP, the most a group or tail node carries
+# (its switches and selects take turns), and room for a column of via2 cuts under its drops
+proc track_widths {specs} {
+    global CAP LIMIT
+    set sums {}
+    set peaks {}
+    foreach spec $specs {
+        if {[lindex $spec 0] ne "mos"} { continue }
+        set current [lindex $spec 7]
+        if {$current eq "" || $current <= 0} { continue }
+        lassign $spec kind inst model W l wmax nets
+        lassign $nets a g b body
+        # a heavy device has a drop of each terminal every 1.4 um; half as much again for the
+        # uneven share of its stripes
+        set drop $current
+        if {[heavy $current $nets]} {
+            set nf [lindex [fingers $W $wmax] 1]
+            set drops [expr {max(1.0, ($nf * [stripe_pitch $l] - 0.9) / 1.4)}]
+            set drop [expr {min($current, 1.5 * $current / $drops)}]
+        }
+        foreach net [list $a $b] {
+            if {$net in {OUTP OUTN}} { continue }
+            set sum [expr {[dict exists $sums $net] ? [dict get $sums $net] : 0.0}]
+            set peak [expr {[dict exists $peaks $net] ? [dict get $peaks $net] : 0.0}]
+            dict set sums $net [expr {$sum + $current}]
+            dict set peaks $net [expr {max($peak, $drop)}]
+        }
+    }
+    set widths {}
+    foreach net [dict keys $sums] {
+        set amps [dict get $sums $net]
+        if {[info exists CAP($net)]} { set amps [expr {min($amps, $CAP($net))}] }
+        set cuts [expr {max(1, int(ceil([dict get $peaks $net] / $LIMIT(via2) / 0.98)))}]
+        set w [expr {max(0.4, ceil($amps / $LIMIT(metal2) / 0.98 * 10.0) / 10.0, 0.4 * $cuts)}]
+        dict set widths $net [list $w $amps]
+    }
+    return $widths
+}
+
+proc channel_depth {nets {widths {}}} {
+    set depth 1.2
+    foreach net $nets {
+        set w [expr {[dict exists $widths $net] ? [lindex [dict get $widths $net] 0] : 0.4}]
+        set depth [expr {$depth + $w + 0.35}]
+    }
+    return $depth
 }
 
 proc channel {name {clearance 0}} {
-    global DROPS ROWS TRACKS TRACK_PITCH
+    global DROPS ROWS TRACKS WIDTHS LIMIT DROP_EM DROP_MAX
     lassign $ROWS($name) left bottom right top
     if {![info exists DROPS($name)]} { return [expr {$bottom - 0.7 - $clearance}] }
+    set widths [expr {[info exists WIDTHS($name)] ? $WIDTHS($name) : {}}]
     set nets [lsort -unique [lmap d $DROPS($name) {lindex $d 0}]]
     set cursor [expr {$bottom - 0.7 - $clearance}]
     foreach net $nets {
-        set ty($net) [grid [expr {$cursor - 0.2}]]
-        set cursor [expr {$cursor - $TRACK_PITCH}]
+        set tw($net) 0.4
+        set amps($net) 0.0
+        if {[dict exists $widths $net]} { lassign [dict get $widths $net] tw($net) amps($net) }
+        set ty($net) [grid [expr {$cursor - $tw($net) / 2.0}]]
+        set cursor [expr {$cursor - $tw($net) - 0.35}]
         set xmin($net) 1e9
         set xmax($net) -1e9
     }
     foreach d $DROPS($name) {
-        lassign $d net x yt
+        lassign $d net x yt heavy current
+        set cuts [expr {max(1, int(ceil($current / $LIMIT(via2) / 0.98)))}]
+        set room [expr {int(floor(($tw($net) - 0.37) / 0.4 + 1e-9)) + 1}]
+        if {$cuts > $room} { error "a drop of $net in $name needs $cuts via2 cuts, its track has room for $room" }
         rect metal3 [expr {$x - 0.15}] [expr {$ty($net) - 0.15}] [expr {$x + 0.15}] $yt
-        via2 $x $ty($net)
+        via2 $x $ty($net) $cuts
+        if {$current > 0} {
+            set worst [expr {$current / $cuts}]
+            if {![info exists DROP_EM($net)] || $worst > [lindex $DROP_EM($net) 0]} {
+                set DROP_EM($net) [list $worst $cuts $name]
+            }
+            if {![info exists DROP_MAX($net)] || $current > $DROP_MAX($net)} { set DROP_MAX($net) $current }
+        }
         set xmin($net) [expr {min($xmin($net), $x)}]
         set xmax($net) [expr {max($xmax($net), $x)}]
     }
     foreach net $nets {
-        lappend TRACKS($net) [list $ty($net) $xmin($net) $xmax($net)]
+        lappend TRACKS($net) [list $ty($net) $xmin($net) $xmax($net) $tw($net) $amps($net) $name]
     }
     return $cursor
 }
 
+# cuts of a track's junction with its spine: rows across the track, columns across the spine
+proc junction_rows {w} { return [expr {int(floor(($w / 2.0 - 0.185) / 0.2 + 1e-9)) + 1}] }
+proc junction_columns {ws} { return [expr {int(floor(($ws / 2.0 - 0.165) / 0.2 + 1e-9)) + 1}] }
+
+# spine width: the net's current (CAP or the sum of its tracks), widened until every track's
+# junction has the via2 and via3 cuts for that track's current
+proc spine_width {net} {
+    global TRACKS CAP LIMIT SPINE_AMPS
+    set total 0.0
+    foreach t $TRACKS($net) { set total [expr {$total + [lindex $t 4]}] }
+    set amps [expr {[info exists CAP($net)] ? min($total, $CAP($net)) : $total}]
+    set SPINE_AMPS($net) $amps
+    set ws [expr {max(0.4, ceil($amps / $LIMIT(metal4) / 0.98 * 10.0) / 10.0)}]
+    foreach t $TRACKS($net) {
+        set need [expr {max(1, int(ceil([lindex $t 4] / $LIMIT(via2) / 0.98)))}]
+        while {[junction_columns $ws] * [junction_rows [lindex $t 3]] < $need} { set ws [expr {$ws + 0.4}] }
+    }
+    return $ws
+}
+
 proc spines {left right ports} {
-    global TRACKS SPINE
-    set x $left
+    global TRACKS SPINE SPINE_WIDTH_OF SPINE_EM LIMIT
+    set edge [expr {$left - 0.2}]
+    set wide 0
     foreach net [lsort [array names TRACKS]] {
         if {$net in $::NEAR} { continue }
         if {[llength $TRACKS($net)] < 2 && [lsearch -exact $ports $net] < 0} { continue }
-        set SPINE($net) $x
-        set x [expr {$x + 0.9}]
+        set ws [spine_width $net]
+        if {$edge > $left} { set edge [expr {$edge + ($wide || $ws > 0.4 ? 0.6 : 0.4)}] }
+        set SPINE($net) [grid [expr {$edge + $ws / 2.0}]]
+        set SPINE_WIDTH_OF($net) $ws
+        set edge [expr {$edge + $ws}]
+        set wide [expr {$ws > 0.4}]
     }
-    set near_x [expr {$right - 4.0}]
+    set near_edge [expr {$right - 3.8}]
+    set wide 0
+    set first 1
     foreach net $::NEAR {
         if {![info exists TRACKS($net)]} { continue }
-        set SPINE($net) $near_x
-        set near_x [expr {$near_x - 0.9}]
+        set ws [spine_width $net]
+        if {!$first} { set near_edge [expr {$near_edge - ($wide || $ws > 0.4 ? 0.6 : 0.4)}] }
+        set SPINE($net) [grid [expr {$near_edge - $ws / 2.0}]]
+        set SPINE_WIDTH_OF($net) $ws
+        set near_edge [expr {$near_edge - $ws}]
+        set wide [expr {$ws > 0.4}]
+        set first 0
     }
-    if {$x > $near_x + 0.5} { error "spines reach x = $x, into the spines next to the rows" }
+    if {$edge > $near_edge - 0.6} { error "spines reach x = $edge, into the spines next to the rows (from $near_edge)" }
     foreach net [array names TRACKS] {
         if {![info exists SPINE($net)]} {
-            lassign [lindex $TRACKS($net) 0] y x1 x2
-            rect metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+            lassign [lindex $TRACKS($net) 0] y x1 x2 w
+            rect metal2 [expr {$x1 - 0.2}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.2}] [expr {$y + $w / 2.0}]
             continue
         }
         set xs $SPINE($net)
+        set ws $SPINE_WIDTH_OF($net)
         set ys {}
         foreach t $TRACKS($net) {
-            lassign $t y x1 x2
-            rect metal2 [expr {$xs - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
-            rect metal3 [expr {$xs - 0.25}] [expr {$y - 0.25}] [expr {$xs + 0.25}] [expr {$y + 0.25}]
-            via2 $xs $y
-            via3 $xs $y
+            lassign $t y x1 x2 w amps
+            set need [expr {max(1, int(ceil($amps / $LIMIT(via2) / 0.98)))}]
+            set ny [expr {min([junction_rows $w], $need)}]
+            set nx [expr {int(ceil(double($need) / $ny))}]
+            set hx [expr {0.2 * ($nx - 1)}]
+            set hy [expr {0.2 * ($ny - 1)}]
+            rect metal2 [expr {$xs - $ws / 2.0 - 0.05}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.2}] [expr {$y + $w / 2.0}]
+            set mx [expr {max(0.25, 0.22 + $hx)}]
+            set my [expr {max(0.25, 0.22 + $hy)}]
+            rect metal3 [expr {$xs - $mx}] [expr {$y - $my}] [expr {$xs + $mx}] [expr {$y + $my}]
+            rect via2 [expr {$xs - 0.14 - $hx}] [expr {$y - 0.14 - $hy}] [expr {$xs + 0.14 + $hx}] [expr {$y + 0.14 + $hy}]
+            rect metal4 [expr {$xs - 0.165 - $hx}] [expr {$y - 0.165 - $hy}] [expr {$xs + 0.165 + $hx}] [expr {$y + 0.165 + $hy}]
+            rect via3 [expr {$xs - 0.16 - $hx}] [expr {$y - 0.16 - $hy}] [expr {$xs + 0.16 + $hx}] [expr {$y + 0.16 + $hy}]
+            if {$amps > 0} {
+                set worst [expr {$amps / ($nx * $ny)}]
+                if {![info exists SPINE_EM($net)] || $worst > [lindex $SPINE_EM($net) 0]} {
+                    set SPINE_EM($net) [list $worst [expr {$nx * $ny}] [lindex $t 5]]
+                }
+            }
             lappend ys $y
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
-        rect metal4 [expr {$xs - 0.2}] $y1 [expr {$xs + 0.2}] $y2
+        rect metal4 [expr {$xs - $ws / 2.0}] $y1 [expr {$xs + $ws / 2.0}] $y2
     }
-    return $x
+    return $edge
 }
 
 # pad spines: both in the middle of the cluster, OUTP's devices to their left and OUTN's to
@@ -579,17 +725,30 @@ proc select_gate {group bit unit kind} {
     return [expr {$kind eq "SM" ? "emp${bit}_$unit" : "eqp${bit}_$unit"}]
 }
 
+# DC worst cases for the wiring (mA): a slice is 28 units of 6.25 uA (1.25 uA in the gate drive);
+# a data switch carries its group's whole current at amp 7, a bypass device half of it in idle
+# (every unit on the bypass, split between the outputs), a unit select its unit of every slice.
+# CAP is the most a group or tail node carries, since its switches and selects take turns
+set SLICES {main 25 p0 1 p1 2 p2 4 p3 8}
+proc unit_current {prefix} { return [expr {$prefix eq "g" ? 0.00125 : 0.00625}] }
+foreach {group slices} $SLICES {
+    foreach prefix {"" g} {
+        set slice [expr {$slices * 28 * [unit_current $prefix]}]
+        foreach node {dm dq db} { set CAP(${node}_$prefix$group) $slice }
+        foreach unit $UNITS { set CAP(t${unit}_$prefix$group) [expr {$slices * $unit * [unit_current $prefix]}] }
+    }
+}
+
 # switches of one group: the data and bypass pairs on the pads (or the gate nodes), and the unit
-# selects; the pairs come back as the devices of each output, apart from the selects.
-# slices > 0 marks the pad groups, whose pairs carry their DC currents for the wiring (mA):
-# a data switch the group's whole current at amp 7, a bypass device 21 of 28 units split
-# between the pads at amp 0
-proc switch_specs {group bit selects data bypass outp outn {prefix ""} {slices 0}} {
+# selects; the pairs come back as the devices of each output, apart from the selects
+proc switch_specs {group bit selects data bypass outp outn {prefix ""}} {
     set g $prefix$group
-    set on [expr {$slices * 0.175}]
-    set by [expr {$slices * 0.175 * 21.0 / 28.0 / 2.0}]
+    set slices [dict get $::SLICES $group]
+    set unit_amps [unit_current $prefix]
+    set on [expr {$slices * 28 * $unit_amps}]
+    set by [expr {$on / 2.0}]
     # a single-finger switch would take 175 uA through one stripe: two fingers at least
-    set wmax [expr {$slices == 0 ? 5 : $data < 10 ? $data / 2.0 : $data < 50 ? 4 : 5}]
+    set wmax [expr {$outp ne "OUTP" ? 5 : $data < 10 ? $data / 2.0 : $data < 50 ? 4 : 5}]
     set left {}
     set right {}
     lappend right [list mos XWP$g nfet_01v8 $data 0.15 $wmax [list dm_$g MP $outn VSS] $on]
@@ -606,7 +765,7 @@ proc switch_specs {group bit selects data bypass outp outn {prefix ""} {slices 0
             if {$kind eq "SQ" && $bit < 0} { continue }
             set drain [dict get {SM dm SQ dq SB db} $kind]_$g
             lappend units [list mos X$kind$unit$g nfet_01v8 $width 0.15 5 \
-                [list t${unit}_$g [select_gate $g $bit $unit $kind] $drain VSS]]
+                [list t${unit}_$g [select_gate $g $bit $unit $kind] $drain VSS] [expr {$slices * $unit * $unit_amps}]]
         }
     }
     return [list $left $right $units]
@@ -615,7 +774,8 @@ proc switch_specs {group bit selects data bypass outp outn {prefix ""} {slices 0
 proc tail_specs {group prefix widths} {
     set specs {}
     foreach unit $::UNITS width $widths {
-        lappend specs [list mos XT$unit$prefix$group nfet_01v8 $width 0.5 21 [list VSS ITAIL t${unit}_$prefix$group VSS]]
+        lappend specs [list mos XT$unit$prefix$group nfet_01v8 $width 0.5 21 [list VSS ITAIL t${unit}_$prefix$group VSS] \
+            [expr {[dict get $::SLICES $group] * $unit * [unit_current $prefix]}]]
     }
     return $specs
 }
@@ -623,12 +783,13 @@ proc tail_specs {group prefix widths} {
 # ---------------------------------------------------------------------------------------------
 # rows, bottom to top
 
-set LEFT 120.0
+set LEFT 130.0
 set floor 0.0
 
 proc next_row {name specs {spacing 0.6}} {
-    global LEFT floor
-    set bottom [grid [expr {$floor + [channel_depth [nets_of $specs]]}]]
+    global LEFT floor WIDTHS
+    set WIDTHS($name) [track_widths $specs]
+    set bottom [grid [expr {$floor + [channel_depth [nets_of $specs] $WIDTHS($name)]}]]
     lassign [row $name $LEFT $bottom $specs $spacing] right height
     if {[channel $name] < $floor} { error "the channel of $name reaches below its floor" }
     set floor [grid [expr {$bottom + $height + 1.0}]]
@@ -637,12 +798,13 @@ proc next_row {name specs {spacing 0.6}} {
 
 # a row of the pad cluster: OUTP's devices leftwards from the middle, the first nearest the
 # pad spines, OUTN's rightwards
-set MIDDLE 230.0
+set MIDDLE 240.0
 set HALF_GAP 4.0
 
 proc cluster_row {name outp outn {spacing 0.6} {extra 0}} {
-    global LEFT floor MIDDLE HALF_GAP ROWS
-    set bottom [grid [expr {$floor + [channel_depth [nets_of [concat $outp $outn]]] + $extra}]]
+    global LEFT floor MIDDLE HALF_GAP ROWS WIDTHS
+    set WIDTHS($name) [track_widths [concat $outp $outn]]
+    set bottom [grid [expr {$floor + [channel_depth [nets_of [concat $outp $outn]] $WIDTHS($name)] + $extra}]]
     lassign [row $name [expr {$MIDDLE - $HALF_GAP}] $bottom $outp $spacing -1] right height
     lassign [row $name [expr {$MIDDLE + $HALF_GAP}] $bottom $outn $spacing] right height
     if {[lindex $ROWS($name) 0] < $LEFT} { error "$name reaches left of the spines" }
@@ -690,16 +852,17 @@ next_row caps {
 }
 
 # bias mirrors, start-up and the sink reference
+# (currents by W/L against the 6/0.5 tail unit of 6.25 uA, ICAL 85 uA)
 next_row bias {
-    {mos XMPB nfet_01v8 96 0.5 20 {VSS ITAIL pbn VSS}}
-    {mos XMPBC nfet_01v8 3.45 0.15 5 {pbn VBP PBIAS VSS}}
-    {mos XMCB nfet_01v8 48 0.5 20 {VSS ITAIL PCAS VSS}}
-    {mos XMTD nfet_01v8 96 0.5 20 {VSS ITAIL tdn VSS}}
-    {mos XMTDC nfet_01v8 2.3 0.15 5 {tdn VBD ITAIL VSS}}
-    {mos XMBB nfet_01v8 96 0.5 20 {VSS ITAIL VBP VSS}}
+    {mos XMPB nfet_01v8 96 0.5 20 {VSS ITAIL pbn VSS} 0.1}
+    {mos XMPBC nfet_01v8 3.45 0.15 5 {pbn VBP PBIAS VSS} 0.1}
+    {mos XMCB nfet_01v8 48 0.5 20 {VSS ITAIL PCAS VSS} 0.05}
+    {mos XMTD nfet_01v8 96 0.5 20 {VSS ITAIL tdn VSS} 0.1}
+    {mos XMTDC nfet_01v8 2.3 0.15 5 {tdn VBD ITAIL VSS} 0.1}
+    {mos XMBB nfet_01v8 96 0.5 20 {VSS ITAIL VBP VSS} 0.1}
     {mos XMSX1N nfet_01v8 0.42 0.5 5 {VSS sux sxb VSS}}
     {mos XMSXD nfet_01v8 8 0.5 20 {VSS sxb PBIAS VSS}}
-    {mos XMSD nfet_01v8 6 0.5 6 {VSS ICAL ICAL VSS}}
+    {mos XMSD nfet_01v8 6 0.5 6 {VSS ICAL ICAL VSS} 0.085}
     {mos XMBYD nfet_01v8 0.42 0.5 5 {VBY all_on VSS VSS}}
 }
 
@@ -712,7 +875,8 @@ foreach name {tails_a tails_b} order [list $order_a $order_b] {
     set specs [list [list mos XDUM${name}_l nfet_01v8 36 0.5 21 {VSS VSS VSS VSS}]]
     foreach group $order {
         foreach unit $UNITS width {42 18 36 72} {
-            lappend specs [list mos XT${unit}_s$n nfet_01v8 $width 0.5 21 [list VSS ITAIL t${unit}_$group VSS]]
+            lappend specs [list mos XT${unit}_s$n nfet_01v8 $width 0.5 21 [list VSS ITAIL t${unit}_$group VSS] \
+                [expr {$unit * [unit_current ""]}]]
         }
         incr n
     }
@@ -726,12 +890,12 @@ set outn_side {}
 set units_post {}
 foreach {group bit scale} {p3 3 8 p2 2 4 p1 1 2 p0 0 1} {
     set selects [lmap w {3.5 1.5 3 6} {expr {$w * $scale}}]
-    lassign [switch_specs $group $bit $selects [expr {4 * $scale}] [expr {2.5 * $scale}] OUTP OUTN "" $scale] left right units
+    lassign [switch_specs $group $bit $selects [expr {4 * $scale}] [expr {2.5 * $scale}] OUTP OUTN] left right units
     lappend outp_side {*}$left
     set outn_side [concat [lreverse $right] $outn_side]
     lappend units_post {*}$units
 }
-lassign [switch_specs main -1 {87.5 37.5 75 150} 100 62.5 OUTP OUTN "" 25] left right units_main
+lassign [switch_specs main -1 {87.5 37.5 75 150} 100 62.5 OUTP OUTN] left right units_main
 set outp_side [concat $left $outp_side]
 lappend outn_side {*}[lreverse $right]
 next_row switch_post $units_post
@@ -739,9 +903,9 @@ next_row switch_main $units_main
 
 # PMOS sources and their reference, below the cluster so that pcP and pcN stay short
 next_row pfets_vdddrv {
-    {mos XMPSP pfet_01v8 1260 1 20 {VDDDRV PBIAS pcP VDDDRV}}
-    {mos XMPSN pfet_01v8 1260 1 20 {VDDDRV PBIAS pcN VDDDRV}}
-    {mos XMPD pfet_01v8 40 1 20 {VDDDRV PBIAS pbx VDDDRV}}
+    {mos XMPSP pfet_01v8 1260 1 20 {VDDDRV PBIAS pcP VDDDRV} 3.15}
+    {mos XMPSN pfet_01v8 1260 1 20 {VDDDRV PBIAS pcN VDDDRV} 3.15}
+    {mos XMPD pfet_01v8 40 1 20 {VDDDRV PBIAS pbx VDDDRV} 0.1}
     {mos XMPCD pfet_01v8 4.44 0.15 7 {pbx PCAS PBIAS VDDDRV}}
     {mos XMCD pfet_01v8 2.6 0.5 5 {VDDDRV PCAS PCAS VDDDRV}}
     {mos XMSX pfet_01v8 10 1 20 {VDDDRV PBIAS sux VDDDRV}}
@@ -814,8 +978,8 @@ set drive {
     gp3 3 {67.2 28.8 57.6 115.2} {5.6 2.4 4.8 9.6} 6.4 4
 }
 set drive_rows(a) {
-    {mos XMBLP nfet_01v8 36 0.15 5 {VSS ITAIL GP VSS}}
-    {mos XMBLN nfet_01v8 36 0.15 5 {VSS ITAIL GN VSS}}
+    {mos XMBLP nfet_01v8 36 0.15 5 {VSS ITAIL GP VSS} 0.15}
+    {mos XMBLN nfet_01v8 36 0.15 5 {VSS ITAIL GN VSS} 0.15}
 }
 set drive_rows(b) {}
 foreach part {pads rest} {
@@ -834,36 +998,41 @@ next_row drive_a $drive_rows(a)
 next_row drive_b $drive_rows(b)
 
 # ---------------------------------------------------------------------------------------------
-# electromigration of the pad devices and pad wires, from the drawn geometry: the technology
-# LEF's DC limits at 90 C, derated by 1.8 to 105 C (Black's law, n = 2, 0.9 eV)
-
-set DERATE 1.8
-array set LIMIT [list via1 [expr {0.29 / $DERATE}] via2 [expr {0.48 / $DERATE}] via3 [expr {0.48 / $DERATE}] \
-    metal2 [expr {2.8 / $DERATE}] metal3 [expr {6.8 / $DERATE}] metal4 [expr {6.8 / $DERATE}]]
-
-# stripes of one terminal to their nearest drops: the largest drop current and the largest
-# current along the strap on either side of a drop
-proc terminal_currents {current stripes drops} {
-    set each [expr {double($current) / [llength $stripes]}]
-    foreach d $drops { set left($d) 0.0; set right($d) 0.0 }
-    foreach x $stripes {
-        set best [lindex $drops 0]
-        foreach d $drops { if {abs($x - $d) < abs($x - $best)} { set best $d } }
-        if {$x < $best} { set left($best) [expr {$left($best) + $each}] } else { set right($best) [expr {$right($best) + $each}] }
-    }
-    set drop 0.0
-    set strap 0.0
-    foreach d $drops {
-        set drop [expr {max($drop, $left($d) + $right($d))}]
-        set strap [expr {max($strap, $left($d), $right($d))}]
-    }
-    return [list $each $drop $strap]
-}
+# electromigration report, from the drawn geometry
 
 proc em_line {report what amps unit limit} {
     set ok [expr {$amps <= $limit ? "inside" : "OVER"}]
     puts $report [format "em %-34s %7.3f %-9s limit %6.3f  %s" $what $amps $unit $limit $ok]
     return [expr {$amps <= $limit}]
+}
+
+# every net with a current on channel tracks: the worst track, drop and spine junction
+proc net_report {report} {
+    global TRACKS DROP_EM DROP_MAX SPINE SPINE_WIDTH_OF SPINE_AMPS SPINE_EM LIMIT
+    set good 1
+    puts $report "# channel tracks, drops and spines: largest DC current per um of width and per cut"
+    foreach net [lsort [array names TRACKS]] {
+        set worst 0.0
+        foreach t $TRACKS($net) {
+            lassign $t y x1 x2 w amps row
+            if {$amps / $w >= $worst && $amps > 0} { set worst [expr {$amps / $w}]; set at "$row ($w um)" }
+        }
+        if {$worst == 0} { continue }
+        set good [expr {[em_line $report "$net track $at" $worst mA/um $LIMIT(metal2)] && $good}]
+        if {[info exists DROP_EM($net)]} {
+            lassign $DROP_EM($net) amps cuts row
+            set good [expr {[em_line $report "$net drop via2 $row ($cuts)" $amps mA/cut $LIMIT(via2)] && $good}]
+            set good [expr {[em_line $report "$net drop metal3 (0.3 um)" [expr {$DROP_MAX($net) / 0.3}] mA/um $LIMIT(metal3)] && $good}]
+        }
+        if {[info exists SPINE_EM($net)]} {
+            set ws $SPINE_WIDTH_OF($net)
+            set good [expr {[em_line $report "$net spine ($ws um)" [expr {$SPINE_AMPS($net) / $ws}] mA/um $LIMIT(metal4)] && $good}]
+            lassign $SPINE_EM($net) amps cuts row
+            set good [expr {[em_line $report "$net spine via2 $row ($cuts)" $amps mA/cut $LIMIT(via2)] && $good}]
+            set good [expr {[em_line $report "$net spine via3 $row ($cuts)" $amps mA/cut $LIMIT(via3)] && $good}]
+        }
+    }
+    return $good
 }
 
 proc em_report {file} {
@@ -896,6 +1065,7 @@ proc em_report {file} {
     foreach net {OUTP OUTN} {
         set good [expr {[em_line $report "$net spine ($SPINE_WIDTH um)" [expr {$SPINE_CURRENT / $SPINE_WIDTH}] mA/um $LIMIT(metal4)] && $good}]
     }
+    set good [expr {[net_report $report] && $good}]
     puts $report "em_all_inside $good"
     close $report
 }
@@ -940,7 +1110,7 @@ foreach name [array names ROWS] {
     puts $report "row $name [lmap v $ROWS($name) {format %.2f $v}]"
 }
 foreach net [lsort [array names TRACKS]] {
-    foreach t $TRACKS($net) { puts $report "track $net [lmap v $t {format %.2f $v}]" }
+    foreach t $TRACKS($net) { puts $report "track $net [lmap v [lrange $t 0 4] {format %.2f $v}] [lindex $t 5]" }
 }
 close $report
 em_report $out/tx_driver.report
