@@ -483,12 +483,21 @@ proc channel_depth {nets {widths {}}} {
     return $depth
 }
 
+proc by_width {widths a b} {
+    set wa [expr {[dict exists $widths $a] ? [lindex [dict get $widths $a] 0] : 0.4}]
+    set wb [expr {[dict exists $widths $b] ? [lindex [dict get $widths $b] 0] : 0.4}]
+    if {$wa != $wb} { return [expr {$wa < $wb ? -1 : 1}] }
+    return [string compare $a $b]
+}
+
 proc channel {name {clearance 0}} {
     global DROPS ROWS TRACKS WIDTHS LIMIT DROP_EM DROP_MAX
     lassign $ROWS($name) left bottom right top
     if {![info exists DROPS($name)]} { return [expr {$bottom - 0.7 - $clearance}] }
     set widths [expr {[info exists WIDTHS($name)] ? $WIDTHS($name) : {}}]
     set nets [lsort -unique [lmap d $DROPS($name) {lindex $d 0}]]
+    # narrow tracks first, so that the wide ones lie away from the row and its pad buses
+    set nets [lsort -command [list by_width $widths] $nets]
     set cursor [expr {$bottom - 0.7 - $clearance}]
     foreach net $nets {
         set tw($net) 0.4
