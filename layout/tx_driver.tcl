@@ -62,10 +62,12 @@ proc stack13 {x y {dir h}} {
 }
 
 # a device is wired for its current (wide straps, via columns, many drops) when it has a pad
-# terminal or carries more than a via2 cut takes; only the pad devices lose half their metal1
-proc heavy {current nets} {
+# terminal or when its plain drops, one a terminal every 3 um, would take more than 0.2 mA each;
+# only the pad devices lose half their metal1
+proc heavy {current nets nf l} {
     set pad [expr {"OUTP" in $nets || "OUTN" in $nets}]
-    return [expr {$current > 0 && ($pad || $current > 0.2)}]
+    set drops [expr {max(1.0, $nf * [stripe_pitch $l] / 3.0)}]
+    return [expr {$current > 0 && ($pad || $current / $drops > 0.2)}]
 }
 
 proc pad_device {current nets} {
@@ -157,7 +159,7 @@ proc mos_terminals {row inst sl sr cx cy w l nf h nets pad {current 0}} {
     rect metal1 [expr {$sl + 0.25}] [expr {$top - 0.13}] [expr {$sr - 0.25}] [expr {$top + 0.13}]
     rect metal1 [expr {$sl + 0.25}] [expr {$bottom - 0.13}] [expr {$sr - 0.25}] [expr {$bottom + 0.13}]
     rect metal1 [expr {$sl + 0.25}] [expr {$rail - 0.115}] [expr {$sr - 0.25}] [expr {$rail + 0.115}]
-    set heavy [heavy $current $nets]
+    set heavy [heavy $current $nets $nf $l]
     if {$nf == 1} {
         set half 0.15
         set cuts [expr {$heavy && $w >= 1.0 ? 2 : 1}]
@@ -306,7 +308,7 @@ proc row {name left bottom specs {spacing 0.6} {direction 1}} {
             }
             lassign [place $inst sky130_fd_pr__$model $x $bottom $params] width height
             set minslot [expr {$nf == 1 ? 4.0 + $l : 4.4}]
-            set slot [expr {max($width + ([heavy $current $nets] && $nf > 1 ? 1.6 : 0.0), $minslot)}]
+            set slot [expr {max($width + ([heavy $current $nets $nf $l] && $nf > 1 ? 1.6 : 0.0), $minslot)}]
             set shift [expr {($slot - $width) / 2.0}]
             if {$direction < 0} {
                 select cell $inst; move w [iu [expr {$slot - $shift}]]i; select clear
@@ -447,14 +449,15 @@ proc track_widths {specs} {
         if {$current eq "" || $current <= 0} { continue }
         lassign $spec kind inst model W l wmax nets
         lassign $nets a g b body
-        # a heavy device has a drop of each terminal every 1.4 um; half as much again for the
-        # uneven share of its stripes
-        set drop $current
-        if {[heavy $current $nets]} {
-            set nf [lindex [fingers $W $wmax] 1]
+        # a heavy device has a drop of each terminal every 1.4 um, a plain one every 3 um; half
+        # as much again for the uneven share of its stripes
+        set nf [lindex [fingers $W $wmax] 1]
+        if {[heavy $current $nets $nf $l]} {
             set drops [expr {max(1.0, ($nf * [stripe_pitch $l] - 0.9) / 1.4)}]
-            set drop [expr {min($current, 1.5 * $current / $drops)}]
+        } else {
+            set drops [expr {max(1.0, $nf * [stripe_pitch $l] / 3.0 - 1.0)}]
         }
+        set drop [expr {min($current, 1.5 * $current / $drops)}]
         foreach net [list $a $b] {
             if {$net in {OUTP OUTN}} { continue }
             set sum [expr {[dict exists $sums $net] ? [dict get $sums $net] : 0.0}]
