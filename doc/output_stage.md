@@ -538,7 +538,7 @@ tx_driver is the one drawn block. `layout/tx_driver.tcl` draws it in Magic's bat
 
 ### Floor plan
 
-The block is 538 by 583 um (0.313 mm2). Rows of devices run left to right, each with a routing channel under it. The rows are placed by how much their nets load the pads. Every device with a terminal on a pad sits in one cluster of four rows, and everything else (slice tails, selects, decoding, bias and the PMOS sources) is kept out of it. From the bottom:
+The block is 548 by 635 um (0.348 mm2). Rows of devices run left to right, each with a routing channel under it. The rows are placed by how much their nets load the pads. Every device with a terminal on a pad sits in one cluster of four rows, and everything else (slice tails, selects, decoding, bias and the PMOS sources) is kept out of it. From the bottom:
 
 | Row | Contents |
 |---|---|
@@ -556,19 +556,23 @@ The block is 538 by 583 um (0.313 mm2). Rows of devices run left to right, each 
 | pfets_vdda | the rtrim switches, the start-up sense inverter's PMOS and the VBY pass switch MBYS |
 | drive_a, drive_b | the gate drive, a fifth of the slices, with the GP and GN bleeds and the pairs on GP and GN first |
 
-In every cluster row OUTP's devices are placed leftwards from the middle of the cluster (x = 230 um) and OUTN's rightwards, so each pad's devices lie on one side only. The devices with the largest current stand nearest the middle: the main group's pairs, then the post groups from the largest to the smallest. The only nets that run from the rest of the block into the cluster are the slice-group nodes (dm_, dq_ and db_ of each group, which join the selects to the pairs), the gates (MP, MN, PP, PN, VBY, GP, GN, ICAL, PCAS), pcP and pcN from the PMOS sources in the row below, and the supplies. The group nodes have their spines next to the rows, beside those of GP, GN, MP, MN, PP and PN, so their tracks stay short.
+In every cluster row OUTP's devices are placed leftwards from the middle of the cluster (x = 240 um) and OUTN's rightwards, so each pad's devices lie on one side only. The devices with the largest current stand nearest the middle: the main group's pairs, then the post groups from the largest to the smallest. The only nets that run from the rest of the block into the cluster are the slice-group nodes (dm_, dq_ and db_ of each group, which join the selects to the pairs), the gates (MP, MN, PP, PN, VBY, GP, GN, ICAL, PCAS), pcP and pcN from the PMOS sources in the row below, and the supplies. The group nodes have their spines next to the rows, beside those of GP, GN, MP, MN, PP and PN, so their tracks stay short.
 
 The slice tails are the part whose matching sets the de-emphasis steps, so they are the array: two mirrored rows of 20 slices, with a dummy of the tail size at each end of each row. Row A reads main main p3 main p2 main main p3 main p1 p0 main p3 main main p2 main p3 main main, and row B is row A reversed with p0's place given to the 25th main slice. Each post group then has its centroid at the middle of both rows, and the main group is off by half a slice in one row. Within a group the tail nodes of its slices are joined in the channel, as the schematic's devices with m = slices have them. The switches of a group are one device each (its fingers are the group's slices), since their currents are set by the tails.
 
 ### Wiring
 
-Every device gets a metal2 strap on its source stripes and one on its drain stripes, the gate contacts at both ends of the fingers a metal1 bar, and the guard ring's lower side a metal1 body rail. From each of these a metal3 line runs down to a metal2 track of its net in the channel under the row, and the tracks of a net that appears in several channels meet on a metal4 spine at the left, where every port but the pads is labelled. A via2 on a strap keeps 0.3 um from the strap's own via1s, because a via2 tile that overlaps a via1 tile loses its cut in the GDS that Magic writes (see Failures met in the layout).
+Every device gets a metal2 strap on its source stripes and one on its drain stripes, the gate contacts at both ends of the fingers a metal1 bar, and the guard ring's lower side a metal1 body rail. From each of these a metal3 line runs down to a metal2 track of its net in the channel under the row, and the tracks of a net that appears in several channels meet on a metal4 spine at the left, where every port but the pads is labelled. Tracks, drops and spines are sized for their currents (below). A via2 on a strap keeps 0.3 um from the strap's own via1s, because a via2 tile that overlaps a via1 tile loses its cut in the GDS that Magic writes (see Failures met in the layout).
 
 The pads have no channel track. Each cluster row has a metal4 bus a pad, 2.3 um below the centre of its lowest pad strap, and every pad drop reaches it through a short metal3 jog and a column of via3 cuts. The OUTP buses run right to the OUTP spine and the OUTN buses left to the OUTN spine. Both spines (metal4, 2.8 um wide and 38 um long) stand in the middle of the cluster, 1.6 um apart, and carry the port labels at their top ends, so no pad wire passes the other pad's devices. The two pads couple by 1.8 fF in the extraction. A VSS shield between the spines was not drawn, because it could take away at most those 1.8 fF and would add capacitance of its own to VSS.
 
-The pad devices are wired for their currents. Their straps grow with the finger width (0.8 to 2.1 um), each stripe lands on its strap through a column of up to five via1 cuts, and source and drain drops alternate 0.7 um apart over the whole device with up to five via2 cuts each. The gate and body drops take the two ends of a slot that is 1.6 um wider than the device. On the data and bypass pairs, the sinks and the cascodes the generator puts metal1 and its contacts only on the half of each stripe where its strap runs, so source and drain stripes face each other on local interconnect but not on metal1. The local interconnect then carries the far half's current, which adds a few ohms to each device that the extraction, being capacitance only, does not see (about 20 mV at the far end of a main-switch stripe at 0.44 mA, by hand). The followers keep full metal1, since their source resistance is part of the output resistance and their fingers copy zcal's replica.
+Every device that carries DC current is wired for it. A device with a pad terminal, or one whose plain drops (one a terminal every 3 um) would take more than 0.2 mA each, is drawn heavy: its straps grow with the finger width (0.8 to 2.1 um), each stripe lands on its strap through a column of up to five via1 cuts, and source and drain drops alternate 0.7 um apart over the whole device with up to five via2 cuts each. The gate and body drops take the two ends of a slot that is 1.6 um wider than the device. Outside the cluster the heavy devices are most selects of the main, p3 and p2 groups and the gate drive's main selects, and the gate drive's main and p3 pairs. A single-finger heavy device (the p1 bypass pair) gets a column of two via1 cuts a stripe. On the data and bypass pairs, the sinks and the cascodes the generator puts metal1 and its contacts only on the half of each stripe where its strap runs, so source and drain stripes face each other on local interconnect but not on metal1. The local interconnect then carries the far half's current, which adds a few ohms to each device that the extraction, being capacitance only, does not see (about 20 mV at the far end of a main-switch stripe at 0.44 mA, by hand). The followers keep full metal1, since their source resistance is part of the output resistance and their fingers copy zcal's replica. The PMOS sources stay plain (0.4 um straps, one via1 a stripe), because their 63 fingers give 27 drops a terminal and no drop takes more than 0.2 mA.
 
-The layout script prints the electromigration figures of every pad device and pad wire into its report, from its own geometry: each terminal's stripes are given to their nearest drops, which gives the largest current a via1 cut, a via2 cut, a via3 cut and a um of strap, jog, bus or spine. The limits are the kit's technology LEF figures at 90 C (sky130_fd_sc_hd nom.tlef: via 0.29 mA, via2 and via3 0.48 mA a cut, metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um), derated by 1.8 to 105 C by Black's law (current exponent 2, 0.9 eV). The currents are the design's DC worst cases, not simulated: a data switch carries its group's whole current at amp 7 (175 uA a slice), a bypass device 21 of the 28 units of its group split between the pads at amp 0, the sinks 32 x 85 uA of ICAL at ss_hot, the PMOS cascodes 63 x 50 uA, and the followers 3.5 mA. The follower figure is the largest follower current the driver bench has read, 3.16 mA at ss_hot, rounded up. That current already includes the line's share, since the high pad's follower supplies the 3.5 mA into the line while its PMOS source cancels most of its sink. Every figure is inside its limit.
+A channel track is as wide as its current needs at the metal2 limit, in steps of 0.1 um and at least 0.4 um, and high enough for the via2 column under its largest drop. Its current is the sum of its devices' source and drain currents in that row, but no more than what its node can carry at once (CAP in the script): the data switches, bypass devices and selects of a group take turns, so a group node carries its group's current once. The narrow tracks lie nearest the row. Each drop lands on its track through a column of via2 cuts for its own current. A spine is as wide as the net's whole current needs at the metal4 limit, and wider where a track's junction needs room for its via2 and via3 array (one cut of each for every 0.26 mA the track carries). Spines stand 0.4 um apart, and 0.6 um next to a wide one.
+
+We size for these DC worst cases, not simulated ones. A slice is 28 units of 6.25 uA (175 uA), and the gate drive's slices are a fifth of that. A data switch carries its group's whole current at amp 7. A bypass device carries half of it in idle, when every unit is on the bypass and both pads share it (amp 0 puts only 21 of the 28 units there). A unit select carries its unit of every slice of its group, and a tail node as much. The sinks carry 32 x 85 uA of ICAL at ss_hot, the PMOS sources and cascodes 63 x 50 uA, and the followers 3.5 mA, the largest follower current the driver bench has read (3.16 mA at ss_hot), rounded up. That current already includes the line's share, since the high pad's follower supplies the 3.5 mA into the line while its PMOS source cancels most of its sink. The bias mirrors are given their currents by W/L against the 6/0.5 tail unit (100 uA for a 96/0.5 mirror), the GP and GN bleeds 0.15 mA each. On VSS this adds up to 14.5 mA (the slice tails 7.0, the sinks 5.44, the gate drive's tails 1.4 and the bias), and on VDDDRV to 13.4 mA.
+
+The layout script prints the electromigration figures into its report, from its own geometry. For every device with a current, each terminal's stripes are given to their nearest drops, which gives the largest current a via1 cut, a via2 cut and a um of strap, and on the pads a via3 cut and a um of jog, bus and spine. For every net with a current it gives the worst track (mA/um), the worst drop (via2 cut and the 0.3 um metal3 line), the spine (mA/um) and the worst spine junction (via2 and via3 cut). The limits are the kit's technology LEF figures at 90 C (sky130_fd_sc_hd nom.tlef: via 0.29 mA, via2 and via3 0.48 mA a cut, metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um), derated by 1.8 to 105 C by Black's law (current exponent 2, 0.9 eV). Widths and cut counts are chosen with 2 % to spare. Every figure is inside its limit (`em_all_inside 1`).
 
 | Pad device (fingers) | DC current, mA | via1, mA a cut | strap, mA/um | via2, mA a cut | via3, mA a cut |
 |---|---|---|---|---|---|
@@ -576,9 +580,9 @@ The layout script prints the electromigration figures of every pad device and pa
 | post data switches p3 and p2 (8 and 4 of 4/0.15) | 1.40, 0.70 | 0.070 | 0.19 (1.8 um) | 0.175 (4) | 0.140 (5) |
 | post data switches p1 (2 of 4/0.15) | 0.35 | 0.070 | 0.19 (1.8 um) | 0.087 (4) | 0.070 (5) |
 | post data switches p0 (2 of 2/0.15) | 0.18 | 0.087 (2) | 0.22 (0.8 um) | 0.087 (2) | 0.035 (5) |
-| main bypass pair (13 of 4.81/0.5) | 1.64 | 0.047 | 0.11 (2.1 um) | 0.047 | 0.047 |
-| bypass pairs p3 and p2 | 0.53, 0.26 | 0.053 | 0.13 (2.1 um) | 0.053 | 0.053 |
-| bypass pairs p1 and p0 (one finger) | 0.13, 0.07 | 0.131 (1) | 0.44 (0.3 um) | 0.131 (1) | 0.026 (5) |
+| main bypass pair (13 of 4.81/0.5) | 2.19 | 0.062 | 0.15 (2.1 um) | 0.062 | 0.062 |
+| bypass pairs p3 and p2 | 0.70, 0.35 | 0.070 | 0.17 (2.1 um) | 0.070 | 0.070 |
+| bypass pairs p1 and p0 (one finger) | 0.175, 0.088 | 0.088 (2 a stripe) | 0.58 (0.3 um) | 0.175 (1) | 0.035 (5) |
 | sinks (32 of 6/0.5) | 2.72 | 0.034 | 0.08 (2.1 um) | 0.034 | 0.085 (2) |
 | PMOS cascodes (20 of 7/0.15) | 3.15 | 0.063 | 0.15 (2.1 um) | 0.126 | 0.210 (3) |
 | followers (24 of 3/0.2) | 3.5 | 0.073 (4) | 0.22 (1.3 um) | 0.194 (3) | 0.194 (3) |
@@ -593,11 +597,30 @@ The layout script prints the electromigration figures of every pad device and pa
 | metal4 spine (the pairs and sinks together, the most any segment carries) | 2.8 | 9.72 | 3.47 |
 | metal3 jogs to the buses | 0.4 | up to 0.88 a jog | up to 2.19 |
 
-Each row holds the figure of the worse terminal of the devices in it. The report (`em` lines and `em_all_inside`) lists both terminals of every device. The source side of the pad devices ends on channel tracks of 0.4 um with one via2 each, and those tracks (the slice-group and tail nodes in particular) are not held to these limits yet. They are listed in `signoff/pending` (layout_group_em).
+The group, tail and supply nets, each by its worst element (the report lists every net, the bias nets and the gate drive's included):
+
+| Net | DC current, mA | worst track, mA/um (width) | worst drop, mA a via2 cut | spine, mA/um (width) | spine junction, mA a cut |
+|---|---|---|---|---|---|
+| dm_main, db_main | 4.38 | 1.51 (2.9 um, pairs) | 0.250 | 3.65 (1.2 um) | 0.208 (21 cuts) |
+| dm_p3, dq_p3, db_p3 | 1.40 | 1.40 (1.0 um, switch_post) | 0.240 | 1.17 (1.2 um) | 0.233 (6) |
+| dm_p2, db_p2 | 0.70 | 0.88 (0.8 um) | 0.233 | 0.88 (0.8 um) | 0.233 (3) |
+| t12_main | 1.88 | 1.50 (0.6 um, tails_a) | 0.234 | 1.04 (1.8 um) | 0.244 (4) |
+| t7_main | 1.09 | 1.42 (0.4 um, tails_b) | 0.219 | 0.91 (1.2 um) | 0.190 (3) |
+| t6_main | 0.94 | 1.22 (0.4 um, tails_b) | 0.234 | 1.17 (0.8 um) | 0.244 (2) |
+| t3_main | 0.47 | 0.61 (0.4 um) | 0.188 | 1.17 (0.4 um) | 0.244 (1) |
+| t12_p3 | 0.60 | 0.75 (0.8 um) | 0.200 | 0.75 (0.8 um) | 0.150 (2) |
+| dm_gmain, db_gmain | 0.88 | 1.09 (0.8 um, drive_a) | 0.250 | no spine | |
+| GP, GN | 2.77 (the sum of their devices) | 1.36 (0.9 um, drive_b) | 0.219 | 2.31 (1.2 um) | 0.204 (6) |
+| pcP, pcN | 3.15 (spine 6.3, both rows summed) | 1.50 (2.1 um, cascodes) | 0.197 | 3.50 (1.8 um) | 0.210 (15) |
+| VSS | 14.5 | 1.52 (2.3 um, tails_b) | 0.160 | 3.64 (4.0 um) | 0.245 (2) |
+| VDDDRV | 13.4 | 1.52 (4.2 um, pfets_vdddrv) | 0.197 | 3.62 (3.7 um) | 0.213 (30) |
+| limit at 105 C | | 1.556 | 0.267 | 3.778 | 0.267 |
+
+Every metal3 drop line is 0.3 um wide and carries at most 0.80 mA (2.65 mA/um, dm_main from the main data switches). Figures are from `make gds` at the commit that adds this table.
 
 ### Pad capacitance
 
-The extracted metal on each pad, the sum of every capacitor on OUTP or OUTN in `build/layout/tx_driver.pex.spice`, is 237.5 and 237.3 fF. Signoff's own extraction of the same layout, in the run folder of `signoff run signoff/tx_driver.toml`, gives 238.9 and 237.3 fF. Of the 237.5 fF on OUTP, 52 fF go to VSS (substrate, guard rings and the sinks' sources), 40 to VDDDRV (the cascodes' n-well and the follower's drain), 19 to the cascode's source node, 17 and 14 to the main group's data and bypass nodes, 12 to MN, 11 to ICAL and 1.8 to OUTN. Most of it is now the devices' own interleaved stripes, straps and gate bars rather than wires. The 120 fF a pad that the design review asked for is not reached.
+The extracted metal on each pad, the sum of every capacitor on OUTP or OUTN in `build/layout/tx_driver.pex.spice`, is 239.3 fF on both. Of the 239.3 fF on OUTP, 53 fF go to VSS (substrate, guard rings and the sinks' sources), 41 to VDDDRV (the cascodes' n-well and the follower's drain), 19 to the cascode's source node, 17 and 14 to the main group's data and bypass nodes, 12 to MN and 11 to ICAL. Most of it is the devices' own interleaved stripes, straps and gate bars rather than wires. The wiring for the group and supply currents added 1.8 fF a pad (237.5 fF before), mostly where the wider tracks of the cluster's channels pass under the pad buses and spines. The 120 fF a pad that the design review asked for is not reached.
 
 ### Deep n-well
 
@@ -607,7 +630,7 @@ Each follower (nfet_01v8_lvt, 24 fingers of 3/0.2) sits in a p-well of 14.63 by 
 
 `signoff run signoff/tx_driver.toml` checks the drawn block: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen against `build/netlist/tx_driver.spice`, the layout fault and the return-loss row at four corners on the extracted netlist. On the present script both DRCs find no error, LVS matches and the fault is caught. Antenna rules are not run by the sign-off command, and no density check is asked of this block.
 
-Signoff's own extraction gives one device a finger, 1635 devices and 16.72 pF. The benches simulate the project's extraction instead (`extracted =` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`) and capacitors under 0.5 fF left out. It holds 507 devices and 1293 capacitors, 16.18 pF in all, 97 % of signoff's. MP and MN carry 142 and 130 fF in it.
+Signoff's own extraction gives one device a finger. The benches simulate the project's extraction instead (`extracted =` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`) and capacitors under 0.5 fF left out. It holds 507 devices and 1526 capacitors, 18.40 pF in all (16.18 pF before the wiring was sized for its currents). MP and MN carry 146 and 141 fF in it (142 and 130 before), since the wider group tracks lie beside theirs in the pairs' channel.
 
 ### Extracted against the schematic
 
@@ -638,6 +661,16 @@ Both runs are `signoff sim signoff/tellen.toml driver --corner tt --samples 0` o
 **Pad drops over their via limit.** In the first drawing of the cluster the gate and body drops took two of the alternating drop places of each pad device, and on the p3 switches and the cascodes one drain drop carried 0.27 to 0.35 mA a via2 cut against 0.267. The gate and body now drop at the ends of a slot 1.6 um wider than the device, and the p3 and p2 data switches use 4 um fingers and the cascodes 7 um fingers, which gives each terminal more drops.
 
 **OUTN's buses over bare substrate.** With the OUTN spine at the right end of the widest cluster row, the OUTN buses of the shorter rows ran up to 150 um past their devices, and OUTN carried 274 fF against OUTP's 240. Both spines now stand in the middle of the cluster, each pad's devices on its own side.
+
+**Group and supply wiring over its limits.** The slice-group, tail and supply nets ran on 0.4 um tracks and spines with one via2 at each track end, so dm_main carried 4.4 mA against 0.62 mA a track and 0.27 mA a cut, and the VSS spine about 14 mA on 0.4 um of metal4. Tracks, drops and spines are now sized from the devices' currents, and the selects of the main and p3 groups are drawn heavy.
+
+**A drop's via column taller than its track.** The gate drive's main pairs put 0.88 mA through one GN drop, which needs four via2 cuts, on a track sized for three. The script stops on such a drop. The track's height is now reserved for the largest drop of its row, estimated from each device's drop spacing.
+
+**Spines past the row edge.** The wider spines took about 10 um more than the free room at the left edge. The light spines now stand 0.8 um apart instead of 0.9, and the rows and the cluster's middle moved 10 um to the right (LEFT 130, MIDDLE 240).
+
+**Tracks at exactly their limit.** A track sized to exactly its current (the p3 group nodes, 1.40 mA on 0.9 um) printed OVER by rounding. Widths and cut counts now keep 2 % to spare.
+
+**The PMOS sources drawn heavy.** With a bare 0.2 mA threshold the PMOS sources got 2.1 um straps on pcP and VDDDRV that they do not need, since their 63 fingers spread 3.15 mA over 27 drops a terminal. The rule now counts a device's drops. Its first version sized their channel for one drop carrying the whole 3.15 mA (a 4.8 um via column) and grew the block by 7 um, so the track estimate now spreads a plain device's current over its drops as well.
 
 ## Return loss and overshoot
 
@@ -928,6 +961,10 @@ The lighter pads took about 1 % off the overshoot and 2 to 3 ps off the rise. Th
 
 All of it is kept. The return-loss rows are met with about 1 to 2 dB to spare, the electromigration figures of every pad device and pad wire are inside the kit's derated limits, and DRC, LVS and the layout fault pass. The cost is the narrower cascode's headroom (the PMOS source at the high pad at ss_hot keeps 66 mV) and the few ohms of local-interconnect resistance in the half-metal stripes, which the capacitance-only extraction does not simulate.
 
+#### Attempt 6: one gate bar on the bias-gated pad devices
+
+On top of the wiring sized for the group and supply currents (239.3 fF a pad), we left out the gate bar at the drain end, next to the pad's metal1, on the pad devices whose gates are bias nodes. On the sinks (ICAL), the bypass pairs (VBY) and the PMOS cascodes (PCAS) this gave 237.0 fF a pad, but LVS split the cascodes. Their 0.15 um fingers have gate contacts at alternate ends, so half the fingers lost their gate, and the bar's via pads left metal1 islands under the minimum area (60 met1.6 errors). On the sinks and bypass pairs alone (0.5 um fingers, contacted at both ends) DRC and LVS were clean and the pads carried 238.4 fF, but the return loss fell further: `rl_4g_db` at ss_hot with 0.4 nH 6.58 dB against 6.66 with both bars (the first drawing of the sized wiring), at tt 7.17 against 7.29, and `rl_2g_db` at ss_hot 11.80 (`signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot,tt --samples 0`). The pad's coupling to ICAL fell by 0.7 fF and to VSS rose by 0.8 fF. We did not find why the return loss fell, and both bars stay.
+
 #### What is left
 
-The pad metal is 237 fF a pad against the 120 fF that the design review set. Most of it is now the pad devices' own stripes, straps and gate bars, to VSS (52 fF), VDDDRV (40 fF), the cascode's source node, the main group's data and bypass nodes and the gates. Candidates not tried: half metal on the followers (it adds source resistance to the output resistance and breaks the copy of zcal's replica), one gate bar instead of two on the pad devices, and a tighter cluster row for the pairs, whose OUTP half is 95 um long.
+The pad metal is 239 fF a pad against the 120 fF that the design review set. Most of it is the pad devices' own stripes, straps and gate bars, to VSS (53 fF), VDDDRV (41 fF), the cascode's source node, the main group's data and bypass nodes and the gates. Candidates not tried: half metal on the followers (it adds source resistance to the output resistance and breaks the copy of zcal's replica), one gate bar on the data switches (their gates are fast nodes behind 75 ohm), and a tighter cluster row for the pairs, whose OUTP half is 95 um long.
