@@ -1027,7 +1027,7 @@ proc net_report {report} {
         set worst 0.0
         foreach t $TRACKS($net) {
             lassign $t y x1 x2 w amps row
-            if {$amps / $w >= $worst && $amps > 0} { set worst [expr {$amps / $w}]; set at "$row ($w um)" }
+            if {$amps / $w >= $worst && $amps > 0} { set worst [expr {$amps / $w}]; set at [format "%s (%.1f um)" $row $w] }
         }
         if {$worst == 0} { continue }
         set good [expr {[em_line $report "$net track $at" $worst mA/um $LIMIT(metal2)] && $good}]
@@ -1038,7 +1038,7 @@ proc net_report {report} {
         }
         if {[info exists SPINE_EM($net)]} {
             set ws $SPINE_WIDTH_OF($net)
-            set good [expr {[em_line $report "$net spine ($ws um)" [expr {$SPINE_AMPS($net) / $ws}] mA/um $LIMIT(metal4)] && $good}]
+            set good [expr {[em_line $report [format "%s spine (%.1f um)" $net $ws] [expr {$SPINE_AMPS($net) / $ws}] mA/um $LIMIT(metal4)] && $good}]
             lassign $SPINE_EM($net) amps cuts row
             set good [expr {[em_line $report "$net spine via2 $row ($cuts)" $amps mA/cut $LIMIT(via2)] && $good}]
             set good [expr {[em_line $report "$net spine via3 $row ($cuts)" $amps mA/cut $LIMIT(via3)] && $good}]
