@@ -62,12 +62,10 @@ proc stack13 {x y {dir h}} {
 }
 
 # a device is wired for its current (wide straps, via columns, many drops) when it has a pad
-# terminal or when its plain drops, one a terminal every 3 um, would take more than 0.2 mA each;
-# only the pad devices lose half their metal1
-proc heavy {current nets nf l} {
+# terminal or carries more than a via2 cut takes; only the pad devices lose half their metal1
+proc heavy {current nets} {
     set pad [expr {"OUTP" in $nets || "OUTN" in $nets}]
-    set drops [expr {max(1.0, $nf * [stripe_pitch $l] / 3.0)}]
-    return [expr {$current > 0 && ($pad || $current / $drops > 0.2)}]
+    return [expr {$current > 0 && ($pad || $current > 0.2)}]
 }
 
 proc pad_device {current nets} {
@@ -159,7 +157,7 @@ proc mos_terminals {row inst sl sr cx cy w l nf h nets pad {current 0}} {
     rect metal1 [expr {$sl + 0.25}] [expr {$top - 0.13}] [expr {$sr - 0.25}] [expr {$top + 0.13}]
     rect metal1 [expr {$sl + 0.25}] [expr {$bottom - 0.13}] [expr {$sr - 0.25}] [expr {$bottom + 0.13}]
     rect metal1 [expr {$sl + 0.25}] [expr {$rail - 0.115}] [expr {$sr - 0.25}] [expr {$rail + 0.115}]
-    set heavy [heavy $current $nets $nf $l]
+    set heavy [heavy $current $nets]
     if {$nf == 1} {
         set half 0.15
         set cuts [expr {$heavy && $w >= 1.0 ? 2 : 1}]
@@ -308,7 +306,7 @@ proc row {name left bottom specs {spacing 0.6} {direction 1}} {
             }
             lassign [place $inst sky130_fd_pr__$model $x $bottom $params] width height
             set minslot [expr {$nf == 1 ? 4.0 + $l : 4.4}]
-            set slot [expr {max($width + ([heavy $current $nets $nf $l] && $nf > 1 ? 1.6 : 0.0), $minslot)}]
+            set slot [expr {max($width + ([heavy $current $nets] && $nf > 1 ? 1.6 : 0.0), $minslot)}]
             set shift [expr {($slot - $width) / 2.0}]
             if {$direction < 0} {
                 select cell $inst; move w [iu [expr {$slot - $shift}]]i; select clear
@@ -449,15 +447,14 @@ proc track_widths {specs} {
         if {$current eq "" || $current <= 0} { continue }
         lassign $spec kind inst model W l wmax nets
         lassign $nets a g b body
-        # a heavy device has a drop of each terminal every 1.4 um, a plain one every 3 um; half
-        # as much again for the uneven share of its stripes
-        set nf [lindex [fingers $W $wmax] 1]
-        if {[heavy $current $nets $nf $l]} {
+        # a heavy device has a drop of each terminal every 1.4 um; half as much again for the
+        # uneven share of its stripes
+        set drop $current
+        if {[heavy $current $nets]} {
+            set nf [lindex [fingers $W $wmax] 1]
             set drops [expr {max(1.0, ($nf * [stripe_pitch $l] - 0.9) / 1.4)}]
-        } else {
-            set drops [expr {max(1.0, $nf * [stripe_pitch $l] / 3.0 - 1.0)}]
+            set drop [expr {min($current, 1.5 * $current / $drops)}]
         }
-        set drop [expr {min($current, 1.5 * $current / $drops)}]
         foreach net [list $a $b] {
             if {$net in {OUTP OUTN}} { continue }
             set sum [expr {[dict exists $sums $net] ? [dict get $sums $net] : 0.0}]
@@ -486,21 +483,12 @@ proc channel_depth {nets {widths {}}} {
     return $depth
 }
 
-proc by_width {widths a b} {
-    set wa [expr {[dict exists $widths $a] ? [lindex [dict get $widths $a] 0] : 0.4}]
-    set wb [expr {[dict exists $widths $b] ? [lindex [dict get $widths $b] 0] : 0.4}]
-    if {$wa != $wb} { return [expr {$wa < $wb ? -1 : 1}] }
-    return [string compare $a $b]
-}
-
 proc channel {name {clearance 0}} {
     global DROPS ROWS TRACKS WIDTHS LIMIT DROP_EM DROP_MAX
     lassign $ROWS($name) left bottom right top
     if {![info exists DROPS($name)]} { return [expr {$bottom - 0.7 - $clearance}] }
     set widths [expr {[info exists WIDTHS($name)] ? $WIDTHS($name) : {}}]
     set nets [lsort -unique [lmap d $DROPS($name) {lindex $d 0}]]
-    # narrow tracks first, so that the wide ones lie away from the row and its pad buses
-    set nets [lsort -command [list by_width $widths] $nets]
     set cursor [expr {$bottom - 0.7 - $clearance}]
     foreach net $nets {
         set tw($net) 0.4
