@@ -566,9 +566,9 @@ Every device gets a metal2 strap on its source stripes and one on its drain stri
 
 The pads have no channel track. Each cluster row has a metal4 bus a pad, 2.3 um below the centre of its lowest pad strap, and every pad drop reaches it through a short metal3 jog and a column of via3 cuts. The OUTP buses run right to the OUTP spine and the OUTN buses left to the OUTN spine. Both spines (metal4, 2.8 um wide and 38 um long) stand in the middle of the cluster, 1.6 um apart, and carry the port labels at their top ends, so no pad wire passes the other pad's devices. The two pads couple by 1.8 fF in the extraction. A VSS shield between the spines was not drawn, because it could take away at most those 1.8 fF and would add capacitance of its own to VSS.
 
-Every device that carries DC current is wired for it. A device with a pad terminal, or one whose plain drops (one a terminal every 3 um) would take more than 0.2 mA each, is drawn heavy: its straps grow with the finger width (0.8 to 2.1 um), each stripe lands on its strap through a column of up to five via1 cuts, and source and drain drops alternate 0.7 um apart over the whole device with up to five via2 cuts each. The gate and body drops take the two ends of a slot that is 1.6 um wider than the device. Outside the cluster the heavy devices are most selects of the main, p3 and p2 groups and the gate drive's main selects, and the gate drive's main and p3 pairs. A single-finger heavy device (the p1 bypass pair) gets a column of two via1 cuts a stripe. On the data and bypass pairs, the sinks and the cascodes the generator puts metal1 and its contacts only on the half of each stripe where its strap runs, so source and drain stripes face each other on local interconnect but not on metal1. The local interconnect then carries the far half's current, which adds a few ohms to each device that the extraction, being capacitance only, does not see (about 20 mV at the far end of a main-switch stripe at 0.44 mA, by hand). The followers keep full metal1, since their source resistance is part of the output resistance and their fingers copy zcal's replica. The PMOS sources stay plain (0.4 um straps, one via1 a stripe), because their 63 fingers give 27 drops a terminal and no drop takes more than 0.2 mA.
+Every device that carries DC current is wired for it. A device with a pad terminal, or one that carries more than 0.2 mA, is drawn heavy: its straps grow with the finger width (0.8 to 2.1 um), each stripe lands on its strap through a column of up to five via1 cuts, and source and drain drops alternate 0.7 um apart over the whole device with up to five via2 cuts each. The gate and body drops take the two ends of a slot that is 1.6 um wider than the device. Outside the cluster the heavy devices are the PMOS sources, most selects of the main, p3 and p2 groups, the gate drive's main selects and two of its tails, and the gate drive's main and p3 pairs. A single-finger heavy device (the p1 bypass pair) gets a column of two via1 cuts a stripe. On the data and bypass pairs, the sinks and the cascodes the generator puts metal1 and its contacts only on the half of each stripe where its strap runs, so source and drain stripes face each other on local interconnect but not on metal1. The local interconnect then carries the far half's current, which adds a few ohms to each device that the extraction, being capacitance only, does not see (about 20 mV at the far end of a main-switch stripe at 0.44 mA, by hand). The followers keep full metal1, since their source resistance is part of the output resistance and their fingers copy zcal's replica.
 
-A channel track is as wide as its current needs at the metal2 limit, in steps of 0.1 um and at least 0.4 um, and high enough for the via2 column under its largest drop. Its current is the sum of its devices' source and drain currents in that row, but no more than what its node can carry at once (CAP in the script): the data switches, bypass devices and selects of a group take turns, so a group node carries its group's current once. The narrow tracks lie nearest the row. Each drop lands on its track through a column of via2 cuts for its own current. A spine is as wide as the net's whole current needs at the metal4 limit, and wider where a track's junction needs room for its via2 and via3 array (one cut of each for every 0.26 mA the track carries). Spines stand 0.4 um apart, and 0.6 um next to a wide one.
+A channel track is as wide as its current needs at the metal2 limit, in steps of 0.1 um and at least 0.4 um, and high enough for the via2 column under its largest drop. Its current is the sum of its devices' source and drain currents in that row, but no more than what its node can carry at once (CAP in the script): the data switches, bypass devices and selects of a group take turns, so a group node carries its group's current once. Each drop lands on its track through a column of via2 cuts for its own current. A spine is as wide as the net's whole current needs at the metal4 limit, and wider where a track's junction needs room for its via2 and via3 array (one cut of each for every 0.26 mA the track carries). Spines stand 0.4 um apart, and 0.6 um next to a wide one.
 
 We size for these DC worst cases, not simulated ones. A slice is 28 units of 6.25 uA (175 uA), and the gate drive's slices are a fifth of that. A data switch carries its group's whole current at amp 7. A bypass device carries half of it in idle, when every unit is on the bypass and both pads share it (amp 0 puts only 21 of the 28 units there). A unit select carries its unit of every slice of its group, and a tail node as much. The sinks carry 32 x 85 uA of ICAL at ss_hot, the PMOS sources and cascodes 63 x 50 uA, and the followers 3.5 mA, the largest follower current the driver bench has read (3.16 mA at ss_hot), rounded up. That current already includes the line's share, since the high pad's follower supplies the 3.5 mA into the line while its PMOS source cancels most of its sink. The bias mirrors are given their currents by W/L against the 6/0.5 tail unit (100 uA for a 96/0.5 mirror), the GP and GN bleeds 0.15 mA each. On VSS this adds up to 14.5 mA (the slice tails 7.0, the sinks 5.44, the gate drive's tails 1.4 and the bias), and on VDDDRV to 13.4 mA.
 
@@ -613,14 +613,14 @@ The group, tail and supply nets, each by its worst element (the report lists eve
 | GP, GN | 2.77 (the sum of their devices) | 1.36 (0.9 um, drive_b) | 0.219 | 2.31 (1.2 um) | 0.204 (6) |
 | pcP, pcN | 3.15 (spine 6.3, both rows summed) | 1.50 (2.1 um, cascodes) | 0.197 | 3.50 (1.8 um) | 0.210 (15) |
 | VSS | 14.5 | 1.52 (2.3 um, tails_b) | 0.160 | 3.64 (4.0 um) | 0.245 (2) |
-| VDDDRV | 13.4 | 1.52 (4.2 um, pfets_vdddrv) | 0.197 | 3.62 (3.7 um) | 0.213 (30) |
+| VDDDRV | 13.4 | 1.52 (4.2 um, pfets_vdddrv) | 0.179 | 3.62 (3.7 um) | 0.213 (30) |
 | limit at 105 C | | 1.556 | 0.267 | 3.778 | 0.267 |
 
-Every metal3 drop line is 0.3 um wide and carries at most 0.80 mA (2.65 mA/um, dm_main from the main data switches). Figures are from `make gds` at the commit that adds this table.
+Every metal3 drop line is 0.3 um wide and carries at most 0.80 mA (2.65 mA/um, dm_main from the main data switches). Figures are from the layout report that `make gds` writes on commit 6c73dd9.
 
 ### Pad capacitance
 
-The extracted metal on each pad, the sum of every capacitor on OUTP or OUTN in `build/layout/tx_driver.pex.spice`, is 239.3 fF on both. Of the 239.3 fF on OUTP, 53 fF go to VSS (substrate, guard rings and the sinks' sources), 41 to VDDDRV (the cascodes' n-well and the follower's drain), 19 to the cascode's source node, 17 and 14 to the main group's data and bypass nodes, 12 to MN and 11 to ICAL. Most of it is the devices' own interleaved stripes, straps and gate bars rather than wires. The wiring for the group and supply currents added 1.8 fF a pad (237.5 fF before), mostly where the wider tracks of the cluster's channels pass under the pad buses and spines. The 120 fF a pad that the design review asked for is not reached.
+The extracted metal on each pad, the sum of every capacitor on OUTP or OUTN in `build/layout/tx_driver.pex.spice`, is 239.4 and 239.3 fF. Of the 239.4 fF on OUTP, 53 fF go to VSS (substrate, guard rings and the sinks' sources), 41 to VDDDRV (the cascodes' n-well and the follower's drain), 19 to the cascode's source node, 17 and 14 to the main group's data and bypass nodes, 12 to MN and 11 to ICAL. Most of it is the devices' own interleaved stripes, straps and gate bars rather than wires. The wiring for the group and supply currents added 1.9 fF a pad (237.5 fF before), mostly where the wider tracks of the cluster's channels pass under the pad buses and spines. The 120 fF a pad that the design review asked for is not reached.
 
 ### Deep n-well
 
@@ -630,7 +630,7 @@ Each follower (nfet_01v8_lvt, 24 fingers of 3/0.2) sits in a p-well of 14.63 by 
 
 `signoff run signoff/tx_driver.toml` checks the drawn block: DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen against `build/netlist/tx_driver.spice`, the layout fault and the return-loss row at four corners on the extracted netlist. On the present script both DRCs find no error, LVS matches and the fault is caught. Antenna rules are not run by the sign-off command, and no density check is asked of this block.
 
-Signoff's own extraction gives one device a finger. The benches simulate the project's extraction instead (`extracted =` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`) and capacitors under 0.5 fF left out. It holds 507 devices and 1526 capacitors, 18.40 pF in all (16.18 pF before the wiring was sized for its currents). MP and MN carry 146 and 141 fF in it (142 and 130 before), since the wider group tracks lie beside theirs in the pairs' channel.
+Signoff's own extraction gives one device a finger. The benches simulate the project's extraction instead (`extracted =` in both configurations): the same Magic extraction of the flattened layout with capacitance only, with the fingers of each device merged into one instance (`ext2spice merge conservative`) and capacitors under 0.5 fF left out. It holds 507 devices and 1432 capacitors, 17.66 pF in all (16.18 pF before the wiring was sized for its currents). MP and MN carry 150 and 142 fF in it (142 and 130 before), since the wider group tracks lie beside theirs in the pairs' channel.
 
 ### Extracted against the schematic
 
@@ -670,7 +670,7 @@ All runs are `signoff sim signoff/tellen.toml driver --corner tt --samples 0`, t
 
 **Tracks at exactly their limit.** A track sized to exactly its current (the p3 group nodes, 1.40 mA on 0.9 um) printed OVER by rounding. Widths and cut counts now keep 2 % to spare.
 
-**The PMOS sources drawn heavy.** With a bare 0.2 mA threshold the PMOS sources got 2.1 um straps on pcP and VDDDRV that they do not need, since their 63 fingers spread 3.15 mA over 27 drops a terminal. The rule now counts a device's drops. Its first version sized their channel for one drop carrying the whole 3.15 mA (a 4.8 um via column) and grew the block by 7 um, so the track estimate now spreads a plain device's current over its drops as well.
+**A return-loss run that did not finish.** We tried two refinements on top of the sized wiring: the narrow tracks of each channel nearest the row, and plain wiring on the PMOS sources, whose 63 fingers spread 3.15 mA over 27 drops a terminal. With both, the driver_rl run at ff_cold with 1.2 nH stopped after amp 3, data low, and had not finished after signoff's 5 minutes in two sign-off runs, while the first drawing of the sized wiring had run all eight. The return loss at ss_hot with 0.4 nH also fell, to 6.57 dB (`rl_4g_db`) and 11.78 dB (`rl_2g_db`), with the same 239.3 fF on each pad. Both refinements were taken back, and the cause of the stalled run was not found.
 
 ## Return loss and overshoot
 
