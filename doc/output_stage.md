@@ -622,6 +622,17 @@ Every metal3 drop line is 0.3 um wide and carries at most 0.80 mA (2.65 mA/um, d
 
 The extracted metal on each pad, the sum of every capacitor on OUTP or OUTN in `build/layout/tx_driver.pex.spice`, is 239.4 and 239.3 fF. Of the 239.4 fF on OUTP, 53 fF go to VSS (substrate, guard rings and the sinks' sources), 41 to VDDDRV (the cascodes' n-well and the follower's drain), 19 to the cascode's source node, 17 and 14 to the main group's data and bypass nodes, 12 to MN and 11 to ICAL. Most of it is the devices' own interleaved stripes, straps and gate bars rather than wires. The wiring for the group and supply currents added 1.9 fF a pad (237.5 fF before), mostly where the wider tracks of the cluster's channels pass under the pad buses and spines. The 120 fF a pad that the design review asked for is not reached.
 
+The sized wiring costs return loss, about 0.05 to 0.3 dB, more than its 1.9 fF on the pads explains. We think the larger capacitance of the group nodes behind the on switches is the rest, but we did not split it. The rows are still met (`signoff run signoff/tx_driver.toml` on commit 6c73dd9, amp 7, with attempt 5 in parentheses):
+
+| `rl_2g_db`, `rl_4g_db` at amp 7 | 0.4 nH | 1.2 nH |
+|---|---|---|
+| tt | 12.47, 7.36 (12.62, 7.41) | 15.33, 7.87 (15.55, 7.96) |
+| ss_hot | 12.40, 6.93 (12.55, 6.97) | 15.93, 7.63 (16.22, 7.72) |
+| ss_cold | 12.58, 7.12 (12.75, 7.17) | 15.72, 7.76 (15.96, 7.86) |
+| ff_cold | 11.74, 7.44 (11.90, 7.50) | 12.92, 7.38 (13.05, 7.44) |
+
+The worst code at ss_hot with 0.4 nH is amp 6, 6.66 dB at 4 GHz (6.71 before) and 12.10 dB at 2 GHz (12.27 before).
+
 ### Deep n-well
 
 Each follower (nfet_01v8_lvt, 24 fingers of 3/0.2) sits in a p-well of 14.63 by 6.30 um (92.2 um2, perimeter 41.9 um) inside deep n-well, with the generator's p-tap ring as its body contact, wired to the source (the pad). A 2 um n-well ring with its n-tap on metal1 closes the well, tied to VDDDRV, and the deep n-well edge lies 0.4 um inside the ring's outer edge. The two followers are 12 um apart across the middle of the cluster, so their deep n-wells keep the 6.3 um spacing. The return-loss bench takes the p-well's area and perimeter from the layout report.
