@@ -648,12 +648,12 @@ Signoff's own extraction gives one device a finger. The benches simulate the pro
 | Driver bench, nominal, tt | schematic | extracted, pad wiring only | extracted, group and supply wiring sized |
 |---|---|---|---|
 | rtrim, cal | 31, 81 | 31, 81 | 31, 81 |
-| lowest and highest output resistance, ohm | 50.28, 53.06 | 48.94, 51.61 | 48.91, 51.61 |
-| de-emphasis range and largest step, dB | 6.901, 0.896 | 6.901, 0.894 | 6.896, 0.895 |
+| lowest and highest output resistance, ohm | 50.28, 53.06 | 48.94, 51.61 | 48.95, 51.62 |
+| de-emphasis range and largest step, dB | 6.901, 0.896 | 6.901, 0.894 | 6.895, 0.894 |
 | supply current variation, % | 0.93 | 0.95 | 0.95 |
-| bench CPU s (loaded machine) | 318 | 465 | 454 |
+| bench CPU s (loaded machine) | 318 | 465 | 449 |
 
-All runs are `signoff sim signoff/tellen.toml driver --corner tt --samples 0`, the first with `--schematic`, the last on the layout of the commit that adds its column. With the sized wiring the lowest reading moved from the amp 7 end state to amp 6, post 0 (data 1, pad N), 0.025 ohm below amp 7, so the project's row `rout_extremes_at_code_ends` is missed at tt (`rout_extreme_inside_codes = 1`, `rout_low_end_margin_ohm = -0.025`). The extraction holds capacitance only, so the DC resistance did not change. We think the larger capacitance on the group and tail nodes slows the settling after each code step, and the 100 ns inside slots then read slightly low, but this was not checked. Both calibrate to the same codes, since calibration runs zcal and its DAC, which stay schematic. The extracted driver reads 1.34 to 1.45 ohm lower over the whole grid, against 1.42 to 1.51 ohm for the layout before the pad cluster, so the offset hardly moved with the pad metal. The follower current is not probed on the extracted netlist (its devices are renumbered), so the offset was not split between the followers' extracted geometry and the wiring. zcal's replica followers are still schematic, so the calibration does not see it: it is an offset between the replica and the drawn followers, which the output-resistance rows carry at every corner. The return-loss figures of the extracted driver are under "Attempts on the return-loss rows" (attempt 5).
+All runs are `signoff sim signoff/tellen.toml driver --corner tt --samples 0`, the first with `--schematic`, the last on the layout of commit 6c73dd9. With the sized wiring the lowest reading is at amp 6, post 0 (data 0, pad P), 0.032 ohm below the lowest amp 7 end state, so the project's row `rout_extremes_at_code_ends` is missed at tt (`rout_extreme_inside_codes = 1`, `rout_low_end_margin_ohm = -0.032`). The run before the sizing was not kept, so its margin is not known. The layout with the two refinements taken back (see Failures met in the layout) missed the row in the same way, by 0.025 ohm. The extraction holds capacitance only, so the DC resistance did not change. We think the larger capacitance on the group and tail nodes slows the settling after each code step, and the 100 ns inside slots then read slightly low, but this was not checked. Both calibrate to the same codes, since calibration runs zcal and its DAC, which stay schematic. The extracted driver reads 1.34 to 1.45 ohm lower over the whole grid, against 1.42 to 1.51 ohm for the layout before the pad cluster, so the offset hardly moved with the pad metal. The follower current is not probed on the extracted netlist (its devices are renumbered), so the offset was not split between the followers' extracted geometry and the wiring. zcal's replica followers are still schematic, so the calibration does not see it: it is an offset between the replica and the drawn followers, which the output-resistance rows carry at every corner. The return-loss figures of the extracted driver are under "Attempts on the return-loss rows" (attempt 5).
 
 ### Failures met in the layout
 
