@@ -35,7 +35,9 @@ LEVEL_SLOT = 100e-9          # a static level for de-emphasis
 LEVEL_WINDOW = 20e-9         # end of a level slot over which its pad level is read
 AMPS = range(8)
 POSTS = range(12)            # post codes the register block can send
-END_AMPS = (0, 7)
+# amp 6 is the last code with current on the bypass pairs, whose device on the low pad is then near
+# triode and adds conductance to that pad, so it joins the ends of the amp range
+END_AMPS = (0, 6, 7)
 END_POSTS = (0, 11)
 GRID_SLOTS = len(AMPS) * len(POSTS)   # every code at data 1
 RTRIM_DISAGREEMENT = 8       # codes between the two SWAP searches of rtrim
@@ -634,7 +636,7 @@ def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
     figures["rout_max_ohm"] = max(routs)
     figures["rout_states"] = len(states)
     if ends:
-        notes.append("output resistance read at the end states only: amp 0 and 7, post 0 and 11, data 1 and 0")
+        notes.append("output resistance read at the end states only: amp 0, 6 and 7, post 0 and 11, data 1 and 0")
     else:
         extremes, notes = extreme_figures(states)
         figures.update(extremes)
@@ -644,10 +646,15 @@ def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
         notes.append(f"largest mirror difference {difference:.4f} ohm: P pad at data {data} against N pad at "
                      f"data {1 - data}, amp {amp}, post {post}")
 
-    steady, transition = static_levels(lines, time, traces)
-    decibels = deemphasis_db(steady, transition)
-    figures["deemph_range_db"], figures["deemph_step_db"] = deemphasis_figures(decibels)
-    figures["deemph_post11_db"] = decibels[-1]
+    # the de-emphasis rows are judged on the run without mismatch, so samples read no level slots
+    if ends:
+        if lines["level"]:
+            raise BenchError("a mismatch sample printed de-emphasis level slots")
+    else:
+        steady, transition = static_levels(lines, time, traces)
+        decibels = deemphasis_db(steady, transition)
+        figures["deemph_range_db"], figures["deemph_step_db"] = deemphasis_figures(decibels)
+        figures["deemph_post11_db"] = decibels[-1]
     figures["swing_amp7_mvppd"] = swing_mvppd(end_states)
 
     # supply variation needs every amp code, so mismatch samples leave it out

@@ -313,8 +313,28 @@ def smooth_rout(data, amp, post, side):
 def test_code_states_all_and_ends():
     assert len(driver.code_states(False)) == 192
     ends = driver.code_states(True)
-    assert len(ends) == 8
-    assert {(amp, post) for _, amp, post in ends} == {(0, 0), (0, 11), (7, 0), (7, 11)}
+    assert len(ends) == 12
+    assert {(amp, post) for _, amp, post in ends} == {(0, 0), (0, 11), (6, 0), (6, 11), (7, 0), (7, 11)}
+
+
+def dip_at(dip_amp):
+    def rout(data, amp, post, side):
+        value = smooth_rout(data, amp, post, side)
+        low = (side == "p") != (data == 1)
+        return value - 1.0 if low and amp == dip_amp and post == 0 else value
+    return rout
+
+
+def test_a_dip_at_amp_6_is_an_end_and_at_amp_5_is_inside():
+    figures, _ = driver.extreme_figures(grid_states(dip_at(6)))
+    assert figures["rout_extreme_inside_codes"] == 0
+    # amp 6, post 0 at the low pad, 50 - 1.8 - 1.1 - 1.0, against the inside's amp 7, post 1
+    assert figures["rout_low_end_margin_ohm"] == pytest.approx(0.8)
+    figures, notes = driver.extreme_figures(grid_states(dip_at(5)))
+    assert figures["rout_extreme_inside_codes"] == 1
+    # amp 5, post 0 at the low pad: 50 - 1.5 - 1.1 - 1.0 against the ends' 50 - 3.2
+    assert figures["rout_low_end_margin_ohm"] == pytest.approx(-0.4)
+    assert "amp 5, post 0" in notes[0]
 
 
 def test_extremes_at_the_ends_pass():
@@ -667,7 +687,8 @@ def grid_run(rout, ends=False):
         for index, state in enumerate(order):
             lines["state"].append(["0", str(index), *map(str, state), "0", "0"])
             segments.append((index * driver.SLOT, driver.SLOT, driver.SETTLE, state))
-    order = [(1, 0, 0), (1, 0, 11), (1, 7, 11), (1, 7, 0), None, (0, 7, 0), (0, 7, 11), (0, 0, 11), (0, 0, 0)]
+    order = [(1, 0, 0), (1, 0, 11), (1, 6, 11), (1, 6, 0), (1, 7, 0), (1, 7, 11), None,
+             (0, 7, 11), (0, 7, 0), (0, 6, 0), (0, 6, 11), (0, 0, 11), (0, 0, 0)]
     for index, state in enumerate(order):
         if state is not None:
             lines["state"].append(["1", str(index), *map(str, state), "0", "0"])
@@ -693,7 +714,7 @@ def grid_run(rout, ends=False):
 def test_grid_reads_every_code_at_data_1_and_the_ends_at_both_levels():
     lines, time, traces = grid_run(smooth_rout)
     every, ends = driver.grid_figures(lines, time, traces)
-    assert len(every) == 96 and len(ends) == 8
+    assert len(every) == 96 and len(ends) == 12
     assert all(state["data"] == 1 for state in every)
     for state in every + ends:
         for side in ("p", "n"):
@@ -702,7 +723,7 @@ def test_grid_reads_every_code_at_data_1_and_the_ends_at_both_levels():
     # a sample has the end pass only
     lines, time, traces = grid_run(smooth_rout, ends=True)
     every, ends = driver.grid_figures(lines, time, traces, ends=True)
-    assert every == [] and len(ends) == 8
+    assert every == [] and len(ends) == 12
 
 
 def test_grid_rejects_missing_repeated_or_foreign_states():

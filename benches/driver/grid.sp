@@ -187,7 +187,7 @@ if frozen gt 0
 end
 
 * ---- amp and post codes, at the corner's temperature ------------------------------------------
-* Pass 0 reads every code at data 1, pass 1 the four ends (amp 0 and 7, post 0 and 11) at both levels.
+* Pass 0 reads every code at data 1, pass 1 the six end states (amp 0, 6 and 7, post 0 and 11) at both levels.
 * A mismatch sample runs pass 1 only. The codes run as a snake (post up, then down at the next amp), and
 * the data 0 half runs it backwards, so each slot changes one code. A data flip gets a slot to settle.
 option temp=$&tcorner
@@ -196,7 +196,7 @@ foreach k 0 1 2 3 4 5 6 7
   let level = vddc * (floor(value / 2^$k) - 2 * floor(value / 2^($k + 1)))
   alter vcal$k dc = $&level
 end
-let tstop = ends_start + 9 * end_slot + 100n + 24 * level_slot + 50n
+let tstop = ends_start + 13 * end_slot + 100n + (1 - ends) * 24 * level_slot + 50n
 let running = 0
 foreach pass 0 1
   let amps = 8
@@ -206,9 +206,9 @@ foreach pass 0 1
   let pass_slot = slot
   let pass_start = 0
   if $pass = 1
-    let amps = 2
+    let amps = 3
     let posts = 2
-    let amp_step = 7
+    let amp_step = 6
     let post_step = 11
     let pass_slot = end_slot
     let pass_start = ends_start
@@ -256,6 +256,11 @@ foreach pass 0 1
             let column = posts - 1 - column
           end
           let amp = amp_step * row
+          if $pass = 1
+            if row eq 2
+              let amp = 7
+            end
+          end
           let post = post_step * column
           foreach k 0 1 2
             let level = vddc * (floor(amp / 2^$k) - 2 * floor(amp / 2^($k + 1)))
@@ -318,35 +323,38 @@ end
 
 * static levels for de-emphasis at amp 7, probes off: steady (main and post 1) and transition
 * (main 1 after a post 0) at every post code, 100 ns each, read over the last 20 ns. The first slot
-* gets another 100 ns after the grid's last code.
-alter vinject dc = 0
-foreach k 0 1 2
-  alter vamp$k dc = vddc
-end
-alter vdatam dc = vddc
+* gets another 100 ns after the grid's last code. Mismatch samples skip them, since the de-emphasis
+* rows are judged on the run without mismatch.
 let tbase = ends_start + index * end_slot + 100n
-let part = 0
-foreach post 0 1 2 3 4 5 6 7 8 9 10 11
-  foreach k 0 1 2 3
-    let level = vddc * (floor($post / 2^$k) - 2 * floor($post / 2^($k + 1)))
-    alter vpost$k dc = $&level
+if ends eq 0
+  alter vinject dc = 0
+  foreach k 0 1 2
+    alter vamp$k dc = vddc
   end
-  * steady first at even codes and last at odd ones, so that only one input changes a slot
-  let odd = $post - 2 * floor($post / 2)
-  foreach half 0 1
-    let steady = odd eq $half
-    let level = vddc * steady
-    alter vdatap dc = $&level
-    delete all
-    let tnext = tbase + (part + 1) * level_slot
-    stop when time gt $&tnext
-    resume
-    if steady
-      echo level steady $post $&tnext
-    else
-      echo level transition $post $&tnext
+  alter vdatam dc = vddc
+  let part = 0
+  foreach post 0 1 2 3 4 5 6 7 8 9 10 11
+    foreach k 0 1 2 3
+      let level = vddc * (floor($post / 2^$k) - 2 * floor($post / 2^($k + 1)))
+      alter vpost$k dc = $&level
     end
-    let part = part + 1
+    * steady first at even codes and last at odd ones, so that only one input changes a slot
+    let odd = $post - 2 * floor($post / 2)
+    foreach half 0 1
+      let steady = odd eq $half
+      let level = vddc * steady
+      alter vdatap dc = $&level
+      delete all
+      let tnext = tbase + (part + 1) * level_slot
+      stop when time gt $&tnext
+      resume
+      if steady
+        echo level steady $post $&tnext
+      else
+        echo level transition $post $&tnext
+      end
+      let part = part + 1
+    end
   end
 end
 delete all

@@ -485,7 +485,7 @@ A run is two ngspice sessions. `calibrate.sp` holds bias_ref, zcal and zcal's DA
 
 Each phase of a session is one transient that the control script pauses (`stop when time gt ...`, then `resume`) at every decision or code change, so an operating point is solved once per phase and not once per code. Every decision and every code state is echoed. The Python side replays both searches from the echoed comparator levels and checks them against the codes that the deck applied before it hands them to the grid session.
 
-A run without mismatch (the nominal run) measures output resistance at all 96 code states at data 1 on both pads, takes data 0 from the driver's mirror image, reads the eight end states at both levels, and adds the ac check, the frozen-code figures and the supply variation. A mismatch sample measures only the eight end states, as described below.
+A run without mismatch (the nominal run) measures output resistance at all 96 code states at data 1 on both pads, takes data 0 from the driver's mirror image, reads the twelve end states at both levels, and adds the ac check, the frozen-code figures, the de-emphasis levels and the supply variation. A mismatch sample measures only the twelve end states, as described below.
 
 ### Calibration
 
@@ -532,13 +532,13 @@ A cheaper probe does not give the 10 MHz figure, because the output resistance c
 
 ### End states
 
-Every run reads the ends of both code ranges on both pads: amp 0 and 7 with post 0 and 11, at both data levels, eight states in all. In the nominal run they follow the every-code pass, and in a mismatch sample they are the only states read. A sample prints `rout_states = 8` and the line `output resistance read at the end states only: amp 0 and 7, post 0 and 11, data 1 and 0`, and its `rout_min_ohm` and `rout_max_ohm` are taken over those states. The order is a snake as in the every-code pass, with a settling slot after the data flip, so every slot after the first jumps across a whole range. After such a jump the pad levels take about 150 ns to settle (common mode and swing read in 20 ns windows of a scratch copy at tt), against the 100 ns that one code step needs. The end-state slots are therefore 600 ns with 300 ns of settling. In scratch copies at tt with the nominal codes, 300 ns read every end state within 0.033 ohm of a copy that settled for 1.8 us, while 100 ns read up to 0.116 ohm low.
+Every run reads the ends of both code ranges on both pads: amp 0, 6 and 7 with post 0 and 11, at both data levels, twelve states in all. Amp 6 counts as an end because it is the last code that keeps current on the bypass pairs (see below). In the nominal run they follow the every-code pass, and in a mismatch sample they are the only states read. A sample prints `rout_states = 12` and the line `output resistance read at the end states only: amp 0, 6 and 7, post 0 and 11, data 1 and 0`, and its `rout_min_ohm` and `rout_max_ohm` are taken over those states. The order is a snake as in the every-code pass, with a settling slot after the data flip, so every slot after the first jumps across a whole range. After such a jump the pad levels take about 150 ns to settle (common mode and swing read in 20 ns windows of a scratch copy at tt), against the 100 ns that one code step needs. The end-state slots are therefore 600 ns with 300 ns of settling. In scratch copies at tt with the nominal codes, 300 ns read every end state within 0.033 ohm of a copy that settled for 1.8 us, while 100 ns read up to 0.116 ohm low.
 
-The end states hold the rows `rout_low` and `rout_high` because output resistance follows the static pad swing (design review, finding D3). The pad-high side rises and the pad-low side falls with the swing, and the swing grows with every amp step and shrinks with every post step, since each step adds or takes whole slices. The largest swing, and with it both extremes, therefore lies at amp 7, post 0, and the smallest at amp 0, post 11, whatever the mismatch of a die, because mismatch moves a slice's current by a few per cent and never turns the sign of a step. The eight end states hold both. The nominal run checks this at every corner on its every-code pass and the mirrored data 0 states. `rout_extreme_inside_codes` counts the extremes that lie inside the ranges, that is a lowest reading inside below the lowest at the ends, and a highest inside above the highest at the ends, so it is 0, 1 or 2. The project's row `rout_extremes_at_code_ends` in `signoff/tellen.toml` holds it to 0 at every corner, so a design in which an inside code sets an extreme fails sign-off, and the samples would then no longer stand for the row. The run also prints how far the ends' extremes lie beyond the inside ones (`rout_low_end_margin_ohm`, `rout_high_end_margin_ohm`) and a line naming the state of each extreme.
+The end states hold the rows `rout_low` and `rout_high` because output resistance follows the static pad swing (design review, finding D3). The pad-high side rises and the pad-low side falls with the swing, and the swing grows with every amp step and shrinks with every post step, since each step adds or takes whole slices. The largest swing, and with it both extremes, therefore lies at amp 7, post 0, and the smallest at amp 0, post 11, whatever the mismatch of a die, because mismatch moves a slice's current by a few per cent and never turns the sign of a step. One code breaks the pattern. At amp 6 the bypass pairs carry only the 3-unit share of each slice, their common node sits high, and the bypass device on the low pad is close to triode, so it adds conductance to that pad. At amp 7 VBY turns the bypass off. The low pad can therefore read lower at amp 6 than at amp 7, and the end states include amp 6. The twelve end states hold both extremes. The nominal run checks this at every corner on its every-code pass and the mirrored data 0 states. `rout_extreme_inside_codes` counts the extremes that lie inside the ranges, that is a lowest reading inside below the lowest at the ends, and a highest inside above the highest at the ends, so it is 0, 1 or 2. The project's row `rout_extremes_at_code_ends` in `signoff/tellen.toml` holds it to 0 at every corner, so a design in which an inside code sets an extreme fails sign-off, and the samples would then no longer stand for the row. The run also prints how far the ends' extremes lie beyond the inside ones (`rout_low_end_margin_ohm`, `rout_high_end_margin_ohm`) and a line naming the state of each extreme.
 
 ### De-emphasis, swing and the other figures
 
-De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the differential pad level with main and post both 1 and V_transition the level with main 1 and post 0. Both come from 24 level slots of 100 ns at the end of the grid run, with the probes off, read over the last 20 ns of each. They step through post 0 to 11 with steady first at even codes and last at odd ones, so each slot changes one input, and the first gets another 100 ns after the grid's last code. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. Every run makes them, with and without mismatch. Sign-off judges the rows `deemph_range` and `deemph_step` on the nominal run, since they carry no `samples` key, and the samples print them so that their spread can be read.
+De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the differential pad level with main and post both 1 and V_transition the level with main 1 and post 0. Both come from 24 level slots of 100 ns at the end of the grid run, with the probes off, read over the last 20 ns of each. They step through post 0 to 11 with steady first at even codes and last at odd ones, so each slot changes one input, and the first gets another 100 ns after the grid's last code. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. The nominal run makes them. Sign-off judges the rows `deemph_range` and `deemph_step` on the nominal run, since they carry no `samples` key, so the samples skip the level slots.
 
 `swing_amp7_mvppd` is the static differential swing at amp 7, post 0: the data 1 level less the data 0 level, that is 2 x (pad high - pad low), from the means over both probe periods of the two end-state slots. Every run prints it. `supply_amp7_ma` is tx_driver's VDDA plus VDDDRV current at amp 7, post 0.
 
@@ -623,6 +623,8 @@ The nominal run now takes 329 s at tt, 390 s at ss_hot and 435 s at ff_cold on t
 **Sample CPU time.** A sample measured all 192 code states, 300 to 490 CPU s on the extracted driver against its budget of 90 s (design review, finding D6). Samples now read the eight end states, and the nominal run shows that the extremes lie there.
 
 **Nominal CPU time.** With all 192 code states at both levels in 400 ns slots the nominal run took 483 to 540 CPU s on a loaded machine, about 330 to 365 s quiet, against its budget of 300 s. Reading the P pad alone at both levels in 250 ns slots (the end states on both pads after them) took 446 s at tt (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 8b2a6da, grid 280 s against 326 s before), because the 193 code changes and not the probe periods set the cost. The mirror difference of that run was 0.024 ohm. The every-code pass now reads data 1 on both pads, 96 code changes, and takes data 0 from the mirror image.
+
+**Extreme at amp 6.** On the drawn driver with the group wiring sized for its currents, the nominal run at tt read its lowest output resistance at amp 6, post 0, 0.032 ohm below amp 7 (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 735ccc8), and `rout_extremes_at_code_ends` failed. The cause is the bypass device on the low pad at amp 6 (see above), which VBY removes only at amp 7. Amp 6 joined the end states, so every sample reads it.
 
 **End states read low after a jump.** With the nominal slot (100 ns of settling) the end states read up to 0.116 ohm below a copy that settled for 1.8 us, at amp 0, post 11, data 0 after the jump from amp 7. A jump across a whole range takes about 150 ns to settle, so the end-state slots are 600 ns with 300 ns of settling.
 
