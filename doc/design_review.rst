@@ -254,9 +254,12 @@ documents and belong to the release.
        57.03 ohm at 3 sigma. The span follows the static swing (829 mVppd at amp 7 against 693
        at tt), through a follower current that differs between pad high and low.
      - high
-     - See ``doc/output_stage.md`` (Output resistance over levels). zcal's ICALR mirror moved
-       to larger units, which the sequencer's 512 ns trial settle allows, and the driver bench
-       gives every trial exactly that settle.
+     - Not mended. The causes at ff_cold are split in ``doc/output_stage.md`` (Output
+       resistance over levels): the ITAIL coupling, the slice tail's conductance at the low pad
+       and the follower current, with two tx_driver changes proposed. The driver bench now gives
+       every calibration trial exactly the sequencer's 512 ns. zcal's ICALR mirror on 4/2 units
+       narrowed the sample spread but broke the model's bring-up at ss_hot and was taken back.
+       The rows stay in ``signoff/pending``.
      - Driver bench, eight samples at every corner, with ``swing_amp7_mvppd`` printed.
    * - D4
      - One via2 a drop (0.27 mA allowed at 105 C) carried about 0.9 mA on the main switch, and
@@ -278,9 +281,12 @@ documents and belong to the release.
      - high
      - The nominal driver run reads every code at data 1 on both pads and takes data 0 from
        the mirror image, with the mirror held to 0.1 ohm at the eight end states and the
-       extremes held to the ends of the amp and post ranges by two project rows. Each
-       mismatch sample reads the eight end states (amp 0 and 7, post 0 and 11, both levels).
-     - CPU table of each CI run; rows ``rout_extremes_at_code_ends`` and ``rout_mirror``.
+       extremes held to the end states by two project rows. Each mismatch sample reads the
+       twelve end states (amp 0, 6 and 7, post 0 and 11, both levels). Amp 6 is among them
+       because it is the last code with current on the bypass pairs.
+     - CPU table of each CI run; rows ``rout_extremes_at_code_ends`` and ``rout_mirror``. In
+       the CI run of a448b49 a sample took 97 to 126 CPU s and a nominal run 359 to 429 s, both
+       still over their budgets, and the CPU budget stays open in ``signoff/pending``.
    * - D7
      - At ss_hot_rclow phase_det's EARLY stayed 0 at every step, so training would pick rphase
        on a dead detector.

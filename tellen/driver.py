@@ -46,7 +46,9 @@ FROZEN_TEMPS = (-20, 105)
 LOGIC_PERIOD = 8e-9          # the sequencer's 125 MHz clock, in which cal_settle counts
 COMPARATOR_CYCLES = 8        # zcal_clk, 125 MHz / 8
 READ_DELAY = 8e-9            # ZCMP is read this long after the latch edge
-READ_TOLERANCE = 1e-9        # a read lands on the first time point after its due time
+# a read lands on the first time point after its due time, at most one largest step of the calibration
+# transient (cal_step, 16 ns) later, and the next trial is that much shorter than the chip's
+READ_TOLERANCE = 16e-9
 WIDTHS = {"rtrim": 6, "cal": 8}
 COARSE_BITS = {"rtrim": 0, "cal": 2}
 

@@ -179,6 +179,8 @@ def test_trials_hold_the_chip_time():
     # latch edges at 512 ns and then every 520 ns, each read 8 ns later at the next code change
     times = [520.2e-9, 1040.1e-9, 1560.3e-9]
     assert driver.check_trials(trial_lines(512e-9, times), SETTINGS) == pytest.approx(512e-9)
+    # a read that one largest step of the transient put 3.46 ns late still counts
+    assert driver.check_trials(trial_lines(512e-9, [520.2e-9, 1043.46e-9, 1563.5e-9]), SETTINGS) == pytest.approx(512e-9)
     # the trial of the deck before (512 ns of held auto-zero, 24 more and 32 of compare) is caught,
     # and so is half the settle
     with pytest.raises(BenchError):
@@ -189,7 +191,7 @@ def test_trials_hold_the_chip_time():
 
 def test_trials_reject_a_read_off_its_time():
     # read before its read time, or so late that the next trial is cut short
-    for times in ([520.2e-9, 1039.9e-9], [520.2e-9, 1041.5e-9]):
+    for times in ([520.2e-9, 1039.9e-9], [520.2e-9, 1057.5e-9]):
         with pytest.raises(BenchError):
             driver.check_trials(trial_lines(512e-9, times), SETTINGS)
     # a read whose trial would last longer than the chip's: code changed before the previous read time

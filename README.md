@@ -23,12 +23,14 @@ the transistor lane then carries PRBS7 through pads and channel with exactly tho
 
 ## Results
 
-Figures from the `signoff run` of `.ci/run` on a fresh clone of commit e8ccf41 (the run of
-e910568 gave the same), with the output
+Figures from the `signoff run` of `.ci/run` on a fresh clone of commit a448b49, with the output
 driver simulated from its extracted layout and the other blocks from their schematics, and with
-the codes that the lane's own sequencer found on the link model at each corner. The "schematic"
-column gives the figure of the CI run of ddc2e75, before the layout and the return-loss attempts,
-where it moved. The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run this short
+the codes that the lane's own sequencer found on the link model at each corner. That run had zcal's
+ICALR mirror on 4/2 units, with which the bring-up of the lane and the model ended in its error state
+at ss_hot. The mirror went back to the 1/0.5 units of the design before, so the ss_hot lane column
+comes from `signoff sim signoff/tellen.toml lane --corner ss_hot` on commit d7b5bfb (that zcal, the
+first drawing of the pad cluster), and the driver rows were not run again with samples on the
+committed zcal. The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run this short
 proves no low error rate, and ngspice's devices are silent in transient, so the bit count is given
 with every error figure. The driver and clock rows are 3 sigma of eight fixed-seed mismatch samples.
 
@@ -36,66 +38,50 @@ with every error figure. The driver and clock rows are 3 sigma of eight fixed-se
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 130 | 130 | 130 | 130 |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, mVppd | at least 150 (slow corners) | 285 | 216 | 265 | 334 |
-| the same, schematic driver (ddc2e75) | | 331 | 252 | 308 | 396 |
-| Far-end eye width, UI | at least 0.60 (slow corners) | 0.89 | 0.87 | 0.90 | 0.93 |
-| Model's eye height, mVppd (error) | within 20 % | 285 (4.1 %) | 234 (5.4 %) | 277 (0.1 %) | 326 (5.6 %) |
-| Driver-rail ripple, mVpp | at most 40 | 1.4 | 1.2 | 1.4 | 1.6 |
-| Pad common mode, mVpp |  | 32 | 28 | 37 | 35 |
-| Energy, pJ/bit (VDDA, VDDD, VDDDRV) | at most 35 (tt) | 27.1 (21.3, 0.5, 5.3) | 22.6 | 22.5 | 33.7 |
-| Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.66 | 0.73 | 0.68 | 0.65 |
-| Output resistance, 3 sigma, ohm | 45 to 55 | 45.43 to 53.83 | 46.72 to 54.44 | 45.89 to 53.15 | 41.09 to 57.03 (missed) |
-| Output resistance without mismatch, ohm |  | 48.83 to 51.83 | 49.26 to 53.42 | 48.35 to 51.12 | 45.12 to 52.90 |
-| Return loss 0.1 to 2 GHz, dB, 0.4 and 1.2 nH | at least 10 | 10.8, 13.2 | 10.1, 12.4 | 10.8, 13.5 | 10.3, 12.0 |
-| Return loss 2 to 4 GHz, dB, 0.4 and 1.2 nH | at least 6 | 5.7, 6.0 (missed) | 4.8, 5.1 (missed) | 5.6, 6.0 (missed) | 5.9, 6.0 (missed) |
-| De-emphasis range, largest step, dB | at least 6, at most 1 | 6.89, 0.899 | 6.88, 0.893 | 6.90, 0.890 | 6.88, 0.895 |
-| Overshoot at amp 0, % (stretch) | at most 10 | 4.4 | 13.0 | 12.8 | 0.0 |
-| Duty error after trim from 45 and 55 %, 3 sigma, % | -2 to +2 | -1.13 to +1.05 | -1.48 to +0.99 | -1.17 to +0.75 | -1.10 to +0.62 |
-| Codes: rtrim, cal, dcc, rphase, post |  | 30, 82, 0, 1, 8 | 5, 161, 0, 1, 9 | 5, 88, 0, 1, 8 | 55, 27, 0, 0, 8 |
+| Far-end eye height, mVppd | at least 150 (slow corners) | 269 | 218 | 263 | 316 |
+| Far-end eye width, UI | at least 0.60 (slow corners) | 0.89 | 0.85 | 0.91 | 0.94 |
+| Model's eye height, mVppd (error) | within 20 % | 268 (0.7 %) | 228 (4.8 %) | 260 (1.2 %) | 310 (1.9 %) |
+| Driver-rail ripple, mVpp | at most 40 | 1.35 | 1.23 | 1.44 | 1.65 |
+| Pad common mode, mVpp |  | 33 | 30 | 37 | 36 |
+| Energy, pJ/bit | at most 35 (tt) | 27.2 | 22.6 | 22.5 | 33.7 |
+| Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.64 | 0.73 | 0.67 | 0.64 |
+| Output resistance, 3 sigma, ohm (4/2 zcal units) | 45 to 55 | 45.8 to 54.8 | 46.9 to 55.04 (7 samples, missed) | 45.6 to 54.6 (7 samples) | 41.5 to 57.8 (missed) |
+| Output resistance without mismatch, ohm (4/2 zcal units) |  | 49.01 to 51.53 | 49.53 to 53.19 | 48.44 to 50.78 | 44.59 to 51.36 |
+| Static swing at amp 7, mVppd |  | 699 | 575 | 605 | 831 |
+| Return loss 0.1 to 2 GHz, dB, 0.4 and 1.2 nH, worst of amp 0, 3, 6, 7 | at least 10 | 12.4, 15.3 | 12.1, 15.4 | 12.6, 15.7 | 11.7, 12.9 |
+| Return loss 2 to 4 GHz, dB, 0.4 and 1.2 nH, worst of amp 0, 3, 6, 7 | at least 6 | 7.29, 7.87 | 6.66, 7.39 | 7.08, 7.76 | 7.39, 7.38 |
+| Overshoot at amp 0, % (stretch) | at most 10 | 2.8 | 10.8 | 10.8 | 0.0 |
+| Codes: rtrim, cal, dcc, rphase, post |  | 31, 82, 0, 1, 9 | 5, 161, 0, 1, 9 | 7, 87, 0, 1, 8 | 57, 26, 0, 0, 9 |
 
-The model's eye width at 1e-12 is an estimate: peak-distortion analysis of the transistor pulse
-responses, less 2 ps rms of random jitter at 1e-12, the duty error left after trim, and the
-driver-rail ripple turned into jitter through the driver's measured delay against its rail. The
-logic bench runs 23 cases with 0 failures, and its reset test finds 0 unknown outputs. The drawn
-driver passes DRC in the kit's KLayout deck and in Magic's full rules, and matches its schematic in
-LVS (`signoff/tx_driver.toml`). Its four planted faults' catches and misses are in `signoff/pending`.
-
-The extracted driver's eye height is 14 to 16 % below the schematic's at every corner. The layout
-puts about 0.1 pF of metal on each pad and 0.15 pF on each follower gate (GP, GN), and the return-loss
-attempts narrowed the switch pairs, which switch about 2 % less current; both slow the edge into the
-channel, and the model, fed from the same extracted driver, follows within 5.6 %. The output-resistance
-rows are met at tt, ss_hot and ss_cold and missed at ff_cold after three recorded attempts, where the
-driver's own spread over codes and levels before mismatch (7.8 ohm) is the larger part. The return
-loss from 2 to 4 GHz misses by up to 1.2 dB after four recorded attempts on the pad capacitance
-(`doc/output_stage.md`). Every open row and every part not built yet is listed in `signoff/pending`
-with its reason, and CI prints the list.
+The de-emphasis range (6.86 to 6.89 dB, largest step at most 0.895 dB), supply variation (at most
+1.34 %) and duty rows are met at every corner; `doc/datasheet.md` gives every row with its run. The return-loss rows
+are met with 0.66 dB to spare, after the pad devices moved into one cluster with short pad buses and
+the bypass gates (VBY) were pulled off at amp 7 (`doc/output_stage.md`, Attempt 5). The
+output-resistance rows stay open at ff_cold after four recorded attempts: before any mismatch the
+driver's two levels at amp 7 are 6.6 ohm apart there, and the causes and two proposed tx_driver
+changes are in `doc/output_stage.md` (Output resistance over levels). Every open row and every part
+not built yet is listed in `signoff/pending` with its reason, and CI prints the list.
 
 ![drawn output driver](doc/layout_tx_driver.png)
 
 ### CPU time
 
-From the CI run on a fresh clone of e910568 (the figures above came out the same to the digit),
-on this machine's eight cores with nothing else running (`scripts/cpu_table.py` and the shell's
-`times`):
+From the CI run on a fresh clone of a448b49, on this machine's eight cores, with eight benches
+running at once (`scripts/cpu_table.py`). The CPU seconds of a run grow with the load, and the lane
+and model ran 40 to 50 % above the figures of the CI run of e910568.
 
 | Bench | Runs in CI | CPU s a run | Budget a run |
 |---|---|---|---|
-| lane (training and the whole lane) | 4 | up to 1264 | |
-| model | 4 | up to 307 (tt) | 240 |
-| driver | 36 | up to 306 | 90 |
-| clock | 32 | up to 90 | 120 |
-| driver_rl, in both configurations | 16 | up to 8 | 30 |
-| driver_step | 4 | up to 15 | 30 |
-| logic | 1 | 17 | |
+| lane (training and the whole lane) | 4 | 1751 to 1964 | |
+| model | 4 | 415 to 595 | 240 |
+| driver, nominal | 4 | 359 to 429 | 300 |
+| driver, mismatch sample | 32 | 97 to 126 | 90 |
+| clock | 32 | 98 to 144 | 120 |
+| driver_rl, in both configurations | 16 | 39 to 69 | 30 |
+| driver_step | 4 | 21 to 25 | 30 |
 
-The benches took 268.7 CPU minutes and the whole of `.ci/run` 280.6 (277 min 14 s user and
-3 min 25 s system) in 49 min 55 s, over the 240 that CI may use. The clock bench, whose code has not
-changed since the CI run of c54b779 (232.8 CPU minutes in all, 1865 s for the clock bench), took
-2318 s here, 24 % more, so the same work measures slower on this machine now, and the rest of the
-rise is the extracted driver (the driver bench is about 18 % slower on it than on the schematic in
-runs side by side), the return-loss and overshoot benches and the drawn block's own checks. The
-budget stands in `signoff/pending` (ci_budget), with the driver bench, the model at tt and the flow
-bench, which is built but costs 1230 CPU s a run and is not yet in CI.
+The whole of `.ci/run` stays over the 240 CPU minutes that CI may use (`signoff/pending`,
+ci_budget).
 
 ## Getting started
 

@@ -160,35 +160,25 @@ The replica size is set by the distance between the two SWAP searches. A Vgs off
 
 Everything that carries the replica current scales with it, namely the sinks, the IREF part, the enable switches MSE, the steering switches MSR, the test switch MST, and R_ref, which is 3 x 51.85 = 155.6 ohm instead of 24 x 52.6 ohm. The reference mirror is 1:8 (MRD 4 units, MRS 32), so its input side stays at the current it had.
 
-The sinks hang off ICALR with a ratio of about 15, so their gate line is large (479 units with the diode and MRC). The sequencer waits cal_settle (64 cycles, 512 ns) after every trial code before the comparator decides, and the driver bench waits as long, so these units are sized for matching. The ICALR diode, the sinks and MRC use 4/2 units, the same W/L as the 1/0.5 units they replace at 16 times the gate area (about 3800 um2 in all). zcal_tb.sp checks the settling. ICALR steps to the crossing from three times the crossing current (the top of the DAC's range) and from a twentieth of it (near code 0), SWAP is low and the clock is held in auto-zero, and the bench prints the last time at which the bridge is 0.1 mV or more from its final value (`settle_from_x3`, `settle_from_x0.05`).
-
-| Bridge settling after a trial code, ns (zcal_tb.sp) | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| 1/0.5 units, from the top and from the bottom | 41, 47 | | | |
-| 4/2 units, from the top and from the bottom | 150, 195 | 154, 183 | 143, 186 | 159, 215 |
-
-The slowest case (215 ns at ff_cold) leaves more than twice its time inside cal_settle. The runs are `scripts/blocksim.sh benches/blocks/zcal_tb.sp CORNER` with ical_drv at the corner's value (see "Across corners"); the 1/0.5 figures come from the same check on the netlists of commit 0788ea6. The 1/0.5 units were sized when the bench gave a trial code one clock phase (24 ns), see "Wrong coarse decisions after a code step" under the failures.
+The sinks hang off ICALR with a ratio of about 15, and their gate line is large (448 units). A trial code reaches the comparator one clock phase (24 ns) after it is applied. With the 2/1 units of the single-finger design and the ICAL of that time, the line of a twelve-finger trial took 30 to 40 ns to settle after ICALR stepped from 38 to 26 uA (a scratch copy of zcal_tb.sp at tt), and the four-finger design was already slow enough for the driver bench to take wrong coarse decisions (see the failures below). Two changes bring the settling under 10 ns (the same check with ICALR stepping between 76 and 52 uA): the ICALR diode, the sinks and MRC use 1/0.5 units (same W/L, a quarter of the gate area), and bias_dac's ICAL is doubled, with tx_driver's sinks at 32 x ICAL instead of 64 x, so the ratio inside zcal halves. The sequencer itself waits cal_settle (64 cycles, 512 ns) before it samples, so the chip has far more time than the bench gives.
 
 R_ref is made of high_po alone. The fixed part is three short units (res_high_po_5p73, L = 0.934 um, two in parallel each) in series. In the kit's model a resistor head has no temperature coefficient, and at this length the heads are almost half of each unit, so the fixed part drifts about half as much as a long resistor. The six trim branches use widths from 0.35 to 5.73 um at lengths of 28 to 31 um, so that their heads stay a small share and match well. The trim law stays close to that of the gate-drive load, and rtrim lands within a code of where the gate drive wants it (30, 5 and 56 against 30, 6 and 57 at tt, ss and ff_cold). R_ref moves by -1.24 % at -20 C and +2.93 % at 105 C against 25 C (zcal_tb.sp, tt), where the single long resistor moved by -1.9 and +4.7 %.
 
-R_ref is trimmed to 3.14 x 50 ohm (3 x 52.40 ohm), chosen so that calibration centres the main driver's span of output resistance over codes and levels near 50 ohm. The replica's chord resistance over 2 delta is 2.1 % above its small-signal resistance, and the main driver at the same current density reads about 4 % lower again, because the pad node carries the source, sink and switch conductances and the bias-line coupling described under "Output resistance over levels". The bench prints the R_ref that would cross exactly at the driver's 50 ohm ICAL.
+R_ref is trimmed to 3 x 51.85 ohm, chosen so that calibration centres the main driver's span of output resistance (about 4 ohm over codes and levels) on 50 ohm at tt. The replica's chord resistance over 2 delta is 2.0 % above its small-signal resistance, and the main driver at the same current density reads about 4 % lower again, because the pad node carries the source, sink and switch conductances and the bias-line coupling described below. The bench prints the R_ref that would cross exactly at the driver's 50 ohm ICAL.
 
 | zcal_tb.sp, tt | Value |
 |---|---|
-| rtrim found at 25 C | 32 |
-| R_ref at 25 C | 157.20 ohm (52.40 ohm per finger) |
-| R_ref at -20 C and 105 C against 25 C | -1.23 %, +2.91 % |
-| ICALR where difference and drop are equal | 53.34 uA (driver's 50 ohm ICAL: 52.22 uA) |
-| difference = drop at that point | 83.7 mV |
-| replica currents | 442 and 969 uA, reference 532 uA |
-| chord over 2 delta, against small-signal at the mean current | ratio 1.021 |
-| R_ref that crosses at the driver's 50 ohm ICAL | 158.6 ohm |
+| rtrim found at 25 C | 30 |
+| R_ref at 25 C | 155.55 ohm (51.85 ohm per finger) |
+| R_ref at -20 C and 105 C against 25 C | -1.24 %, +2.93 % |
+| ICALR where difference and drop are equal | 54.07 uA (driver's 50 ohm ICAL: 52.22 uA) |
+| difference = drop at that point | 81.9 mV |
+| replica currents | 452 and 970 uA, reference 526 uA |
+| chord over 2 delta, against small-signal at the mean current | ratio 1.020 |
+| R_ref that crosses at the driver's 50 ohm ICAL | 157.7 ohm |
 | decisions at +1 mV, SWAP 0 and 1 | 1, 0 |
 | decisions at -1 mV, SWAP 0 and 1 | 0, 1 |
-| settling from the top and from the bottom of the range | 150, 195 ns |
-| supply | VDDA 0.80 mA, VDDD 0.07 mA, VDDDRV 1.49 mA, IREF 50 uA |
-
-This is `scripts/blocksim.sh benches/blocks/zcal_tb.sp tt` on commit 60899e8. The 4/2 units moved the crossing at the driver's ICAL so that 158.6 ohm (157.7 before) would cross there, and the 68th RCAL unit put R_ref 1 % higher, so the estimated calibrated output resistance at tt went from 49.4 to 49.6 ohm.
+| supply | VDDA 0.79 mA, VDDD 0.07 mA, VDDDRV 1.50 mA, IREF 50 uA |
 
 Since 1 % of output resistance is about 0.8 mV of bridge at tt, a 0.5 mV comparator offset is 0.6 % of output resistance. zcal draws 1.7 mA more than the single-finger design (0.65 mA), about 0.8 pJ/bit at 4 Gb/s. The lane's energy figure (26.0 pJ/bit at tt against 35) was not run again.
 
@@ -201,20 +191,14 @@ The spread between the SWAP states was estimated from operating points of zcal_t
 | single fingers (the design before) | 6 | 8.6 (16.0) | 48 (78) | 6.1 % |
 | four fingers, 2/1 sink units | 10 | 5.2 (8.8) | 25 (44) | 3.1 % |
 | eight fingers, 1/0.5 sink units, ICAL doubled | 12 | 3.5 (6.8) | 13 (24) | 3.4 % |
-| eight fingers, 4/2 ICALR units, 67 RCAL units | 12 | 3.6 (6.1) | 14 (23) | 1.6 % |
-| eight fingers, 4/2 ICALR units, 68 RCAL units (the design) | 11 of 12 | 3.5 (6.1) | 13 (23) | 2.0 % |
 
-The bridge offset is half the difference of the two states' bridge voltages at the mean crossing, and its 1 sigma is the rms over the samples. The fine steps are the DAC's step of each design at tt (0.25, 0.371, 0.977 and 0.977 uA of ICALR). The last three sets use seeds 1 to 12 and the same netlists apart from the ICALR units and the RCAL copy. rtrim landed on 29 to 31 with 67 RCAL units and on 30 to 33 with 68. In the last set the SWAP-high bisection of seed 11 ended on 76.5 uA with -12.45 mV of bridge at the mean current, which is no crossing, so that sample is left out. Its cause was not traced; with 67 units the same seed crossed at 47.7 uA.
+The bridge offset is half the difference of the two states' bridge voltages at the mean crossing. The fine steps are the DAC's step of each design at tt (0.25, 0.371 and 0.977 uA of ICALR). rtrim landed on 29 to 31 in the last set.
 
-The mean of the two crossings is the current the calibration settles on. Since ICAL carries about 83 % of I_F and the output resistance goes about as I_F^-0.43 near the calibrated current, its spread of 1.6 to 2.0 % is about 0.6 to 0.7 % of output resistance (0.3 to 0.35 ohm) at 1 sigma, against 1.2 % (0.6 ohm) with the 1/0.5 units. The coarser spread of the last set comes partly from rtrim, which spans four codes (0.54 % each) there. The ICALR mirror set most of the old spread. Its diode is common to the sinks and to MRC, so its offset scales every ICALR-derived current, and the calibrated current moves by as much. Scratch copies with the same seeds gave 1.4 % with 16/8 units for that mirror, which settle too slowly for cal_settle, and 3.3 % with 16/8 units for the IREF mirror alone. The rest (about 1.4 %) was not traced. The offset between the SWAP states did not move (3.5 to 3.6 mV, 13 to 14 fine steps apart at 1 sigma), because it comes from the replica followers, whose mean cancels it.
-
-The longer units also change the mirror's systematic ratio. At tt (zcal_tb.sp, quick=1) the crossing moved from 54.07 to 54.95 uA of ICALR, which would have set about 0.3 ohm less output resistance. The RCAL copy went from 67 to 68 units to take that back (see the next subsection).
+The mean of the two crossings is the current the calibration settles on. Its spread of 3.4 % turns into about 1.2 % of output resistance at 1 sigma, since ICAL carries about 83 % of I_F and the output resistance goes about as I_F^-0.43 near the calibrated current. Scratch copies with the same seeds show where it comes from. With 16/8 um units for the ICALR mirror (the diode, the sinks and MRC) the spread fell to 1.4 % (12 samples), and with the same for the IREF mirror it stayed at 3.3 %. The short ICALR units set it, and they are short only because the driver bench gives a trial code 24 ns to settle. The sequencer's cal_settle (512 ns) would leave room for units large enough to match, which would take zcal's share of the sample spread from about 0.6 to 0.25 ohm at 1 sigma (an estimate from the figures above, not run through the driver bench).
 
 ### Setting rtrim against RCAL
 
-At production test a 50 ohm 0.1 % resistor goes on RCAL at 25 C. RCAL is then low, so zcal enters test: VG is pulled down (the replicas are off), the replica sinks are off, and the reference current runs REFT1, R_ref, REP1 and out to RCAL. A PMOS copy of the reference mirror (68 units against its 32, behind steering switches at about the same current density) adds 2.14 times the reference current into RCAL, so the comparator sees V(REFT1) - V(REP1) against V(RCAL), and balance means R_ref = 3.14 x 50 ohm. ZCMP = 1 asks for a higher code. Without the resistor, a weak pull-up keeps RCAL at VDDA and zcal in mission mode.
-
-The copy had 67 units until the ICALR mirror moved to 4/2 units. The 68th unit trims R_ref 1 % higher (157.2 against 155.6 ohm at tt), which lowers the calibrated current by about 2.3 % and takes back the mirror's shift. rtrim then lands two codes higher (32 against 30 at tt), and the gate-drive load, which shares the code, comes out 1.1 % higher. That is the direction that narrows the split between the levels (see "Output resistance over levels").
+At production test a 50 ohm 0.1 % resistor goes on RCAL at 25 C. RCAL is then low, so zcal enters test: VG is pulled down (the replicas are off), the replica sinks are off, and the reference current runs REFT1, R_ref, REP1 and out to RCAL. A PMOS copy of the reference mirror (67 units against its 32, behind steering switches at the same current density) adds 2.11 times the reference current into RCAL, so the comparator sees V(REFT1) - V(REP1) against V(RCAL), and balance means R_ref = 3.11 x 50 ohm. ZCMP = 1 asks for a higher code. Without the resistor, a weak pull-up keeps RCAL at VDDA and zcal in mission mode.
 
 zcal_tb.sp does this step at the corner's process and 25 C, with 50 ohm and the pad capacitance on RCAL, ICALR at the bench's value, one operating point per rtrim code of a 6-step binary search comparing V(xz.REFT1) - V(xz.REP1) with V(RCAL), taking the highest code where V(RCAL) is still larger. A 200 ns transient with CMPCLK running then checks the comparator's sense one code below and two above with SWAP = 0 (about 0.4 to 0.9 mV each way). One code is 0.54 % of R_ref, about 0.44 mV of bridge, which is below the comparator offset in test at tt, ss_cold and ff_cold, where the decision a code above was wrong. A single-code check through the comparator therefore needs both SWAP states averaged, as the driver bench does. Then the bench opens RCAL and moves to the corner's temperature.
 
@@ -224,20 +208,19 @@ With RCAL open, the loop through RCAL, the inverter to TEST and MST also has a b
 
 | zcal_tb.sp (ical_drv at the corner's value) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| rtrim from zcal (gate drive's 265 ohm rule) | 32 (30) | 8 (6) | 7 (6) | 57 (57) |
-| R_ref at 25 C, ohm | 157.20 | 157.64 | 156.94 | 156.83 |
-| RCAL current ratio | 3.143 | 3.146 | 3.143 | 3.142 |
-| R_ref at -20 C and 105 C against 25 C, % | -1.23, +2.91 | -1.32, +3.12 | -1.33, +3.13 | -1.10, +2.62 |
-| R_ref at the corner's temperature, ohm | 157.43 | 162.80 | 155.10 | 155.18 |
-| R_ref for the driver's 50 ohm ICAL, ohm | 158.61 | 158.21 | 157.20 | 163.70 |
-| ICALR at the crossing, uA | 53.34 | 78.63 | 49.84 | 38.99 |
+| rtrim from zcal (gate drive's 265 ohm rule) | 30 (30) | 5 (6) | 5 (6) | 56 (57) |
+| R_ref at 25 C, ohm | 155.55 | 155.47 | 155.46 | 155.88 |
+| RCAL current ratio | 3.112 | 3.115 | 3.112 | 3.111 |
+| R_ref at -20 C and 105 C against 25 C, % | -1.24, +2.93 | -1.33, +3.15 | -1.34, +3.15 | -1.11, +2.64 |
+| R_ref at the corner's temperature, ohm | 155.78 | 160.60 | 153.63 | 154.25 |
+| R_ref for the driver's 50 ohm ICAL, ohm | 157.72 | 156.93 | 156.85 | 162.39 |
+| ICALR at the crossing, uA | 54.07 | 80.15 | 50.84 | 38.77 |
 | driver ICAL for 50 ohm, uA | 52.22 | 85.78 | 48.00 | 33.72 |
-| estimated calibrated output resistance, ohm (1/0.5 units, 67 RCAL units) | 49.6 (49.4) | 51.4 (51.2) | 49.3 (49.0) | 47.4 (47.5) |
-| chord over small-signal | 1.021 | 1.018 | 1.020 | 1.023 |
-| decisions at +1 mV and at -1 mV, SWAP 0 and 1 | 1, 0 and 0, 1 | 1, 0 and 0, 1 | 1, 0 and 0, 1 | 1, 0 and 0, 1 |
-| zcal supply, VDDA and VDDDRV, mA | 0.80, 1.49 | 1.00, 2.01 | 0.74, 1.40 | 0.68, 1.20 |
+| estimated calibrated output resistance, ohm | 49.4 | 51.2 | 49.0 | 47.5 |
+| chord over small-signal | 1.020 | 1.017 | 1.018 | 1.022 |
+| zcal supply, VDDA and VDDDRV, mA | 0.79, 1.50 | 0.99, 2.00 | 0.73, 1.40 | 0.67, 1.21 |
 
-These are `scripts/blocksim.sh benches/blocks/zcal_tb.sp CORNER ical_drv=I` on commit 60899e8. rtrim lands one to three codes higher than with 67 RCAL units (30, 5, 5 and 56 before), so the gate-drive load now sits up to two codes (1.1 %) above the 265 ohm rule. The driver ICAL for 50 ohm is twice the figure driver_tb.sp found with the sinks at 64 x ICAL (26.11, 42.89, 24.00 and 16.86 uA), and driver_tb.sp was not run again. The estimate is 50 ohm times the ratio of the two R_ref rows, a first-order figure, and the driver bench gives the real one. At ss_hot R_ref's drift still leaves about +2.4 %, and ff_cold sits low because its replica offset no longer matches the driver's (0.42 mA in the driver against 0.375 mA in the replica). At ff_cold_rchigh (ff, 1.89 V, -20 C, high resistors, outside sign-off) rtrim now lands on 4, where the single-finger design ended on 1.
+The driver ICAL for 50 ohm is twice the figure driver_tb.sp found with the sinks at 64 x ICAL (26.11, 42.89, 24.00 and 16.86 uA), and driver_tb.sp was not run again. The estimate is 50 ohm times the ratio of the two R_ref rows, a first-order figure, and the driver bench gives the real one. At ss_hot R_ref's drift still leaves about +2.4 %, and ff_cold sits low because its replica offset no longer matches the driver's (0.42 mA in the driver against 0.375 mA in the replica). At ff_cold_rchigh (ff, 1.89 V, -20 C, high resistors, outside sign-off) rtrim now lands on 4, where the single-finger design ended on 1.
 
 ### Third attempt on the output-resistance rows
 
@@ -300,7 +283,7 @@ At tt both rows are met, and no sample failed calibration. The two searches were
 
 At ss_hot both rows miss. The driver alone spans 6.4 ohm there over codes and levels before mismatch (48.46 to 54.84), against 3.9 ohm at tt, mostly because the gate-drive load's temperature coefficient makes the gate swing larger than the pad swing (see "Open problems"). With samples spreading by 0.7 to 1.0 ohm at 1 sigma, no centring of the calibration fits both rows at ss_hot: at this spread the span would have to be under about 4.8 ohm, and at this span the spread under 0.6 ohm. The calibration itself did what it should at ss_hot. Every sample calibrated, the searches were 0 to 28 fine steps apart, and the calibrated codes sat between index 93 and 111 of 159. ff_cold is in the same position on the low side, with a span of 7.7 ohm, mostly from the coupling of the low pad into ITAIL. Samples were run at tt and ss_hot only, and ss_cold and ff_cold were run nominal (table above).
 
-The sample spread (0.74 to 1.00 ohm at 1 sigma) is larger than zcal's mean spread in the mismatch runs (3.4 % of ICALR, about 0.6 ohm) alone. zcal_tb.sp does not hold the driver side, where the driver's DAC against zcal's copy (each fed by its own bias_ref output) and the driver's sinks against their diode are the likely rest. Both shares and the origin of zcal's own 3.4 % are traced under "Mismatch of the bridge" and "Mismatch share".
+The sample spread (0.74 to 1.00 ohm at 1 sigma) is larger than zcal's mean spread in the mismatch runs (3.4 % of ICALR, about 0.6 ohm) alone. zcal_tb.sp does not hold the driver side, where the driver's DAC against zcal's copy (each fed by its own bias_ref output) and the driver's sinks against their diode are the likely rest. Neither share was traced, and neither was the origin of zcal's own 3.4 %.
 
 Best figures of this attempt: 45.93 and 54.87 ohm at tt (met), 44.69 and 56.57 ohm at ss_hot (missed), and before mismatch 45.91 to 53.57 ohm at ff_cold and 49.19 to 51.92 ohm at ss_cold. What still stands between the rows and the hot and cold corners is the driver's own spread over levels at ss_hot and ff_cold, a flat R_ref (+2.9 % at 105 C is left), and the sample spread from the DAC copies and sinks.
 
@@ -361,7 +344,7 @@ blocksim now runs ngspice with `ngbehavior=hsa`, as signoff does, so that a mult
 
 ### Calibration range
 
-bias_dac gives ICAL = 3.98 + 31.80 coarse + 0.977 fine uA at tt and 3.28 + 26.23 coarse + 0.806 fine uA at ss_hot (bias_tb.sp, see "Bias, calibration DAC, supply network and duty detector"), and tx_driver's sinks carry 32 x ICAL. The sequencer's scale is 32 x coarse + fine, 0 to 159. The driver bench's nominal calibrations land on index 49 at tt, 96 at ss_hot and 56 at ss_cold (runs of the third attempt) and on 25 at ff_cold, 28 with the 4/2 ICALR units (runs under "Output resistance over levels"). Every one leaves the two SWAP searches room on both sides: in the ff_cold samples they ended between 17 and 39.
+bias_dac gives ICAL = 3.98 + 31.80 coarse + 0.977 fine uA at tt and 3.28 + 26.23 coarse + 0.806 fine uA at ss_hot (bias_tb.sp, see "Bias, calibration DAC, supply network and duty detector"), and tx_driver's sinks carry 32 x ICAL. The sequencer's scale is 32 x coarse + fine, 0 to 159. The driver bench's nominal calibrations land on index 49 at tt, 96 at ss_hot and 56 at ss_cold (runs of the third attempt) and on 25 at ff_cold (runs under "Output resistance over levels", before the 4/2 units that were taken back). Every one leaves the two SWAP searches room on both sides: in the ff_cold samples they ended between 17 and 39.
 
 With the driver bench's far end and ITAIL, driver_tb.sp needs 32.5 uA of ICAL at ff_cold and 97.1 uA at ss_hot for a mean of 50 ohm at amp 7, and its scratch copy 57.4 uA at tt (runs under "Output resistance over levels"). In the lane ITAIL comes from the same reference as the DAC, so the slice current and the PMOS sources scale with it, and with them the follower's offset.
 
@@ -416,6 +399,8 @@ A slice current taken from zcal's trimmed R_ref would hold the swing near 693 mV
 
 ### Mismatch share
 
+The zcal change described here (ICALR mirror on 4/2 units, a 68-unit RCAL copy) was taken back after the model's bring-up failed with it at ss_hot (see "zcal's ICALR mirror on 4/2 units" under Failures met and their fixes). zcal is again the design of the third attempt, and its sections above describe it. The figures below are kept as the record of this attempt on the output-resistance rows.
+
 The driver bench was run at ff_cold before and after the zcal change of this section and "Mismatch of the bridge" (4/2 ICALR units, 68 RCAL units), on the extracted driver as it stands, with every calibration trial given cal_settle. The commands are `signoff sim signoff/tellen.toml driver --corner ff_cold --samples 8 -j 1` with `--out build/signoff/rout-ff-before` on commit 0788ea6 and `--out build/signoff/rout-ff-after` on 83f1560. The tt run is after the change only (`--corner tt`, `--out build/signoff/rout-tt-after`), and ss_hot and ss_cold were not run with the driver bench after it.
 
 | Driver bench, eight samples | ff_cold before | ff_cold after | tt after |
@@ -437,6 +422,8 @@ The sink diode XMSD is 2 units of 3/0.5 against 64 a side, so its offset moves b
 The two DACs matter more. The driver's bias_dac and zcal's copy each take their 50 uA from their own bias_ref output, and a difference between them moves the driver's current away from the one zcal calibrated. In a scratch deck with bias_ref feeding both DACs at cal 81 (tt, `MC_MM_SWITCH=1`, seeds 1 to 12, the driver's ICAL into tx_driver's sink diode and zcal's into its ICALR diode), ICAL over ICALR spread by 2.4 % at 1 sigma and by up to 4.2 %. That is about 0.4 ohm of output resistance at 1 sigma, more than zcal's bridge now gives. The likely source is bias_ref's output mirror (40/0.5 PMOS units at 50 uA, short and in moderate inversion), which every DAC scales with. It was not split further. Two remedies were not tried: longer output units in bias_ref (which moves every block's bias), or one reference input for both DACs, with the driver's and zcal's output units behind a shared master in bias_dac, so that only the output units differ.
 
 ## Failures met and their fixes
+
+**zcal's ICALR mirror on 4/2 units.** The fourth attempt on the output-resistance rows moved zcal's ICALR mirror from 1/0.5 to 4/2 units for matching and its RCAL copy from 67 to 68 units. The driver bench calibrated with it at every corner (cal 159 at ss_hot), but in the CI run on a fresh clone of commit a448b49 the bring-up of the lane and model benches at ss_hot ended in its error state at cal_swap0: the SWAP-low search ran up to 255. The model takes the bridge from operating points of `benches/model/bridge.sp`, and with the new units several of them at ss_hot read the replica difference above the reference drop at every code (0.249 against 0.170 V at cal 255), against the old units' 0.138 against 0.162 V. The cause was not traced in the time, so the mirror went back to 1/0.5 units and the copy to 67 units.
 
 **Follower current below 2 mA.** With the 96 um follower, calibration set 1.46 and 1.60 mA at tt. The follower was cut to 72 um (3 um fingers, which the replica copies).
 
@@ -472,7 +459,7 @@ The two DACs matter more. The driver's bias_dac and zcal's copy each take their 
 
 - The driver's bias_dac and zcal's copy differ by 2.4 % of ICAL at 1 sigma (scratch mismatch deck at tt, see "Mismatch share"), about 0.4 ohm of output resistance, and nothing in the design cancels it.
 - Output resistance depends on the level at amp 7, by 2.8 ohm at tt, 3.6 ohm at ss_hot and 6.6 ohm at ff_cold before mismatch (schematic driver, driver bench's far end). The causes and their shares are under "Output resistance over levels". The two tx_driver changes proposed there (the gate-drive copy on its own filtered tail line, a 2.7 % larger gate-drive load) are not in the schematic yet.
-- In test mode the comparator decides wrong two codes above the trim point at tt (-0.47 mV) and ff_cold (-0.65 mV), so its offset there is above the 0.5 mV aimed for. The mission decisions at +1 and -1 mV are right in both SWAP states at every corner with the 4/2 ICALR units (zcal_tb.sp on commit 60899e8).
+- In test mode the comparator decides wrong two codes above the trim point at tt (-0.47 mV) and ff_cold (-0.65 mV), so its offset there is above the 0.5 mV aimed for.
 - The slice tail current follows the tail node voltage, because the tail diode's drain is held at 0.77 VDDA minus a Vgs. It is 4 % low at ss_hot and 1.5 % high at ff_cold, and it moves the swing and the follower offset with it.
 - The pad common mode still kicks by 33 mVpp at tt, 33 at ss_hot, 41 at ss_cold and 23 at ff_cold (driver_cm_tb.sp), and the high crossing costs 7 to 16 mV of the smallest bit-centre value and up to 7 ps of fall time (see Pad common mode). The lane bench prints its own figure, `pad_common_mode_mvpp`, at every corner.
 - After the start-up boost the followers settle within 2 % in 157 to 241 ns (powerup_tb.sp at ff_cold and ss_hot), and at ff_cold they peak at 14.8 mA for about 30 ns (10.2 mA before). The sequencer's first wait and the remaining limits are in the start-up section of "Bias, calibration DAC, supply network and duty detector".
@@ -502,7 +489,7 @@ Every trial gives the comparator exactly the time that the chip gives it, from t
 
 So the deciding edge comes cal_settle x 8 ns = 512 ns after the code change. For a settle count that is not a multiple of 8 the edge lies at the next multiple of 8 cycles past cal_settle - 4, and `deciding_edge_cycles` in `tellen/driver.py` counts it that way. The bench refuses to run if the lines of `seq.sv` that this count rests on (the decide phase, the arming phase, zcal_clk and the ZCMP synchroniser) change. Note that `seq.sv` and the logic note say both comparators decide on the falling edge. That holds for duty_det but not for zcal, whose latch resolves on the rising edge.
 
-The bench changes the code when it reads a decision. The comparator clock (a source through 100 ohm with 200 ps edges) is then held high, in auto-zero, for 480 ns, goes low for 32 ns of compare, and rises at 512 ns. ZCMP is read 8 ns after that edge and the next code goes in at once, so a trial lasts 520 ns of simulated time. The bench checks every echoed read time: each read must come within 1 ns after its edge plus 8 ns, and each trial's code must have been in for between 511 and 512 ns before its edge, which is the chip's time less the lateness of the read before it (at most 0.53 ns in the runs below). `cal_decision_ns` is printed. The largest step is 16 ns. During the auto-zero it keeps the time points few, and the clock edges are breakpoints of the source.
+The bench changes the code when it reads a decision. The comparator clock (a source through 100 ohm with 200 ps edges) is then held high, in auto-zero, for 480 ns, goes low for 32 ns of compare, and rises at 512 ns. ZCMP is read 8 ns after that edge and the next code goes in at once, so a trial lasts 520 ns of simulated time. The largest step is 16 ns. During the auto-zero it keeps the time points few, and the clock edges are breakpoints of the source. A read lands on the first time point after its read time, so it can come up to one largest step late, and the next trial is shorter than the chip's by as much. The bench checks every echoed read time: each read must come less than 16 ns after its edge plus 8 ns, and each trial's code must have been in for more than 496 ns and at most 512 ns before its edge. A trial is never longer than the chip's. `cal_decision_ns` is printed.
 
 Holding the clock high through the settle gives the same decision as the free-running clock of the chip, because zcal's comparator keeps nothing from one cycle to the next. We checked this in `cells/zcal.sch`. While the clock is high, phz (the AND of two taps of the clock's delay chain) turns on MPZ1P/N, MPZ2P/N and MPZ3P/N, which tie the gates of all three preamplifier stages to VCM, and pha connects the sampling capacitors C1 and C2 to the first bridge node of the pair. The low phase (php) moves the plates to the second node, so the preamplifiers see only the difference between the two phases of this cycle, and the coupling capacitors C3 to C6 are zeroed again in the next high phase. The dynamic latch (MLT, MLP, MLN, MCP, MCN, MKP, MKN) is precharged through MRqm, MRqp, MRxp and MRxn while the clock is low and resolves at the rising edge. Only the set-reset pair XSR1 and XSR2 holds a value across cycles, and the next resolution overwrites it. The cycles that the chip runs during its settle therefore leave no trace in the decision that counts, the last compare phase (480 to 512 ns) is the chip's, and the held clock only makes the last auto-zero longer.
 
@@ -623,6 +610,8 @@ The nominal run now takes 329 s at tt, 390 s at ss_hot and 435 s at ff_cold on t
 **Sample CPU time.** A sample measured all 192 code states, 300 to 490 CPU s on the extracted driver against its budget of 90 s (design review, finding D6). Samples now read the eight end states, and the nominal run shows that the extremes lie there.
 
 **Nominal CPU time.** With all 192 code states at both levels in 400 ns slots the nominal run took 483 to 540 CPU s on a loaded machine, about 330 to 365 s quiet, against its budget of 300 s. Reading the P pad alone at both levels in 250 ns slots (the end states on both pads after them) took 446 s at tt (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 8b2a6da, grid 280 s against 326 s before), because the 193 code changes and not the probe periods set the cost. The mirror difference of that run was 0.024 ohm. The every-code pass now reads data 1 on both pads, 96 code changes, and takes data 0 from the mirror image.
+
+**Late reads.** In the CI run on a fresh clone of a448b49 the third sample at ss_hot and at ss_cold read its tenth rtrim decision 3.46 ns late, where the check then allowed 1 ns, and both samples failed. A time step of the calibration transient had stepped over the read time. A breakpoint source at every read time put the reads on time, but in `signoff sim signoff/tellen.toml driver --corner ss_hot --samples 3` the third sample's first transient of the cal search then stopped at its initial point. The breakpoint was taken out, and a read may now be up to one largest step (16 ns) late.
 
 **Extreme at amp 6.** On the drawn driver with the group wiring sized for its currents, the nominal run at tt read its lowest output resistance at amp 6, post 0, 0.032 ohm below amp 7 (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 735ccc8), and `rout_extremes_at_code_ends` failed. The cause is the bypass device on the low pad at amp 6 (see above), which VBY removes only at amp 7. Amp 6 joined the end states, so every sample reads it.
 
