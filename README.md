@@ -29,8 +29,9 @@ the codes that the lane's own sequencer found on the link model at each corner. 
 ICALR mirror on 4/2 units, with which the bring-up of the lane and the model ended in its error state
 at ss_hot. The mirror went back to the 1/0.5 units of the design before, so the ss_hot lane column
 comes from `signoff sim signoff/tellen.toml lane --corner ss_hot` on commit d7b5bfb (that zcal, the
-first drawing of the pad cluster), and the driver rows were not run again with samples on the
-committed zcal. The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run this short
+first drawing of the pad cluster). On the committed zcal the driver was run with samples at ss_hot
+only (`signoff sim signoff/tellen.toml driver --corner ss_hot --samples 3`, 48.06 to 53.74 ohm at
+3 sigma of three samples). The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run this short
 proves no low error rate, and ngspice's devices are silent in transient, so the bit count is given
 with every error figure. The driver and clock rows are 3 sigma of eight fixed-seed mismatch samples.
 
