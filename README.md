@@ -28,8 +28,7 @@ driver simulated from its extracted layout and the other blocks from their schem
 the codes that the lane's own sequencer found on the link model at each corner. That run had zcal's
 ICALR mirror on 4/2 units, with which the bring-up of the lane and the model ended in its error state
 at ss_hot. The mirror went back to the 1/0.5 units of the design before, so the ss_hot lane column
-comes from `signoff sim signoff/tellen.toml lane --corner ss_hot` on commit d7b5bfb (that zcal, the
-first drawing of the pad cluster). On the committed zcal the driver was run with samples at ss_hot
+comes from `signoff sim signoff/tellen.toml lane --corner ss_hot` on the tree of commit e9bab75. On the committed zcal the driver was run with samples at ss_hot
 only (`signoff sim signoff/tellen.toml driver --corner ss_hot --samples 3`, 48.06 to 53.74 ohm at
 3 sigma of three samples). The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run this short
 proves no low error rate, and ngspice's devices are silent in transient, so the bit count is given
@@ -39,11 +38,11 @@ with every error figure. The driver and clock rows are 3 sigma of eight fixed-se
 |---|---|---|---|---|---|
 | PRBS7 bits compared | at least 127 | 130 | 130 | 130 | 130 |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, mVppd | at least 150 (slow corners) | 269 | 218 | 263 | 316 |
-| Far-end eye width, UI | at least 0.60 (slow corners) | 0.89 | 0.85 | 0.91 | 0.94 |
-| Model's eye height, mVppd (error) | within 20 % | 268 (0.7 %) | 228 (4.8 %) | 260 (1.2 %) | 310 (1.9 %) |
-| Driver-rail ripple, mVpp | at most 40 | 1.35 | 1.23 | 1.44 | 1.65 |
-| Pad common mode, mVpp |  | 33 | 30 | 37 | 36 |
+| Far-end eye height, mVppd | at least 150 (slow corners) | 269 | 211 | 263 | 316 |
+| Far-end eye width, UI | at least 0.60 (slow corners) | 0.89 | 0.88 | 0.91 | 0.94 |
+| Model's eye height, mVppd (error) | within 20 % | 268 (0.7 %) | 226 (6.7 %) | 260 (1.2 %) | 310 (1.9 %) |
+| Driver-rail ripple, mVpp | at most 40 | 1.35 | 1.27 | 1.44 | 1.65 |
+| Pad common mode, mVpp |  | 33 | 28 | 37 | 36 |
 | Energy, pJ/bit | at most 35 (tt) | 27.2 | 22.6 | 22.5 | 33.7 |
 | Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.64 | 0.73 | 0.67 | 0.64 |
 | Output resistance, 3 sigma, ohm (4/2 zcal units) | 45 to 55 | 45.8 to 54.8 | 46.9 to 55.04 (7 samples, missed) | 45.6 to 54.6 (7 samples) | 41.5 to 57.8 (missed) |
