@@ -3,7 +3,7 @@ tellen-drive driver bench, grid: output resistance and levels at the calibrated 
 * instance here and there, so both sessions draw the same mismatch for it.
 .param temp_corner=25 inject=200u
 .param slot=400n settle=100n end_slot=600n end_settle=300n level_slot=100n check=0 frozen=0
-* ends=1 measures only the ends of the amp and post ranges at both levels, as a mismatch sample does;
+* ends=1 measures only the end states (amp 0, 6 and 7, post 0 and 11) at both levels, as a mismatch sample does;
 * ends=0 measures every code at data 1 first and the ends from ends_start
 .param ends=0 ends_start=38.4u
 * codes from the calibration session
