@@ -51,11 +51,15 @@ class Cpu:
 
     def __init__(self):
         self.runs = {}
+        self.shared = []
 
     def run(self, name, corner, folder, path, params=None, expect=(), temp=None):
         before = _children_cpu()
-        log = deck.run(corner, folder, path, params=params, temp=temp, expect=expect)
+        log, shared = deck.run_shared(corner, folder, path, params=params, temp=temp, expect=expect)
         self.runs[name] = _children_cpu() - before
+        if shared:
+            self.shared.append(name)
+            print(f"note: deck {name} was run by another bench of this sign-off run on the same inputs; its outputs are reused")
         return log
 
     @property
@@ -483,6 +487,7 @@ def figures(training):
         "stretch_model_error_pct": 100 * (run.stretch_model_v - run.stretch_eye_v) / run.stretch_eye_v,
         "model_cpu_s": training.cpu.total,
         "bringup_cpu_s": training.bringup_cpu_s,
+        "shared_decks": len(training.cpu.shared),
     })
     values.update({f"cpu_{name}_s": seconds for name, seconds in training.cpu.runs.items()})
     return values
