@@ -13,7 +13,7 @@ from tellen.bench import BenchError
 UI = 250e-12
 BIT_RATE = 1 / UI
 COMPARED_BITS = 130          # bits sliced and compared after start-up
-START_BITS = 132             # reset, PRBS fill and pipeline latency before the window
+START_BITS = 100             # reset, the generator's first words and pipeline latency before the window
 RETIME_TAIL = 2e-9           # retime margins and mux-pin duty end this long before the window, so that
                              # every sampling edge has a transition after it (PRBS7's longest run: 1.75 ns)
 DECK = bench.ROOT / "benches" / "lane" / "lane.sp"

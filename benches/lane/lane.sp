@@ -30,7 +30,7 @@ rclkn clkn_src CLKN 50
 * reset pin
 * Low at the operating point, so that the divider holds its clocks at clean levels there. A
 * 200 ps pulse then gives the RTL's asynchronous resets the falling edge of a power-on reset.
-vrst rst_src 0 pwl(0 0 100p 0 200p {vdd} 300p {vdd} 400p 0 3n 0 3.1n {vdd})
+vrst rst_src 0 pwl(0 0 100p 0 200p {vdd} 300p {vdd} 400p 0 500p 0 600p {vdd})
 rrst rst_src RSTB_PAD 1k
 
 * codes
