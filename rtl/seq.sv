@@ -177,10 +177,10 @@ module seq (
 
   // search state
   logic [7:0]  accumulator;
-  logic [7:0]  next_accumulator;
   logic [2:0]  bit_index;
   logic [7:0]  onehot;
   logic        raw;
+  logic        invert;
   logic        rise;
   logic        trim_mode;
   logic        phase_found;
@@ -232,33 +232,109 @@ module seq (
   // with CHOP low asks for a lower dcc.
   always_comb begin
     case (state)
-      CAL_SWAP0, TRIM: rise = raw;
-      CAL_SWAP1:       rise = ~raw;
-      DCC_CHOP0:       rise = ~raw;
-      DCC_CHOP1:       rise = raw;
-      default: begin
-        case (track_select)
-          TRACK_SWAP0: rise = raw;
-          TRACK_SWAP1: rise = ~raw;
-          TRACK_CHOP0: rise = ~raw;
-          default:     rise = raw;
-        endcase
-      end
+      CAL_SWAP0, TRIM:      invert = 1'b0;
+      CAL_SWAP1, DCC_CHOP0: invert = 1'b1;
+      DCC_CHOP1:            invert = 1'b0;
+      default:              invert = track_select == TRACK_SWAP1 || track_select == TRACK_CHOP0;
     endcase
   end
 
-  always_comb begin
-    if (state == CAL_SWAP0 || state == CAL_SWAP1) begin
-      if (!rise)
-        next_accumulator = accumulator;
-      else if (bit_index >= 3'd6)
-        next_accumulator = {accumulator[7:6] | onehot[7:6], 6'd0};
+  assign rise = raw ^ invert;
+
+  // decision candidates
+  // A decision's inputs other than the comparator bit change only at a decision or at a transition
+  // that clears armed, so they are still for at least four cycles before the next one. We register
+  // every cycle what each comparator answer would give, and the decision picks by the live bit. This
+  // keeps the searches' arithmetic off the path from the synchroniser.
+  logic [1:0][7:0] found_next, trial_next, mean_next, apart_next;
+  logic [1:0]      at_end_next;
+  logic [1:0][7:0] found_if, trial_if, mean_if, apart_if;
+  logic [1:0]      at_end_if;
+  logic [7:0]      cal_toward_next, cal_toward;
+  logic [7:0]      found, trial, mean, apart;
+  logic            at_end;
+
+  for (genvar answer = 0; answer < 2; answer++) begin : candidate
+    logic       up;
+    logic [7:0] result;
+    logic [7:0] tracked;
+
+    assign up = (answer == 1) ^ invert;
+
+    // accumulator with this answer's bit
+    always_comb begin
+      if (!up)
+        result = accumulator;
+      else if ((state == CAL_SWAP0 || state == CAL_SWAP1) && bit_index >= 3'd6)
+        result = {accumulator[7:6] | onehot[7:6], 6'd0};
+      else if (state == CAL_SWAP0 || state == CAL_SWAP1)
+        result = accumulator | onehot;
       else
-        next_accumulator = accumulator | onehot;
-    end else begin
-      next_accumulator = rise ? (accumulator | {2'b00, onehot[5:0]}) : accumulator;
+        result = accumulator | {2'b00, onehot[5:0]};
+    end
+
+    assign found_next[answer]  = result;
+    assign at_end_next[answer] = end_code(result[5:0]);
+    assign tracked             = (track_select == TRACK_SWAP0) ? track0 : track1;
+
+    // next trial code, or the tracked code in mission data
+    always_comb begin
+      case (state)
+        CAL_SWAP0, CAL_SWAP1:
+          trial_next[answer] = cal_trial(result, bit_index - 3'd1);
+        DCC_CHOP0, DCC_CHOP1:
+          trial_next[answer] = {2'b00, flip_sign(result[5:0] | (onehot[5:0] >> 1))};
+        TRIM:
+          trial_next[answer] = {2'b00, result[5:0] | (onehot[5:0] >> 1)};
+        default: begin
+          if (!track_select[1])
+            trial_next[answer] = up ? cal_up(tracked) : cal_down(tracked);
+          else if (duty_vote && up && dcc != 6'h1F)
+            trial_next[answer] = {2'b00, dcc + 6'd1};
+          else if (!duty_vote && !up && dcc != 6'h20)
+            trial_next[answer] = {2'b00, dcc - 6'd1};
+          else
+            trial_next[answer] = {2'b00, dcc};
+        end
+      endcase
+    end
+
+    // mean and distance of the two results
+    always_comb begin
+      if (state == DCC_CHOP0 || state == DCC_CHOP1) begin
+        mean_next[answer]  = {2'b00, flip_sign(dcc_mean(flip_sign(dcc_chop0), result[5:0]))};
+        apart_next[answer] = distance({2'd0, flip_sign(dcc_chop0)}, {2'd0, result[5:0]});
+      end else begin
+        mean_next[answer]  = cal_mean(cal_swap0, result);
+        apart_next[answer] = distance(cal_index(cal_swap0), cal_index(result));
+      end
     end
   end
+
+  // driver's code one fine step toward the mean of the tracked codes
+  always_comb begin
+    if (track_sum > {cal_index(cal), 1'b0} + 9'd1)
+      cal_toward_next = cal_up(cal);
+    else if (track_sum + 9'd1 < {cal_index(cal), 1'b0})
+      cal_toward_next = cal_down(cal);
+    else
+      cal_toward_next = cal;
+  end
+
+  always_ff @(posedge clk) begin
+    found_if   <= found_next;
+    trial_if   <= trial_next;
+    at_end_if  <= at_end_next;
+    mean_if    <= mean_next;
+    apart_if   <= apart_next;
+    cal_toward <= cal_toward_next;
+  end
+
+  assign found  = found_if[raw];
+  assign trial  = trial_if[raw];
+  assign at_end = at_end_if[raw];
+  assign mean   = mean_if[raw];
+  assign apart  = apart_if[raw];
 
   // step time-outs
   always_comb begin
@@ -433,12 +509,12 @@ module seq (
         CAL_SWAP0, CAL_SWAP1: begin
           if (decide) begin
             if (bit_index != 3'd0) begin
-              accumulator <= next_accumulator;
+              accumulator <= found;
               bit_index   <= bit_index - 3'd1;
-              cal_bridge  <= cal_trial(next_accumulator, bit_index - 3'd1);
+              cal_bridge  <= trial;
             end else if (state == CAL_SWAP0) begin
-              cal_swap0 <= next_accumulator;
-              if (end_code(next_accumulator[5:0])) begin
+              cal_swap0 <= found;
+              if (at_end) begin
                 state       <= ERROR;
                 failed_step <= CAL_SWAP0;
                 fail_cause  <= CAUSE_END;
@@ -451,20 +527,20 @@ module seq (
                 cal_bridge  <= cal_trial(8'd0, 3'd7);
               end
             end else begin
-              cal_swap1 <= next_accumulator;
-              if (end_code(next_accumulator[5:0])) begin
+              cal_swap1 <= found;
+              if (at_end) begin
                 state       <= ERROR;
                 failed_step <= CAL_SWAP1;
                 fail_cause  <= CAUSE_END;
-              end else if (distance(cal_index(cal_swap0), cal_index(next_accumulator)) > {2'd0, cal_limit}) begin
+              end else if (apart > {2'd0, cal_limit}) begin
                 state       <= ERROR;
                 failed_step <= CAL_SWAP1;
                 fail_cause  <= CAUSE_LIMIT;
               end else begin
-                cal         <= cal_mean(cal_swap0, next_accumulator);
-                cal_bridge  <= cal_mean(cal_swap0, next_accumulator);
+                cal         <= mean;
+                cal_bridge  <= mean;
                 track0      <= cal_swap0;
-                track1      <= next_accumulator;
+                track1      <= found;
                 swap        <= 1'b0;
                 step_timer  <= '0;
                 accumulator <= '0;
@@ -485,12 +561,12 @@ module seq (
         DCC_CHOP0, DCC_CHOP1: begin
           if (decide) begin
             if (bit_index != 3'd0) begin
-              accumulator <= next_accumulator;
+              accumulator <= found;
               bit_index   <= bit_index - 3'd1;
-              dcc         <= flip_sign(next_accumulator[5:0] | (onehot[5:0] >> 1));
+              dcc         <= trial[5:0];
             end else if (state == DCC_CHOP0) begin
-              dcc_chop0 <= flip_sign(next_accumulator[5:0]);
-              if (end_code(next_accumulator[5:0])) begin
+              dcc_chop0 <= flip_sign(found[5:0]);
+              if (at_end) begin
                 state       <= ERROR;
                 failed_step <= DCC_CHOP0;
                 fail_cause  <= CAUSE_END;
@@ -503,13 +579,12 @@ module seq (
                 dcc         <= flip_sign(6'd32);
               end
             end else begin
-              dcc_chop1 <= flip_sign(next_accumulator[5:0]);
-              if (end_code(next_accumulator[5:0])) begin
+              dcc_chop1 <= flip_sign(found[5:0]);
+              if (at_end) begin
                 state       <= ERROR;
                 failed_step <= DCC_CHOP1;
                 fail_cause  <= CAUSE_END;
-              end else if (distance({2'd0, flip_sign(dcc_chop0)}, {2'd0, next_accumulator[5:0]})
-                           > {2'd0, dcc_limit}) begin
+              end else if (apart > {2'd0, dcc_limit}) begin
                 state       <= ERROR;
                 failed_step <= DCC_CHOP1;
                 fail_cause  <= CAUSE_LIMIT;
@@ -518,7 +593,7 @@ module seq (
                 step_timer   <= '0;
                 chop         <= 1'b0;
                 settle_count <= cal_settle;
-                dcc          <= flip_sign(dcc_mean(flip_sign(dcc_chop0), next_accumulator[5:0]));
+                dcc          <= mean[5:0];
               end
             end
           end
@@ -576,29 +651,22 @@ module seq (
             chop         <= track_next == TRACK_CHOP1;
             case (track_select)
               TRACK_SWAP0: begin
-                track0     <= rise ? cal_up(track0) : cal_down(track0);
+                track0     <= trial;
                 cal_bridge <= track1;
               end
               TRACK_SWAP1: begin
-                track1     <= rise ? cal_up(track1) : cal_down(track1);
+                track1     <= trial;
                 cal_bridge <= track0;
               end
               TRACK_CHOP0: begin
                 duty_vote <= rise;
               end
               default: begin
-                if (duty_vote && rise && dcc != 6'h1F)
-                  dcc <= dcc + 6'd1;
-                else if (!duty_vote && !rise && dcc != 6'h20)
-                  dcc <= dcc - 6'd1;
+                dcc <= trial[5:0];
               end
             endcase
-            if (!track_select[1]) begin
-              if (track_sum > {cal_index(cal), 1'b0} + 9'd1)
-                cal <= cal_up(cal);
-              else if (track_sum + 9'd1 < {cal_index(cal), 1'b0})
-                cal <= cal_down(cal);
-            end
+            if (!track_select[1])
+              cal <= cal_toward;
           end
         end
 
@@ -606,13 +674,13 @@ module seq (
         TRIM: begin
           if (decide) begin
             if (bit_index != 3'd0) begin
-              accumulator <= next_accumulator;
+              accumulator <= found;
               bit_index   <= bit_index - 3'd1;
-              rtrim       <= next_accumulator[5:0] | (onehot[5:0] >> 1);
+              rtrim       <= trial[5:0];
             end else begin
-              trim_result <= next_accumulator[5:0];
-              rtrim       <= next_accumulator[5:0];
-              if (end_code(next_accumulator[5:0])) begin
+              trim_result <= found[5:0];
+              rtrim       <= found[5:0];
+              if (at_end) begin
                 state       <= ERROR;
                 failed_step <= TRIM;
                 fail_cause  <= CAUSE_END;
