@@ -12,20 +12,22 @@ module ser32to16 (
   output logic [15:0] data
 );
 
+  logic        ck125_seen;
   logic        load;
   logic [15:0] upper;
 
   // load phase
   // clk125 is sampled as data on the falling edge of clk250, half a cycle away from its own edges,
-  // so the CK125 edges may move almost 2 ns either way from the CK250 rising edge. load is then high
-  // exactly before the clk250 rising edge in the middle of the 125 MHz cycle, where the word has
-  // had close to 4 ns to settle.
-  always_ff @(negedge clk250 or negedge rst_n) begin
-    if (!rst_n)
-      load <= 1'b0;
-    else
-      load <= clk125;
-  end
+  // so the CK125 edges may move almost 2 ns either way from the CK250 rising edge. The sample is
+  // retimed on the rising edge and inverted, which gives load one whole CK250 cycle to reach the 32
+  // selects and keeps it high before the same edge as a load taken straight from the sample.
+  // Neither flop is reset, so that both follow the clocks through reset. A reset load would miss
+  // the first word after the release whenever that word comes at the first rising edge.
+  always_ff @(negedge clk250)
+    ck125_seen <= clk125;
+
+  always_ff @(posedge clk250)
+    load <= ~ck125_seen;
 
   // halves
   always_ff @(posedge clk250 or negedge rst_n) begin

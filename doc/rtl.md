@@ -59,6 +59,17 @@ flop samples `clk125` as data on the falling edge of `clk250`. The sample is goo
 delay that keeps the CK125 edges a setup and hold time away from the CK250 falling edges, and a delay
 of 0.3 ns leaves 1.7 ns on each side. The word then has close to 4 ns to settle before it is taken.
 
+The sample is retimed on the next rising edge, inverted, and `load` comes from that flop. `load`
+drives the selects of all 32 flops, so it is given a whole CK250 cycle where a load taken straight
+from the falling-edge sample had half of one. The inverted sample from one 125 MHz half-cycle earlier
+is the same bit, so every word is taken on the same edge as before and the stage's latency is
+unchanged. PRBS therefore reaches the pads on the same CK250 edges as before. The two phase flops
+have no reset and follow the clocks while the reset is held. A reset `load` would be low at the
+first rising edge after the release and would drop the first word whenever that edge is a load edge.
+`tests/test_ser32to16.py` runs the stage beside its earlier form (kept in
+`tests/cases/rtl/ser32to16_reference.sv`) on 400 random words (seed 32016) at CK125 lags of 0.12 and
+0.3 ns, from the reset release on, and no CK250 cycle differs.
+
 We did not use a toggle in the CK250 domain in place of CK125. Its phase would depend on how the
 logic reset and the divider reset are released against each other, while the sampled CK125 follows
 the real clock whatever the reset order.
