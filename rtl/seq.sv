@@ -160,9 +160,12 @@ module seq (
   endfunction
 
   // comparator clocks and decision timing
-  // Both comparators decide on the falling edge of their clock, 125 MHz / 8. A decision is taken in
-  // phase 3, after the settle count has run out ahead of a falling edge and the result has crossed the
-  // synchroniser.
+  // Both comparator clocks run at 125 MHz / 8 and are high in phases 4 to 7. zcal's latch resolves on
+  // the rising edge (into phase 4) and duty_det's on the falling edge (into phase 0). We arm in phase 7
+  // once the settle count has run out and decide in phase 3, after the result has crossed the
+  // synchroniser, so a decision reads duty_det from the edge three cycles earlier and zcal from the
+  // edge seven cycles earlier. When the count runs out in phase 5, 6 or 7, that zcal edge comes one to
+  // three cycles before the count has run out.
   logic [2:0]  phase;
   logic [15:0] settle_count;
   logic        armed;

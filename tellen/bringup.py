@@ -96,6 +96,7 @@ class Board:
         self.mission_ns = None
         self.rout_seen = []
         self.error = None
+        self.before_edge = None
 
     def now_cycle(self):
         return int(get_sim_time("ns") // PERIOD_NS)
@@ -107,20 +108,29 @@ class Board:
             return self.ramp["from"] + (self.ramp["to"] - self.ramp["from"]) * done
         return self.temp_c
 
-    # comparators decide on the falling edge of their clocks, 1 ns later
+    # codes at the comparators' inputs as they stand before a clock edge
+    async def watch_codes(self):
+        names = ("cal_bridge", "swap", "rtrim", "dcc", "chop")
+        while True:
+            self.before_edge = {name: unsigned(getattr(self.dut, name)) for name in names}
+            await FallingEdge(self.dut.clk)
+
+    # zcal's latch resolves on the rising edge of zcal_clk and duty_det's on the falling edge of
+    # duty_clk. Each answers 1 ns after its edge from the codes that stood before the edge, since codes
+    # that change on the same clock edge reach the comparator only after it has resolved.
     async def zcal(self):
         while True:
-            await FallingEdge(self.dut.zcal_clk)
+            await RisingEdge(self.dut.zcal_clk)
+            codes = self.before_edge
             await Timer(1, unit="ns")
             stuck = self.job.get("zcmp_stuck")
             try:
                 if stuck is not None:
                     value = stuck
                 elif self.job.get("mode") == "trim":
-                    value = self.loops.zcmp_trim(unsigned(self.dut.rtrim))
+                    value = self.loops.zcmp_trim(codes["rtrim"])
                 else:
-                    value = self.loops.zcmp(unsigned(self.dut.cal_bridge),
-                                            unsigned(self.dut.swap), self.temperature())
+                    value = self.loops.zcmp(codes["cal_bridge"], codes["swap"], self.temperature())
             except CurvesError as error:
                 self.error = f"zcal comparator: {error}"
                 return
@@ -130,10 +140,10 @@ class Board:
         stuck = self.job.get("duty_stuck")
         while True:
             await FallingEdge(self.dut.duty_clk)
+            codes = self.before_edge
             await Timer(1, unit="ns")
             try:
-                value = stuck if stuck is not None else self.loops.duty_hi(
-                    signed6(unsigned(self.dut.dcc)), unsigned(self.dut.chop))
+                value = stuck if stuck is not None else self.loops.duty_hi(signed6(codes["dcc"]), codes["chop"])
             except CurvesError as error:
                 self.error = f"duty detector: {error}"
                 return
@@ -295,6 +305,7 @@ class Board:
         dut.rst_n.value = 1
         await ClockCycles(dut.clk, 4)
 
+        cocotb.start_soon(self.watch_codes())
         cocotb.start_soon(self.zcal())
         cocotb.start_soon(self.duty())
         cocotb.start_soon(self.decisions())
