@@ -87,6 +87,10 @@ module seq (
   // With fine at 32 it lands in 32 to 64, and a die just below a coarse boundary ends at fine 63.
   localparam logic [5:0] COARSE_TRIAL_FINE = 6'd16;
 
+  // cal_default's reset value in regs. Reset holds the followers on it, since at cal 0 the output
+  // resistance is far above 50 ohm and the pad would be unmatched while rst_n is low.
+  localparam logic [7:0] CAL_RESET = 8'h52;
+
   // tracking decisions in mission data
   localparam logic [1:0] TRACK_SWAP0 = 2'd0;
   localparam logic [1:0] TRACK_SWAP1 = 2'd1;
@@ -405,8 +409,8 @@ module seq (
       track0       <= '0;
       track1       <= '0;
       duty_vote    <= 1'b0;
-      cal          <= '0;
-      cal_bridge   <= '0;
+      cal          <= CAL_RESET;
+      cal_bridge   <= CAL_RESET;
       dcc          <= '0;
       rtrim        <= '0;
       rphase       <= 1'b0;

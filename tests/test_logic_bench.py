@@ -1,6 +1,7 @@
 """Reference arithmetic and the reset test of the logic bench."""
 
 import importlib.util
+import subprocess
 
 import pytest
 
@@ -62,9 +63,37 @@ def test_reset_test_names_an_unreset_output(tmp_path):
     assert unknown == ["q[1]"] and bits == 3
 
 
-def test_reset_test_of_the_lane_logic(tmp_path):
+def test_reset_test_of_the_digital_top(tmp_path):
     unknown, bits = logic_bench.reset_test(tmp_path)
-    assert unknown == [] and bits > 100
+    assert unknown == [] and bits == 91
+    bench = (tmp_path / "reset_bench.sv").read_text()
+    assert "lane_digital dut" in bench and "clk250 = ~clk250" in bench
+
+
+def test_reset_holds_the_default_cal_codes(tmp_path):
+    found = logic_bench.ports(logic_bench.DIGITAL_TOP, "lane_digital")
+    lines = ["`timescale 1ns / 1ps", "module cal_bench;"]
+    lines += [f"  logic [{width - 1}:0] {name};" for _, width, name in found]
+    lines += ["  lane_digital dut (.*);",
+              "  always #4 clk = ~clk;",
+              "  initial begin #3.7; forever begin clk250 = ~clk250; #2; end end",
+              "  initial begin"]
+    lines += [f"    {name} = '0;" for direction, _, name in found if direction == "input"]
+    lines += ["    repeat (4) @(posedge clk);",
+              "    #1 $display(\"cal %h %h\", cal, cal_bridge);",
+              "    rst_n = 1;",
+              "    repeat (8) @(posedge clk);",
+              "    #1 $display(\"cal %h %h\", cal, cal_bridge);",
+              "    $finish;",
+              "  end",
+              "endmodule"]
+    (tmp_path / "cal_bench.sv").write_text("\n".join(lines) + "\n")
+    sources = [str(path) for path in logic_bench.DIGITAL_RTL]
+    subprocess.run(["iverilog", "-g2012", "-s", "cal_bench", "-o", str(tmp_path / "cal_bench.vvp"),
+                    str(tmp_path / "cal_bench.sv"), *sources], check=True, capture_output=True)
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "cal_bench.vvp")], check=True, capture_output=True, text=True)
+    seen = [line.split()[1:] for line in ran.stdout.splitlines() if line.startswith("cal ")]
+    assert seen == [["52", "52"]] * 2
 
 
 def test_unread_ports_fail(tmp_path):

@@ -404,8 +404,16 @@ def ports(source, top):
     return found
 
 
-def reset_test(folder, source=ROOT / "rtl" / "lane_logic.sv", top="lane_logic", sources=None):
-    """Every register starts unknown, as Icarus starts it; list the output bits still x or z after reset."""
+DIGITAL_TOP = ROOT / "flow" / "lane_digital.sv"
+DIGITAL_RTL = [*bringup.RTL, ROOT / "rtl" / "ser32to16.sv", DIGITAL_TOP]
+
+
+def reset_test(folder, source=DIGITAL_TOP, top="lane_digital", sources=DIGITAL_RTL):
+    """Every register starts unknown, as Icarus starts it; list the output bits still x or z after reset.
+
+    clk runs at 125 MHz, and clk250, where the top has it, at 250 MHz with its rising edges 0.3 ns
+    ahead of those of clk, as the divider gives them.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = ports(source, top)
@@ -417,13 +425,16 @@ def reset_test(folder, source=ROOT / "rtl" / "lane_logic.sv", top="lane_logic", 
     lines += [f"  logic [{width - 1}:0] {name};" for width, name in inputs + outputs]
     lines.append(f"  {top} dut (" + ", ".join(f".{name}({name})" for _, name in inputs + outputs) + ");")
     lines.append("  always #4 clk = ~clk;")
+    if "clk250" in {name for _, name in inputs}:
+        lines.append("  initial begin #3.7; forever begin clk250 = ~clk250; #2; end end")
     lines.append("  task automatic report(input string moment);")
     for width, name in outputs:
         lines.append(f"    for (int i = 0; i < {width}; i++) if ($isunknown({name}[i])) "
                      f"$display(\"unknown %s {name}[%0d]\", moment, i);")
     lines.append("  endtask")
     lines.append("  initial begin")
-    lines += [f"    {name} = '0;" for _, name in inputs if name != "clk"]
+    lines += [f"    {name} = '0;" for _, name in inputs if name not in ("clk", "clk250")]
+    lines += ["    clk250 = 0;"] if "clk250" in {name for _, name in inputs} else []
     lines.append("    clk = 0;")
     lines.append("    repeat (4) @(posedge clk);")
     lines.append("    #1 report(\"in_reset\");")
@@ -439,7 +450,7 @@ def reset_test(folder, source=ROOT / "rtl" / "lane_logic.sv", top="lane_logic", 
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} is not on PATH")
-    sources = [str(path) for path in (sources or bringup.RTL)]
+    sources = [str(path) for path in sources]
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_bench", "-o", str(image),
                                str(folder / "reset_bench.sv"), *sources], capture_output=True, text=True)
     if compiled.returncode != 0:
