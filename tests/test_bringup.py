@@ -86,3 +86,22 @@ def test_command_line(tmp_path):
     bad = subprocess.run([sys.executable, "-m", "tellen.bringup", str(tmp_path / "absent.json"), str(out)],
                          cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert bad.returncode != 0
+
+
+# A phase-3 decision reads the zcal_clk rising edge that starts the cycle seven before it, and the code
+# it judges changed at the start of the cycle after the previous decision. With a settle count that runs
+# out in phase 5, 6 or 7 that edge comes before the count has run out, and with 1 to 3 cycles it is the
+# edge that changed the code, where the flip check fails. Those counts are listed misses.
+EARLY_EDGE = pytest.mark.xfail(strict=True, reason="zcal decision reads an edge before the settle count runs out")
+
+
+@pytest.mark.parametrize("settle", [4, 8, pytest.param(2, marks=EARLY_EDGE), pytest.param(9, marks=EARLY_EDGE),
+                                    64, pytest.param(65, marks=EARLY_EDGE), 69])
+def test_zcal_edge_follows_the_settle_count(tmp_path, settle):
+    result = bringup.run(curves(), tmp_path, dict(FAST, cal_settle=settle))
+    rows = [line.split(",") for line in (tmp_path / "trace.csv").read_text().splitlines()[1:]]
+    searches = [(int(cycle), step) for cycle, step, _, _ in rows if step.startswith("cal_swap")]
+    edges = [cycle - 7 - (previous + 1) for (previous, first), (cycle, second) in zip(searches, searches[1:])
+             if first == second]
+    assert result["state"] == "mission"
+    assert edges and min(edges) >= settle
