@@ -10,7 +10,8 @@ in an error state that keeps the driver idle on safe codes and tells the host wh
 
 The RTL is in `rtl/regs.sv`, `rtl/seq.sv` and `rtl/lane_logic.sv`, with the generator in
 `rtl/prbs.sv`. It lints clean with `verilator --lint-only -Wall` and synthesises with Yosys
-(`make lint` runs both), giving 457 flops in 3446 generic cells.
+(`make lint` runs both), giving 531 flops in 4065 generic cells. The flow's top, `flow/lane_digital.sv`,
+adds the 32:16 stage of `rtl/ser32to16.sv` (described in `doc/rtl.md`).
 
 ## Ports of lane_logic
 
@@ -37,7 +38,9 @@ The RTL is in `rtl/regs.sv`, `rtl/seq.sv` and `rtl/lane_logic.sv`, with the gene
 | word | out | 32 | word to the 32:16 stage, bit 0 sent first |
 
 Every output to the analog blocks comes from a flop. The comparator inputs each pass a two-flop
-synchroniser inside `seq`.
+synchroniser inside `seq`. While reset is held, `cal` and `cal_bridge` sit at 0x52 (the reset value
+of cal_default) and `dcc` at 0, so the followers are biased on the typical code and the pad stays
+matched. At cal 0 the output resistance would be far above 50 ohm at every corner.
 
 ## Registers
 
@@ -117,11 +120,35 @@ bring-up from the start-up wait. This is also how the host retries after an erro
 
 ### Decisions
 
-Both comparators decide on the falling edge of their clock, 125 MHz / 8 (15.6 MHz), which the
-sequencer makes from a free-running 3-bit phase counter. After every change of a code, SWAP or CHOP
-the sequencer counts the step's settle count, waits for the next falling edge of the comparator
-clock, and then takes the decision three cycles later, once it has crossed the synchroniser. A
-decision therefore takes the settle count plus 4 to 12 cycles.
+Both comparator clocks run at 125 MHz / 8 (15.6 MHz). The sequencer makes them from a free-running
+3-bit phase counter, and they are high while it reads 4 to 7. zcal's latch has its tail switched by
+the buffered CMPCLK, so it resolves on the rising edge of `zcal_clk`, and an SR latch holds ZCMP
+until the next one. duty_det's latch is switched by the inverted CMPCLK and resolves on the falling
+edge of `duty_clk`. After every change of a code, SWAP or CHOP the sequencer counts the step's settle
+count, arms in the next phase 7 and decides in the phase 3 after it, once the result has crossed the
+synchroniser. A decision therefore reads duty_det from the falling edge three cycles before it and
+zcal from the rising edge seven cycles before it, and takes the settle count plus 4 to 12 cycles.
+
+A code changes on the edge that ends a decision, which is also a rising edge of `zcal_clk`. At the
+default cal_settle of 64 the zcal edge that the next decision reads comes 512 ns later, 64 cycles
+exactly. Counts of 5 to 7 modulo 8 read an edge three to one cycles after the count has run out.
+Counts of 1 to 3 modulo 8 read the edge one to three cycles before it (cal_settle 65 reads the edge
+64 cycles after the change), and a cal_settle of 0 to 3 reads the very edge that changed the code, on
+which the comparator still sees the old code. In the bring-up model such a count ends in the error
+state at the flip check. A step entered by a transition (the end of the start-up wait, or training
+into mission data) loads its count in any phase, so its first zcal decision can read an edge up to
+three cycles early even at 64. `tests/test_bringup.py` keeps counts of 2, 9 and 65 as listed misses.
+
+The arithmetic of a decision is kept off the path from the synchroniser. A decision's inputs other
+than the comparator bit change only at a decision or at a transition that clears `armed`, so they
+are still for at least four cycles before the next one. Every cycle the sequencer registers, for
+each answer of the comparator, the accumulator with that answer's bit, the next trial code of cal,
+dcc or rtrim (or the tracked code in mission data), whether the result is an end code, and the mean
+and distance of the two results, cal on the index scale with `cal_swap0` or dcc with `dcc_chop0`.
+The driver's step toward the mean of the tracked codes is registered too, since it does not depend
+on the bit. At the decision the live bit picks one set and the distance is compared with the live
+cal_limit or dcc_limit. `decide` and the raw bit are not registered, because a registered raw bit
+would halve the comparator's time to its synchroniser. The candidates take 74 of the 531 flops.
 
 ### Bias calibration
 
@@ -212,7 +239,8 @@ driver idle until trim_start is cleared. A result of 0 or 63 is an error with th
 | timeout_dcc | 4096 | a dcc search needs 6 decisions of at most 172 cycles (1032) |
 | timeout_phase | 8192 | training needs training_length cycles, the phase step one decision |
 
-A normal bring-up at the default registers takes 7649 cycles (61 us) from reset. Every step decides
+A normal bring-up at the default registers reaches mission data about 7620 cycles (61 us) after
+the reset is released (normal_tt in the run under Results). Every step decides
 on the sequencer's own comparator clock, so no step waits on the analog blocks, and a time-out can
 only come from a settle count, wait or training length programmed longer than its time-out allows,
 or from a corrupted state. A host that lengthens a settle count must lengthen the time-out with it.
@@ -239,8 +267,10 @@ linear reading at cal 27 was 65 ohm where the follower sits near 50. A missing k
 duty that default to 0, 0 and 50.
 
 `tellen/bringup.py` runs `lane_logic` in Icarus under cocotb with those answers closed around it.
-The zcal and duty comparators answer 1 ns after each falling edge of their clock from the codes on
-the pins at that moment, EARLY is held at the curves' value, and the registers are written over APB
+zcal answers 1 ns after each rising edge of `zcal_clk` and the duty detector 1 ns after each falling
+edge of `duty_clk`, each from the codes that stood on the pins before the edge, because a code that
+changes on the same clock edge reaches the comparator only after it has resolved. EARLY is held at
+the curves' value, and the registers are written over APB
 before the start bit. `run(curves, folder, registers)` returns the state, the failed step and cause,
 every code in use and found, the driver pins and a CSV trace of every decision (cycle, step, code
 and comparator bit). `run_trim` runs the production step. Register names are the keys of
@@ -282,38 +312,44 @@ rounds of four decisions during the ramp. The code must move about 44 index step
 the loop can follow. The case also prints the output resistance at the code found at -20 C and
 frozen, which shows what the tracking is for.
 
-The reset test is a separate Icarus run of `lane_logic` with every register starting unknown, as
-Icarus starts them. Inputs are held at 0, the clock runs, reset is held for four cycles and released,
-and every output bit (read from the module's port list) is checked for x or z during reset and four
-cycles after the release. The bench prints the name of every bit that is unknown and
-`reset_unknown_outputs`, their count.
+The reset test is a separate Icarus run of `lane_digital`, the flow's top, with every register
+starting unknown, as Icarus starts them. Inputs are held at 0, `clk` runs at 125 MHz and `clk250` at
+250 MHz with its rising edges 0.3 ns ahead of those of `clk`, reset is held for four `clk` cycles and
+released, and every output bit (read from the module's port list) is checked for x or z during reset
+and four cycles after the release. `data` covers the 32:16 stage and its load flops. The bench prints
+the name of every bit that is unknown and `reset_unknown_outputs`, their count.
+
+The decision traces (cycle, step, code and bit) and the outcomes of every case, as the RTL of 521b1d4
+gave them, are kept in `tests/cases/logic/`, written by `scripts/logic_traces.py`.
+`tests/test_logic_traces.py` runs the cases again and compares. It passed unchanged after the
+decision candidates and the reset codes went in.
 
 ### Results
 
-From `signoff sim signoff/tellen.toml logic --corner tt`, run in this session on the provisional
-curves:
+From `signoff sim signoff/tellen.toml logic --corner tt` on commit 9b12b60, with the curves in
+`tests/cases/curves/`:
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | cases | 23 |
-| reset_unknown_outputs | 0 (107 output bits checked) |
-| CPU time of the whole bench | 25.1 s user, 2.0 s system |
+| reset_unknown_outputs | 0 (91 output bits of `lane_digital` checked) |
+| cpu_s, the bench's own CPU time | 44.7 s |
 
 | Case | SWAP-low, SWAP-high, cal | dcc | rphase | output resistance, ohm |
 |---|---|---|---|---|
-| normal_tt | 97, 97, 97 | 0 | 1 | 50.32 |
-| normal_ss_hot | 243, 243, 243 | 0 | 1 | 52.97 |
-| normal_ss_cold | 110, 110, 110 | 0 | 1 | 49.71 |
-| normal_ff_cold | 21, 21, 21 | 0 | 0 | 47.81 |
-| mid_code | 97, 95, 96 | 0 | 1 | 50.56 |
+| normal_tt | 82, 82, 82 | 0 | 1 | 51.62 |
+| normal_ss_hot | 161, 161, 161 | 0 | 1 | 51.86 |
+| normal_ss_cold | 88, 88, 88 | 0 | 1 | 51.58 |
+| normal_ff_cold | 27, 27, 27 | 0 | 0 | 51.58 |
+| mid_code | 97, 96, 97 | 0 | 1 | 47.31 |
 
-The trim cases found rtrim 29, 5, 5 and 56 at tt, ss_hot, ss_cold and ff_cold. In the ramp case
-calibration at -20 C gave cal 82 and tracking took it to 122 at 105 C, where the output resistance
-is 52.74 ohm (63.38 ohm had the code stayed at 82). During the ramp and the hold after it the output
-resistance at the driver's code stayed within 49.09 to 52.79 ohm. The provisional curves have no comparator offset, so
-the normal cases show equal SWAP results, and the offsets come from the mid_code, disagreement and
-offset_beyond cases.
+The trim cases found rtrim 30, 5, 5 and 55 at tt, ss_hot, ss_cold and ff_cold. In the ramp case
+calibration at -20 C gave cal 40 and tracking took it to 126 at 105 C, where the output resistance
+is 45.99 ohm (64.18 ohm had the code stayed at 40). During the ramp and the hold after it the output
+resistance at the driver's code stayed within 45.79 to 52.36 ohm. These curves have no comparator
+offset, so the normal cases show equal SWAP results, and the offsets come from the mid_code,
+disagreement and offset_beyond cases.
 
 ### Planted fault
 
@@ -335,7 +371,30 @@ while the SWAP-low search found coarse 1. The tt corner's code, 97 (coarse 1, fi
 above such a point. Trying the coarse bits at fine 16 centres every fine result between 16 and 48,
 and the case now passes.
 
+**The bring-up model read zcal on the wrong edge.** The model, the sequencer's comments and this
+note had both comparators deciding on the falling edge of their clock, and the model read the codes
+1 ns after that edge. zcal's latch is switched by CMPCLK itself and resolves on the rising edge, four
+cycles earlier, and only duty_det's latch runs on the inverted clock. Reading the codes four cycles
+late hid that a cal_settle of 0 to 3 makes a decision read the edge that changed the code. The model
+now answers on each comparator's own edge from the codes that stood before it. The traces of all 23
+cases stayed the same, and a cal_settle of 1 now ends in the error state at the flip check, as the
+latch timing predicts.
+
+**Reset left the pad unmatched.** `cal` and `cal_bridge` were reset to 0, where the output
+resistance is far above 50 ohm, so the pad was not matched while `rst_n` was held. Both are now
+reset to 0x52, the reset value of cal_default.
+
+**The decision path did not fit the cycle.** At the slow corner the path from the comparator
+synchroniser through the search arithmetic (trial code, mean, distance against the limit) into the
+code and state registers was far longer than 8 ns. The outcomes of both answers are now registered a
+cycle ahead, as described under Decisions.
+
 ## Open items
+
+- A zcal decision can read an edge up to three cycles before its settle count has run out (see
+  Decisions). Arming a zcal decision only when the count has run out by the next rising edge keeps
+  the step, code and bit of every decision in the 23 cases, but moves the decisions of 21 of their
+  24 runs 8 cycles later, so the change waits for a decision on the trace set.
 
 - The curves are provisional until the link model writes them from the corner runs.
 - cal_settle and dcc_settle are not backed by a transient of the bridge or of duty_det after a
