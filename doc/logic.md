@@ -321,8 +321,8 @@ the name of every bit that is unknown and `reset_unknown_outputs`, their count.
 
 The decision traces (cycle, step, code and bit) and the outcomes of every case, as the RTL of 521b1d4
 gave them, are kept in `tests/cases/logic/`, written by `scripts/logic_traces.py`.
-`tests/test_logic_traces.py` runs the cases again and compares. It passed unchanged after the
-decision candidates and the reset codes went in.
+`tests/test_logic_traces.py` runs the cases again and compares. It passed on the decision
+candidates (a913d5c), the model's comparator edges (ca0ab85) and the reset codes (9b12b60).
 
 ### Results
 

@@ -68,7 +68,7 @@ have no reset and follow the clocks while the reset is held. A reset `load` woul
 first rising edge after the release and would drop the first word whenever that edge is a load edge.
 `tests/test_ser32to16.py` runs the stage beside its earlier form (kept in
 `tests/cases/rtl/ser32to16_reference.sv`) on 400 random words (seed 32016) at CK125 lags of 0.12 and
-0.3 ns, from the reset release on, and no CK250 cycle differs.
+0.3 ns, from the reset release on, and no CK250 cycle differed in its run on commit 53d6e4d.
 
 We did not use a toggle in the CK250 domain in place of CK125. Its phase would depend on how the
 logic reset and the divider reset are released against each other, while the sampled CK125 follows
