@@ -1,7 +1,8 @@
 # tellen-drive integrator targets
 CORNER ?= tt
-CORNERS := tt ss_hot ss_cold ff_cold
 PYTHON ?= python3
+# corners as the locked limits file lists them
+CORNERS := $(shell $(PYTHON) -m tellen.limits)
 SIGNOFF ?= signoff
 CONFIG := signoff/tellen.toml
 

@@ -1,7 +1,6 @@
 """Link model: peak-distortion analysis of the two-tap driver, preset pick, voltage and timing budget."""
 
 import math
-import sys
 from typing import NamedTuple
 
 import numpy as np
@@ -239,7 +238,3 @@ def predict_eye_height(pulses, post, bits):
     """
     return eye_height(equalised(pulses, post), pulses.samples_per_ui, bits)
 
-
-if __name__ == "__main__":
-    from tellen import training
-    sys.exit(training.run_bench())

@@ -1,17 +1,16 @@
-"""Model bench: block runs at the corner, transfer curves, bring-up on them, pulse responses at the found code."""
+"""Training: block runs at the corner, transfer curves, bring-up on them, pulse responses at the found code."""
 
 import json
 import math
 import resource
-import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from tellen import bench, deck, measure, model, prbs
+from tellen import bench, deck, limits, measure, model, prbs
 from tellen.bench import BenchError
-from tellen.loops import CurvesError, Loops
+from tellen.loops import Loops
 
 DECKS = bench.ROOT / "benches" / "model"
 UI = model.UI
@@ -25,7 +24,7 @@ TRIM_TEMP = 25.0
 DCC_PROBES = (-16, 16)
 AMP = 7
 PULSE_POST = 6                         # post code of the pulse run: both taps carry slices
-RIPPLE_LIMIT = 0.040                   # the lane's own limit, used only when no run gives the ripple
+RIPPLE_LIMIT = limits.row("ripple")["max"] * 1e-3   # used only when no run gives the ripple
 
 # pulse run timeline, in UI from the start of the transient
 SETTLE_UI = 4
@@ -204,7 +203,7 @@ def check_curves(curves):
     missing = [key for key in CURVE_KEYS if key not in curves]
     if missing:
         raise BenchError(f"curves lack {', '.join(missing)}")
-    if curves["corner"] not in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+    if curves["corner"] not in limits.CORNERS:
         raise BenchError(f"curves: unknown corner {curves['corner']!r}")
     temps = numbers("temps_c")
     if temps != sorted(set(temps)) or curves["temp_c"] not in temps or len(temps) not in (1, 3):
@@ -451,7 +450,7 @@ def train(corner, ramp=True):
 
     ripple, source = pulse_run.ripple_v, "the pulse run's PRBS7 stretch with the package supply network"
     if not ripple > 0:
-        ripple, source = RIPPLE_LIMIT, "the lane's 40 mVpp limit, since the pulse run gave no ripple"
+        ripple, source = RIPPLE_LIMIT, f"the lane's {RIPPLE_LIMIT * 1e3:g} mVpp limit, since the pulse run gave no ripple"
     timing = model.timing_budget(eyes[post], duty_error, ripple, pulse_run.delay_per_volt)
 
     codes = {"rtrim": rtrim, **{name: int(final[name]) for name in ("cal", "cal_swap0", "cal_swap1", "dcc",
@@ -487,27 +486,3 @@ def figures(training):
     values.update({f"cpu_{name}_s": seconds for name, seconds in training.cpu.runs.items()})
     return values
 
-
-def main():
-    corner = bench.Corner()
-    training = train(corner)
-    note = f"measured by the model bench (python3 -m tellen.model) in {corner.dir}"
-    write_curves(corner.dir / "curves.json", {"note": note, **training.curves})
-    bench.emit({**figures(training), "cpu_s": bench.cpu_seconds()})
-    print(f"note: eye_width_1e12_ui is an estimate from peak-distortion analysis of the transistor pulse "
-          f"responses, less {model.RJ_RMS * 1e12:g} ps rms random jitter at {model.ERROR_RATE:g} "
-          f"(2 x {model.q_of(model.ERROR_RATE):.2f} sigma), the duty error left after trim, and driver-rail ripple "
-          f"from {training.ripple_source} turned into jitter through the driver's measured delay against VDDDRV")
-    return 0
-
-
-def run_bench():
-    try:
-        return main()
-    except (BenchError, CurvesError, measure.MeasureError, model.ModelError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-
-
-if __name__ == "__main__":
-    sys.exit(run_bench())

@@ -13,16 +13,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from tellen import bringup                                  # noqa: E402
+from tellen import bringup, limits                          # noqa: E402
 from tellen.bench import ROOT, BenchError, emit             # noqa: E402
 from tellen.driver import sequencer_settings                # noqa: E402
 from tellen.bench import cpu_seconds as bench_cpu_seconds   # noqa: E402
 from tellen.loops import CurvesError, Loops                 # noqa: E402
 from tellen.prbs import TAPS, pack_words                    # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = list(limits.CORNERS)
 CURVES = ROOT / "tests" / "cases" / "curves"
-ROUT_LIMITS = (45.0, 55.0)
+ROUT_LIMITS = (limits.row("rout_low")["min"], limits.row("rout_high")["max"])
 
 # register defaults that the checks need
 SEQUENCER = sequencer_settings()
