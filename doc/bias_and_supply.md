@@ -1,6 +1,6 @@
 # Bias, calibration DAC, supply network and duty detector
 
-This note covers five pieces of the lane: the current reference (`bias_ref`), the calibration DAC (`bias_dac`), the decoupling unit (`decap`), the package supply network (`spice/supply.sp`) and the duty-cycle detector (`duty_det`). Every figure below names the testbench and corner that produced it. The benches are plain ngspice decks run with `scripts/blocksim.sh DECK CORNER`. All of them were run at tt. Where a corner is quoted, that single run is named and nothing beyond it was swept. No mismatch run was made, so every offset quoted here is systematic.
+The lane's bias starts in one current reference (`bias_ref`) whose current is a fixed fraction of VDDA over a res_high_po, so every CML swing follows VDDA alone. A calibration DAC (`bias_dac`) turns the cal code into the driver's sink current, a decoupling unit (`decap`) and the package network (`spice/supply.sp`) hold the rails, and the duty-cycle detector (`duty_det`) tells the sequencer which way to trim the clock. The block decks are plain ngspice decks in `benches/blocks/`, run as `scripts/blocksim.sh DECK CORNER`, and every figure names the deck, corner and commit of its run. No mismatch run was made of these decks, so every offset quoted here is systematic.
 
 ## Bias reference
 
@@ -10,16 +10,14 @@ The amplifier is a five-transistor stage: an NMOS pair (8/1) with VR on the diod
 
 Every output is a 40/0.5 mirror unit with a 40/0.5 cascode. The cascodes take their gate PC from a small diode (4/0.5) fed by an NMOS copy of a second mirror branch, which runs into the 5/2 diode at NA. The mirror keeps about 0.23 V of Vds, and an output holds its current down to VDDA - 0.4 V.
 
-The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up senses the delivered current with a cascoded half-unit copy (`MSD`, `MSDC`, 20/0.5 each) into a res_high_po_0p35 of 2.5 times RREF (`RSU`, L = 48 um), so SU sits at about 0.5 x VREF x 2.5 = 1.2 V at full current (a ratio of like resistors; 1.24, 1.17, 1.17 and 1.30 V at tt, ss_hot, ss_cold and ff_cold at the end of the bias_start_tb.sp runs), and crosses the trip of the kit-device inverter `MSB1P`/`MSB1N`, estimated at 0.8 V and not measured, at about two thirds of it. While SU is below the trip, SUB is high and three devices act together: `MSPD` (4/0.5) pulls the mirror gate line PB down, `MSPC` (4/0.5) pulls the cascode gates PC down, and `MSI` (1/1, gate from the second inverter's full-swing SUN) injects about 75 uA into NA (estimated from its size, not measured), which raises the amplifier tail. PB and PC must fall together: with PB pulled down alone, the cascodes held the current off until PC had crept down through its own NMOS copy, and the current then overshot five times. `MSPD` and `MSPC` are 1/2 and `MSI` is 1/1, weak on purpose. With 4/0.5 pull-downs and a 2/0.5 injector the current passed the trip while PB was still falling fast, and the loop's 40 uA tail could not pull PB back before the outputs reached 2.8 to 4 times their final current (bias_start_tb.sp: 306 % at tt, 284 % at ss_hot, 318 % at ff_cold, 401 % at ff_cold_rchigh). The weak devices bring the current up over 46 to 83 ns instead of 12 to 17 ns, and the loop takes over at the trip. The peak is then 118 % at tt, 113 % at ss_hot, 121 % at ss_cold, 121 % at ff_cold and 126 % at ff_cold_rchigh (blocksim runs of this session), and the sequencer's first wait of 1 us is unchanged. The amplifier then sees VR below VREF and carries the loop the rest of the way. In normal operation SU sits near 1.2 V, SUB is low and the three start-up devices are off; the first inverter's PMOS is 1 um long to keep its leak small at that input.
-
-The earlier start-up (an injector of 1/1 into NA against a weak 0.42/15 NMOS on SU) took about 1 us to slew PB across the gate line with its 50 uA tail after a 1 us ramp, and after a 2 ns ramp it was still off 200 ns later at tt. It was found when a power-up run of the whole lane was tried (see `doc/lane.md`); the lane bench itself still starts from an operating point.
+The amplifier tail and the cascode bias both come from NA, so the loop has a zero-current state. Start-up senses the delivered current with a cascoded half-unit copy (`MSD`, `MSDC`, 20/0.5 each) into a res_high_po_0p35 of 2.5 times RREF (`RSU`, L = 48 um), so SU sits at about 0.5 x VREF x 2.5 = 1.2 V at full current (a ratio of like resistors; 1.24, 1.17, 1.17 and 1.30 V at tt, ss_hot, ss_cold and ff_cold at the end of the bias_start_tb.sp runs), and crosses the trip of the kit-device inverter `MSB1P`/`MSB1N`, estimated at 0.8 V and not measured, at about two thirds of it. While SU is below the trip, SUB is high and three devices act together: `MSPD` (4/0.5) pulls the mirror gate line PB down, `MSPC` (4/0.5) pulls the cascode gates PC down, and `MSI` (1/1, gate from the second inverter's full-swing SUN) injects about 75 uA into NA (estimated from its size, not measured), which raises the amplifier tail. PB and PC must fall together, because with PB pulled down alone the cascodes held the current off until PC had crept down through its own NMOS copy, and the current then overshot five times. `MSPD` and `MSPC` are 1/2 and `MSI` is 1/1, weak on purpose, so that the loop's 40 uA tail can pull PB back once the current passes the trip. They bring the current up over 46 to 83 ns, and it peaks at 118 % of its final value at tt, 113 % at ss_hot, 121 % at ss_cold and ff_cold and 126 % at ff_cold_rchigh (`blocksim.sh bias_start_tb.sp CORNER` on commit bd757e4). The amplifier then sees VR below VREF and carries the loop the rest of the way. In normal operation SU sits near 1.2 V, SUB is low and the three start-up devices are off; the first inverter's PMOS is 1 um long to keep its leak small at that input.
 
 | Port | Direction | Function |
 |---|---|---|
 | IOUT[39:0] | out | 50 uA each at tt, sourced into a diode-connected NMOS of the receiving cell |
 | VDDA, VSS | supply | core about 200 uA plus the outputs |
 
-| Figure (bias_tb.sp) | tt | ss_hot | ss_cold | ff_cold |
+| `blocksim.sh bias_tb.sp CORNER`, commit 3834107 | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | output current, uA | 50.00 | 41.21 | 43.98 | 60.68 |
 | current against tt | | -17.6 % | -12.0 % | +21.4 % |
@@ -27,13 +25,11 @@ The earlier start-up (an injector of 1/1 into NA against a weak 0.42/15 NMOS on 
 | current times that load (CML swing), V | 0.3960 | 0.3752 | 0.3766 | 0.4167 |
 | swing against tt | | -5.3 % | -4.9 % | +5.2 % |
 | output change, 0.5 V to VDDA - 0.4 V, against 0.9 V | -0.20 to +0.08 % | -0.18 to +0.08 % | -0.15 to +0.09 % | -0.19 to +0.08 % |
-| time to 90 % of final current, 1 us supply ramp from 0 V | 0.90 us | 0.90 us | 0.90 us | 0.90 us |
-| 5 ns ramp from 0 V (bias_start_tb.sp): time to 90 %, within 10 % from, peak | 13.7 ns, 33.0 ns, 306 % | 16.6 ns, 40.2 ns, 286 % | 16.2 ns, 37.3 ns, 304 % | 11.6 ns, 27.6 ns, 317 % |
 | output after a 5 % drop of VDDA in 2 ns, lowest and final | -5.43 %, -5.02 % | -5.34 %, -5.02 % | -5.69 %, -5.03 % | -5.46 %, -5.02 % |
 
-Each column is one full run of the deck at that corner. The swing moves with VDDA (-5 % at the ss corners, +5 % at ff_cold), and the remaining 0.3 % comes from the resistor ratio and the amplifier offset. The current itself now spreads with the resistor corner and its temperature coefficient, from -18 % to +21 %, and everything that sets a transconductance or a bandwidth from IREF sees that spread. The core current (master, second copy and cascode bias branches of 50 uA each, tail about 40 uA, divider 10 uA, sense 4 uA) comes from an operating point of the cell alone, without output loads, run outside the repository: 202 uA at tt and 174 uA at ss_cold.
+The swing moves with VDDA (-5 % at the ss corners, +5 % at ff_cold), and the remaining 0.3 % comes from the resistor ratio and the amplifier offset. The current itself spreads with the resistor corner and its temperature coefficient, from -18 % to +21 %, and everything that sets a transconductance or a bandwidth from IREF sees that spread. The core draws about 200 uA (master, second copy and cascode bias branches of 50 uA each, tail about 40 uA, divider 10 uA, sense 4 uA).
 
-An earlier `bias_ref` was a beta multiplier (an NMOS diode and a four times wider NMOS over a resistor, with a cascoded PMOS mirror forcing equal currents). Its current goes as 1/(mu R^2), so at ss_cold the higher mobility in the cold and the high res_high_po corner together left it 37 % low (31.5 uA from bias_tb.sp). Every CML swing is that current times a res_high_po load, so the clock swing fell to about 0.28 V a side and the CMOS divider after cml2cmos never started. Forcing a fraction of VDDA across the same kind of resistor as the loads makes the swing independent of the resistor corner and of the mobility.
+A beta multiplier would not do here. Its current goes as 1/(mu R^2), and at ss_cold the higher mobility in the cold and the high res_high_po corner together left an earlier one 37 % low, so the clock swing fell to about 0.28 V a side and the CMOS divider after cml2cmos never started (see Design failures met).
 
 ## Calibration DAC
 
@@ -55,7 +51,7 @@ The small units (1/4) cannot be mirrored straight from the large master, because
 | ITAIL | out | 100 uA into a diode-connected NMOS |
 | VDDA, VDDD, VSS | supply | |
 
-| Figure (bias_tb.sp, tt, blocksim run of this session) | Value |
+| `blocksim.sh bias_tb.sp tt`, commit 352aea8 | Value |
 |---|---|
 | ITAIL | 99.38 uA |
 | ICAL base, coarse step, fine step | 3.98, 31.80, 0.977 uA |
@@ -65,44 +61,30 @@ The small units (1/4) cannot be mirrored straight from the large master, because
 | ICAL and ITAIL change between 0.5 V and 0.9 V at code 255 | 0.10 % and 0.008 % |
 | VDDA current of the bench (both DACs and bias_ref) | 3.017 mA |
 
-The bench's ICAL load is now a 12/1 diode like tx_driver's, because the 2/1 diode it had left the top codes out of compliance (17 LSB of superposition error at 160 uA). The fine step is 1.7 % below 1/32 of the coarse step, which the overlap of the fine range over a coarse step absorbs. At ss_hot (run of this session) the deck gives ITAIL 81.98 uA, base 3.28 uA, coarse step 26.23 uA, fine step 0.806 uA, a superposition error of 0.18 LSB and compliance figures of 0.19 % and 0.009 %.
+The bench's ICAL load is a 12/1 diode like tx_driver's, because a 2/1 diode left the top codes out of compliance (17 LSB of superposition error at 160 uA). The fine step is 1.7 % below 1/32 of the coarse step, which the overlap of the fine range over a coarse step absorbs. At ss_hot (same commit) the deck gives ITAIL 81.98 uA, base 3.28 uA, coarse step 26.23 uA, fine step 0.806 uA, a superposition error of 0.18 LSB and compliance figures of 0.19 % and 0.009 %.
 
-The range is set by the calibration bridge. A fine step now moves the follower current by 31 uA (0.977 uA of ICAL times tx_driver's 32) against 16 uA before, and code 0 gives 127 uA against 636 uA, so the 160 codes of the 32 x coarse + fine scale cover twice the follower current. The nominal calibrations land on index 26 at ff_cold and 96 at ss_hot (driver bench), which leaves room at both ends for the two SWAP searches, about 13 fine steps apart at 1 sigma in the mismatch runs of zcal_tb.sp, and for the sample-to-sample spread of their mean. A first widening to a 0.75 uA step (0.375 uA on the old scale) left a ss_hot sample with its SWAP-high search on the top code (see "Calibration range at ss_hot" in "Output stage").
+The range is set by the calibration bridge. A fine step moves the follower current by 31 uA (0.977 uA of ICAL times tx_driver's 32), and code 0 gives 127 uA. The nominal calibrations of the driver bench land on index 26 at ff_cold and 96 at ss_hot of the 160 codes of the 32 x coarse + fine scale, which leaves room at both ends for the two SWAP searches, about 13 fine steps apart at 1 sigma in the mismatch runs of zcal_tb.sp, and for the sample-to-sample spread of their mean ("Output stage", Calibration range).
 
-The bench finds every code by superposition. It solves code 0 and each bit alone, sums them, and then checks the sum against full operating points at codes 31, 32, 63, 64, 127, 128, 192 and 255. A direct operating point per code converges only through gmin stepping and took 56 s for the 256 codes. The fine DAC is monotonic by construction, since a larger code only adds units. The coarse step (32 uA, 32 fine steps) is smaller than the fine range (62 uA), so the code as a whole is not monotonic across a coarse carry, and the search must run coarse first, then fine. The whole DAC scales with IREF. These ss_cold figures came from the same deck with the earlier beta-multiplier reference (IREF 37 % low): base 6.24 uA, coarse step 4.99 uA, fine step 0.154 uA, ITAIL 62.4 uA. With the present reference and the DAC before its last range change, the same deck gave base 8.70 uA, coarse step 6.96 uA, fine step 0.215 uA and ITAIL 87.0 uA at ss_cold. The new range was not run at ss_cold.
+The bench finds every code by superposition. It solves code 0 and each bit alone, sums them, and then checks the sum against full operating points at codes 31, 32, 63, 64, 127, 128, 192 and 255. A direct operating point per code converges only through gmin stepping and took 56 s for the 256 codes. The fine DAC is monotonic by construction, since a larger code only adds units. The coarse step (32 uA, 32 fine steps) is smaller than the fine range (62 uA), so the code as a whole is not monotonic across a coarse carry, and the search must run coarse first, then fine. The whole DAC scales with IREF. The DAC's range was not run at ss_cold with `bias_tb.sp`.
 
 ## Start-up
 
-`benches/blocks/powerup_tb.sp` starts the output stage from rest: bias_ref, both pre-drivers, bias_dac and tx_driver (the `tx_output` subcircuit), with `uic`, every supply ramped from 0 V in 5 ns, codes from kit buffers at the lane's tt codes (amp 7, post 5, cal 97, rtrim 29), static data 1 from a CML stage, and the pads into the channel's far-end termination (50 ohm each to a 100 pF tap) without the line. bias_ref drives 29 outputs as in the lane. The bench prints the last time at which either follower is more than 2 % from its final current, taken as the mean of the last 50 ns of the 1 us run, and the peaks of bias_ref's output into bias_dac and of the followers.
+`benches/blocks/powerup_tb.sp` starts the output stage from rest: bias_ref, both pre-drivers, bias_dac and tx_driver (the `tx_output` subcircuit), with `uic`, every supply ramped from 0 V in 5 ns, codes from kit buffers at the lane's tt codes (amp 7, post 5, cal 82, rtrim 30), static data 1 from a CML stage, and the pads into the channel's far-end termination (50 ohm each to a 100 pF tap) without the line. bias_ref drives 29 outputs as in the lane. The bench prints the last time at which either follower is more than 2 % from its final current, taken as the mean of the last 50 ns of the 1 us run, and the peaks of bias_ref's output into bias_dac and of the followers.
 
-Without help the chain took 700 to 900 ns. PB, the DAC's master gate line (about 25 pF), fell at the 50 uA of its input, then the driver's ITAIL line (about 36 pF) rose at 100 uA, PBIAS fell at 100 uA, and the fine master's line settled on its 2 uA for several hundred ns more.
+The chain is slow without help. PB, the DAC's master gate line (about 25 pF), falls at the 50 uA of its input, the driver's ITAIL line (about 36 pF) rises at 100 uA, PBIAS falls at 100 uA, and the fine master's line settles on its own small current, so the followers took 700 to 900 ns to reach their current before the boosts below.
 
-bias_dac now has a start-up boost. A replica of two of the driver's tail units (MSR, 6/0.5) on the ITAIL pin pulls SUS against 120 kohm (RSS), so SUS stays high while the replica carries less than about 8 uA, two thirds of its final 12.5 uA. A NOR of SUB (SUS inverted) and a timer node tmr (150 kohm and about 1 pF from VDDA) drives SUD. SUD turns on MSPB (2/0.5) on PB, MSPC (4/0.5) on the cascode gates PC and MSPF (1/0.5) on the fine master's line PBF, so every output unit runs hot and the driver's ITAIL line is up about 55 ns after the start of the ramp at tt. SUD also turns on MSPI (4/0.15), which holds the ICAL pin low meanwhile. The ICAL line has less capacitance for its current than the ITAIL line, and without MSPI it overshot and drove the sinks at several times their current. It charges after the release, while PB returns. The boost ends when the ITAIL line is up, or when tmr passes the NOR's trip (about 90 ns after the ramp, estimated from the RC), whichever comes first. In any operating point tmr sits at VDDA, so the boost stays off whatever the ITAIL pin does (bias_tb.sp forces it to 0.5 V for the compliance figure). The trip current is an inverter's trip voltage over a res_high_po, and in the lane the replica current follows IREF, which is VDDA over the same kind of resistor, so the trip holds its share of the final current across corners. tx_driver pulls its own PBIAS line down in the same way (see the start-up section of "Output stage"). The boost and the wider fine master add about 25 uA to each bias_dac's VDDA current.
+bias_dac has a start-up boost. A replica of two of the driver's tail units (MSR, 6/0.5) on the ITAIL pin pulls SUS against 120 kohm (RSS), so SUS stays high while the replica carries less than about 8 uA, two thirds of its final 12.5 uA. A NOR of SUB (SUS inverted) and a timer node tmr (150 kohm and about 1 pF from VDDA) drives SUD. SUD turns on MSPB (2/0.5) on PB, MSPC (4/0.5) on the cascode gates PC and MSPF (1/0.5) on the fine master's line PBF, so every output unit runs hot and the driver's ITAIL line is up about 55 ns after the start of the ramp at tt. SUD also turns on MSPI (4/0.15), which holds the ICAL pin low meanwhile. The ICAL line has less capacitance for its current than the ITAIL line, and without MSPI it overshot and drove the sinks at several times their current. It charges after the release, while PB returns. The boost ends when the ITAIL line is up, or when tmr passes the NOR's trip (about 90 ns after the ramp, estimated from the RC), whichever comes first. In any operating point tmr sits at VDDA, so the boost stays off whatever the ITAIL pin does (bias_tb.sp forces it to 0.5 V for the compliance figure). The trip current is an inverter's trip voltage over a res_high_po, and in the lane the replica current follows IREF, which is VDDA over the same kind of resistor, so the trip holds its share of the final current across corners. tx_driver pulls its own PBIAS line down in the same way (see the start-up section of "Output stage"). The boost and a fine master fed by sixteen large units add about 25 uA to each bias_dac's VDDA current.
 
-| powerup_tb.sp, runs of this session | tt | ss_hot | ss_cold | ff_cold |
+| `blocksim.sh powerup_tb.sp CORNER`, commit c54b779 | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| follower within 2 % of its final current, before, ns | 810 | 893 | 912 | 706 |
-| follower within 2 % of its final current, after, ns | 192 | 241 | 217 | 157 |
-| the same with the weak bias_ref start-up, ns | 164 | 161 | 156 | 140 |
-| the same with the third-attempt DAC (cal 82, rtrim 30), ns | 220 | 276 | 256 | 184 |
-| final follower current after, pad P and pad N, mA | 2.05, 1.99 | 1.83, 1.46 | 1.92, 1.59 | 2.26, 2.75 |
-| peak follower current, before, mA | 8.96 | 7.79 | 8.17 | 10.20 |
-| peak follower current, after, mA | 9.74 | 7.80 | 8.18 | 14.8 |
-| the same with the weak bias_ref start-up, mA | 8.96 | 7.80 | 8.18 | 12.6 |
-| the same with the third-attempt DAC, mA | 11.1 | 7.80 | 10.2 | 16.2 |
+| follower within 2 % of its final current, ns | 220 | 276 | 256 | 184 |
+| peak follower current, mA | 11.1 | 7.80 | 10.2 | 16.2 |
 | bias_ref output into bias_dac, final, uA | 50.0 | 41.2 | 44.0 | 60.7 |
-| its peak before and after, uA (times final) | 140 (2.81), 140 (2.81) | 107 (2.60), 107 (2.60) | 125 (2.84), 125 (2.84) | 177 (2.91), 177 (2.92) |
-| the same with the weak bias_ref start-up, uA (times final) | 55.7 (1.11) | 44.1 (1.07) | 50.0 (1.14) | 69.4 (1.14) |
-| the same with the third-attempt DAC, times final | 1.12 | 1.07 | 1.14 | 1.14 |
-| bias_ref output within 2 % of final, before and after, ns | 38, 38 | 42, 42 | 43, 43 | 32, 35 |
-| the same with the weak bias_ref start-up, ns | 78 | 105 | 96 | 59 |
-| CPU time of the run, before and after, s | 52, 35 | 59, 40 | 57, 47 | 43, 53 |
+| its peak, times final | 1.12 | 1.07 | 1.14 | 1.14 |
 
-The "before" rows are the same deck on the previous netlists. Their times are lower bounds, because at the end of the 1 us run the followers were still 0.03 to 1.3 % below the final current of the "after" runs. At tt, ss_hot and ss_cold the follower peak still comes at the end of the ramp, when the followers charge the 100 pF tap. At ff_cold the ITAIL and ICAL lines overshoot after the release (ITAIL line 0.77 V against its final 0.67 V), and for about 30 ns the slices and sinks draw up to 14.8 mA through one follower, against 10.2 mA before. What sets the remaining time is PB's own return from the boost, with a time constant of about 25 ns (read from the PB waveform at tt; an estimated 25 pF against the master's 50 uA), which the ICAL and ITAIL lines follow. In those runs bias_ref itself still peaked at 2.6 to 2.9 times its final current. With the weaker start-up devices described under "Bias reference" (rows "with the weak bias_ref start-up", powerup_tb.sp runs on those netlists) it peaks at 1.07 to 1.14 times and takes 59 to 105 ns to come within 2 %, and the followers settle in 140 to 164 ns. The follower peak at tt, ss_hot and ss_cold is the charge of the 100 pF tap at the end of the ramp and does not change.
+At tt, ss_hot and ss_cold the follower peak comes at the end of the ramp, when the followers charge the 100 pF tap. At ff_cold the ITAIL and ICAL lines overshoot after the release, and for about 30 ns the slices and sinks draw up to 16.2 mA through one follower. Its cause was not traced further. What sets the remaining time is PB's own return from the boost, with a time constant of about 25 ns (an estimated 25 pF against the master's 50 uA), which the ICAL and ITAIL lines follow.
 
-The runs in this table use blocksim's present settings (`ngbehavior=hsa`, as signoff runs ngspice). The steps in the failures table below were run before blocksim took that setting on, so their times and peaks differ a little from these.
-
-The sequencer's first wait after reset must be at least 512 ns (64 cycles of the 125 MHz clock). With the third-attempt DAC (ICAL doubled, rows "with the third-attempt DAC", powerup_tb.sp runs at the lane's new tt codes) the slowest settling time measured is 276 ns at ss_hot, so 512 ns is 1.9 times it, and the sequencer's own first wait of 1 us is 3.6 times it. The follower's peak at ff_cold rose to 16.2 mA (12.6 mA before the DAC change), and its cause was not traced again. Other cal codes were not run, and the margin is meant to cover them.
+The sequencer's first wait after reset must be at least 512 ns (64 cycles of the 125 MHz clock). The slowest settling time is 276 ns at ss_hot, so 512 ns is 1.9 times it, and the sequencer's own first wait of 1 us is 3.6 times it. Other cal codes were not run, and the margin is meant to cover them.
 
 ## Decoupling and package supply
 
@@ -112,7 +94,7 @@ The fifteen damping resistors are separate instances on purpose. ngspice as run 
 
 `spice/supply.sp` holds the package side: 1 nH with 0.1 ohm of wire and contact resistance from each package pin to its on-chip rail, two such wires in parallel on VSS, ten units on VDDA and on VDDDRV and five on VDDD. `supply_tb.sp` drives each on-chip rail against on-chip VSS with a 1 A ac current probe, with ideal {vdd} sources on the package pins. Q is given two ways: the centre frequency over the half-power width, and the peak impedance over sqrt(1 nH / main bank).
 
-| Rail (supply_tb.sp, tt) | Peak | At | Q, half-power | Q, peak over sqrt(L/C) |
+| Rail (`blocksim.sh supply_tb.sp tt`, commit 17452a9) | Peak | At | Q, half-power | Q, peak over sqrt(L/C) |
 |---|---|---|---|---|
 | VDDA, 100 pF | 3.75 ohm | 205 MHz | 0.69 | 1.19 |
 | VDDDRV, 100 pF | 3.75 ohm | 205 MHz | 0.69 | 1.19 |
@@ -120,13 +102,13 @@ The fifteen damping resistors are separate instances on purpose. ngspice as run 
 
 ![Rail impedance](supply_impedance.png)
 
-The figure is made by `benches/blocks/supply_plot.py` from the data that `supply_tb.sp` writes at tt. The peaks sit below the 500 MHz and 712 MHz of a bare 1 nH wire with the main bank, because the damping bank adds capacitance near resonance and the shared VSS wires add 0.5 nH to each loop. The VDDA and VDDDRV curves have their highest point at 205 MHz, where all three rails move together against the VSS wires, and a second, lower bump near 330 MHz, their own loop. A single ss_hot and a single ff_cold run of the same deck gave Q (peak over sqrt(L/C)) of 1.05 to 1.36 and 1.39 to 1.41.
+The figure is made by `benches/blocks/supply_plot.py` from the data that `supply_tb.sp` writes at tt. The peaks sit below the 500 MHz and 712 MHz of a bare 1 nH wire with the main bank, because the damping bank adds capacitance near resonance and the shared VSS wires add 0.5 nH to each loop. The VDDA and VDDDRV curves have their highest point at 205 MHz, where all three rails move together against the VSS wires, and a second, lower bump near 330 MHz, their own loop. Single ss_hot and ff_cold runs of the same deck (same commit) gave Q (peak over sqrt(L/C)) of 1.05 to 1.36 and 1.39 to 1.41.
 
 ## Duty-cycle detector
 
-`duty_det` taps the main mux clock pins. Its input stage is two NMOS pairs of 8/0.3 um, the same gate area as the 4/0.6 um pairs they replaced, on shared 2.5 kohm loads (res_high_po_1p41, L = 10.7 um) and a 300 uA tail. CHOP steers the tail to the straight pair (CHOP = 0) or to the crossed pair (CHOP = 1), so the chopping happens before any gain. The loads swing 0.75 V below VDDA. NMOS followers (16/0.15, 100 uA, in deep n-well with the body on the source) shift each side down to FX and FY, and two inverters in a row limit each to 0 V and VDDA. The first inverter (8/3 um at L = 0.15 um) has its trip near 0.75 V, close to the middle of FX at tt (0.41 to 1.09 V in a scratch deck of duty_det alone, not kept). The second (2/4 um) drives the filter. Each full-swing phase (A follows CKP, B follows CKN when CHOP = 0) drives a 45 kohm res_high_po and a 1.8 pF cap_mim_m3_1, for tau of about 84 ns at tt and 62 ns at the low resistor and capacitor corners. The filtered difference FA - FB is 2 VDDA (d - 0.5) for duty d.
+`duty_det` taps the main mux clock pins. Its input stage is two NMOS pairs of 8/0.3 um on shared 2.5 kohm loads (res_high_po_1p41, L = 10.7 um) and a 300 uA tail. CHOP steers the tail to the straight pair (CHOP = 0) or to the crossed pair (CHOP = 1), so the chopping happens before any gain. The loads swing 0.75 V below VDDA. NMOS followers (16/0.15, 100 uA, in deep n-well with the body on the source) shift each side down to FX and FY, and two inverters in a row limit each to 0 V and VDDA. The first inverter (8/3 um at L = 0.15 um) has its trip near 0.75 V, close to the middle of FX at tt (0.41 to 1.09 V in a deck of duty_det alone on commit 71e4aac). The second (2/4 um) drives the filter. Each full-swing phase (A follows CKP, B follows CKN when CHOP = 0) drives a 45 kohm res_high_po and a 1.8 pF cap_mim_m3_1, for tau of about 84 ns at tt and 62 ns at the low resistor and capacitor corners. The filtered difference FA - FB is 2 VDDA (d - 0.5) for duty d.
 
-Everything between the input pairs and the comparator is shared by the two CHOP states, so its offset flips sign with CHOP. The sequencer's mean of its two CHOP searches removes it, but the two searches lie apart by that offset, and from a 45 % or 55 % input the one further out must still end inside the dcc range. In the form before this one, that offset was mostly the first inverters' trip mismatch and the followers' Vgs mismatch, turned into time by the slope of FX at the trip, so the input stage runs three times the current into a third of the load to steepen X and Y, and the inverters and followers have larger areas than before. The offset that chopping keeps comes from the two input pairs, which are different devices in the two CHOP states.
+Everything between the input pairs and the comparator is shared by the two CHOP states, so its offset flips sign with CHOP. The sequencer's mean of its two CHOP searches removes it, but the two searches lie apart by that offset, and from a 45 % or 55 % input the one further out must still end inside the dcc range. Most of that offset is the first inverters' trip mismatch and the followers' Vgs mismatch, turned into time by the slope of FX at the trip, so the input stage runs 300 uA into 2.5 kohm loads to steepen X and Y, and the inverters and followers are large. The offset that chopping keeps comes from the two input pairs, which are different devices in the two CHOP states.
 
 The comparator is auto-zeroed by output offset storage. A preamplifier (8/0.5 pair, 50 uA, 20 kohm loads, gain about 6) drives two 200 fF storage capacitors. While zeroing, its two inputs both sit on FB and the far plates are held at 0.6 VDDD. While comparing, the first input moves to FA. A second stage (gain about 4, 100 fF on each output) follows, because a StrongARM latch straight on the floating storage nodes kicked them by 50 to 100 mV and reversed decisions. The latch feeds a NOR set-reset latch through two inverters, which keep the state of the set-reset latch off the latch nodes.
 
@@ -147,46 +129,24 @@ The comparator is auto-zeroed by output offset storage. A preamplifier (8/0.5 pa
 
 The output is not demodulated. With CHOP = 1 the decision inverts, so DUTY_HI = 1 then means that the high phase of CKP is shorter than half a period, and the sequencer must read it inverted.
 
-The figures of `duty_det_tb.sp` below come from the first form of the detector (2/0.15 um pairs on 6 kohm loads, 8/0.15 um followers on 50 uA, 2/1 um first inverters), and the deck was not rerun after the changes above. The clock bench runs of the present detector are in the CML data and clock path note (section Clock bench). In a scratch deck of duty_det alone (not kept) the present detector draws about 0.77 mA from VDDA at tt, against 0.37 mA for the form before it.
-
-`duty_det_tb.sp` drives each detector from a CML stand-in for the clock buffer (W = 20 pair, 400 ohm loads, 1 mA tail, with a copy of the mux clock pair as its load), fed by 2 GHz pulses with 40 ps edges through 50 ohm. The duty is measured at the pins from the differential crossings. The filter capacitors start at their averages through `.ic`, and each case runs 21 cycles. The filtered difference is the mean of A - B over the last 16 cycles, which is the level the filter settles to. The comparator runs with the clock inputs static and the filter nodes forced from the bench, which isolates the comparator.
-
-| Figure (duty_det_tb.sp, tt) | CHOP = 0 | CHOP = 1 |
-|---|---|---|
-| filtered difference at 47.96 % duty | -76.2 mV | +76.1 mV |
-| at 49.99 % | +0.59 mV | -0.71 mV |
-| at 52.02 % | +88.4 mV | -88.5 mV |
-| sensitivity | 40.5 mV/% | -40.5 mV/% |
-| balance point | 49.971 % | 49.968 % |
-| DUTY_HI at +1 mV, -1 mV | 1, 0 | 1, 0 |
-| comparator decision at 0 mV, stepping up and stepping down | 1 and 0 | |
-
-The comparator's decision at exactly 0 mV follows its previous decisions, and at 0.1 mV either way it is right, so its offset is below one 0.1 mV step. That is 0.003 % of duty at this sensitivity. The balance point lies 0.03 % of duty below the pin duty in both chop states, so it is not an offset that chopping removes. Its cause was not traced. It is small next to the specification's 2 % limit on duty-cycle error. The detector draws 359 uA from VDDA and 5 uA from VDDD at tt.
-
-Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV/% with the balance 0.07 % low at ss_hot, 40.7 mV/% and 0.004 % high at ff_cold, and 23.1 mV/% and 0.04 % low at ss_cold, where IREF was then 37 % low (earlier reference; not rerun since). At ss_cold the comparator's decisions within about 0.3 mV of zero depend on the previous decisions (seen in one run of its part of the deck). That is 0.013 % of duty there.
-
-## Testbench run times
-
-| Deck | Corner | CPU time of one blocksim run |
-|---|---|---|
-| benches/blocks/bias_tb.sp | tt | 11.9 s (22 s in a run of this session, with other runs on the machine) |
-| benches/blocks/powerup_tb.sp | tt, ss_hot, ss_cold, ff_cold | 35 s, 40 s, 47 s, 53 s (runs of this session, with other runs on the machine) |
-| benches/blocks/supply_tb.sp | tt | 1.2 s |
-| benches/blocks/duty_det_tb.sp | tt | 237 s (analysis 48 s for the transfer, 133 s for the comparator) |
+`duty_det_tb.sp` drives each detector from a CML stand-in for the clock buffer (W = 20 pair, 400 ohm loads, 1 mA tail, with a copy of the mux clock pair as its load), fed by 2 GHz pulses with 40 ps edges through 50 ohm. The duty is measured at the pins from the differential crossings. The filter capacitors start at their averages through `.ic`, and each case runs 21 cycles. The filtered difference is the mean of A - B over the last 16 cycles, which is the level the filter settles to. The comparator runs with the clock inputs static and the filter nodes forced from the bench, which isolates the comparator. Its recorded figures are of the detector's first form (2/0.15 um pairs on 6 kohm loads), and the deck was not run on the present detector. The figures of the present detector, with mismatch, come from the clock bench ("CML data and clock path", section Clock bench).
 
 ## Open points
 
-- IREF now spreads from -18 % (ss_hot) to +21 % (ff_cold) with the resistor corner, by design, so CML swings hold. The driver's tail current and the calibration DAC range follow that spread; the lane bench checks the cal search at each corner.
-- duty_det draws about 0.77 mA (scratch deck at tt), and each bias_dac about 90 uA by design (master 50 uA, cascode bias about 10 uA, fine master 16 uA, start-up sense about 13 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
-- The reference's start-up overshoots to 2.6 to 2.9 times the final current (bias_start_tb.sp at every corner; powerup_tb.sp at every corner) before the amplifier pulls PB back; every block is biased from it, so the lane's first 40 ns run hot. Weaker pull-downs (2/0.5) gave twice the current at the peak but a later start (18 ns to 90 % at ss_cold, in the bench's first form with a 2 ns ramp). Not yet traded against the blocks' own limits.
-- After the output stage's start-up boost the followers peak at 14.8 mA at ff_cold for about 30 ns (10.2 mA before), while the overdriven ITAIL and ICAL lines settle. No limit was set on it. A boost that stops PB nearer its own level would lower it, but a pull-down through a PMOS held one threshold above VSS was too weak to help (next table).
-- The zcal DAC copy has its ITAIL pin on VDDA, so its boost never acts and its ICALR line starts as slowly as before. It matters only if calibration begins before that line is up, which the sequencer's 400 ns wait does not cover. Not simulated.
+- IREF spreads from -18 % (ss_hot) to +21 % (ff_cold) with the resistor corner, by design, so CML swings hold. The driver's tail current and the calibration DAC range follow that spread; the lane bench checks the cal search at each corner.
+- duty_det draws about 0.77 mA at tt (a deck of duty_det alone, not kept, on commit 71e4aac), and each bias_dac about 90 uA by design (master 50 uA, cascode bias about 10 uA, fine master 16 uA, start-up sense about 13 uA) besides its ICAL and ITAIL. Together they exceed the 0.5 mA that the energy budget of the tellen-drive architecture (section Budgets) gives zcal, bias_dac and duty_det.
+- After the output stage's start-up boost the followers peak at 16.2 mA at ff_cold for about 30 ns, while the overdriven ITAIL and ICAL lines settle. No limit was set on it. A boost that stops PB nearer its own level would lower it, but a pull-down through a PMOS held one threshold above VSS was too weak to help (see Design failures met).
+- The zcal DAC copy has its ITAIL pin on VDDA, so its boost never acts and its ICALR line starts without help. It matters only if calibration begins before that line is up. The sequencer's first wait (startup_wait, 125 cycles, 1 us at reset) was not checked against that line, which was not simulated.
 - No mismatch run was made for any block here, so the comparator offset, the DAC steps and the output spread of bias_ref are nominal figures.
 
 ## Design failures met
 
+Each failure was seen in the block deck that the row names, at the commit that brought its fix.
+
 | Failure | Cause | Fix |
 |---|---|---|
+| at ss_cold the CMOS divider after cml2cmos never started (lane bench) | a beta-multiplier reference, whose current goes as 1/(mu R^2), was 37 % low there (31.5 uA in bias_tb.sp), and the clock swing fell to about 0.28 V a side | the current is 5/9 VDDA over a res_high_po, the same kind of resistor as the loads |
+| with 4/0.5 pull-downs and a 2/0.5 injector bias_ref peaked at 306 % of its final current at tt, 284 % at ss_hot, 318 % at ff_cold and 401 % at ff_cold_rchigh (bias_start_tb.sp) | the current passed the trip while PB was still falling fast, and the loop's 40 uA tail could not pull PB back | weak start-up devices (1/2 pull-downs, 1/1 injector) |
 | in a power-up with a 2 ns ramp bias_ref was still off after 200 ns at tt (bias_start_tb.sp in its first form) | the 1/1 injector raised a tail of about 11 uA, which slewed the 9 pF gate line PB at about 1 V/us, and the cascode gates PC crept down through their NMOS copy | a resistor-sensed trip at two thirds of the current, pull-downs on PB and PC and a stronger injector while it is below |
 | bias_ref stayed at zero current at tt | the injector pulled the mirror gates down, but the cascode bias sat near VDDA - Vth and held every cascode off | inject into the NMOS diode node, which also pulls the cascode bias down through its NMOS copy |
 | start-up ended 0.4 to 1.7 us after the ramp, and at ff_cold the DAC outputs were still low at 3 us | the uncascoded sense device turned the injector off while the cascodes still blocked the core current | cascode the sense like the outputs |
@@ -209,4 +169,4 @@ Single runs of a copy of the deck that holds only its transfer part gave 41.5 mV
 | ss_cold runs stopped in the kit's dlygate4sd3_1 | its 0.42/0.5 hvt PMOS fails the ss model check | six clkdlybuf4s25_1 |
 | the comparator part of the bench ran ten times slower with the 2 GHz sources stopped | a flat pulse source keeps its breakpoints every 250 ps | flat pulses get a 2 s period |
 | in the clock bench trip0 - trip1 spread by 1.1 to 3.3 % at 1 sigma over the corners, so a CHOP search ran past the end of the dcc range | the first inverters' trip mismatch (about 11 mV with 2/1 um) and the followers' Vgs mismatch, turned into time by FX edges of about 3 mV/ps behind 7.5 kohm loads | 300 uA tail into 2.5 kohm loads on 1.41 um poly, 8/0.3 um pairs, 100 uA follower sinks, 16 um followers, 8/3 um first and 2/4 um second inverters |
-| A and B fell short of the rails at ss_cold (0 to 0.63 V in a scratch deck) | FX spanned 0.26 to 0.93 V against a 0.75 V trip, so it crossed on its flat top | the same change: faster X and FX edges reach the trip well before their final level |
+| A and B fell short of the rails at ss_cold (0 to 0.63 V) | FX spanned 0.26 to 0.93 V against a 0.75 V trip, so it crossed on its flat top | the same change: faster X and FX edges reach the trip well before their final level |
