@@ -230,7 +230,7 @@ bias_ref gives 31 % more current (operating points with static 0.38 V inputs, cr
 In the lane at ss_hot the far-end eye was 220 mVppd where the model, whose pulses start at
 cmos2cml, predicted 271 mVppd (23 %). The input pairs went to 20 um. The lane at ss_hot then gave
 253 mVppd against the model's 265 mVppd (4.9 %), and at tt 330 against 327 mVppd (0.7 %), both
-`signoff sim` runs of the lane bench in this session. The wider pairs add gate load on the clock
+`signoff sim signoff/tellen.toml lane` runs on commit 58241b1. The wider pairs add gate load on the clock
 net through the select mux of the retime, and the retime margins at the chosen rphase moved by
 under 1 ps at tt and ss_hot in those runs.
 
@@ -368,7 +368,7 @@ The last one shows that a decision still remembers a large step on FA and FB fro
 zeroing phase, so the held levels must not jump far ahead of a decision.
 
 The table gives the bench as it is now, eight fixed-seed mismatch samples a corner, run one after
-another with `signoff sim -j 1 signoff/tellen.toml clock --corner C` in this session on the
+another with `signoff sim -j 1 signoff/tellen.toml clock --corner C` on commit ee0a92a, on the
 schematics, with the 8.9 uA trim unit and bias_ref's weak start-up devices, while other runs shared
 the machine. The duty rows are the sign-off's 3-sigma figures. Every sample trimmed from both inputs
 at every corner.
@@ -389,7 +389,7 @@ same verdicts. ss_hot has the largest step and the largest detector offset, and 
 
 ### Results
 
-Figures from `signoff sim signoff/tellen.toml clock`, run in this session on the schematics, with
+Figures from `signoff sim signoff/tellen.toml clock` on commit e7680f2, on the schematics, with
 an earlier duty_det (4/0.6 um input pairs on 100 uA, followers in deep n-well, 7.5 kohm loads) and
 dcc_limit at 4 codes: one run
 without mismatch (`--samples 0`) and eight fixed-seed mismatch samples at each corner. The 3-sigma
@@ -419,8 +419,8 @@ sigma (from -0.45 to +0.44 %), while trip0 - trip1 spreads from -2.3 to +2.9 % (
 
 duty_det as it is now (8/0.3 um input pairs on a 300 uA tail and 2.5 kohm loads, 16/0.15 um followers
 on 100 uA, first inverters 8/3 um, second inverters 2/4 um; section Design failures met) was run with
-`signoff sim -j 3 signoff/tellen.toml clock --corner C`, eight fixed-seed mismatch samples a corner, in
-this session and on the schematics. The sequencer's dcc_limit is 24 codes at reset in these runs.
+`signoff sim -j 3 signoff/tellen.toml clock --corner C`, eight fixed-seed mismatch samples a corner, on
+commit 58241b1 and on the schematics. The sequencer's dcc_limit is 24 codes at reset in these runs.
 trip0 - trip1 is given as the root mean square of the eight samples.
 
 | Corner | duty_cycle_45, 3 sigma | duty_cycle_55, 3 sigma | Trimmed from 45 / 55 % | trip0 - trip1 | duty_det_offset_pct, 1 sigma | clock_cpu_s |
@@ -443,7 +443,7 @@ sample's pin duty is 55.75 % before trim, the trim step at ff_cold is 0.197 % a 
 below zero reach 49.64 %, and the CHOP = 0 search needs trip0 above that. The detector put trip0 at
 49.62 % (trip0 - trip1 of -0.63 %), so the search ended on the end code and the duty step stopped in
 its error state, leaving dcc at 0 (duty error +5.74 %). The earlier detector failed the same sample in
-the same way (ff_cold runs of this session before the change). Even a detector without offset would
+the same way (ff_cold runs on the tree before commit 71e4aac). Even a detector without offset would
 leave this sample only 1.8 codes of range, so the fix belongs in the trim range at ff_cold (clk_in)
 more than in the detector. The other seven ff_cold samples trim within -0.43 and +0.16 %. A larger
 DAC unit in clk_in has since fixed this sample (Design failures met, trim range of clk_in).
@@ -519,7 +519,7 @@ tt in the scratch deck).
 **Trim range of clk_in short at ff_cold.** With a DAC unit of 7.1 uA the trim step at the mux pins
 was 0.182 to 0.206 % a code at ff_cold, 0.230 to 0.257 % at tt, 0.230 to 0.264 % at ss_cold and
 0.292 to 0.331 % at ss_hot (duty_slope_45_pct_per_code and duty_slope_55_pct_per_code of the clock
-bench, eight samples a corner, `signoff sim` runs of this session). The DAC current is a fixed copy
+bench, eight samples a corner, `signoff sim` runs on commit 55cd9de). The DAC current is a fixed copy
 of IREF, and it moves the crossing of the first stage by a fixed fraction of that stage's swing, so
 the time moved per code is that fraction of the first stage's edge time. The edge is set by the
 400 ohm loads and the 5 x 5 um MIM caps, and it is shortest at ff_cold, where the resistors and
@@ -531,7 +531,7 @@ The DAC reference is now folded through a 4:5 PMOS mirror, which raises the unit
 step grew by 1.4 to 1.5 times, more than the current ratio of 1.25 (the cause was not traced). A
 first try with an 8:11 mirror (unit 9.8 uA) gave 0.296 to 0.356 % a code at ff_cold, more than the
 step needs. The table gives the clock bench with the 4:5 mirror, eight fixed-seed samples, 3-sigma
-figures, `signoff sim` runs of this session.
+figures, `signoff sim signoff/tellen.toml clock` runs on commit 55cd9de.
 
 | Corner | Step (% a code) | dcc from 45 % | dcc from 55 % | duty_cycle_45 | duty_cycle_55 | clock_cpu_s |
 |---|---|---|---|---|---|---|

@@ -8,8 +8,9 @@ independently of the transistors. We ran the shortest block bench of each leaf o
 crossings where that block is most likely to break, outside sign-off, and read its figures
 against the block's own note. These runs look for weak spots and are not part of sign-off.
 
-Every figure below comes from a `scripts/blocksim.sh` run of this session, one run a deck and
-crossing, with nominal devices (no mismatch). Most benches feed IREF from ideal 50 uA sources, so
+Every figure below comes from a `scripts/blocksim.sh` run on the tree of commit e9bc30b, which
+added this note, unless a section names a later commit (58241b1, c7a9a06, 6673e99, bd757e4 and
+1924235 added runs), one run a deck and crossing, with nominal devices (no mismatch). Most benches feed IREF from ideal 50 uA sources, so
 at a crossing with low resistors a CML swing comes out smaller than in the lane, where bias_ref
 raises IREF as its resistor falls. Where that matters, a scratch copy of the bench with every
 IREF source scaled to the bias_ref current of that crossing (from bias_tb) was run as well, and
