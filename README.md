@@ -54,19 +54,20 @@ with every error figure. The driver and clock rows are 3 sigma of eight fixed-se
 | Codes: rtrim, cal, dcc, rphase, post |  | 31, 82, 0, 1, 9 | 5, 161, 0, 1, 9 | 7, 87, 0, 1, 8 | 57, 26, 0, 0, 9 |
 
 The de-emphasis range (6.86 to 6.89 dB, largest step at most 0.895 dB), supply variation (at most
-1.34 %) and duty rows are met at every corner; `doc/datasheet.md` gives every row with its run. The return-loss rows
+1.34 %) and duty rows are met at every corner. The datasheet gives every row with its run, but it is still the one
+made from the CI run of e910568 (`signoff/pending`, datasheet_run). The return-loss rows
 are met with 0.66 dB to spare, after the pad devices moved into one cluster with short pad buses and
-the bypass gates (VBY) were pulled off at amp 7 (`doc/output_stage.md`, Attempt 5). The
-output-resistance rows stay open at ff_cold after four recorded attempts: before any mismatch the
-driver's two levels at amp 7 are 6.6 ohm apart there, and the causes and two proposed tx_driver
-changes are in `doc/output_stage.md` (Output resistance over levels). Every open row and every part
+the bypass gates (VBY) were pulled off at amp 7 ("Output stage", Attempts on the return-loss rows,
+attempt 5). The output-resistance rows stay open at ff_cold after four recorded attempts: before any
+mismatch the driver's two levels at amp 7 are 6.6 ohm apart there, and the causes and two proposed
+tx_driver changes are in "Output stage" (Output resistance over levels). Every open row and every part
 not built yet is listed in `signoff/pending` with its reason, and CI prints the list.
 
 ![drawn output driver](doc/layout_tx_driver.png)
 
 ### CPU time
 
-From the CI run on a fresh clone of a448b49, on this machine's eight cores, with eight benches
+From the CI run on a fresh clone of a448b49, on eight cores with eight benches
 running at once (`scripts/cpu_table.py`). The CPU seconds of a run grow with the load, and the lane
 and model ran 40 to 50 % above the figures of the CI run of e910568.
 
@@ -85,7 +86,7 @@ ci_budget).
 
 ## Getting started
 
-The project needs the machine's EDA tools on PATH: ngspice 45 with XSPICE and Icarus
+The project needs these EDA tools on PATH: ngspice 45 with XSPICE and Icarus
 co-simulation, xschem, Magic, Icarus Verilog 13, Verilator, Yosys with read_slang, and `signoff`,
 the sign-off command (which runs KLayout, Magic and Netgen for the drawn driver's checks). The
 layout picture needs a Python with the klayout module (`$PYTHON_EXE`). `signoff` judges every figure against the specification. Its last line is the
@@ -117,7 +118,7 @@ configuration in `signoff/`, and prints the CPU time of every bench and `signoff
 | layout/ | the output driver's Magic script, its extraction script and the picture's generator |
 | flow/ | the logic's OpenROAD flow script, its configuration, constraints and top |
 | rtl/ | SystemVerilog: register block, bring-up sequencer, PRBS generator, 32:16 stage, the word source co-simulated in the lane |
-| tellen/ | Python: channel generator, measurements, link model and its training, loops and bring-up runner, lane, driver and clock benches |
+| tellen/ | Python: channel generator, measurements, link model, its training and its bench, loops and bring-up runner, lane, driver and clock benches, the corner list read from the limits file |
 | benches/ | plain ngspice decks of the lane, model, driver and clock benches, the logic bench, and block testbenches in `benches/blocks/` (`scripts/blocksim.sh DECK CORNER [NAME=VALUE]`) |
 | signoff/ | the specification's locked rows, the two configurations (the lane and the drawn driver) and the pending list |
 | tests/ | Python tests, curves and other inputs in `tests/cases/`, planted faults in `tests/faults/` |
