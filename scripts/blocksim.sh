@@ -10,12 +10,7 @@ shift $(( $# < 2 ? $# : 2 ))
 : "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
 kit=$PDK_ROOT/$PDK/libs.tech/combined
 case $corner in
-  tt)      proc=tt; vdd=1.8;  temp=25;  res=nom;  cap=nom ;;
-  ss_hot)  proc=ss; vdd=1.71; temp=105; res=high; cap=high ;;
-  ss_cold) proc=ss; vdd=1.71; temp=-20; res=high; cap=high ;;
-  ff_cold) proc=ff; vdd=1.89; temp=-20; res=low;  cap=low ;;
-
-  # crossed corners, outside sign-off
+  # crossed corners, outside sign-off; the sign-off corners come from the limits file below
   ff_hot_lowv)    proc=ff; vdd=1.71; temp=105; res=low;  cap=low ;;
   ff_cold_lowv)   proc=ff; vdd=1.71; temp=-20; res=low;  cap=low ;;
   ff_hot)         proc=ff; vdd=1.89; temp=105; res=low;  cap=low ;;
@@ -31,7 +26,8 @@ case $corner in
   ff_hot_rchigh)  proc=ff; vdd=1.89; temp=105; res=high; cap=high ;;
   tt_rhigh_clow)  proc=tt; vdd=1.8;  temp=25;  res=high; cap=low ;;
   tt_rlow_chigh)  proc=tt; vdd=1.8;  temp=25;  res=low;  cap=high ;;
-  *) echo "blocksim: unknown corner $corner" >&2; exit 2 ;;
+  *) read -r proc vdd temp res cap < <(python3 -m tellen.limits "$corner") \
+       || { echo "blocksim: unknown corner $corner" >&2; exit 2; } ;;
 esac
 # the kit names its nominal resistor and capacitor file typical
 rescap=res_${res/nom/typical}__cap_${cap/nom/typical}

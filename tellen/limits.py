@@ -24,6 +24,20 @@ def row(name):
     raise KeyError(f"{PATH.name} has no row {name}")
 
 
+def corner(name):
+    """Process, supply, temperature and resistor and capacitor corner of a sign-off corner."""
+    for entry in LIMITS["corner"]:
+        if entry["name"] == name:
+            return (entry["process"], entry["vdd"], entry["temp"], entry.get("res", "nom"), entry.get("cap", "nom"))
+    raise KeyError(f"{PATH.name} has no corner {name}")
+
+
+# without an argument the corner names, with one the corner as blocksim.sh reads it
 if __name__ == "__main__":
-    print(" ".join(CORNERS))
-    sys.exit(0 if CORNERS else 1)
+    if len(sys.argv) == 1:
+        print(" ".join(CORNERS))
+        sys.exit(0 if CORNERS else 1)
+    try:
+        print(*corner(sys.argv[1]))
+    except KeyError as error:
+        sys.exit(error.args[0])
