@@ -4,11 +4,10 @@ The link model predicts the far-end eye of the lane from pulse responses of the 
 stage, picks the post-cursor preset, and gives the voltage and timing budget and the eye width at
 an estimated 1e-12 error rate. Its inputs come from short block runs at the sign-off corner, and
 the same runs give the transfer curves that the logic's loops are closed around. The model bench
-(`python3 -m tellen.model`, the command bench `model`) measures the blocks, brings the real logic up
-on the curves, takes the pulse responses at the codes that the logic found, and prints the model's
-figures. The figures in this note come from the model bench in `signoff sim` runs made in this
-session on the schematics, without mismatch, except where a sentence names a development run of one
-deck.
+(`python3 -m tellen.model_bench`, the command bench `model`) measures the blocks, brings the real
+logic up on the curves, takes the pulse responses at the codes that the logic found, and prints the
+model's figures. The equations are in `tellen/model.py` and the training runs in
+`tellen/training.py`, which the lane bench shares. Every run of this note is without mismatch.
 
 ## Equations
 
@@ -60,13 +59,12 @@ likely, which makes the width pessimistic for any real error rate.
 | duty_pct, early | the clock path with its real loads (`benches/clock/clock_net.sp`), dcc -16 until 4 ns and +16 after it, 12 ns with steps of at most 10 ps, EARLY over the last 2 ns | `benches/model/duty.sp` |
 | pulse responses, ripple, delay against VDDDRV | tx_output from two cmos2cml stages into the channel (lbond = 1.2 nH) with the package supply network, at the found cal and post 6, steps of at most 10 ps | `benches/model/pulse.sp` |
 
-The rtrim curve bends little: in the first development run of the trim deck at tt, which swept all
+The rtrim curve bends little: in a run of the trim deck at tt on commit e9bc30b, which swept all
 64 codes, straight lines between every eighth code stayed within about 0.05 mV of it, a tenth of a
-code. The cal curves are sampled at fine 0 and 63 of every coarse value. A development run of the
-bridge deck at tt over all 256 codes (outside signoff, with the bias_dac netlist of that morning)
-found the bridge linear in the fine code to within 0.05 mV, so two samples a coarse value lose
+code. The cal curves are sampled at fine 0 and 63 of every coarse value. A run of the
+bridge deck at tt over all 256 codes (outside signoff, commit e9bc30b) found the bridge linear in the fine code to within 0.05 mV, so two samples a coarse value lose
 nothing there. The output resistance bends more, since it goes roughly as the inverse square root of
-the follower current. In a development ac run at tt, cal 96 read 50.2 ohm where the straight line
+the follower current. In an ac run at tt (same commit), cal 96 read 50.2 ohm where the straight line
 between fine 0 and 63 reads 51.6 ohm. Only the logic's temperature-ramp case reads rout_ohm.
 
 The comparator inputs are taken from the bridge's operating points, as the comparator's
@@ -112,59 +110,48 @@ curves, the codes (rtrim, cal, cal_swap0, cal_swap1, dcc, rphase, post), the pul
 the model's eye and budget. `tellen.model.predict_eye_height(pulses, post, bits)` gives the far-end
 eye height in volts of a bit sequence by superposition. The sequence must carry at least 20 bits of
 history ahead of the judged bits, since only the bits after the pulse's length are judged. The
-tail beyond the recorded window is left out of this prediction. On the pulse run's own PRBS7
-stretch the prediction and the transistors agree to within 3.3 % at every corner.
+tail beyond the recorded window is left out of this prediction.
 
 ## Results
 
-The model bench in `signoff sim signoff/tellen.toml model --corner CORNER --samples 0` runs of this
-session on the schematics, with the bias_ref that has weak start-up devices. Each ran beside a run
-of the committed decks (see CPU time). Eye figures are differential at the far end, worst-case by
-peak distortion at the picked preset unless the row says otherwise.
+The model bench of the CI run on a fresh clone of commit a448b49 (tt, ss_cold, ff_cold; the ss_hot
+model of that run stopped in its bring-up), and `signoff sim signoff/tellen.toml model --corner tt`
+on commit 1efb822, whose zcal differs from a448b49's in its ICALR units ("Output stage", Failures
+met and their fixes). Eye figures are differential at the far end, worst-case by peak distortion at
+the picked preset unless the row says otherwise.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
+| Figure | tt, CI of a448b49 | ss_cold, CI of a448b49 | ff_cold, CI of a448b49 | tt, commit 1efb822 |
 |---|---|---|---|---|
-| rtrim (production step at 25 C) | 29 | 5 | 5 | 56 |
-| cal (mean of both SWAP searches) | 97 | 243 | 110 | 21 |
-| cal, SWAP low | 97 | 243 | 110 | 21 |
-| cal, SWAP high | 97 | 243 | 110 | 21 |
-| cal with the third-attempt zcal and DAC (CI run on ddc2e75) | 82 | 161 | 88 | 27 |
+| rtrim (production step at 25 C) | 31 | 7 | 57 | 30 |
+| cal (mean of both SWAP searches) | 82 | 87 | 26 | 82 |
+| cal, SWAP low and high | 82, 82 | 87, 87 | 26, 26 | 82, 82 |
 | dcc | 0 | 0 | 0 | 0 |
-| rphase | 1 | 1 | 1 | 0 |
-| post preset picked by the model | 7 | 7 | 6 | 7 |
-| cursor, mVppd | 378.2 | 305.2 | 353.5 | 451.1 |
-| residual ISI, worst case, mVppd | 85.5 | 59.6 | 91.4 | 100 |
-| eye height, worst case, mVppd | 292.7 | 245.7 | 262.2 | 351 |
-| eye height at post 0, worst case, mVppd | 252.9 | 188.1 | 222.9 | 290.8 |
-| de-emphasis at post 11, dB | 6.88 | 6.79 | 6.88 | 6.88 |
-| peak-distortion width, UI | 0.831 | 0.885 | 0.808 | 0.844 |
-| duty error at the found dcc, % | -0.0136 | -0.0145 | -0.0016 | -0.0117 |
-| duty-cycle term, UI | 0.000544 | 0.00058 | 0.000064 | 0.000468 |
-| VDDDRV ripple under PRBS7, mVpp | 1.12 | 0.927 | 1.31 | 1.37 |
-| driver delay against VDDDRV, ps/mV | 0.269 | 0.12 | 0.201 | 0.288 |
-| ripple term, UI | 0.0012 | 0.000447 | 0.00105 | 0.00157 |
+| rphase | 1 | 1 | 0 | 1 |
+| post preset picked by the model | 9 | 8 | 9 | 9 |
+| cursor, mVppd | 319.3 | 301.7 | 380.1 | 319.3 |
+| residual ISI, worst case, mVppd | 101.0 | 82.3 | 135.4 | 100.3 |
+| eye height, worst case, mVppd | 218.3 | 219.4 | 244.6 | 218.9 |
+| eye height at post 0, worst case, mVppd | 158.3 | 153.1 | 184.4 | 158.9 |
+| de-emphasis at post 11, dB | 6.91 | 6.90 | 6.88 | 6.91 |
+| peak-distortion width, UI | 0.756 | 0.785 | 0.754 | 0.757 |
+| duty error at the found dcc, % | -0.0124 | -0.0029 | -0.0112 | -0.0124 |
+| VDDDRV ripple under PRBS7, mVpp | 0.92 | 1.19 | 1.11 | 0.92 |
+| driver delay against VDDDRV, ps/mV | 0.283 | 0.231 | 0.247 | 0.284 |
+| ripple term, UI | 0.00104 | 0.00110 | 0.00109 | 0.00105 |
 | random jitter at 1e-12 (2 ps rms), UI | 0.113 | 0.113 | 0.113 | 0.113 |
-| eye width at an estimated 1e-12, UI (row: at least 0.45) | 0.717 | 0.771 | 0.694 | 0.729 |
-| PRBS7 stretch at post 6, transistors, mVppd | 357 | 286 | 312 | 426 |
-| the same by superposition, mVppd | 348 | 280 | 316 | 414 |
-| stretch model error, % | -2.63 | -2.11 | 1.08 | -2.81 |
+| eye width at an estimated 1e-12, UI (row: at least 0.45) | 0.642 | 0.671 | 0.640 | 0.643 |
+| PRBS7 stretch at post 6, transistors, mVppd | 294.1 | 276.9 | 341.7 | 294.2 |
+| the same by superposition, mVppd | 277.5 | 269.5 | 315.2 | 277.7 |
+| stretch model error, % | -5.67 | -2.66 | -7.76 | -5.64 |
 
-The bench's CPU time is in the section below.
-
-The cal found at ss_hot (243 of 255) left 12 fine codes above it, close to the 8 that the plan
-keeps in reserve at each end of the range. With the wider DAC of the third calibration attempt the
-codes are 82, 161, 88 and 27 (index 50, 97, 56 and 27 of 159), and the model's other figures in
-the table came out within 1.5 mVppd and 0.001 UI of the values shown (`signoff sim` runs
-`--out build/signoff/m5` of this session, and the CI run on a fresh clone of ddc2e75). The rtrim at tt
-moved from 29 to 30 and at ff_cold from 56 to 55. The preset is 6 or 7, against the 5 that the lane picked
-from an ideal trapezoid. The superposition of the pulses agrees with the transistors on the pulse
-run's own PRBS7 stretch within the row "stretch model error".
+The picked preset is 8 or 9, against the 5 that an ideal trapezoid into the channel gave. The
+superposition of the pulses agrees with the transistors on the pulse run's own PRBS7 stretch
+within the row "stretch model error".
 
 phase_det's EARLY reads 0 until its first decision, which came 5.2 ns after the reset pin's release
-at ss_cold and 2.3 ns after it at ss_hot (a development run of the duty deck at ss_cold, and an
-earlier `signoff sim` run of the patched copy at ss_hot). A run that reads EARLY sooner sees 0
-whatever the phase, so the duty deck reads EARLY over the last 2 ns of 12 ns, as the clock bench
-does.
+at ss_cold and 2.3 ns after it at ss_hot (runs of the duty deck on commit e9bc30b). A run that reads
+EARLY sooner sees 0 whatever the phase, so the duty deck reads EARLY over the last 2 ns of 12 ns,
+as the clock bench does.
 
 ## CPU time
 
@@ -178,66 +165,31 @@ points of the pulse deck, whose matrix holds 15150 equations, most of them the c
 HSPICE compatibility mode, which the sign-off's settings select, restarts every point of a dc sweep
 the same way, so sweeping the codes saves nothing over a loop of operating points. The output
 resistance needs an ac analysis at every code and level, and each ac analysis makes its own
-operating point. At tt the model bench runs the bridge and output-resistance decks at three temperatures for the
-logic's temperature ramp, which is 96 operating points. The lane bench trains at the corner's own
-temperature only, since its bring-up reads the curves there and nowhere else.
+operating point. At tt the model bench runs the bridge and output-resistance decks at three
+temperatures for the logic's temperature ramp, which is 96 operating points. The lane bench trains
+at the corner's own temperature only, since its bring-up reads the curves there and nowhere else.
 
-The pulse deck's step limit is the other part. In the `signoff sim` run of the committed deck at tt
-with the previous bias_ref, 1603 of the 1883 time points of its main transient sat at the 10 ps
-limit. The limit also sets the deck's accuracy. In a development run at tt with 20 ps the eye height
-read 282.5 mVppd instead of 292.7 and the delay against VDDDRV 0.53 ps/mV instead of 0.27, so the
-limit stays at 10 ps and the 17 ns and 2 ns transients cost what they did.
+The pulse deck's step limit is the other part. Most time points of its main transient sit at the
+10 ps limit, and the limit also sets the deck's accuracy: with 20 ps at tt the eye height read
+282.5 mVppd instead of 292.7 and the delay against VDDDRV 0.53 ps/mV instead of 0.27 (commit
+20df828), so the limit stays at 10 ps.
 
-We changed three things in the decks:
+Every deck lets gmin fall by a factor of 3 a step instead of 10 (`gminfactor=3`), so fewer steps
+fail, the pulse deck skips the first, failing Newton attempt of each operating point (`noopiter`),
+and the duty deck steps at most 10 ps, which moves the duty error at dcc 0 by 0.001 % against 5 ps
+(commit 20df828). The bench's CPU time in CI is in the README's CPU table and the pending list.
 
-- Every deck lets gmin fall by a factor of 3 a step instead of 10 (`gminfactor=3`), so fewer steps
-  fail. In development runs at tt the output-resistance deck's 16 operating points at 25 C took
-  10076 Newton iterations instead of 12738 and printed the same values, and the pulse deck's
-  operating point with main high took 1707 instead of 2142 and gave the same level.
-- The pulse deck skips the first, failing Newton attempt of each operating point (`noopiter`), as
-  the other decks already did.
-- The duty deck steps at most 10 ps instead of 5 ps. In development runs of the deck at tt the two
-  duty readings moved from 44.536 and 55.436 % to 44.551 and 55.419 %, which moves the duty error
-  at dcc 0 by 0.001 %. dcc stays 0 at every corner.
+Tried and not kept, at tt on commit 20df828:
 
-In the paired runs below the codes and the de-emphasis came out as before at every corner, the eye
-heights within 0.01 % and the peak-distortion widths within 0.002 %. The duty-cycle term of the
-budget follows the duty error, which sits within 0.02 % of 50 % and moves with the step limit. It
-moved most at ss_cold, from 0.00043 to 0.00006 UI (duty error -0.0108 to -0.0016 %), which moves the
-eye width at 1e-12 from 0.6938 to 0.6942 UI. Elsewhere that width moved by less than 0.0001 UI.
-
-| CPU s, before / after | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| bench, cpu_s | 400 / 346 | 216 / 207 | 279 / 251 | 256 / 261 |
-| trim deck | 7 / 4 | 7 / 8 | 12 / 11 | 7 / 6 |
-| bridge deck | 64 / 58 | 14 / 16 | 25 / 24 | 22 / 22 |
-| output resistance deck | 115 / 85 | 22 / 23 | 24 / 25 | 31 / 44 |
-| duty deck | 60 / 42 | 38 / 27 | 59 / 45 | 60 / 40 |
-| pulse deck | 148 / 154 | 130 / 129 | 155 / 142 | 131 / 146 |
-| bring-up in Icarus | 4 / 3 | 3 / 2 | 3 / 3 | 2 / 2 |
-
-CPU time on this machine depends on what else runs on its eight cores, and the load was heavy
-while these runs were made. So each corner in the table was run twice at the same time, once with
-the committed decks in a copy of the project and once with these, both with the bias_ref that has
-weak start-up devices. Earlier single runs of this session with the previous bias_ref took 345,
-298, 305 and 288 CPU s (tt, ss_hot, ss_cold, ff_cold) with the committed decks and 222, 200, 200
-and 268 CPU s with these.
-
-Tried and not kept:
-
-| Change | Result in development runs at tt |
+| Change | Result |
 |---|---|
 | pulse deck steps of at most 20 ps | eye height 3.5 % lower, delay against VDDDRV doubled |
 | output resistance from the slope of a dc sweep of the probe current | 1 to 4 ohm above the 10 MHz value, since the bias loops settle at dc |
 | codes of the bridge and trim decks as a dc sweep | every point restarted from nothing, no saving |
-| the bias nodes of a first operating point as nodesets for the pulse transients, in a second session | the raised-rail operating point converged in about 50 Newton steps instead of a gmin stepping, but ngspice spends about 0.2 s a step on nodesets in this matrix and the second session parses the deck again, so the saving stayed within the spread that the load gives |
+| the bias nodes of a first operating point as nodesets for the pulse transients, in a second ngspice run | the raised-rail operating point converged in about 50 Newton steps instead of a gmin stepping, but ngspice spends about 0.2 s a step on nodesets in this matrix and the second run parses the deck again, so no saving could be seen |
 | nodesets on bias_ref in the output-resistance and bridge decks | more iterations |
 | ngspice's bypass option | the far end drifted by 5.9 mV before the first pulse, so the settled check failed |
 | source stepping instead of gmin stepping, or 200 iterations a gmin step | more iterations |
-
-The bench still takes more than 180 CPU s at every corner at this load, and more than its 240 s
-at tt, ss_cold and ff_cold. What remains is the pulse deck's three operating points and its 19 ns of
-transient at 10 ps, and at tt the 96 operating points of the bridge and output resistance.
 
 ## Planted fault
 
@@ -246,11 +198,10 @@ stage, so the post tap adds to the main tap. The model then sees de-emphasis of 
 picks post 0. The eye width at 1e-12 falls but stays above the specification's 0.45 UI, because this
 channel still leaves a wide eye without equalisation: with the fault it reads 0.67, 0.65, 0.60 and
 0.67 UI at tt, ss_hot, ss_cold and ff_cold, against 0.76, 0.76, 0.68 and 0.76 UI without it, in
-`signoff sim` runs of a patched copy of the project made with the same bench. The fault is caught by
+`signoff sim` runs of a patched copy of the project on commit e9bc30b. The fault is caught by
 the goal that holds the model's own de-emphasis at post 11 to the specification's 6 dB range. It
 reads -6.8 to -6.9 dB with the fault at all four corners and 6.8 to 6.9 dB without it. These fault runs
-were made before the pre-driver and bias_ref changes and the deck changes of CPU time, and were not
-repeated with them.
+predate the present pre-driver, bias_ref and decks, and were not repeated.
 
 ## Assumptions and limits
 
