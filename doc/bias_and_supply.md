@@ -71,7 +71,7 @@ The bench finds every code by superposition. It solves code 0 and each bit alone
 
 `benches/blocks/powerup_tb.sp` starts the output stage from rest: bias_ref, both pre-drivers, bias_dac and tx_driver (the `tx_output` subcircuit), with `uic`, every supply ramped from 0 V in 5 ns, codes from kit buffers at the lane's tt codes (amp 7, post 5, cal 82, rtrim 30), static data 1 from a CML stage, and the pads into the channel's far-end termination (50 ohm each to a 100 pF tap) without the line. bias_ref drives 29 outputs as in the lane. The bench prints the last time at which either follower is more than 2 % from its final current, taken as the mean of the last 50 ns of the 1 us run, and the peaks of bias_ref's output into bias_dac and of the followers.
 
-The chain is slow without help. PB, the DAC's master gate line (about 25 pF), falls at the 50 uA of its input, the driver's ITAIL line (about 36 pF) rises at 100 uA, PBIAS falls at 100 uA, and the fine master's line settles on its own small current, so the followers took 700 to 900 ns to reach their current before the boosts below.
+The chain is slow without help. PB, the DAC's master gate line (about 25 pF), falls at the 50 uA of its input, the driver's ITAIL line (about 36 pF) rises at 100 uA, PBIAS falls at 100 uA, and the fine master's line settles on its own small current, so the followers took 700 to 900 ns to reach their current before the boosts below (commit 504a660).
 
 bias_dac has a start-up boost. A replica of two of the driver's tail units (MSR, 6/0.5) on the ITAIL pin pulls SUS against 120 kohm (RSS), so SUS stays high while the replica carries less than about 8 uA, two thirds of its final 12.5 uA. A NOR of SUB (SUS inverted) and a timer node tmr (150 kohm and about 1 pF from VDDA) drives SUD. SUD turns on MSPB (2/0.5) on PB, MSPC (4/0.5) on the cascode gates PC and MSPF (1/0.5) on the fine master's line PBF, so every output unit runs hot and the driver's ITAIL line is up about 55 ns after the start of the ramp at tt. SUD also turns on MSPI (4/0.15), which holds the ICAL pin low meanwhile. The ICAL line has less capacitance for its current than the ITAIL line, and without MSPI it overshot and drove the sinks at several times their current. It charges after the release, while PB returns. The boost ends when the ITAIL line is up, or when tmr passes the NOR's trip (about 90 ns after the ramp, estimated from the RC), whichever comes first. In any operating point tmr sits at VDDA, so the boost stays off whatever the ITAIL pin does (bias_tb.sp forces it to 0.5 V for the compliance figure). The trip current is an inverter's trip voltage over a res_high_po, and in the lane the replica current follows IREF, which is VDDA over the same kind of resistor, so the trip holds its share of the final current across corners. tx_driver pulls its own PBIAS line down in the same way (see the start-up section of "Output stage"). The boost and a fine master fed by sixteen large units add about 25 uA to each bias_dac's VDDA current.
 
