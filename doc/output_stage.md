@@ -69,7 +69,7 @@ A pre-driver whose outputs cross at mid-swing makes the pad common mode (v(OUTP)
 | rise, 10 to 90 %, ps | 111.4 | 115.2 | 97.6 | 110.5 |
 | fall, 90 to 10 %, ps | 110.5 | 112.4 | 95.8 | 110.7 |
 
-Against the pre-driver before it, which crossed at mid-swing with a capacitor (CT2) on its output tail, the kick is half as large at every corner (64.5, 80.2, 78.9 and 48.4 mVpp in the same runs). The cost is 7 to 16 mV of the smallest bit-centre value and up to 7 ps of fall time. The output device takes its current on the slow end of the input stage's edge, and VC lifts at every edge and needs about 100 ps to settle, so the slice tail node rises by 5 to 10 mV while the switch gates cross high and falls back over two or three bits, during which the switches pass slightly less than the tail current. The bits after each edge therefore undershoot a little. We took this trade because 7 to 16 mV out of about 670 mVppd is small against the eye rows, while a common-mode kick of 65 to 80 mVpp radiates and turns into differential noise at any asymmetry. The lane bench prints its own figure, `pad_common_mode_mvpp`, at every corner (28 to 37 mVpp in the README's results).
+Against the pre-driver before it, which crossed at mid-swing with a capacitor (CT2) on its output tail, the kick is half as large at every corner (64.5, 80.2, 78.9 and 48.4 mVpp, the same deck on the netlists before the split). The cost is 7 to 16 mV of the smallest bit-centre value at tt, ss_cold and ff_cold and up to 7 ps of fall time. The slice switches and bypass pairs were made narrower after these runs (see Attempts on the return-loss rows), and no later run of this deck is recorded. The output device takes its current on the slow end of the input stage's edge, and VC lifts at every edge and needs about 100 ps to settle, so the slice tail node rises by 5 to 10 mV while the switch gates cross high and falls back over two or three bits, during which the switches pass slightly less than the tail current. The bits after each edge therefore undershoot a little. We took this trade because 7 to 16 mV out of about 670 mVppd is small against the eye rows, while a common-mode kick of 65 to 80 mVpp radiates and turns into differential noise at any asymmetry. The lane bench prints its own figure, `pad_common_mode_mvpp`, at every corner (28 to 37 mVpp in the README's results).
 
 With the split, the output resistance of `driver_tb.sp` moved by at most 0.04 ohm and the static swing by at most 2.2 mV, and no margin fell by more than 7.6 mV (same commit). The extra VDDA current is 9.4 to 9.9 mA for the lane's two pre-drivers.
 
