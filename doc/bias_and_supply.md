@@ -141,32 +141,32 @@ The output is not demodulated. With CHOP = 1 the decision inverts, so DUTY_HI = 
 
 ## Design failures met
 
-Each failure was seen in the block deck that the row names, at the commit that brought its fix.
+Each row names the commit that brought the fix. Where a row names a deck, the failure was seen in a run of that deck on the tree before it.
 
-| Failure | Cause | Fix |
-|---|---|---|
-| at ss_cold the CMOS divider after cml2cmos never started (lane bench) | a beta-multiplier reference, whose current goes as 1/(mu R^2), was 37 % low there (31.5 uA in bias_tb.sp), and the clock swing fell to about 0.28 V a side | the current is 5/9 VDDA over a res_high_po, the same kind of resistor as the loads |
-| with 4/0.5 pull-downs and a 2/0.5 injector bias_ref peaked at 306 % of its final current at tt, 284 % at ss_hot, 318 % at ff_cold and 401 % at ff_cold_rchigh (bias_start_tb.sp) | the current passed the trip while PB was still falling fast, and the loop's 40 uA tail could not pull PB back | weak start-up devices (1/2 pull-downs, 1/1 injector) |
-| in a power-up with a 2 ns ramp bias_ref was still off after 200 ns at tt (bias_start_tb.sp in its first form) | the 1/1 injector raised a tail of about 11 uA, which slewed the 9 pF gate line PB at about 1 V/us, and the cascode gates PC crept down through their NMOS copy | a resistor-sensed trip at two thirds of the current, pull-downs on PB and PC and a stronger injector while it is below |
-| bias_ref stayed at zero current at tt | the injector pulled the mirror gates down, but the cascode bias sat near VDDA - Vth and held every cascode off | inject into the NMOS diode node, which also pulls the cascode bias down through its NMOS copy |
-| start-up ended 0.4 to 1.7 us after the ramp, and at ff_cold the DAC outputs were still low at 3 us | the uncascoded sense device turned the injector off while the cascodes still blocked the core current | cascode the sense like the outputs |
-| at ss_cold the injector stayed on after start-up (SU at 0.62 V) | the weak pull-down (0.42/8, 6 uA) beat the sense at the low ss_cold current | pull-down 0.42/15 and a sense of 20 um |
-| ss runs stopped with "Pclm is not positive" | the ss models reject 0.42 um devices at L = 20 um | keep L at 15 um or less |
-| the followers took 700 to 900 ns to reach their current after a 5 ns ramp (powerup_tb.sp at tt, ss_cold and ff_cold) | PB (25 pF) fell on 50 uA, the driver's ITAIL line (36 pF) and PBIAS (22 pF) moved on 100 uA, the fine master line on 2 uA | boost on PB, PC and PBF in bias_dac until the ITAIL line is up, PBIAS pull-down in tx_driver, fine master on four large units |
-| with the bias_dac boost alone the followers took 323 ns at tt and peaked at 17 mA | PBIAS still fell on 100 uA, and the fine master's line (2.4 pF on 2 uA, an estimated 44 ns time constant) came back slowly while ICAL was overdriven | PBIAS pull-down in tx_driver (312 ns), then the fine master on four large units (179 ns) |
-| a boost that also released on the ICAL line, with a weaker PB pull-down (1/0.5), left the ITAIL line stalled at 0.23 V for 100 ns at tt | the ICAL line charges about twice as fast for its capacitance and released the boost first | release on the ITAIL line alone, pull-down 4/0.5 |
-| with the boost the followers peaked at 14.4 mA at tt and 20.4 mA at ff_cold (powerup_tb.sp) | the ICAL line charged faster than the ITAIL line and overshot to 1.0 V, and PB came back slowly from 0.28 V | MSPI holds the ICAL pin low during the boost and MSPB went from 4/0.5 to 2/0.5: peaks 9.7 and 14.8 mA, settling 13 to 20 ns longer |
-| bias_tb.sp's compliance figures read 767 % and 785 % with the boost | the figure forces the ITAIL pin to 0.5 V, which the boost's sense takes for an uncharged line | boost gated by a 90 ns timer that sits at VDDA in any operating point |
-| a PMOS in series with MSPB, to stop the pull-down about one threshold above VSS, lengthened the start to 400 ns at tt | with its well on PB its threshold left too little pull-down current | dropped |
-| the decap damping resistor was 356 ohm instead of 23.7 ohm | ngspice drops `mult` on res_high_po_XpYY instances | fifteen separate instances |
-| fine DAC step 0.48 uA instead of 0.25 uA | narrow-width effect between 1 um and 8 um units | a separate fine master of identical small units |
-| ITAIL 1.8 % low | the NMOS copy of IREF sat at 0.6 V Vds against 0.96 V on the diode | L = 8 um for the diode and its copy (0.6 % left) |
-| a 256-point code sweep took 56 s | each operating point needed gmin stepping | superposition of single bits, checked at the carries |
-| a differential amplifier with current-mirror load cannot limit the clock (found from device sweeps before it was drawn) | with its inputs near 1.6 V the NMOS drains cannot go below about 1 V, while the PMOS diode needs 0.8 to 1 V | followers down to the inverter trip, then inverters |
-| the limited phases were stuck high or low | 12 uA followers slewed 0.8 V/ns, and a 6 kohm load on 0.69 um poly gave 150 ps | 50 uA followers and 0.35 um poly |
-| comparator decisions reversed | latch kickback of 50 to 100 mV onto the floating storage nodes | a second stage and 100 fF on the latch inputs |
-| comparator repeated its last decision | the set-reset NAND inputs loaded the latch nodes unequally by state | two inverters and a NOR set-reset latch |
-| ss_cold runs stopped in the kit's dlygate4sd3_1 | its 0.42/0.5 hvt PMOS fails the ss model check | six clkdlybuf4s25_1 |
-| the comparator part of the bench ran ten times slower with the 2 GHz sources stopped | a flat pulse source keeps its breakpoints every 250 ps | flat pulses get a 2 s period |
-| in the clock bench trip0 - trip1 spread by 1.1 to 3.3 % at 1 sigma over the corners, so a CHOP search ran past the end of the dcc range | the first inverters' trip mismatch (about 11 mV with 2/1 um) and the followers' Vgs mismatch, turned into time by FX edges of about 3 mV/ps behind 7.5 kohm loads | 300 uA tail into 2.5 kohm loads on 1.41 um poly, 8/0.3 um pairs, 100 uA follower sinks, 16 um followers, 8/3 um first and 2/4 um second inverters |
-| A and B fell short of the rails at ss_cold (0 to 0.63 V) | FX spanned 0.26 to 0.93 V against a 0.75 V trip, so it crossed on its flat top | the same change: faster X and FX edges reach the trip well before their final level |
+| Failure | Cause | Fix | Commit |
+|---|---|---|---|
+| at ss_cold the CMOS divider after cml2cmos never started (lane bench) | a beta-multiplier reference, whose current goes as 1/(mu R^2), was 37 % low there (31.5 uA in bias_tb.sp), and the clock swing fell to about 0.28 V a side | the current is 5/9 VDDA over a res_high_po, the same kind of resistor as the loads | 3834107 |
+| with 4/0.5 pull-downs and a 2/0.5 injector bias_ref peaked at 306 % of its final current at tt, 284 % at ss_hot, 318 % at ff_cold and 401 % at ff_cold_rchigh (bias_start_tb.sp) | the current passed the trip while PB was still falling fast, and the loop's 40 uA tail could not pull PB back | weak start-up devices (1/2 pull-downs, 1/1 injector) | bd757e4 |
+| in a power-up with a 2 ns ramp bias_ref was still off after 200 ns at tt (bias_start_tb.sp in its first form) | the 1/1 injector raised a tail of about 11 uA, which slewed the 9 pF gate line PB at about 1 V/us, and the cascode gates PC crept down through their NMOS copy | a resistor-sensed trip at two thirds of the current, pull-downs on PB and PC and a stronger injector while it is below | 588bc24 |
+| bias_ref stayed at zero current at tt | the injector pulled the mirror gates down, but the cascode bias sat near VDDA - Vth and held every cascode off | inject into the NMOS diode node, which also pulls the cascode bias down through its NMOS copy | 17452a9 |
+| start-up ended 0.4 to 1.7 us after the ramp, and at ff_cold the DAC outputs were still low at 3 us | the uncascoded sense device turned the injector off while the cascodes still blocked the core current | cascode the sense like the outputs | 17452a9 |
+| at ss_cold the injector stayed on after start-up (SU at 0.62 V) | the weak pull-down (0.42/8, 6 uA) beat the sense at the low ss_cold current | pull-down 0.42/15 and a sense of 20 um | 17452a9 |
+| ss runs stopped with "Pclm is not positive" | the ss models reject 0.42 um devices at L = 20 um | keep L at 15 um or less | 17452a9 |
+| the followers took 700 to 900 ns to reach their current after a 5 ns ramp (powerup_tb.sp at tt, ss_cold and ff_cold) | PB (25 pF) fell on 50 uA, the driver's ITAIL line (36 pF) and PBIAS (22 pF) moved on 100 uA, the fine master line on 2 uA | boost on PB, PC and PBF in bias_dac until the ITAIL line is up, PBIAS pull-down in tx_driver, fine master on four large units | 504a660 |
+| with the bias_dac boost alone the followers took 323 ns at tt and peaked at 17 mA | PBIAS still fell on 100 uA, and the fine master's line (2.4 pF on 2 uA, an estimated 44 ns time constant) came back slowly while ICAL was overdriven | PBIAS pull-down in tx_driver (312 ns), then the fine master on four large units (179 ns) | 504a660 |
+| a boost that also released on the ICAL line, with a weaker PB pull-down (1/0.5), left the ITAIL line stalled at 0.23 V for 100 ns at tt | the ICAL line charges about twice as fast for its capacitance and released the boost first | release on the ITAIL line alone, pull-down 4/0.5 | 504a660 |
+| with the boost the followers peaked at 14.4 mA at tt and 20.4 mA at ff_cold (powerup_tb.sp) | the ICAL line charged faster than the ITAIL line and overshot to 1.0 V, and PB came back slowly from 0.28 V | MSPI holds the ICAL pin low during the boost and MSPB went from 4/0.5 to 2/0.5: peaks 9.7 and 14.8 mA, settling 13 to 20 ns longer | 504a660 |
+| bias_tb.sp's compliance figures read 767 % and 785 % with the boost | the figure forces the ITAIL pin to 0.5 V, which the boost's sense takes for an uncharged line | boost gated by a 90 ns timer that sits at VDDA in any operating point | 504a660 |
+| a PMOS in series with MSPB, to stop the pull-down about one threshold above VSS, lengthened the start to 400 ns at tt | with its well on PB its threshold left too little pull-down current | dropped | 504a660 |
+| the decap damping resistor was 356 ohm instead of 23.7 ohm | ngspice drops `mult` on res_high_po_XpYY instances | fifteen separate instances | 17452a9 |
+| fine DAC step 0.48 uA instead of 0.25 uA | narrow-width effect between 1 um and 8 um units | a separate fine master of identical small units | 17452a9 |
+| ITAIL 1.8 % low | the NMOS copy of IREF sat at 0.6 V Vds against 0.96 V on the diode | L = 8 um for the diode and its copy (0.6 % left) | 17452a9 |
+| a 256-point code sweep took 56 s | each operating point needed gmin stepping | superposition of single bits, checked at the carries | 17452a9 |
+| a differential amplifier with current-mirror load cannot limit the clock (found from device sweeps before it was drawn) | with its inputs near 1.6 V the NMOS drains cannot go below about 1 V, while the PMOS diode needs 0.8 to 1 V | followers down to the inverter trip, then inverters | 17452a9 |
+| the limited phases were stuck high or low | 12 uA followers slewed 0.8 V/ns, and a 6 kohm load on 0.69 um poly gave 150 ps | 50 uA followers and 0.35 um poly | 17452a9 |
+| comparator decisions reversed | latch kickback of 50 to 100 mV onto the floating storage nodes | a second stage and 100 fF on the latch inputs | 17452a9 |
+| comparator repeated its last decision | the set-reset NAND inputs loaded the latch nodes unequally by state | two inverters and a NOR set-reset latch | 17452a9 |
+| ss_cold runs stopped in the kit's dlygate4sd3_1 | its 0.42/0.5 hvt PMOS fails the ss model check | six clkdlybuf4s25_1 | 17452a9 |
+| the comparator part of the bench ran ten times slower with the 2 GHz sources stopped | a flat pulse source keeps its breakpoints every 250 ps | flat pulses get a 2 s period | 17452a9 |
+| in the clock bench trip0 - trip1 spread by 1.1 to 3.3 % at 1 sigma over the corners, so a CHOP search ran past the end of the dcc range | the first inverters' trip mismatch (about 11 mV with 2/1 um) and the followers' Vgs mismatch, turned into time by FX edges of about 3 mV/ps behind 7.5 kohm loads | 300 uA tail into 2.5 kohm loads on 1.41 um poly, 8/0.3 um pairs, 100 uA follower sinks, 16 um followers, 8/3 um first and 2/4 um second inverters | 71e4aac |
+| A and B fell short of the rails at ss_cold (0 to 0.63 V) | FX spanned 0.26 to 0.93 V against a 0.75 V trip, so it crossed on its flat top | the same change: faster X and FX edges reach the trip well before their final level | 71e4aac |
