@@ -83,15 +83,16 @@ def shared_folder(corner):
     return run.parents[2] / SHARED
 
 
-def run_shared(corner, folder, path, params=None, temp=None, expect=(), name=None):
+def run_shared(corner, folder, path, params=None, temp=None, expect=()):
     """As run(), but an identical deck already run by another bench of the same sign-off run is
     not run again: its log and expected outputs are copied. Returns (log, shared)."""
-    path, folder = Path(path), Path(folder)
-    name = name or path.stem
-    text = render(corner, path, params, temp)
     store = shared_folder(corner)
     if store is None:
-        return bench.run_ngspice(folder, name, text, expect), False
+        return run(corner, folder, path, params=params, temp=temp, expect=expect), False
+
+    path, folder = Path(path), Path(folder)
+    name = path.stem
+    text = render(corner, path, params, temp)
 
     folder.mkdir(parents=True, exist_ok=True)
     key = hashlib.sha256(f"{name}\n{_include_hashes(text, folder)}".encode()).hexdigest()
