@@ -70,8 +70,8 @@ class Line:
 # base values before the loss scale: 75 um by 18 um board copper, 50 um by 12 um flex copper.
 # The nominal odd impedances sit below 50 ohm because conductor loss and the falling permittivity
 # lift |Z0| of the odd mode to about 50 ohm between 1 and 2 GHz.
-TRACE = Line("trace", 0.050, 46.0, 56.0, 3.05, 3.35, 12.7, 150.0, 0.020, 60)
-FLEX = Line("flex", 0.040, 45.0, 54.0, 3.20, 3.20, 28.7, 225.0, 0.012, 48)
+TRACE = Line("trace", 0.050, 46.0, 56.0, 3.05, 3.35, 12.7, 150.0, 0.020, 100)
+FLEX = Line("flex", 0.040, 45.0, 54.0, 3.20, 3.20, 28.7, 225.0, 0.012, 80)
 
 
 def _dielectric_log(frequency):

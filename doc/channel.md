@@ -29,7 +29,7 @@ falling permittivity raise |Z0| to about 50 ohm between 1 and 2 GHz.
 | value (per metre, 1 GHz unless noted) | trace | flex |
 |---|---|---|
 | length | 50 mm | 40 mm |
-| sections | 60 of 0.83 mm | 48 of 0.83 mm |
+| sections | 100 of 0.5 mm | 80 of 0.5 mm |
 | odd / even \|Z0\| | 50.9 / 60.6 ohm | 52.2 / 61.2 ohm |
 | odd \|Z0\| at 2 GHz | 49.9 ohm | 50.4 ohm |
 | self / mutual external inductance | 304.9 / 37.0 nH | 295.4 / 26.9 nH |
@@ -41,23 +41,21 @@ falling permittivity raise |Z0| to about 50 ohm between 1 and 2 GHz.
 
 ## Ladder
 
-The ladder is built of pi sections of 0.83 mm, about a 25th of the wavelength at 8 GHz in the
-trace (20.5 mm). Each section has, per conductor, a DC resistor, eight parallel R-L
+The ladder is built of pi sections of 0.5 mm, which is about a fortieth of the wavelength at
+8 GHz in the trace (20.5 mm). Each section has, per conductor, a DC resistor, eight parallel R-L
 pairs in series and the external inductor, with a K element between the two inductors. The R-L
 pairs have poles spread from 1 MHz to 100 GHz and are fitted (non-negative least squares) to the
 skin term from 3 MHz to 30 GHz. Each of the three capacitances is a plain capacitor with seven
 series R-C branches, fitted in the same way to the permittivity. From 10 MHz to 8 GHz the fitted
 resistance is within 1.7 % of the sqrt(f) law, the fitted G within 2.6 % of the model and the
-capacitance within 0.12 %. The two line ends carry half shunts. The file holds 4256 resistors,
-1946 inductors, 2645 capacitors and 108 K elements.
+capacitance within 0.12 %. The two line ends carry half shunts. The file holds 7064 resistors,
+3242 inductors, 4373 capacitors and 180 K elements.
 
-Sections of 0.5 mm were used first. The lane deck of commit 521b1d4, run for 8 ns at tt, took
-221 CPU s with that ladder and 155 s with the channel replaced by 50 ohm loads, so the sections were
-lengthened until the complex checks below still held with margin. Over 45 ns at tt the lane deck
-with this ladder (and the reset pin released at 0.6 ns, as the lane bench now does) took 810 CPU s
-against 900 s with the old ladder and the old release, both run side by side. At 1 mm the complex scc21 came to
-0.023 against 0.02, and at 0.83 mm it is 0.015. Fewer skin or dielectric poles fail the fit of the
-loss tangent (15 % off with six and five poles), so the branches were kept.
+**Coarser sections cost more, not less.** Sections of 0.83 mm (60 and 48) still passed every ladder
+check below (complex scc21 0.015 against 0.02; at 1 mm it came to 0.023), and the lane deck took 10 %
+less CPU over 45 ns at tt. At ss_cold, though, a 15 ns lane deck of commit 18d137e took 514 CPU s
+with the 0.5 mm ladder and more than 865 s with the coarse one, run side by side, so the 0.5 mm
+sections were kept.
 
 `spice/channel.sp` contains two subcircuits. `channel_lines INP INN OUTP OUTN VSS` is the trace
 followed by the flex and nothing else. `channel PADP PADN FARP FARN VSS` is the whole channel with
@@ -100,17 +98,17 @@ stayed within the magnitude limits (0.26 dB) but was 0.27 off in complex sdd21. 
 also hold the complex sdd21, sdd11 and scc21.
 
 The figures below were printed by `python3 -m pytest -q -s tests/test_channel.py` with ngspice-45
-and scikit-rf 2.3.0 on the ladder of 0.83 mm sections, 23 tests passed.
+and scikit-rf 2.3.0, 23 tests passed in 9.8 s.
 
 | check | limit | measured |
 |---|---|---|
-| insertion loss of the lines at 2 GHz, ladder | 6.0 +- 0.3 dB | 6.010 dB (model 6.000 dB) |
-| \|sdd21\|, ladder against scikit-rf, to 4 GHz | 0.5 dB | 0.069 dB |
-| \|sdd21\|, ladder against scikit-rf, to 8 GHz | 1 dB | 0.070 dB |
-| complex sdd21 / sdd11 / scc21, ladder against scikit-rf | 0.02 / 0.01 / 0.02 | 0.0116 / 0.0033 / 0.0154 |
-| whole channel against the model, 1.2 nH, to 4 and 8 GHz | 0.5 and 1 dB | 0.070 dB, complex 0.0099 |
-| whole channel against the model, 0.4 nH, to 4 and 8 GHz | 0.5 and 1 dB | 0.071 dB, complex 0.0111 |
-| pulse against the FFT, first 3 ns after arrival | 5 % of peak | 1.53 % (peak 353.3 mV, ladder 350.3 mV, arrival 627 ps) |
+| insertion loss of the lines at 2 GHz, ladder | 6.0 +- 0.3 dB | 6.007 dB (model 6.000 dB) |
+| \|sdd21\|, ladder against scikit-rf, to 4 GHz | 0.5 dB | 0.058 dB |
+| \|sdd21\|, ladder against scikit-rf, to 8 GHz | 1 dB | 0.058 dB |
+| complex sdd21 / sdd11 / scc21, ladder against scikit-rf | 0.02 / 0.01 / 0.02 | 0.0031 / 0.0015 / 0.0047 |
+| whole channel against the model, 1.2 nH, to 4 and 8 GHz | 0.5 and 1 dB | 0.058 dB |
+| whole channel against the model, 0.4 nH, to 4 and 8 GHz | 0.5 and 1 dB | 0.059 dB |
+| pulse against the FFT, first 3 ns after arrival | 5 % of peak | 0.77 % (peak 353.3 mV, ladder 351.5 mV, arrival 627 ps) |
 
 The tests also check that the analytic model matches scikit-rf to 1e-9, that the fitted branches
 follow the skin and dielectric terms, that sections stay under a twentieth of a wavelength at

@@ -230,7 +230,7 @@ driver idle until trim_start is cleared. A result of 0 or 63 is an error with th
 
 | Register | Default | Reason |
 |---|---|---|
-| startup_wait | 125 cycles, 1 us | the follower current of the power-up bench (`benches/blocks/powerup_tb.sp`, 5 ns supply ramp, blocksim runs of this session) is within 2 % of its final value 157 ns after the ramp at ff_cold, 192 ns at tt, 217 ns at ss_cold and 241 ns at ss_hot, so the wait is 4.1 times the slowest |
+| startup_wait | 125 cycles, 1 us | the follower current of the power-up bench (`scripts/blocksim.sh benches/blocks/powerup_tb.sp CORNER` on commit c54b779, 5 ns supply ramp) is within 2 % of its final value 184 ns after the ramp at ff_cold, 220 ns at tt, 256 ns at ss_cold and 276 ns at ss_hot, so the wait is 3.6 times the slowest |
 | cal_settle | 64 cycles, 512 ns | eight comparator periods at each code, so that the bridge and the comparator's auto-zero see a settled input. Not measured: no transient of the bridge after a code step has been run |
 | dcc_settle | 160 cycles, 1.28 us | duty_det's filters have tau of 84 ns at tt. At the high resistor corner, with 10 % more capacitance assumed, tau is about 105 ns, and 160 cycles are 12 tau, which brings the largest step of a search (a 4 % change of duty, 144 mV at the filter) within 0.1 mV |
 | training_length | 4096 cycles, 32.8 us | no requirement yet; 131 072 bits of pattern |
