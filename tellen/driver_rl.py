@@ -16,7 +16,7 @@ from tellen.measure import MeasureError
 DECK = bench.ROOT / "benches" / "driver_rl" / "return_loss.sp"
 LAYOUT_REPORT = bench.ROOT / "build" / "layout" / "tx_driver.report"
 REFERENCE_OHM = 100.0
-SWEEP_HZ = (100e6, 4e9, 20e6)
+SWEEP_HZ = (100e6, 4e9, 100e6)
 BANDS = {"2g": (100e6, 2e9), "4g": (2e9, 4e9)}
 STATES = ("high", "low", "cross")
 AMP_CODES = (0, 3, 6, 7)

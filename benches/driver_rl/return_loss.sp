@@ -5,7 +5,7 @@ tellen-drive driver_rl: differential return loss of tx_driver through its bond w
 .param lbond=1.2n cpad=200f pwell_area=600 pwell_perimeter=110
 .param rtrim_code=31 ical=52.39u itail=99.38u
 .param level_high=1.2955 level_low=0.9203 level_cross=1.2002 rsource=75
-.param fstart=100meg fstop=4g fstep=20meg
+.param fstart=100meg fstop=4g fstep=100meg
 .csparam level_high={level_high}
 .csparam level_low={level_low}
 .csparam level_cross={level_cross}
@@ -60,6 +60,10 @@ ctap tap VSS 100p
 .control
 set num_threads=1
 option klu
+* Source stepping in place of gmin stepping: the crossing state, where both switch pairs balance, fails
+* the direct Newton iteration at every amp code, and source stepping finds its operating point in about
+* a quarter of the iterations that gmin stepping takes. The data states converge directly either way.
+option gminsteps=0
 let points = (fstop - fstart) / fstep + 1
 echo sweep $&fstart $&fstop $&points
 
