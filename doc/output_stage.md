@@ -806,9 +806,9 @@ Two command benches hold the driver to the return-loss rows and to the overshoot
 
 `python3 -m tellen.driver_rl` runs `benches/driver_rl/return_loss.sp`, which holds tx_driver and nothing else of the project, so the same bench serves the kind-analog configuration `signoff/tx_driver.toml`. The bias pins are fed by bench current sources at the ICAL and ITAIL that bias_dac gives at the corner's calibrated code. The code pins are tied by `spice/codes.sp` (1 ohm to VDDD or VSS a bit) to post 0, idle 0 and the corner's rtrim. MP, MN, PP and PN come from sources at the pre-driver's levels behind 75 ohm, the pre-driver's load resistors. We sweep four amp codes (0, 3, 6 and 7) and at each of them three states: data high (MP above MN), data low, and all four inputs at the level where MP and MN cross during a data edge. The control script sets each amp code by altering the tie resistors of `codes.sp`, so the code reaches tx_driver's pins as a real level, and it reads the code back from the ties after each sweep. The bench fails unless every code and state ran in order with its ties holding that code.
 
-Each pad carries 200 fF of pad and ESD capacitance as an explicit capacitor, the channel model's `PAD_CAPACITANCE`, so that the value is exactly the channel's. The follower's isolated p-well sits on the pad, since its body is tied to the source, and its junction to the deep n-well on VDDDRV is the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn`. Its area and perimeter are the deck parameters `pwell_area` (600 um2) and `pwell_perimeter` (110 um) until the layout gives them. In a scratch ac run at tt this junction is 196 fF at 1 V of reverse bias. A bond wire of `lbond` (from `SIGNOFF_LBOND`, 0.4 or 1.2 nH) joins each pad to the port. The port is two 50 ohm arms from a 1 V differential source that meet at a tap on 100 pF, as the far-end termination does, so the pads keep their DC load and the followers their current.
+Each pad carries 200 fF of pad and ESD capacitance as an explicit capacitor, the channel model's `PAD_CAPACITANCE`, so that the value is exactly the channel's. The follower's isolated p-well sits on the pad, since its body is tied to the source, and its junction to the deep n-well on VDDDRV is the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn`. Its area and perimeter are the deck parameters `pwell_area` (600 um2) and `pwell_perimeter` (110 um) until the layout gives them. In a scratch ac run at tt this junction is 196 fF at 1 V of reverse bias. A bond wire of `lbond` (from `SIGNOFF_LBOND`, 0.4 or 1.2 nH) joins each pad to the port. The port is two 50 ohm arms from a 1 V differential source that meet at a tap on 100 pF, as the far-end termination does, so the pads keep their DC load and the followers their current. Each state's operating point is found by source stepping (`option gminsteps=0`). The crossing state, where both switch pairs balance, fails the direct Newton iteration at every corner, and at tt the data states fail it too. Source stepping needs about 470 and 330 Newton iterations for the crossing state at amp 0 and amp 7 (ss_hot), where gmin stepping needs 1320 and 1760.
 
-The bench takes Zd = Vd / Id at the port, where Id is the differential-mode current (ip - in) / 2, and RL = -20 log10 |(Zd - 100) / (Zd + 100)|. The ac sweep runs from 0.1 to 4 GHz in 20 MHz steps, and 2 GHz belongs to both bands. `rl_2g_db` is the lowest value from 0.1 to 2 GHz over every amp code and state, and `rl_4g_db` the lowest from 2 to 4 GHz, so no code reads worse than the figure that the row judges. The bench also prints each code's worst value in both bands (`rl_2g_amp0_db` and so on), each state's worst over the codes, and the code (`rl_4g_worst_amp`) and frequency of each band's worst. With 10 MHz steps the run at tt with 1.2 nH gave the same figures to the digits printed, since the worst values lie at the top of each band, and its sweeps took twice as long.
+The bench takes Zd = Vd / Id at the port, where Id is the differential-mode current (ip - in) / 2, and RL = -20 log10 |(Zd - 100) / (Zd + 100)|. The ac sweep runs from 0.1 to 4 GHz in 100 MHz steps, and 2 GHz belongs to both bands. `rl_2g_db` is the lowest value from 0.1 to 2 GHz over every amp code and state, and `rl_4g_db` the lowest from 2 to 4 GHz, so no code reads worse than the figure that the row judges. The bench also prints each code's worst value in both bands (`rl_2g_amp0_db` and so on), each state's worst over the codes, and the code (`rl_4g_worst_amp`) and frequency of each band's worst. Every worst value has lain at the top of its band, where the return loss falls with frequency, so a finer sweep reads the same figures. The 20 MHz sweeps of the CI run of a448b49, cut to every fifth and every tenth point, gave every `_db` figure of all eight runs exactly, and with 10 MHz steps an earlier run at tt with 1.2 nH gave the same figures to the digits printed.
 
 In `signoff sim signoff/tx_driver.toml driver_rl --corner tt,ss_hot --samples 0` at commit 0788ea6 (the extracted driver alone) every band's worst value lies at amp 7 and at the top of the band. The lower codes read up to 2.0 dB better at 2 GHz and 1.0 dB better at 4 GHz.
 
@@ -880,12 +880,27 @@ The stretch row is met at ff_cold only. The overshoot starts in the gate drive. 
 
 | Bench | Runs | ngspice CPU s a run | Bench CPU s a run |
 |---|---|---|---|
-| driver_rl, one corner and bond wire, four amp codes | 8 in tellen.toml, 8 in tx_driver.toml | 33 to 36 | 34 to 38 |
+| driver_rl, one corner and bond wire, four amp codes | 8 in tellen.toml, 8 in tx_driver.toml, 8 under the planted fault | 8.9 to 22.3 | 10.1 to 23.6 |
 | driver_step, one corner | 4 | 9.1 to 14.8 | 10.1 to 15.7 |
 
-The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner tt,ss_hot --samples 0` at commit 0788ea6, with other simulations sharing the eight cores (a load average of 6 to 8). `signoff sim signoff/tellen.toml driver_rl --corner tt --samples 0` at commit 4c39767 took 47 and 49 s under a heavier load, with the same figures as the tt runs of `signoff/tx_driver.toml`. A return-loss run is twelve operating points and twelve ac sweeps of 196 points. The operating points take most of it, about 750 Newton iterations each in gmin stepping (ngspice's `rusage all` on a scratch copy at tt), and the netlist expansion about 8 s. These loaded runs do not show the 30 s budget met, and the quiet CI run will tell. Three ways to cheapen the operating points were tried on scratch copies of the rendered deck at tt (1.2 nH), run one after another on the loaded machine, and none was kept. Skipping the direct Newton iteration (`option noopiter`) gave the same figures in 50.1 s against 50.1 s, a longer direct iteration (`itl1=400`) took 61 s against 52 s, and source stepping in place of gmin stepping (`gminsteps=0`) took 40.4 s against 43.0 s but moved return loss by up to 0.035 dB, and one of its steppings failed. A sweep with one frequency point took 40.5 s of the 51.7 s, so the operating points are about four fifths of a run. ngspice solves a fresh operating point for every ac analysis and takes `.nodeset` only from the netlist, so starting each point from the one before would need a second netlist load per point, which was not tried. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
+The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot --samples 0` and `signoff sim signoff/tellen.toml driver_rl --corner tt` and `--corner ff_cold` (`--samples 0`) at commit be93f8a, with other simulations sharing the eight cores. The same bench before that commit took 38 to 40 s at ss_hot on the same machine, and 39 to 69 s in the CI run of a448b49. A return-loss run is twelve operating points and twelve ac sweeps of 40 points. Most of its time goes to the operating points that fail the direct Newton iteration: the crossing state at every corner, and at tt every state. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
+
+Two changes brought driver_rl within its budget, and both were checked against the bench before them.
+
+| Run, `--samples 0` | rl_2g_db before, after | rl_4g_db before, after | largest change of any `_db` figure | CPU s before, after |
+|---|---|---|---|---|
+| tx_driver.toml, ss_hot, 0.4 nH | 12.1034, 12.1040 | 6.6639, 6.6640 | +0.0008 dB (`rl_4g_amp7_db`) | 40.4, 10.6 |
+| tx_driver.toml, ss_hot, 1.2 nH | 15.3866, 15.3870 | 7.3937, 7.3938 | -0.0005 dB (`rl_4g_amp7_db`) | 38.3, 10.1 |
+| tellen.toml, tt, 0.4 nH | 12.4439, 12.4434 | 7.2885, 7.2885 | +0.0009 dB (`rl_4g_cross_db`) | 40.2, 23.6 |
+| tellen.toml, tt, 1.2 nH | 15.3263, 15.3249 | 7.8676, 7.8678 | -0.0020 dB (`rl_2g_amp0_db`) | 45.7, 22.0 |
+| tellen.toml, ff_cold, 0.4 nH | 11.7394, 11.7392 | 7.3883, 7.3883 | +0.0018 dB (`rl_4g_cross_db`) | 66.3, 16.5 |
+| tellen.toml, ff_cold, 1.2 nH | 12.9218, 12.9233 | 7.3778, 7.3793 | +0.0047 dB (`rl_2g_amp3_db`) | 68.8, 23.1 |
+
+The ss_hot "before" runs are the bench at commit 521b1d4 on the same machine, and the tt and ff_cold "before" runs are the CI run of a448b49, whose tx_driver netlist is the one of 521b1d4 (its ss_hot runs gave the same figures to the digits printed). The largest change is 0.0047 dB. With gmin stepping, the crossing state took 1320 and 1760 Newton iterations at amp 0 and amp 7 (scratch copy of the rendered deck at ss_hot, 0.4 nH), against 470 and 330 by source stepping and 45 for a data state that converges directly. A transient operating point (`optran 0 0 0 100n 10u 0`) took 490 and 1370 and moved the swept return loss by up to 0.07 dB, so it was not taken. The sweep of 40 points in place of 196 gives the same band figures, because the ac analysis solves each frequency on its own and the worst values lie at 2 and 4 GHz, which both grids hold.
 
 ### Failures found
+
+**driver_rl over its CPU budget.** In the CI run of a448b49 a run took 39 to 69 CPU s against 30. Gmin stepping for the operating points that fail the direct Newton iteration took most of it, the crossing states above all, and the sweeps of 196 points most of the rest. The operating points now come by source stepping and the sweep has 40 points (see "CPU time"), and a run takes 10 to 24 s on the loaded machine. The planted fault `tests/faults/sink_unit_not_resized.patch` still fails `return_loss_4g`: applied to a copy of commit be93f8a and built with `make netlist gds`, `signoff sim signoff/tellen.toml driver_rl --corner ss_hot --samples 0` read 5.61 dB with 0.4 nH and 5.88 dB with 1.2 nH against 6.
 
 **Return loss below both rows.** The pad node carries 1.25 to 1.43 pF a side against the 0.6 pF that the design review assumed, so `rl_4g_db` reads 3.42 to 5.30 dB against 6, and `rl_2g_db` 7.73 to 10.35 dB against 10. The driver's own 0.86 pF is the part to cut. Three attempts on the schematic (see "Attempts on the return-loss rows") cut the devices' own capacitance on a pad at tt from 0.76 to 1.03 pF to 0.49 to 0.61 pF (sums from operating points, data high to data low) and leave only `rl_4g_db` at ss_hot with 0.4 nH missed on the schematic. On the drawn driver both rows were missed at 2 to 4 GHz until the fifth attempt, which meets them at every corner with about 1 to 2 dB to spare.
 
