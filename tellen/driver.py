@@ -501,13 +501,13 @@ def extreme_figures(states):
     return figures, notes
 
 
-def swing_mvppd(states):
-    """Static differential swing at amp 7, post 0: data 1 level less data 0 level, 2 x (pad high - pad low)."""
-    levels = {state["data"]: state["level"] for state in states if state["amp"] == 7 and state["post"] == 0}
+def swing_mvppd(states, amp=7):
+    """Static differential swing at post 0: data 1 level less data 0 level, 2 x (pad high - pad low)."""
+    levels = {state["data"]: state["level"] for state in states if state["amp"] == amp and state["post"] == 0}
     if set(levels) != {0, 1}:
-        raise measure.MeasureError(f"the swing needs amp 7, post 0 at both data levels, got {sorted(levels)}")
+        raise measure.MeasureError(f"the swing needs amp {amp}, post 0 at both data levels, got {sorted(levels)}")
     if not levels[1] > 0 > levels[0]:
-        raise measure.MeasureError(f"amp 7, post 0: data 1 at {levels[1]:.4g} V and data 0 at {levels[0]:.4g} V "
+        raise measure.MeasureError(f"amp {amp}, post 0: data 1 at {levels[1]:.4g} V and data 0 at {levels[0]:.4g} V "
                                    "are not of opposite signs with data 1 above")
     return (levels[1] - levels[0]) * 1e3
 
@@ -555,16 +555,34 @@ def frozen_figures(path):
     return min(values), max(values)
 
 
-def static_levels(lines, time, traces):
-    """Differential pad levels of the de-emphasis slots, steady and transition, by post code."""
-    levels = {"steady": {}, "transition": {}}
+def transition_levels(lines, time, traces):
+    """Differential pad level of each transition slot (main 1 after a post 0), by post code."""
+    levels = {}
     diff = traces["padp"] - traces["padn"]
     for kind, post, stop in lines["level"]:
-        if kind not in levels or int(number(post)) in levels[kind]:
+        if kind != "transition" or int(number(post)) in levels:
             raise BenchError(f"level line of kind {kind} at post {post} is unknown or repeated")
         stop = number(stop)
-        levels[kind][int(number(post))] = window_mean(time, diff, stop - LEVEL_WINDOW, stop)
-    return levels["steady"], levels["transition"]
+        levels[int(number(post))] = window_mean(time, diff, stop - LEVEL_WINDOW, stop)
+    return levels
+
+
+def steady_levels(states, amp=7):
+    """Differential level of the every-code states at data 1, main and post both 1, by post code."""
+    levels = {state["post"]: state["level"] for state in states if state["data"] == 1 and state["amp"] == amp}
+    if sorted(levels) != list(POSTS):
+        raise BenchError(f"steady levels at amp {amp} for post codes {sorted(levels)}")
+    return levels
+
+
+def swing_figures(states, end_states):
+    """Static swing at post 0 for every amp code. The end amps take both levels from the end states,
+    the others take data 0 from the mirror image."""
+    figures = {}
+    for amp in AMPS:
+        source = end_states if amp in END_AMPS else states
+        figures[f"swing_amp{amp}_mvppd"] = swing_mvppd(source, amp)
+    return figures
 
 
 def check_figures(lines, states):
@@ -652,12 +670,12 @@ def measure_grid(lines, folder, frozen=True, probes=True, ends=False):
     if ends:
         if lines["level"]:
             raise BenchError("a mismatch sample printed de-emphasis level slots")
+        figures["swing_amp7_mvppd"] = swing_mvppd(end_states)
     else:
-        steady, transition = static_levels(lines, time, traces)
-        decibels = deemphasis_db(steady, transition)
+        decibels = deemphasis_db(steady_levels(states), transition_levels(lines, time, traces))
         figures["deemph_range_db"], figures["deemph_step_db"] = deemphasis_figures(decibels)
         figures["deemph_post11_db"] = decibels[-1]
-    figures["swing_amp7_mvppd"] = swing_mvppd(end_states)
+        figures.update(swing_figures(states, end_states))
 
     # supply variation needs every amp code, so mismatch samples leave it out
     if not ends:
@@ -715,7 +733,9 @@ def run_deck(corner, folder, source, outputs, params, phase_ends):
 CALIBRATE_PHASES = [("decision rtrim", "load_and_op"), ("code rtrim", "rtrim"), ("calibrated", "cal"),
                     ("finished", "cal_end")]
 GRID_PHASES = [("loaded", "grid_load"), ("frozen 105", "frozen"), ("states 1", "grid_every"),
-               ("level steady 0", "end_states"), ("grid", "levels"), ("finished", "check")]
+               ("level transition 0", "end_states"), ("grid", "levels"), ("finished", "check")]
+# a sample prints its states line before the first operating point and has no level slots
+SAMPLE_GRID_PHASES = [("loaded", "grid_load"), ("grid", "end_states")]
 
 
 def process_cpu_seconds(pid):
@@ -796,7 +816,8 @@ def main():
               "ends": int(not nominal), "slot": f"{SLOT * 1e9:g}n", "settle": f"{SETTLE * 1e9:g}n",
               "end_slot": f"{END_SLOT * 1e9:g}n", "end_settle": f"{END_SETTLE * 1e9:g}n",
               "ends_start": f"{ends_start(not nominal) * 1e9:g}n", "device_probes": int(probes), **applied}
-    grid_lines, grid_cpu, grid_split = session(corner, folder, GRID_DECK, outputs, params, GRID_PHASES)
+    grid_lines, grid_cpu, grid_split = session(corner, folder, GRID_DECK, outputs, params,
+                                               GRID_PHASES if nominal else SAMPLE_GRID_PHASES)
     check_slot(grid_lines, ends=not nominal)
     if not grid_lines["grid"]:
         raise BenchError("the grid session did not reach the end of its grid run")

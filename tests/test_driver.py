@@ -402,39 +402,58 @@ def test_swing_rejects_a_swapped_sign_or_a_missing_level():
         driver.swing_mvppd(swing_states(0.35, -0.35)[::2])
 
 
-def level_trace(steady, transition, level_slot=100e-9):
-    """Log lines and traces of the level slots: steady and transition at each post, in the deck's order."""
+def level_trace(transition, level_slot=100e-9):
+    """Log lines and traces of the transition slots, one a post code in the deck's order."""
     lines, time, diff, stop = {"level": []}, [0.0], [0.0], 0.0
     for post in range(12):
-        order = ("steady", "transition") if post % 2 == 0 else ("transition", "steady")
-        for kind in order:
-            value = (steady if kind == "steady" else transition)[post]
-            time += [stop + 1e-9, stop + level_slot]
-            diff += [value, value]
-            stop += level_slot
-            lines["level"].append([kind, str(post), f"{stop:.6e}"])
+        value = transition[post]
+        time += [stop + 1e-9, stop + level_slot]
+        diff += [value, value]
+        stop += level_slot
+        lines["level"].append(["transition", str(post), f"{stop:.6e}"])
     time, diff = np.array(time + [stop + 1e-9]), np.array(diff + [diff[-1]])
     return lines, time, {"padp": diff / 2, "padn": -diff / 2}
 
 
-def test_static_levels_by_kind_and_post():
-    steady = {post: 0.35 - 0.01 * post for post in range(12)}
-    transition = {post: 0.35 for post in range(12)}
-    lines, time, traces = level_trace(steady, transition)
-    got_steady, got_transition = driver.static_levels(lines, time, traces)
-    assert got_steady == pytest.approx(steady) and got_transition == pytest.approx(transition)
-    decibels = driver.deemphasis_db(got_steady, got_transition)
+def test_transition_levels_by_post():
+    transition = {post: 0.35 + 0.001 * post for post in range(12)}
+    lines, time, traces = level_trace(transition)
+    assert driver.transition_levels(lines, time, traces) == pytest.approx(transition)
+
+
+def test_steady_levels_come_from_the_every_code_states_at_amp_7():
+    states = [{"data": 1, "amp": amp, "post": post, "level": 0.35 - 0.01 * post - 0.04 * (7 - amp)}
+              for amp in driver.AMPS for post in driver.POSTS]
+    steady = driver.steady_levels(states)
+    assert steady == pytest.approx({post: 0.35 - 0.01 * post for post in range(12)})
+    decibels = driver.deemphasis_db(steady, {post: 0.35 for post in range(12)})
     assert decibels[11] == pytest.approx(20 * np.log10(0.35 / 0.24))
+    with pytest.raises(BenchError):
+        driver.steady_levels([state for state in states if state["post"] != 5])
 
 
-def test_static_levels_reject_repeats_and_unknown_kinds():
-    lines, time, traces = level_trace({p: 0.3 for p in range(12)}, {p: 0.35 for p in range(12)})
+def test_transition_levels_reject_repeats_and_other_kinds():
+    lines, time, traces = level_trace({p: 0.35 for p in range(12)})
     lines["level"].append(list(lines["level"][0]))
     with pytest.raises(BenchError):
-        driver.static_levels(lines, time, traces)
-    lines["level"][-1] = ["steadyish", "3", lines["level"][0][2]]
+        driver.transition_levels(lines, time, traces)
+    lines["level"][-1] = ["steady", "3", lines["level"][0][2]]
     with pytest.raises(BenchError):
-        driver.static_levels(lines, time, traces)
+        driver.transition_levels(lines, time, traces)
+
+
+def test_swing_at_every_amp_code():
+    # 0.05 V a code from 0.1 V at amp 0; the end amps have both levels in the end states, 1 mV apart
+    # from the mirror, so each figure shows where it came from
+    every = driver.mirrored([{"data": 1, "amp": amp, "post": 0, "level": 0.1 + 0.05 * amp, "rout_p": 50.0,
+                              "rout_n": 50.0} for amp in driver.AMPS])
+    ends = [{"data": data, "amp": amp, "post": 0, "level": (1 if data else -1) * (0.101 + 0.05 * amp)}
+            for amp in driver.END_AMPS for data in (0, 1)]
+    figures = driver.swing_figures(every, ends)
+    assert sorted(figures) == sorted(f"swing_amp{amp}_mvppd" for amp in driver.AMPS)
+    for amp in driver.AMPS:
+        due = 2 * (0.101 if amp in driver.END_AMPS else 0.1) + 0.1 * amp
+        assert figures[f"swing_amp{amp}_mvppd"] == pytest.approx(due * 1e3)
 
 
 def test_supply_variation_needs_every_amp_code():
@@ -593,7 +612,7 @@ def test_process_cpu_seconds_of_a_gone_process_is_none():
 
 
 def test_phases_after_the_last_poll_end_at_the_total():
-    log = "loaded\nstates 0 96\nstates 1 4\nsettle 1 4\nlevel steady 0 4.4e-05\ngrid 4.6e-05\nfinished\n"
+    log = "loaded\nstates 0 96\nstates 1 4\nsettle 1 4\nlevel transition 0 4.4e-05\ngrid 4.6e-05\nfinished\n"
     marks = {"grid_load": 10.0, "grid_every": 200.0}
     closed = driver.close_phases(log, marks, 320.0, driver.GRID_PHASES)
     assert closed["end_states"] == 320.0 and closed["levels"] == 320.0 and closed["check"] == 320.0
@@ -602,6 +621,10 @@ def test_phases_after_the_last_poll_end_at_the_total():
     assert "frozen" not in closed
     assert "grid_every" not in driver.close_phases("loaded\nstates 0 96\n", {}, 9.0, driver.GRID_PHASES)
     assert "end_states" not in driver.close_phases("loaded\n", marks, 320.0, driver.GRID_PHASES)
+    # a sample's end states run from the netlist to the grid line, the operating point included
+    sample = "loaded\nstates 1 12\nsettle 1 6\ngrid 7.9e-06\nfinished\n"
+    closed = driver.close_phases(sample, {"grid_load": 4.0}, 35.0, driver.SAMPLE_GRID_PHASES)
+    assert closed == {"grid_load": 4.0, "end_states": 35.0}
     log = "decision rtrim 25\ncode rtrim 25 29\ncalibrated\nbias_ref 0.7 0.7 -0.8\nfinished\n"
     closed = driver.close_phases(log, {"load_and_op": 5.0}, 40.0, driver.CALIBRATE_PHASES)
     assert closed == {"load_and_op": 5.0, "rtrim": 40.0, "cal": 40.0, "cal_end": 40.0}

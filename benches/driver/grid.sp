@@ -196,7 +196,7 @@ foreach k 0 1 2 3 4 5 6 7
   let level = vddc * (floor(value / 2^$k) - 2 * floor(value / 2^($k + 1)))
   alter vcal$k dc = $&level
 end
-let tstop = ends_start + 13 * end_slot + 100n + (1 - ends) * 24 * level_slot + 50n
+let tstop = ends_start + 13 * end_slot + 100n + (1 - ends) * 12 * level_slot + 50n
 let running = 0
 foreach pass 0 1
   let amps = 8
@@ -321,10 +321,11 @@ foreach pass 0 1
   end
 end
 
-* static levels for de-emphasis at amp 7, probes off: steady (main and post 1) and transition
-* (main 1 after a post 0) at every post code, 100 ns each, read over the last 20 ns. The first slot
-* gets another 100 ns after the grid's last code. Mismatch samples skip them, since the de-emphasis
-* rows are judged on the run without mismatch.
+* transition levels for de-emphasis at amp 7, probes off: main 1 after a post 0 at every post code,
+* 100 ns each, read over the last 20 ns. The steady levels (main and post 1) are the every-code states
+* at amp 7, so each slot here changes the post code alone. The first slot gets another 100 ns after
+* the grid's last code. Mismatch samples skip them, since the de-emphasis rows are judged on the run
+* without mismatch.
 let tbase = ends_start + index * end_slot + 100n
 if ends eq 0
   alter vinject dc = 0
@@ -332,29 +333,19 @@ if ends eq 0
     alter vamp$k dc = vddc
   end
   alter vdatam dc = vddc
+  alter vdatap dc = 0
   let part = 0
   foreach post 0 1 2 3 4 5 6 7 8 9 10 11
     foreach k 0 1 2 3
       let level = vddc * (floor($post / 2^$k) - 2 * floor($post / 2^($k + 1)))
       alter vpost$k dc = $&level
     end
-    * steady first at even codes and last at odd ones, so that only one input changes a slot
-    let odd = $post - 2 * floor($post / 2)
-    foreach half 0 1
-      let steady = odd eq $half
-      let level = vddc * steady
-      alter vdatap dc = $&level
-      delete all
-      let tnext = tbase + (part + 1) * level_slot
-      stop when time gt $&tnext
-      resume
-      if steady
-        echo level steady $post $&tnext
-      else
-        echo level transition $post $&tnext
-      end
-      let part = part + 1
-    end
+    delete all
+    let tnext = tbase + (part + 1) * level_slot
+    stop when time gt $&tnext
+    resume
+    echo level transition $post $&tnext
+    let part = part + 1
   end
 end
 delete all
