@@ -472,7 +472,7 @@ A run is two ngspice sessions. `calibrate.sp` holds bias_ref, zcal and zcal's DA
 
 Each phase of a session is one transient that the control script pauses (`stop when time gt ...`, then `resume`) at every decision or code change, so an operating point is solved once per phase and not once per code. Every decision and every code state is echoed. The Python side replays both searches from the echoed comparator levels and checks them against the codes that the deck applied before it hands them to the grid session.
 
-A run without mismatch (the nominal run) measures output resistance at all 96 code states at data 1 on both pads, takes data 0 from the driver's mirror image, reads the twelve end states at both levels, and adds the ac check, the frozen-code figures, the de-emphasis levels and the supply variation. A mismatch sample measures only the twelve end states, as described below.
+A run without mismatch (the nominal run) measures output resistance at all 96 code states at data 1 on both pads, takes data 0 from the driver's mirror image, reads the twelve end states at both levels, and adds the ac check, the frozen-code figures, the de-emphasis levels, the supply variation and the static swing at every amp code. A mismatch sample measures only the twelve end states, as described below.
 
 ### Calibration
 
@@ -525,9 +525,9 @@ The end states hold the rows `rout_low` and `rout_high` because output resistanc
 
 ### De-emphasis, swing and the other figures
 
-De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the differential pad level with main and post both 1 and V_transition the level with main 1 and post 0. Both come from 24 level slots of 100 ns at the end of the grid run, with the probes off, read over the last 20 ns of each. They step through post 0 to 11 with steady first at even codes and last at odd ones, so each slot changes one input, and the first gets another 100 ns after the grid's last code. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. The nominal run makes them. Sign-off judges the rows `deemph_range` and `deemph_step` on the nominal run, since they carry no `samples` key, so the samples skip the level slots.
+De-emphasis at post code k is 20 log10(V_transition / V_steady) at amp 7, where V_steady is the differential pad level with main and post both 1 and V_transition the level with main 1 and post 0. V_steady is the level of the every-code state at amp 7, post k, data 1, whose main and post inputs are both 1, taken as the mean over its two probe periods, over which the probe currents average out. V_transition comes from 12 level slots of 100 ns at the end of the grid run, with the probes off, read over the last 20 ns of each. They step through post 0 to 11 with main at 1 and post at 0, so each slot changes the post code alone, and the first gets another 100 ns after the grid's last code. The range is the highest less the lowest value over post 0 to 11, and the step is the largest difference between adjacent codes. Sign-off judges the rows `deemph_range` and `deemph_step` on the nominal run, since they carry no `samples` key, so the samples skip the level slots.
 
-`swing_amp7_mvppd` is the static differential swing at amp 7, post 0: the data 1 level less the data 0 level, that is 2 x (pad high - pad low), from the means over both probe periods of the two end-state slots. Every run prints it. `supply_amp7_ma` is tx_driver's VDDA plus VDDDRV current at amp 7, post 0.
+The static swing at post 0 is the data 1 level less the data 0 level, that is 2 x (pad high - pad low), each level the mean over both probe periods of its slot. `swing_amp7_mvppd` comes from the two end-state slots at amp 7, and every run prints it. The nominal run also prints `swing_amp0_mvppd` to `swing_amp6_mvppd` for the datasheet's amplitude table. Amp 0 and 6 take both levels from the end states as well, and amp 1 to 5 take data 1 from the every-code pass and data 0 from its mirror image. At tt they read 177.6, 252.5, 327.4, 401.6, 476.0, 549.6, 623.5 and 697.4 mVppd for amp 0 to 7 (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 1603423). `supply_amp7_ma` is tx_driver's VDDA plus VDDDRV current at amp 7, post 0.
 
 Supply variation is (max - min) / mean of that current over amp 0 to 7, the worst over post codes (data 0 is the mirror image of data 1 and draws the same current). It needs every amp code, so only the nominal run prints it. Its row (`supply_flatness`) is a stretch row without samples, and the samples print no `supply_variation_pct`.
 
@@ -582,24 +582,38 @@ The eight-sample figures are from `signoff sim signoff/tellen.toml driver --corn
 
 Both rows are met at tt and missed at ff_cold (`signoff/pending`). The static swing at amp 7 spans 571 mVppd at ss_hot to 831 mVppd at ff_cold before mismatch, which is the spread that finding D3 of the design review traces the ff_cold span to.
 
+The steady de-emphasis levels from the every-code pass in place of their own slots were checked against the bench before them (commit 521b1d4, "before") with `signoff sim signoff/tellen.toml driver --corner tt --samples 0`, `--corner tt --samples 2` and `--corner ff_cold --samples 0` at commit 1603423 ("after"). Only the de-emphasis figures moved. Every output-resistance, calibration, supply and swing figure of the three runs came out the same to the digits printed, and the two samples, which read no level slots, gave the same figures throughout.
+
+| Nominal run, before / after | tt | ff_cold |
+|---|---|---|
+| de-emphasis range, dB | 6.8953 / 6.8985 | 6.8603 / 6.8630 |
+| de-emphasis largest step, dB | 0.8946 / 0.8962 | 0.8884 / 0.8915 |
+| de-emphasis at post 11, dB | 6.8956 / 6.8972 | 6.8605 / 6.8636 |
+| lowest and highest output resistance, ohm | 48.943, 51.617 / the same | 46.044, 53.338 / the same |
+| static swing at amp 0 to 7, post 0, mVppd (after) | 177.6, 252.5, 327.4, 401.6, 476.0, 549.6, 623.5, 697.4 | 210.2, 299.0, 388.0, 476.4, 565.0, 653.1, 741.7, 831.3 |
+
+The largest difference is 0.0033 dB, in the tt range. The every-code state at amp 7, post k reads its level about 150 to 400 ns after one code step with the probe currents on, and the old steady slot 80 to 100 ns after a data change with the probes off. The two levels agree within 0.035 mV at every post code at tt.
+
 ### CPU time
 
-The split by phase below is from the tt runs above. Other simulations shared the machine's eight cores during all of them (a load average of 4 to 7), so the times are those of a loaded machine. The quiet CI run of e910568 gave at most 306 s for a run of the bench that took 452 s on this machine under such load, so these times run about 1.48 times high. The CI run on a quiet machine will give the figures that the budget judges.
+The bench prints the CPU seconds of each phase (`driver_cpu_load_and_op_s` and so on, from /proc while ngspice runs) beside `driver_cpu_s` for both sessions and `cpu_s` for the whole bench. A sample prints the grid session as `driver_cpu_grid_load_s` and `driver_cpu_end_states_s`, the second with the operating point in it. The table gives two nominal runs made side by side, `signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commits 521b1d4 and 1603423, and the tt samples of `--samples 2` at commit 1603423. Other simulations shared the eight cores in all of them.
 
-| Phase | Session | Nominal before (0788ea6), s | Nominal now, s | Sample now, s |
+| Phase | Session | Nominal, 521b1d4, s | Nominal, 1603423, s | Sample 1 and 2, 1603423, s |
 |---|---|---|---|---|
-| netlist expansion and the first operating point | calibration | 6.9 | 5.8 | 6.4 |
-| rtrim, 12 decisions | calibration | 28.0 | 25.2 | 26.9 |
-| cal, 16 decisions | calibration | 42.3 | 41.7 | 42.4 |
-| netlist expansion | grid | 4.0 | 3.0 | 4.0 |
-| frozen code, two temperatures | grid | 16.0 | 15.0 | |
-| every code: 192 slots at both levels before, 96 at data 1 now | grid | 326.4 | 158.0 | |
-| end states, nine slots of 600 ns | grid | | 23.0 | 21.0 |
-| level slots (24) and output | grid | 28.1 | 28.0 | 17.0 |
-| ac check, six operating points | grid | 28.3 | 27.7 | |
-| whole bench (`cpu_s`) | | 483 | 329 | 118 |
+| netlist expansion and the first operating point | calibration | 8.0 | 8.0 | 5.0, 4.0 |
+| rtrim, 12 decisions | calibration | 24.0 | 27.0 | 15.0, 17.0 |
+| cal, 16 decisions (32 in a nominal run away from tt) | calibration | 46.2 | 48.0 | 25.5, 25.9 |
+| netlist expansion | grid | 6.0 | 4.0 | 2.9, 6.0 |
+| frozen code, two temperatures | grid | 19.0 | 20.0 | |
+| every code at data 1, 96 slots | grid | 179.9 | 172.9 | |
+| end states, 13 slots of 600 ns (with the operating point in a sample) | grid | 28.1 | 27.1 | 21.2, 32.0 |
+| level slots and output: 24 before, 12 now | grid | 24.1 | 10.0 | |
+| ac check, six operating points | grid | 26.5 | 24.1 | |
+| whole bench (`cpu_s`) | | 363.6 | 343.1 | 70.0, 85.3 |
 
-The nominal run now takes 329 s at tt, 390 s at ss_hot and 435 s at ff_cold on the loaded machine. The ss_hot and ff_cold runs shared it with more simulations than the others (a load average of 9 to 12 on eight cores), and their calibration phases took 92 and 96 s against 73 and 87 s in the runs before. The every-code pass is exactly the data 1 half of the earlier grid, which took 152 and 157 s in those runs, so at their load the present runs would take about 343 s at ss_hot and 391 s at ff_cold (the earlier totals less the data 0 half, plus the end states). Divided by 1.48 that is about 222 s at tt, 232 s at ss_hot and 264 s at ff_cold on a quiet machine, within the budget of 300 s, with the least margin at ff_cold, whose nominal run makes two cal searches. The every-code pass costs 1.6 to 2.0 s a slot, most of it in the first 20 ns after the code change, and the calibration is now the next largest part. A sample takes 118 to 120 s loaded, about 80 s quiet against its 90 s, of which the calibration is 75 s. The 512 ns trial saves 56 ns of simulated time a decision, which costs little, since the auto-zero takes few time points.
+The level slots are the only phase that changed, and they took 14 s less. The rest differs by the machine's load, which moves the CPU time of the same work far more than that: the same two tt samples took 113.8 and 114.8 s at commit 521b1d4 earlier in the day, with the same figures. `--corner ff_cold --samples 0` took 406.2 s at 521b1d4 and 464.6 s at 1603423 at different times, its level slots 22.1 and 13.0 s. In the CI run of a448b49 the nominal run took 359 to 429 s and a sample 97 to 126 s, so neither the nominal budget of 300 s nor the sample budget of 90 s is met yet (see "Samples and nominal runs still over budget" below).
+
+Newton iterations do not depend on the load. A calibration decision costs about 620 of them, about 3.5 ms each, and the grid session of a sample about 4570 of about 9.3 ms, 880 of them for its operating point (`rusage all` in scratch copies of the rendered decks of tt sample 1).
 
 ### Failures found
 
@@ -607,7 +621,9 @@ The nominal run now takes 329 s at tt, 390 s at ss_hot and 435 s at ff_cold on t
 
 **Calibration trial longer than the chip's.** That fix held the auto-zero for cal_settle and another 24 ns and then ran a 32 ns compare phase, so the deciding edge came 568 ns after the code change against the chip's 512 ns, which flattered a slow bridge. The trial time is now derived from the sequencer's phases (see "Calibration"), and the bench checks every read against it.
 
-**Sample CPU time.** A sample measured all 192 code states, 300 to 490 CPU s on the extracted driver against its budget of 90 s (design review, finding D6). Samples now read the eight end states, and the nominal run shows that the extremes lie there.
+**Samples and nominal runs still over budget.** A sample runs 28 calibration decisions, and those are about two thirds of it. A decision takes about 620 Newton iterations (rtrim decisions in a scratch copy of the rendered decks of tt sample 1 at commit 521b1d4, as for every iteration count here): 45 over the code change, 65 over the rest of the auto-zero, 260 over the 32 ns compare phase and 250 from the deciding edge to the read, so the comparator's two clock events cost 80 % of it and nothing in the trial's length does. The grid session of a sample spends about 880 of its 4570 iterations on its operating point, which needs gmin stepping, as did every operating point of the grid and of the calibration that we looked at. None of the following was kept. Saving only the vectors that the decks read left the iteration count the same. `itl4` of 20 and 40 gave the same 8047 iterations for the twelve rtrim decisions. `trtol` of 14 cut them to 6704 but moved the bridge voltages by up to 0.13 mV, where decisions turn on bridges of a few microvolts. For the grid's operating points, source stepping took 780 to 1060 iterations against gmin stepping's 830 to 930, a direct iteration of 400 failed and then needed gmin stepping, `rshunt` of 1e12 ohm and nodesets on bias_ref's loop nodes still ended in gmin stepping, `gminfactor` 3 took 751 against 829, and a transient operating point moved the ac check by up to 0.095 ohm. Reading the frozen-code figure from data 1 alone and its mirror image would save two slots a temperature, but at 105 C the data 0 reading differs from the mirror by 0.050 ohm. Taking the data 1 end states from the every-code pass would save six slots of the nominal run, but they differ by up to 0.044 ohm (amp 7, post 11) from the end-state slots that the mirror row compares. CPU seconds also vary widely with what else runs on the machine: tt sample 1 took 113.8 s in one run and 70.0 s in another, with the same figures (see "CPU time").
+
+**Sample CPU time.** A sample measured all 192 code states, 300 to 490 CPU s on the extracted driver against its budget of 90 s (design review, finding D6). Samples now read the twelve end states, and the nominal run shows that the extremes lie there.
 
 **Nominal CPU time.** With all 192 code states at both levels in 400 ns slots the nominal run took 483 to 540 CPU s on a loaded machine, about 330 to 365 s quiet, against its budget of 300 s. Reading the P pad alone at both levels in 250 ns slots (the end states on both pads after them) took 446 s at tt (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 8b2a6da, grid 280 s against 326 s before), because the 193 code changes and not the probe periods set the cost. The mirror difference of that run was 0.024 ohm. The every-code pass now reads data 1 on both pads, 96 code changes, and takes data 0 from the mirror image.
 
@@ -621,7 +637,7 @@ The nominal run now takes 329 s at tt, 390 s at ss_hot and 435 s at ff_cold on t
 
 **Slow code edges.** A 5 pF capacitor on every code and data pin (5 ns behind the 1 kohm) was tried to cut the 16 time points after each code change. The scratch run at tt had used 319 CPU s, about what the whole plain grid takes, before it finished, and was stopped.
 
-**Level slots.** Level slots of 60, 100 and 200 ns gave largest de-emphasis steps of 0.901, 0.900 and 0.902 dB in scratch runs at tt, and stepping all steady levels before all transition levels (one data change in place of twelve) gave 0.897 dB at the same cost. The 100 ns slot was kept, so the figures carry about 0.003 dB of this uncertainty.
+**Level slots.** Level slots of 60, 100 and 200 ns gave largest de-emphasis steps of 0.901, 0.900 and 0.902 dB in scratch runs at tt, and stepping all steady levels before all transition levels (one data change in place of twelve) gave 0.897 dB at the same cost. The 100 ns slot was kept, so the figures carry about 0.003 dB of this uncertainty. The 24 slots then took 23 to 32 CPU s of a nominal run, about a second a slot, for levels of which the steady half was read already in the every-code pass. The steady levels now come from that pass, and only the 12 transition slots are left (see "Figures" for the check).
 
 **Coarse cal trial on a coarse boundary.** A coarse step of bias_dac is 32 fine steps, so a coarse trial at fine 32 is the next coarse code at fine 0, and a die just below a coarse boundary ended at fine 63. The bench tries the coarse bits at the sequencer's fine 16.
 
