@@ -387,6 +387,30 @@ of the same runs on the previous bias_ref, which gave 39.0 to 77.0 s over its 32
 same verdicts. ss_hot has the largest step and the largest detector offset, and its sample 2 leaves
 -1.00 % after trim from 45 %, so it leads duty_cycle_45.
 
+On the present netlists the runs take longer. In the CI run of a448b49 the 32 sample runs took 98 to
+144 CPU s (clock_cpu_trip_s 18.6 to 45.7 s, clock_cpu_curves_s 34.5 to 60.7 s, clock_cpu_confirm_s
+24.1 to 43.0 s), and `signoff sim signoff/tellen.toml clock --corner tt --samples 2` and `--corner
+ff_cold --samples 2` at commit 521b1d4 took 123.1 and 110.8 s at tt and 129.4 and 130.1 s at ff_cold.
+A tt sample makes about 12600 Newton iterations: about 620 for the operating point, about 1000 for
+each comparator decision, and 230 to 250 for each period of running clock, of which the curves run
+about 23 and the confirmation about 15. Device evaluation is three quarters of the analysis time. The
+CI needs about 80 s a run, and the bench does not reach it. Nothing that was tried keeps the figures:
+
+- Source stepping for the operating point (`option gminsteps=0` in the deck, tt sample 2 of the same
+  command, not kept) took 729 iterations against 623 by gmin stepping in the bench's first transient,
+  and moved duty_error_45_pct and duty_error_55_pct by 0.005 and 0.003 %. A plain `op` of the circuit
+  with the bench's first sources takes 1907 iterations by gmin stepping and 731 by source stepping,
+  which puts two of the held retime latches in the other state and resolves three that gmin stepping
+  leaves near balance.
+- The two measured periods of a segment differ by up to 0.19 % of duty in the curves (tt sample 1 above:
+  45.72 and 45.52 % from 45 % at dcc 0, CHOP 0) and by up to 0.06 % at the found codes, a spread whose
+  cause was not traced. One measured period in place of two, fewer settling periods or any other
+  schedule of the running clock would move the curves by about 0.1 %, and with them the found codes,
+  beyond the 0.05 % that a change of method may move the duty figures.
+- Setting the held filter levels of a decision at the falling CMPCLK edge of the one before would save
+  one of a decision's three events, but the latch decides on that edge, and the zeroing starts only
+  about 1 ns after it.
+
 ### Results
 
 Figures from `signoff sim signoff/tellen.toml clock`, run in this session on the schematics, with
@@ -557,3 +581,6 @@ made up a third of a run, and four of them, at the found codes, fed nothing that
 four were dropped, and a step that ends with the clock running now runs one period past its pause
 instead of four (section CPU time). The 32 sample runs then took 33.2 to 85.1 CPU s with the duty
 rows met at every corner.
+On the present netlists, with phase_det's wider pairs among its loads, the CI run of a448b49 took 98
+to 144 s a run again, against the 120 s of the bench and the 80 s that the CI needs. The schedule
+and the simulator settings were left as they are, for the reasons in section CPU time.
