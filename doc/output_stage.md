@@ -621,7 +621,7 @@ Newton iterations do not depend on the load. A calibration decision costs about 
 
 **Calibration trial longer than the chip's.** That fix held the auto-zero for cal_settle and another 24 ns and then ran a 32 ns compare phase, so the deciding edge came 568 ns after the code change against the chip's 512 ns, which flattered a slow bridge. The trial time is now derived from the sequencer's phases (see "Calibration"), and the bench checks every read against it.
 
-**Samples and nominal runs still over budget.** A sample runs 28 calibration decisions, and those are about two thirds of it. A decision takes about 620 Newton iterations (rtrim decisions in a scratch copy of the rendered decks of tt sample 1 at commit 521b1d4, as for every iteration count here): 45 over the code change, 65 over the rest of the auto-zero, 260 over the 32 ns compare phase and 250 from the deciding edge to the read, so the comparator's two clock events cost 80 % of it and nothing in the trial's length does. The grid session of a sample spends about 880 of its 4570 iterations on its operating point, which needs gmin stepping, as did every operating point of the grid and of the calibration that we looked at. None of the following was kept. Saving only the vectors that the decks read left the iteration count the same. `itl4` of 20 and 40 gave the same 8047 iterations for the twelve rtrim decisions. `trtol` of 14 cut them to 6704 but moved the bridge voltages by up to 0.13 mV, where decisions turn on bridges of a few microvolts. For the grid's operating points, source stepping took 780 to 1060 iterations against gmin stepping's 830 to 930, a direct iteration of 400 failed and then needed gmin stepping, `rshunt` of 1e12 ohm and nodesets on bias_ref's loop nodes still ended in gmin stepping, `gminfactor` 3 took 751 against 829, and a transient operating point moved the ac check by up to 0.095 ohm. Reading the frozen-code figure from data 1 alone and its mirror image would save two slots a temperature, but at 105 C the data 0 reading differs from the mirror by 0.050 ohm. Taking the data 1 end states from the every-code pass would save six slots of the nominal run, but they differ by up to 0.044 ohm (amp 7, post 11) from the end-state slots that the mirror row compares. CPU seconds also vary widely with what else runs on the machine: tt sample 1 took 113.8 s in one run and 70.0 s in another, with the same figures (see "CPU time").
+**Samples and nominal runs still over budget.** A sample runs 28 calibration decisions, and those are about two thirds of it. A decision takes about 620 Newton iterations (rtrim decisions in a scratch copy of the rendered decks of tt sample 1 at commit 521b1d4, as for every iteration count here): 45 over the code change, 65 over the rest of the auto-zero, 260 over the 32 ns compare phase and 250 from the deciding edge to the read, so the comparator's two clock events cost 80 % of it and nothing in the trial's length does. The grid session of a sample spends about 880 of its 4570 iterations on its operating point, which needs gmin stepping, as did every operating point of the grid and of the calibration that we looked at. None of the following was kept. Saving only the vectors that the decks read left the iteration count the same. `itl4` of 20 and 40 gave the same 8047 iterations for the twelve rtrim decisions. `trtol` of 14 cut them to 6704 but moved the bridge voltages by up to 0.13 mV, where decisions turn on bridges of a few microvolts. For the grid's operating points, source stepping took 780 to 1060 iterations against gmin stepping's 830 to 930, a direct iteration of 400 failed and then needed gmin stepping, `rshunt` of 1e12 ohm and nodesets on bias_ref's loop nodes still ended in gmin stepping, `gminfactor` 3 took 751 against 829, and a transient operating point moved the ac check by up to 0.095 ohm. Code and data changes through 0.2 ns PWL ramps, which give the simulator a breakpoint at each change in place of a step at a pause, took 3708 transient iterations in the end-state pass against 3692, because the decoders and slices switch as fast either way. Reading the frozen-code figure from data 1 alone and its mirror image would save two slots a temperature, but at 105 C the data 0 reading differs from the mirror by 0.050 ohm. Taking the data 1 end states from the every-code pass would save six slots of the nominal run, but they differ by up to 0.044 ohm (amp 7, post 11) from the end-state slots that the mirror row compares. CPU seconds also vary widely with what else runs on the machine: tt sample 1 took 113.8 s in one run and 70.0 s in another, with the same figures (see "CPU time").
 
 **Sample CPU time.** A sample measured all 192 code states, 300 to 490 CPU s on the extracted driver against its budget of 90 s (design review, finding D6). Samples now read the twelve end states, and the nominal run shows that the extremes lie there.
 
