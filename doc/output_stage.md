@@ -901,12 +901,12 @@ The stretch row is met at ff_cold only. The overshoot starts in the gate drive. 
 
 The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot --samples 0` and `signoff sim signoff/tellen.toml driver_rl --corner tt` and `--corner ff_cold` (`--samples 0`) at commit be93f8a, with other simulations sharing the eight cores. The same bench before that commit took 38 to 40 s at ss_hot on the same machine, and 39 to 69 s in the CI run of a448b49. A return-loss run is twelve operating points and twelve ac sweeps of 40 points. Most of its time goes to the operating points that fail the direct Newton iteration: the crossing state at every corner, and at tt every state. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
 
-Two changes brought driver_rl within its budget, and both were checked against the bench before them.
+Two changes cut driver_rl's CPU time, and both were checked against the bench before them. The CPU times of the "before" runs at tt and ff_cold come from the loaded CI run and are not a like-for-like comparison.
 
 | Run, `--samples 0` | rl_2g_db before, after | rl_4g_db before, after | largest change of any `_db` figure | CPU s before, after |
 |---|---|---|---|---|
-| tx_driver.toml, ss_hot, 0.4 nH | 12.1034, 12.1040 | 6.6639, 6.6640 | +0.0008 dB (`rl_4g_amp7_db`) | 40.4, 10.6 |
-| tx_driver.toml, ss_hot, 1.2 nH | 15.3866, 15.3870 | 7.3937, 7.3938 | -0.0005 dB (`rl_4g_amp7_db`) | 38.3, 10.1 |
+| tx_driver.toml, ss_hot, 0.4 nH | 12.1034, 12.1035 | 6.6639, 6.6640 | +0.0008 dB (`rl_4g_amp7_db`) | 40.4, 10.6 |
+| tx_driver.toml, ss_hot, 1.2 nH | 15.3866, 15.3868 | 7.3937, 7.3938 | -0.0005 dB (`rl_4g_amp7_db`) | 38.3, 10.1 |
 | tellen.toml, tt, 0.4 nH | 12.4439, 12.4434 | 7.2885, 7.2885 | +0.0009 dB (`rl_4g_cross_db`) | 40.2, 23.6 |
 | tellen.toml, tt, 1.2 nH | 15.3263, 15.3249 | 7.8676, 7.8678 | -0.0020 dB (`rl_2g_amp0_db`) | 45.7, 22.0 |
 | tellen.toml, ff_cold, 0.4 nH | 11.7394, 11.7392 | 7.3883, 7.3883 | +0.0018 dB (`rl_4g_cross_db`) | 66.3, 16.5 |
