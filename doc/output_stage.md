@@ -896,12 +896,12 @@ The stretch row is met at ff_cold only. The overshoot starts in the gate drive. 
 
 | Bench | Runs | ngspice CPU s a run | Bench CPU s a run |
 |---|---|---|---|
-| driver_rl, one corner and bond wire, four amp codes | 8 in tellen.toml, 8 in tx_driver.toml, 8 under the planted fault | 8.9 to 22.3 | 10.1 to 23.6 |
+| driver_rl, one corner and bond wire, four amp codes | 8 in tellen.toml, 8 in tx_driver.toml, 8 under the planted fault | 8.9 to 22.9 | 10.1 to 24.2 |
 | driver_step, one corner | 4 | 9.1 to 14.8 | 10.1 to 15.7 |
 
-The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot --samples 0` and `signoff sim signoff/tellen.toml driver_rl --corner tt` and `--corner ff_cold` (`--samples 0`) at commit be93f8a, with other simulations sharing the eight cores. The same bench before that commit took 38 to 40 s at ss_hot on the same machine, and 39 to 69 s in the CI run of a448b49. A return-loss run is twelve operating points and twelve ac sweeps of 40 points. Most of its time goes to the operating points that fail the direct Newton iteration: the crossing state at every corner, and at tt every state. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
+The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot --samples 0` and `signoff sim signoff/tellen.toml driver_rl` at tt, ss_hot, ss_cold and ff_cold (`--samples 0`) at commit be93f8a, with other simulations sharing the eight cores. The same bench before that commit took 38 to 40 s at ss_hot on the same machine, and 39 to 69 s in the CI run of a448b49. A return-loss run is twelve operating points and twelve ac sweeps of 40 points. Most of its time goes to the operating points that fail the direct Newton iteration: the crossing state at every corner, and at tt every state. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
 
-Two changes cut driver_rl's CPU time, and both were checked against the bench before them. The CPU times of the "before" runs at tt and ff_cold come from the loaded CI run and are not a like-for-like comparison.
+Two changes cut driver_rl's CPU time, and both were checked against the bench before them. The CPU times of the "before" runs at tt, ff_cold and ss_cold come from the loaded CI run and are not a like-for-like comparison.
 
 | Run, `--samples 0` | rl_2g_db before, after | rl_4g_db before, after | largest change of any `_db` figure | CPU s before, after |
 |---|---|---|---|---|
@@ -911,12 +911,14 @@ Two changes cut driver_rl's CPU time, and both were checked against the bench be
 | tellen.toml, tt, 1.2 nH | 15.3263, 15.3249 | 7.8676, 7.8678 | -0.0020 dB (`rl_2g_amp0_db`) | 45.7, 22.0 |
 | tellen.toml, ff_cold, 0.4 nH | 11.7394, 11.7392 | 7.3883, 7.3883 | +0.0018 dB (`rl_4g_cross_db`) | 66.3, 16.5 |
 | tellen.toml, ff_cold, 1.2 nH | 12.9218, 12.9233 | 7.3778, 7.3793 | +0.0047 dB (`rl_2g_amp3_db`) | 68.8, 23.1 |
+| tellen.toml, ss_cold, 0.4 nH | 12.5757, 12.5758 | 7.0814, 7.0815 | +0.0019 dB (`rl_2g_cross_db`) | 45.3, 23.6 |
+| tellen.toml, ss_cold, 1.2 nH | 15.7196, 15.7223 | 7.7620, 7.7638 | +0.0117 dB (`rl_4g_amp6_db`) | 44.4, 24.2 |
 
-The ss_hot "before" runs are the bench at commit 521b1d4 on the same machine, and the tt and ff_cold "before" runs are the CI run of a448b49, whose tx_driver netlist is the one of 521b1d4 (its ss_hot runs gave the same figures to the digits printed). The largest change is 0.0047 dB. With gmin stepping, the crossing state took 1320 and 1760 Newton iterations at amp 0 and amp 7 (scratch copy of the rendered deck at ss_hot, 0.4 nH), against 470 and 330 by source stepping and 45 for a data state that converges directly. A transient operating point (`optran 0 0 0 100n 10u 0`) took 490 and 1370 and moved the swept return loss by up to 0.07 dB, so it was not taken. The sweep of 40 points in place of 196 gives the same band figures, because the ac analysis solves each frequency on its own and the worst values lie at 2 and 4 GHz, which both grids hold.
+The ss_hot "before" runs are the bench at commit 521b1d4 on the same machine, and the tt, ff_cold and ss_cold "before" runs are the CI run of a448b49, whose tx_driver netlist is the one of 521b1d4 (its ss_hot runs gave the same figures to the digits printed). The largest change is 0.0117 dB (ss_cold, 1.2 nH, amp 6 from 2 to 4 GHz), and the largest change of a row's figure 0.0027 dB. With gmin stepping, the crossing state took 1320 and 1760 Newton iterations at amp 0 and amp 7 (scratch copy of the rendered deck at ss_hot, 0.4 nH), against 470 and 330 by source stepping and 45 for a data state that converges directly. A transient operating point (`optran 0 0 0 100n 10u 0`) took 490 and 1370 and moved the swept return loss by up to 0.07 dB, so it was not taken. The sweep of 40 points in place of 196 gives the same band figures, because the ac analysis solves each frequency on its own and the worst values lie at 2 and 4 GHz, which both grids hold.
 
 ### Failures found
 
-**driver_rl over its CPU budget.** In the CI run of a448b49 a run took 39 to 69 CPU s against 30. Gmin stepping for the operating points that fail the direct Newton iteration took most of it, the crossing states above all, and the sweeps of 196 points most of the rest. The operating points now come by source stepping and the sweep has 40 points (see "CPU time"), and a run takes 10 to 24 s on the loaded machine. The planted fault `tests/faults/sink_unit_not_resized.patch` still fails `return_loss_4g`: applied to a copy of commit be93f8a and built with `make netlist gds`, `signoff sim signoff/tellen.toml driver_rl --corner ss_hot --samples 0` read 5.61 dB with 0.4 nH and 5.88 dB with 1.2 nH against 6.
+**driver_rl over its CPU budget.** In the CI run of a448b49 a run took 39 to 69 CPU s against 30. Gmin stepping for the operating points that fail the direct Newton iteration took most of it, the crossing states above all, and the sweeps of 196 points most of the rest. The operating points now come by source stepping and the sweep has 40 points (see "CPU time"), and a run takes 10 to 25 s on the loaded machine. The planted fault `tests/faults/sink_unit_not_resized.patch` still fails `return_loss_4g`: applied to a copy of commit be93f8a and built with `make netlist gds`, `signoff sim signoff/tellen.toml driver_rl --corner ss_hot --samples 0` read 5.61 dB with 0.4 nH and 5.88 dB with 1.2 nH against 6.
 
 **Return loss below both rows.** The pad node carries 1.25 to 1.43 pF a side against the 0.6 pF that the design review assumed, so `rl_4g_db` reads 3.42 to 5.30 dB against 6, and `rl_2g_db` 7.73 to 10.35 dB against 10. The driver's own 0.86 pF is the part to cut. Three attempts on the schematic (see "Attempts on the return-loss rows") cut the devices' own capacitance on a pad at tt from 0.76 to 1.03 pF to 0.49 to 0.61 pF (sums from operating points, data high to data low) and leave only `rl_4g_db` at ss_hot with 0.4 nH missed on the schematic. On the drawn driver both rows were missed at 2 to 4 GHz until the fifth attempt, which meets them at every corner with about 1 to 2 dB to spare.
 
