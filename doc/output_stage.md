@@ -822,7 +822,7 @@ Two command benches hold the driver to the return-loss rows and to the overshoot
 
 `python3 -m tellen.driver_rl` runs `benches/driver_rl/return_loss.sp`, which holds tx_driver and nothing else of the project, so the same bench serves the kind-analog configuration `signoff/tx_driver.toml`. The bias pins are fed by bench current sources at the ICAL and ITAIL that bias_dac gives at the corner's calibrated code. The code pins are tied by `spice/codes.sp` (1 ohm to VDDD or VSS a bit) to post 0, idle 0 and the corner's rtrim. MP, MN, PP and PN come from sources at the pre-driver's levels behind 75 ohm, the pre-driver's load resistors. We sweep four amp codes (0, 3, 6 and 7) and at each of them three states: data high (MP above MN), data low, and all four inputs at the level where MP and MN cross during a data edge. The control script sets each amp code by altering the tie resistors of `codes.sp`, so the code reaches tx_driver's pins as a real level, and it reads the code back from the ties after each sweep. The bench fails unless every code and state ran in order with its ties holding that code.
 
-Each pad carries 200 fF of pad and ESD capacitance as an explicit capacitor, the channel model's `PAD_CAPACITANCE`, so that the value is exactly the channel's. The follower's isolated p-well sits on the pad, since its body is tied to the source, and its junction to the deep n-well on VDDDRV is the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn`. Its area and perimeter are the deck parameters `pwell_area` (600 um2) and `pwell_perimeter` (110 um) until the layout gives them. In a scratch ac run at tt this junction is 196 fF at 1 V of reverse bias. A bond wire of `lbond` (from `SIGNOFF_LBOND`, 0.4 or 1.2 nH) joins each pad to the port. The port is two 50 ohm arms from a 1 V differential source that meet at a tap on 100 pF, as the far-end termination does, so the pads keep their DC load and the followers their current. Each state's operating point is found by source stepping (`option gminsteps=0`). The crossing state, where both switch pairs balance, fails the direct Newton iteration at every corner, and at tt the data states fail it too. Source stepping needs about 470 and 330 Newton iterations for the crossing state at amp 0 and amp 7 (ss_hot), where gmin stepping needs 1320 and 1760.
+Each pad carries 200 fF of pad and ESD capacitance as an explicit capacitor, the channel model's `PAD_CAPACITANCE`, so that the value is exactly the channel's. The follower's isolated p-well sits on the pad, since its body is tied to the source, and its junction to the deep n-well on VDDDRV is the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn`. Its area and perimeter are the deck parameters `pwell_area` (600 um2) and `pwell_perimeter` (110 um) until the layout gives them. In a scratch ac run at tt this junction is 196 fF at 1 V of reverse bias. A bond wire of `lbond` (from `SIGNOFF_LBOND`, 0.4 or 1.2 nH) joins each pad to the port. The port is two 50 ohm arms from a 1 V differential source that meet at a tap on 100 pF, as the far-end termination does, so the pads keep their DC load and the followers their current. Each state's operating point is found by source stepping (`option gminsteps=0`). The crossing state, where both switch pairs balance, fails the direct Newton iteration at every corner (at ss_cold at three of the four amp codes), and at tt and ff_cold most data states fail it too. Source stepping needs about 470 and 330 Newton iterations for the crossing state at amp 0 and amp 7 (ss_hot), where gmin stepping needs 1320 and 1760.
 
 The bench takes Zd = Vd / Id at the port, where Id is the differential-mode current (ip - in) / 2, and RL = -20 log10 |(Zd - 100) / (Zd + 100)|. The ac sweep runs from 0.1 to 4 GHz in 100 MHz steps, and 2 GHz belongs to both bands. `rl_2g_db` is the lowest value from 0.1 to 2 GHz over every amp code and state, and `rl_4g_db` the lowest from 2 to 4 GHz, so no code reads worse than the figure that the row judges. The bench also prints each code's worst value in both bands (`rl_2g_amp0_db` and so on), each state's worst over the codes, and the code (`rl_4g_worst_amp`) and frequency of each band's worst. Every worst value has lain at the top of its band, where the return loss falls with frequency, so a finer sweep reads the same figures. The 20 MHz sweeps of the CI run of a448b49, cut to every fifth and every tenth point, gave every `_db` figure of all eight runs exactly, and with 10 MHz steps an earlier run at tt with 1.2 nH gave the same figures to the digits printed.
 
@@ -899,7 +899,7 @@ The stretch row is met at ff_cold only. The overshoot starts in the gate drive. 
 | driver_rl, one corner and bond wire, four amp codes | 8 in tellen.toml, 8 in tx_driver.toml, 8 under the planted fault | 8.9 to 22.9 | 10.1 to 24.2 |
 | driver_step, one corner | 4 | 9.1 to 14.8 | 10.1 to 15.7 |
 
-The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot --samples 0` and `signoff sim signoff/tellen.toml driver_rl` at tt, ss_hot, ss_cold and ff_cold (`--samples 0`) at commit be93f8a, with other simulations sharing the eight cores. The same bench before that commit took 38 to 40 s at ss_hot on the same machine, and 39 to 69 s in the CI run of a448b49. A return-loss run is twelve operating points and twelve ac sweeps of 40 points. Most of its time goes to the operating points that fail the direct Newton iteration: the crossing state at every corner, and at tt every state. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
+The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot --samples 0` and `signoff sim signoff/tellen.toml driver_rl` at tt, ss_hot, ss_cold and ff_cold (`--samples 0`) at commit be93f8a, with other simulations sharing the eight cores. The same bench before that commit took 38 to 40 s at ss_hot on the same machine, and 39 to 69 s in the CI run of a448b49. A return-loss run is twelve operating points and twelve ac sweeps of 40 points. Most of its time goes to the operating points that fail the direct Newton iteration: 4 of the 12 at ss_hot, 3 at ss_cold, 9 at ff_cold and all 12 at tt. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
 
 Two changes cut driver_rl's CPU time, and both were checked against the bench before them. The CPU times of the "before" runs at tt, ff_cold and ss_cold come from the loaded CI run and are not a like-for-like comparison.
 
