@@ -14,7 +14,7 @@ exactly those codes, amp 7 and idle 0. No search in the bench script picks a cod
 | Step | Deck | What it gives |
 |---|---|---|
 | training | the model bench's decks in `benches/model/` and `benches/clock/clock_net.sp`, then Icarus | rtrim, cal (both SWAP results), dcc, rphase and post, and the model's pulses |
-| lane | `benches/lane/lane.sp`, the whole lane, 66 ns | bits, eye, ripple, pad common mode, energy, retime margins, duty at the mux pins |
+| lane | `benches/lane/lane.sp`, the whole lane, 58 ns | bits, eye, ripple, pad common mode, energy, retime margins, duty at the mux pins |
 | model against lane | superposition of the model's pulses over the same 130 bits and the bits ahead of them | `model_eye_height_mvppd`, `model_error_pct` |
 
 `benches/lane/lane.sp` is a plain ngspice deck. Its codes are `.param` lines, and the bench puts
@@ -33,8 +33,12 @@ termination halves, because clk_in's terminations go to a decoupled centre tap w
 the input common mode comes from the source alone. The lane's operating point is taken with the
 reset pin low, so that the divider holds its clocks at clean levels there. A 200 ps high pulse at
 200 ps then gives the RTL's asynchronous resets a falling edge, as a power-on reset would, and the
-pin is released at 3 ns. PRBS7 reaches the far end near 30 ns at tt, so the compared window starts
-at bit 132 (33 ns). The retime margins are taken over the same window less its last 2 ns, so that
+pin is released at 0.6 ns. The word source releases each clock domain on one flop, the generator's
+reset word (all ones) goes out first, and PRBS7 reaches the far end at bit 70 (17.5 ns) at tt and
+at bit 85 at ss_cold, so the compared window starts at bit 100 (25 ns). The ss_cold figure is from
+`signoff sim signoff/tellen.toml lane model --corner ss_cold` on commit 9c116bc, which gave 0 errors
+in 130 bits, 264 mVppd and 0.91 UI, and the tt figure from a 45 ns copy of the lane deck on commit
+18d137e. The retime margins are taken over the same window less its last 2 ns, so that
 every sampling edge in it has a data transition after it (the longest run of PRBS7 is 1.75 ns).
 
 ## Measurements
@@ -53,7 +57,7 @@ The pad common mode is the peak-to-peak of (v(PADP) + v(PADN))/2 over the compar
 model's eye height is the superposition of its pulses at the trained post code over the same 130
 bits, led by the PRBS7 bits that precede them, and `model_error_pct` is its difference from the
 lane's eye height in percent of the lane's. The bench prints `lane_cpu_s` for the lane deck's
-ngspice run, `lane_cpu_s_per_bit` over the 264 simulated bits, and `cpu_s` for the whole bench.
+ngspice run, `lane_cpu_s_per_bit` over the 232 simulated bits, and `cpu_s` for the whole bench.
 
 ## Results
 
@@ -80,7 +84,15 @@ EARLY picks has the larger smaller margin. The other corners were not run at the
 ## Run time
 
 The lane bench prints its CPU time with its figures, and the CPU table in the README gives it for
-each CI run.
+each CI run. Two things keep it down. The window starts as soon as PRBS7 has reached the far end
+with some margin (bit 70 of 100 at tt), and the training decks are shared with the model bench.
+Within one sign-off run, `tellen/deck.py` keys each training deck by its text and a hash of every
+file it includes (less comment lines, since signoff heads each bench's netlist with the bench's
+name), and whichever bench reaches a deck first runs it while the other waits and then takes its
+log and outputs. The bench says so in a `note:` line and prints `shared_decks`. A deck is shared
+only when both benches would simulate exactly the same thing, so at tt, where the model bench runs
+the bridge and output-resistance decks at three temperatures and the lane at one, those are run by
+each. Outside a sign-off run (a run folder not under `build/signoff/NAME/spec`) nothing is shared.
 
 ## Failures met on the way
 
@@ -94,8 +106,9 @@ unknown, which the bridge reads as 0 (commit 3834107). The bench now pulses the 
 before it releases it.
 
 **Start-up in the window.** A window that began at bit 110 caught the two all-ones words that the
-generator sends after reset and gave one error and a closed eye (commit 3834107). The window now
-begins at bit 132.
+generator sends after reset and gave one error and a closed eye (commit 3834107). The window then
+began at bit 132, with the pin released at 3 ns and two flops a domain in the word source. Both
+start-up delays were later cut, and the window moved to bit 100 (commit 18d137e).
 
 **Divider dead at ss_cold.** The beta-multiplier bias of the time was 37 % low at ss_cold, the CML
 clock swing fell to about 0.28 V a side and the divider after cml2cmos never started (commit
