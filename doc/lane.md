@@ -37,8 +37,8 @@ pin is released at 0.6 ns. The word source releases each clock domain on one flo
 reset word (all ones) goes out first, and PRBS7 reaches the far end at bit 70 (17.5 ns) at tt and
 at bit 85 at ss_cold, so the compared window starts at bit 100 (25 ns). The ss_cold figure is from
 `signoff sim signoff/tellen.toml lane model --corner ss_cold` on commit 9c116bc, which gave 0 errors
-in 130 bits, 264 mVppd and 0.91 UI, and the tt figure from a 45 ns copy of the lane deck on commit
-18d137e. The retime margins are taken over the same window less its last 2 ns, so that
+in 130 bits, 264 mVppd and 0.91 UI, and the tt figure from a 45 ns copy of the tt lane deck of the
+CI run of a448b49 with the reset and word source of commit 18d137e put in. The retime margins are taken over the same window less its last 2 ns, so that
 every sampling edge in it has a data transition after it (the longest run of PRBS7 is 1.75 ns).
 
 ## Measurements
