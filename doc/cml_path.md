@@ -175,7 +175,7 @@ pairs. The replica delay from a falling CK1G edge to the CML edge is 194.4 ps at
 | 439 | 110 | 1 |
 
 EARLY was steady over the last 4 ns of every step (`scripts/blocksim.sh
-benches/blocks/phase_det_tb.sp tt` at commit 919afcb, 325 CPU s on a shared machine).
+benches/blocks/phase_det_tb.sp tt` at commit 919afcb, 325 CPU s with other simulations running).
 
 clk_in_tb measures the duty at the clk_in outputs and at the buffer outputs (the clock net), with
 clk_in loaded by the two clk_buf and those by 22 latch clock pairs.
@@ -194,7 +194,7 @@ DAC unit and not timed). A 45 % input needs about code +13. The same deck with t
 unit gives -8.1 % to +7.8 %, 0.252 % a step, and at dcc = 0 its duties differ from the table by at
 most 0.002 %.
 
-CPU times are the user time of each `scripts/blocksim.sh` run on a shared machine.
+CPU times are the user time of each `scripts/blocksim.sh` run, with other simulations running.
 
 | deck | corner | CPU time |
 |---|---|---|
@@ -313,13 +313,13 @@ kept), decisions at +-0.2 and +-0.5 mV came out the same with 16 ns and with 8 n
 
 ### CPU time
 
-A run may take 120 CPU s (`cpu_s`, ngspice and the two searches in Icarus), and we aim at 100 s on
-the shared machine. Beside `clock_cpu_s` for the whole ngspice session, the bench prints where that
+A run may take 120 CPU s (`cpu_s`, ngspice and the two searches in Icarus), and we aim at 100 s with
+other simulations running. Beside `clock_cpu_s` for the whole ngspice session, the bench prints where that
 time went: `clock_cpu_load_s` (reading the circuit), `clock_cpu_trip_s` (operating point and comparator
 decisions), `clock_cpu_curves_s` and `clock_cpu_confirm_s`, and `search_cpu_s` for the logic's two
 searches. ngspice's own `rusage all` and the CPU seconds after every step go into `clock/clock.log`.
 
-The CPU seconds of an iteration depend on the load of the machine as much as on the bench. The tt
+The CPU seconds of an iteration depend on the other simulations running as much as on the bench. The tt
 run without mismatch took 3.3 ms an iteration in one `signoff sim` run and 5.0 ms in another of this
 session, and tt sample 7 of the first table below took 133.7 s in that table's run and 93.2 s in a
 later run with 3812 time points against 3802. So we count iterations. In the tt run without mismatch
@@ -369,8 +369,8 @@ zeroing phase, so the held levels must not jump far ahead of a decision.
 
 The table gives the bench as it is now, eight fixed-seed mismatch samples a corner, run one after
 another with `signoff sim -j 1 signoff/tellen.toml clock --corner C` on commit ee0a92a, on the
-schematics, with the 8.9 uA trim unit and bias_ref's weak start-up devices, while other runs shared
-the machine. The duty rows are the sign-off's 3-sigma figures. Every sample trimmed from both inputs
+schematics, with the 8.9 uA trim unit and bias_ref's weak start-up devices, while other runs went on
+at the same time. The duty rows are the sign-off's 3-sigma figures. Every sample trimmed from both inputs
 at every corner.
 
 | Corner | cpu_s, 8 samples | cpu_s, no mismatch | Comparator decisions | Step (% a code) | duty_cycle_45, 3 sigma | duty_cycle_55, 3 sigma | duty_det_offset_pct, 1 sigma |
@@ -480,8 +480,8 @@ ss_cold samples of the earlier detector (table above) A or B fell short of a rai
 (read from the runs' transient data).
 
 Two tt samples and two ff_cold samples took 120.5 to 134 s of ngspice CPU, at or above the 120 s that
-a sample may take, against 64 to 120 s for the earlier detector's samples. Most of that spread was the
-load of the shared machine (section CPU time), and the bench has since been cut to fit.
+a sample may take, against 64 to 120 s for the earlier detector's samples. Most of that spread came from the
+other simulations running at the same time (section CPU time), and the bench has since been cut to fit.
 
 ### Design failures met
 

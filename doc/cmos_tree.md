@@ -160,7 +160,7 @@ resistor, which holds the swing near 0.4 V.
 | tree_tb | the same clock path, 16 kit dfxtp_1 flops on CK250 fed from PWL words through 1 kohm, ser_tree, and two cmos2cml each loaded by a CML latch input stand-in, with tree_decode.py checking order and margins | 448 s (tt), 442 s (ss_hot), 444 s (ff_cold) |
 | cmos2cml_tb | 40 PRBS7 bits at 2 Gb/s through two kit inverters into cmos2cml, loaded by a 2/0.15 um pair with a 200 uA tail | 3.8 s (tt), 3.2 s (ss_hot), 4.6 s (ff_cold) |
 
-CPU times are user plus system time of the whole blocksim run on this machine. bias_ref is stood
+CPU times are user plus system time of the whole blocksim run. bias_ref is stood
 in for by a PMOS mirror from an ideal 50 uA, and the phase_det clock input by a kit inv_4 and
 5 fF.
 

@@ -42,7 +42,7 @@ corners, and the passive blocks at the resistor and capacitor corners.
 
 CPU time is user plus system time of one `blocksim.sh` run at tt, after the blocksim change
 described below for the six decks rerun at tt (cmos2cml_tb, bias_tb, driver_tb, phase_det_tb,
-clk_in_tb, retime_tb) and before it for the others. Other simulations shared the machine (load
+clk_in_tb, retime_tb) and before it for the others. Other simulations ran at the same time (load
 average 6 to 9 on 8 cores), so two runs of one deck can differ by a third.
 
 | Deck | Blocks it is the shortest bench for | CPU s at tt |
@@ -261,8 +261,8 @@ at ss_hot_rclow and ff_cold_rchigh, each run `scripts/blocksim.sh
 benches/blocks/phase_det_tb.sp CORNER` at 919afcb, and the same runs were made with the earlier
 sizes (3 um track, 5 um hold and 3 um XOR pairs, 3 x 3 um MIM loads) at 3c3ba75 for comparison.
 
-Each cell gives the earlier sizes first and the present ones second. CPU s is user plus system time
-on a shared machine, with a second simulation running during most of the runs.
+Each cell gives the earlier sizes first and the present ones second. CPU s is user plus system time,
+with a second simulation running during most of the runs.
 
 | Corner | Added delay, ps | Decisions against the rule | Smallest margin, ps | CPU s |
 |---|---|---|---|---|
@@ -300,7 +300,7 @@ No tail or mirror changed, and the detector still draws 2.5 mA. The select copy'
 -0.35 and +0.32 % from the 45 and 55 % inputs, dcc codes of +14 and -14 and a duty_det_offset_pct of
 0.062, against -0.34 and +0.32 %, the same codes and 0.079 with the phase_det netlist of 3c3ba75 in
 its place. The run took 102.0 CPU s against 88.6 s. The comparator trip, with the clock stopped,
-took 7.7 s of that rise, so the machine's load accounts for at least part of it.
+took 7.7 s of that rise, so the load of other simulations accounts for at least part of it.
 
 The earlier sizes were also run at these crossings, and none of them was repeated with the present
 sizes:

@@ -444,7 +444,7 @@ The bench prints the CPU seconds of each phase (`driver_cpu_load_and_op_s` and s
 | ac check, six operating points | grid | 26.5 | 24.1 | |
 | whole bench (`cpu_s`) | | 363.6 | 343.1 | 70.0, 85.3 |
 
-The level slots are the only phase that changed, and they took 14 s less. The rest differs by the machine's load, which moves the CPU time of the same work far more than that: the same two tt samples took 113.8 and 114.8 s at commit 521b1d4 earlier in the day, with the same figures. `--corner ff_cold --samples 0` took 406.2 s at 521b1d4 and 464.6 s at 1603423 at different times, its level slots 22.1 and 13.0 s. In the CI run of a448b49 the nominal run took 359 to 429 s and a sample 97 to 126 s, so neither the nominal budget of 300 s nor the sample budget of 90 s is met yet (see "Samples and nominal runs still over budget" below).
+The level slots are the only phase that changed, and they took 14 s less. The rest differs with the other simulations running at the same time, which move the CPU time of the same work far more than that: the same two tt samples took 113.8 and 114.8 s at commit 521b1d4 earlier in the day, with the same figures. `--corner ff_cold --samples 0` took 406.2 s at 521b1d4 and 464.6 s at 1603423 at different times, its level slots 22.1 and 13.0 s. In the CI run of a448b49 the nominal run took 359 to 429 s and a sample 97 to 126 s, so neither the nominal budget of 300 s nor the sample budget of 90 s is met yet (see "Samples and nominal runs still over budget" below).
 
 Newton iterations do not depend on the load. A calibration decision costs about 620 of them, about 3.5 ms each, and the grid session of a sample about 4570 of about 9.3 ms, 880 of them for its operating point (`rusage all` in scratch copies of the rendered decks of tt sample 1).
 
@@ -454,11 +454,11 @@ Newton iterations do not depend on the load. A calibration decision costs about 
 
 **Calibration trial longer than the chip's.** That fix held the auto-zero for cal_settle and another 24 ns and then ran a 32 ns compare phase, so the deciding edge came 568 ns after the code change against the chip's 512 ns, which flattered a slow bridge. The trial time is now derived from the sequencer's phases (see "Calibration"), and the bench checks every read against it.
 
-**Samples and nominal runs still over budget.** A sample runs 28 calibration decisions, and those are about two thirds of it. A decision takes about 620 Newton iterations (rtrim decisions in a scratch copy of the rendered decks of tt sample 1 at commit 521b1d4, as for every iteration count here): 45 over the code change, 65 over the rest of the auto-zero, 260 over the 32 ns compare phase and 250 from the deciding edge to the read, so the comparator's two clock events cost 80 % of it and nothing in the trial's length does. The grid session of a sample spends about 880 of its 4570 iterations on its operating point, which needs gmin stepping, as did every operating point of the grid and of the calibration that we looked at. None of the following was kept. Saving only the vectors that the decks read left the iteration count the same. `itl4` of 20 and 40 gave the same 8047 iterations for the twelve rtrim decisions. `trtol` of 14 cut them to 6704 but moved the bridge voltages by up to 0.13 mV, where decisions turn on bridges of a few microvolts. For the grid's operating points, source stepping took 780 to 1060 iterations against gmin stepping's 830 to 930, a direct iteration of 400 failed and then needed gmin stepping, `rshunt` of 1e12 ohm and nodesets on bias_ref's loop nodes still ended in gmin stepping, `gminfactor` 3 took 751 against 829, and a transient operating point moved the ac check by up to 0.095 ohm. Code and data changes through 0.2 ns PWL ramps, which give the simulator a breakpoint at each change in place of a step at a pause, took 3708 transient iterations in the end-state pass against 3692, because the decoders and slices switch as fast either way. Reading the frozen-code figure from data 1 alone and its mirror image would save two slots a temperature, but at 105 C the data 0 reading differs from the mirror by 0.050 ohm. Taking the data 1 end states from the every-code pass would save six slots of the nominal run, but they differ by up to 0.044 ohm (amp 7, post 11) from the end-state slots that the mirror row compares. CPU seconds also vary widely with what else runs on the machine: tt sample 1 took 113.8 s in one run and 70.0 s in another, with the same figures (see "CPU time").
+**Samples and nominal runs still over budget.** A sample runs 28 calibration decisions, and those are about two thirds of it. A decision takes about 620 Newton iterations (rtrim decisions in a scratch copy of the rendered decks of tt sample 1 at commit 521b1d4, as for every iteration count here): 45 over the code change, 65 over the rest of the auto-zero, 260 over the 32 ns compare phase and 250 from the deciding edge to the read, so the comparator's two clock events cost 80 % of it and nothing in the trial's length does. The grid session of a sample spends about 880 of its 4570 iterations on its operating point, which needs gmin stepping, as did every operating point of the grid and of the calibration that we looked at. None of the following was kept. Saving only the vectors that the decks read left the iteration count the same. `itl4` of 20 and 40 gave the same 8047 iterations for the twelve rtrim decisions. `trtol` of 14 cut them to 6704 but moved the bridge voltages by up to 0.13 mV, where decisions turn on bridges of a few microvolts. For the grid's operating points, source stepping took 780 to 1060 iterations against gmin stepping's 830 to 930, a direct iteration of 400 failed and then needed gmin stepping, `rshunt` of 1e12 ohm and nodesets on bias_ref's loop nodes still ended in gmin stepping, `gminfactor` 3 took 751 against 829, and a transient operating point moved the ac check by up to 0.095 ohm. Code and data changes through 0.2 ns PWL ramps, which give the simulator a breakpoint at each change in place of a step at a pause, took 3708 transient iterations in the end-state pass against 3692, because the decoders and slices switch as fast either way. Reading the frozen-code figure from data 1 alone and its mirror image would save two slots a temperature, but at 105 C the data 0 reading differs from the mirror by 0.050 ohm. Taking the data 1 end states from the every-code pass would save six slots of the nominal run, but they differ by up to 0.044 ohm (amp 7, post 11) from the end-state slots that the mirror row compares. CPU seconds also vary widely with what else runs at the same time: tt sample 1 took 113.8 s in one run and 70.0 s in another, with the same figures (see "CPU time").
 
 **Sample CPU time.** A sample measured all 192 code states, 300 to 490 CPU s on the extracted driver against its budget of 90 s (design review, finding D6). Samples now read the twelve end states, and the nominal run shows that the extremes lie there.
 
-**Nominal CPU time.** With all 192 code states at both levels in 400 ns slots the nominal run took 483 to 540 CPU s on a loaded machine, about 330 to 365 s quiet, against its budget of 300 s. Reading the P pad alone at both levels in 250 ns slots (the end states on both pads after them) took 446 s at tt (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 8b2a6da, grid 280 s against 326 s before), because the 193 code changes and not the probe periods set the cost. The mirror difference of that run was 0.024 ohm. The every-code pass now reads data 1 on both pads, 96 code changes, and takes data 0 from the mirror image.
+**Nominal CPU time.** With all 192 code states at both levels in 400 ns slots the nominal run took 483 to 540 CPU s beside other simulations, about 330 to 365 s alone, against its budget of 300 s. Reading the P pad alone at both levels in 250 ns slots (the end states on both pads after them) took 446 s at tt (`signoff sim signoff/tellen.toml driver --corner tt --samples 0` at commit 8b2a6da, grid 280 s against 326 s before), because the 193 code changes and not the probe periods set the cost. The mirror difference of that run was 0.024 ohm. The every-code pass now reads data 1 on both pads, 96 code changes, and takes data 0 from the mirror image.
 
 **Late reads.** In the CI run on a fresh clone of a448b49 the third sample at ss_hot and at ss_cold read its tenth rtrim decision 3.46 ns late, where the check then allowed 1 ns, and both samples failed. A time step of the calibration transient had stepped over the read time. A breakpoint source at every read time put the reads on time, but in `signoff sim signoff/tellen.toml driver --corner ss_hot --samples 3` the third sample's first transient of the cal search then stopped at its initial point. The breakpoint was taken out, and a read may now be up to one largest step (16 ns) late.
 
@@ -689,7 +689,7 @@ The stretch row is missed at ss_hot and ss_cold (10.8 % at both in the README's 
 | driver_rl, one corner and bond wire, four amp codes | 8 in tellen.toml, 8 in tx_driver.toml, 8 under the planted fault | 8.9 to 22.9 | 10.1 to 24.2 |
 | driver_step, one corner | 4 | 9.1 to 14.8 | 10.1 to 15.7 |
 
-The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot --samples 0` and `signoff sim signoff/tellen.toml driver_rl` at tt, ss_hot, ss_cold and ff_cold (`--samples 0`) at commit be93f8a, with other simulations sharing the eight cores. The same bench before that commit took 38 to 40 s at ss_hot on the same machine, and 39 to 69 s in the CI run of a448b49. A return-loss run is twelve operating points and twelve ac sweeps of 40 points. Most of its time goes to the operating points that fail the direct Newton iteration: 4 of the 12 at ss_hot, 3 at ss_cold, 9 at ff_cold and all 12 at tt. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
+The driver_rl row is from `signoff sim signoff/tx_driver.toml driver_rl --corner ss_hot --samples 0` and `signoff sim signoff/tellen.toml driver_rl` at tt, ss_hot, ss_cold and ff_cold (`--samples 0`) at commit be93f8a, with other simulations sharing the eight cores. The same bench before that commit took 38 to 40 s at ss_hot run the same way, and 39 to 69 s in the CI run of a448b49. A return-loss run is twelve operating points and twelve ac sweeps of 40 points. Most of its time goes to the operating points that fail the direct Newton iteration: 4 of the 12 at ss_hot, 3 at ss_cold, 9 at ff_cold and all 12 at tt. The driver_step row covers two rounds of its runs on the schematic, with the same figures in both. The step run is a 4 ns transient with a 5 ps step limit, well inside its budget.
 
 Two changes cut driver_rl's CPU time, and both were checked against the bench before them. The CPU times of the "before" runs at tt, ff_cold and ss_cold come from the loaded CI run and are not a like-for-like comparison.
 
@@ -704,7 +704,7 @@ Two changes cut driver_rl's CPU time, and both were checked against the bench be
 | tellen.toml, ss_cold, 0.4 nH | 12.5757, 12.5758 | 7.0814, 7.0815 | +0.0019 dB (`rl_2g_cross_db`) | 45.3, 23.6 |
 | tellen.toml, ss_cold, 1.2 nH | 15.7196, 15.7223 | 7.7620, 7.7638 | +0.0117 dB (`rl_4g_amp6_db`) | 44.4, 24.2 |
 
-The ss_hot "before" runs are the bench at commit 521b1d4 on the same machine, and the tt, ff_cold and ss_cold "before" runs are the CI run of a448b49, whose tx_driver netlist is the one of 521b1d4 (its ss_hot runs gave the same figures to the digits printed). The largest change is 0.0117 dB (ss_cold, 1.2 nH, amp 6 from 2 to 4 GHz), and the largest change of a row's figure 0.0027 dB. With gmin stepping, the crossing state took 1320 and 1760 Newton iterations at amp 0 and amp 7 (scratch copy of the rendered deck at ss_hot, 0.4 nH), against 470 and 330 by source stepping and 45 for a data state that converges directly. A transient operating point (`optran 0 0 0 100n 10u 0`) took 490 and 1370 and moved the swept return loss by up to 0.07 dB, so it was not taken. The sweep of 40 points in place of 196 gives the same band figures, because the ac analysis solves each frequency on its own and the worst values lie at 2 and 4 GHz, which both grids hold.
+The ss_hot "before" runs are the bench at commit 521b1d4 run the same way, and the tt, ff_cold and ss_cold "before" runs are the CI run of a448b49, whose tx_driver netlist is the one of 521b1d4 (its ss_hot runs gave the same figures to the digits printed). The largest change is 0.0117 dB (ss_cold, 1.2 nH, amp 6 from 2 to 4 GHz), and the largest change of a row's figure 0.0027 dB. With gmin stepping, the crossing state took 1320 and 1760 Newton iterations at amp 0 and amp 7 (scratch copy of the rendered deck at ss_hot, 0.4 nH), against 470 and 330 by source stepping and 45 for a data state that converges directly. A transient operating point (`optran 0 0 0 100n 10u 0`) took 490 and 1370 and moved the swept return loss by up to 0.07 dB, so it was not taken. The sweep of 40 points in place of 196 gives the same band figures, because the ac analysis solves each frequency on its own and the worst values lie at 2 and 4 GHz, which both grids hold.
 
 ### Failure found
 
