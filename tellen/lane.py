@@ -1,5 +1,7 @@
 """Lane bench: the link model trains the lane, then PRBS7 crosses the whole transistor lane with its codes."""
 
+import os
+import re
 import resource
 import shutil
 import sys
@@ -127,6 +129,15 @@ def main():
     trained = training.train(corner, ramp=False)
     codes = dict(trained.codes, amp=training.AMP, idle=0)
     figures = training.figures(trained)
+
+    # a code sweep holds the post code with --at post=N, and post still prints the model's own pick
+    held = os.environ.get("SIGNOFF_POST", "").strip()
+    if held:
+        if not re.fullmatch(r"\d+(\.0*)?", held) or float(held) not in model.POST_CODES:
+            raise BenchError(f"SIGNOFF_POST is {held!r}, which is no post code")
+        codes["post"] = figures["lane_post"] = int(float(held))
+        trained = trained._replace(codes=dict(trained.codes, post=codes["post"]))
+
     lane_figures, shift = run_lane(corner, codes)
     figures.update(lane_figures)
 
