@@ -91,8 +91,11 @@ datasheet: RUN = build/signoff
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run $(RUN)
 
-sweep-codes:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the driver at every amp and post code and the lane at three post codes, at every corner (or at
+# SWEEP_CORNERS, in that order), three runs at once; about seven CPU hours, and not part of CI
+SWEEP_CORNERS ?=
+sweep-codes: all
+	$(PYTHON) scripts/sweep_codes.py run $(if $(SWEEP_CORNERS),--corners $(SWEEP_CORNERS))
 
 clean:
 	rm -rf build
