@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/prbs.sv rtl/ser32to16.sv rtl/lane_word.sv
 LOGIC_RTL := rtl/prbs.sv rtl/regs.sv rtl/seq.sv rtl/lane_logic.sv
 
-.PHONY: all netlist rtl gds lint test lane clock driver model curves layout logic flow datasheet sweep-codes channel clean
+.PHONY: all netlist rtl gds lint test lane clock driver model curves layout logic flow datasheet datasheet-check sweep-codes channel clean
 
 all: netlist rtl gds
 
@@ -90,6 +90,10 @@ flow:
 datasheet: RUN = build/signoff
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run $(RUN)
+
+# the README's results and doc/datasheet.md must name one run, and equal what RUN gives when RUN is given
+datasheet-check:
+	$(PYTHON) scripts/datasheet.py --check $(if $(filter command line,$(origin RUN)),--run $(RUN))
 
 # the driver at every amp and post code and the lane at three post codes, at every corner (or at
 # SWEEP_CORNERS, in that order), three runs at once; about seven CPU hours, and not part of CI

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import fnmatch
+import hashlib
 import math
 import os
 import re
@@ -24,6 +25,11 @@ FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 RAIL_FIGURE = re.compile(r"^energy_(\w+)_pj_per_bit$")
 STATISTIC = re.compile(r"^(\w+) of (\d+) samples?$")
 RAIL_TOLERANCE = 0.01
+SAMPLE_RUN = re.compile(r"_sample_\d+$")
+AMP_CODES = range(8)
+README_BEGIN = "<!-- results from scripts/datasheet.py: make datasheet rewrites everything down to the end marker -->"
+README_END = "<!-- end of the results from scripts/datasheet.py -->"
+STAMP_LINE = re.compile(r"<!-- run: (.+?) -->")
 
 
 class DatasheetError(Exception):
@@ -311,10 +317,11 @@ def extracted_cells(spec):
 
 
 def bench_cpu(spec):
-    """{bench: (least, greatest, runs)} from the cpu_s line of every run's command.log."""
+    """{bench: (least, greatest, runs, total)} from the cpu_s line of every run's command.log, with a
+    bench's mismatch samples apart from its other runs."""
     table = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        seconds = []
+        seconds = defaultdict(list)
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             log = run / "command.log"
             if not log.is_file():
@@ -322,13 +329,15 @@ def bench_cpu(spec):
             found = CPU_LINE.findall(log.read_text(errors="replace"))
             if len(found) != 1:
                 raise DatasheetError(f"{log}: {len(found)} cpu_s lines, expected one")
+            label = f"{bench.name}, mismatch samples" if SAMPLE_RUN.search(run.name) else bench.name
             try:
-                seconds.append(float(found[0]))
+                seconds[label].append(float(found[0]))
             except ValueError:
                 raise DatasheetError(f"{log}: cpu_s {found[0]!r} is no number")
         if not seconds:
             raise DatasheetError(f"{bench} holds no run")
-        table[bench.name] = (min(seconds), max(seconds), len(seconds))
+        for label, values in sorted(seconds.items()):
+            table[label] = (min(values), max(values), len(values), sum(values))
     return table
 
 
@@ -341,6 +350,8 @@ class Run:
     cpu: dict
     lane_figures: dict = field(default_factory=dict)
     extracted: dict = field(default_factory=dict)
+    nominal: dict = field(default_factory=dict)
+    digest: str = ""
 
 
 def read_run(config, folder):
@@ -350,7 +361,7 @@ def read_run(config, folder):
     values = read_values(spec / "values.csv", config.corners)
     cpu = bench_cpu(spec)
     for bench in config.benches:
-        if bench["name"] not in cpu:
+        if not (spec / bench["name"]).is_dir():
             raise DatasheetError(f"{spec / bench['name']}: no run of bench {bench['name']}")
     finished = datetime.fromtimestamp(table_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -358,8 +369,40 @@ def read_run(config, folder):
     if (spec / "lane").is_dir():
         for run in sorted((spec / "lane").iterdir()):
             lane[run.name] = read_figures(run / "command.log")
+    nominal = defaultdict(dict)
+    for log in sorted(spec.glob("*/*/command.log")):
+        if log.parent.name in config.corners:
+            nominal[log.parent.parent.name][log.parent.name] = read_figures(log)
     extracted = extracted_cells(spec)
-    return Run(config, folder, finished, spec_rows(config, table, values, extracted), cpu, lane, extracted)
+    return Run(config, folder, finished, spec_rows(config, table, values, extracted), cpu, lane, extracted,
+               dict(nominal), run_digest(spec))
+
+
+def run_digest(spec):
+    """Twelve hex digits over the run's table, values and every bench log, which tell one run from another."""
+    digest = hashlib.sha256()
+    for path in [spec / "table.md", spec / "values.csv", *sorted(spec.glob("*/*/command.log"))]:
+        digest.update(str(path.relative_to(spec)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:12]
+
+
+def run_stamp(runs, commit):
+    """What names one sign-off run in the datasheet and the README alike."""
+    return f"{commit} " + " ".join(f"{run.config.name}@{run.digest}" for run in runs)
+
+
+def corner_figures(run, bench, names):
+    """{corner: figures} of a bench's runs without mismatch; every corner must print every name."""
+    runs = run.nominal.get(bench, {})
+    found = {}
+    for corner in run.config.corners:
+        if corner not in runs:
+            raise DatasheetError(f"{run.config.name}: no {bench} run without mismatch at {corner}")
+        missing = [name for name in names if name not in runs[corner]]
+        if missing:
+            raise DatasheetError(f"{run.config.name}: the {bench} run at {corner} prints no {', '.join(missing)}")
+        found[corner] = runs[corner]
+    return found
 
 
 # energy by rail
@@ -904,6 +947,7 @@ def table(header, rows):
 
 def render(root, runs, commit, pins, registers, rails_of):
     lines = ["<!-- Generated by scripts/datasheet.py from a sign-off run. Do not edit by hand. -->",
+             f"<!-- run: {run_stamp(runs, commit)} -->",
              "", "# tellen-drive datasheet", "", introduction(root / "README.md"), ""]
 
     lines += ["## Sign-off run", "",
@@ -944,6 +988,7 @@ def render(root, runs, commit, pins, registers, rails_of):
     lines += unmet_list(runs, pending) or ["Every row is met."]
     lines.append("")
 
+    lines += amplitude_section(runs)
     lines += energy_section(runs, rails_of)
     lines += ["## Pins", "",
               "The pins of the lane (tx_lane). Direction and the leaf ports reached are traced through the "
@@ -952,7 +997,7 @@ def render(root, runs, commit, pins, registers, rails_of):
     body = []
     for pin in pins:
         if pin.direction in ("supply", "ground"):
-            body.append([pin_name(pin.names), pin.direction, "rail, see Energy by supply rail", ""])
+            body.append([pin_name(pin.names), pin.direction, "rail, see Energy per bit by rail and block", ""])
         else:
             body.append([pin_name(pin.names), pin.direction, pin.function, reaches_text(pin.reaches)])
     lines += table(["Pin", "Direction", "Function", "Leaf ports"], body)
@@ -966,14 +1011,41 @@ def render(root, runs, commit, pins, registers, rails_of):
     lines.append("")
 
     lines += ["## CPU time", "",
-              "CPU seconds a run from the cpu_s line of each bench run, ngspice and Icarus included.", ""]
-    body = []
-    for run in runs:
-        for bench, (least, greatest, count) in run.cpu.items():
-            body.append([run.config.name, bench, count, f"{least:.0f}", f"{greatest:.0f}"])
-    lines += table(["Configuration", "Bench", "Runs", "Least CPU s", "Greatest CPU s"], body)
+              "CPU seconds from the cpu_s line of each bench run, ngspice and Icarus included, as "
+              "scripts/cpu_table.py reads them.", ""]
+    lines += cpu_table(runs, with_configuration=True)
     lines.append("")
     return "\n".join(lines)
+
+
+def cpu_table(runs, with_configuration):
+    body = []
+    for run in runs:
+        for bench, (least, greatest, count, total) in run.cpu.items():
+            body.append(([run.config.name] if with_configuration else []) +
+                        [bench, count, f"{least:.0f}", f"{greatest:.0f}", f"{total:.0f}"])
+    header = ["Bench", "Runs", "Least CPU s", "Greatest CPU s", "Total CPU s"]
+    grand = sum(total for run in runs for *_, total in run.cpu.values())
+    lines = table((["Configuration"] if with_configuration else []) + header, body)
+    return lines + ["", f"The benches took {grand:.0f} CPU s in all ({grand / 60:.1f} CPU minutes)."]
+
+
+def amplitude_section(runs):
+    """Static swing at every amp code and corner from the driver bench's runs without mismatch."""
+    names = [f"swing_amp{code}_mvppd" for code in AMP_CODES]
+    driven = [run for run in runs if "driver" in run.nominal]
+    if not driven:
+        raise DatasheetError("no configuration of the run holds driver runs without mismatch, so no amplitude table")
+    lines = ["## Amplitude", ""]
+    for run in driven:
+        swing = corner_figures(run, "driver", names)
+        corners = run.config.corners
+        lines += [f"Static differential swing peak to peak at post 0 at each amp code (the DRIVE register's amp "
+                  f"field), from the driver bench's runs without mismatch in {run.config.name}, in mVppd.", ""]
+        lines += table(["amp", *corners], [[code, *(number(swing[corner][name]) for corner in corners)]
+                                           for code, name in zip(AMP_CODES, names)])
+        lines.append("")
+    return lines
 
 
 def unmet_list(runs, pending):
@@ -987,7 +1059,7 @@ def unmet_list(runs, pending):
 
 
 def energy_section(runs, rails_of):
-    lines = ["## Energy by supply rail", ""]
+    lines = ["## Energy per bit by rail and block", ""]
     lane_runs = [run for run in runs if run.lane_figures]
     if not lane_runs:
         raise DatasheetError("no configuration of the run holds lane runs, so no energy per bit")
@@ -1017,6 +1089,149 @@ def energy_section(runs, rails_of):
     return lines
 
 
+# README results
+
+# label, bench, figures and how a cell joins them
+README_FIGURES = [
+    ("PRBS7 bits compared", "lane", ["bits_compared"], "each"),
+    ("PRBS7 bit errors", "lane", ["bit_errors"], "each"),
+    ("Far-end eye height, mVppd", "lane", ["eye_height_mvppd"], "each"),
+    ("Far-end eye width, UI", "lane", ["eye_width_ui"], "each"),
+    ("Model's eye height, mVppd (error)", "lane", ["model_eye_height_mvppd", "model_error_pct"], "error"),
+    ("Driver-rail ripple, mVpp", "lane", ["ripple_mvpp"], "each"),
+    ("Pad common mode, mVpp", "lane", ["pad_common_mode_mvpp"], "each"),
+    ("Energy, pJ/bit", "lane", ["energy_pj_per_bit"], "each"),
+    ("Eye width at 1e-12, UI, model estimate", "model", ["eye_width_1e12_ui"], "each"),
+    ("Output resistance without mismatch, ohm", "driver", ["rout_min_ohm", "rout_max_ohm"], "range"),
+    ("Static swing at amp 0 and amp 7, mVppd", "driver", ["swing_amp0_mvppd", "swing_amp7_mvppd"], "each"),
+    ("Codes: rtrim, cal, dcc, rphase, post", "lane", ["rtrim", "cal", "dcc", "rphase", "post"], "codes"),
+]
+
+
+def readme_cell(values, join):
+    if join == "range":
+        return f"{number(values[0])} to {number(values[1])}"
+    if join == "error":
+        return f"{number(values[0])} ({number(values[1])} %)"
+    if join == "codes":
+        return ", ".join(f"{value:.0f}" for value in values)
+    return ", ".join(number(value) for value in values)
+
+
+def figure_limit(run, bench, names):
+    """The limits of the rows that judge these figures, each with its corners where it holds at fewer."""
+    by_name = {row["name"]: row for row in run.config.rows}
+    limits = {}
+    for row in run.rows:
+        figure = by_name[row.name].get("figure", "")
+        # a row held on mismatch samples judges their spread, not the figure of the run without mismatch
+        if (row.stretch or row.statistic or "samples" in by_name[row.name] or row.limit == ""
+                or figure not in [f"{bench}.{name}" for name in names]):
+            continue
+        text = f"{row.limit} {row.unit}".strip()
+        limits.setdefault(text, set()).update(by_name[row.name]["corners"])
+    parts = []
+    for text, corners in limits.items():
+        if set(run.config.corners) <= corners:
+            parts.append(text)
+        else:
+            parts.append(f"{text} ({', '.join(corner for corner in run.config.corners if corner in corners)})")
+    return ", ".join(parts)
+
+
+def readme_section(runs, commit):
+    """The README's results: the run, its main figures at each corner, the rows it missed and its CPU time."""
+    lane_runs = [run for run in runs if "lane" in run.nominal]
+    if len(lane_runs) != 1:
+        raise DatasheetError(f"the README's results need exactly one configuration with lane runs, found "
+                             f"{len(lane_runs)}")
+    main = lane_runs[0]
+    corners = main.config.corners
+    wanted = defaultdict(list)
+    for _, bench, names, _ in README_FIGURES:
+        wanted[bench] += names
+    figures = {bench: corner_figures(main, bench, names) for bench, names in wanted.items()}
+
+    finished = sorted(run.finished for run in runs)
+    bits = sorted({figures["lane"][corner]["bits_compared"] for corner in corners})
+    lines = [f"<!-- run: {run_stamp(runs, commit)} -->", "",
+             f"Figures from the `signoff run` of {' and '.join(run.config.name for run in runs)} on the tree at "
+             f"commit {commit}, finished {finished[-1]}. `doc/datasheet.md` gives every row of that run at every "
+             f"corner. The lane runs with the codes that its own sequencer found on the link model at each "
+             f"corner and compares {' to '.join(number(value) for value in bits)} bits of PRBS7, and the "
+             f"driver figures come from its runs without mismatch.", ""]
+    body = []
+    for label, bench, names, join in README_FIGURES:
+        body.append([label, figure_limit(main, bench, names),
+                     *(readme_cell([figures[bench][corner][name] for name in names], join) for corner in corners)])
+    lines += table(["Figure", "Limit", *corners], body)
+    lines.append("")
+
+    missed = []
+    for run in runs:
+        unknown = [corner for corner in run.config.corners if corner not in corners]
+        if unknown:
+            raise DatasheetError(f"{run.config.name} has corners {unknown} that the lane runs lack")
+        for row in run.rows:
+            if unmet(row.status) and not row.stretch and any(row.figures.values()):
+                text = row.text + (f" ({row.statistic})" if row.statistic else "")
+                missed.append([text, f"{row.limit} {row.unit}".strip(),
+                               *(row.figures.get(corner, "") for corner in corners), f"{run.config.name}, {row.status}"])
+    unmeasured = sum(unmet(row.status) and not row.stretch and not any(row.figures.values())
+                     for run in runs for row in run.rows)
+    if missed:
+        lines += ["Rows that this run missed, with their figures:", ""]
+        lines += table(["Row", "Limit", *corners, "Configuration and status"], missed)
+    else:
+        lines += ["This run missed no measured row."]
+    if unmeasured:
+        lines += ["", f"The run gives no figure for {unmeasured} more rows, which `doc/datasheet.md` lists under "
+                      f"Unmet rows with their reasons."]
+    lines += ["", "### CPU time", "", "CPU seconds of each bench run from its cpu_s line (`scripts/cpu_table.py`).", ""]
+    lines += cpu_table(runs, with_configuration=len(runs) > 1)
+    return "\n".join(lines)
+
+
+def readme_parts(text, path="README.md"):
+    """(before, section, after) around the marker comments."""
+    begins, ends = text.count(README_BEGIN), text.count(README_END)
+    if begins != 1 or ends != 1:
+        raise DatasheetError(f"{path} must hold each results marker once (begin {begins}, end {ends}): "
+                             f"{README_BEGIN} and {README_END}")
+    before, rest = text.split(README_BEGIN)
+    section, after = rest.split(README_END)
+    if not section.startswith("\n") or not section.endswith("\n"):
+        raise DatasheetError(f"{path}: each results marker must stand on a line of its own")
+    return before, section[1:-1], after
+
+
+def replace_readme(text, section, path="README.md"):
+    before, _, after = readme_parts(text, path)
+    return f"{before}{README_BEGIN}\n{section}\n{README_END}{after}"
+
+
+def stamp_of(text, path):
+    found = STAMP_LINE.findall(text)
+    if len(found) != 1:
+        raise DatasheetError(f"{path} names {len(found)} runs, expected one (a <!-- run: ... --> line)")
+    return found[0]
+
+
+def check_outputs(readme_text, datasheet_text, expected=None):
+    """The README's results and the datasheet must name the same run, and equal what the run gives."""
+    _, section, _ = readme_parts(readme_text)
+    ours, theirs = stamp_of(section, "the README's results"), stamp_of(datasheet_text, "the datasheet")
+    if ours != theirs:
+        raise DatasheetError(f"the README's results come from run {ours}, the datasheet from run {theirs}")
+    if expected is not None:
+        datasheet_due, section_due = expected
+        if datasheet_text != datasheet_due:
+            raise DatasheetError("the datasheet differs from what the run gives")
+        if section != section_due:
+            raise DatasheetError("the README's results differ from what the run gives")
+    return ours
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md from a sign-off run.")
     parser.add_argument("--run", type=Path, help="folder that holds one run folder per configuration "
@@ -1025,12 +1240,25 @@ def main(argv=None):
     parser.add_argument("--commit", help="commit of the source tree (default: git rev-parse --short HEAD)")
     parser.add_argument("--commit-file", help="file whose first word is the commit")
     parser.add_argument("--out", type=Path, help="output (default: doc/datasheet.md of the source tree)")
+    parser.add_argument("--readme", type=Path, help="README whose results it rewrites (default: the source tree's)")
+    parser.add_argument("--check", action="store_true",
+                        help="write nothing: the README's results and the datasheet must name one run, and equal "
+                             "what the run gives where its folder is given")
     args = parser.parse_args(argv)
 
     root = args.root.resolve()
     run_root = args.run or root / "build" / "signoff"
     out = args.out or root / "doc" / "datasheet.md"
+    readme = args.readme or root / "README.md"
     try:
+        if args.check and args.run is None:
+            for path in (readme, out):
+                if not path.is_file():
+                    raise DatasheetError(f"{path} is missing")
+            stamp = check_outputs(readme.read_text(), out.read_text())
+            print(f"datasheet: {shown_path(readme, root)} and {shown_path(out, root)} name run {stamp}; "
+                  f"give --run to compare them with the run itself")
+            return 0
         runs = []
         for path in configuration_files(root):
             config = load_config(root, path)
@@ -1038,18 +1266,34 @@ def main(argv=None):
             if not folder.is_dir():
                 raise DatasheetError(f"{folder} is missing: no run of configuration {config.name}")
             runs.append(read_run(config, folder))
-        commit = commit_of(root, args.commit, args.commit_file)
+        if args.check and not (args.commit or args.commit_file) and out.is_file():
+            # the tree has moved on since the datasheet was made, so its own run line gives the commit
+            commit = stamp_of(out.read_text(), out).split()[0]
+        else:
+            commit = commit_of(root, args.commit, args.commit_file)
         hierarchy = Hierarchy(root)
         pins = lane_pins(hierarchy)
         rails = {pin.names[0]: rail_blocks(hierarchy, pin.names[0]) for pin in pins
                  if pin.direction in ("supply", "ground")}
         registers = read_registers(root / "rtl" / "regs.sv", root / "doc" / "logic.md")
         text = render(root, runs, commit, pins, registers, rails)
+        section = readme_section(runs, commit)
+        if not readme.is_file():
+            raise DatasheetError(f"{readme} is missing")
+        if args.check:
+            for path in (readme, out):
+                if not path.is_file():
+                    raise DatasheetError(f"{path} is missing")
+            stamp = check_outputs(readme.read_text(), out.read_text(), (text, section))
+            print(f"datasheet: {shown_path(readme, root)} and {shown_path(out, root)} are what run {stamp} gives")
+            return 0
+        readme_text = replace_readme(readme.read_text(), section, readme)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     out.write_text(text)
-    print(f"datasheet: {out} from {run_root} at {commit}")
+    readme.write_text(readme_text)
+    print(f"datasheet: {out} and the results of {readme} from {run_root} at {commit}")
     return 0
 
 

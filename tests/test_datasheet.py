@@ -61,7 +61,7 @@ def test_source_labels():
 
 def test_extracted_cells_come_from_the_runs():
     rows = {row.name: row for row in case_run().rows}
-    assert datasheet.extracted_cells(CASES / "spec") == {"lane": {"tx_driver"}}
+    assert datasheet.extracted_cells(CASES / "spec") == {"driver": set(), "lane": {"tx_driver"}, "model": set()}
     assert rows["eye_height"].source == "extracted tx_driver, schematic rest"
 
 
@@ -164,11 +164,21 @@ def test_missing_run_folder_exits_1(tmp_path, capsys):
 def test_cpu_least_and_greatest_in_either_order(tmp_path, first, second):
     write_log(tmp_path / "lane" / "ss_hot", f"lane_cpu_s = 5000\ncpu_s = {first}\n")
     write_log(tmp_path / "lane" / "tt", f"cpu_s = {second}\n")
-    assert datasheet.bench_cpu(tmp_path) == {"lane": (900.0, 1200.0, 2)}
+    assert datasheet.bench_cpu(tmp_path) == {"lane": (900.0, 1200.0, 2, 2100.0)}
 
 
 def test_case_cpu():
-    assert case_run().cpu == {"lane": (1115.25, 1182.5, 2)}
+    assert case_run().cpu == {"driver": (359.206, 390.1, 2, 749.306), "driver, mismatch samples": (101.5, 101.5, 1, 101.5),
+                              "lane": (1115.25, 1182.5, 2, 2297.75),
+                              "model": (286.4, 301.9, 2, 588.3)}
+
+
+def test_cpu_table_totals():
+    text = "\n".join(datasheet.cpu_table([case_run()], with_configuration=False))
+    assert "| driver | 2 | 359 | 390 | 749 |" in text
+    assert "| driver, mismatch samples | 1 | 102 | 102 | 102 |" in text
+    assert "| lane | 2 | 1115 | 1182 | 2298 |" in text
+    assert "3737 CPU s in all (62.3 CPU minutes)" in text
 
 
 # energy by rail
@@ -274,3 +284,128 @@ def test_energy_table_gives_each_rail_and_its_share():
     assert "| VDDDRV | 10.9 (40 %) | 9 (40 %) |" in text
     assert "| VDDDRV | tx_driver (1), zcal (1) |" in text
     assert "print no figure by rail" not in text
+
+
+# amplitude at every code
+
+def test_amplitude_at_every_code_and_corner():
+    text = "\n".join(datasheet.amplitude_section([case_run()]))
+    assert "| amp | tt | ss_hot |" in text
+    assert "| 0 | 178 | 148.2 |" in text
+    assert "| 7 | 699 | 575.3 |" in text
+
+
+def test_samples_are_no_nominal_runs():
+    assert sorted(case_run().nominal["driver"]) == ["ss_hot", "tt"]
+
+
+@pytest.mark.parametrize("change", ["drop", "blank"])
+def test_missing_swing_fails(tmp_path, change):
+    copy_case(tmp_path)
+    log = tmp_path / "spec" / "driver" / "ss_hot" / "command.log"
+    text = log.read_text()
+    line = "swing_amp3_mvppd = 333.0\n"
+    assert line in text
+    log.write_text(text.replace(line, "" if change == "drop" else "swing_amp3_mvppd =\n"))
+    with pytest.raises(DatasheetError, match="driver run at ss_hot prints no swing_amp3_mvppd"):
+        datasheet.amplitude_section([case_run(tmp_path)])
+
+
+def test_missing_driver_corner_fails(tmp_path):
+    copy_case(tmp_path)
+    shutil.rmtree(tmp_path / "spec" / "driver" / "tt")
+    with pytest.raises(DatasheetError, match="no driver run without mismatch at tt"):
+        datasheet.amplitude_section([case_run(tmp_path)])
+
+
+# README results
+
+README = f"""# Project
+
+Opening.
+
+## Results
+
+{datasheet.README_BEGIN}
+| typed | table |
+{datasheet.README_END}
+
+![picture](doc/picture.png)
+"""
+
+
+def test_readme_section_of_the_case():
+    section = datasheet.readme_section([case_run()], "0000000")
+    assert section.startswith("<!-- run: 0000000 config@")
+    assert "| Far-end eye height, mVppd | at least 150 mVppd (ss_hot) | 331.2 | 252.4 |" in section
+    assert "| Model's eye height, mVppd (error) |  | 329.1 (0.634 %) | 266 (5.382 %) |" in section
+    assert "| Output resistance without mismatch, ohm |  | 49.01 to 51.53 | 49.53 to 53.19 |" in section
+    assert "| Static swing at amp 0 and amp 7, mVppd |  | 178, 699 | 148.2, 575.3 |" in section
+    assert "| Codes: rtrim, cal, dcc, rphase, post |  | 31, 82, 0, 1, 9 | 5, 161, 0, 1, 9 |" in section
+    assert "| Eye width at 1e-12, UI, model estimate | at least 0.45 UI | 0.6943 | 0.7715 |" in section
+    assert "| Output resistance, lowest (mean ± 3σ of 8 mismatch samples) | at least 45 ohm | 46.63 to 50.58 " \
+           "| 42.96 to 48.54 | config, missed on the schematic |" in section
+    assert "Overshoot" not in section
+
+
+def test_readme_rewrite_keeps_the_rest():
+    section = datasheet.readme_section([case_run()], "0000000")
+    text = datasheet.replace_readme(README, section)
+    before, found, after = datasheet.readme_parts(text)
+    assert found == section
+    assert before == README.split(datasheet.README_BEGIN)[0]
+    assert after == README.split(datasheet.README_END)[1]
+    assert datasheet.replace_readme(text, section) == text
+
+
+@pytest.mark.parametrize("broken", [README.replace(datasheet.README_END, ""),
+                                    README + datasheet.README_BEGIN + "\n",
+                                    README.replace(datasheet.README_BEGIN + "\n", datasheet.README_BEGIN + " ")])
+def test_readme_without_its_markers_fails(broken):
+    with pytest.raises(DatasheetError, match="marker"):
+        datasheet.replace_readme(broken, "section")
+
+
+def case_outputs(run, commit="0000000"):
+    """A datasheet head and README from one case run, as the generator writes their run lines."""
+    datasheet_text = f"<!-- run: {datasheet.run_stamp([run], commit)} -->\n# datasheet\n"
+    section = datasheet.readme_section([run], commit)
+    return datasheet_text, section, datasheet.replace_readme(README, section)
+
+
+def test_readme_equals_what_the_run_gives():
+    datasheet_text, section, readme = case_outputs(case_run())
+    stamp = datasheet.check_outputs(readme, datasheet_text, (datasheet_text, section))
+    assert stamp == datasheet.run_stamp([case_run()], "0000000")
+
+
+def test_edited_readme_fails_the_check():
+    datasheet_text, section, readme = case_outputs(case_run())
+    edited = readme.replace("| 331.2 | 252.4 |", "| 331.2 | 262.4 |")
+    assert edited != readme
+    with pytest.raises(DatasheetError, match="README's results differ"):
+        datasheet.check_outputs(edited, datasheet_text, (datasheet_text, section))
+
+
+def test_readme_of_another_run_fails_the_check(tmp_path):
+    copy_case(tmp_path)
+    log = tmp_path / "spec" / "lane" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("eye_height_mvppd = 331.2", "eye_height_mvppd = 331.3"))
+    datasheet_text, _, _ = case_outputs(case_run())
+    _, _, other_readme = case_outputs(case_run(tmp_path))
+    with pytest.raises(DatasheetError, match="come from run"):
+        datasheet.check_outputs(other_readme, datasheet_text)
+
+
+def test_readme_without_run_line_fails_the_check():
+    datasheet_text, _, _ = case_outputs(case_run())
+    with pytest.raises(DatasheetError, match="names 0 runs"):
+        datasheet.check_outputs(README, datasheet_text)
+
+
+def test_readme_needs_every_figure(tmp_path):
+    copy_case(tmp_path)
+    log = tmp_path / "spec" / "lane" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("model_error_pct = 5.382\n", ""))
+    with pytest.raises(DatasheetError, match="lane run at ss_hot prints no model_error_pct"):
+        datasheet.readme_section([case_run(tmp_path)], "0000000")

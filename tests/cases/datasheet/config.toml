@@ -11,6 +11,16 @@ name = "lane"
 command = "python3 -m tellen.lane"
 cell = ["clk_in", "tx_driver"]
 
+[[bench]]
+name = "model"
+command = "python3 -m tellen.model"
+cell = ["clk_in", "tx_driver"]
+
+[[bench]]
+name = "driver"
+command = "python3 -m tellen.driver"
+cell = ["tx_driver", "zcal"]
+
 [[spec]]
 name = "eye_height"
 about = "Far-end eye height"
