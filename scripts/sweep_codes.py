@@ -202,7 +202,8 @@ def lane_post(result):
         raise SweepError(f"lane run {result.job.name} prints no post")
     held = figures.get("lane_post")
     if result.job.post is not None and held != result.job.post:
-        raise SweepError(f"lane run {result.job.name} held post {held}, expected {result.job.post}")
+        shown = "no code" if held is None else f"{held:g}"
+        raise SweepError(f"lane run {result.job.name} held post {shown}, expected {result.job.post}")
     return int(figures["post"] if held is None else held)
 
 
