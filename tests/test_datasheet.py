@@ -409,3 +409,24 @@ def test_readme_needs_every_figure(tmp_path):
     log.write_text(log.read_text().replace("model_error_pct = 5.382\n", ""))
     with pytest.raises(DatasheetError, match="lane run at ss_hot prints no model_error_pct"):
         datasheet.readme_section([case_run(tmp_path)], "0000000")
+
+
+def test_digital_pins():
+    top, pins = datasheet.digital_pins(ROOT / "flow" / "lane_digital.sv", ROOT / "doc" / "logic.md")
+    pins = {pin.name: pin for pin in pins}
+    assert top == "lane_digital"
+    assert (pins["paddr"].direction, pins["paddr"].width, pins["paddr"].function) == ("input", 8, "APB")
+    assert (pins["amp"].direction, pins["amp"].width, pins["amp"].function) == ("output", 3, "driver amplitude")
+    assert pins["swap"].function == "zcal SWAP" and pins["chop"].function == "duty_det CHOP"
+    assert pins["data"].width == 16 and pins["data"].function == "ser32to16 data"
+    assert pins["clk250"].function == "ser32to16 clk250"
+    assert "word" not in pins
+
+
+def test_digital_pin_of_another_width_fails(tmp_path):
+    source = (ROOT / "flow" / "lane_digital.sv").read_text()
+    garbled = source.replace("output logic [2:0]  amp,", "output logic [3:0]  amp,")
+    assert garbled != source
+    (tmp_path / "lane_digital.sv").write_text(garbled)
+    with pytest.raises(DatasheetError, match="port amp is output of 4 bits"):
+        datasheet.digital_pins(tmp_path / "lane_digital.sv", ROOT / "doc" / "logic.md")
