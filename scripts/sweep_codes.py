@@ -222,6 +222,10 @@ def margin_plot(path, corners, lanes, rows, commit):
         presets = [point for point in points if point[2]]
         axes.plot([point[0] for point in presets], [point[1] for point in presets], "s", markersize=11,
                   markerfacecolor="none", color=line.get_color())
+        modelled = sorted((lane_post(result), result.figures["model_eye_height_mvppd"])
+                          for result in lanes if result.job.corner == corner)
+        axes.plot([point[0] for point in modelled], [point[1] for point in modelled], "x:",
+                  color=line.get_color(), label=f"{corner}, model")
     for row in rows:
         if "min" in row:
             axes.axhline(row["min"], color="black", linestyle="--", linewidth=1)
@@ -231,8 +235,8 @@ def margin_plot(path, corners, lanes, rows, commit):
     axes.set_ylabel("far-end eye height, mVppd")
     axes.set_xticks(list(driver.POSTS))
     axes.set_ylim(bottom=0)
-    axes.set_title(f"Lane eye height against post code (make sweep-codes, {commit}); squares mark the preset",
-                   fontsize=9)
+    axes.set_title(f"Far-end eye of the lane (dots) and the model's eye of the same bits (crosses)\n"
+                   f"against post code, make sweep-codes on {commit}; squares mark the model's preset", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
