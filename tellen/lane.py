@@ -130,7 +130,8 @@ def main():
     codes = dict(trained.codes, amp=training.AMP, idle=0)
     figures = training.figures(trained)
 
-    # a code sweep holds the post code with --at post=N, and post still prints the model's own pick
+    # A code sweep holds the post code with --at post=N, and post still prints the model's own pick.
+    # signoff also puts .param post in the corner header, but every deck sets its own post after it.
     held = os.environ.get("SIGNOFF_POST", "").strip()
     if held:
         if not re.fullmatch(r"\d+(\.0*)?", held) or float(held) not in model.POST_CODES:
