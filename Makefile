@@ -96,10 +96,12 @@ datasheet-check:
 	$(PYTHON) scripts/datasheet.py --check $(if $(filter command line,$(origin RUN)),--run $(RUN))
 
 # the driver at every amp and post code and the lane at three post codes, at every corner (or at
-# SWEEP_CORNERS, in that order), three runs at once; about seven CPU hours, and not part of CI
+# SWEEP_CORNERS, in that order, with the runs named in SWEEP_FIRST ahead), three runs at once;
+# about seven CPU hours, and not part of CI
 SWEEP_CORNERS ?=
+SWEEP_FIRST ?=
 sweep-codes: all
-	$(PYTHON) scripts/sweep_codes.py run $(if $(SWEEP_CORNERS),--corners $(SWEEP_CORNERS))
+	$(PYTHON) scripts/sweep_codes.py run $(if $(SWEEP_CORNERS),--corners $(SWEEP_CORNERS)) $(if $(SWEEP_FIRST),--first $(SWEEP_FIRST))
 
 clean:
 	rm -rf build

@@ -371,6 +371,7 @@ def main(argv=None):
     parser.add_argument("step", choices=["run", "report"], help="run the sweep and report it, or report alone")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "sweep", help="runs (default build/sweep)")
     parser.add_argument("--corners", help="corners to run, in this order (default: every corner of the configuration)")
+    parser.add_argument("--first", help="runs to start before the others, by name (lane_ss_hot_post0, driver_tt)")
     parser.add_argument("--parallel", type=int, default=3, help="runs at once (default 3)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "sweep_codes.md")
     parser.add_argument("--plot", type=Path, default=ROOT / "doc" / "sweep_margin.png")
@@ -382,7 +383,14 @@ def main(argv=None):
             unknown = [corner for corner in chosen if corner not in corners]
             if unknown:
                 raise SweepError(f"corners {unknown} are not in {CONFIG}")
-            run_jobs(ROOT, args.folder, jobs_of(chosen), args.parallel)
+            jobs = jobs_of(chosen)
+            first = args.first.split(",") if args.first else []
+            names = [job.name for job in jobs]
+            unknown = [name for name in first if name not in names]
+            if unknown:
+                raise SweepError(f"runs {unknown} are none of {names}")
+            jobs.sort(key=lambda job: first.index(job.name) if job.name in first else len(first))
+            run_jobs(ROOT, args.folder, jobs, args.parallel)
         return report(ROOT, args.folder, args.out, args.plot)
     except SweepError as error:
         print(f"sweep: {error}", file=sys.stderr)
