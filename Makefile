@@ -96,12 +96,14 @@ datasheet-check:
 	$(PYTHON) scripts/datasheet.py --check $(if $(filter command line,$(origin RUN)),--run $(RUN))
 
 # the driver at every amp and post code and the lane at three post codes, at every corner (or at
-# SWEEP_CORNERS, in that order, with the runs named in SWEEP_FIRST ahead), three runs at once;
-# about seven CPU hours, and not part of CI
+# SWEEP_CORNERS, in that order, with the runs named in SWEEP_FIRST ahead and only the first SWEEP_RUNS
+# started), three runs at once; about seven CPU hours, and not part of CI
 SWEEP_CORNERS ?=
 SWEEP_FIRST ?=
+SWEEP_RUNS ?=
 sweep-codes: all
-	$(PYTHON) scripts/sweep_codes.py run $(if $(SWEEP_CORNERS),--corners $(SWEEP_CORNERS)) $(if $(SWEEP_FIRST),--first $(SWEEP_FIRST))
+	$(PYTHON) scripts/sweep_codes.py run $(if $(SWEEP_CORNERS),--corners $(SWEEP_CORNERS)) \
+	  $(if $(SWEEP_FIRST),--first $(SWEEP_FIRST)) $(if $(SWEEP_RUNS),--runs $(SWEEP_RUNS))
 
 clean:
 	rm -rf build

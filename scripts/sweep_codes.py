@@ -372,6 +372,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "sweep", help="runs (default build/sweep)")
     parser.add_argument("--corners", help="corners to run, in this order (default: every corner of the configuration)")
     parser.add_argument("--first", help="runs to start before the others, by name (lane_ss_hot_post0, driver_tt)")
+    parser.add_argument("--runs", type=int, help="start only this many runs of the order, and leave the rest unrun")
     parser.add_argument("--parallel", type=int, default=3, help="runs at once (default 3)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "sweep_codes.md")
     parser.add_argument("--plot", type=Path, default=ROOT / "doc" / "sweep_margin.png")
@@ -390,7 +391,7 @@ def main(argv=None):
             if unknown:
                 raise SweepError(f"runs {unknown} are none of {names}")
             jobs.sort(key=lambda job: first.index(job.name) if job.name in first else len(first))
-            run_jobs(ROOT, args.folder, jobs, args.parallel)
+            run_jobs(ROOT, args.folder, jobs[:args.runs], args.parallel)
         return report(ROOT, args.folder, args.out, args.plot)
     except SweepError as error:
         print(f"sweep: {error}", file=sys.stderr)
