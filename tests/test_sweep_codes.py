@@ -124,3 +124,15 @@ def test_runner_keeps_to_its_slots(tmp_path, monkeypatch):
 def test_negative_zero_is_printed_as_zero():
     assert sweep.number(-0.0004, 2) == "0.00"
     assert sweep.number(-0.4, 1) == "-0.4"
+
+
+def test_runs_of_two_commits_name_each(tmp_path):
+    make_run(tmp_path, sweep.Job("lane", "tt"), lane_log(269.5), rc=0)
+    later = sweep.Job("lane", "tt", 0)
+    make_run(tmp_path, later, lane_log(236.0, held=0), rc=0)
+    (tmp_path / f"{later.name}.started").write_text("2026-12-21 10:48 UTC\ndef5678\n")
+    results = [sweep.read_result(tmp_path, job) for job in sweep.jobs_of(["tt"])]
+    text = sweep.render(["tt"], results, {}, ROWS, False, changed=["scripts/sweep_codes.py"])
+    assert "The runs were made on commits abc1234, def5678" in text
+    assert "Between them scripts/sweep_codes.py changed." in text
+    assert "| Run | Command | Status | Rows missed | CPU s | Finished | Commit |" in text
