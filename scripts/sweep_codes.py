@@ -21,7 +21,7 @@ CONFIG = Path("signoff/tellen.toml")
 LANE_POSTS = (None, 0, 11)            # None: the preset that the model picks
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 FAILED_LINE = re.compile(r"^.*bench failed:.*$", re.M)
-MISSED_LINE = re.compile(r"^row (\w+), (?:missed|not measured)[^:\n]*(?::\s*(.*?))?(?: at [\w.=, ]+)?$", re.M)
+MISSED_LINE = re.compile(r"^row (\w+), missed[^:\n]*(?::\s*(.*?))?(?: at [\w.=, ]+)?$", re.M)
 GRID_TRACES = ["padp", "padn", "isensep", "isensen", "idrva", "idrvd"]
 
 
@@ -147,7 +147,7 @@ def read_result(folder, job):
     result = read_run(folder, job)
     result.commit = lines[1].strip()
     log = folder / f"{job.name}.log"
-    if log.is_file():
+    if result.status == "finished" and log.is_file():
         result.missed = [f"{name} {figure}".strip() for name, figure in MISSED_LINE.findall(log.read_text(errors="replace"))]
     return result
 
@@ -164,12 +164,22 @@ def read_run(folder, job):
         return Result(job, "finished", figures, finished=finished, run=logs[0].parent)
     failed = FAILED_LINE.findall(text)
     if failed:
-        return Result(job, "failed", reason=relative(failed[-1].strip()))
+        return Result(job, "failed", reason=relative(failed[-1].strip()) + first_error(failed[-1]))
     if not rc_path.is_file():
         return Result(job, "stopped", reason="stopped before its figures when the sweep was ended")
     tail = [line for line in (folder / f"{job.name}.log").read_text(errors="replace").splitlines() if line.strip()]
     last = relative(tail[-1]) if tail else "no output"
     return Result(job, "failed", reason=f"exit {rc_path.read_text().strip()}: {last}")
+
+
+def first_error(reason):
+    """The first error that the ngspice log named in a bench's failure gives, as a short addition."""
+    named = re.search(r"\(log (\S+)\)", reason)
+    if not named or not Path(named[1]).is_file():
+        return ""
+    log = Path(named[1]).read_text(errors="replace")
+    found = re.search(r"^.*trouble with node.*$", log, re.M) or re.search(r"^.*Error:.*$", log, re.M)
+    return f", where the log reads: {found[0].strip()}" if found else ""
 
 
 def relative(text):
