@@ -344,7 +344,8 @@ def render(corners, results, codes, rows, plotted, commands=(), changed=None):
             for result in sorted((result for result in lanes if result.job.corner == corner),
                                  key=lambda result: lane_post(result)):
                 figures = result.figures
-                body.append([corner, lane_post(result), "preset" if result.job.post is None else "held",
+                code = "preset" if result.job.post is None else f"held (the model picks {figures['post']:.0f})"
+                body.append([corner, lane_post(result), code,
                              number(figures["eye_height_mvppd"]), f"{figures['eye_width_ui']:.3f}",
                              f"{figures['bit_errors']:.0f} of {figures['bits_compared']:.0f}",
                              number(figures["model_eye_height_mvppd"]),
