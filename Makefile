@@ -11,7 +11,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/prbs.sv rtl/ser32to16.sv rtl/lane_word.sv
 LOGIC_RTL := rtl/prbs.sv rtl/regs.sv rtl/seq.sv rtl/lane_logic.sv
 
-.PHONY: all netlist rtl gds lint test lane clock driver model curves layout logic flow datasheet sweep-codes channel clean
+.PHONY: all netlist rtl gds lint test lane clock driver model curves layout logic flow datasheet datasheet-check sweep-codes channel clean
 
 all: netlist rtl gds
 
@@ -92,8 +92,19 @@ datasheet: RUN = build/signoff
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run $(RUN)
 
-sweep-codes:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the README's results and doc/datasheet.md must name one run, and equal what RUN gives when RUN is given
+datasheet-check:
+	$(PYTHON) scripts/datasheet.py --check $(if $(filter command line,$(origin RUN)),--run $(RUN))
+
+# the driver at every amp and post code and the lane at three post codes, at every corner (or at
+# SWEEP_CORNERS, in that order, with the runs named in SWEEP_FIRST ahead and only the first SWEEP_RUNS
+# started), three runs at once; about seven CPU hours, and not part of CI
+SWEEP_CORNERS ?=
+SWEEP_FIRST ?=
+SWEEP_RUNS ?=
+sweep-codes: all
+	$(PYTHON) scripts/sweep_codes.py run $(if $(SWEEP_CORNERS),--corners $(SWEEP_CORNERS)) \
+	  $(if $(SWEEP_FIRST),--first $(SWEEP_FIRST)) $(if $(SWEEP_RUNS),--runs $(SWEEP_RUNS))
 
 clean:
 	rm -rf build
