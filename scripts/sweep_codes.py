@@ -200,8 +200,11 @@ def driver_codes(run):
         lines = driver.parse_log((folder / "grid.log").read_text(errors="replace"))
         time_axis, traces = measure.load_wrdata(folder / "grid.txt", GRID_TRACES)
         every, _ = driver.grid_figures(lines, time_axis, traces)
-        steady, transition = driver.static_levels(lines, time_axis, traces)
-        deemphasis = driver.deemphasis_db(steady, transition)
+        # a run of the bench before commit 1603423 also read steady level slots, which the bench now
+        # takes from the every-code states; the report reads every run the present way
+        transitions = dict(lines, level=[line for line in lines["level"] if line[0] == "transition"])
+        deemphasis = driver.deemphasis_db(driver.steady_levels(every),
+                                          driver.transition_levels(transitions, time_axis, traces))
     except (OSError, driver.BenchError, measure.MeasureError) as error:
         raise SweepError(f"{folder}: {error}")
     states = {(state["amp"], state["post"]): state for state in every}
@@ -286,7 +289,7 @@ def changed_files(root, commits):
 
 
 # the files that a run reads; a change elsewhere (documents, tests) leaves its figures as they were
-RUN_INPUTS = ("benches/", "cells/", "layout/", "rtl/", "spice/", "tellen/", "signoff/", "Makefile")
+RUN_INPUTS = ("benches/", "cells/", "layout/", "rtl/", "spice/", "tellen/", "signoff/tellen", "Makefile")
 
 
 def changed_since(root, commit):
