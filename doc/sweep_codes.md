@@ -11,6 +11,7 @@ The sweep was started in turn as:
 
 The runs were made on commits 2d43a82, 699c434, as the table of runs gives for each.
 Between them scripts/sweep_codes.py changed.
+Since the last of them, the project at 2c92ca3 with local changes differs in these files that the runs read: benches/driver/grid.sp, benches/driver_rl/return_loss.sp, signoff/tellen.toml, spice/channel.sp, tellen/channel.py, tellen/driver.py, tellen/driver_rl.py.
 They finished between 2026-12-21 09:59 UTC and 2026-12-21 11:14 UTC.
 
 ## Runs
@@ -172,11 +173,11 @@ De-emphasis at each post code from the static levels, dB:
 | 1 | 0.44 | 0.43 | 0.43 | 0.44 |
 | 2 | 0.91 | 0.91 | 0.91 | 0.91 |
 | 3 | 1.40 | 1.39 | 1.39 | 1.39 |
-| 4 | 1.93 | 1.93 | 1.93 | 1.93 |
+| 4 | 1.93 | 1.93 | 1.93 | 1.92 |
 | 5 | 2.48 | 2.48 | 2.48 | 2.47 |
-| 6 | 3.09 | 3.08 | 3.08 | 3.07 |
+| 6 | 3.08 | 3.08 | 3.08 | 3.07 |
 | 7 | 3.72 | 3.71 | 3.71 | 3.70 |
-| 8 | 4.43 | 4.43 | 4.43 | 4.41 |
+| 8 | 4.43 | 4.43 | 4.43 | 4.40 |
 | 9 | 5.17 | 5.16 | 5.16 | 5.14 |
 | 10 | 6.00 | 6.00 | 6.00 | 5.97 |
-| 11 | 6.90 | 6.89 | 6.88 | 6.86 |
+| 11 | 6.90 | 6.89 | 6.89 | 6.86 |
