@@ -11,7 +11,7 @@ The sweep was started in turn as:
 
 The runs were made on commits 2d43a82, 699c434, as the table of runs gives for each.
 Between them scripts/sweep_codes.py changed.
-Since the last of them, the project at 2c92ca3 with local changes differs in these files that the runs read: benches/driver/grid.sp, benches/driver_rl/return_loss.sp, signoff/tellen.toml, spice/channel.sp, tellen/channel.py, tellen/driver.py, tellen/driver_rl.py.
+Since the last of them, the project at b8987a3 differs in these files that the runs read: benches/driver/grid.sp, benches/driver_rl/return_loss.sp, signoff/tellen.toml, spice/channel.sp, tellen/channel.py, tellen/driver.py, tellen/driver_rl.py.
 They finished between 2026-12-21 09:59 UTC and 2026-12-21 11:14 UTC.
 
 ## Runs
