@@ -2,10 +2,14 @@
 
 # clocks
 # CK250 and CK125 both leave the lane's TSPC divider, CK125 being CK250 divided by two. Its rising
-# edge follows every second CK250 rising edge by the divider's delay, 0.3 ns as the 32:16 stage
-# assumes, so CK125 is stated as a second clock with that phase rather than generated from a port.
+# edge follows every second CK250 rising edge by the last divider stage's delay, so CK125 is stated
+# as a second clock with that source latency rather than generated from a port. The latency spans
+# the divider bench's fast and slow figures (divider_tb at ff_cold and ss_hot, CK250 rise to CK125
+# rise), and each check takes the end of the span that is worse for it.
 create_clock -name clk250 -period 4.0 [get_ports clk250]
-create_clock -name clk125 -period 8.0 -waveform {0.3 4.3} [get_ports clk]
+create_clock -name clk125 -period 8.0 [get_ports clk]
+set_clock_latency -source -early 0.085 [get_clocks clk125]
+set_clock_latency -source -late 0.172 [get_clocks clk125]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -23,12 +27,16 @@ set_input_delay -clock clk125 -min 0.0 $apb_inputs
 set_output_delay -clock clk125 -max 2.4 $apb_outputs
 set_output_delay -clock clk125 -min 0.0 $apb_outputs
 
-# codes and comparator clocks to the analog blocks, and the lane word to the 16:8 stage
+# codes and comparator clocks to the analog blocks
 set code_outputs [get_ports {amp[*] post[*] idle rtrim[*] cal[*] cal_bridge[*] dcc[*] rphase swap chop zcal_clk duty_clk}]
 set_output_delay -clock clk125 -max 2.4 $code_outputs
 set_output_delay -clock clk125 -min 0.0 $code_outputs
-set_output_delay -clock clk250 -max 1.0 [get_ports {data[*]}]
-set_output_delay -clock clk250 -min 0.0 [get_ports {data[*]}]
+
+# lane word
+# The 16:8 stage's input latches close on the falling CK250 edge and need each bit settled 1.0 ns
+# before it and held 1.0 ns after it, so both delays count from the falling edge.
+set_output_delay -clock clk250 -clock_fall -max 1.0 [get_ports {data[*]}]
+set_output_delay -clock clk250 -clock_fall -min -1.0 [get_ports {data[*]}]
 
 # comparator inputs
 # zcmp, duty_hi and early change at any time and enter only the first flop of their two-flop

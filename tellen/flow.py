@@ -160,6 +160,60 @@ def cell_summary(work):
     return count, area
 
 
+STEP_CPU = re.compile(r"(?m)^Elapsed time: \S+ CPU time: user ([0-9.]+) sys ([0-9.]+)")
+PHASE_CPU = re.compile(r"^\[INFO DRT-0267\] cpu time = (\d+):(\d\d):(\d\d),")
+
+
+def step_cpu(work):
+    """CPU seconds of each ORFS step, from the time line that ends its log, keyed by the log's name."""
+    _, _, logs = flow_folders(work)
+    steps = {}
+    for path in sorted(logs.glob("*.log")):
+        found = STEP_CPU.findall(path.read_text())
+        if not found:
+            raise BenchError(f"{path} holds no CPU time")
+        user, system = found[-1]
+        steps[path.stem] = float(user) + float(system)
+    if "5_2_route" not in steps:
+        raise BenchError(f"no detailed-route log in {logs}")
+    return steps
+
+
+def pin_access_cpu(path):
+    """CPU seconds of every pin-access pass in a router log, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no router log {path}")
+    passes, waiting = [], False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("[INFO DRT-0166] Complete pin access."):
+            waiting = True
+        elif waiting and line.startswith("[INFO DRT-0267]"):
+            match = PHASE_CPU.match(line)
+            if not match:
+                raise BenchError(f"{path}:{number}: unreadable CPU time line: {line.strip()[:80]}")
+            hours, minutes, seconds = (int(group) for group in match.groups())
+            passes.append(3600 * hours + 60 * minutes + seconds)
+            waiting = False
+    if waiting:
+        raise BenchError(f"{path}: a pin-access pass without its CPU time")
+    return passes
+
+
+def cpu_figures(work, flow_cpu):
+    """The detailed route's CPU time, its share of the flow's and its pin-access passes, read from the logs."""
+    _, _, logs = flow_folders(work)
+    steps = step_cpu(work)
+    route_access = pin_access_cpu(logs / "5_2_route.log")
+    if not route_access:
+        raise BenchError(f"{logs / '5_2_route.log'} holds no pin access")
+    return steps, {"route_cpu_s": round(steps["5_2_route"], 1),
+                   "route_share_pct": round(100 * steps["5_2_route"] / flow_cpu, 1),
+                   "route_passes": len(route_access),
+                   "route_pin_access_cpu_s": sum(route_access),
+                   "grt_pin_access_cpu_s": sum(pin_access_cpu(logs / "5_1_grt.log"))}
+
+
 # flow run
 
 def run_flow(work):
@@ -347,6 +401,9 @@ def main():
     run_flow(work)
     flow_cpu = cpu_seconds() - start
     figures = flow_figures(work)
+    steps, cpu = cpu_figures(work, flow_cpu)
+    for step, seconds in steps.items():
+        print(f"step {step}: {seconds:.1f} CPU s")
     cells, area = cell_summary(work)
     results, _, _ = flow_folders(work)
     print(f"routed {DESIGN}: {cells} cells, {area:.0f} um2 of cell area")
@@ -359,7 +416,7 @@ def main():
     print("netlist bring-up at tt: " + ", ".join(f"{name} {routed.get(name)}" for name in CODES))
 
     figures.update(netlist_bringup_failures=len(misses), cells=cells, cell_area_um2=round(area, 1),
-                   flow_cpu_s=round(flow_cpu, 1), netlist_bringup_cpu_s=round(bringup_cpu, 1),
+                   flow_cpu_s=round(flow_cpu, 1), **cpu, netlist_bringup_cpu_s=round(bringup_cpu, 1),
                    cpu_s=round(cpu_seconds(), 1))
     emit(figures)
     return 0

@@ -131,6 +131,50 @@ def test_figures_need_every_report(tmp_path):
         flow.flow_figures(tmp_path)
 
 
+
+ROUTE_LOG = """detailed_route -output_drc 5_route_drc.rpt -or_seed 1 -verbose 1
+[INFO DRT-0165] Start pin access.
+[INFO DRT-0078]   Complete 2153 pins.
+[INFO DRT-0166] Complete pin access.
+[INFO DRT-0267] cpu time = 00:01:57, elapsed time = 00:02:03, memory = 164.13 (MB), peak = 164.08 (MB)
+[INFO DRT-0181] Start track assignment.
+[INFO DRT-0267] cpu time = 00:00:04, elapsed time = 00:00:04, memory = 170.00 (MB), peak = 170.00 (MB)
+[INFO DRT-0165] Start pin access.
+[INFO DRT-0166] Complete pin access.
+[INFO DRT-0267] cpu time = 01:00:01, elapsed time = 01:00:05, memory = 164.13 (MB), peak = 164.08 (MB)
+Elapsed time: 2:31.08[h:]min:sec. CPU time: user 140.25 sys 1.50 (93%). Peak memory: 287340KB.
+"""
+
+
+def test_pin_access_passes_and_step_cpu(tmp_path):
+    _, _, logs = flow.flow_folders(tmp_path)
+    logs.mkdir(parents=True)
+    write(logs, "5_2_route.log", ROUTE_LOG)
+    write(logs, "5_1_grt.log", ROUTE_LOG.split("[INFO DRT-0181]")[0]
+          + "Elapsed time: 0:40.00[h:]min:sec. CPU time: user 38.50 sys 0.50 (97%). Peak memory: 1KB.\n")
+    assert flow.pin_access_cpu(logs / "5_2_route.log") == [117, 3601]
+    steps, figures = flow.cpu_figures(tmp_path, 283.5)
+    assert steps == {"5_1_grt": pytest.approx(39.0), "5_2_route": pytest.approx(141.75)}
+    assert figures == {"route_cpu_s": 141.8, "route_share_pct": 50.0, "route_passes": 2,
+                       "route_pin_access_cpu_s": 3718, "grt_pin_access_cpu_s": 117}
+
+
+def test_cpu_logs_missing_or_garbled_fail(tmp_path):
+    _, _, logs = flow.flow_folders(tmp_path)
+    logs.mkdir(parents=True)
+    write(logs, "5_1_grt.log", ROUTE_LOG)
+    with pytest.raises(BenchError):
+        flow.cpu_figures(tmp_path, 100.0)
+    write(logs, "5_2_route.log", ROUTE_LOG.replace("Elapsed time", "Elapsed"))
+    with pytest.raises(BenchError):
+        flow.cpu_figures(tmp_path, 100.0)
+    write(logs, "5_2_route.log", ROUTE_LOG.replace("cpu time = 00:01:57", "cpu time = 1:57"))
+    with pytest.raises(BenchError):
+        flow.pin_access_cpu(logs / "5_2_route.log")
+    write(logs, "5_2_route.log", ROUTE_LOG.split("[INFO DRT-0267] cpu time = 01")[0])
+    with pytest.raises(BenchError):
+        flow.pin_access_cpu(logs / "5_2_route.log")
+
 NETLIST = """
   sky130_fd_sc_hd__dfrtp_1 \\logic_block.sequencer.state[0]$_DFFE_PN0P_  (.CLK(clk));
   sky130_fd_sc_hd__dfrtp_1 \\logic_block.sequencer.state[1]$_DFFE_PN0P_  (.CLK(clk));
