@@ -22,12 +22,12 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # slow corner, so adders are left to the general mapping.
 export ADDER_MAP_FILE :=
 
-# The die is sized for the cells that the flow places, about 39 000 um2 after repair, at 35 %.
-export DIE_AREA = 0 0 350 350
-export CORE_AREA = 8.28 8.16 341.78 341.36
+# The die is sized for the cells that the flow places, about 44 000 um2 after repair, at about 33 %.
+export DIE_AREA = 0 0 380 380
+export CORE_AREA = 8.28 8.16 371.68 369.92
 export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_SOURCE)/global_route_post.tcl
