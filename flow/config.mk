@@ -22,7 +22,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # slow corner, so adders are left to the general mapping.
 export ADDER_MAP_FILE :=
 
-# The die is sized for the cells that the flow places, about 44 000 um2 after repair, at about 33 %.
+# The die is sized for the cells that the flow places, about 37 000 um2 after repair, at 28 %.
 export DIE_AREA = 0 0 380 380
 export CORE_AREA = 8.28 8.16 371.68 369.92
 export PLACE_DENSITY = 0.50
@@ -33,13 +33,7 @@ export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_SOURCE)/global_route_post.tcl
 export HOLD_SLACK_MARGIN = 0.1
 
-# The detailed router takes the access points that pin access wrote during global routing instead
-# of running pin access again, and keeps the platform's 64 iterations and its antenna repair. The
-# diode pass after global routing leaves that repair nothing to do. Should it ever insert diodes,
-# the second detailed route would reuse the same access points, which the new diodes lack, and the
-# bench's route_passes figure shows that it ran.
 export OR_SEED = 1
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 export NUM_CORES ?= 3
 
 # short run: no per-step metrics reports, no IR-drop analysis in the final report
