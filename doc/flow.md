@@ -120,7 +120,7 @@ the flow is set up to do each as few times as the result allows.
   which repair then grows by over 40 %, so the block ended at 51 % on a core meant for 35 %. The
   die is now given outright. Global placement spreads the cells over the whole core, so the die
   sets their density, and the density sets the detailed router's work. On the RTL before the
-  sequencer's rework, in by-hand runs of `flow/flow.tcl` on the tree of 3385ff7 with only the die
+  sequencer's rework, in one-thread runs on the flow inputs of 3385ff7 with only the die
   changed, the first router iteration left 1535 violations after 288 CPU s on a 300 um die, 1058
   after 137 s on 350 um and 1179 after 147 s on 400 um.
 - **Metal 1 kept back.** The cells' pins are on li1 and reached through metal 1, so global routing
@@ -146,7 +146,7 @@ report without a path.
 | `cells`, `cell_area_um2` | the final report's cell type table, without fill and tap cells |
 | `flow_cpu_s`, `netlist_bringup_cpu_s`, `cpu_s` | the bench's own and its children's CPU time |
 | `route_cpu_s`, `route_share_pct` | the detailed-route step's CPU time from the time line that ends its log, and its share of `flow_cpu_s` |
-| `route_passes`, `route_pin_access_cpu_s` | pin-access passes in the detailed-route log and their CPU time (`cpu time` after `Complete pin access.`); each detailed route starts with one unless the access points are reused |
+| `route_passes`, `route_pin_access_cpu_s` | pin-access passes in the detailed-route log and their CPU time (`cpu time` after `Complete pin access.`); each detailed route starts with one |
 | `grt_pin_access_cpu_s` | the same in the global-route log |
 
 The bench also prints the CPU time of every ORFS step, one line each. `tests/test_flow.py` checks
