@@ -22,16 +22,17 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # slow corner, so adders are left to the general mapping.
 export ADDER_MAP_FILE :=
 
-export CORE_UTILIZATION = 35
+# The die is sized for the cells that the flow places, about 37 000 um2 after repair, at 28 %.
+export DIE_AREA = 0 0 380 380
+export CORE_AREA = 8.28 8.16 371.68 369.92
 export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# The platform's global routing keeps 80 % of every layer, which crowds metal 1 and 2 and costs the
-# detailed router thousands of violations to undo, so half of each layer is kept back here.
-export FASTROUTE_TCL =
-export ROUTING_LAYER_ADJUSTMENT = 0.5
+export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_SOURCE)/global_route_post.tcl
 export HOLD_SLACK_MARGIN = 0.1
+
 export OR_SEED = 1
 export NUM_CORES ?= 3
 
