@@ -273,9 +273,9 @@ documents and belong to the release.
      - Reset leaves ``cal`` and ``cal_bridge`` at 0, so the pad is unmatched while ``rst_n`` is
        held.
      - medium
-     - Not mended yet; it belongs to the logic's release work and stands in
-       ``signoff/pending``.
-     - Reset test on the routed top with clk250 running (not yet built).
+     - Both reset to ``cal_default`` (0x52) (commit 9b12b60).
+     - The logic bench's reset test, now on ``lane_digital`` with clk250 running
+       (``logic.reset_unknown_outputs``), and a test that reads both codes in and after reset.
    * - D6
      - CI took 280.6 CPU minutes against 240, and a driver sample 300 to 490 CPU s against 90.
      - high
@@ -286,7 +286,11 @@ documents and belong to the release.
        because it is the last code with current on the bypass pairs.
      - CPU table of each CI run; rows ``rout_extremes_at_code_ends`` and ``rout_mirror``. In
        the CI run of a448b49 a sample took 97 to 126 CPU s and a nominal run 359 to 429 s, both
-       still over their budgets, and the CPU budget stays open in ``signoff/pending``.
+       still over their budgets. Later cuts: driver_rl sweeps 40 frequencies with source-stepped
+       operating points (39 to 69 s a run down to 10 to 24 s), the nominal driver run reads 12
+       level slots in place of 24, the lane's window starts at bit 100 in place of 132, and the
+       lane and model benches share their training decks within a sign-off run. The CPU budget
+       stays open in ``signoff/pending``.
    * - D7
      - At ss_hot_rclow phase_det's EARLY stayed 0 at every step, so training would pick rphase
        on a dead detector.
@@ -297,3 +301,51 @@ documents and belong to the release.
        that the window stays centred at tt.
      - ``benches/blocks/phase_det_tb.sp`` at ss_hot_rclow and the four sign-off corners
        (``doc/crossed_corners.md``).
+   * - D8
+     - The sequencer's decision path was about 28 cells and 12 ns at the slow corner against
+       8 ns.
+     - high
+     - Every cycle the sequencer registers the outcome of both comparator answers (next trial
+       codes, end code, means and distances, the driver's tracking step), and the live bit picks
+       one at the decision. ``decide`` and ``raw`` are unchanged. The longest path from the
+       synchroniser went from 18 to 11 cells in Yosys's ``ltp`` (commit a913d5c).
+     - ``tests/test_logic_traces.py``: the decision traces and outcomes of all 23 logic cases,
+       saved from the RTL of 521b1d4, are identical; the flow bench.
+   * - D9
+     - The 32:16 stage's ``load`` was sampled on the falling CK250 edge and selected all 32
+       halves half a cycle later.
+     - high
+     - The sample is retimed on the rising edge and ``load`` comes from that flop, so the
+       selects get a whole cycle; words leave on the same edges (commit 53d6e4d).
+     - ``tests/test_ser32to16.py``: 400 random words at CK125 lags of 0.12 and 0.3 ns against
+       the earlier stage, no cycle differs.
+   * - D10
+     - The SDC timed ``data[*]`` against the next rising CK250 edge, while the 16:8 latches close
+       on the falling edge, and CK125's 0.3 ns lag had no source.
+     - high
+     - Both ``data`` delays count from the falling edge, and clk125 has a source latency of
+       0.085 to 0.172 ns from divider_tb at ff_cold and ss_hot. Clock insertion, clock-to-output
+       and the port buffer come to about 2.2 ns at the slow corner against 0.8, so ``data`` must
+       be launched on the falling CK250 edge. That RTL change is not made, and
+       ``flow_setup_slow`` stays open in ``signoff/pending``.
+     - The flow bench's slow setup.
+   * - D11
+     - The flow's global routing had lost the platform's clock layers, the die was sized for
+       fewer cells than it held, and a run took 1230 CPU s.
+     - medium
+     - A project ``FASTROUTE_TCL`` (clocks on met3 to met5, more of met1 kept back), a
+       diode-only antenna pass after global routing, a 380 um die. A run on the old RTL took
+       1185 CPU s on one thread, still far over the 360 s aimed at, and the bench is in
+       ``signoff/tellen.toml`` with its rows and ``bench_flow`` open in ``signoff/pending``.
+     - The flow bench and its CPU figures (``route_cpu_s``, ``route_share_pct``).
+   * - D12
+     - The notes read as a record of runs, with figures dated by the working period, an absolute
+       run folder in the committed curves, figures that disagreed between notes and schematic,
+       and the corner list kept in five places.
+     - medium
+     - The notes describe the design as it stands, with a short note a failure and every figure
+       named by command and commit. The corners are read from ``signoff/tellen.limits.toml``
+       (``tellen/limits.py``), the curves carry a project-relative folder, the sink ratio, the
+       gate-drive top and the post codes are settled against the netlists, and the model bench
+       has a module of its own.
+     - ``tests/test_limits.py``, ``tests/test_model_bench.py``; the documents themselves.
