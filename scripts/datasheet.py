@@ -1004,8 +1004,14 @@ def introduction(readme):
 # document
 
 def shown_path(path, root):
+    """A run folder relative to the project, or to the checkout it was run in (build/signoff/NAME)."""
     path = Path(path).resolve()
-    return path.relative_to(root) if path.is_relative_to(root) else path
+    if path.is_relative_to(root):
+        return path.relative_to(root)
+    parts = path.parts
+    if "build" in parts:
+        return Path(*parts[len(parts) - 1 - parts[::-1].index("build"):])
+    return Path(path.name)
 
 
 def table(header, rows):

@@ -24,67 +24,69 @@ the transistor lane then carries PRBS7 through pads and channel with exactly tho
 ## Results
 
 <!-- results from scripts/datasheet.py: make datasheet rewrites everything down to the end marker -->
-Figures from the `signoff run` of `.ci/run` on a fresh clone of commit a448b49, with the output
-driver simulated from its extracted layout and the other blocks from their schematics, and with
-the codes that the lane's own sequencer found on the link model at each corner. That run had zcal's
-ICALR mirror on 4/2 units, with which the bring-up of the lane and the model ended in its error state
-at ss_hot. The mirror went back to the 1/0.5 units of the design before, so the ss_hot lane column
-comes from `signoff sim signoff/tellen.toml lane --corner ss_hot` on the tree of commit e9bab75. On the committed zcal the driver was run with samples at ss_hot
-only (`signoff sim signoff/tellen.toml driver --corner ss_hot --samples 3`, 48.06 to 53.74 ohm at
-3 sigma of three samples). The lane compares 130 bits of PRBS7 after 132 bits of start-up. A run this short
-proves no low error rate, and ngspice's devices are silent in transient, so the bit count is given
-with every error figure. The driver and clock rows are 3 sigma of eight fixed-seed mismatch samples.
+<!-- run: 970f4dd tellen@c28fa07fb085 tx_driver@0b9af5137ec9 -->
+
+Figures from the `signoff run` of tellen and tx_driver on the tree at commit 970f4dd, finished 2026-12-21 13:13 UTC. `doc/datasheet.md` gives every row of that run at every corner. The lane runs with the codes that its own sequencer found on the link model at each corner and compares 130 bits of PRBS7, and the driver figures come from its runs without mismatch.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | at least 127 | 130 | 130 | 130 | 130 |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
-| Far-end eye height, mVppd | at least 150 (slow corners) | 269 | 211 | 263 | 316 |
-| Far-end eye width, UI | at least 0.60 (slow corners) | 0.89 | 0.88 | 0.91 | 0.94 |
-| Model's eye height, mVppd (error) | within 20 % | 268 (0.7 %) | 226 (6.7 %) | 260 (1.2 %) | 310 (1.9 %) |
-| Driver-rail ripple, mVpp | at most 40 | 1.35 | 1.27 | 1.44 | 1.65 |
-| Pad common mode, mVpp |  | 33 | 28 | 37 | 36 |
-| Energy, pJ/bit | at most 35 (tt) | 27.2 | 22.6 | 22.5 | 33.7 |
-| Eye width at 1e-12, UI, model estimate | at least 0.45 | 0.64 | 0.73 | 0.67 | 0.64 |
-| Output resistance, 3 sigma, ohm (4/2 zcal units) | 45 to 55 | 45.8 to 54.8 | 46.9 to 55.04 (7 samples, missed) | 45.6 to 54.6 (7 samples) | 41.5 to 57.8 (missed) |
-| Output resistance without mismatch, ohm (4/2 zcal units) |  | 49.01 to 51.53 | 49.53 to 53.19 | 48.44 to 50.78 | 44.59 to 51.36 |
-| Static swing at amp 7, mVppd |  | 699 | 575 | 605 | 831 |
-| Return loss 0.1 to 2 GHz, dB, 0.4 and 1.2 nH, worst of amp 0, 3, 6, 7 | at least 10 | 12.4, 15.3 | 12.1, 15.4 | 12.6, 15.7 | 11.7, 12.9 |
-| Return loss 2 to 4 GHz, dB, 0.4 and 1.2 nH, worst of amp 0, 3, 6, 7 | at least 6 | 7.29, 7.87 | 6.66, 7.39 | 7.08, 7.76 | 7.39, 7.38 |
-| Overshoot at amp 0, % (stretch) | at most 10 | 2.8 | 10.8 | 10.8 | 0.0 |
-| Codes: rtrim, cal, dcc, rphase, post |  | 31, 82, 0, 1, 9 | 5, 161, 0, 1, 9 | 7, 87, 0, 1, 8 | 57, 26, 0, 0, 9 |
+| PRBS7 bits compared | at least 127 bits | 130 | 130 | 130 | 130 |
+| PRBS7 bit errors | at most 0 bits | 0 | 0 | 0 | 0 |
+| Far-end eye height, mVppd | at least 150 mVppd (ss_hot, ss_cold) | 266 | 207.7 | 255.2 | 332.1 |
+| Far-end eye width, UI | at least 0.6 UI (ss_hot, ss_cold) | 0.9053 | 0.8645 | 0.8697 | 0.9296 |
+| Model's eye height, mVppd (error) | at most 20 % | 267.9 (0.729 %) | 225.6 (8.621 %) | 261.2 (2.359 %) | 309.2 (6.869 %) |
+| Driver-rail ripple, mVpp | at most 40 mVpp | 1.35 | 1.269 | 1.425 | 1.651 |
+| Pad common mode, mVpp |  | 32.85 | 28.67 | 37.13 | 37.88 |
+| Energy, pJ/bit | at most 35 pJ/bit (tt) | 27.15 | 22.64 | 22.52 | 33.71 |
+| Eye width at 1e-12, UI, model estimate | at least 0.45 UI | 0.6434 | 0.7271 | 0.6753 | 0.6372 |
+| Output resistance without mismatch, ohm |  | 48.94 to 51.62 | 49.34 to 53.1 | 48.32 to 50.94 | 46.04 to 53.34 |
+| Static swing at amp 0 and amp 7, mVppd |  | 177.6, 697.4 | 147.3, 572.7 | 153.8, 601.9 | 210.2, 831.3 |
+| Codes: rtrim, cal, dcc, rphase, post |  | 30, 82, 0, 1, 9 | 5, 161, 0, 1, 9 | 5, 88, 0, 1, 8 | 55, 27, 0, 0, 8 |
+
+Rows that this run missed, with their figures:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Configuration and status |
+|---|---|---|---|---|---|---|
+| Output resistance per side after calibration, lowest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at least 45 ohm | 45.54 to 51.86 | 47.37 to 51.2 | 45.46 to 51.24 | 41.45 to 49.67 | tellen, missed on the schematic |
+| Output resistance per side after calibration, highest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at most 55 ohm | 49.33 to 54.64 | 51.74 to 54.52 | 48.76 to 54.26 | 48.47 to 58.49 | tellen, missed on the schematic |
+| Setup slack, slow corner, 5 % derate | at least 0 ns | -3.104 |  |  |  | tellen, missed |
 
 ### CPU time
 
-From the CI run on a fresh clone of a448b49, on eight cores with eight benches
-running at once (`scripts/cpu_table.py`). The CPU seconds of a run grow with the load, and the lane
-and model ran 40 to 50 % above the figures of the CI run of e910568.
+CPU seconds of each bench run from its cpu_s line (`scripts/cpu_table.py`).
 
-| Bench | Runs in CI | CPU s a run | Budget a run |
-|---|---|---|---|
-| lane (training and the whole lane) | 4 | 1751 to 1964 | |
-| model | 4 | 415 to 595 | 240 |
-| driver, nominal | 4 | 359 to 429 | 300 |
-| driver, mismatch sample | 32 | 97 to 126 | 90 |
-| clock | 32 | 98 to 144 | 120 |
-| driver_rl, in both configurations | 16 | 39 to 69 | 30 |
-| driver_step | 4 | 21 to 25 | 30 |
+| Configuration | Bench | Runs | Least CPU s | Greatest CPU s | Total CPU s |
+|---|---|---|---|---|---|
+| tellen | clock, mismatch samples | 32 | 96 | 151 | 3718 |
+| tellen | driver | 4 | 323 | 367 | 1398 |
+| tellen | driver, mismatch samples | 32 | 82 | 159 | 3628 |
+| tellen | driver_rl | 8 | 20 | 36 | 245 |
+| tellen | driver_step | 4 | 22 | 26 | 96 |
+| tellen | flow | 1 | 1829 | 1829 | 1829 |
+| tellen | lane | 4 | 1512 | 1728 | 6544 |
+| tellen | logic | 1 | 40 | 40 | 40 |
+| tellen | model | 4 | 8 | 259 | 284 |
+| tx_driver | driver_rl | 8 | 16 | 27 | 180 |
+
+The benches took 17962 CPU s in all (299.4 CPU minutes).
 <!-- end of the results from scripts/datasheet.py -->
 
-The whole of `.ci/run` stays over the 240 CPU minutes that CI may use (`signoff/pending`,
-ci_budget).
+That run of `.ci/run` took 324.5 CPU minutes in all (the shell's `times`), against the 240 that CI
+may use, so the budget stays open (`signoff/pending`, ci_budget). The lane, driver and clock benches
+take most of it, and the flow about 28 minutes on one thread.
 
 ### The drawn driver and the open rows
 
-The de-emphasis range (6.86 to 6.89 dB, largest step at most 0.895 dB), supply variation (at most
-1.34 %) and duty rows are met at every corner. The datasheet gives every row with its run, but it is still the one
-made from the CI run of e910568 (`signoff/pending`, datasheet_run). The return-loss rows
-are met with 0.66 dB to spare, after the pad devices moved into one cluster with short pad buses and
-the bypass gates (VBY) were pulled off at amp 7 ("Output stage", Attempts on the return-loss rows,
-attempt 5). The output-resistance rows stay open at ff_cold after four recorded attempts: before any
-mismatch the driver's two levels at amp 7 are 6.6 ohm apart there, and the causes and two proposed
-tx_driver changes are in "Output stage" (Output resistance over levels). Every open row and every part
-not built yet is listed in `signoff/pending` with its reason, and CI prints the list.
+The return-loss rows are met at every corner and both bond wires, after the pad devices moved into
+one cluster with short pad buses and the bypass gates (VBY) were pulled off at amp 7 ("Output
+stage", Attempts on the return-loss rows, attempt 5). The output-resistance rows stay open at
+ff_cold after four recorded attempts: before any mismatch the driver's two levels at amp 7 are
+about 7 ohm apart there, and the causes and two proposed tx_driver changes are in "Output stage"
+(Output resistance over levels). The routed logic meets every flow row but setup at the slow
+corner, where the sequencer's step time-out compare and the launch of the lane word are still too
+slow ("Logic through the OpenROAD flow"). Every open row and every part not built yet is listed in
+`signoff/pending` with its reason, and CI prints the list. `make sweep-codes` records the driver at
+every code and the lane at post 0 and 11 (`doc/sweep_codes.md`).
 
 ![drawn output driver](doc/layout_tx_driver.png)
 
