@@ -73,7 +73,7 @@ The benches took 17962 CPU s in all (299.4 CPU minutes).
 
 That run of `.ci/run` took 324.5 CPU minutes in all (the shell's `times`), against the 240 that CI
 may use, so the budget stays open (`signoff/pending`, ci_budget). The lane, driver and clock benches
-take most of it, and the flow about 28 minutes on one thread.
+take most of it, and the flow 30 minutes (1829 CPU s) on one thread.
 
 ### The drawn driver and the open rows
 
