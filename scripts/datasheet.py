@@ -6,7 +6,6 @@ import csv
 import fnmatch
 import hashlib
 import math
-import os
 import re
 import subprocess
 import sys
@@ -17,6 +16,9 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tellen.netlist import Hierarchy, NetlistError   # noqa: E402
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_LABELS = {"schematic": "schematic", "layout": "extracted", "configured": "bench"}
@@ -460,195 +462,6 @@ def unmet(status):
 
 
 # lane pins and rails
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    instances: list
-
-
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    cell: str
-    group: str
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
-def read_spice(paths):
-    """Hand-written subcircuits, each instance with the comment that heads its group."""
-    subckts = {}
-    for path in paths:
-        current, group, after_blank = None, "", True
-        for line in joined_lines(path.read_text()):
-            words = line.split()
-            if not words:
-                after_blank = True
-                continue
-            if line.startswith("*"):
-                if current is not None and after_blank:
-                    group = line.lstrip("* ").strip()
-                    after_blank = False
-                continue
-            after_blank = False
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-                current = Subckt(words[1], ports, [])
-                subckts[words[1].lower()] = current
-                group, after_blank = "", True
-            elif keyword == ".ends":
-                current = None
-            elif current is not None and keyword.startswith("x"):
-                terms = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
-                if len(terms) < 2:
-                    raise DatasheetError(f"{path}: instance {words[0]} without nodes")
-                current.instances.append(Instance(words[0], terms[:-1], terms[-1], group))
-    return subckts
-
-
-def expand_bus(label):
-    match = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", label)
-    if not match:
-        return [label]
-    high, low = int(match[2]), int(match[3])
-    step = -1 if high > low else 1
-    return [f"{match[1]}[{index}]" for index in range(high, low + step, step)]
-
-
-def read_leaf_pins(folder):
-    """{cell: [(port, direction, supply)]} from the pins of each xschem leaf, in netlist order."""
-    kinds = {"ipin": "input", "opin": "output", "iopin": "inout"}
-    leaves = {}
-    for path in sorted(folder.glob("*.sch")):
-        pins = []
-        for kind, label in re.findall(r"^C \{devices/(ipin|opin|iopin)\.sym\}.*?\blab=([^\s}]+)", path.read_text(),
-                                      re.M):
-            for port in expand_bus(label):
-                supply = None
-                if kind == "iopin" and re.match(r"VDD|RAIL$", port):
-                    supply = "power"
-                elif kind == "iopin" and port.startswith("VSS"):
-                    supply = "ground"
-                pins.append((port, kinds[kind], supply))
-        if not pins:
-            raise DatasheetError(f"{path} has no pins")
-        leaves[path.stem.lower()] = pins
-    return leaves
-
-
-def read_kit_cells(spice_path, lef_path, names):
-    """{cell: [(port, direction, supply)]} of the kit's standard cells among `names`."""
-    for path in (spice_path, lef_path):
-        if not path.is_file():
-            raise DatasheetError(f"{path} is missing")
-    ports = {}
-    for line in spice_path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() in names:
-            ports[words[1].lower()] = words[2:]
-
-    pins, macro, pin = defaultdict(dict), None, None
-    for line in lef_path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "MACRO":
-            macro = words[1].lower() if words[1].lower() in names else None
-        elif macro and words[0] == "PIN":
-            pin = words[1]
-            pins[macro][pin] = ["inout", None]
-        elif macro and pin and words[0] == "DIRECTION":
-            pins[macro][pin][0] = words[1].lower()
-        elif macro and pin and words[0] == "USE":
-            pins[macro][pin][1] = {"POWER": "power", "GROUND": "ground"}.get(words[1].rstrip(";"))
-        elif macro and pin and words[0] == "END" and words[1:] == [pin]:
-            pin = None
-
-    cells = {}
-    for name in names:
-        if name not in ports or name not in pins:
-            raise DatasheetError(f"kit cell {name} is not in {spice_path.name} and {lef_path.name}")
-        cells[name] = [(port, *pins[name].get(port, ["inout", None])) for port in ports[name]]
-    return cells
-
-
-@dataclass
-class Terminal:
-    path: tuple
-    cell: str
-    port: str
-    direction: str
-    supply: str
-
-
-class Hierarchy:
-    def __init__(self, root):
-        self.subckts = read_spice(sorted((root / "spice").glob("*.sp")))
-        self.leaves = read_leaf_pins(root / "cells")
-        kit = set()
-        for subckt in self.subckts.values():
-            kit |= {instance.cell.lower() for instance in subckt.instances
-                    if instance.cell.lower().startswith("sky130_fd_sc_")}
-        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-        library = library / "libs.ref" / "sky130_fd_sc_hd"
-        self.kit = read_kit_cells(library / "spice" / "sky130_fd_sc_hd.spice",
-                                  library / "lef" / "sky130_fd_sc_hd.lef", kit) if kit else {}
-
-    def pins_of(self, cell):
-        cell = cell.lower()
-        if cell in self.leaves:
-            return self.leaves[cell]
-        if cell in self.kit:
-            return self.kit[cell]
-        return None
-
-    def reach(self, cell, port, path=()):
-        """Every leaf or kit-cell port that `port` of `cell` reaches."""
-        pins = self.pins_of(cell)
-        if pins is not None:
-            for name, direction, supply in pins:
-                if name.lower() == port.lower():
-                    return [Terminal(path, cell, name, direction, supply)]
-            raise DatasheetError(f"{cell} has no port {port}")
-        subckt = self.subckts.get(cell.lower())
-        if subckt is None:
-            raise DatasheetError(f"subcircuit {cell} is defined nowhere")
-        terminals = []
-        for instance in subckt.instances:
-            terminals += self.reach_instance(instance, port, path)
-        return terminals
-
-    def reach_instance(self, instance, net, path):
-        cell = instance.cell.lower()
-        if cell.startswith("sky130_fd_pr__"):
-            return []
-        pins = self.pins_of(cell)
-        ports = [name for name, *_ in pins] if pins is not None else None
-        if ports is None:
-            subckt = self.subckts.get(cell)
-            if subckt is None:
-                raise DatasheetError(f"subcircuit {instance.cell} of {instance.name} is defined nowhere")
-            ports = subckt.ports
-        if len(ports) != len(instance.nodes):
-            raise DatasheetError(f"{instance.name}: {len(instance.nodes)} nodes on {instance.cell}'s {len(ports)} ports")
-        terminals = []
-        for node, port in zip(instance.nodes, ports):
-            if node.lower() == net.lower():
-                terminals += self.reach(instance.cell, port, path + (instance.name,))
-        return terminals
-
 
 def direction_of(terminals):
     if any(terminal.supply == "power" for terminal in terminals):
@@ -1372,7 +1185,7 @@ def main(argv=None):
             print(f"datasheet: {shown_path(readme, root)} and {shown_path(out, root)} are what run {stamp} gives")
             return 0
         readme_text = replace_readme(readme.read_text(), section, readme)
-    except DatasheetError as error:
+    except (DatasheetError, NetlistError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     out.write_text(text)

@@ -97,6 +97,16 @@ class Board:
         self.rout_seen = []
         self.error = None
         self.before_edge = None
+        self.wiring = job.get("wiring")
+        self.driver_codes = []
+
+    def wired(self, block, values):
+        """The code at a DAC's bits, read from the logic outputs that the lane wires to them."""
+        return sum(((values[name] >> bit) & 1) << position
+                   for position, (name, bit) in enumerate(self.wiring[block]))
+
+    def outputs(self, names):
+        return {name: unsigned(getattr(self.dut, name)) for name in names}
 
     def now_cycle(self):
         return int(get_sim_time("ns") // PERIOD_NS)
@@ -110,9 +120,11 @@ class Board:
 
     # codes at the comparators' inputs as they stand before a clock edge
     async def watch_codes(self):
-        names = ("cal_bridge", "swap", "rtrim", "dcc", "chop")
+        names = {"cal_bridge", "swap", "rtrim", "dcc", "chop"}
+        if self.wiring:
+            names |= {name for bits in self.wiring.values() for name, _ in bits}
         while True:
-            self.before_edge = {name: unsigned(getattr(self.dut, name)) for name in names}
+            self.before_edge = self.outputs(names)
             await FallingEdge(self.dut.clk)
 
     # zcal's latch resolves on the rising edge of zcal_clk and duty_det's on the falling edge of
@@ -130,7 +142,8 @@ class Board:
                 elif self.job.get("mode") == "trim":
                     value = self.loops.zcmp_trim(codes["rtrim"])
                 else:
-                    value = self.loops.zcmp(codes["cal_bridge"], codes["swap"], self.temperature())
+                    code = self.wired("zcal", codes) if self.wiring else codes["cal_bridge"]
+                    value = self.loops.zcmp(code, codes["swap"], self.temperature())
             except CurvesError as error:
                 self.error = f"zcal comparator: {error}"
                 return
@@ -170,9 +183,14 @@ class Board:
             else:
                 step = state
             self.trace.append((self.now_cycle(), step, code, unsigned(sequencer.raw)))
-            if state == "mission" and track < 2 and "rout_ohm" in self.loops.curves:
-                temp = self.temperature()
-                self.rout_seen.append((temp, self.loops.rout(unsigned(self.dut.cal), temp)))
+            if state == "mission" and track < 2:
+                driver = unsigned(self.dut.cal)
+                if self.wiring:
+                    driver = self.wired("driver", self.outputs({name for name, _ in self.wiring["driver"]}))
+                    self.driver_codes.append(driver)
+                if "rout_ohm" in self.loops.curves:
+                    temp = self.temperature()
+                    self.rout_seen.append((temp, self.loops.rout(driver, temp)))
 
     # APB
     async def write(self, address, data):
@@ -253,6 +271,7 @@ class Board:
     async def status(self):
         status, cal, dcc, trim = [await self.read(address) for address in (STATUS, CAL, DCC, TRIM)]
         dut = self.dut
+        outputs = self.outputs({name for bits in self.wiring.values() for name, _ in bits}) if self.wiring else {}
         return {
             "state": STATES.get(status & 0xF, f"unknown {status & 0xF}"),
             "failed_step": STEPS.get((status >> 4) & 0xF, f"unknown {(status >> 4) & 0xF}"),
@@ -281,6 +300,8 @@ class Board:
             "rtrim": unsigned(dut.rtrim),
             "swap": unsigned(dut.swap),
             "chop": unsigned(dut.chop),
+            **({"driver_code": self.wired("driver", outputs), "zcal_code": self.wired("zcal", outputs)}
+               if self.wiring else {}),
         }
 
     async def run(self):
@@ -351,8 +372,10 @@ class Board:
             result["rout_track_min"] = min(value for _, value in self.rout_seen)
             result["rout_track_max"] = max(value for _, value in self.rout_seen)
         if not trim and "rout_ohm" in self.loops.curves and result["temp_c"] is not None:
-            result["rout_ohm"] = self.loops.rout(result["cal"], result["temp_c"])
+            result["rout_ohm"] = self.loops.rout(result.get("driver_code", result["cal"]), result["temp_c"])
         result["decisions"] = len(self.trace)
+        if self.wiring:
+            result["driver_codes"] = self.driver_codes
         result["cycles"] = self.now_cycle()
         return result
 
@@ -429,7 +452,9 @@ def run(curves, folder, registers=None, seed=1, **job):
 
     Keywords add bench conditions: zcmp_stuck, duty_stuck, early_stuck (0 or 1); start or write_rtrim
     False to leave that write out; temp_c; ramp ({"from", "to", "cycles"}) with mission_cycles;
-    prbs_events ([(cycle, order)]) with capture_cycles; restart; max_cycles; build_dir.
+    prbs_events ([(cycle, order)]) with capture_cycles; restart; max_cycles; build_dir; wiring
+    ({"zcal": [(output, bit)], "driver": [(output, bit)]}, the logic output bit on each DAC code bit,
+    lowest first), which makes zcal read and the driver take the codes so wired.
     """
     job = {"mode": "bringup", "curves": curves, "registers": registers or {}, **job}
     if "temp_c" not in job and "temp_c" in curves:

@@ -103,3 +103,62 @@ def test_unread_ports_fail(tmp_path):
         logic_bench.ports(source, "odd")
     with pytest.raises(BenchError):
         logic_bench.ports(source, "absent")
+
+
+LANE = """* test lane
+.subckt tx_lane cal1 cal0 zc1 zc0 VDDA VDDD VSS
+xdac cal1 cal0 ib ICAL ITAIL VDDA VDDD VSS bias_dac
+xdriver ICAL ITAIL VDDA VSS tx_driver
+xdacz zc1 zc0 ib2 ICALR nc VDDA VDDD VSS bias_dac
+xzcal ICALR VDDA VSS zcal
+.ends tx_lane
+"""
+
+LOGIC = """module lane_logic (
+  input  logic        clk,
+  output logic [1:0]  cal,
+  output logic [1:0]  zc
+);
+endmodule
+"""
+
+
+def lane_tree(tmp_path, lane=LANE):
+    """A two-bit DAC leaf, stand-ins for the driver and zcal, and a lane that wires them."""
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "spice" / "lane.sp").write_text(lane)
+    pins = {"bias_dac": [("ipin", "cal[1:0]"), ("ipin", "IREF"), ("opin", "ICAL"), ("opin", "ITAIL"),
+                         ("iopin", "VDDA"), ("iopin", "VDDD"), ("iopin", "VSS")],
+            "tx_driver": [("ipin", "ICAL"), ("ipin", "ITAIL"), ("iopin", "VDDA"), ("iopin", "VSS")],
+            "zcal": [("ipin", "ICALR"), ("iopin", "VDDA"), ("iopin", "VSS")]}
+    for cell, ports in pins.items():
+        lines = [f"C {{devices/{kind}.sym}} 0 0 0 0 {{name=p{number} lab={label}}}"
+                 for number, (kind, label) in enumerate(ports)]
+        (tmp_path / "cells" / f"{cell}.sch").write_text("\n".join(lines) + "\n")
+    (tmp_path / "lane_logic.sv").write_text(LOGIC)
+    return tmp_path
+
+
+def test_lane_wiring_reads_each_dac_from_its_own_pins(tmp_path):
+    root = lane_tree(tmp_path)
+    wiring = logic_bench.lane_wiring(root, root / "lane_logic.sv")
+    assert wiring == {"zcal": [("zc", 0), ("zc", 1)], "driver": [("cal", 0), ("cal", 1)]}
+
+
+def test_lane_wiring_sees_one_code_on_both_dacs(tmp_path):
+    root = lane_tree(tmp_path, LANE.replace("xdacz zc1 zc0", "xdacz cal1 cal0"))
+    wiring = logic_bench.lane_wiring(root, root / "lane_logic.sv")
+    assert wiring["zcal"] == wiring["driver"] == [("cal", 0), ("cal", 1)]
+
+
+def test_lane_wiring_names_a_bit_on_no_logic_output(tmp_path):
+    root = lane_tree(tmp_path, LANE.replace("zc1 zc0 VDDA", "zc1 cal_spare0 VDDA").replace("xdacz zc1 zc0", "xdacz zc1 cal_spare0"))
+    wiring = logic_bench.lane_wiring(root, root / "lane_logic.sv")
+    assert wiring["zcal"] == [None, ("zc", 1)]
+
+
+def test_lane_wiring_without_a_zcal_dac_fails(tmp_path):
+    root = lane_tree(tmp_path, LANE.replace("xzcal ICALR VDDA VSS zcal", ""))
+    with pytest.raises(BenchError, match="feeds nothing"):
+        logic_bench.lane_wiring(root, root / "lane_logic.sv")

@@ -18,6 +18,7 @@ from tellen.bench import ROOT, BenchError, emit             # noqa: E402
 from tellen.driver import sequencer_settings                # noqa: E402
 from tellen.bench import cpu_seconds as bench_cpu_seconds   # noqa: E402
 from tellen.loops import CurvesError, Loops                 # noqa: E402
+from tellen.netlist import Hierarchy, NetlistError, dac_code_pins   # noqa: E402
 from tellen.prbs import TAPS, pack_words                    # noqa: E402
 
 CORNERS = list(limits.CORNERS)
@@ -38,6 +39,12 @@ SHORT = {"cal_settle": 16, "dcc_settle": 24, "training_length": 64}
 # rounds that the code needs to follow -20 to 105 C at one step a round
 RAMP = {"from": -20.0, "to": 105.0, "cycles": 20000}
 RAMP_HOLD = 4000
+
+# lane wiring case: a comparator offset that puts the SWAP searches 12 fine steps apart, as a tt die
+# can land, then about 20 SWAP tracking decisions in mission data
+WIRED_APART = 12
+WIRED_MISSION = 1200
+LOGIC_TOP = ROOT / "rtl" / "lane_logic.sv"
 
 
 def curves_path(corner):
@@ -117,6 +124,30 @@ def check_cal(failures, loops, result, temp):
     if "rout_ohm" in loops.curves:
         rout = loops.rout(result["cal"], temp)
         check(failures, ROUT_LIMITS[0] <= rout <= ROUT_LIMITS[1], f"output resistance {rout:.2f} ohm at cal")
+
+
+def lane_wiring(root=ROOT, source=LOGIC_TOP):
+    """{block: [(output, bit)]}: the lane_logic output bit on each code bit of the DAC that feeds zcal and
+    of the one that feeds tx_driver, lowest bit first, as tx_lane's netlist wires them. A pin named
+    STEM + N takes bit N of the logic output STEM; a code bit on no such pin is None."""
+    widths = {name: width for direction, width, name in ports(source, "lane_logic") if direction == "output"}
+    try:
+        pins = dac_code_pins(Hierarchy(root))
+    except NetlistError as error:
+        raise BenchError(f"tx_lane's DAC code pins not read: {error}")
+    wiring = {}
+    for block in ("zcal", "tx_driver"):
+        if block not in pins:
+            raise BenchError(f"no DAC of tx_lane feeds {block}")
+        bits = []
+        for pin in pins[block]:
+            match = re.fullmatch(r"(\w+?)(\d+)", pin or "")
+            source_bit = None
+            if match and int(match[2]) < widths.get(match[1], 0):
+                source_bit = (match[1], int(match[2]))
+            bits.append(source_bit)
+        wiring["driver" if block == "tx_driver" else block] = bits
+    return wiring
 
 
 def check_dcc(failures, loops, result):
@@ -220,9 +251,11 @@ class Bench:
         expect_error(failures, result, "cal_swap0", "end")
         return failures
 
-    def disagreement(self):
-        # An offset of d mV moves the two SWAP searches d / slope fine steps apart each way, so one of
-        # (cal_limit + 16) steps in all puts them past the limit; it stays below the flip check.
+    def offset_apart(self, steps):
+        """Comparator offset (mV) that puts the two SWAP searches at tt `steps` fine steps apart.
+
+        An offset of d mV moves each search d / slope fine steps, the two in opposite directions.
+        """
         curves = self.curves["tt"]
         loops = Loops(curves)
         temp = curves["temp_c"]
@@ -230,7 +263,12 @@ class Bench:
                         and loops.bridge_mv(code, 0, temp) > 0 >= loops.bridge_mv(code + 1, 0, temp))
         low, high = max(crossing - 8, crossing // 64 * 64), min(crossing + 8, crossing // 64 * 64 + 63)
         slope = (loops.bridge_mv(low, 0, temp) - loops.bridge_mv(high, 0, temp)) / (high - low)
-        offset = (CAL_LIMIT + 16) * slope / 2
+        return steps * slope / 2
+
+    def disagreement(self):
+        # (cal_limit + 16) steps apart puts the searches past the limit, below the flip check
+        curves = self.curves["tt"]
+        offset = self.offset_apart(CAL_LIMIT + 16)
         failures = []
         flip, _ = self.bridge_ends("tt")
         check(failures, offset < flip, f"an offset of {offset:.1f} mV fails the flip check ({flip:.1f} mV)")
@@ -364,6 +402,37 @@ class Bench:
         check(failures, result["idle"] == 1, "driver not idle in trim")
         return failures
 
+    def wired_lane(self):
+        # lane_logic on tx_lane's code pins as the netlist wires them: zcal must see the trial codes,
+        # and the driver hold the mean of the two SWAP results through mission data
+        wiring = lane_wiring()
+        failures = []
+        for block, bits in wiring.items():
+            loose = [str(bit) for bit, source in enumerate(bits) if source is None]
+            check(failures, not loose, f"{block} DAC code bits {', '.join(loose)} on no lane_logic output")
+        if failures:
+            return failures
+        print("lane wiring: " + "; ".join(f"{block} DAC from " + " ".join(f"{name}[{bit}]" for name, bit in reversed(bits))
+                                          for block, bits in wiring.items()))
+        curves = dict(self.curves["tt"], zcmp_offset_mv=self.offset_apart(WIRED_APART))
+        loops = Loops(curves)
+        result = self.run("wired_lane", curves, dict(SHORT), wiring=wiring, mission_cycles=WIRED_MISSION)
+        check(failures, result["state"] == "mission", f"state {result['state']}, failed step "
+              f"{result['failed_step']} ({result['fail_cause']})")
+        if result["state"] != "mission":
+            return failures
+        check_cal(failures, loops, result, curves["temp_c"])
+        mean = cal_mean(result["cal_swap0"], result["cal_swap1"])
+        codes = result["driver_codes"]
+        check(failures, len(codes) >= 8, f"{len(codes)} SWAP tracking decisions in mission data")
+        far = sorted({code for code in codes if abs(index(code) - index(mean)) > 1})
+        check(failures, not far, f"driver code {far} at tracking decisions, more than one fine step from the "
+              f"mean {mean} of the SWAP results")
+        rout = [loops.rout(code, curves["temp_c"]) for code in codes]
+        check(failures, rout and ROUT_LIMITS[0] <= min(rout) and max(rout) <= ROUT_LIMITS[1],
+              f"output resistance {min(rout, default=0):.2f} to {max(rout, default=0):.2f} ohm at the driver's codes")
+        return failures
+
     def cases(self):
         cases = [(f"normal_{corner}", lambda corner=corner: self.normal(corner)) for corner in CORNERS]
         cases += [("stuck_0", lambda: self.stuck(0)), ("stuck_1", lambda: self.stuck(1)), ("restart", self.restart),
@@ -371,7 +440,8 @@ class Bench:
                   ("disagreement", self.disagreement), ("no_start", self.no_start), ("no_rtrim", self.no_rtrim),
                   ("timeout", self.timeout), ("mid_code", self.mid_code), ("ramp", self.ramp),
                   ("prbs_change", self.prbs_change), ("post_preset", self.post_preset),
-                  ("phase_override", self.phase_override), ("duty_only", self.duty_only)]
+                  ("phase_override", self.phase_override), ("duty_only", self.duty_only),
+                  ("wired_lane", self.wired_lane)]
         cases += [(f"trim_{corner}", lambda corner=corner: self.trim(corner)) for corner in CORNERS]
         return cases
 
