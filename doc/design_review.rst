@@ -349,3 +349,9 @@ documents and belong to the release.
        gate-drive top and the post codes are settled against the netlists, and the model bench
        has a module of its own.
      - ``tests/test_limits.py``, ``tests/test_model_bench.py``; the documents themselves.
+   * - D13
+     - tx_lane fed zcal's DAC copy from the driver's cal pins, so its own sequencer could not
+       calibrate it.
+     - high
+     - zcal's copy has its own pins, ``cal_bridge[7:0]``.
+     - Logic bench, wired_lane, which reads the wiring from ``spice/lane.sp``.

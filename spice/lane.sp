@@ -2,7 +2,8 @@
 
 .subckt tx_lane W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 CLKP CLKN RSTB_PAD
 + amp2 amp1 amp0 post3 post2 post1 post0 idle rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
-+ cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 rphase
++ cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 cal_bridge7 cal_bridge6 cal_bridge5 cal_bridge4 cal_bridge3
++ cal_bridge2 cal_bridge1 cal_bridge0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 rphase
 + swap zcmpclk chop dcmpclk RCAL
 + PADP PADN CK250 CK125 RSTB EARLY ZCMP DUTY_HI VDDA VDDD VDDDRV VSS
 
@@ -50,7 +51,8 @@ xout MAINP MAINN POSTP POSTN amp2 amp1 amp0 post3 post2 post1 post0 idle
 + ib_pdm ib_pdp ib_dac PADP PADN VDDA VDDD VDDDRV VSS tx_output
 
 * calibration bridge on its own DAC copy, whose tail output is not used
-xdacz cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 ib_dacz ICALR VDDA VDDA VDDD VSS bias_dac
+xdacz cal_bridge7 cal_bridge6 cal_bridge5 cal_bridge4 cal_bridge3 cal_bridge2 cal_bridge1 cal_bridge0
++ ib_dacz ICALR VDDA VDDA VDDD VSS bias_dac
 xzcal ICALR rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 swap zcmpclk RCAL ZCMP ib_zcal VDDA VDDD VDDDRV
 + VSS zcal
 

@@ -20,7 +20,7 @@ RETIME_TAIL = 2e-9           # retime margins and mux-pin duty end this long bef
                              # every sampling edge has a transition after it (PRBS7's longest run: 1.75 ns)
 DECK = bench.ROOT / "benches" / "lane" / "lane.sp"
 VVP = bench.ROOT / "build" / "rtl" / "lane_word.vvp"
-CODE_NAMES = ("amp", "post", "idle", "rtrim", "cal", "dcc", "rphase")
+CODE_NAMES = ("amp", "post", "idle", "rtrim", "cal", "cal_bridge", "dcc", "rphase")
 SUPPLIES = ("vdda", "vddd", "vdddrv")
 PRBS7_PERIOD = 127
 
@@ -127,7 +127,8 @@ def model_error_pct(model_eye, lane_eye):
 def main():
     corner = bench.Corner()
     trained = training.train(corner, ramp=False)
-    codes = dict(trained.codes, amp=training.AMP, idle=0)
+    # zcal's DAC copy as mission data starts: the SWAP-low result, with SWAP low
+    codes = dict(trained.codes, amp=training.AMP, idle=0, cal_bridge=trained.codes["cal_swap0"])
     figures = training.figures(trained)
 
     # A code sweep holds the post code with --at post=N, and post still prints the model's own pick.

@@ -23,7 +23,7 @@ def rerun(tmp_path_factory):
 def test_every_case_is_saved(rerun):
     saved = json.loads((SAVED / "outcomes.json").read_text())
     _, cases = rerun
-    assert len(cases) == 23
+    assert len(cases) == 26
     assert {name: case["runs"] for name, case in cases.items()} == \
         {name: case["runs"] for name, case in saved["cases"].items()}
     assert all(not case["misses"] for case in cases.values())

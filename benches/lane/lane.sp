@@ -1,5 +1,5 @@
 * tellen-drive lane: PRBS7 from the RTL word source through the transistor lane and channel
-.param amp=7 post=5 idle=0 rtrim=29 cal=97 dcc=0 rphase=1 lbond=1.2n
+.param amp=7 post=5 idle=0 rtrim=29 cal=97 cal_bridge=97 dcc=0 rphase=1 lbond=1.2n
 .param stop=66.5n tstep=10p
 .param period=500p edge=30p
 .csparam stop={stop} tstep={tstep}
@@ -39,6 +39,8 @@ xpost post3 post2 post1 post0 VDDD VSS code4 value={post}
 xidle idle VDDD VSS code1 value={idle}
 xrtrim rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 VDDD VSS code6 value={rtrim}
 xcal cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 VDDD VSS code8 value={cal}
+xcalbridge cal_bridge7 cal_bridge6 cal_bridge5 cal_bridge4 cal_bridge3 cal_bridge2 cal_bridge1 cal_bridge0
++ VDDD VSS code8 value={cal_bridge}
 xdcc dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 VDDD VSS code6 value={dcc < 0 ? dcc + 64 : dcc}
 xrphase rphase VDDD VSS code1 value={rphase}
 * comparators parked: the lane runs mission data with its codes frozen
@@ -60,7 +62,8 @@ abridge_out [w15_d w14_d w13_d w12_d w11_d w10_d w9_d w8_d w7_d w6_d w5_d w4_d w
 
 xlane W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 CLKP CLKN RSTB_PAD
 + amp2 amp1 amp0 post3 post2 post1 post0 idle rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
-+ cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 rphase
++ cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 cal_bridge7 cal_bridge6 cal_bridge5 cal_bridge4 cal_bridge3
++ cal_bridge2 cal_bridge1 cal_bridge0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 rphase
 + swap zcmpclk chop dcmpclk RCAL
 + PADP PADN CK250 CK125 RSTB EARLY ZCMP DUTY_HI VDDA VDDD VDDDRV VSS tx_lane
 

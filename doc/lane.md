@@ -7,7 +7,9 @@ carried one step further. It first trains the lane exactly as the model bench do
 short block runs at its corner give the transfer curves, the lane's own SystemVerilog sequencer
 finds rtrim (its production step at 25 °C), cal, dcc and rphase on them, and the model picks the
 post preset from the corner's transistor pulse responses. The whole transistor lane then runs with
-exactly those codes, amp 7 and idle 0. No search in the bench script picks a code.
+exactly those codes, amp 7 and idle 0. The driver's DAC takes the mean cal, and zcal's DAC copy
+(pins cal_bridge) takes the SWAP-low result with SWAP low, as the sequencer sets them when mission
+data starts. No search in the bench script picks a code.
 
 ## What runs
 

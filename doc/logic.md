@@ -288,7 +288,7 @@ miss. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
 
 | Case | Condition | Outcome checked |
 |---|---|---|
-| normal_CORNER (4) | each corner's curves, default registers | mission data; flip check first; each search result on its comparator's crossing; cal and dcc are the means; output resistance 45 to 55 ohm at cal; rphase = EARLY |
+| normal_CORNER (5) | each corner's curves, default registers | mission data; flip check first; each search result on its comparator's crossing; cal and dcc are the means; output resistance 45 to 55 ohm at cal; rphase = EARLY |
 | stuck_0, stuck_1 | ZCMP stuck | error at cal_flip, cause flip, no search run, driver idle, cal and dcc at the defaults |
 | restart | ZCMP stuck, then mended; start cleared and set again | first run errs at cal_flip, idle between, second run reaches mission data with good codes |
 | offset_beyond | tt: a comparator offset 10 mV past the bridge at the flip-check code; ss_hot: an offset between the bridge at cal 255 and that at the flip code | tt: error at cal_flip, cause flip; ss_hot: error at cal_swap0, cause end |
@@ -303,7 +303,8 @@ miss. The bench prints `failures`, `cases` and `reset_unknown_outputs`.
 | post_preset | preset 3 = 15, in use | 11 at the post pins and in STATUS |
 | phase_override | ff_cold (EARLY = 0), override to 1 | rphase 1, EARLY not sampled |
 | duty_only | curves holding only the duty keys, bias and phase steps disabled | dcc on the detector's crossing, cal untouched |
-| trim_CORNER (4) | production step at each corner | rtrim on the comparator's crossing, driver idle |
+| wired_lane | tt, with a comparator offset that puts the two SWAP searches 12 fine steps apart; zcal reads, and the driver takes, the logic output bits that `spice/lane.sp` wires to the code pins of each DAC (pin STEM + N takes bit N of output STEM); 1200 cycles of mission data | mission data with good codes; the driver's code within one fine step of the mean of the SWAP results at every SWAP tracking decision, and its output resistance 45 to 55 ohm |
+| trim_CORNER (5) | production step at each corner | rtrim on the comparator's crossing, driver idle |
 
 The ramp runs in simulated time far shorter than a die warms. It lasts 20 000 cycles (160 us) and
 is held for 4000 more, with cal_settle 16 and dcc_settle 24, so that the tracking makes about 180
@@ -319,10 +320,12 @@ released, and every output bit (read from the module's port list) is checked for
 and four cycles after the release. `data` covers the 32:16 stage and its load flops. The bench prints
 the name of every bit that is unknown and `reset_unknown_outputs`, their count.
 
-The decision traces (cycle, step, code and bit) and the outcomes of every case, as the RTL of 521b1d4
-gave them, are kept in `tests/cases/logic/`, written by `scripts/logic_traces.py`.
-`tests/test_logic_traces.py` runs the cases again and compares. It passed on the decision
-candidates (a913d5c), the model's comparator edges (ca0ab85) and the reset codes (9b12b60).
+The decision traces (cycle, step, code and bit) and the outcomes of every case are kept in
+`tests/cases/logic/`, written by `scripts/logic_traces.py`. Those of 23 cases are as the RTL of
+521b1d4 gave them, and those of normal_ff_hot_lowv, trim_ff_hot_lowv and wired_lane come from the
+RTL of 9b12b60, on which they were added. `tests/test_logic_traces.py` runs the cases again and
+compares. It passed on the decision candidates (a913d5c), the model's comparator edges (ca0ab85) and
+the reset codes (9b12b60).
 
 ### Results
 
@@ -383,6 +386,15 @@ latch timing predicts.
 **Reset left the pad unmatched.** `cal` and `cal_bridge` were reset to 0, where the output
 resistance is far above 50 ohm, so the pad was not matched while `rst_n` was held. Both are now
 reset to 0x52, the reset value of cal_default.
+
+**zcal's DAC copy took the driver's code pins.** tx_lane wired its calibration bridge DAC to
+the same eight pins as the driver's DAC, while the sequencer drives two codes, `cal` for the driver
+and `cal_bridge` for zcal's copy. No bench joined the logic to tx_lane's pins, since the lane bench
+ties every code pin and the driver bench gives zcal's copy its own sources. With `cal` on those pins
+the bridge never saw a trial code, and bring-up ended in the error state. With `cal_bridge` there the
+driver took every trial code, and in mission data it alternated between the two tracked SWAP codes
+(45 and 89 at tt with a comparator offset). tx_lane now has pins `cal_bridge[7:0]` for zcal's copy,
+and the wired_lane case reads the wiring from the netlist.
 
 **The decision path did not fit the cycle.** At the slow corner the path from the comparator
 synchroniser through the search arithmetic (trial code, mean, distance against the limit) into the
