@@ -329,15 +329,15 @@ the reset codes (9b12b60).
 
 ### Results
 
-From `signoff sim signoff/tellen.toml logic --corner tt` on commit 9b12b60, with the curves in
+From `signoff sim signoff/tellen.toml logic --corner tt` on commit 8cc50f3, with the curves in
 `tests/cases/curves/`:
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 23 |
+| cases | 26 |
 | reset_unknown_outputs | 0 (91 output bits of `lane_digital` checked) |
-| cpu_s, the bench's own CPU time | 44.7 s |
+| cpu_s, the bench's own CPU time | 18.9 s |
 
 | Case | SWAP-low, SWAP-high, cal | dcc | rphase | output resistance, ohm |
 |---|---|---|---|---|
@@ -345,14 +345,17 @@ From `signoff sim signoff/tellen.toml logic --corner tt` on commit 9b12b60, with
 | normal_ss_hot | 161, 161, 161 | 0 | 1 | 51.86 |
 | normal_ss_cold | 88, 88, 88 | 0 | 1 | 51.58 |
 | normal_ff_cold | 27, 27, 27 | 0 | 0 | 51.58 |
+| normal_ff_hot_lowv | 92, 92, 92 | 0 | 1 | 49.11 |
 | mid_code | 97, 96, 97 | 0 | 1 | 47.31 |
+| wired_lane | 88, 45, 83 | 0 | 1 | 51.29 |
 
-The trim cases found rtrim 30, 5, 5 and 55 at tt, ss_hot, ss_cold and ff_cold. In the ramp case
-calibration at -20 C gave cal 40 and tracking took it to 126 at 105 C, where the output resistance
-is 45.99 ohm (64.18 ohm had the code stayed at 40). During the ramp and the hold after it the output
-resistance at the driver's code stayed within 45.79 to 52.36 ohm. These curves have no comparator
-offset, so the normal cases show equal SWAP results, and the offsets come from the mid_code,
-disagreement and offset_beyond cases.
+The trim cases found rtrim 30, 5, 5, 55 and 55 at tt, ss_hot, ss_cold, ff_cold and ff_hot_lowv. In
+the wired_lane case the driver's code stayed at 83 at all 22 SWAP tracking decisions. In the ramp
+case calibration at -20 C gave cal 40 and tracking took it to 126 at 105 C, where the output
+resistance is 45.99 ohm (64.18 ohm had the code stayed at 40). During the ramp and the hold after it
+the output resistance at the driver's code stayed within 45.79 to 52.36 ohm. These curves have no
+comparator offset, so the normal cases show equal SWAP results, and the offsets come from the
+mid_code, disagreement, offset_beyond and wired_lane cases.
 
 ### Planted fault
 
