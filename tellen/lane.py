@@ -46,9 +46,10 @@ def run_lane(corner, codes):
     names = ["farp", "farn", "vdddrv", "vss", "ivdda", "ivddd", "ivdddrv", "padp", "padn"]
     time, traces = measure.load_wrdata(folder / "lane.txt", names)
     figures, shift = analyse_lane(corner, time, traces, folder)
-    names = ["ep", "en", "op", "on", "cksp", "cksn", "ckp", "ckn"]
+    names = ["ep", "en", "op", "on", "cksp", "cksn", "ckp", "ckn", "mainp", "mainn"]
     time, traces = measure.load_wrdata(folder / "retime.txt", names)
     figures.update(analyse_retime(time, traces))
+    figures.update(analyse_main(time, traces))
     stop_bits = START_BITS + COMPARED_BITS + 2
     figures.update(lane_cpu_s=cpu, lane_cpu_s_per_bit=cpu / stop_bits)
     return figures, shift
@@ -68,16 +69,29 @@ def analyse_retime(time, traces):
             "duty_mux_pins_pct": duty * 100}
 
 
-def analyse_lane(corner, time, traces, folder):
-    diff = traces["farp"] - traces["farn"]
-    t_first = (START_BITS + 0.5) * UI
+def compare_prbs7(time, diff, t_first):
+    """COMPARED_BITS of diff from t_first, sliced at their best phase and aligned on PRBS7, and their eye."""
     n_bits = COMPARED_BITS
     phase = measure.best_phase(time, diff, UI, t_first, n_bits)
     received = measure.slice_bits(time, diff, UI, t_first, n_bits, phase)
     reference = prbs.prbs_bits(7, n_bits + 254)
     alignment = measure.align_and_compare(received, reference, max_shift=254)
     sent = reference[alignment.shift:alignment.shift + n_bits]
-    eye = measure.eye_opening(time, diff, UI, t_first, n_bits, sent)
+    return alignment, measure.eye_opening(time, diff, UI, t_first, n_bits, sent)
+
+
+def analyse_main(time, traces):
+    """The main mux output, where the pre-driver takes it, against PRBS7 over the same window."""
+    alignment, eye = compare_prbs7(time, traces["mainp"] - traces["mainn"], (START_BITS + 0.5) * UI)
+    return {"main_bit_errors": alignment.bit_errors, "main_eye_height_mvppd": eye.height * 1e3,
+            "main_eye_width_ui": eye.width}
+
+
+def analyse_lane(corner, time, traces, folder):
+    diff = traces["farp"] - traces["farn"]
+    t_first = (START_BITS + 0.5) * UI
+    n_bits = COMPARED_BITS
+    alignment, eye = compare_prbs7(time, diff, t_first)
 
     t_stop = t_first + n_bits * UI
     ripple = measure.ripple_pp(time, traces["vdddrv"] - traces["vss"], t_first, t_stop)

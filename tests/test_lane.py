@@ -1,8 +1,9 @@
 """The lane bench's own arithmetic: the compared bits with their history, and the model's error."""
 
+import numpy as np
 import pytest
 
-from tellen import lane, prbs
+from tellen import lane, measure, prbs
 from tellen.bench import BenchError
 
 
@@ -31,3 +32,37 @@ def test_closed_lane_eye_has_no_model_error():
         lane.model_error_pct(0.2, 0.0)
     with pytest.raises(BenchError):
         lane.model_error_pct(0.2, -0.01)
+
+
+def nrz(bits, level=0.2, samples=32):
+    """An ideal NRZ waveform of bits, one UI each, from t = 0."""
+    values = np.repeat(np.where(np.asarray(bits) == 1, level, -level), samples)
+    return np.arange(len(values)) * lane.UI / samples, values
+
+
+def main_traces(bits, level=0.2):
+    time, diff = nrz(bits, level)
+    return time, {"mainp": 0.9 + diff / 2, "mainn": 0.9 - diff / 2}
+
+
+def test_main_stream_with_a_known_answer():
+    bits = prbs.prbs_bits(7, 300)[17:17 + lane.START_BITS + lane.COMPARED_BITS + 4]
+    figures = lane.analyse_main(*main_traces(bits))
+    assert figures["main_bit_errors"] == 0
+    assert figures["main_eye_height_mvppd"] == pytest.approx(400, abs=1)
+    assert figures["main_eye_width_ui"] > 0.95
+
+
+def test_main_stream_counts_a_flipped_bit_and_an_inverted_stream():
+    bits = prbs.prbs_bits(7, 300)[17:17 + lane.START_BITS + lane.COMPARED_BITS + 4]
+    flipped = list(bits)
+    flipped[lane.START_BITS + 40] ^= 1
+    assert lane.analyse_main(*main_traces(flipped))["main_bit_errors"] == 1
+    inverted = [1 - bit for bit in bits]
+    assert lane.analyse_main(*main_traces(inverted))["main_bit_errors"] == lane.COMPARED_BITS
+
+
+def test_main_stream_too_short_fails():
+    bits = prbs.prbs_bits(7, 300)[:lane.START_BITS + 20]
+    with pytest.raises(measure.MeasureError, match="waveform holds"):
+        lane.analyse_main(*main_traces(bits))

@@ -75,5 +75,6 @@ option noinit klu
 tran 2p $&stop 0 $&tstep
 wrdata lane.txt v(FARP) v(FARN) v(VDDDRV) v(VSS) i(vvdda) i(vvddd) i(vvdddrv) v(PADP) v(PADN)
 wrdata retime.txt v(xlane.EP) v(xlane.EN) v(xlane.OP) v(xlane.ON) v(xlane.xretime.cksp) v(xlane.xretime.cksn) v(xlane.CKP) v(xlane.CKN)
++ v(xlane.MAINP) v(xlane.MAINN)
 .endc
 .end
