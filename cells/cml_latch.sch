@@ -31,7 +31,7 @@ mult=1}
 C {devices/lab_pin.sym} 460 -930 0 0 {name=l4 lab=VDDA}
 C {devices/lab_pin.sym} 460 -870 0 0 {name=l5 lab=QP}
 C {devices/lab_pin.sym} 440 -900 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -900 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -900 0 0 {name=M1
 L=0.15
 W=6
 nf=2
@@ -42,15 +42,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 -930 0 0 {name=l7 lab=QN}
 C {devices/lab_pin.sym} 700 -900 0 0 {name=l8 lab=DP}
 C {devices/lab_pin.sym} 740 -870 0 0 {name=l9 lab=track}
 C {devices/lab_pin.sym} 740 -900 0 0 {name=l10 lab=VSS}
-T {track pair: full switch at 0.4 V} 750 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -900 0 0 {name=M2
+T {track pair: full switch at 0.4 V, lvt to leave the clock pair its Vds} 750 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -900 0 0 {name=M2
 L=0.15
 W=6
 nf=2
@@ -61,14 +61,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1000 -930 0 0 {name=l11 lab=QP}
 C {devices/lab_pin.sym} 960 -900 0 0 {name=l12 lab=DN}
 C {devices/lab_pin.sym} 1000 -870 0 0 {name=l13 lab=track}
 C {devices/lab_pin.sym} 1000 -900 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -900 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -900 0 0 {name=M3
 L=0.15
 W=10
 nf=2
@@ -79,15 +79,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1260 -930 0 0 {name=l15 lab=QN}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l16 lab=QP}
 C {devices/lab_pin.sym} 1260 -870 0 0 {name=l17 lab=hold}
 C {devices/lab_pin.sym} 1260 -900 0 0 {name=l18 lab=VSS}
-T {hold pair: wide, keeps the tail node high} 1270 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -900 0 0 {name=M4
+T {hold pair: wide, keeps the tail node high, lvt as the track pair} 1270 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -900 0 0 {name=M4
 L=0.15
 W=10
 nf=2
@@ -98,7 +98,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -930 0 0 {name=l19 lab=QP}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 1780 -930 0 0 {name=l23 lab=track}
 C {devices/lab_pin.sym} 1740 -900 0 0 {name=l24 lab=CKP}
 C {devices/lab_pin.sym} 1780 -870 0 0 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 1780 -900 0 0 {name=l26 lab=VSS}
-T {clock pair: switch} 1790 -860 0 0 0.2 0.2 {}
+T {clock pair: switch, standard Vt so that the low side turns off} 1790 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 -900 0 0 {name=M6
 L=0.15
 W=6

@@ -33,7 +33,7 @@ mult=1}
 C {devices/lab_pin.sym} 460 -930 0 0 {name=l4 lab=VDDA}
 C {devices/lab_pin.sym} 460 -870 0 0 {name=l5 lab=YP}
 C {devices/lab_pin.sym} 440 -900 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -900 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -900 0 0 {name=M1
 L=0.15
 W=20
 nf=4
@@ -44,15 +44,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 -930 0 0 {name=l7 lab=YN}
 C {devices/lab_pin.sym} 700 -900 0 0 {name=l8 lab=AP}
 C {devices/lab_pin.sym} 740 -870 0 0 {name=l9 lab=sela}
 C {devices/lab_pin.sym} 740 -900 0 0 {name=l10 lab=VSS}
-T {input pairs: 20 um so that 0.4 V steers 0.8 mA fully at slow, hot corners} 750 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -900 0 0 {name=M2
+T {input pairs: 20 um so that 0.4 V steers 0.8 mA fully at slow, hot corners, lvt to leave the clock pair its Vds} 750 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -900 0 0 {name=M2
 L=0.15
 W=20
 nf=4
@@ -63,14 +63,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1000 -930 0 0 {name=l11 lab=YP}
 C {devices/lab_pin.sym} 960 -900 0 0 {name=l12 lab=AN}
 C {devices/lab_pin.sym} 1000 -870 0 0 {name=l13 lab=sela}
 C {devices/lab_pin.sym} 1000 -900 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -900 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -900 0 0 {name=M3
 L=0.15
 W=20
 nf=4
@@ -81,14 +81,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1260 -930 0 0 {name=l15 lab=YN}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l16 lab=BP}
 C {devices/lab_pin.sym} 1260 -870 0 0 {name=l17 lab=selb}
 C {devices/lab_pin.sym} 1260 -900 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -900 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -900 0 0 {name=M4
 L=0.15
 W=20
 nf=4
@@ -99,7 +99,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -930 0 0 {name=l19 lab=YP}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1780 -930 0 0 {name=l23 lab=sela}
 C {devices/lab_pin.sym} 1740 -900 0 0 {name=l24 lab=CKP}
 C {devices/lab_pin.sym} 1780 -870 0 0 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 1780 -900 0 0 {name=l26 lab=VSS}
-T {clock pair: switch} 1790 -860 0 0 0.2 0.2 {}
+T {clock pair: switch, standard Vt so that the low side turns off} 1790 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 -900 0 0 {name=M6
 L=0.15
 W=20
