@@ -210,6 +210,11 @@ It added L1 to L6.
        left (``doc/output_stage.md``, Attempts on the return-loss rows).
      - ``driver_rl`` on the extracted driver at every corner with 0.4 and 1.2 nH, in both
        configurations.
+   * - L8
+     - At ff_hot_lowv the retime's off clock transistors conducted, and MAIN's eye fell to 175 mV.
+     - high
+     - lvt track, hold and mux input pairs (commit 4a6ddbd).
+     - ``benches/blocks/retime_lane_tb.sp`` at five corners; the lane at ff_hot_lowv.
 
 Review of the drawn driver
 --------------------------

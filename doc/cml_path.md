@@ -7,7 +7,7 @@ through clk_in, which terminates it and trims its duty, and two clk_buf in paral
 clock pin of the lane. phase_det tells the sequencer which edge is safe for the first retime.
 
 Every cell uses the lane's CML levels (res_high_po loads to VDDA, 0.4 V single-ended swing) and
-takes 50 uA into IREF, mirrored from a diode to VSS. The figures below come from the three block
+takes 50 uA into IREF, mirrored from a diode to VSS. The figures below come from the four block
 benches in `benches/blocks`, run with `scripts/blocksim.sh`, and name their deck and corner. A few
 figures that explain design choices come from scratch decks that were not kept, and say so.
 
@@ -24,15 +24,43 @@ figures that explain design choices come from scratch decks that were not kept, 
 The currents are design values set by the mirror ratios.
 
 **cml_latch** is transparent while CKP is above CKN. The track pair (6 um) and the hold pair
-(10 um) sit on a clock pair (6 um) and a 400 uA tail. With every gate at CML levels the clock
-transistor that should be off (gate at VDDA - 0.4 V) still conducts a little, because the common
-source of the clock pair cannot rise far. The hold pair is made wide, so that it needs less Vgs and
-outweighs what the track pair still gets while the latch holds.
+(10 um) sit on a clock pair (6 um) and a 400 uA tail. Data and clock share one common mode
+(VDDA - 0.2 V), so the node under a data pair sits only one data-pair Vgs below VDDA, and the clock
+transistor that conducts works with little Vds. The less Vds it has, the more Vgs it needs, and the
+clock transistor that should be off (gate 0.34 to 0.4 V lower) then conducts as well. The track
+and hold pairs are therefore nfet_01v8_lvt, which lifts that node by 0.12 to 0.17 V, while the
+clock pair keeps the standard threshold so that its low side turns off. The hold pair is made wide,
+so that it needs less Vgs and outweighs what the track pair still gets while the latch holds.
 
 **cml_mux2** passes A while CKP is above CKN and B otherwise. It is sized for the pre-driver input
 (8 um pair per side plus 20 fF of wire). Its output edge follows the clock steering more than its
 own RC, so the clock pair is 20 um. The input pairs are 20 um as well, so that the 0.4 V input
-swing steers the whole 0.8 mA at slow, hot corners.
+swing steers the whole 0.8 mA at slow, hot corners, and they are lvt for the same reason as the
+latch's data pairs, so that a deselected input does not leak into the output.
+
+| cell | device | type | W / L (um) | reason |
+|---|---|---|---|---|
+| cml_latch | M1, M2 track pair | nfet_01v8_lvt | 6 / 0.15, 2 fingers | switches the 400 uA on 0.4 V, lvt to leave the clock pair its Vds |
+| cml_latch | M3, M4 hold pair | nfet_01v8_lvt | 10 / 0.15, 2 fingers | outweighs the track pair while holding, lvt as the track pair |
+| cml_latch | M5, M6 clock pair | nfet_01v8 | 6 / 0.15, 2 fingers | standard threshold so that the low side turns off |
+| cml_latch | M7 tail, M8 diode | nfet_01v8 | 2 / 0.5, 8 and 1 | 8 x 50 uA |
+| cml_latch | R1, R2 loads | res_high_po_0p69 | L = 1 | 1 kohm, 0.4 V at 0.4 mA |
+| cml_mux2 | M1 to M4 input pairs | nfet_01v8_lvt | 20 / 0.15, 4 fingers | full steering at slow, hot corners, lvt to leave the clock pair its Vds |
+| cml_mux2 | M5, M6 clock pair | nfet_01v8 | 20 / 0.15, 4 fingers | output edge follows the clock, standard threshold so that the low side turns off |
+| cml_mux2 | M7 tail, M8 diode | nfet_01v8 | 2 / 0.5, 16 and 1 | 16 x 50 uA |
+| cml_mux2 | R1, R2 loads | res_high_po_1p41 | L = 0.96 | 500 ohm, 0.4 V at 0.8 mA |
+
+The table gives a holding latch's clock pair in its operating point, then the share of the tail
+that the off side carries and the state that the latch keeps when its data reverse during the hold
+(scratch decks with CK from clock_path and IREF from bias_ref, on the netlists of commit 4a6ddbd).
+
+| corner | on side Vds / Vdsat (V) | off side Vgs / Vth (V) | off side current | held state |
+|---|---|---|---|---|
+| tt | 0.232 / 0.188 | 0.731 / 0.831 | 1.2 % | 0.378 of 0.388 V |
+| ff_hot_lowv | 0.247 / 0.216 | 0.715 / 0.729 | 5.2 % | 0.309 of 0.352 V |
+
+The mux's off clock transistor carries 0.3 % of its tail at tt and 3.6 % at ff_hot_lowv, and a
+reversed deselected input takes its output from 0.352 to 0.326 V at ff_hot_lowv.
 
 **clk_buf** is one 48 um pair with a gain of about 1.9. Two of them with tied outputs drive the
 lane's clock net.
@@ -81,7 +109,7 @@ early. The 2.3 x 2.3 um loads centre it.
 The rule is set in the detector's own terms. Let t be the time of a replica transition and r a
 rising edge of the sampling clock. EARLY is 1 when (t - r) modulo 500 ps lies between -125 ps and
 +125 ps, and 0 otherwise. The sequencer sets rphase = EARLY. Because the sampling clock copies the
-retime select delay (21.7 ps against 24.5 ps at tt) and the replica copies the launch, the same
+retime select delay (21.7 ps against 23.0 ps at tt) and the replica copies the launch, the same
 rule holds for the data at the stage-1 latches to within the replica's error.
 
 The detector meets the rule only as well as its delay line. Latch A and latch B see the replica
@@ -110,21 +138,21 @@ A cml_mux2 picks the stage-1 clock, with CK on its A input, CK crossed on B, and
 inverter on the select pins. Stage 1 is a flip-flop on each stream on that clock, stage 2 a
 flip-flop on each stream on the rising edge of CK. From stage 2 on, the timing does not depend on
 RPHASE, as the table shows. Times are from the rising CK edge at the retime pins (t = 0) after
-which stage 2 holds pair n, measured by retime_tb at tt. The ss_hot run moves every change 6 to
-8 ps later.
+which stage 2 holds pair n, measured by retime_tb at tt on commit 4a6ddbd. The ss_hot run moves
+every change 7 to 10 ps later.
 
 | node | latch open on | changes at (ps) | holds pair n in (ps) | feeds | selected in (ps) |
 |---|---|---|---|---|---|
-| stage-2 outputs | flip-flop | 47 | 47 to 547 | even_L, odd_L | |
-| even_L | low phase | 308 | 308 to 808 | main A | 500 to 750 |
-| odd_L | low phase | 297 | 297 to 797 | odd_LH | |
-| odd_LH | high phase | 561 | 561 to 1061 | main B | 750 to 1000 |
-| even_LH | high phase | 554 | 554 to 1054 | post B | 750 to 1000 |
-| odd_LHL | low phase | 806 | 806 to 1306 | post A | 1000 to 1250 |
+| stage-2 outputs | flip-flop | 38 | 38 to 538 | even_L, odd_L | |
+| even_L | low phase | 304 | 304 to 804 | main A | 500 to 750 |
+| odd_L | low phase | 289 | 289 to 789 | odd_LH | |
+| odd_LH | high phase | 559 | 559 to 1059 | main B | 750 to 1000 |
+| even_LH | high phase | 551 | 551 to 1051 | post B | 750 to 1000 |
+| odd_LHL | low phase | 805 | 805 to 1305 | post A | 1000 to 1250 |
 
-The muxes switch 36 ps after the clock edge, so MAIN carries even n from 536 to 786 ps and odd n
-from 786 to 1036 ps, and POST carries the same bits one UI later. The chain of the plan needed no
-change. Each mux input is steady 189 to 196 ps before it is selected and 54 to 61 ps after, which
+The muxes switch 37 ps after the clock edge, so MAIN carries even n from 537 to 787 ps and odd n
+from 787 to 1037 ps, and POST carries the same bits one UI later. The chain of the plan needed no
+change. Each mux input is steady 191 to 199 ps before it is selected and 51 to 59 ps after, which
 is a latch's clock-to-output delay against the mux's switching.
 
 ## Clock path
@@ -146,18 +174,49 @@ the smallest over both streams. The latch's own aperture is not subtracted.
 
 | corner | RPHASE | copy | RPHASE by the rule | setup (ps) | hold (ps) | main_order_errors | post_delay_errors | MAIN eye at centre (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | a | 1 | 441 | 59 | 0 | 0 | 330 |
-| tt | 0 | b | 0 | 191 | 309 | 0 | 0 | 330 |
-| tt | 1 | a | 1 | 191 | 309 | 0 | 0 | 329 |
-| tt | 1 | b | 0 | 441 | 59 | 0 | 0 | 329 |
-| ss_hot | 0 | a | 1 | 462 | 38 | 0 | 0 | 354 |
-| ss_hot | 0 | b | 0 | 212 | 288 | 0 | 0 | 354 |
-| ss_hot | 1 | a | 1 | 212 | 288 | 0 | 0 | 355 |
-| ss_hot | 1 | b | 0 | 462 | 38 | 0 | 0 | 354 |
+| tt | 0 | a | 1 | 440 | 60 | 0 | 0 | 384 |
+| tt | 0 | b | 0 | 190 | 310 | 0 | 0 | 384 |
+| tt | 1 | a | 1 | 190 | 310 | 0 | 0 | 384 |
+| tt | 1 | b | 0 | 440 | 60 | 0 | 0 | 384 |
+| ss_hot | 0 | a | 1 | 461 | 39 | 0 | 0 | 425 |
+| ss_hot | 0 | b | 0 | 211 | 289 | 0 | 0 | 425 |
+| ss_hot | 1 | a | 1 | 211 | 289 | 0 | 0 | 425 |
+| ss_hot | 1 | b | 0 | 461 | 39 | 0 | 0 | 425 |
 
-With the RPHASE that the rule picks, stage 1 has at least 191 ps of setup and 288 ps of hold. The
-other choice still decodes without error here, with 38 ps of hold at ss_hot. The data phase is
-fixed against the source clock, so at ss_hot the slower clock path moves it by about 21 ps.
+The table comes from `scripts/blocksim.sh benches/blocks/retime_tb.sp tt` and `ss_hot` at commit
+4a6ddbd. With the RPHASE that the rule picks, stage 1 has at least 190 ps of setup and 289 ps of
+hold. The other choice still decodes without error here, with 39 ps of hold at ss_hot. The data
+phase is fixed against the source clock, so at ss_hot the slower clock path moves it by about
+21 ps.
+
+retime_lane_tb runs the retime chain as tx_lane biases, clocks, feeds and loads it, behind
+supply_net. bias_ref feeds every leaf as the lane wires it, so the retime's IREF is the sum of its
+16 leaves, and the other leaves feed their own blocks or a copy of those blocks' input devices. The
+clock comes through clock_path from the lane's source (2 GHz through 50 ohm, 0.8 V open-circuit
+swing a side around VDDA - 0.2 V, 40 ps edges), with cml2cmos, duty_det and phase_det on the CK
+net. EVEN and ODD carry 200 serial bits of PRBS7 from PWL sources through two kit inverters and
+cmos2cml each, and the two pre-drivers load MAIN and POST. RPHASE is 0, and the data phase puts
+the stage-1 sampling edge near the centre of the bit. `benches/blocks/retime_lane.py` writes the
+PWL sources (`retime_lane_data.sp`) and reads the waveforms. It compares MAIN after 4 ns with the
+pattern at its best alignment, and POST with MAIN one UI earlier. An eye height is the smallest
+one less the largest zero at the best sampling phase, and the width is the share of 2 ps phases at
+which that difference is positive. The deck also prints the 2 Gb/s eye and the median and slowest
+edge (from -60 % to +60 % of the level) of every latch output after stage 1, the stage-1 margins,
+the duty and edge of CK and the retime's IREF. A checker that cannot read the waveforms fails the
+run.
+
+| corner | MAIN eye (mV, UI) | MAIN errors | POST eye (mV, UI) | POST errors | even_L, odd_LH eye (mV) | stage-1 setup, hold (ps) | IREF (uA) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 764, 0.968 | 0 of 167 | 757, 0.968 | 0 | 773, 773 | 303, 188 | 797 | 62 |
+| ss_hot | 679, 0.857 | 0 of 167 | 675, 0.857 | 0 | 658, 658 | 286, 199 | 657 | 56 |
+| ss_cold | 754, 0.929 | 0 of 167 | 748, 0.937 | 0 | 737, 737 | 267, 214 | 701 | 60 |
+| ff_cold | 813, 0.881 | 0 of 166 | 807, 0.881 | 0 | 832, 832 | 307, 187 | 966 | 63 |
+| ff_hot_lowv | 601, 0.810 | 0 of 167 | 612, 0.810 | 0 | 630, 630 | 299, 188 | 819 | 58 |
+| ss_hot_rclow | 637, 0.794 | 0 of 167 | 647, 0.794 | 0 | 641, 641 | 258, 226 | 875 | 52 |
+
+Each row is `scripts/blocksim.sh benches/blocks/retime_lane_tb.sp CORNER` at commit 4a6ddbd, and
+CPU s is its user time with other simulations running. MAIN's slowest edge is 46 ps at tt and
+68 ps at ff_hot_lowv. ss_hot_rclow is a crossing outside sign-off (see Crossed corners).
 
 phase_det_tb steps the delay of CK1G (through two kit inverters, as from the divider) against the
 rising CK edge at the detector pins. Its clock comes through clock_path with 17 extra latch clock
@@ -182,29 +241,32 @@ clk_in loaded by the two clk_buf and those by 22 latch clock pairs.
 
 | input duty (%) | dcc | clk_in duty (%) | clock net duty (%) |
 |---|---|---|---|
-| 50 | -32 | 37.43 | 37.10 |
-| 50 | 0 | 50.00 | 50.04 |
-| 50 | 31 | 62.02 | 62.40 |
-| 45 | -32 | 32.23 | 31.86 |
-| 45 | 0 | 44.95 | 44.99 |
-| 45 | 31 | 56.89 | 57.25 |
+| 50 | -32 | 37.43 | 37.06 |
+| 50 | 0 | 50.00 | 49.99 |
+| 50 | 31 | 62.02 | 62.36 |
+| 45 | -32 | 32.23 | 31.83 |
+| 45 | 0 | 44.95 | 44.94 |
+| 45 | 31 | 56.89 | 57.22 |
 
-The trim spans -12.6 % to +12.0 % at clk_in, 0.390 % a step (clk_in_tb, tt, rerun with the 8.9 uA
-DAC unit and not timed). A 45 % input needs about code +13. The same deck with the earlier 7.1 uA
-unit gives -8.1 % to +7.8 %, 0.252 % a step, and at dcc = 0 its duties differ from the table by at
-most 0.002 %.
+The trim spans -12.6 % to +12.0 % at clk_in, 0.390 % a step (`scripts/blocksim.sh
+benches/blocks/clk_in_tb.sp tt` at commit 4a6ddbd). A 45 % input needs about code +13. The same
+deck with the earlier 7.1 uA DAC unit gave -8.1 % to +7.8 %, 0.252 % a step. The lvt data pairs of
+cml_latch and cml_mux2 moved the clock net's duties by at most 0.05 % and the clk_in duties by at
+most 0.004 % (the same deck at commit 2f85ee0).
 
 CPU times are the user time of each `scripts/blocksim.sh` run, with other simulations running.
 
 | deck | corner | CPU time |
 |---|---|---|
-| retime_tb.sp | tt | 133 s |
-| retime_tb.sp | ss_hot | 154 s |
+| retime_tb.sp | tt | 92 s (commit 4a6ddbd) |
+| retime_tb.sp | ss_hot | 89 s (commit 4a6ddbd) |
+| retime_lane_tb.sp | every corner above | 52 to 63 s (commit 4a6ddbd) |
 | phase_det_tb.sp | tt | 324 s (commit 919afcb, beside a second simulation) |
-| clk_in_tb.sp | tt | 106 s |
+| clk_in_tb.sp | tt | 96 s (commit 4a6ddbd) |
 
-In all three decks IREF comes from ideal 50 uA-per-cell current sources, since bias_ref is not part
-of them. Only tt and ss_hot were run, and no mismatch.
+retime_tb, phase_det_tb and clk_in_tb feed IREF from ideal 50 uA-per-cell current sources, since
+bias_ref is not part of them, while retime_lane_tb takes it from bias_ref. No mismatch sample was
+run.
 
 ## Current
 
@@ -233,6 +295,31 @@ cmos2cml, predicted 271 mVppd (23 %). The input pairs went to 20 um. The lane at
 `signoff sim signoff/tellen.toml lane` runs on commit 58241b1. The wider pairs add gate load on the clock
 net through the select mux of the retime, and the retime margins at the chosen rphase moved by
 under 1 ps at tt and ss_hot in those runs.
+
+**Off clock transistors conducted at ff_hot_lowv.** The lane lost bits at ff_hot_lowv (ff, 1.71 V,
+105 °C, low resistors and capacitors). retime_lane_tb on commit 2f85ee0 placed the fault in the
+retime chain after stage 1. even_1 was clean (679 mV eye), but the MAIN eye fell to 175 mV and
+0.675 UI against 739 mV and 0.865 UI at tt, with isolated bits at 65 mV, and POST's eye closed with
+one error. The latch outputs lost level while holding (even_L 461 mV, odd_LH 389 mV, against 736 mV
+at tt). In scratch operating points with CK from clock_path, the clock transistor that conducts had
+0.159 V of Vds against 0.232 V of Vdsat and needed 1.09 V of Vgs. The one that should be off, whose
+gate sits 0.343 V lower on this corner's clock swing (0.394 V at tt), was 31 mV above its threshold.
+With the data reversed during the hold it carried 10 % of the tail (2.7 % at tt), and the held
+state fell to 0.240 of 0.346 V. The mux's off clock transistor carried 7.3 % of its tail (1.0 % at
+tt), and a reversed deselected input took the output from 0.345 to 0.294 V. The tail mirrors stayed
+saturated with at least 0.28 V to spare. bias_ref's 819 uA (797 uA at tt) was not the cause either, since a
+scratch copy of the bench with an ideal 797 uA gave 188 mV.
+
+Wider clock pairs (12 and 40 um) closed the eye altogether, because the clock net slowed, and wider
+data pairs (12 and 20 um in the latch, 40 um in the mux) gave 528 mV (scratch copies of the bench).
+Low-threshold data pairs lift the node above the clock pair at the same sizes and load, and give
+601 mV and 0.810 UI. At the other locked corners MAIN's eye grew by 12 to 110 mV, and at ff_cold its
+width fell from 0.952 to 0.881 UI while its height rose (retime_lane_tb at 2f85ee0 and 4a6ddbd).
+`signoff sim signoff/tellen.toml lane --corner ff_hot_lowv` on commit 4a6ddbd then compared 130
+bits of PRBS7 without error, with a far-end eye of 188.5 mVppd and 0.839 UI, 26.9 pJ/bit and the
+model 6.95 % from the lane, after training had chosen post 10, cal 92 and rphase 1. The same
+command at ss_hot gave 130 bits without error, 228.9 mVppd and 0.888 UI, 22.7 pJ/bit and 1.48 %
+(post 9, cal 161, rphase 1).
 
 **Kit resistors ignored mult.** A res_high_po instance with mult = 4 read 200 ohm instead of 50 ohm
 in scratch ngspice decks (it scaled only when the same deck also used the raw model with m), while

@@ -244,6 +244,12 @@ so the failure follows the select path's timing at low swing and not the data ph
 never meets that case, since bias_ref raises IREF as the load resistors fall. The MAIN eye at
 ss_hot_rclow is still half of that at ss_hot (339 mV) and is listed below.
 
+retime_lane_tb clocks, feeds and loads the chain as the lane does and takes its IREF from
+bias_ref. With the lvt data pairs of commit 4a6ddbd it gives a MAIN eye of 601 mV at ff_hot_lowv
+and 637 mV at ss_hot_rclow, with no error in 167 bits at either (Results in "CML data and clock
+path", whose Design failures give the cause of the eye that ff_hot_lowv closed before). retime_tb
+was not run at either crossing with those pairs.
+
 ### phase_det (phase_det_tb)
 
 EARLY at each CK1G delay step, against the replica transition time from the sampling edge. The rule
@@ -422,12 +428,13 @@ different netlists.
 | zcal | ss_hot_rclow | wrong decision at +1 mV with SWAP = 1 | reported |
 | zcal | ff_cold_rchigh | rtrim 1 of 0 to 63 | reported |
 | bias_ref | ff_cold_rchigh | start-up peak 400 % of the final current | weaker start-up devices; 126 % there and 110 to 126 % at the other crossings run |
+| cml_latch and cml_mux2 in the retime chain | ff_hot_lowv | MAIN eye 175 mV and 0.675 UI, POST eye closed with 1 error (retime_lane_tb) | lvt track, hold and mux input pairs; MAIN eye 601 mV and 0.810 UI, no error |
 | phase_det | ss_hot_rclow | EARLY stays 0 at every step; the XOR's outputs overlap | latch pairs 6 and 10 um, XOR pairs 12 um, delay-line MIM 2.3 x 2.3 um; EARLY follows the window again, smallest margin 115 ps (114 ps with 55 uA) |
 
 ## Not run
 
 - No mismatch sample was run at any crossing, and the lane was not run at any crossing.
-- The retime chain at the supply crossings (ss_cold_highv, ff_hot_lowv).
+- The retime chain at ss_cold_highv, and retime_tb at ff_hot_lowv.
 - For time: zcal_tb at sf_hot and fs_cold, duty_det_tb at fs_cold, divider_tb at fs_cold and
   tree_tb at sf_hot.
 - bias_tb and bias_start_tb after the blocksim change at the crossings, and bias_start_tb at
