@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """retime_lane_tb's stimulus (`pattern` writes retime_lane_data.sp) and checker (`check WAVES`)."""
+import contextlib
 import os
 import sys
 
@@ -7,6 +8,8 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
+from tellen import measure  # noqa: E402
+from tellen.measure import MeasureError  # noqa: E402
 from tellen.prbs import prbs_bits  # noqa: E402
 
 PATTERN = os.path.join(ROOT, "benches", "blocks", "retime_lane_data.sp")
@@ -15,11 +18,12 @@ SERIAL_BITS = 200
 UI = 250e-12
 PAIR = 2 * UI
 EDGE = 40e-12
+GRID = 1e-12
 
 # bits of MAIN counted from here to the end of the run
 COUNT_FROM = 4e-9
 
-# waveform columns after time, as the deck writes them
+# vectors in the order the deck writes them, each with its own time column
 COLUMNS = ["main", "post", "even", "odd", "select", "pins", "even1", "odd1", "even2", "odd2",
            "evenl", "oddl", "oddlh", "evenlh", "oddlhl", "iref"]
 
@@ -68,59 +72,17 @@ def fail(message):
 
 
 def read_waves(path):
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        fail("cannot read %s (%s)" % (path, error))
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 1000:
-        fail("%s has shape %s, expected %d columns" % (path, data.shape, len(COLUMNS) + 1))
-    time = data[:, 0]
-    step = 1e-12
-    grid = np.arange(time[0], time[-1], step)
-    return grid, {name: np.interp(grid, time, data[:, index + 1]) for index, name in enumerate(COLUMNS)}
-
-
-def crossings(time, wave, rising=None):
-    sign = wave > 0
-    index = np.nonzero(sign[1:] != sign[:-1])[0]
-    if rising is not None:
-        index = index[sign[index + 1] == rising]
-    fraction = wave[index] / (wave[index] - wave[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def sample(time, wave, at):
-    return np.interp(at, time, wave)
-
-
-def eye(time, wave, period, start, stop, reference):
-    """Eye of a wave at one bit a period, against the bits it should carry.
-
-    reference(times) gives the expected bit at each sampling time. Returns the best height (smallest
-    one less largest zero), its phase, the open width as a fraction of the period and the level.
-    """
-    phases = np.arange(0, period, 2e-12)
-    heights = []
-    for phase in phases:
-        at = np.arange(start + phase, stop, period)
-        values = sample(time, wave, at)
-        bits = reference(at)
-        if bits.all() or not bits.any():
-            fail("no transitions between %.1f and %.1f ns" % (start * 1e9, stop * 1e9))
-        heights.append(values[bits == 1].min() - values[bits == 0].max())
-    heights = np.array(heights)
-    best = int(np.argmax(heights))
-    width = np.count_nonzero(heights > 0) / len(phases)
-    at = np.arange(start + phases[best], stop, period)
-    level = np.median(np.abs(sample(time, wave, at)))
-    return heights[best], phases[best], width, level
+    time, waves = measure.load_wrdata(path, COLUMNS)
+    if len(time) < 1000:
+        raise MeasureError("%s holds %d rows, expected at least 1000" % (path, len(time)))
+    return time, waves
 
 
 def edge_times(time, wave, level):
     """Times from -60 % to +60 % of the level at every crossing, and the count that never get there."""
     times = []
     short = 0
-    for centre in crossings(time, wave):
+    for centre in measure.crossings(time, wave):
         index = int(np.searchsorted(time, centre))
         low, high = index, index
         while low > 0 and abs(wave[low]) < 0.6 * level and centre - time[low] < 500e-12:
@@ -137,11 +99,41 @@ def edge_times(time, wave, level):
 
 
 def print_edges(name, time, wave, level):
-    late = time > COUNT_FROM
-    times, short = edge_times(time[late], wave[late], level)
+    # edge times are counted in steps of this grid
+    grid, wave = measure.resample(time, wave, GRID)
+    late = grid > COUNT_FROM
+    times, short = edge_times(grid[late], wave[late], level)
     print("%s_edge_ps = %.1f" % (name, np.median(times) * 1e12))
     print("%s_slowest_edge_ps = %.1f" % (name, times.max() * 1e12))
     print("%s_short_edges = %d" % (name, short))
+
+
+@contextlib.contextmanager
+def named(name):
+    """Put the wave's name ahead of a measurement error."""
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError("%s: %s" % (name, error)) from None
+
+
+def place(time, wave, period, stream, stop):
+    """Slice a wave from COUNT_FROM at its best phase and align it on the stream it should carry.
+
+    Returns the alignment and the start of the first compared bit, half a period ahead of its decision.
+    """
+    count = int((stop - COUNT_FROM) // period)
+    phase = measure.best_phase(time, wave, period, COUNT_FROM, count)
+    received = measure.slice_bits(time, wave, period, COUNT_FROM, count, phase)
+    alignment = measure.align_and_compare(received, stream, len(stream) - count)
+    return alignment, COUNT_FROM + (phase - 0.5) * period
+
+
+def eye(time, wave, period, start, sent):
+    """Eye of the sent bits, bit k in the period from start + k period, and the samples at its best phase."""
+    opening = measure.eye_opening(time, wave, period, start, len(sent), sent)
+    samples = np.interp(start + (np.arange(len(sent)) + opening.phase) * period, time, wave)
+    return opening, samples
 
 
 def check(path):
@@ -149,122 +141,85 @@ def check(path):
     bits = np.array(serial())
     stop = time[-1] - 100e-12
 
-    # sent streams, decoded from the CML data at the retime inputs
-    even_cross = crossings(time, waves["even"])
-    first = even_cross[0] if len(even_cross) else fail("EVEN never changes")
-    data_start = first - PAIR * np.floor(first / PAIR)
-    centres = data_start + PAIR / 2 + PAIR * np.arange(len(bits) // 2)
-    centres = centres[centres < stop]
-    sent_even = (sample(time, waves["even"], centres) > 0).astype(int)
-    sent_odd = (sample(time, waves["odd"], centres) > 0).astype(int)
-    count = len(centres)
+    # sent streams at the retime inputs
+    even_edges = measure.crossings(time, waves["even"])
+    if not len(even_edges):
+        fail("EVEN never changes")
+    origin = even_edges[0] % PAIR
+    count = int(np.count_nonzero(origin + PAIR * (np.arange(len(bits) // 2) + 0.5) < stop))
+    sent_even = measure.slice_bits(time, waves["even"], PAIR, origin, count, 0.5)
+    sent_odd = measure.slice_bits(time, waves["odd"], PAIR, origin, count, 0.5)
     if not (np.array_equal(sent_even, bits[0::2][:count]) and np.array_equal(sent_odd, bits[1::2][:count])):
         fail("EVEN and ODD at the retime inputs do not carry the PRBS7 pattern")
 
     # stage-1 margins against the rising edges of the selected clock
-    select_rise = crossings(time, waves["select"], rising=True)
-    data_cross = np.sort(np.concatenate([even_cross, crossings(time, waves["odd"])]))
-    setup, hold = 1.0, 1.0
-    for edge in select_rise[(select_rise > 3e-9) & (select_rise < stop - 1e-9)]:
-        before = data_cross[data_cross < edge]
-        after = data_cross[data_cross >= edge]
-        if len(before):
-            setup = min(setup, edge - before[-1])
-        if len(after):
-            hold = min(hold, after[0] - edge)
-    print("stage1_setup_ps = %.1f" % (setup * 1e12))
-    print("stage1_hold_ps = %.1f" % (hold * 1e12))
+    data_edges = np.concatenate([even_edges, measure.crossings(time, waves["odd"])])
+    select_rise = measure.crossings(time, waves["select"], direction=1)
+    margins = measure.sampling_margins(data_edges, select_rise, 3e-9, stop - 1e-9)
+    print("stage1_setup_ps = %.1f" % (margins.setup * 1e12))
+    print("stage1_hold_ps = %.1f" % (margins.hold * 1e12))
 
-    # MAIN against the serial pattern: decode at the centre, then align
+    # MAIN against the serial pattern
     main = waves["main"]
-    coarse = []
-    for phase in np.arange(0, UI, 2e-12):
-        coarse.append(np.mean(np.abs(sample(time, main, np.arange(COUNT_FROM + phase, stop, UI)))))
-    centre = COUNT_FROM + 2e-12 * int(np.argmax(coarse))
-    start = centre - UI / 2
-    at = np.arange(centre, stop, UI)
-    decoded = (sample(time, main, at) > 0).astype(int)
-    best, shift = len(at) + 1, 0
-    for candidate in range(0, len(bits) - len(at) + 1):
-        errors = int(np.count_nonzero(decoded != bits[candidate:candidate + len(at)]))
-        if errors < best:
-            best, shift = errors, candidate
-    if best > len(at):
-        fail("MAIN holds more bits than the pattern")
-
-    def main_bits(times):
-        index = np.floor((times - start) / UI).astype(int) + shift
-        return bits[index]
-
-    height, phase, width, level = eye(time, main, UI, start, stop - UI, main_bits)
-    at = np.arange(start + phase, stop - UI, UI)
-    values = sample(time, main, at)
-    expected = main_bits(at)
-    errors = int(np.count_nonzero((values > 0).astype(int) != expected))
-    print("main_bits = %d" % len(at))
-    print("main_bit_errors = %d" % errors)
-    print("main_eye_mv = %.1f" % (height * 1e3))
-    print("main_eye_width_ui = %.3f" % width)
+    with named("MAIN"):
+        alignment, start = place(time, main, UI, bits, stop)
+        sent = bits[alignment.shift:alignment.shift + alignment.bits_compared]
+        opening, samples = eye(time, main, UI, start, sent)
+    level = np.median(np.abs(samples))
+    print("main_bits = %d" % alignment.bits_compared)
+    print("main_bit_errors = %d" % alignment.bit_errors)
+    print("main_eye_mv = %.1f" % (opening.height * 1e3))
+    print("main_eye_width_ui = %.3f" % opening.width)
     print("main_level_mv = %.1f" % (level * 1e3))
-    print("main_smallest_bit_mv = %.1f" % (np.abs(values).min() * 1e3))
+    print("main_smallest_bit_mv = %.1f" % (np.abs(samples).min() * 1e3))
     print_edges("main", time, main, level)
 
-    # POST carries MAIN one UI later
-    def post_bits(times):
-        return main_bits(times - UI)
-
+    # POST carries MAIN's bits one UI later, so its alignment is fixed
     post = waves["post"]
-    height, phase, width, level = eye(time, post, UI, start + UI, stop - UI, post_bits)
-    at = np.arange(start + UI + phase, stop - UI, UI)
-    post_errors = int(np.count_nonzero((sample(time, post, at) > 0).astype(int) != post_bits(at)))
-    print("post_delay_errors = %d" % post_errors)
-    print("post_eye_mv = %.1f" % (height * 1e3))
-    print("post_eye_width_ui = %.3f" % width)
+    post_start = start + UI
+    post_sent = sent[:-1]
+    with named("POST"):
+        phase = measure.best_phase(time, post, UI, post_start, len(post_sent))
+        received = measure.slice_bits(time, post, UI, post_start, len(post_sent), phase)
+        print("post_delay_errors = %d" % np.count_nonzero(received != post_sent))
+        opening, _ = eye(time, post, UI, post_start, post_sent)
+    print("post_eye_mv = %.1f" % (opening.height * 1e3))
+    print("post_eye_width_ui = %.3f" % opening.width)
 
-    # latch outputs at 2 Gb/s: the stream each should carry, placed by its best alignment
+    # latch outputs at 2 Gb/s, each against its own half of the pattern
     for name in LATCHES:
         wave = waves[name]
         stream = bits[0::2] if name.startswith("even") else bits[1::2]
-        phases = np.arange(0, PAIR, 2e-12)
-        spread = [np.mean(np.abs(sample(time, wave, np.arange(COUNT_FROM + p, stop, PAIR)))) for p in phases]
-        centre = COUNT_FROM + phases[int(np.argmax(spread))]
-        at = np.arange(centre, stop, PAIR)
-        decoded = (sample(time, wave, at) > 0).astype(int)
-        best, lag = len(at) + 1, 0
-        for candidate in range(0, len(stream) - len(at) + 1):
-            errors = int(np.count_nonzero(decoded != stream[candidate:candidate + len(at)]))
-            if errors < best:
-                best, lag = errors, candidate
-        origin = centre - PAIR / 2
-
-        def latch_bits(times, origin=origin, lag=lag, stream=stream):
-            return stream[np.floor((times - origin) / PAIR).astype(int) + lag]
-
-        height, _, width, level = eye(time, wave, PAIR, origin, stop - PAIR, latch_bits)
-        print("%s_errors = %d" % (name, best))
-        print("%s_eye_mv = %.1f" % (name, height * 1e3))
-        print("%s_eye_width_ui = %.3f" % (name, width))
-        print_edges(name, time, wave, level)
+        with named(name):
+            alignment, start = place(time, wave, PAIR, stream, stop)
+            sent = stream[alignment.shift:alignment.shift + alignment.bits_compared]
+            opening, samples = eye(time, wave, PAIR, start, sent)
+        print("%s_errors = %d" % (name, alignment.bit_errors))
+        print("%s_eye_mv = %.1f" % (name, opening.height * 1e3))
+        print("%s_eye_width_ui = %.3f" % (name, opening.width))
+        print_edges(name, time, wave, np.median(np.abs(samples)))
 
     # clock at the retime pins
     pins = waves["pins"]
-    rise = crossings(time, pins, rising=True)
-    fall = crossings(time, pins, rising=False)
+    print("clock_duty_pct = %.2f" % (100 * measure.duty_cycle(time, pins, COUNT_FROM, stop)))
+    rise = measure.crossings(time, pins, direction=1)
     rise = rise[rise > COUNT_FROM]
-    high = [f - r for r in rise[:-1] for f in fall[(fall > r) & (fall < r + PAIR)][:1]]
-    print("clock_duty_pct = %.2f" % (100 * np.mean(high) / PAIR))
-    clock_level = np.median(np.abs(sample(time, pins, rise[:-1] + PAIR / 4)))
+    clock_level = np.median(np.abs(np.interp(rise[:-1] + PAIR / 4, time, pins)))
     print_edges("clock", time, pins, clock_level)
-    print("iref_retime_ua = %.2f" % (np.mean(waves["iref"]) * 1e6))
+    _, iref = measure.resample(time, waves["iref"], GRID)
+    print("iref_retime_ua = %.2f" % (np.mean(iref) * 1e6))
 
 
 def main():
-    if len(sys.argv) == 2 and sys.argv[1] == "pattern":
-        write_pattern()
-    elif len(sys.argv) == 3 and sys.argv[1] == "check":
-        check(sys.argv[2])
-    else:
-        fail("usage: retime_lane.py pattern | check WAVES")
+    try:
+        if len(sys.argv) == 2 and sys.argv[1] == "pattern":
+            write_pattern()
+        elif len(sys.argv) == 3 and sys.argv[1] == "check":
+            check(sys.argv[2])
+        else:
+            fail("usage: retime_lane.py pattern | check WAVES")
+    except MeasureError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

@@ -76,7 +76,6 @@ foreach node even1 odd1 even2 odd2 evenl oddl oddlh evenlh oddlhl
   let {$node} = v(xretime.{$node}p) - v(xretime.{$node}n)
 end
 let iref = i(vsenseret)
-set wr_singlescale
 set wr_vecnames
 wrdata retime_lane.txt main post even odd select pins even1 odd1 even2 odd2 evenl oddl oddlh evenlh oddlhl iref
 shell python3 $ROOT/benches/blocks/retime_lane.py check retime_lane.txt
