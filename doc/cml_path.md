@@ -197,13 +197,15 @@ swing a side around VDDA - 0.2 V, 40 ps edges), with cml2cmos, duty_det and phas
 net. EVEN and ODD carry 200 serial bits of PRBS7 from PWL sources through two kit inverters and
 cmos2cml each, and the two pre-drivers load MAIN and POST. RPHASE is 0, and the data phase puts
 the stage-1 sampling edge near the centre of the bit. `benches/blocks/retime_lane.py` writes the
-PWL sources (`retime_lane_data.sp`) and reads the waveforms. It compares MAIN after 4 ns with the
-pattern at its best alignment, and POST with MAIN one UI earlier. An eye height is the smallest
-one less the largest zero at the best sampling phase, and the width is the share of 2 ps phases at
-which that difference is positive. The deck also prints the 2 Gb/s eye and the median and slowest
-edge (from -60 % to +60 % of the level) of every latch output after stage 1, the stage-1 margins,
-the duty and edge of CK and the retime's IREF. A checker that cannot read the waveforms fails the
-run.
+PWL sources (`retime_lane_data.sp`) and reads the waveforms with the functions of
+`tellen/measure.py`. It compares MAIN after 4 ns with the pattern at its best alignment, and POST
+with MAIN one UI earlier. An eye height is the smallest one less the largest zero at the best
+sampling phase, and the width is the run of phases around it in which every bit is on its own side
+of 0 V (`measure.eye_opening`). The deck also prints the 2 Gb/s eye and the median and slowest edge
+(from -60 % to +60 % of the level) of every latch output after stage 1, the stage-1 margins, the
+duty and edge of CK and the retime's IREF. A checker that cannot read the waveforms fails the run,
+and so does a POST that is a whole UI off, because eye_opening then meets its eye at the edge of
+the scan.
 
 | corner | MAIN eye (mV, UI) | MAIN errors | POST eye (mV, UI) | POST errors | even_L, odd_LH eye (mV) | stage-1 setup, hold (ps) | IREF (uA) | CPU s |
 |---|---|---|---|---|---|---|---|---|
@@ -217,6 +219,16 @@ run.
 Each row is `scripts/blocksim.sh benches/blocks/retime_lane_tb.sp CORNER` at commit 4a6ddbd, and
 CPU s is its user time with other simulations running. MAIN's slowest edge is 46 ps at tt and
 68 ps at ff_hot_lowv. ss_hot_rclow is a crossing outside sign-off (see Crossed corners).
+
+The widths in this table, and the retime_lane_tb widths quoted elsewhere in this note, come from
+the earlier checker. It counted the 2 ps phases with a positive height inside one UI centred on
+the largest mean |v|, and that window cut off part of the open run when the eye was not centred on
+it. The same command at commit 9e2f171 gives the same heights within 0.1 mV, and these widths:
+
+| corner | MAIN (UI) | POST (UI) | latch outputs (UI) |
+|---|---|---|---|
+| tt | 0.990 (was 0.968) | 0.990 (was 0.968) | 0.988 to 1.000 (was 0.697 to 0.801) |
+| ff_hot_lowv | 0.984 (was 0.810) | 0.985 (was 0.810) | 0.985 to 1.000 (was 0.697 to 0.817) |
 
 phase_det_tb steps the delay of CK1G (through two kit inverters, as from the divider) against the
 rising CK edge at the detector pins. Its clock comes through clock_path with 17 extra latch clock
