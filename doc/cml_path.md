@@ -209,26 +209,16 @@ the scan.
 
 | corner | MAIN eye (mV, UI) | MAIN errors | POST eye (mV, UI) | POST errors | even_L, odd_LH eye (mV) | stage-1 setup, hold (ps) | IREF (uA) | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 764, 0.968 | 0 of 167 | 757, 0.968 | 0 | 773, 773 | 303, 188 | 797 | 62 |
-| ss_hot | 679, 0.857 | 0 of 167 | 675, 0.857 | 0 | 658, 658 | 286, 199 | 657 | 56 |
-| ss_cold | 754, 0.929 | 0 of 167 | 748, 0.937 | 0 | 737, 737 | 267, 214 | 701 | 60 |
-| ff_cold | 813, 0.881 | 0 of 166 | 807, 0.881 | 0 | 832, 832 | 307, 187 | 966 | 63 |
-| ff_hot_lowv | 601, 0.810 | 0 of 167 | 612, 0.810 | 0 | 630, 630 | 299, 188 | 819 | 58 |
-| ss_hot_rclow | 637, 0.794 | 0 of 167 | 647, 0.794 | 0 | 641, 641 | 258, 226 | 875 | 52 |
+| tt | 764, 0.990 | 0 of 167 | 757, 0.990 | 0 | 773, 773 | 303, 188 | 797 | 62 |
+| ss_hot | 679, 0.983 | 0 of 167 | 675, 0.984 | 0 | 658, 658 | 286, 199 | 657 | 63 |
+| ss_cold | 754, 0.988 | 0 of 167 | 748, 0.989 | 0 | 737, 737 | 267, 214 | 701 | 63 |
+| ff_cold | 813, 0.993 | 0 of 167 | 807, 0.993 | 0 | 832, 832 | 307, 187 | 966 | 57 |
+| ff_hot_lowv | 601, 0.984 | 0 of 167 | 612, 0.985 | 0 | 630, 630 | 299, 188 | 819 | 66 |
+| ss_hot_rclow | 637, 0.984 | 0 of 167 | 647, 0.985 | 0 | 641, 641 | 258, 226 | 875 | 56 |
 
-Each row is `scripts/blocksim.sh benches/blocks/retime_lane_tb.sp CORNER` at commit 4a6ddbd, and
-CPU s is its user time with other simulations running. MAIN's slowest edge is 46 ps at tt and
-68 ps at ff_hot_lowv. ss_hot_rclow is a crossing outside sign-off (see Crossed corners).
-
-The widths in this table, and the retime_lane_tb widths quoted elsewhere in this note, come from
-the earlier checker. It counted the 2 ps phases with a positive height inside one UI centred on
-the largest mean |v|, and that window cut off part of the open run when the eye was not centred on
-it. The same command at commit 9e2f171 gives the same heights within 0.1 mV, and these widths:
-
-| corner | MAIN (UI) | POST (UI) | latch outputs (UI) |
-|---|---|---|---|
-| tt | 0.990 (was 0.968) | 0.990 (was 0.968) | 0.988 to 1.000 (was 0.697 to 0.801) |
-| ff_hot_lowv | 0.984 (was 0.810) | 0.985 (was 0.810) | 0.985 to 1.000 (was 0.697 to 0.817) |
+Each row is `scripts/blocksim.sh benches/blocks/retime_lane_tb.sp CORNER` at commit 34c43e8, and
+CPU s is its user time with six runs going at once. MAIN's slowest edge is 46 ps at tt and 68 ps at
+ff_hot_lowv. ss_hot_rclow is a crossing outside sign-off (see Crossed corners).
 
 phase_det_tb steps the delay of CK1G (through two kit inverters, as from the divider) against the
 rising CK edge at the detector pins. Its clock comes through clock_path with 17 extra latch clock
@@ -272,7 +262,7 @@ CPU times are the user time of each `scripts/blocksim.sh` run, with other simula
 |---|---|---|
 | retime_tb.sp | tt | 92 s (commit 4a6ddbd) |
 | retime_tb.sp | ss_hot | 89 s (commit 4a6ddbd) |
-| retime_lane_tb.sp | every corner above | 52 to 63 s (commit 4a6ddbd) |
+| retime_lane_tb.sp | every corner above | 56 to 66 s (commit 34c43e8) |
 | phase_det_tb.sp | tt | 324 s (commit 919afcb, beside a second simulation) |
 | clk_in_tb.sp | tt | 96 s (commit 4a6ddbd) |
 
@@ -322,16 +312,20 @@ tt), and a reversed deselected input took the output from 0.345 to 0.294 V. The 
 saturated with at least 0.28 V to spare. bias_ref's 819 uA (797 uA at tt) was not the cause either, since a
 scratch copy of the bench with an ideal 797 uA gave 188 mV.
 
+The same fault stands at a slow crossing. At ss_hot_rclow (ss, 1.71 V, 105 °C, low resistors and
+capacitors) the bench at commit 2f85ee0 gave a MAIN eye of 235 mV and 0.706 UI, and POST's eye
+closed to 55 mV with one error, so the slow corner needs the fix as well.
+
 Wider clock pairs (12 and 40 um) closed the eye altogether, because the clock net slowed, and wider
-data pairs (12 and 20 um in the latch, 40 um in the mux) gave 528 mV (scratch copies of the bench).
-Low-threshold data pairs lift the node above the clock pair at the same sizes and load, and give
-601 mV and 0.810 UI. At the other locked corners MAIN's eye grew by 12 to 110 mV, and at ff_cold its
-width fell from 0.952 to 0.881 UI while its height rose (retime_lane_tb at 2f85ee0 and 4a6ddbd).
-`signoff sim signoff/tellen.toml lane --corner ff_hot_lowv` on commit 4a6ddbd then compared 130
-bits of PRBS7 without error, with a far-end eye of 188.5 mVppd and 0.839 UI, 26.9 pJ/bit and the
-model 6.95 % from the lane, after training had chosen post 10, cal 92 and rphase 1. The same
-command at ss_hot gave 130 bits without error, 228.9 mVppd and 0.888 UI, 22.7 pJ/bit and 1.48 %
-(post 9, cal 161, rphase 1).
+data pairs (12 and 20 um in the latch, 40 um in the mux) gave 528 mV at ff_hot_lowv (scratch copies
+of the bench). Low-threshold data pairs lift the node above the clock pair at the same sizes and
+load, and give 601 mV at ff_hot_lowv and 637 mV at ss_hot_rclow. At the four locked corners MAIN's
+eye grew by 12 to 110 mV (retime_lane_tb at 2f85ee0 and 4a6ddbd). In the lane, `signoff sim -j 5
+signoff/tellen.toml lane --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_lowv` on the tree of commit
+81996a6 compared 130 bits of PRBS7 without error at every corner. MAIN's eye there was 599 mVppd at
+ff_hot_lowv (254.9 mVppd before, on commit 4281acf) and 678 to 812 mVppd elsewhere, and the far-end
+eye was 188.5 mVppd at ff_hot_lowv (82.7 before), 228.8 at ss_hot (207.7 before) and 256.1 at
+ss_cold (255.2 before).
 
 **Kit resistors ignored mult.** A res_high_po instance with mult = 4 read 200 ohm instead of 50 ohm
 in scratch ngspice decks (it scaled only when the same deck also used the raw model with m), while

@@ -245,7 +245,7 @@ never meets that case, since bias_ref raises IREF as the load resistors fall. Th
 ss_hot_rclow is still half of that at ss_hot (339 mV) and is listed below.
 
 retime_lane_tb clocks, feeds and loads the chain as the lane does and takes its IREF from
-bias_ref. With the lvt data pairs of commit 4a6ddbd it gives a MAIN eye of 601 mV at ff_hot_lowv
+bias_ref. With the lvt data pairs (commit 34c43e8) it gives a MAIN eye of 601 mV at ff_hot_lowv
 and 637 mV at ss_hot_rclow, with no error in 167 bits at either (Results in "CML data and clock
 path", whose Design failures give the cause of the eye that ff_hot_lowv closed before). retime_tb
 was not run at either crossing with those pairs.
@@ -428,7 +428,8 @@ different netlists.
 | zcal | ss_hot_rclow | wrong decision at +1 mV with SWAP = 1 | reported |
 | zcal | ff_cold_rchigh | rtrim 1 of 0 to 63 | reported |
 | bias_ref | ff_cold_rchigh | start-up peak 400 % of the final current | weaker start-up devices; 126 % there and 110 to 126 % at the other crossings run |
-| cml_latch and cml_mux2 in the retime chain | ff_hot_lowv | MAIN eye 175 mV and 0.675 UI, POST eye closed with 1 error (retime_lane_tb) | lvt track, hold and mux input pairs; MAIN eye 601 mV and 0.810 UI, no error |
+| cml_latch and cml_mux2 in the retime chain | ff_hot_lowv | MAIN eye 175 mV and 0.675 UI, POST eye closed with 1 error (retime_lane_tb at 2f85ee0) | lvt track, hold and mux input pairs; MAIN eye 601 mV, no error (34c43e8) |
+| cml_latch and cml_mux2 in the retime chain | ss_hot_rclow | MAIN eye 235 mV and 0.706 UI, POST eye 55 mV with 1 error (retime_lane_tb at 2f85ee0) | the same; MAIN eye 637 mV, no error (34c43e8) |
 | phase_det | ss_hot_rclow | EARLY stays 0 at every step; the XOR's outputs overlap | latch pairs 6 and 10 um, XOR pairs 12 um, delay-line MIM 2.3 x 2.3 um; EARLY follows the window again, smallest margin 115 ps (114 ps with 55 uA) |
 
 ## Not run
