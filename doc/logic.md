@@ -180,8 +180,10 @@ mean of the codes themselves would have been 128 (coarse 2, fine 0), 16 fine ste
 
 The two SWAP results differ by twice the offset that does not turn over with SWAP, and in zcal
 that is mostly the Vgs mismatch of the two replica followers, single 3 by 0.2 um fingers. In the
-driver bench's eight tt samples, with the comparator deciding, the two searches landed 8 to 112
-fine steps apart, about 0.28 mV of bridge a step. The mean removes that offset, but a tight
+driver bench's eight tt samples, with the comparator deciding, the two searches landed 0 to 24
+fine steps apart (`signoff sim signoff/tellen.toml driver --corner tt --samples 8` on commit
+4c39767), and 0 to 28 in its eight ss_hot samples (`signoff sim signoff/tellen.toml driver --corner
+ss_hot` on commit 352aea8), about 0.28 mV of bridge a step. The mean removes that offset, but a tight
 cal_limit fails good dies, so its default is 63, the largest the field holds. The check then
 catches only gross disagreement. A stuck comparator or an offset beyond the range is caught by the
 flip check and the end-of-range check. Replicas large enough for a limit of about 12 would need
