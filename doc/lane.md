@@ -16,7 +16,7 @@ data starts. No search in the bench script picks a code.
 | Step | Deck | What it gives |
 |---|---|---|
 | training | the model bench's decks in `benches/model/` and `benches/clock/clock_net.sp`, then Icarus | rtrim, cal (both SWAP results), dcc, rphase and post, and the model's pulses |
-| lane | `benches/lane/lane.sp`, the whole lane, 58 ns | bits, eye, ripple, pad common mode, energy, retime margins, duty at the mux pins |
+| lane | `benches/lane/lane.sp`, the whole lane, 58 ns | bits, eye, ripple, pad common mode, energy, retime margins, duty at the mux pins, the main mux output's bits and eye |
 | model against lane | superposition of the model's pulses over the same 130 bits and the bits ahead of them | `model_eye_height_mvppd`, `model_error_pct` |
 
 `benches/lane/lane.sp` is a plain ngspice deck. Its codes are `.param` lines, and the bench puts
@@ -54,6 +54,12 @@ from the three supply sources over that window divided by the bits in it. The st
 margins are edge-to-edge times at the first latch's pins: from the last data crossing to the
 closing clock edge (setup), and from that edge to the next data crossing (hold). The latch's own
 aperture is not subtracted.
+
+The main mux output (MAINP - MAINN, where the main pre-driver takes it) is sliced, aligned and
+folded the same way over the same window, which gives `main_bit_errors`, `main_eye_height_mvppd`
+and `main_eye_width_ui`. The row retime_main_eye holds that eye to at least 400 mVppd, half of the
+mux's full differential swing (2 x 0.8 mA x 500 ohm), because below it the retime's stages no
+longer steer their tails fully.
 
 The pad common mode is the peak-to-peak of (v(PADP) + v(PADN))/2 over the compared window. The
 model's eye height is the superposition of its pulses at the trained post code over the same 130
