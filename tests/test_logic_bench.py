@@ -153,7 +153,8 @@ def test_lane_wiring_sees_one_code_on_both_dacs(tmp_path):
 
 
 def test_lane_wiring_names_a_bit_on_no_logic_output(tmp_path):
-    root = lane_tree(tmp_path, LANE.replace("zc1 zc0 VDDA", "zc1 cal_spare0 VDDA").replace("xdacz zc1 zc0", "xdacz zc1 cal_spare0"))
+    lane = LANE.replace("zc1 zc0 VDDA", "zc1 cal_spare0 VDDA").replace("xdacz zc1 zc0", "xdacz zc1 cal_spare0")
+    root = lane_tree(tmp_path, lane)
     wiring = logic_bench.lane_wiring(root, root / "lane_logic.sv")
     assert wiring["zcal"] == [None, ("zc", 1)]
 

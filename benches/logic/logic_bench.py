@@ -412,8 +412,8 @@ class Bench:
             check(failures, not loose, f"{block} DAC code bits {', '.join(loose)} on no lane_logic output")
         if failures:
             return failures
-        print("lane wiring: " + "; ".join(f"{block} DAC from " + " ".join(f"{name}[{bit}]" for name, bit in reversed(bits))
-                                          for block, bits in wiring.items()))
+        sources = {block: " ".join(f"{name}[{bit}]" for name, bit in reversed(bits)) for block, bits in wiring.items()}
+        print("lane wiring: " + "; ".join(f"{block} DAC from {text}" for block, text in sources.items()))
         curves = dict(self.curves["tt"], zcmp_offset_mv=self.offset_apart(WIRED_APART))
         loops = Loops(curves)
         result = self.run("wired_lane", curves, dict(SHORT), wiring=wiring, mission_cycles=WIRED_MISSION)
