@@ -95,18 +95,18 @@ def comparator(trip_mv):
     return lambda level: int(level > trip_mv)
 
 
-@pytest.mark.parametrize("trip", [-25.0, -5.0, -1.5, 0.4, 3.0, 7.0, 18.0])
+@pytest.mark.parametrize("trip", [-25.0, -5.0, -1.5, 0.4, 3.0, 7.0, 18.0, 45.0, -90.0])
 def test_trip_search_brackets_the_trip(trip):
     decide, decisions = comparator(trip), {}
     while (level := clock.next_trip_level(decisions)) is not None:
         decisions[level] = decide(level)
     estimate, low, high = clock.trip_from_decisions(decisions)
     assert low < trip < high
-    assert len(decisions) <= 4
+    assert len(decisions) <= (4 if abs(trip) < 30 else 6)
 
 
 def test_trip_search_gives_up_beyond_its_last_step():
-    decide, decisions = comparator(50.0), {}
+    decide, decisions = comparator(150.0), {}
     with pytest.raises(BenchError):
         while (level := clock.next_trip_level(decisions)) is not None:
             decisions[level] = decide(level)

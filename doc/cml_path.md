@@ -370,7 +370,7 @@ transient pauses between the steps while the bench rewrites its sources.
 
 | Step | 2 GHz clock | What is measured |
 |---|---|---|
-| comparator trip | stopped | DUTY_HI with FA and FB held at VDDA/2 plus and minus x/2, x = 2 and -2 mV back to back, then 8 and 30 mV on the side that has not turned over, until the trip is bracketed |
+| comparator trip | stopped | DUTY_HI with FA and FB held at VDDA/2 plus and minus x/2, x = 2 and -2 mV back to back, then 8, 30, 60 and 120 mV on the side that has not turned over, until the trip is bracketed |
 | transfer curves | running | duty at the mux pins and at clk_in, and the averages of the limited phases A and B, at dcc 0 and 24 from 45 % and at dcc -24 and 0 from 55 % with CHOP = 0, then at dcc 0 from both inputs with CHOP = 1 |
 | search | paused | the logic's own sequencer (`tellen.bringup.run`, duty step alone, every other register at its default) on this sample's curves, once for each input |
 | confirmation | running | duty at the mux pins and at clk_in at the code found from each input, first in the CHOP state that the curves ended in, then in the other |
