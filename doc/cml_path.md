@@ -677,3 +677,14 @@ rows met at every corner.
 On the present netlists, with phase_det's wider pairs among its loads, the CI run of a448b49 took 98
 to 144 s a run again, against the 120 s of the bench and the 80 s that the CI needs. The schedule
 and the simulator settings were left as they are, for the reasons in section CPU time.
+
+**Comparator trip beyond the search at ss_cold.** The trip search used to stop at 30 mV. The lvt
+data pairs of the retime cells, which stand ahead of duty_det in the clock net deck, changed the
+mismatch draws of every device after them, and in the new draw of ss_cold sample 8 duty_det's
+comparator had not turned over at +30 mV, so the bench stopped and both duty rows went without a
+value at ss_cold (CI run on a fresh clone of 1f83a0e). The search now goes on to 60 and 120 mV,
+and a trip within 30 mV takes the same steps as before. `signoff sim -j 8 signoff/tellen.toml clock
+--corner ss_cold` on commit 76396f8 puts that sample's trip between 60 and 120 mV, against -19 to
++5 mV in the other seven. The two CHOP searches remove it, and the sample trims to -0.42 % from 45 %
+and +0.19 % from 55 %. The rows read -1.53 and -1.04 % at 3 sigma (-2 % allowed). Why one draw in
+eight puts the comparator that far out was not traced.
