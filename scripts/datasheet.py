@@ -393,11 +393,22 @@ def run_stamp(runs, commit):
     return f"{commit} " + " ".join(f"{run.config.name}@{run.digest}" for run in runs)
 
 
+def bench_corners(config, bench):
+    """The corners at which some row holds a figure of the bench, in the configuration's order."""
+    held = set()
+    for row in config.rows:
+        if str(row.get("figure", "")).split(".")[0] == bench:
+            held.update(row["corners"])
+    return [corner for corner in config.corners if corner in held]
+
+
 def corner_figures(run, bench, names):
-    """{corner: figures} of a bench's runs without mismatch; every corner must print every name."""
+    """{corner: figures} of a bench's runs without mismatch, at every corner where it ran or where a row
+    holds one of its figures; each of those corners must have a run that prints every name."""
     runs = run.nominal.get(bench, {})
+    held = bench_corners(run.config, bench)
     found = {}
-    for corner in run.config.corners:
+    for corner in [corner for corner in run.config.corners if corner in runs or corner in held]:
         if corner not in runs:
             raise DatasheetError(f"{run.config.name}: no {bench} run without mismatch at {corner}")
         missing = [name for name in names if name not in runs[corner]]
@@ -935,7 +946,7 @@ def amplitude_section(runs):
     lines = ["## Amplitude", ""]
     for run in driven:
         swing = corner_figures(run, "driver", names)
-        corners = run.config.corners
+        corners = list(swing)
         lines += [f"Static differential swing peak to peak at post 0 at each amp code (the DRIVE register's amp "
                   f"field), from the driver bench's runs without mismatch in {run.config.name}, in mVppd.", ""]
         lines += table(["amp", *corners], [[code, *(number(swing[corner][name]) for corner in corners)]
@@ -1049,7 +1060,7 @@ def readme_section(runs, commit):
     figures = {bench: corner_figures(main, bench, names) for bench, names in wanted.items()}
 
     finished = sorted(run.finished for run in runs)
-    bits = sorted({figures["lane"][corner]["bits_compared"] for corner in corners})
+    bits = sorted({lane["bits_compared"] for lane in figures["lane"].values()})
     lines = [f"<!-- run: {run_stamp(runs, commit)} -->", "",
              f"Figures from the `signoff run` of {' and '.join(run.config.name for run in runs)} on the tree at "
              f"commit {commit}, finished {finished[-1]}. `doc/datasheet.md` gives every row of that run at every "
@@ -1059,7 +1070,8 @@ def readme_section(runs, commit):
     body = []
     for label, bench, names, join in README_FIGURES:
         body.append([label, figure_limit(main, bench, names),
-                     *(readme_cell([figures[bench][corner][name] for name in names], join) for corner in corners)])
+                     *(readme_cell([figures[bench][corner][name] for name in names], join)
+                       if corner in figures[bench] else "" for corner in corners)])
     lines += table(["Figure", "Limit", *corners], body)
     lines.append("")
 

@@ -318,6 +318,25 @@ def test_missing_driver_corner_fails(tmp_path):
         datasheet.amplitude_section([case_run(tmp_path)])
 
 
+def test_bench_corners_follow_the_rows_that_read_the_bench():
+    config = datasheet.Config("case", "models", ["tt", "ss_hot", "hot_only"], [
+        {"name": "a", "figure": "driver.rout_min_ohm", "corners": ["ss_hot", "tt"]},
+        {"name": "b", "figure": "lane.bit_errors", "corners": ["tt", "ss_hot", "hot_only"]},
+        {"name": "c", "figure": "drivers.other", "corners": ["hot_only"]}], [])
+    assert datasheet.bench_corners(config, "driver") == ["tt", "ss_hot"]
+    assert datasheet.bench_corners(config, "lane") == ["tt", "ss_hot", "hot_only"]
+    assert datasheet.bench_corners(config, "model") == []
+
+
+def test_corner_without_driver_rows_or_run_is_left_blank():
+    run = case_run()
+    config = run.config
+    run.config = datasheet.Config(config.name, config.kind, config.corners + ["hot_only"], config.rows,
+                                  config.benches)
+    swing = datasheet.corner_figures(run, "driver", ["swing_amp0_mvppd"])
+    assert list(swing) == config.corners
+
+
 # README results
 
 README = f"""# Project
