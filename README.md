@@ -24,32 +24,32 @@ the transistor lane then carries PRBS7 through pads and channel with exactly tho
 ## Results
 
 <!-- results from scripts/datasheet.py: make datasheet rewrites everything down to the end marker -->
-<!-- run: 970f4dd tellen@c28fa07fb085 tx_driver@0b9af5137ec9 -->
+<!-- run: 816a881 tellen@9d84bbed9b7b tx_driver@968705ac45e0 -->
 
-Figures from the `signoff run` of tellen and tx_driver on the tree at commit 970f4dd, finished 2026-12-21 13:13 UTC. `doc/datasheet.md` gives every row of that run at every corner. The lane runs with the codes that its own sequencer found on the link model at each corner and compares 130 bits of PRBS7, and the driver figures come from its runs without mismatch.
+Figures from the `signoff run` of tellen and tx_driver on the tree at commit 816a881, finished 2026-12-22 00:36 UTC. `doc/datasheet.md` gives every row of that run at every corner. The lane runs with the codes that its own sequencer found on the link model at each corner and compares 130 bits of PRBS7, and the driver figures come from its runs without mismatch.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| PRBS7 bits compared | at least 127 bits | 130 | 130 | 130 | 130 |
-| PRBS7 bit errors | at most 0 bits | 0 | 0 | 0 | 0 |
-| Far-end eye height, mVppd | at least 150 mVppd (ss_hot, ss_cold) | 266 | 207.7 | 255.2 | 332.1 |
-| Far-end eye width, UI | at least 0.6 UI (ss_hot, ss_cold) | 0.9053 | 0.8645 | 0.8697 | 0.9296 |
-| Model's eye height, mVppd (error) | at most 20 % | 267.9 (0.729 %) | 225.6 (8.621 %) | 261.2 (2.359 %) | 309.2 (6.869 %) |
-| Driver-rail ripple, mVpp | at most 40 mVpp | 1.35 | 1.269 | 1.425 | 1.651 |
-| Pad common mode, mVpp |  | 32.85 | 28.67 | 37.13 | 37.88 |
-| Energy, pJ/bit | at most 35 pJ/bit (tt) | 27.15 | 22.64 | 22.52 | 33.71 |
-| Eye width at 1e-12, UI, model estimate | at least 0.45 UI | 0.6434 | 0.7271 | 0.6753 | 0.6372 |
-| Output resistance without mismatch, ohm |  | 48.94 to 51.62 | 49.34 to 53.1 | 48.32 to 50.94 | 46.04 to 53.34 |
-| Static swing at amp 0 and amp 7, mVppd |  | 177.6, 697.4 | 147.3, 572.7 | 153.8, 601.9 | 210.2, 831.3 |
-| Codes: rtrim, cal, dcc, rphase, post |  | 30, 82, 0, 1, 9 | 5, 161, 0, 1, 9 | 5, 88, 0, 1, 8 | 55, 27, 0, 0, 8 |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot_lowv |
+|---|---|---|---|---|---|---|
+| PRBS7 bits compared | at least 127 bits | 130 | 130 | 130 | 130 | 130 |
+| PRBS7 bit errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 |
+| Far-end eye height, mVppd | at least 150 mVppd (ss_hot, ss_cold) | 268.8 | 228.8 | 256.1 | 334.4 | 188.5 |
+| Far-end eye width, UI | at least 0.6 UI (ss_hot, ss_cold) | 0.9242 | 0.8928 | 0.878 | 0.9301 | 0.8392 |
+| Model's eye height, mVppd (error) | at most 20 % (tt, ss_hot, ss_cold, ff_cold) | 267.9 (0.3525 %) | 225.6 (1.41 %) | 261.2 (2.013 %) | 309.2 (7.521 %) | 201.6 (6.95 %) |
+| Driver-rail ripple, mVpp | at most 40 mVpp (tt, ss_hot, ss_cold, ff_cold) | 1.347 | 1.243 | 1.412 | 1.624 | 1.102 |
+| Pad common mode, mVpp |  | 34.03 | 29.55 | 38.15 | 37.69 | 17.69 |
+| Energy, pJ/bit | at most 35 pJ/bit (tt) | 27.16 | 22.66 | 22.54 | 33.73 | 26.94 |
+| Eye width at 1e-12, UI, model estimate | at least 0.45 UI (tt, ss_hot, ss_cold, ff_cold) | 0.6434 | 0.727 | 0.6751 | 0.6373 |  |
+| Output resistance without mismatch, ohm |  | 48.94 to 51.62 | 49.34 to 53.1 | 48.32 to 50.94 | 46.04 to 53.34 |  |
+| Static swing at amp 0 and amp 7, mVppd |  | 177.6, 697.4 | 147.3, 572.7 | 153.8, 601.9 | 210.2, 831.3 |  |
+| Codes: rtrim, cal, dcc, rphase, post |  | 30, 82, 0, 1, 9 | 5, 161, 0, 1, 9 | 5, 88, 0, 1, 8 | 55, 27, 0, 0, 8 | 55, 92, 0, 1, 10 |
 
 Rows that this run missed, with their figures:
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Configuration and status |
-|---|---|---|---|---|---|---|
-| Output resistance per side after calibration, lowest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at least 45 ohm | 45.54 to 51.86 | 47.37 to 51.2 | 45.46 to 51.24 | 41.45 to 49.67 | tellen, missed on the schematic |
-| Output resistance per side after calibration, highest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at most 55 ohm | 49.33 to 54.64 | 51.74 to 54.52 | 48.76 to 54.26 | 48.47 to 58.49 | tellen, missed on the schematic |
-| Setup slack, slow corner, 5 % derate | at least 0 ns | -3.104 |  |  |  | tellen, missed |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot_lowv | Configuration and status |
+|---|---|---|---|---|---|---|---|
+| Output resistance per side after calibration, lowest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at least 45 ohm | 45.54 to 51.86 | 47.37 to 51.2 | 45.46 to 51.24 | 41.45 to 49.67 |  | tellen, missed on the schematic |
+| Output resistance per side after calibration, highest over every code, level and side, mismatch included (mean ± 3σ of 8 mismatch samples) | at most 55 ohm | 49.33 to 54.64 | 51.74 to 54.52 | 48.76 to 54.26 | 48.47 to 58.49 |  | tellen, missed on the schematic |
+| Setup slack, slow corner, 5 % derate | at least 0 ns | -3.104 |  |  |  |  | tellen, missed |
 
 ### CPU time
 
@@ -57,23 +57,25 @@ CPU seconds of each bench run from its cpu_s line (`scripts/cpu_table.py`).
 
 | Configuration | Bench | Runs | Least CPU s | Greatest CPU s | Total CPU s |
 |---|---|---|---|---|---|
-| tellen | clock, mismatch samples | 32 | 96 | 151 | 3718 |
-| tellen | driver | 4 | 323 | 367 | 1398 |
-| tellen | driver, mismatch samples | 32 | 82 | 159 | 3628 |
-| tellen | driver_rl | 8 | 20 | 36 | 245 |
-| tellen | driver_step | 4 | 22 | 26 | 96 |
-| tellen | flow | 1 | 1829 | 1829 | 1829 |
-| tellen | lane | 4 | 1512 | 1728 | 6544 |
-| tellen | logic | 1 | 40 | 40 | 40 |
-| tellen | model | 4 | 8 | 259 | 284 |
-| tx_driver | driver_rl | 8 | 16 | 27 | 180 |
+| tellen | clock, mismatch samples | 32 | 26 | 47 | 1212 |
+| tellen | driver | 4 | 105 | 111 | 431 |
+| tellen | driver, mismatch samples | 32 | 30 | 39 | 1094 |
+| tellen | driver_rl | 8 | 5 | 7 | 51 |
+| tellen | driver_step | 4 | 7 | 7 | 29 |
+| tellen | flow | 1 | 824 | 824 | 824 |
+| tellen | lane | 5 | 726 | 818 | 3786 |
+| tellen | logic | 1 | 18 | 18 | 18 |
+| tellen | model | 4 | 4 | 89 | 100 |
+| tx_driver | driver_rl | 8 | 5 | 8 | 55 |
 
-The benches took 17962 CPU s in all (299.4 CPU minutes).
+The benches took 7600 CPU s in all (126.7 CPU minutes).
 <!-- end of the results from scripts/datasheet.py -->
 
-That run of `.ci/run` took 324.5 CPU minutes in all (the shell's `times`), against the 240 that CI
-may use, so the budget stays open (`signoff/pending`, ci_budget). The lane, driver and clock benches
-take most of it, and the flow 30 minutes (1829 CPU s) on one thread.
+That run of `.ci/run` took 136.9 CPU minutes in all (the shell's `times`) and 31 minutes on eight
+cores, against the 240 CPU minutes that CI may use. The CI run of 970f4dd took 324.5 CPU minutes
+for the same benches less the lane at ff_hot_lowv, because every bench took 2.1 to 3.3 times the
+CPU seconds there, so the budget stays open (`signoff/pending`, ci_budget). The five lane runs take half
+of it, and the flow 824 CPU s on one thread.
 
 ### The drawn driver and the open rows
 

@@ -70,18 +70,23 @@ ngspice run, `lane_cpu_s_per_bit` over the 232 simulated bits, and `cpu_s` for t
 ## Results
 
 The lane's figures and trained codes at every corner are in the README's results, from the CI run
-on a fresh clone of commit a448b49 (tt, ss_cold, ff_cold) and `signoff sim signoff/tellen.toml
-lane --corner ss_hot` on commit e9bab75. The same CI run gave these retime margins, which the
-README does not carry. The ss_hot lane of that run stopped in its training, so it has none.
+on a fresh clone of commit 816a881. The same run gave these retime margins and main mux output
+figures, which the README does not carry.
 
-| Stage-1 retime, ps | tt | ss_cold | ff_cold |
-|---|---|---|---|
-| setup | 150 | 203 | 146 |
-| hold | 325 | 258 | 336 |
+| Lane, CI run of 816a881 | tt | ss_hot | ss_cold | ff_cold | ff_hot_lowv |
+|---|---|---|---|---|---|
+| stage-1 retime setup, ps | 150 | 287 | 201 | 145 | 217 |
+| stage-1 retime hold, ps | 327 | 171 | 260 | 338 | 251 |
+| main mux output eye, mVppd (at least 400) | 762.6 | 677.8 | 753.1 | 812.4 | 599.0 |
+| main mux output eye width, UI | 0.990 | 0.984 | 0.988 | 0.992 | 0.983 |
+| main mux output bit errors | 0 | 0 | 0 | 0 | 0 |
+
+At ff_hot_lowv the model bench does not run, since none of its rows holds there, so the lane bench
+runs every training deck itself.
 
 `doc/eye_tt.png`, `doc/eye_ss_hot.png`, `doc/eye_ss_cold.png` and `doc/eye_ff_cold.png` are the
-far-end eyes of the CI run of e8ccf41, on the extracted driver (each run's `lane/eye.png`, with the
-palette reduced to 32 colours).
+far-end eyes of the CI run of e8ccf41, on the extracted driver, and `doc/eye_ff_hot_lowv.png` that
+of the CI run of 816a881 (each run's `lane/eye.png`, with the palette reduced to 32 colours).
 
 EARLY picks rphase 1 at tt. A run of the lane deck at tt with the same codes but rphase 0, made
 by a script that called the bench's `run_lane` (not kept in the repository) on commit e522ca4,
