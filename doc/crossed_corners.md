@@ -2,7 +2,8 @@
 
 Sign-off holds the lane to four corners: tt at 1.8 V and 25 °C, ss at 1.71 V at both ends of the
 temperature range with high resistors and capacitors, and ff at 1.89 V and -20 °C with low ones.
-The specification allows more than that. Any process corner can meet any supply from 1.71 to
+It also runs the lane's PRBS rows at ff_hot_lowv (ff, 1.71 V, 105 °C, low resistors and
+capacitors). The specification allows more than that. Any process corner can meet any supply from 1.71 to
 1.89 V and any temperature from -20 to 105 °C, and the kit's resistor and capacitor corners move
 independently of the transistors. We ran the shortest block bench of each leaf once at the
 crossings where that block is most likely to break, outside sign-off, and read its figures
@@ -434,7 +435,7 @@ different netlists.
 
 ## Not run
 
-- No mismatch sample was run at any crossing, and the lane was not run at any crossing.
+- No mismatch sample was run at any crossing, and the lane was not run at any crossing but ff_hot_lowv, which sign-off now holds.
 - The retime chain at ss_cold_highv, and retime_tb at ff_hot_lowv.
 - For time: zcal_tb at sf_hot and fs_cold, duty_det_tb at fs_cold, divider_tb at fs_cold and
   tree_tb at sf_hot.
