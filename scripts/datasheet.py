@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tellen.netlist import Hierarchy, NetlistError   # noqa: E402
+
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_LABELS = {"schematic": "schematic", "layout": "extracted", "configured": "bench"}
